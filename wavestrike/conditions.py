@@ -1,0 +1,105 @@
+# ---------------------------------------------------------------------------
+# conditions.py  study axes, ranges, grids and settings
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from . import kit
+
+# ---------------------------------------------------------------------------
+# Study settings
+# ---------------------------------------------------------------------------
+
+TAU_RISE = 5e-12           # s
+TAU_FALL = 50e-12          # s
+Q_LOW_FC = 0.1             # bisection bracket, fC
+Q_HIGH_FC = 2000.0
+BISECTION_STEPS = 14
+STRIKE_STOP = 1e-9         # s, transient length of one strike
+STRIKE_STEP = 1e-12        # s, also the largest internal step
+POINTS_PER_DECK = 200
+
+# ---------------------------------------------------------------------------
+# Axes
+# ---------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Axis:
+    name: str
+    unit: str
+    low: float
+    high: float
+    grid: tuple
+    nominal: float
+
+
+VDD = Axis("vdd", "V", 0.80, 1.20, (0.80, 0.85, 0.90, 0.95, 1.00, 1.10, 1.20), 1.20)
+TEMP = Axis("temp", "C", -40.0, 125.0, (-40.0, 25.0, 125.0), 25.0)
+CL = Axis("cl", "fF", 0.0, 10.0, (0.0, 2.0, 5.0, 10.0), 2.0)
+S_T = Axis("s_t", "", 1, 4, (1, 2, 4), 1)
+S_L = Axis("s_l", "", 1, 4, (1, 2, 4), 1)
+LET = Axis("let", "MeV cm2/mg", 1.0, 80.0, (1, 2, 5, 10, 20, 40, 60, 80), 10.0)
+T_IN = Axis("t_in", "ps", 50.0, 500.0, (50, 100, 150, 200, 300, 500), 200.0)
+
+AXES = {axis.name: axis for axis in (VDD, TEMP, CL, S_T, S_L, LET, T_IN)}
+
+
+class ConditionError(ValueError):
+    pass
+
+
+def check(name, value):
+    axis = AXES.get(name)
+    if axis is None:
+        raise ConditionError("unknown axis %r" % name)
+    if not axis.low - 1e-9 <= value <= axis.high + 1e-9:
+        raise ConditionError("%s = %g %s is outside the study range %g to %g"
+                             % (name, value, axis.unit, axis.low, axis.high, ))
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Critical-charge plans
+# ---------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class QcritPlan:
+    cells: tuple
+    sizes: tuple           # (s_t, s_l) pairs
+    cl: tuple              # fF
+    vdd: tuple             # V
+    temp: tuple            # C
+
+    def __post_init__(self):
+        for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
+            if not values:
+                raise ConditionError("plan has no %s values" % name)
+            for value in values:
+                check(name, value)
+            if list(values) != sorted(set(values)):
+                raise ConditionError("%s values must rise strictly: %s" % (name, values))
+        for s_t, s_l in self.sizes:
+            if s_t not in S_T.grid or s_l not in S_L.grid:
+                raise ConditionError("size pair (%s, %s) is not on the size grid" % (s_t, s_l))
+        for cell in self.cells:
+            if cell not in kit.CELL_SET:
+                raise ConditionError("cell %s is not in the study's cell set" % cell)
+
+
+SAMPLE = QcritPlan(
+    cells=("sg13g2_inv_1", "sg13g2_nand2_1"),
+    sizes=((1, 1),),
+    cl=(2.0, 5.0),
+    vdd=VDD.grid,
+    temp=TEMP.grid,
+)
+
+LIBRARY = QcritPlan(
+    cells=kit.CELL_SET,
+    sizes=tuple((s_t, s_l) for s_t in S_T.grid for s_l in S_L.grid),
+    cl=CL.grid,
+    vdd=VDD.grid,
+    temp=TEMP.grid,
+)

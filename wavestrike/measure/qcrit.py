@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# qcrit.py  critical charge by bisection on the collected charge
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from .. import conditions, kit, spice
+
+NO_UPSET = "no_upset"          # no upset below the upper bracket end
+BELOW_RANGE = "below_range"    # upset at the lower bracket end already
+STRIKES = ("opposing", "reinforcing")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class QcritResult:
+    cell: str
+    vector: str
+    state: int            # output level at the operating point
+    strike: str           # opposing: toward the other rail
+    drain: str            # n: charge leaves the node, p: charge enters it
+    s_t: int
+    s_l: int
+    cl: float             # fF
+    vdd: float            # V
+    temp: float           # C
+    qcrit: float = None   # fC, upper end of the final bracket
+    mark: str = None
+
+    @property
+    def key(self):
+        return (self.cell, self.vector, self.strike, self.s_t, self.s_l)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+
+def fixture_lines(function, netlist_text, vector):
+    """Input sources and the DUT's node list, in subcircuit port order."""
+    inputs = []
+    nodes = []
+    for port in kit.subcircuit_ports(netlist_text):
+        if port == function.output:
+            nodes.append("y")
+        elif port in function.inputs:
+            nodes.append("in_%s" % port.lower())
+            level = "{vdd}" if vector[port] else "0"
+            inputs.append("vin_%s in_%s 0 %s" % (port.lower(), port.lower(), level))
+        elif port.upper() == "VDD":
+            nodes.append("vdd")
+        elif port.upper() == "VSS":
+            nodes.append("0")
+        else:
+            raise MeasureError("port %s of %s is neither a pin nor a supply" % (port, function.cell))
+    return "\n".join(inputs), " ".join(nodes)
+
+
+def load_line(s_l):
+    return "xload load_out y vdd 0 %s m=%d" % (kit.LOAD_CELL, s_l)
+
+
+def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=True):
+    """One deck for a vector and size pair, sweeping cl, vdd and temp."""
+    points = len(cl) * len(vdd) * len(temp) * len(STRIKES)
+    if points > conditions.POINTS_PER_DECK:
+        raise MeasureError("deck of %d points exceeds %d" % (points, conditions.POINTS_PER_DECK))
+    inputs, nodes = fixture_lines(function, netlists[cell], vector)
+    text = spice.render("qcrit.sp", {
+        "cell": cell,
+        "vector": kit.vector_name(vector),
+        "s_t": s_t,
+        "s_l": s_l,
+        "tau_rise": "%g" % conditions.TAU_RISE,
+        "tau_fall": "%g" % conditions.TAU_FALL,
+        "inputs": inputs,
+        "dut_nodes": nodes,
+        "load": load_line(s_l) if load else "* no load",
+        "cl_list": " ".join("%g" % value for value in cl),
+        "vdd_list": " ".join("%g" % value for value in vdd),
+        "temp_list": " ".join("%g" % value for value in temp),
+        "q_low": "%g" % conditions.Q_LOW_FC,
+        "q_high": "%g" % conditions.Q_HIGH_FC,
+        "steps": conditions.BISECTION_STEPS,
+        "step": "%g" % conditions.STRIKE_STEP,
+        "stop": "%g" % conditions.STRIKE_STOP,
+    })
+    cells_text = netlists[cell]
+    if load and cell != kit.LOAD_CELL:
+        cells_text += netlists[kit.LOAD_CELL]
+    name = "qcrit-%s-%s-st%d-sl%d" % (cell, kit.vector_name(vector).replace(" ", "_").replace("=", ""),
+                                      s_t, s_l)
+    return spice.Deck(name=name, text=text, files={"cells.sp": cells_text}, points=points)
+
+
+def plan_decks(plan, functions, netlists):
+    """Decks of a plan, each with the cell, vector and expected state it measures."""
+    jobs = []
+    for cell in plan.cells:
+        function = functions[cell]
+        for vector, state in kit.static_vectors(function):
+            for s_t, s_l in plan.sizes:
+                for temp in plan.temp:
+                    deck = make_deck(cell, function, netlists, vector, s_t, s_l,
+                                     plan.cl, plan.vdd, (temp,))
+                    jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+    return jobs
+
+
+# ---------------------------------------------------------------------------
+# Records to results
+# ---------------------------------------------------------------------------
+
+
+def _float(record, key):
+    try:
+        return float(record[key])
+    except (KeyError, ValueError):
+        raise MeasureError("point record lacks a number for %s: %r" % (key, record)) from None
+
+
+def interpret(record, cell, vector, expected_state, s_t, s_l):
+    state = int(_float(record, "state"))
+    if state != expected_state:
+        raise MeasureError("%s at %s: operating point gives output %d, the function %d"
+                           % (cell, vector, state, expected_state))
+    flip = record.get("flip")
+    if flip not in ("1", "-1"):
+        raise MeasureError("unknown strike flip %r" % flip)
+    strike = STRIKES[0] if flip == "1" else STRIKES[1]
+    sign = _float(record, "sign")
+    upset_high = int(_float(record, "upset_high"))
+    q_lo = _float(record, "q_lo")
+    q_hi = _float(record, "q_hi")
+    value = mark = None
+    if not upset_high:
+        mark = NO_UPSET
+    elif q_lo <= conditions.Q_LOW_FC:
+        mark = BELOW_RANGE
+    else:
+        value = q_hi
+    return QcritResult(cell=cell, vector=vector, state=state, strike=strike,
+                       drain="n" if sign > 0 else "p", s_t=s_t, s_l=s_l,
+                       cl=_float(record, "cl"), vdd=_float(record, "vdd"),
+                       temp=_float(record, "temp"), qcrit=value, mark=mark)
+
+
+def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
+    functions = kit.cell_functions(plan.cells, kit_name)
+    netlists = {cell: kit.subcircuit(cell, kit_name)
+                for cell in set(plan.cells) | {kit.LOAD_CELL}}
+    kit.write_netlists(sorted(netlists), build_root / "netlists", kit_name)
+    planned = plan_decks(plan, functions, netlists)
+    options = {} if stream is None else {"stream": stream}
+    records = spice.run_decks([item[0] for item in planned], build_root, jobs,
+                              label="qcrit", **options)
+    results = []
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
+        if len(deck_records) != deck.points:
+            raise MeasureError("deck %s returned %d of %d points"
+                               % (deck.name, len(deck_records), deck.points))
+        for record in deck_records:
+            results.append(interpret(record, cell, vector, state, s_t, s_l))
+    return results
+
+
+def least_qcrit(results):
+    """The least critical charge among results, skipping marks."""
+    valued = [result for result in results if result.qcrit is not None]
+    if not valued:
+        return None
+    return min(valued, key=lambda result: result.qcrit)
