@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# cli.py  wavestrike command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import conditions, kit, spice, tables
+from .measure import qcrit
+
+
+def characterise(arguments):
+    plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
+    build_root = Path(arguments.build)
+    out = build_root / ("sample" if arguments.sample else "lib")
+    start = time.monotonic()
+    results = qcrit.measure(plan, build_root, arguments.jobs)
+    libraries = tables.build(results)
+    for cell in plan.cells:
+        path = tables.write_library(libraries[cell], out)
+        print("wrote %s" % path)
+
+    # summary
+    print("%-16s %8s %8s %8s  %s" % ("cell", "points", "least", "greatest", "least at"))
+    for cell in plan.cells:
+        cell_results = [r for r in results if r.cell == cell]
+        valued = [r.qcrit for r in cell_results if r.qcrit is not None]
+        least = qcrit.least_qcrit(cell_results)
+        where = "%s %s cl=%g vdd=%g temp=%g" % (least.vector, least.strike, least.cl, least.vdd,
+                                               least.temp) if least else "-"
+        print("%-16s %8d %8.3f %8.3f  %s" % (cell, len(cell_results), min(valued), max(valued), where))
+    print("%d points in %.1f s wall" % (len(results), time.monotonic() - start))
+    return 0
+
+
+def playback(arguments):
+    from . import playback as bench
+    return bench.main(arguments)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wavestrike")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterise", help="simulate and write the table models")
+    run.add_argument("--sample", action="store_true", help="the fixed CI sample only")
+    run.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
+    run.add_argument("--build", default="build", help="build folder")
+    run.set_defaults(handler=characterise)
+
+    back = commands.add_parser("playback", help="signoff bench: library against direct runs")
+    back.add_argument("metric", choices=["qcrit"])
+    back.add_argument("--library", required=True, help="folder of CELL.set files")
+    back.add_argument("--cells", nargs="+", required=True)
+    back.set_defaults(handler=playback)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
+            conditions.ConditionError, qcrit.MeasureError) as error:
+        print("wavestrike: %s" % error, file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

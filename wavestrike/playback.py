@@ -1,0 +1,227 @@
+# ---------------------------------------------------------------------------
+# playback.py  table model against direct runs, as a signoff bench
+# ---------------------------------------------------------------------------
+# Shares nothing with characterisation but the library reader: its own deck,
+# run and log reading, so a fault there cannot hide here.
+
+import concurrent.futures
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import conditions, kit, tables
+
+MARK_RATIO = 10.0
+BISECTION_STEPS = 20
+CHARGE_LOW = 1e-16            # C
+CHARGE_HIGH = 2e-12           # C
+TSTEP = 1e-12
+TSTOP = 1e-9
+ERROR_SHARE = 0.02
+ERROR_FLOOR_FC = 0.1
+TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_qcrit.sp"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class PlaybackError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Corner
+# ---------------------------------------------------------------------------
+
+
+def spice_number(text):
+    match = re.fullmatch(r"\s*([-+0-9.eE]+?)\s*(f|p|n|u|m|)\s*[Ff]?\s*", text)
+    if match is None:
+        raise PlaybackError("cannot read %r as a number" % text)
+    try:
+        return float(match.group(1)) * SUFFIXES[match.group(2)]
+    except ValueError:
+        raise PlaybackError("cannot read %r as a number" % text) from None
+
+
+def corner_from_environment(environment):
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+              "SIGNOFF_TEMP", "SIGNOFF_CL")
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise PlaybackError("signoff did not set %s" % ", ".join(missing))
+    return {
+        "folder": Path(environment["SIGNOFF_DIR"]),
+        "header": Path(environment["SIGNOFF_HEADER"]),
+        "netlist": Path(environment["SIGNOFF_NETLIST"]),
+        "vdd": spice_number(environment["SIGNOFF_VDD"]),
+        "temp": spice_number(environment["SIGNOFF_TEMP"]),
+        "cl_ff": spice_number(environment["SIGNOFF_CL"]) / 1e-15,
+        "name": environment.get("SIGNOFF_CORNER", "corner"),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Direct runs
+# ---------------------------------------------------------------------------
+
+
+def fixture(cell, inputs, output, ports, vector):
+    sources = []
+    nodes = []
+    for port in ports:
+        if port == output:
+            nodes.append("y")
+        elif port in inputs:
+            node = "pin_%s" % port.lower()
+            nodes.append(node)
+            sources.append("v%s %s 0 %s" % (node, node, "{vdd}" if vector[port] else "0"))
+        elif port.upper() == "VDD":
+            nodes.append("vdd")
+        elif port.upper() == "VSS":
+            nodes.append("0")
+        else:
+            raise PlaybackError("port %s of %s is neither a pin nor a supply" % (port, cell))
+    return "\n".join(sources), " ".join(nodes)
+
+
+def render(cell, function, ports, vector_name, s_t, s_l, corner):
+    vector = kit.parse_vector_name(vector_name)
+    if sorted(vector) != sorted(function.inputs):
+        raise PlaybackError("%s: vector %s does not set the pins %s" % (cell, vector_name, function.inputs))
+    sources, nodes = fixture(cell, function.inputs, function.output, ports, vector)
+    values = {
+        "cell": cell, "vector": vector_name, "s_t": s_t, "s_l": s_l,
+        "header": corner["header"], "netlist": corner["netlist"],
+        "inputs": sources, "dut_nodes": nodes, "load_cell": kit.LOAD_CELL,
+        "tau_rise": "%g" % conditions.TAU_RISE, "tau_fall": "%g" % conditions.TAU_FALL,
+        "charge_low": "%g" % CHARGE_LOW, "charge_high": "%g" % CHARGE_HIGH,
+        "steps": BISECTION_STEPS + 1, "tstep": "%g" % TSTEP, "tstop": "%g" % TSTOP,
+    }
+    text = TEMPLATE.read_text()
+    for name, value in values.items():
+        text = text.replace("{{%s}}" % name, str(value))
+    if "{{" in text:
+        raise PlaybackError("playback template keeps a placeholder: %s"
+                            % re.search(r"\{\{\w+\}\}", text).group(0))
+    return text
+
+
+def read_direct(log, deck):
+    """Direct results of one playback deck: strike -> (state, fC or mark)."""
+    strikes = {}
+    done = False
+    for line in log.splitlines():
+        text = line.strip()
+        for word in ("aborted", "Timestep too small", "Error", "failed!"):
+            if word in text:
+                raise PlaybackError("%s: ngspice reports %r" % (deck, text))
+        if not text.startswith("@pb"):
+            continue
+        fields = dict(word.split("=", 1) for word in text.split()[2:] if "=" in word)
+        kind = text.split()[1]
+        if kind == "tran":
+            if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6):
+                raise PlaybackError("%s: transient stopped at %s s" % (deck, fields["reached"]))
+        elif kind == "strike":
+            strike = "opposing" if fields["toward"] == "1" else "reinforcing"
+            state = int(fields["high"])
+            if fields["upsets_at_top"] != "1":
+                value = "no_upset"
+            elif float(fields["lower"]) <= CHARGE_LOW:
+                value = "below_range"
+            else:
+                value = float(fields["upper"]) / 1e-15
+            strikes[strike] = (state, value)
+        elif kind == "done":
+            done = True
+        elif kind != "op":
+            raise PlaybackError("%s: unknown line %r" % (deck, text))
+    if not done or sorted(strikes) != ["opposing", "reinforcing"]:
+        raise PlaybackError("%s: log is incomplete" % deck)
+    return strikes
+
+
+def run_direct(folder, deck_text, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    (folder / "playback.sp").write_text(deck_text)
+    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run([kit.tool("ngspice"), "-b", "playback.sp"], cwd=folder,
+                            capture_output=True, text=True, env=environment,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / "playback.out").write_text(log)
+    if result.returncode != 0:
+        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
+    return read_direct(log, name)
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+
+def error_ratio(library_value, direct_value):
+    """Error as a share of its bound; a mark that disagrees scores MARK_RATIO."""
+    library_mark = isinstance(library_value, str)
+    direct_mark = isinstance(direct_value, str)
+    if library_mark or direct_mark:
+        return 0.0 if library_value == direct_value else MARK_RATIO
+    bound = max(ERROR_SHARE * direct_value, ERROR_FLOOR_FC)
+    return abs(library_value - direct_value) / bound
+
+
+def main(arguments, environment=None, stream=sys.stdout):
+    corner = corner_from_environment(os.environ if environment is None else environment)
+    functions = kit.cell_functions(arguments.cells)
+    jobs = []
+    for cell in arguments.cells:
+        library = tables.read_library(Path(arguments.library) / ("%s.set" % cell))
+        if library.cell != cell:
+            raise PlaybackError("%s.set describes %s" % (cell, library.cell))
+        ports = kit.subcircuit_ports(kit.subcircuit(cell))
+        groups = sorted({(t.vector, t.s_t, t.s_l) for t in library.tables})
+        for vector, s_t, s_l in groups:
+            name = "%s-%s-st%d-sl%d" % (cell, vector.replace(" ", "_").replace("=", ""), s_t, s_l)
+            text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
+            jobs.append((cell, library, vector, s_t, s_l, name, text))
+
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_direct, corner["folder"] / job[5], job[6], job[5]) for job in jobs]
+        directs = [future.result() for future in futures]
+
+    rows = []
+    for (cell, library, vector, s_t, s_l, name, _), direct in zip(jobs, directs):
+        for strike in ("opposing", "reinforcing"):
+            table = library.table(vector, strike, s_t, s_l)
+            state, direct_value = direct[strike]
+            try:
+                library_value = library.lookup(vector, strike, corner["cl_ff"], corner["vdd"],
+                                               corner["temp"], s_t, s_l)
+            except tables.MarkBoundary:
+                library_value = "mark_boundary"
+            ratio = error_ratio(library_value, direct_value)
+            if table.state != state:
+                ratio = MARK_RATIO
+            rows.append({"corner": corner["name"], "cell": cell, "vector": vector,
+                         "strike": strike, "s_t": s_t, "s_l": s_l, "cl_ff": "%g" % corner["cl_ff"],
+                         "vdd": "%g" % corner["vdd"], "temp": "%g" % corner["temp"],
+                         "state_library": table.state, "state_direct": state,
+                         "library_fc": library_value if isinstance(library_value, str) else "%.5g" % library_value,
+                         "direct_fc": direct_value if isinstance(direct_value, str) else "%.5g" % direct_value,
+                         "ratio": "%.4f" % ratio})
+
+    with open(corner["folder"] / "qcrit_playback.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+    for row in rows:
+        stream.write("# %s %s %s library=%s direct=%s\n" % (row["cell"], row["vector"], row["strike"],
+                                                          row["library_fc"], row["direct_fc"]))
+        stream.write("qcrit_error_ratio = %s\n" % row["ratio"])
+    return 0

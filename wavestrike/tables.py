@@ -1,0 +1,282 @@
+# ---------------------------------------------------------------------------
+# tables.py  critical-charge table model: build, write, read, query
+# ---------------------------------------------------------------------------
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FORMAT = "wavestrike-set 1"
+AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
+MARKS = ("no_upset", "below_range")
+KEY_FIELDS = ("vector", "state", "strike", "drain", "s_t", "s_l")
+
+
+class TableError(ValueError):
+    pass
+
+
+class OutsideGrid(TableError):
+    pass
+
+
+class MarkBoundary(TableError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+
+
+def _bracket(axis, value, name):
+    """Lower index and weight of value on a rising axis; off-grid values are refused."""
+    tolerance = 1e-9 * max(1.0, abs(axis[-1]), abs(axis[0]))
+    if value < axis[0] - tolerance or value > axis[-1] + tolerance:
+        raise OutsideGrid("%s = %g lies outside the grid %g to %g" % (name, value, axis[0], axis[-1]))
+    if len(axis) == 1:
+        return 0, 0.0
+    for index in range(len(axis) - 1):
+        if value <= axis[index + 1] + tolerance:
+            low, high = axis[index], axis[index + 1]
+            weight = min(max((value - low) / (high - low), 0.0), 1.0)
+            return index, weight
+    raise OutsideGrid("%s = %g lies outside the grid" % (name, value))
+
+
+def interpolate(axes, values, point, names=None):
+    """Multilinear value at point; a mark is returned only where every weighted corner holds it."""
+    names = names or ["axis%d" % i for i in range(len(axes))]
+    brackets = [_bracket(axis, x, name) for axis, x, name in zip(axes, point, names)]
+    total = 0.0
+    seen_marks = set()
+    seen_value = False
+    for offsets in itertools.product((0, 1), repeat=len(axes)):
+        weight = 1.0
+        index = []
+        for (low, t), offset in zip(brackets, offsets):
+            weight *= t if offset else 1.0 - t
+            index.append(low + offset)
+        if weight == 0.0:
+            continue
+        corner = values[tuple(index)]
+        if isinstance(corner, str):
+            seen_marks.add(corner)
+        else:
+            seen_value = True
+            total += weight * corner
+    if seen_marks:
+        if seen_value or len(seen_marks) > 1:
+            raise MarkBoundary("query %s lies between %s and values; marks are never interpolated"
+                               % (dict(zip(names, point)), "/".join(sorted(seen_marks))))
+        return seen_marks.pop()
+    return total
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class QcritTable:
+    vector: str
+    state: int
+    strike: str
+    drain: str
+    s_t: int
+    s_l: int
+    values: dict = field(default_factory=dict)     # (i_cl, i_vdd, i_temp) -> fC or mark
+
+    @property
+    def key(self):
+        return (self.vector, self.strike, self.s_t, self.s_l)
+
+
+@dataclass
+class QcritLibrary:
+    cell: str
+    axes: tuple                                    # cl, vdd, temp grids
+    tables: list = field(default_factory=list)
+
+    def table(self, vector, strike, s_t=1, s_l=1):
+        for table in self.tables:
+            if table.key == (vector, strike, s_t, s_l):
+                return table
+        raise TableError("%s has no table for %s, %s strike, s_t=%s s_l=%s"
+                         % (self.cell, vector, strike, s_t, s_l))
+
+    def lookup(self, vector, strike, cl, vdd, temp, s_t=1, s_l=1):
+        table = self.table(vector, strike, s_t, s_l)
+        return interpolate(self.axes, table.values, (cl, vdd, temp), [name for name, _ in AXES])
+
+
+def _grid(values):
+    return tuple(sorted(set(values)))
+
+
+def build(results):
+    """Table models, one library a cell, from critical-charge results."""
+    libraries = {}
+    by_cell = {}
+    for result in results:
+        by_cell.setdefault(result.cell, []).append(result)
+    for cell, cell_results in sorted(by_cell.items()):
+        axes = (_grid(r.cl for r in cell_results), _grid(r.vdd for r in cell_results),
+                _grid(r.temp for r in cell_results))
+        tables = {}
+        for result in cell_results:
+            key = (result.vector, result.strike, result.s_t, result.s_l)
+            table = tables.get(key)
+            if table is None:
+                table = tables[key] = QcritTable(result.vector, result.state, result.strike,
+                                                 result.drain, result.s_t, result.s_l)
+            elif (table.state, table.drain) != (result.state, result.drain):
+                raise TableError("%s %s: state or drain changes across the grid" % (cell, key))
+            index = (axes[0].index(result.cl), axes[1].index(result.vdd), axes[2].index(result.temp))
+            if index in table.values:
+                raise TableError("%s %s: two results at %s" % (cell, key, index))
+            table.values[index] = result.mark if result.mark else result.qcrit
+        expected = len(axes[0]) * len(axes[1]) * len(axes[2])
+        for key, table in tables.items():
+            if len(table.values) != expected:
+                raise TableError("%s %s holds %d of %d grid points"
+                                 % (cell, key, len(table.values), expected))
+        ordered = [tables[key] for key in sorted(tables)]
+        libraries[cell] = QcritLibrary(cell, axes, ordered)
+    return libraries
+
+
+# ---------------------------------------------------------------------------
+# Text format
+# ---------------------------------------------------------------------------
+
+
+def _format_number(value):
+    return "%.6g" % value
+
+
+def _format_value(value):
+    return value if isinstance(value, str) else "%.6g" % value
+
+
+def format_library(library):
+    lines = ["# %s.set  critical-charge table model" % library.cell,
+             "format %s" % FORMAT,
+             "cell %s" % library.cell,
+             "metric qcrit fC"]
+    for (name, unit), axis in zip(AXES, library.axes):
+        lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
+    for table in library.tables:
+        lines.append("")
+        lines.append("table vector=%s state=%d strike=%s drain=%s s_t=%d s_l=%d"
+                     % (table.vector.replace(" ", ","), table.state, table.strike, table.drain,
+                        table.s_t, table.s_l))
+        for i, cl in enumerate(library.axes[0]):
+            for j, vdd in enumerate(library.axes[1]):
+                row = [_format_value(table.values[(i, j, k)]) for k in range(len(library.axes[2]))]
+                lines.append("  %s %s : %s" % (_format_number(cl), _format_number(vdd), " ".join(row)))
+        lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def write_library(library, folder):
+    path = Path(folder) / ("%s.set" % library.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(format_library(library))
+    return path
+
+
+def _parse_value(text, where):
+    if text in MARKS:
+        return text
+    try:
+        return float(text)
+    except ValueError:
+        raise TableError("%s: unreadable value %r" % (where, text)) from None
+
+
+def parse_library(text, source="library"):
+    cell = None
+    axes = {}
+    tables = []
+    table = None
+    seen_format = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        where = "%s line %d" % (source, number)
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split()
+        if words[0] == "format":
+            if " ".join(words[1:]) != FORMAT:
+                raise TableError("%s: format %r is not %r" % (where, " ".join(words[1:]), FORMAT))
+            seen_format = True
+        elif words[0] == "cell" and len(words) == 2:
+            cell = words[1]
+        elif words[0] == "metric":
+            if words[1:] != ["qcrit", "fC"]:
+                raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
+        elif words[0] == "axis":
+            names = dict(AXES)
+            if len(words) < 4 or words[1] not in names or words[2] != names[words[1]]:
+                raise TableError("%s: bad axis line" % where)
+            grid = tuple(_parse_value(x, where) for x in words[3:])
+            if any(isinstance(x, str) for x in grid) or list(grid) != sorted(set(grid)):
+                raise TableError("%s: axis %s must rise strictly" % (where, words[1]))
+            axes[words[1]] = grid
+        elif words[0] == "table":
+            if table is not None:
+                raise TableError("%s: table inside a table" % where)
+            fields = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if sorted(fields) != sorted(KEY_FIELDS) or len(fields) != len(words) - 1:
+                raise TableError("%s: bad table line" % where)
+            try:
+                table = QcritTable(fields["vector"].replace(",", " "), int(fields["state"]),
+                                   fields["strike"], fields["drain"], int(fields["s_t"]),
+                                   int(fields["s_l"]))
+            except ValueError:
+                raise TableError("%s: bad table line" % where) from None
+        elif words[0] == "end":
+            if table is None:
+                raise TableError("%s: end without a table" % where)
+            tables.append(table)
+            table = None
+        else:
+            match = re.fullmatch(r"(\S+)\s+(\S+)\s+:\s+(.+)", line)
+            if table is None or match is None or len(axes) != len(AXES):
+                raise TableError("%s: unreadable line %r" % (where, line))
+            cl, vdd = _parse_value(match.group(1), where), _parse_value(match.group(2), where)
+            row = [_parse_value(x, where) for x in match.group(3).split()]
+            try:
+                i = axes["cl"].index(cl)
+                j = axes["vdd"].index(vdd)
+            except ValueError:
+                raise TableError("%s: row %g %g is not on the grid" % (where, cl, vdd)) from None
+            if len(row) != len(axes["temp"]):
+                raise TableError("%s: row holds %d of %d values" % (where, len(row), len(axes["temp"])))
+            for k, value in enumerate(row):
+                if (i, j, k) in table.values:
+                    raise TableError("%s: row repeated" % where)
+                table.values[(i, j, k)] = value
+    if table is not None:
+        raise TableError("%s: last table has no end" % source)
+    if not seen_format or cell is None or len(axes) != len(AXES):
+        raise TableError("%s: header incomplete (format, cell and three axes are needed)" % source)
+    grid = tuple(axes[name] for name, _ in AXES)
+    expected = len(grid[0]) * len(grid[1]) * len(grid[2])
+    for table in tables:
+        if len(table.values) != expected:
+            raise TableError("%s: table %s %s holds %d of %d values"
+                             % (source, table.vector, table.strike, len(table.values), expected))
+    if not tables:
+        raise TableError("%s: no table" % source)
+    return QcritLibrary(cell, grid, tables)
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError("library file %s not found" % path)
+    return parse_library(path.read_text(), path.name)
