@@ -96,8 +96,11 @@ def subcircuit(cell, kit=KIT):
 
 
 def subcircuit_ports(netlist_text):
-    first = netlist_text.splitlines()[0].split()
-    return first[2:]
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return [word for word in words[2:] if "=" not in word]
+    raise KitError("netlist holds no .subckt line")
 
 
 def write_netlists(cells, folder, kit=KIT):

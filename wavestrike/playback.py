@@ -24,7 +24,7 @@ TSTOP = 1e-9
 ERROR_SHARE = 0.02
 ERROR_FLOOR_FC = 0.1
 TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_qcrit.sp"
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 
 class PlaybackError(RuntimeError):
@@ -37,13 +37,12 @@ class PlaybackError(RuntimeError):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"\s*([-+0-9.eE]+?)\s*(f|p|n|u|m|)\s*[Ff]?\s*", text)
+    """A SPICE number; as in ngspice, the scale letter comes first and case is ignored."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?([fvc])?\s*",
+                         text, re.IGNORECASE)
     if match is None:
         raise PlaybackError("cannot read %r as a number" % text)
-    try:
-        return float(match.group(1)) * SUFFIXES[match.group(2)]
-    except ValueError:
-        raise PlaybackError("cannot read %r as a number" % text) from None
+    return float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
 
 
 def corner_from_environment(environment):
@@ -120,28 +119,50 @@ def read_direct(log, deck):
                 raise PlaybackError("%s: ngspice reports %r" % (deck, text))
         if not text.startswith("@pb"):
             continue
-        fields = dict(word.split("=", 1) for word in text.split()[2:] if "=" in word)
-        kind = text.split()[1]
-        if kind == "tran":
-            if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6):
-                raise PlaybackError("%s: transient stopped at %s s" % (deck, fields["reached"]))
-        elif kind == "strike":
-            strike = "opposing" if fields["toward"] == "1" else "reinforcing"
-            state = int(fields["high"])
-            if fields["upsets_at_top"] != "1":
-                value = "no_upset"
-            elif float(fields["lower"]) <= CHARGE_LOW:
-                value = "below_range"
-            else:
-                value = float(fields["upper"]) / 1e-15
-            strikes[strike] = (state, value)
-        elif kind == "done":
-            done = True
-        elif kind != "op":
-            raise PlaybackError("%s: unknown line %r" % (deck, text))
+        try:
+            done = _read_line(text, strikes) or done
+        except (KeyError, ValueError, IndexError) as error:
+            raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
     if not done or sorted(strikes) != ["opposing", "reinforcing"]:
         raise PlaybackError("%s: log is incomplete" % deck)
     return strikes
+
+
+def _read_line(text, strikes):
+    words = text.split()
+    fields = {}
+    for word in words[2:]:
+        key, sign, value = word.partition("=")
+        if not sign:
+            raise ValueError("field %s has no value" % word)
+        fields[key] = value
+    kind = words[1]
+    if kind == "tran":
+        if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6):
+            raise ValueError("transient stopped at %s s" % fields["reached"])
+    elif kind == "strike":
+        if fields["toward"] not in ("1", "-1"):
+            raise ValueError("toward must be 1 or -1")
+        strike = "opposing" if fields["toward"] == "1" else "reinforcing"
+        if strike in strikes:
+            raise ValueError("%s strike reported twice" % strike)
+        state = int(fields["high"])
+        if fields["upsets_at_top"] not in ("0", "1"):
+            raise ValueError("upsets_at_top must be 0 or 1")
+        lower = float(fields["lower"])
+        upper = float(fields["upper"])
+        if fields["upsets_at_top"] == "0":
+            value = "no_upset"
+        elif lower <= CHARGE_LOW:
+            value = "below_range"
+        else:
+            value = upper / 1e-15
+        strikes[strike] = (state, value)
+    elif kind == "done":
+        return True
+    elif kind != "op":
+        raise ValueError("unknown tag %s" % kind)
+    return False
 
 
 def run_direct(folder, deck_text, name):

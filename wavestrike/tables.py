@@ -40,8 +40,13 @@ def _bracket(axis, value, name):
     for index in range(len(axis) - 1):
         if value <= axis[index + 1] + tolerance:
             low, high = axis[index], axis[index + 1]
-            weight = min(max((value - low) / (high - low), 0.0), 1.0)
-            return index, weight
+
+            # a query a rounding error from a node sits on it, so a mark next door weighs nothing
+            if abs(value - low) <= tolerance:
+                return index, 0.0
+            if abs(value - high) <= tolerance:
+                return index, 1.0
+            return index, (value - low) / (high - low)
     raise OutsideGrid("%s = %g lies outside the grid" % (name, value))
 
 
@@ -241,12 +246,18 @@ def parse_library(text, source="library"):
         elif words[0] == "end":
             if table is None:
                 raise TableError("%s: end without a table" % where)
+            if any(other.key == table.key for other in tables):
+                raise TableError("%s: second table for %s, %s strike, s_t=%d s_l=%d"
+                                 % (where, table.vector, table.strike, table.s_t, table.s_l))
             tables.append(table)
             table = None
         else:
             match = re.fullmatch(r"(\S+)\s+(\S+)\s+:\s+(.+)", line)
-            if table is None or match is None or len(axes) != len(AXES):
+            if table is None or match is None:
                 raise TableError("%s: unreadable line %r" % (where, line))
+            missing = [name for name, _ in AXES if name not in axes]
+            if missing:
+                raise TableError("%s: table row before the axis %s" % (where, ", ".join(missing)))
             cl, vdd = _parse_value(match.group(1), where), _parse_value(match.group(2), where)
             row = [_parse_value(x, where) for x in match.group(3).split()]
             try:

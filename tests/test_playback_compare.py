@@ -1,0 +1,204 @@
+# ---------------------------------------------------------------------------
+# test_playback_compare.py  playback error ratio, corner and log reading
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from wavestrike import playback, tables
+from wavestrike.playback import PlaybackError
+
+DECK = "sg13g2_inv_1-A0-st1-sl1"
+
+ENVIRONMENT = {
+    "SIGNOFF_DIR":     "build/signoff/cold_low",
+    "SIGNOFF_HEADER":  "build/signoff/cold_low/corner.sp",
+    "SIGNOFF_NETLIST": "build/signoff/cold_low/cells.sp",
+    "SIGNOFF_VDD":     "0.825",
+    "SIGNOFF_TEMP":    "-10",
+    "SIGNOFF_CL":      "3.3f",
+    "SIGNOFF_CORNER":  "cold_low",
+}
+
+
+# ---------------------------------------------------------------------------
+# Error ratio
+# ---------------------------------------------------------------------------
+
+
+def test_ratio_above_the_floor():
+    assert playback.error_ratio(20.0, 19.5) == pytest.approx(0.5 / 0.39)
+
+
+def test_ratio_below_the_floor():
+    assert playback.error_ratio(3.05, 3.0) == pytest.approx(0.05 / 0.1)
+
+
+@pytest.mark.parametrize("library, direct, past", [
+    (20.4 + 1e-4, 20.0, True),
+    (20.4 - 1e-4, 20.0, False),
+    (19.6 - 1e-4, 20.0, True),
+    (19.6 + 1e-4, 20.0, False),
+    (3.1 + 1e-4,  3.0,  True),
+    (3.1 - 1e-4,  3.0,  False),
+    (2.9 - 1e-4,  3.0,  True),
+    (2.9 + 1e-4,  3.0,  False),
+])
+def test_ratio_at_the_limit(library, direct, past):
+    ratio = playback.error_ratio(library, direct)
+    assert ratio == pytest.approx(1.0, abs=2e-3)
+    assert (ratio > 1.0) is past
+
+
+@pytest.mark.parametrize("library, direct", [
+    ("no_upset",      14.2),
+    (14.2,            "no_upset"),
+    ("below_range",   0.09),
+    (0.09,            "below_range"),
+    ("no_upset",      "below_range"),
+    ("mark_boundary", 14.2),
+])
+def test_mark_against_anything_else_scores_ten(library, direct):
+    assert playback.error_ratio(library, direct) == 10.0
+
+
+@pytest.mark.parametrize("mark", ["no_upset", "below_range"])
+def test_equal_marks_score_zero(mark):
+    assert playback.error_ratio(mark, mark) == 0.0
+
+
+def test_library_above_and_below_direct_score_alike():
+    above = playback.error_ratio(20.5, 20.0)
+    below = playback.error_ratio(19.5, 20.0)
+    assert above == pytest.approx(below)
+    assert above == pytest.approx(0.5 / 0.4)
+
+
+@pytest.mark.parametrize("library", [15.0e-3, 15.0e3], ids=["pc-as-fc", "ac-as-fc"])
+def test_unit_error_is_caught(library):
+    assert playback.error_ratio(library, 15.0) > 10.0
+
+
+# ---------------------------------------------------------------------------
+# Numbers and corner
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("text, value", [
+    ("3.3f",   3.3e-15),
+    ("0.825",  0.825),
+    ("1e-15",  1e-15),
+    ("-10",    -10.0),
+    ("3.3fF",  3.3e-15),
+    (" 2.5p ", 2.5e-12),
+    pytest.param("3.3F", 3.3e-15, id="upper-case-scale"),
+])
+def test_spice_number(text, value):
+    assert playback.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["abc", "3.3x", "", "1.2.3", "f"])
+def test_garbled_number_fails(text):
+    with pytest.raises(PlaybackError, match="cannot read"):
+        playback.spice_number(text)
+
+
+def test_corner_from_environment():
+    corner = playback.corner_from_environment(ENVIRONMENT)
+    assert corner["cl_ff"] == pytest.approx(3.3)
+    assert corner["vdd"] == 0.825
+    assert corner["temp"] == -10.0
+    assert corner["name"] == "cold_low"
+    assert corner["netlist"].name == "cells.sp"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                  "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CL"])
+@pytest.mark.parametrize("blank", [False, True], ids=["absent", "empty"])
+def test_missing_variable_is_named(name, blank):
+    environment = dict(ENVIRONMENT)
+    if blank:
+        environment[name] = ""
+    else:
+        del environment[name]
+    with pytest.raises(PlaybackError, match=name):
+        playback.corner_from_environment(environment)
+
+
+def test_corner_on_a_library_node_beside_marks():
+    axes = ((2.0, 3.6, 5.0), (0.8, 1.0, 1.2), (-40.0, 25.0, 125.0))
+    values = {}
+    for i in range(3):
+        for j in range(3):
+            for k in range(3):
+                values[(i, j, k)] = "no_upset" if i == 0 else 10.0 + i + j + k
+    table = tables.QcritTable("A=0", 1, "opposing", "n", 1, 1, values)
+    library = tables.QcritLibrary("sg13g2_inv_1", axes, [table])
+
+    corner = playback.corner_from_environment(dict(ENVIRONMENT, SIGNOFF_CL="3.6f",
+                                                   SIGNOFF_VDD="1", SIGNOFF_TEMP="25"))
+    assert library.lookup("A=0", "opposing", corner["cl_ff"], corner["vdd"], corner["temp"]) == 13.0
+
+
+# ---------------------------------------------------------------------------
+# Direct log
+# ---------------------------------------------------------------------------
+
+HEAD = """\
+
+Circuit: * playback_qcrit.sp  direct critical charge of sg13g2_inv_1 at A=0, s_t=1 s_l=1
+
+Doing analysis at TEMP = -10.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+@pb op vout=8.249998e-01
+"""
+
+TRAN = "@pb tran reached=1.000000e-09 stop=1e-09\n"
+OPPOSING = "@pb strike toward=1 high=1 upsets_at_top=1 lower=1.19824e-14 upper=1.2e-14\n"
+REINFORCING = "@pb strike toward=-1 high=1 upsets_at_top=0 lower=1e-16 upper=2e-12\n"
+DONE = "@pb done\n"
+
+MEASURE = "extreme             =  1.226781e-01 at=  2.156000e-11\n"
+LOG = HEAD + (TRAN + MEASURE) * 3 + OPPOSING + TRAN + REINFORCING + DONE
+
+
+def test_read_direct():
+    direct = playback.read_direct(LOG, DECK)
+    assert sorted(direct) == ["opposing", "reinforcing"]
+    assert direct["opposing"] == (1, pytest.approx(12.0))
+    assert direct["reinforcing"] == (1, "no_upset")
+
+
+def test_read_direct_below_range():
+    opposing = "@pb strike toward=1 high=0 upsets_at_top=1 lower=1e-16 upper=1.0183e-16\n"
+    reinforcing = "@pb strike toward=-1 high=0 upsets_at_top=1 lower=3.1e-14 upper=3.12e-14\n"
+    direct = playback.read_direct(HEAD + TRAN + opposing + TRAN + reinforcing + DONE, DECK)
+    assert direct["opposing"] == (0, "below_range")
+    assert direct["reinforcing"] == (0, pytest.approx(31.2))
+
+
+@pytest.mark.parametrize("log, message", [
+    pytest.param(LOG.replace(MEASURE, "doAnalyses: TRAN:  Timestep too small; time = 2.1e-11, "
+                             "timestep = 1.25e-22: trouble with node \"y\"\n", 1),
+                 "Timestep too small", id="timestep"),
+    pytest.param(LOG.replace(DONE, ""), "incomplete", id="no-done"),
+    pytest.param(LOG.replace(TRAN, "@pb tran reached=4.375e-10 stop=1e-09\n", 1),
+                 "stopped at 4.375e-10", id="short-tran"),
+    pytest.param(LOG.replace(OPPOSING, ""), "incomplete", id="no-opposing"),
+    pytest.param(LOG.replace(REINFORCING, ""), "incomplete", id="no-reinforcing"),
+    pytest.param(LOG.replace(REINFORCING, OPPOSING), "reported twice", id="opposing-twice"),
+    pytest.param(LOG.replace(DONE, "@pb finished\n" + DONE), "unknown tag", id="unknown-tag"),
+])
+def test_bad_log_fails(log, message):
+    with pytest.raises(PlaybackError, match=message):
+        playback.read_direct(log, DECK)
+
+
+@pytest.mark.parametrize("log", [
+    pytest.param(LOG.replace(" upsets_at_top=1", ""), id="strike-without-field"),
+    pytest.param(LOG.replace("upper=1.2e-14", "upper=1.2x-14"), id="strike-unreadable"),
+    pytest.param(LOG.replace(" reached=1.000000e-09", "", 1), id="tran-without-field"),
+])
+def test_garbled_tag_line_fails(log):
+    with pytest.raises(PlaybackError):
+        playback.read_direct(log, DECK)
