@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import sys
 import time
 from pathlib import Path
@@ -13,6 +14,12 @@ from .measure import qcrit
 
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
+    if arguments.cells:
+        unknown = sorted(set(arguments.cells) - set(plan.cells))
+        if unknown:
+            raise conditions.ConditionError("%s not in the plan's cells %s"
+                                            % (", ".join(unknown), ", ".join(plan.cells)))
+        plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells if c in arguments.cells))
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
     start = time.monotonic()
@@ -35,6 +42,15 @@ def characterise(arguments):
     return 0
 
 
+def report(arguments):
+    from . import report as reporting
+    rows = reporting.read_playback(arguments.signoff)
+    print(reporting.format_report(rows))
+    for path in reporting.write_histograms(rows, arguments.out):
+        print("wrote %s" % path)
+    return 0
+
+
 def playback(arguments):
     from . import playback as bench
     return bench.main(arguments)
@@ -46,6 +62,7 @@ def main(argv=None):
 
     run = commands.add_parser("characterise", help="simulate and write the table models")
     run.add_argument("--sample", action="store_true", help="the fixed CI sample only")
+    run.add_argument("--cells", nargs="+", help="rebuild only these cells of the plan")
     run.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
     run.add_argument("--build", default="build", help="build folder")
     run.set_defaults(handler=characterise)
@@ -56,11 +73,16 @@ def main(argv=None):
     back.add_argument("--cells", nargs="+", required=True)
     back.set_defaults(handler=playback)
 
+    summary = commands.add_parser("report", help="playback error histograms")
+    summary.add_argument("--signoff", default="build/signoff/sample", help="signoff output folder")
+    summary.add_argument("--out", default="build/report", help="folder for the histograms")
+    summary.set_defaults(handler=report)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
     except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
-            conditions.ConditionError, qcrit.MeasureError) as error:
+            conditions.ConditionError, qcrit.MeasureError, RuntimeError) as error:
         print("wavestrike: %s" % error, file=sys.stderr)
         return 2
 

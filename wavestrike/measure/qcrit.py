@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import conditions, kit, spice
 
@@ -151,9 +152,9 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
 
 def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
     functions = kit.cell_functions(plan.cells, kit_name)
-    netlists = {cell: kit.subcircuit(cell, kit_name)
-                for cell in set(plan.cells) | {kit.LOAD_CELL}}
-    kit.write_netlists(sorted(netlists), build_root / "netlists", kit_name)
+    written = kit.write_netlists(sorted(set(plan.cells) | {kit.LOAD_CELL}),
+                                 Path(build_root) / "netlists", kit_name)
+    netlists = {cell: path.read_text() for cell, path in written.items()}
     planned = plan_decks(plan, functions, netlists)
     options = {} if stream is None else {"stream": stream}
     records = spice.run_decks([item[0] for item in planned], build_root, jobs,
