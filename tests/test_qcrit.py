@@ -155,3 +155,10 @@ def test_garbled_record_is_refused():
               "q_hi": "2", "cl": "2", "vdd": "1.2", "temp": "25"}
     with pytest.raises(qcrit.MeasureError, match="q_lo"):
         qcrit.interpret(record, "sg13g2_inv_1", "A=0", 1, 1, 1)
+
+
+def test_pin_missing_from_function_is_named():
+    text = kit.subcircuit("sg13g2_nand2_1")
+    function = kit.CellFunction("sg13g2_nand2_1", ("A",), "Y", "!A")
+    with pytest.raises(qcrit.MeasureError, match="port B of sg13g2_nand2_1"):
+        qcrit.fixture_lines(function, text, {"A": 0})

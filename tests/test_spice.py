@@ -28,6 +28,12 @@ def test_good_log_gives_its_points():
     points = spice.parse_log(GOOD_LOG)
     assert [p["flip"] for p in points] == ["1", "-1"]
     assert points[0]["q_hi"] == "19.45"
+    assert [p["transients"] for p in points] == ["1", "1"]
+
+
+def test_transients_are_counted_per_point():
+    log = GOOD_LOG.replace("@ws tran tend=1E-09 tstop=1e-09\n", "@ws tran tend=1E-09 tstop=1e-09\n" * 3, 1)
+    assert [p["transients"] for p in spice.parse_log(log)] == ["3", "1"]
 
 
 @pytest.mark.parametrize("bad, message", [
@@ -38,6 +44,7 @@ def test_good_log_gives_its_points():
     (GOOD_LOG.replace("@ws tran tend=1E-09", "@ws tran tend=4.2E-10", 1), "stopped at"),
     (GOOD_LOG.replace("@ws tran tend=1E-09", "@ws tran tend=x", 1), "end time unreadable"),
     (GOOD_LOG.replace("@ws point", "@ws pointt", 1), "unknown tag"),
+    (GOOD_LOG.replace("q_hi=19.45", "q_hi=19.45 transients=9"), "transient count"),
     (GOOD_LOG + "@ws tran tend=1E-09 tstop=1e-09\n", "follows the end mark"),
     (GOOD_LOG.replace("Circuit:", "doAnalyses: TRAN:  Timestep too small\nCircuit:"), "failure"),
     (GOOD_LOG.replace("Circuit:", "tran simulation(s) aborted\nCircuit:"), "failure"),

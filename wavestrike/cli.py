@@ -38,7 +38,8 @@ def characterise(arguments):
         where = "%s %s cl=%g vdd=%g temp=%g" % (least.vector, least.strike, least.cl, least.vdd,
                                                least.temp) if least else "-"
         print("%-16s %8d %8.3f %8.3f  %s" % (cell, len(cell_results), min(valued), max(valued), where))
-    print("%d points in %.1f s wall" % (len(results), time.monotonic() - start))
+    print("%d points, %d transients, in %.1f s wall"
+          % (len(results), sum(r.transients for r in results), time.monotonic() - start))
     return 0
 
 

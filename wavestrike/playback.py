@@ -211,7 +211,7 @@ def main(arguments, environment=None, stream=sys.stdout):
             text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
             jobs.append((cell, library, vector, s_t, s_l, name, text))
 
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_direct, corner["folder"] / job[5], job[6], job[5]) for job in jobs]
         directs = [future.result() for future in futures]

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import kit
 
-PARSER_VERSION = "wavestrike-log-1"
+PARSER_VERSION = "wavestrike-log-2"
 DECK_FOLDER = kit.PROJECT_ROOT / "decks"
 TAG = "@ws"
 
@@ -168,6 +168,7 @@ def parse_log(text, expected_failures=()):
     """Points of a deck log; any sign of a failed run voids the whole deck."""
     points = []
     ended = False
+    transients = 0
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if any(pattern in stripped for pattern in FAILURE_PATTERNS):
@@ -188,7 +189,12 @@ def parse_log(text, expected_failures=()):
                 raise DeckError("line %d: transient end time unreadable: %s" % (number, stripped))
             if reached < stop * (1 - 1e-6):
                 raise DeckError("line %d: transient stopped at %g s of %g s" % (number, reached, stop))
+            transients += 1
         elif tag == "point":
+            if "transients" in fields:
+                raise DeckError("line %d: a point may not set its own transient count" % number)
+            fields["transients"] = str(transients)
+            transients = 0
             points.append(fields)
         elif tag == "end":
             count = _number(fields.get("points", ""))
@@ -293,6 +299,10 @@ class Progress:
         self.stream.flush()
 
 
+def usable_cores():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
 def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
     """Records of every deck, in order; cached decks are not run again."""
     build_root = Path(build_root)
@@ -310,7 +320,7 @@ def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
 
     failures = []
     if pending:
-        jobs = jobs or os.cpu_count() or 1
+        jobs = jobs or usable_cores()
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {}
             for index in pending:

@@ -30,6 +30,7 @@ class QcritResult:
     temp: float           # C
     qcrit: float = None   # fC, upper end of the final bracket
     mark: str = None
+    transients: int = 0
 
     @property
     def key(self):
@@ -147,7 +148,8 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
     return QcritResult(cell=cell, vector=vector, state=state, strike=strike,
                        drain="n" if sign > 0 else "p", s_t=s_t, s_l=s_l,
                        cl=_float(record, "cl"), vdd=_float(record, "vdd"),
-                       temp=_float(record, "temp"), qcrit=value, mark=mark)
+                       temp=_float(record, "temp"), qcrit=value, mark=mark,
+                       transients=int(record.get("transients", 0)))
 
 
 def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
