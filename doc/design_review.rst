@@ -42,10 +42,11 @@ The serious findings and their fixes are listed in the following table.
        in ``wavestrike/conditions.py``). A fault's build rebuilds one cell.
        The CI budget of the architecture, section 11, is derived from measured
        times and must be measured again in step 1.
-     - ``wavestrike characterise --sample`` prints the wall time of the sample
-       build, and ``bench/session_vs_process.py`` reports the CPU seconds of a
-       critical-charge deck. The timing of each CI step, to be printed by
-       ``.ci/run``, is not written yet. Fault builds are not built yet, step 2.
+     - ``.ci/run`` prints the wall time of each step, and
+       ``wavestrike characterise --sample`` prints its point and transient
+       counts. The measured CI times on two cores are in the datasheet,
+       section 8. Each of the three critical-charge faults rebuilds
+       sg13g2_inv_1 alone.
    * - 2
      - A ``[[rebuilt]]`` entry could never pass, because signoff compares a
        committed file that is not Liberty with the rebuilt one word for word.
@@ -73,10 +74,11 @@ The serious findings and their fixes are listed in the following table.
        disagrees with the direct run scores a ratio of 10 in qcrit_error. The
        fault's patch goes where ``decks/qcrit.sp`` turns the operating point
        into a strike direction, so values and marks trade places.
-     - ``tests/test_qcrit.py`` (toward-rail strike recorded as
-       ``no_upset``) and the CI step ``signoff run signoff/sample.toml``, which
-       plays back both directions of every vector. The ``[[fault]]`` entry is
-       not built yet, step 2.
+     - The ``[[fault]]`` entry ``wrong_output_state`` of
+       ``signoff/sample.toml``, whose patch is
+       ``tests/faults/wrong_output_state.patch``. It is caught by qcrit_error
+       with a ratio of 10. ``tests/test_qcrit.py`` checks that the toward-rail
+       strike is recorded as ``no_upset``.
    * - 4
      - On the plateau of inv_1 (A = 0, 1.2 V, 25 °C, 2 fF) the generated
        width was 856, 1163 and 1733 ps at LET 20, 27 and 40, so interpolation
@@ -168,7 +170,7 @@ The minor findings and their fixes are listed in the following table.
      - minor
      - Every corner of ``signoff/sample.toml`` and of the limits file it
        includes has ``process = "tt"``.
-     - The CI step ``signoff run signoff/sample.toml``, at five corners.
+     - The CI step ``signoff run signoff/sample.toml``, at sixteen corners.
    * - 11
      - A non-inverting ideal delay line, used as the second simulation for
        propagated width, cannot catch a swapped output edge in an inverting
@@ -189,3 +191,87 @@ The minor findings and their fixes are listed in the following table.
      - ``signoff/library.toml`` plays back every size pair at each full run
        and release.
      - Not built yet, step 2.
+
+
+3 Second review
+===============
+
+A second reading of the architecture and the specification produced six cases,
+found by reasoning and not by simulation. Case 2 concerns critical charge and
+was run on the CI sample. The other five concern parts that are not built yet.
+Their rules are written into the reasons of their rows in ``signoff/pending``,
+where they stay until the part and its check exist. The cases are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Just above LET_TH the width grows as the square root of
+       (LET / LET_TH - 1). With 80 ps at twice LET_TH, linear interpolation
+       between 1 and 1.25 gives 10 ps at 1.0625 against 20 ps, 5 times the
+       2 ps bound.
+     - serious
+     - Near threshold, width is to be held against sqrt(LET / LET_TH - 1)
+       with simulated points close to 1, and played back at about 1.05 and
+       1.2 times LET_TH.
+     - Not built yet, step 3. Row ``scope:generated_width_threshold``.
+   * - 15
+     - The grid proof checks one axis at a time at half the bound, so errors
+       of 0.9% in VDD, TEMP and C_L of the same sign add to about 2.7%
+       against 2% at a cell centre such as 0.825 V, -7.5 °C and 3.5 fF. No
+       signoff corner lay below 0.90 V at low temperature.
+     - serious
+     - ``signoff/sample.toml`` adds a corner at the centre of every VDD and
+       TEMP grid cell of the sample (twelve corners, from 0.825 V and
+       -7.5 °C to 1.15 V and 75 °C), played back by signoff against the full
+       bound at C_L = 3.3 fF, which lies inside the 2 to 5 fF interval. The
+       midpoint checks along single axes are not built yet.
+     - The CI step ``signoff run signoff/sample.toml``. At 0.825 V, -7.5 °C
+       and 3.3 fF the worst qcrit_error_ratio was 0.18 (sg13g2_nand2_1,
+       A = 0, B = 0), and 0.29 over all sixteen corners, so the case does not
+       fail for critical charge (datasheet, section 5).
+   * - 16
+     - Rows are simulated at the same absolute LETs but looked up by
+       LET / LET_TH. With LET_TH of 1.7 at 1.10 V and 1.9 at 1.20 V, a query
+       at 1.15 V and LET 80 needs a normalised LET of 44.4, beyond the 42.1
+       that the 1.20 V row reaches, so a query inside the study range has no
+       data.
+     - serious
+     - Every row is to be simulated at one common set of normalised LETs,
+       from just above 1 to the largest that any query can need, above LET 80
+       where necessary.
+     - Not built yet, step 3. Row ``scope:generated_width_common_let``.
+   * - 17
+     - Where a 50 ps input is filtered and a 100 ps input passes, a query at
+       75 ps lies between a mark and a value and cannot be answered, and a
+       chained stage output below 50 ps is refused by the next stage.
+     - serious
+     - The least passing T_IN of each row is to be found by bisection, and
+       T_OUT tabulated from that threshold upwards, below 50 ps too, with
+       playback points near it.
+     - Not built yet, step 5. Row ``scope:propagated_width_threshold``.
+   * - 18
+     - Propagation tables are measured with 20 ps input edges only. Through
+       ten mux2_1 data inputs driven by 60 ps edges, 3 ps of width change a
+       stage that the table does not hold adds up to about 30 ps, or 15%.
+     - serious
+     - An input edge axis is to be added to the propagation tables, and the
+       output edge times stored and passed from stage to stage.
+     - Not built yet, steps 5 and 7. Row ``scope:propagated_width_edges``.
+   * - 19
+     - The chain filters any pulse shorter than the stage delay. In buf_4,
+       with 35 ps in each internal stage, a 60 ps pulse can pass while the
+       rule predicts none, and the count of filtered short pulses is then all
+       of them by construction.
+     - serious
+     - Filtering is to follow the measured propagation threshold, and the
+       count of filtered and passed short pulses is to come from the stage
+       outputs of the ngspice path run.
+     - Not built yet, step 7. Row ``scope:paths_filter_rule``.

@@ -58,32 +58,19 @@ def test_capacitor_node_matches_c_vdd_over_2(tmp_path, held_high):
 # Bracket limits
 # ---------------------------------------------------------------------------
 
-def test_threshold_just_below_upper_end_gives_a_value(tmp_path):
-    capacitance = 2 * 1990.0 / 1.2
-    result = by_strike(run_capnode(tmp_path, capacitance), "opposing")[0]
-    assert result.mark is None
-    assert result.qcrit == pytest.approx(1990.0, rel=0.01)
-
-
-def test_threshold_just_above_upper_end_gives_no_upset(tmp_path):
-    capacitance = 2 * 2010.0 / 1.2
-    result = by_strike(run_capnode(tmp_path, capacitance), "opposing")[0]
-    assert result.mark == qcrit.NO_UPSET
-    assert result.qcrit is None
-
-
-def test_threshold_just_above_lower_end_gives_a_value(tmp_path):
-    capacitance = 2 * 0.105 / 1.2
-    result = by_strike(run_capnode(tmp_path, capacitance), "opposing")[0]
-    assert result.mark is None
-    assert result.qcrit == pytest.approx(0.105, rel=0.01)
-
-
-def test_threshold_just_below_lower_end_is_marked(tmp_path):
-    capacitance = 2 * 0.095 / 1.2
-    result = by_strike(run_capnode(tmp_path, capacitance), "opposing")[0]
-    assert result.mark == qcrit.BELOW_RANGE
-    assert result.qcrit is None
+@pytest.mark.parametrize("threshold_fc, mark", [
+    (1990.0, None),
+    (2010.0, qcrit.NO_UPSET),
+    (0.105, None),
+    (0.095, qcrit.BELOW_RANGE),
+], ids=["below-upper-end", "above-upper-end", "above-lower-end", "below-lower-end"])
+def test_threshold_beside_each_bracket_end(tmp_path, threshold_fc, mark):
+    result = by_strike(run_capnode(tmp_path, 2 * threshold_fc / 1.2), "opposing")[0]
+    assert result.mark == mark
+    if mark is None:
+        assert result.qcrit == pytest.approx(threshold_fc, rel=0.01)
+    else:
+        assert result.qcrit is None
 
 
 def test_bisection_resolution_matches_step_count():

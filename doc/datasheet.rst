@@ -1,0 +1,397 @@
+====================
+wavestrike datasheet
+====================
+
+wavestrike measures how IHP SG13G2 combinational cells respond to particle
+strikes below nominal supply. Every figure below comes from the project's own
+ngspice 45 runs on the kit's transistor netlists (``sg13g2_stdcell.spice``),
+with the typical MOS corner (``mos_tt``), the kit's ``.spiceinit`` and
+``PDK=ihp-sg13g2``. The method follows the IHP workshop talk
+"Characterization and Modeling of SET Effects in Standard Combinational
+Cells", section 2. This edition covers critical charge on the CI sample.
+
+
+1 Critical charge
+=================
+
+The struck cell (the target) is placed with its inputs held at a static
+vector and its output node loaded by one sg13g2_inv_1 of size S_L and a wire
+capacitance C_L to ground. The target's size S_T and the load's size S_L are
+the device multiplier ``m`` of their instances. The output level is taken
+from an ngspice operating point at each condition and must agree with the
+cell's Liberty function, read through OpenSTA from the kit's typical Liberty.
+No table of that Liberty is read.
+
+The strike is the double-exponential current of the talk (section 2)::
+
+   I(t) = Q / (τ_f - τ_r) · (exp(-t/τ_f) - exp(-t/τ_r))
+
+It is placed at the output node. Two strikes are made at every vector and
+condition. The opposing strike pushes the node toward the other rail (charge
+collected at the drain of the off n-type device when the output is high, at
+the off p-type device when it is low). The reinforcing strike pushes it toward
+its own rail. Both are run in the same way, and the operating point alone
+decides which physical direction each one takes.
+
+Q_CRIT is found by bisection on the collected charge Q. The criterion is that
+the output crosses VDD/2 at any time of the transient. The upper bracket end
+(2000 fC) is run first. A strike that does not upset the node there is
+recorded as the mark ``no_upset`` and gets no value. Otherwise the bracket
+from 0.1 to 2000 fC is halved 14 times on a logarithmic scale, and the upper
+end of the final bracket is reported. A node that upsets at every step is
+recorded as ``below_range``. In every correct run the reinforcing strike
+gives ``no_upset``.
+
+
+2 Study settings
+================
+
+The settings of the critical-charge runs are listed in the following table.
+Each is held once in ``wavestrike/conditions.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Setting
+     - Value
+     - Note
+   * - τ_r, τ_f
+     - 5 ps, 50 ps
+     - rise and fall time constants of the strike
+   * - bracket
+     - 0.1 to 2000 fC
+     - upper end run first
+   * - bisection steps
+     - 14
+     - final bracket ratio 1.0006
+   * - transient
+     - 1 ns, 1 ps largest step
+     - one run per charge
+   * - criterion
+     - output crosses VDD/2
+     - minimum (output high) or maximum (output low) of the transient
+   * - load
+     - sg13g2_inv_1, m = S_L, plus C_L
+     -
+   * - process
+     - typical (``mos_tt``)
+     -
+   * - points per deck
+     - at most 200
+     - ``destroy all`` after every transient
+
+The study's axes and the grid of its table models are listed in the
+following table. The CI sample uses the part of the grid given in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 30 20
+
+   * - Axis
+     - Unit
+     - Range
+     - Library grid
+     - CI sample
+   * - VDD
+     - V
+     - 0.80 to 1.20
+     - 0.80 0.85 0.90 0.95 1.00 1.10 1.20
+     - all
+   * - TEMP
+     - °C
+     - -40 to 125
+     - -40 25 125
+     - all
+   * - C_L
+     - fF
+     - 0 to 10
+     - 0 2 5 10
+     - 2 5
+   * - S_T, S_L
+     -
+     - 1 to 4
+     - 1 2 4
+     - 1
+
+
+3 Table model
+=============
+
+Each cell's results are written to ``CELL.set``, one table for every vector,
+strike and size pair, over C_L, VDD and TEMP. A table holds values in fC or
+the marks. A query is interpolated multilinearly. A query whose weighted grid
+corners hold a mark returns that mark only when all of them hold it, and is
+refused when marks and values meet, because marks are never interpolated
+across. A query outside the grid is refused. The file holds no commit,
+command or date, so two builds of the same results are byte-identical.
+
+
+4 Sample figures
+================
+
+The CI sample contains sg13g2_inv_1 and sg13g2_nand2_1 at S_T = S_L = 1, on
+C_L of 2 and 5 fF and the whole VDD and TEMP grid, with every static vector
+and both strikes. That is 504 points, 252 of them bisections. The figures
+below were made by ``wavestrike characterise --sample`` in CI at commit
+5d6fc23 on 2026-12-19.
+
+The critical charge of the opposing strike at selected conditions is listed
+in the following table (C_L = 2 fF unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 8 8 12 12 12 12 12
+
+   * - Cell
+     - Vector
+     - Output
+     - Drain
+     - 1.20 V 25 °C (fC)
+     - 0.80 V 25 °C (fC)
+     - 0.80 V -40 °C (fC)
+     - 0.80 V 125 °C (fC)
+     - 1.20 V 25 °C 5 fF (fC)
+   * - sg13g2_inv_1
+     - A=0
+     - 1
+     - n
+     - 19.46
+     - 7.16
+     - 6.90
+     - 7.82
+     - 22.28
+   * - sg13g2_inv_1
+     - A=1
+     - 0
+     - p
+     - 24.01
+     - 7.75
+     - 7.16
+     - 8.30
+     - 27.04
+   * - sg13g2_nand2_1
+     - A=0 B=0
+     - 1
+     - n
+     - 33.18
+     - 11.38
+     - 10.92
+     - 12.52
+     - 36.29
+   * - sg13g2_nand2_1
+     - A=0 B=1
+     - 1
+     - n
+     - 20.30
+     - 7.67
+     - 7.40
+     - 8.34
+     - 23.08
+   * - sg13g2_nand2_1
+     - A=1 B=0
+     - 1
+     - n
+     - 20.55
+     - 7.69
+     - 7.42
+     - 8.38
+     - 23.31
+   * - sg13g2_nand2_1
+     - A=1 B=1
+     - 0
+     - p
+     - 17.20
+     - 6.12
+     - 5.73
+     - 6.53
+     - 19.83
+
+Over the whole sample grid, Q_CRIT of sg13g2_inv_1 lies between 6.90 and
+27.66 fC (84 values) and that of sg13g2_nand2_1 between 5.73 and 37.79 fC
+(168 values). The least value of each cell is found at 0.80 V, -40 °C and
+2 fF (inv_1 at A=0, nand2_1 at A=1 B=1). Every reinforcing strike gave
+``no_upset``. Q_CRIT rises with supply and load. At 0.80 V it rises with
+temperature, and at 1.20 V it falls slightly with temperature.
+
+
+5 Playback
+==========
+
+The table models are played back by ``signoff run signoff/sample.toml``. Its
+bench (``decks/playback_qcrit.sp``, run by ``wavestrike playback``) includes
+signoff's own model header and kit netlists, takes each direction from its
+own operating point, states the charge in coulombs, and finds Q_CRIT again by
+a 20-step bisection. It shares no code with characterisation other than the
+library reader. Each point is judged by::
+
+   qcrit_error_ratio = |Q_lib - Q_direct| / max(0.02 · Q_direct, 0.1 fC)
+
+which must not exceed 1. A mark that disagrees with the direct run scores 10.
+All corners lie off the grid in VDD and TEMP, and the load is 3.3 fF, off the
+C_L grid. The corners are the four of the specification's limits (cold_high
+1.15 V -10 °C, warm_mid 0.925 V 60 °C, hot_low 0.825 V 100 °C, edge 1.18 V
+118 °C) and the centres of the twelve VDD and TEMP grid cells of the sample.
+
+The results of the signoff run in CI at commit 5d6fc23 on 2026-12-19 are
+listed in the following table. Marks are counted among the points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 20 25
+
+   * - Cell
+     - Points
+     - Marks
+     - Worst ratio
+     - Worst at
+   * - sg13g2_inv_1
+     - 64
+     - 32
+     - 0.269
+     - 0.875 V 75 °C, A=1
+   * - sg13g2_nand2_1
+     - 128
+     - 64
+     - 0.290
+     - 1.05 V 75 °C, A=0 B=0
+
+Every mark agreed with its direct run. The worst error, 0.29 of the bound,
+is about 0.6% of Q_CRIT. ``wavestrike report`` draws the error histogram of
+each cell into ``build/report/`` and prints the counts.
+
+
+6 Independent checks
+====================
+
+The critical-charge figures are compared with a hand calculation or a second
+simulation at one point each, as listed in the following table. They are
+tests of ``make test`` and pass at commit 5d6fc23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Figure
+     - Second source
+     - Tolerance
+   * - Q_CRIT of a node with one capacitor C and no transistors, held high or low
+     - C · VDD / 2, at 0.8 and 1.2 V and C_L of 0 and 2 fF
+     - 1%
+   * - injected charge
+     - ``meas integ`` of the strike current against the requested 10 fC, with its sign for both directions
+     - 0.5%
+   * - Q_CRIT of sg13g2_inv_1, A=0, 1.20 V, 25 °C, 2 fF
+     - 19.45 fC from a second simulation during the design review (measured 19.46 fC)
+     - 2%
+   * - bracket ends
+     - capacitor nodes with thresholds 0.5% inside and outside each end
+     - value within 1%, or the mark
+   * - one session against one process a run
+     - the same 6 points both ways (section 7)
+     - equal at the bisection resolution
+
+
+7 Throughput
+============
+
+Each deck loads the models once and sweeps its points in one ngspice session.
+``bench/session_vs_process.py`` measures this against one ngspice process for
+every operating point and transient, on the same six points (sg13g2_inv_1,
+A=0, 2 fF, 25 °C, 0.8, 1.0 and 1.2 V, both strikes), pinned to one core. Both
+ways gave the same Q_CRIT at every point. The result of
+``bench/session_vs_process.py --repeat 3`` at commit 5d6fc23 on 2026-12-19 is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Way
+     - Points
+     - ngspice runs
+     - CPU (s)
+     - Points per CPU-second
+   * - one session
+     - 6
+     - 1
+     - 3.18
+     - 1.89
+   * - one process a run
+     - 6
+     - 51
+     - 9.38
+     - 0.64
+
+One session gives 2.95 times the points per CPU-second.
+
+
+8 CI
+====
+
+CI builds the sample, builds it again with a fresh cache and compares the
+two byte for byte, runs signoff with its three planted faults, and prints the
+pending list. The step times of ``.ci/run`` on two cores (``taskset -c 0,1``)
+at commit 5d6fc23 on 2026-12-19 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Step
+     - Wall time (s)
+     - Work
+   * - install
+     - 3
+     - Debian packages, checks for ngspice, OpenSTA, signoff and the PDK
+   * - setup
+     - 32
+     - ``make setup``
+   * - test
+     - 12
+     - ``make test``
+   * - sample
+     - 187
+     - 504 points, 18 decks
+   * - rebuild
+     - 178
+     - the sample again with its own cache, compared byte for byte
+   * - signoff
+     - 514
+     - playback at 16 corners (97 s) and three faults (416 s)
+   * - report
+     - 2
+     - histograms
+   * - total
+     - 928
+     - within the 60 minutes that CI is allowed
+
+The planted faults are listed in the following table with the figure by
+which signoff caught each in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Planted in
+     - Caught by qcrit_error
+   * - charge written in pC as fC
+     - the model writer (``wavestrike/tables.py``)
+     - 49.95 at warm_mid
+   * - strike placed on the wrong output state
+     - the step of ``decks/qcrit.sp`` that turns the output state into a direction
+     - 10 (marks and values trade places) at cold_high
+   * - restoring transistor's length doubled
+     - the netlist writer (``wavestrike/kit.py``), pull-up PMOS of sg13g2_inv_1
+     - 14.40 at edge
+
+
+9 Not built yet
+===============
+
+Generated and propagated pulse width, the additive models and their LUT
+files, the regressors, the path study, the other five cells, the size axes
+and C_L of 0 and 10 fF are not built yet. Each stands as a row of
+``signoff/pending`` with its reason, and CI prints that list.
