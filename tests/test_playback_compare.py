@@ -2,6 +2,8 @@
 # test_playback_compare.py  playback error ratio, corner and log reading
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from wavestrike import playback, tables
@@ -202,3 +204,46 @@ def test_bad_log_fails(log, message):
 def test_garbled_tag_line_fails(log):
     with pytest.raises(PlaybackError):
         playback.read_direct(log, DECK)
+
+
+# ---------------------------------------------------------------------------
+# One playback row
+# ---------------------------------------------------------------------------
+
+LIBRARY_FILE = Path(__file__).resolve().parent / "cases" / "tables" / "sg13g2_inv_1.set"
+NODE = {"name": "node", "cl_ff": 2.0, "vdd": 1.2, "temp": 25.0}
+
+
+def test_compare_on_a_node_by_hand():
+    library = tables.read_library(LIBRARY_FILE)
+    direct = {"opposing": (1, 19.0), "reinforcing": (1, "no_upset")}
+    row = playback.compare(library, "A=0", "opposing", 1, 1, NODE, direct)
+    assert float(row["ratio"]) == pytest.approx(abs(19.459 - 19.0) / (0.02 * 19.0), abs=1e-4)
+    row = playback.compare(library, "A=0", "reinforcing", 1, 1, NODE, direct)
+    assert float(row["ratio"]) == 0.0
+
+
+def test_compare_missing_table_scores_as_a_wrong_mark():
+    library = tables.read_library(LIBRARY_FILE)
+    library.tables = [t for t in library.tables if t.vector != "A=1"]
+    direct = {"opposing": (0, 24.0), "reinforcing": (0, "no_upset")}
+    for strike in ("opposing", "reinforcing"):
+        row = playback.compare(library, "A=1", strike, 1, 1, NODE, direct)
+        assert row["library_fc"] == "missing"
+        assert float(row["ratio"]) == playback.MARK_RATIO
+
+
+def test_compare_state_against_library_scores_as_a_wrong_mark():
+    library = tables.read_library(LIBRARY_FILE)
+    direct = {"opposing": (0, 19.459), "reinforcing": (0, "no_upset")}
+    for strike in ("opposing", "reinforcing"):
+        row = playback.compare(library, "A=0", strike, 1, 1, NODE, direct)
+        assert float(row["ratio"]) == playback.MARK_RATIO
+
+
+def test_compare_outside_grid_is_refused():
+    library = tables.read_library(LIBRARY_FILE)
+    direct = {"opposing": (1, 19.0), "reinforcing": (1, "no_upset")}
+    corner = dict(NODE, vdd=1.25)
+    with pytest.raises(tables.OutsideGrid):
+        playback.compare(library, "A=0", "opposing", 1, 1, corner, direct)

@@ -196,6 +196,31 @@ def error_ratio(library_value, direct_value):
     return abs(library_value - direct_value) / bound
 
 
+def compare(library, vector, strike, s_t, s_l, corner, direct):
+    """One playback row; a table the library lacks scores like a wrong mark."""
+    state, direct_value = direct[strike]
+    try:
+        table = library.table(vector, strike, s_t, s_l)
+        library_state = table.state
+        library_value = library.lookup(vector, strike, corner["cl_ff"], corner["vdd"],
+                                       corner["temp"], s_t, s_l)
+    except tables.MarkBoundary:
+        library_value = "mark_boundary"
+    except tables.OutsideGrid:
+        raise
+    except tables.TableError:
+        library_state, library_value = None, "missing"
+    ratio = error_ratio(library_value, direct_value)
+    if library_state != state:
+        ratio = MARK_RATIO
+    return {"corner": corner["name"], "cell": library.cell, "vector": vector, "strike": strike,
+            "s_t": s_t, "s_l": s_l, "cl_ff": "%g" % corner["cl_ff"], "vdd": "%g" % corner["vdd"],
+            "temp": "%g" % corner["temp"], "state_library": library_state, "state_direct": state,
+            "library_fc": library_value if isinstance(library_value, str) else "%.5g" % library_value,
+            "direct_fc": direct_value if isinstance(direct_value, str) else "%.5g" % direct_value,
+            "ratio": "%.4f" % ratio}
+
+
 def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(os.environ if environment is None else environment)
     functions = kit.cell_functions(arguments.cells)
@@ -205,37 +230,25 @@ def main(arguments, environment=None, stream=sys.stdout):
         if library.cell != cell:
             raise PlaybackError("%s.set describes %s" % (cell, library.cell))
         ports = kit.subcircuit_ports(kit.subcircuit(cell))
-        groups = sorted({(t.vector, t.s_t, t.s_l) for t in library.tables})
-        for vector, s_t, s_l in groups:
-            name = "%s-%s-st%d-sl%d" % (cell, vector.replace(" ", "_").replace("=", ""), s_t, s_l)
-            text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
-            jobs.append((cell, library, vector, s_t, s_l, name, text))
+
+        # every static vector of the function, whether or not the library holds it
+        sizes = sorted({(t.s_t, t.s_l) for t in library.tables})
+        for values, _ in kit.static_vectors(functions[cell]):
+            vector = kit.vector_name(values)
+            for s_t, s_l in sizes:
+                name = "%s-%s-st%d-sl%d" % (cell, vector.replace(" ", "_").replace("=", ""), s_t, s_l)
+                text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
+                jobs.append((library, vector, s_t, s_l, name, text))
 
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_direct, corner["folder"] / job[5], job[6], job[5]) for job in jobs]
+        futures = [pool.submit(run_direct, corner["folder"] / job[4], job[5], job[4]) for job in jobs]
         directs = [future.result() for future in futures]
 
     rows = []
-    for (cell, library, vector, s_t, s_l, name, _), direct in zip(jobs, directs):
+    for (library, vector, s_t, s_l, _, _), direct in zip(jobs, directs):
         for strike in ("opposing", "reinforcing"):
-            table = library.table(vector, strike, s_t, s_l)
-            state, direct_value = direct[strike]
-            try:
-                library_value = library.lookup(vector, strike, corner["cl_ff"], corner["vdd"],
-                                               corner["temp"], s_t, s_l)
-            except tables.MarkBoundary:
-                library_value = "mark_boundary"
-            ratio = error_ratio(library_value, direct_value)
-            if table.state != state:
-                ratio = MARK_RATIO
-            rows.append({"corner": corner["name"], "cell": cell, "vector": vector,
-                         "strike": strike, "s_t": s_t, "s_l": s_l, "cl_ff": "%g" % corner["cl_ff"],
-                         "vdd": "%g" % corner["vdd"], "temp": "%g" % corner["temp"],
-                         "state_library": table.state, "state_direct": state,
-                         "library_fc": library_value if isinstance(library_value, str) else "%.5g" % library_value,
-                         "direct_fc": direct_value if isinstance(direct_value, str) else "%.5g" % direct_value,
-                         "ratio": "%.4f" % ratio})
+            rows.append(compare(library, vector, strike, s_t, s_l, corner, direct))
 
     with open(corner["folder"] / "qcrit_playback.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
