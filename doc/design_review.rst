@@ -233,10 +233,11 @@ following table.
        -7.5 °C to 1.15 V and 75 °C), played back by signoff against the full
        bound at C_L = 3.3 fF, which lies inside the 2 to 5 fF interval. The
        midpoint checks along single axes are not built yet.
-     - The CI step ``signoff run signoff/sample.toml``. At 0.825 V, -7.5 °C
-       and 3.3 fF the worst qcrit_error_ratio was 0.18 (sg13g2_nand2_1,
-       A = 0, B = 0), and 0.29 over all sixteen corners, so the case does not
-       fail for critical charge (datasheet, section 5).
+     - The CI step ``signoff run signoff/sample.toml``. In its run in CI at
+       commit 5d6fc23 on 2026-12-19, the worst qcrit_error_ratio at 0.825 V,
+       -7.5 °C and 3.3 fF was 0.18 (sg13g2_nand2_1, A = 0, B = 0), and 0.29
+       over all sixteen corners, so the case does not fail for critical
+       charge (datasheet, section 5).
    * - 16
      - Rows are simulated at the same absolute LETs but looked up by
        LET / LET_TH. With LET_TH of 1.7 at 1.10 V and 1.9 at 1.20 V, a query

@@ -9,6 +9,8 @@ import time
 from pathlib import Path
 
 from . import conditions, kit, spice, tables
+from . import playback as playback_module
+from . import report as report_module
 from .measure import qcrit
 
 
@@ -33,28 +35,29 @@ def characterise(arguments):
     print("%-16s %8s %8s %8s  %s" % ("cell", "points", "least", "greatest", "least at"))
     for cell in plan.cells:
         cell_results = [r for r in results if r.cell == cell]
-        valued = [r.qcrit for r in cell_results if r.qcrit is not None]
         least = qcrit.least_qcrit(cell_results)
-        where = "%s %s cl=%g vdd=%g temp=%g" % (least.vector, least.strike, least.cl, least.vdd,
-                                               least.temp) if least else "-"
-        print("%-16s %8d %8.3f %8.3f  %s" % (cell, len(cell_results), min(valued), max(valued), where))
+        if least is None:
+            print("%-16s %8d %8s %8s  every point is a mark" % (cell, len(cell_results), "-", "-"))
+            continue
+        greatest = max(r.qcrit for r in cell_results if r.qcrit is not None)
+        print("%-16s %8d %8.3f %8.3f  %s %s cl=%g vdd=%g temp=%g"
+              % (cell, len(cell_results), least.qcrit, greatest, least.vector, least.strike,
+                 least.cl, least.vdd, least.temp))
     print("%d points, %d transients, in %.1f s wall"
           % (len(results), sum(r.transients for r in results), time.monotonic() - start))
     return 0
 
 
 def report(arguments):
-    from . import report as reporting
-    rows = reporting.read_playback(arguments.signoff)
-    print(reporting.format_report(rows))
-    for path in reporting.write_histograms(rows, arguments.out):
+    rows = report_module.read_playback(arguments.signoff)
+    print(report_module.format_report(rows))
+    for path in report_module.write_histograms(rows, arguments.out):
         print("wrote %s" % path)
     return 0
 
 
 def playback(arguments):
-    from . import playback as bench
-    return bench.main(arguments)
+    return playback_module.main(arguments)
 
 
 def main(argv=None):
@@ -83,7 +86,8 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
-            conditions.ConditionError, qcrit.MeasureError, RuntimeError) as error:
+            conditions.ConditionError, qcrit.MeasureError, playback_module.PlaybackError,
+            report_module.ReportError) as error:
         print("wavestrike: %s" % error, file=sys.stderr)
         return 2
 
