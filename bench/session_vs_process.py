@@ -77,7 +77,7 @@ class SingleRunner:
             "s_t":       S_T,
             "inputs":    inputs,
             "dut_nodes": nodes,
-            "load":      qcrit.load_line(S_L),
+            "load":      qcrit.load_lines(S_L),
             "cl":        "%g" % CL,
             "temp":      "%g" % TEMP,
             "tau_rise":  "%g" % conditions.TAU_RISE,
@@ -232,7 +232,7 @@ def main(argv=None):
     # fixture and deck
     cores = pin_one_core()
     function = kit.cell_functions([CELL])[CELL]
-    netlists = {cell: kit.subcircuit(cell) for cell in {CELL, kit.LOAD_CELL}}
+    netlists = {CELL: kit.subcircuit(CELL), kit.LOAD_SUBCIRCUIT: kit.load_netlist()}
     deck = qcrit.make_deck(CELL, function, netlists, VECTOR, S_T, S_L, (CL,), tuple(args.vdd), (TEMP,))
     state = function.evaluate(VECTOR)
     print(spice.ngspice_version())

@@ -17,7 +17,9 @@ Cells", section 2. This edition covers critical charge on the CI sample.
 The struck cell (the target) is placed with its inputs held at a static
 vector and its output node loaded by one sg13g2_inv_1 of size S_L and a wire
 capacitance C_L to ground. The target's size S_T and the load's size S_L are
-the device multiplier ``m`` of their instances. The output level is taken
+the device multiplier ``m`` of their instances. The load is the kit's
+sg13g2_inv_1 written under a name of its own (``ws_load_inv_1``) into a file
+of its own, so that an edit of the target's netlist never reaches it. The output level is taken
 from an ngspice operating point at each condition and must agree with the
 cell's Liberty function, read through OpenSTA from the kit's typical Liberty.
 No table of that Liberty is read.
@@ -47,7 +49,10 @@ gives ``no_upset``.
 ================
 
 The settings of the critical-charge runs are listed in the following table.
-Each is held once in ``wavestrike/conditions.py``.
+Each is held once in ``wavestrike/conditions.py``. τ_r, τ_f, the load cell and
+the criterion define the metric, so they are written into the header of every
+``CELL.set``, and the playback refuses a library whose settings differ from
+its own.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +131,17 @@ corners hold a mark returns that mark only when all of them hold it, and is
 refused when marks and values meet, because marks are never interpolated
 across. A query outside the grid is refused. The file holds no commit,
 command or date, so two builds of the same results are byte-identical.
+
+The reader refuses a file whose header lines (``format``, ``cell``,
+``metric``, ``setting`` and ``axis``) are missing, repeated or placed after
+the first table, an axis value that is not finite, and a table value that is
+neither a mark nor a finite positive charge.
+
+Where the least or greatest Q_CRIT of a cell is reported, ``below_range``
+ranks under every value and is printed as "< 0.1" fC, and an opposing
+``no_upset`` ranks above every value and is printed as "> 2000" fC. The
+reinforcing ``no_upset``, which every correct run gives, is passed over by
+the greatest.
 
 
 4 Sample figures
@@ -224,7 +240,11 @@ bench (``decks/playback_qcrit.sp``, run by ``wavestrike playback``) includes
 signoff's own model header and kit netlists, takes each direction from its
 own operating point, states the charge in coulombs, and finds Q_CRIT again by
 a 20-step bisection. It shares no code with characterisation other than the
-library reader. Each point is judged by::
+library reader. It takes the input pins from the ports of signoff's netlist,
+checks them against the inputs of the Liberty function, and plays back every
+combination of them at every size pair given on its command line. A vector
+or size pair for which the library holds no table scores 10, and a library
+made with other study settings is refused. Each point is judged by::
 
    qcrit_error_ratio = |Q_lib - Q_direct| / max(0.02 · Q_direct, 0.1 fC)
 
@@ -267,7 +287,7 @@ each cell into ``build/report/`` and prints the counts.
 
 The critical-charge figures are compared with a hand calculation or a second
 simulation at one point each, as listed in the following table. They are
-tests of ``make test`` and pass at commit 5d6fc23.
+tests of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -288,17 +308,15 @@ tests of ``make test`` and pass at commit 5d6fc23.
    * - bracket ends
      - capacitor nodes with thresholds 0.5% inside and outside each end
      - value within 1%, or the mark
-   * - one session against one process a run
-     - the same 6 points both ways (section 7)
-     - equal at the bisection resolution
 
 
 7 Throughput
 ============
 
 Each deck loads the models once and sweeps its points in one ngspice session.
-``bench/session_vs_process.py`` measures this against one ngspice process for
-every operating point and transient, on the same six points (sg13g2_inv_1,
+``bench/session_vs_process.py``, a bench run by hand and not a test, measures
+this against one ngspice process for every operating point and transient, on
+the same six points (sg13g2_inv_1,
 A=0, 2 fF, 25 °C, 0.8, 1.0 and 1.2 V, both strikes), pinned to one core. Both
 ways gave the same Q_CRIT at every point. The result of
 ``bench/session_vs_process.py --repeat 3`` at commit 5d6fc23 on 2026-12-19 is

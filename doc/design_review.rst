@@ -7,13 +7,16 @@ by reviewers who had only the specification and the architecture. Each
 reviewer looked for one kind of failure across the whole design (ordinary
 operation, limits, errors and mode changes, budgets) and reported only faults
 that could be shown with a concrete case, several of them with short ngspice 45
-runs on the IHP SG13G2 kit. Every finding led to a fix in the architecture.
-Each row below gives the failing case, its severity, the fix and the test or
-run that covers it. The project is at step 1 of the order of work (the
-architecture, section 13), which is critical charge on the CI sample of
-sg13g2_inv_1 and sg13g2_nand2_1. A row whose test belongs to a later step
-names that step. Cases that the review worked through and found to hold (the
-design review of the architecture, section 3) are not listed.
+runs on the IHP SG13G2 kit. Those runs and their figures are recorded in the
+design review of the architecture, section 1. The project has not repeated
+them, so the rows below describe each case without its figures, except where
+a row names a run of the project's own. Every finding led to a fix in the
+architecture. Each row gives the failing case, its severity, the fix and the
+test or run that covers it. The project has built critical charge on the CI
+sample of sg13g2_inv_1 and sg13g2_nand2_1 (the architecture, section 13,
+step 1). A row whose test belongs to a later step names that step. Cases that
+the review worked through and found to hold (the design review of the
+architecture, section 3) are not listed.
 
 
 1 Serious findings
@@ -32,10 +35,10 @@ The serious findings and their fixes are listed in the following table.
      - Covered by
    * - 1
      - The CI sample took the whole library grid of sg13g2_inv_1 and
-       sg13g2_nand2_1 (540 conditions, 3,240 Q_CRIT points at 1.7 to 2.2 s
-       each and 25,920 generated-width runs), and two fault copies rebuilt
-       all of it. CI needed about 373 CPU minutes, or 187 minutes on two
-       cores, against the limit of 60 minutes.
+       sg13g2_nand2_1 (540 conditions, 3,240 Q_CRIT points and 25,920
+       generated-width runs), and two fault copies rebuilt all of it. At the
+       point times that the review measured, CI needed about three times the
+       limit of 60 minutes on two cores.
      - serious
      - The sample is the two cells at S_T = S_L = 1 and C_L of 2 and 5 fF on
        the full VDD and TEMP grid, which takes 252 bisections (the sample plan
@@ -81,10 +84,10 @@ The serious findings and their fixes are listed in the following table.
        strike is recorded as ``no_upset``.
    * - 4
      - On the plateau of inv_1 (A = 0, 1.2 V, 25 °C, 2 fF) the generated
-       width was 856, 1163 and 1733 ps at LET 20, 27 and 40, so interpolation
-       in log LET was 6.3% off at LET 27, and at LET 3 it gave 76.1 ps against
-       89.5 ps direct (3.0 times the bound). VDD steps of 0.1 V were estimated
-       from measured restoring currents to miss by 6.4% at 0.85 V.
+       width grows in proportion to LET, so interpolation in log LET missed
+       the 5% bound between LET 20 and 40, and near the threshold it missed
+       by several times the bound. VDD steps of 0.1 V were estimated from the
+       restoring currents to miss the bound at 0.85 V.
      - serious
      - LET_TH is a table of its own, and width is interpolated linearly in
        LET / LET_TH. The VDD grid gains 0.85 and 0.95 V, which is in place in
@@ -94,11 +97,11 @@ The serious findings and their fixes are listed in the following table.
      - The midpoint checks in the grid report and generated_width_error at
        LET points near threshold and on the plateau are not built yet, step 3.
    * - 5
-     - With A0 = 0 and A1 = 1, mux2_1 pin S turns a 212.5 ps pulse into a
-       positive 240.6 ps output, and with A0 = 1 and A1 = 0 into a negative
-       185.4 ps output. A table keyed by pin and input polarity holds only one
-       of them, so a path sensitised the other way is 30% off with the wrong
-       polarity.
+     - With A0 = 0 and A1 = 1, mux2_1 pin S turns a positive input pulse
+       into a positive output pulse, and with A0 = 1 and A1 = 0 into a
+       negative one of another width. A table keyed by pin and input polarity
+       holds only one of them, so a path sensitised the other way is far off
+       with the wrong polarity.
      - serious
      - Tables and LUT columns are keyed by pin and side vector and record the
        output polarity. Paths are chained on that polarity, and playback
@@ -107,8 +110,8 @@ The serious findings and their fixes are listed in the following table.
    * - 6
      - A forced "Timestep too small" at step 4 of a 16-step bisection left a
        partial plot that ``meas`` read as no upset. The tagged line parsed and
-       ngspice exited with 0, so Q_CRIT came out as 26.27 fC against 19.45 fC
-       and was cached.
+       ngspice exited with 0, so a wrong Q_CRIT of sg13g2_inv_1 was reported
+       and cached.
      - serious
      - Every transient prints the end time it reached. ``wavestrike/spice.py``
        fails the whole deck when that time falls short of the stop time, on
@@ -120,10 +123,9 @@ The serious findings and their fixes are listed in the following table.
        and ``tests/test_ngspice_behaviour.py`` (partial plot of an aborted
        transient, with a short deck).
    * - 7
-     - Without ``destroy all``, 600 transients of 1.2 ns in one session took
-       ngspice to 80 MB, against 17.6 MB with it after each point. A deck
-       holding a whole cell would have needed about 8 GB, and eight workers
-       about 64 GB.
+     - Without ``destroy all``, every transient in one session keeps its
+       plot, so the memory of a deck holding a whole cell grows with its
+       point count, and eight such decks at once would not fit the machine.
      - serious
      - ``decks/qcrit.sp`` runs ``destroy all`` after every transient. A deck
        holds at most 200 points, and ``wavestrike/measure/qcrit.py`` refuses
@@ -163,8 +165,8 @@ The minor findings and their fixes are listed in the following table.
      - The bisection takes 14 halvings, which leave a ratio of 1.0006, far
        inside the 2% bound (``BISECTION_STEPS`` in
        ``wavestrike/conditions.py``).
-     - ``tests/test_qcrit.py`` (bisection limits, and inv_1 Q_CRIT of
-       19.45 fC at A = 0, 1.2 V and 25 °C within 2%).
+     - ``tests/test_qcrit.py`` (bisection limits, and inv_1 Q_CRIT at
+       A = 0, 1.2 V and 25 °C within 2% of a second simulation).
    * - 10
      - signoff refuses a corner that has no ``process`` key.
      - minor
@@ -276,3 +278,165 @@ following table.
        count of filtered and passed short pulses is to come from the stage
        outputs of the ngspice path run.
      - Not built yet, step 7. Row ``scope:paths_filter_rule``.
+
+
+4 Review of the generated-width plan
+====================================
+
+One reviewer with the specification and the architecture looked for faults
+in generated width and the library's sign-off before either was built, with
+short ngspice runs of a stand-in bias-dependent source. Its figures are in the
+design review of the architecture, section 4, and were not repeated here. The
+architecture was changed for each of the four findings, which are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The release budget counted critical charge only. With generated width
+       and the grid proof added at the plan's own unit costs, the first
+       release needed several times the two hours allowed on eight cores.
+     - serious
+     - Four cuts of the cost of a row, each taken only with a side-by-side
+       comparison over the sample: bisection runs stop at the first VDD/2
+       crossing, brackets start from the neighbouring row and are proved at
+       both ends, runs over 2 ns may take a 10 ps step, and the full run is
+       timed against the goal.
+     - Not built yet, steps 2 and 3. The full run's time is to go into the
+       datasheet.
+   * - 21
+     - One normalised-LET ceiling for the whole grid, set by the least LET_TH
+       of all rows, ran rows with a high LET_TH far beyond LET 80.
+     - serious
+     - Each row runs up to LET 80 over the least LET_TH among the rows that
+       share a grid cell with it.
+     - Not built yet, step 3 (a test that every corner row of an in-range
+       query holds its normalised LET).
+   * - 22
+     - Recounted with generated width, the sample's vector and size
+       combinations, sixteen playback corners and the fault rebuilds, CI
+       missed 60 minutes on two cores.
+     - serious
+     - Each fault's build starts from the sample's cache and rebuilds only
+       the metric its row judges, and the cuts of row 20 apply to the sample
+       and the benches.
+     - The fault builds of ``signoff/sample.toml`` rebuild one cell from the
+       sample's cache. CI's step times on two cores are in the datasheet,
+       section 8. Generated width is not built yet, step 3.
+   * - 23
+     - Playback at fixed LETs fails just above threshold by construction,
+       because the width grows as the square root of (LET / LET_TH - 1) and
+       a LET_TH error of a fraction of a percent moves it far past its bound
+       or turns it into "no SET".
+     - serious
+     - Playback points are placed in LET / LET_TH relative to the bench's
+       own direct LET_TH (1.02, 1.05, 1.15, 1.35 and 3) plus LET 70. Widths
+       below 1.1 form a class with twice the bound, and LET_TH is played back
+       as a figure of its own. The three rows are in the locked limits of
+       generated width.
+     - Not built yet, step 3 (the three spec rows in CI).
+
+
+5 First review of critical charge
+=================================
+
+Critical charge on the CI sample was read and probed in a copy of the project
+after it was built, and eight defects were shown, each with a case. Each was
+fixed at its cause, and each case is now a test or a fault run. The cases are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The least Q_CRIT of a cell skipped ``below_range``, so a cell that
+       upsets below 0.1 fC was summarised by its least value, or as "every
+       point is a mark". The greatest skipped an opposing ``no_upset``.
+     - serious
+     - ``below_range`` ranks under every value and is printed as "< 0.1", an
+       opposing ``no_upset`` ranks above every value and is printed as
+       "> 2000". A reinforcing ``no_upset``, the expected outcome, is passed
+       over by the greatest.
+     - ``tests/test_tables.py`` (least and greatest with marks, both orders)
+       and ``tests/test_cli.py`` (the summary, both orders).
+   * - 25
+     - A vector lost by the vector enumeration was lost by the playback too,
+       because both took their vectors from the same function. With the last
+       vector dropped, inv_1 A=1 and nand2_1 A=1 B=1 vanished from the
+       library and the playback, and signoff passed.
+     - serious
+     - The playback enumerates every combination of the input pins itself,
+       from the ports of signoff's netlist, checks them against the Liberty
+       inputs, and requires a table for each. The size pairs to be played
+       back are given on its command line.
+     - The ``[[fault]]`` entry ``vector_dropped`` of ``signoff/sample.toml``
+       (caught by qcrit_error with a ratio of 10, datasheet, section 8), and
+       ``tests/test_fault_patches.py`` (in a patched copy, characterisation
+       loses A=1 and the playback keeps it).
+   * - 26
+     - A second ``axis`` line in a ``CELL.set`` replaced the grid, so a query
+       at 0.9 V returned the value of 0.80 V, and ``nan``, ``inf`` and
+       negative values were read as charges.
+     - serious
+     - Every header line may appear once and only before the first table.
+       Axis values must be finite, and table values finite and positive.
+     - ``tests/test_tables.py`` (garbled cases: axis after a table, axis,
+       cell and setting repeated, nan, inf, negative and zero values).
+   * - 27
+     - The planted fault that doubles the restoring PMOS length of inv_1 also
+       doubled it in the load, which was the same subcircuit, so part of the
+       catch came from the load.
+     - serious
+     - The load is written by its own function as the renamed subcircuit
+       ``ws_load_inv_1``, and each deck includes it from its own file.
+     - ``tests/test_fault_patches.py`` (in a patched copy the target netlist
+       changes and the load does not) and the fault run
+       ``restoring_length_doubled``, whose build prints the digest of each
+       netlist (datasheet, section 8).
+   * - 28
+     - The error histogram left out every row whose direct value was a
+       mark, including disagreements that score 10.
+     - serious
+     - Only rows in which both sides hold the same mark are left out, and
+       the picture's title counts both.
+     - ``tests/test_report.py`` (mark disagreements are drawn).
+   * - 29
+     - The datasheet listed the session-against-process comparison as a test,
+       the README described a run of all seven cells that had never been
+       made, and this table quoted figures with no run behind them.
+     - minor
+     - The comparison is described as a bench run by hand and names its run,
+       the README says that the run of all seven cells has not been made,
+       and the rows of section 1 no longer quote the review's figures.
+     - The datasheet, section 7, the README and rows 1 and 4 to 7 above.
+   * - 30
+     - ``--jobs -1`` raised from the process pool, ``--jobs 0`` meant every
+       core, and a playback CSV without a ``cell`` column raised
+       ``KeyError``.
+     - minor
+     - Both are refused with a message.
+     - ``tests/test_cli.py`` and ``tests/test_report.py``.
+   * - 31
+     - The playback took τ_r, τ_f and the load cell from the same constants
+       as characterisation, so a wrong setting would have moved the library
+       and the direct runs alike and been hidden there. Only the test of
+       inv_1 against a second simulation would have caught a wrong τ_f.
+     - serious
+     - Each ``CELL.set`` states τ_r, τ_f, the load cell and the criterion,
+       and the playback refuses a library whose settings differ from its
+       own, which it holds apart from characterisation.
+     - ``tests/test_playback_compare.py`` (each setting changed in turn is
+       refused).

@@ -2,7 +2,10 @@
 # test_cli.py  command-line refusals
 # ---------------------------------------------------------------------------
 
+import pytest
+
 from wavestrike import cli
+from wavestrike.measure.qcrit import QcritResult
 
 
 def test_cell_outside_the_plan_is_refused(capsys):
@@ -13,3 +16,52 @@ def test_cell_outside_the_plan_is_refused(capsys):
 def test_report_without_playback_is_refused(tmp_path, capsys):
     assert cli.main(["report", "--signoff", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
     assert "no qcrit_playback.csv" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("jobs, message", [
+    ("-1", "needs at least one job, not -1"),
+    ("0", "needs at least one job, not 0"),
+    ("two", "'two' is not a whole number"),
+])
+def test_bad_job_count_is_refused(capsys, jobs, message):
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main(["characterise", "--sample", "--jobs", jobs])
+    assert exit_info.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_report_on_a_csv_without_cell_is_refused(tmp_path, capsys):
+    path = tmp_path / "spec" / "qcrit_playback" / "edge" / "qcrit_playback.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("corner,vector,strike,library_fc,direct_fc,ratio\nedge,A=0,opposing,1,1,0\n")
+    assert cli.main(["report", "--signoff", str(tmp_path), "--out", str(tmp_path / "out")]) == 2
+    assert "lacks the column cell" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Summary of the characterise command
+# ---------------------------------------------------------------------------
+
+def result(cell, qcrit=None, mark=None, strike="opposing", vdd=1.2):
+    return QcritResult(cell=cell, vector="A=0", state=1, strike=strike, drain="n", s_t=1, s_l=1,
+                       cl=2.0, vdd=vdd, temp=25.0, qcrit=qcrit, mark=mark)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_summary_ranks_marks_as_bounds(order):
+    results = [result("sg13g2_inv_1", mark="below_range", vdd=0.8),
+               result("sg13g2_inv_1", 6.9),
+               result("sg13g2_inv_1", mark="no_upset", strike="reinforcing"),
+               result("sg13g2_nand2_1", 5.7),
+               result("sg13g2_nand2_1", mark="no_upset")][::order]
+    lines = cli.summary_lines(["sg13g2_inv_1", "sg13g2_nand2_1"], results)
+    inverter = lines[1].split()
+    assert inverter[:7] == ["sg13g2_inv_1", "3", "<", "0.1", "6.900", "A=0", "opposing"]
+    assert "vdd=0.8" in lines[1]
+    nand = lines[2].split()
+    assert nand[:6] == ["sg13g2_nand2_1", "2", "5.700", ">", "2000", "A=0"]
+
+
+def test_summary_of_a_cell_without_points():
+    lines = cli.summary_lines(["sg13g2_inv_1"], [])
+    assert "no points" in lines[1]

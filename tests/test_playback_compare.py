@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wavestrike import playback, tables
+from wavestrike import kit, playback, tables
 from wavestrike.playback import PlaybackError
 
 DECK = "sg13g2_inv_1-A0-st1-sl1"
@@ -247,3 +247,117 @@ def test_compare_outside_grid_is_refused():
     corner = dict(NODE, vdd=1.25)
     with pytest.raises(tables.OutsideGrid):
         playback.compare(library, "A=0", "opposing", 1, 1, corner, direct)
+
+
+# ---------------------------------------------------------------------------
+# Own enumeration of input vectors
+# ---------------------------------------------------------------------------
+
+NETLIST = """\
+* two cells as signoff writes them
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+.ends
+.subckt sg13g2_mux2_1 X A0 A1
++ S VDD VSS
+XN0 X S VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+.ends
+"""
+
+
+def test_netlist_ports_in_port_order():
+    assert playback.netlist_ports(NETLIST, "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    assert playback.netlist_ports(NETLIST, "sg13g2_mux2_1") == ["X", "A0", "A1", "S", "VDD", "VSS"]
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(PlaybackError, match="no subcircuit sg13g2_nand2_1"):
+        playback.netlist_ports(NETLIST, "sg13g2_nand2_1")
+
+
+def test_every_combination_of_the_netlist_inputs():
+    function = kit.CellFunction("sg13g2_mux2_1", ("S", "A1", "A0"), "X", "(!S&A0)|(S&A1)")
+    pins = playback.input_pins("sg13g2_mux2_1", playback.netlist_ports(NETLIST, "sg13g2_mux2_1"),
+                               function)
+    assert pins == ["A0", "A1", "S"]
+    vectors = playback.every_vector(pins)
+    assert len(vectors) == 8
+    assert len({playback.name_vector(vector) for vector in vectors}) == 8
+    assert vectors[0] == {"A0": 0, "A1": 0, "S": 0}
+    assert vectors[-1] == {"A0": 1, "A1": 1, "S": 1}
+
+
+@pytest.mark.parametrize("function, message", [
+    (kit.CellFunction("sg13g2_inv_1", ("A", "B"), "Y", "!(A&B)"), "differ from the Liberty inputs"),
+    (kit.CellFunction("sg13g2_inv_1", (), "Y", "0"), "differ from the Liberty inputs"),
+    (kit.CellFunction("sg13g2_inv_1", ("A",), "Z", "!A"), "output Z is not a port"),
+])
+def test_netlist_and_liberty_pins_must_agree(function, message):
+    with pytest.raises(PlaybackError, match=message):
+        playback.input_pins("sg13g2_inv_1", playback.netlist_ports(NETLIST, "sg13g2_inv_1"), function)
+
+
+def test_vector_without_a_table_is_kept_for_playback():
+    library = tables.read_library(LIBRARY_FILE)
+    library.tables = [t for t in library.tables if t.vector != "A=1"]
+    vectors = playback.every_vector(["A"])
+    assert playback.library_vectors(library, vectors) == ["A=0", None]
+
+
+def test_library_vectors_match_in_any_pin_order():
+    library = tables.read_library(LIBRARY_FILE)
+    for table in library.tables:
+        table.vector = table.vector + " B=1"
+    vectors = playback.every_vector(["B", "A"])
+    assert playback.library_vectors(library, vectors) == [None, None, "A=0 B=1", "A=1 B=1"]
+
+
+@pytest.mark.parametrize("vector, message", [
+    ("A=0 C=1", "no combination"),
+    ("A=2", "unreadable"),
+    ("A=0 A=1", "unreadable"),
+])
+def test_stray_library_vector_fails(vector, message):
+    library = tables.read_library(LIBRARY_FILE)
+    library.tables[0].vector = vector
+    with pytest.raises(PlaybackError, match=message):
+        playback.library_vectors(library, playback.every_vector(["A"]))
+
+
+# ---------------------------------------------------------------------------
+# Study settings and size pairs
+# ---------------------------------------------------------------------------
+
+
+def test_library_with_the_playback_settings_is_accepted():
+    playback.check_settings(tables.read_library(LIBRARY_FILE))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("tau_fall", 46e-12),
+    ("tau_rise", 5.5e-12),
+    ("load", "sg13g2_inv_2"),
+    ("criterion", "vdd/3"),
+])
+def test_library_with_other_settings_is_refused(name, value):
+    library = tables.read_library(LIBRARY_FILE)
+    library.settings[name] = value
+    with pytest.raises(PlaybackError, match="made with %s = " % name):
+        playback.check_settings(library)
+
+
+def test_library_without_a_setting_is_refused():
+    library = tables.read_library(LIBRARY_FILE)
+    del library.settings["criterion"]
+    with pytest.raises(PlaybackError, match="no setting criterion"):
+        playback.check_settings(library)
+
+
+def test_size_pairs():
+    assert playback.parse_sizes(["1x1", "2x4"]) == [(1, 1), (2, 4)]
+
+
+@pytest.mark.parametrize("words", [["1-1"], ["x1"], ["1x1", "1x1"], ["2x4x1"]])
+def test_garbled_size_pairs_fail(words):
+    with pytest.raises(PlaybackError):
+        playback.parse_sizes(words)

@@ -149,3 +149,33 @@ def test_pin_missing_from_function_is_named():
     function = kit.CellFunction("sg13g2_nand2_1", ("A",), "Y", "!A")
     with pytest.raises(qcrit.MeasureError, match="port B of sg13g2_nand2_1"):
         qcrit.fixture_lines(function, text, {"A": 0})
+
+
+# ---------------------------------------------------------------------------
+# Load
+# ---------------------------------------------------------------------------
+
+def test_load_is_its_own_renamed_subcircuit():
+    function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
+    netlists = {"sg13g2_inv_1": kit.subcircuit("sg13g2_inv_1"),
+                kit.LOAD_SUBCIRCUIT: kit.load_netlist()}
+    deck = qcrit.make_deck("sg13g2_inv_1", function, netlists, {"A": 0}, 2, 4, (2.0,), (1.2,), (25.0,))
+
+    assert deck.files["cells.sp"] == kit.subcircuit("sg13g2_inv_1")
+    assert "\n.include load.sp\n" in deck.text
+    assert "\nxload load_out y vdd 0 %s m=4\n" % kit.LOAD_SUBCIRCUIT in deck.text
+    assert "\nxdut y in_a vdd 0 sg13g2_inv_1 m=2\n" in deck.text
+
+    load = deck.files["load.sp"].splitlines()
+    kit_load = kit.subcircuit(kit.LOAD_CELL).splitlines()
+    assert load[0] == ".subckt %s Y A VDD VSS" % kit.LOAD_SUBCIRCUIT
+    assert load[1:] == kit_load[1:]
+    assert "sg13g2_inv_1" not in deck.files["load.sp"]
+
+
+def test_deck_without_load_has_no_load_file():
+    text, function = capnode(1.0)
+    deck = qcrit.make_deck("ws_capnode", function, {"ws_capnode": text}, {"A": 0}, 1, 1,
+                           (0.0,), (1.2,), (25.0,), load=False)
+    assert sorted(deck.files) == ["cells.sp"]
+    assert "xload" not in deck.text

@@ -60,3 +60,40 @@ def test_garbled_ratio_fails(tmp_path):
     write_rows(tmp_path, "a", [row("a", "n/a")])
     with pytest.raises(report.ReportError, match="ratio"):
         report.read_playback(tmp_path)
+
+
+def test_mark_disagreements_are_drawn_and_equal_marks_are_not(tmp_path):
+    rows = [row("a", "0", direct="no_upset") | {"library_fc": "no_upset"},
+            row("a", "0", direct="below_range") | {"library_fc": "below_range"},
+            row("a", "10", direct="no_upset"),
+            row("a", "10", direct="12.5") | {"library_fc": "no_upset"},
+            row("a", "10", direct="no_upset") | {"library_fc": "below_range"},
+            row("a", "10", direct="no_upset") | {"library_fc": "missing"},
+            row("a", "0.2")]
+    write_rows(tmp_path, "a", rows)
+    rows = report.read_playback(tmp_path)
+    drawn = report.drawn_rows(rows, "sg13g2_inv_1")
+    assert [entry["ratio"] for entry in drawn] == [10.0, 10.0, 10.0, 10.0, 0.2]
+    entry = report.summary(rows)["sg13g2_inv_1"]
+    assert (entry["points"], entry["marks"], entry["drawn"]) == (7, 5, 5)
+
+
+@pytest.mark.parametrize("column", ["cell", "ratio", "direct_fc", "library_fc"])
+def test_csv_without_a_column_fails(tmp_path, column):
+    path = tmp_path / "spec" / "qcrit_playback" / "a" / "qcrit_playback.csv"
+    path.parent.mkdir(parents=True)
+    fields = [name for name in FIELDS if name != column]
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerow(row("a", "0.5"))
+    with pytest.raises(report.ReportError, match="lacks the column %s" % column):
+        report.read_playback(tmp_path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "spec" / "qcrit_playback" / "a" / "qcrit_playback.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(",".join(FIELDS) + "\na,sg13g2_inv_1,A=0,opposing,10.0\n")
+    with pytest.raises(report.ReportError, match="short or long row"):
+        report.read_playback(tmp_path)

@@ -170,7 +170,7 @@ def test_two_builds_are_byte_identical(tmp_path):
     texts = []
     for build in ("one", "two"):
         results = qcrit.measure(small_plan(), tmp_path / build, jobs=2, stream=io.StringIO())
-        library = tables.build(results)["sg13g2_inv_1"]
+        library = tables.build(results, conditions.qcrit_settings())["sg13g2_inv_1"]
         texts.append(tables.format_library(library))
     assert texts[0] == texts[1]
 

@@ -2,6 +2,7 @@
 # test_tables.py  table model interpolation, marks, text format
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import itertools
 import random
 import re
@@ -9,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from wavestrike import tables
-from wavestrike.measure.qcrit import QcritResult, least_qcrit
+from wavestrike import conditions, tables
+from wavestrike.measure.qcrit import (MeasureError, QcritResult, format_qcrit, greatest_qcrit,
+                                      least_qcrit)
 
 CASES = Path(__file__).parent / "cases" / "tables"
 INVERTER = CASES / "sg13g2_inv_1.set"
@@ -21,6 +23,7 @@ VDD = (0.8, 0.9, 1.2)
 TEMP = (-40.0, 25.0, 125.0)
 GRID = (CL, VDD, TEMP)
 NAMES = ["cl", "vdd", "temp"]
+SETTINGS = conditions.qcrit_settings()
 
 
 def charge(cl, vdd, temp):
@@ -227,7 +230,7 @@ def nand_results():
 
 
 def test_build_then_text_round_trip():
-    libraries = tables.build(nand_results())
+    libraries = tables.build(nand_results(), SETTINGS)
     assert list(libraries) == ["sg13g2_nand2_1"]
     library = libraries["sg13g2_nand2_1"]
     assert library.axes == (ROUND_CL, ROUND_VDD, ROUND_TEMP)
@@ -241,7 +244,7 @@ def test_build_then_text_round_trip():
 
 
 def test_write_then_read_round_trip(tmp_path):
-    library = tables.build(nand_results())["sg13g2_nand2_1"]
+    library = tables.build(nand_results(), SETTINGS)["sg13g2_nand2_1"]
     path = tables.write_library(library, tmp_path)
     assert path.name == "sg13g2_nand2_1.set"
     assert tables.read_library(path) == library
@@ -258,19 +261,19 @@ def test_case_file_round_trip():
 
 def test_format_is_deterministic():
     results = nand_results()
-    text = tables.format_library(tables.build(results)["sg13g2_nand2_1"])
-    assert tables.format_library(tables.build(results)["sg13g2_nand2_1"]) == text
+    text = tables.format_library(tables.build(results, SETTINGS)["sg13g2_nand2_1"])
+    assert tables.format_library(tables.build(results, SETTINGS)["sg13g2_nand2_1"]) == text
 
     random.Random(7).shuffle(results)
-    assert tables.format_library(tables.build(results)["sg13g2_nand2_1"]) == text
+    assert tables.format_library(tables.build(results, SETTINGS)["sg13g2_nand2_1"]) == text
 
 
 def test_format_holds_no_date_commit_or_command():
-    text = tables.format_library(tables.build(nand_results())["sg13g2_nand2_1"])
+    text = tables.format_library(tables.build(nand_results(), SETTINGS)["sg13g2_nand2_1"])
     assert not re.search(r"\d{4}-\d{2}-\d{2}|\d{1,2}:\d{2}", text)
     assert not re.search(r"commit|\b[0-9a-f]{7,40}\b|\.venv|wavestrike ", text, re.IGNORECASE)
 
-    keywords = {"format", "cell", "metric", "axis", "table", "end"}
+    keywords = {"format", "cell", "metric", "setting", "axis", "table", "end"}
     row = re.compile(r"  \S+ \S+ : \S+( \S+)*")
     for line in text.splitlines():
         if line.startswith("#"):
@@ -300,20 +303,48 @@ def without_last_end():
 
 GARBLED = [
     pytest.param(without_last_end(), r"no end", id="truncated"),
-    pytest.param(garbled(FIRST_ROW, "  2 0.8 : 6.8968 7.16018\n"), r"line 12: row holds 2 of 3 values",
+    pytest.param(garbled(FIRST_ROW, "  2 0.8 : 6.8968 7.16018\n"), r"line 16: row holds 2 of 3 values",
                  id="value-short"),
-    pytest.param(garbled("7.16018", "7.1x018"), r"line 12: unreadable value '7.1x018'", id="unreadable"),
-    pytest.param(garbled("format wavestrike-set 1", "format wavestrike-set 2"),
-                 r"line 4: format 'wavestrike-set 2' is not", id="format"),
-    pytest.param(garbled(FIRST_ROW, "  3 0.8 : 6.8968 7.16018 7.81606\n"), r"line 12: row 3 0.8 is not on the grid",
+    pytest.param(garbled("7.16018", "7.1x018"), r"line 16: unreadable value '7.1x018'", id="unreadable"),
+    pytest.param(garbled("format wavestrike-set 2", "format wavestrike-set 1"),
+                 r"line 4: format 'wavestrike-set 1' is not", id="format"),
+    pytest.param(garbled(FIRST_ROW, "  3 0.8 : 6.8968 7.16018 7.81606\n"), r"line 16: row 3 0.8 is not on the grid",
                  id="off-grid"),
-    pytest.param(garbled(FIRST_ROW, FIRST_ROW + FIRST_ROW), r"line 13: row repeated", id="repeated-row"),
+    pytest.param(garbled(FIRST_ROW, FIRST_ROW + FIRST_ROW), r"line 17: row repeated", id="repeated-row"),
     pytest.param(garbled("axis temp C -40 25 125\n", ""), r"ax[ie]s", id="missing-axis"),
     pytest.param(garbled("axis temp C -40 25 125\n", "").split("\ntable")[0], r"three axes are needed",
                  id="missing-axis-no-table"),
     pytest.param(garbled(FIRST_ROW, ""), r"holds 15 of 18 values", id="missing-row"),
     pytest.param(garbled("end\n", "end\n\n" + INVERTER.read_text().split("\n\n")[1] + "\n"),
                  r"second table", id="repeated-table"),
+    pytest.param(INVERTER.read_text() + "axis vdd V 0.9 1.1 1.15\n", r"axis line after the first table",
+                 id="axis-after-table"),
+    pytest.param(garbled("axis temp C", "axis vdd V 0.9 1.1 1.15\naxis temp C"),
+                 r"line 13: axis vdd repeated", id="axis-repeated"),
+    pytest.param(garbled("cell sg13g2_inv_1\n", "cell sg13g2_inv_1\ncell sg13g2_inv_2\n"),
+                 r"line 6: cell line repeated", id="cell-repeated"),
+    pytest.param(garbled("7.16018", "nan"), r"line 16: value 'nan' is not finite", id="nan"),
+    pytest.param(garbled("7.16018", "inf"), r"line 16: value 'inf' is not finite", id="inf"),
+    pytest.param(garbled("7.16018", "-7.16018"), r"line 16: charge '-7.16018' is not positive",
+                 id="negative"),
+    pytest.param(garbled("7.16018", "0"), r"line 16: charge '0' is not positive", id="zero"),
+    pytest.param(garbled("axis temp C -40 25 125", "axis temp C -40 nan 125"), r"not finite",
+                 id="axis-nan"),
+    pytest.param(garbled("axis vdd V 0.8 1 1.2", "axis vdd V 0.8 1 inf"), r"not finite",
+                 id="axis-inf"),
+    pytest.param(garbled("setting load sg13g2_inv_1\n", ""), r"study settings .* expected",
+                 id="setting-missing"),
+    pytest.param(garbled("setting load sg13g2_inv_1\n", "setting load sg13g2_inv_1\n" * 2),
+                 r"line 10: setting load repeated", id="setting-repeated"),
+    pytest.param(garbled("setting criterion", "setting strike_node y\nsetting criterion"),
+                 r"line 10: unknown setting 'strike_node'", id="setting-unknown"),
+    pytest.param(garbled("5e-11 s", "5e-11"), r"line 8: setting tau_fall needs a value in s",
+                 id="setting-no-unit"),
+    pytest.param(garbled("5e-11 s", "nan s"), r"line 8: value 'nan' is not finite", id="setting-nan"),
+    pytest.param(garbled("5e-11 s", "-5e-11 s"), r"line 8: setting tau_fall must be positive",
+                 id="setting-negative"),
+    pytest.param(garbled("setting tau_rise 5e-12 s\n", "") + "setting tau_rise 5e-12 s\n",
+                 r"setting line after the first table", id="setting-after-table"),
 ]
 
 
@@ -344,14 +375,14 @@ def test_build_lacking_a_grid_point_fails():
     results = nand_results()
     del results[5]
     with pytest.raises(tables.TableError, match=r"holds 11 of 12 grid points"):
-        tables.build(results)
+        tables.build(results, SETTINGS)
 
 
 def test_build_with_two_results_at_a_point_fails():
     results = nand_results()
     results.append(results[0])
     with pytest.raises(tables.TableError, match=r"two results"):
-        tables.build(results)
+        tables.build(results, SETTINGS)
 
 
 # ---------------------------------------------------------------------------
@@ -364,14 +395,53 @@ def result(qcrit=None, mark=None, temp=25.0):
                        s_t=1, s_l=1, cl=5.0, vdd=1.0, temp=temp, qcrit=qcrit, mark=mark)
 
 
-@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+ORDERS = pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+
+
+@ORDERS
 def test_least_qcrit_picks_the_least(order):
     low = result(9.75, temp=125.0)
     high = result(12.5, temp=-40.0)
-    results = [result(mark="no_upset"), low, result(mark="below_range"), high][::order]
+    results = [result(mark="no_upset"), low, high][::order]
     assert least_qcrit(results) is low
 
 
-def test_least_qcrit_of_marks_is_none():
-    assert least_qcrit([result(mark="no_upset"), result(mark="below_range")]) is None
+@ORDERS
+def test_below_range_is_under_every_value(order):
+    below = result(mark="below_range")
+    assert least_qcrit([below, result(6.9)][::order]) is below
+    assert least_qcrit([result(mark="no_upset"), below][::order]) is below
+    assert format_qcrit(below) == "< 0.1"
+
+
+@ORDERS
+def test_opposing_no_upset_is_above_every_value(order):
+    above = result(mark="no_upset")
+    assert greatest_qcrit([result(2.5), above, result(37.8)][::order]) is above
+    assert format_qcrit(above) == "> 2000"
+
+
+@ORDERS
+def test_greatest_qcrit_picks_the_greatest(order):
+    high = result(37.8, temp=-40.0)
+    results = [result(mark="below_range"), result(2.5), high][::order]
+    assert greatest_qcrit(results) is high
+    assert format_qcrit(high) == "37.800"
+
+
+@ORDERS
+def test_reinforcing_no_upset_is_passed_over_by_greatest(order):
+    reinforcing = dataclasses.replace(result(mark="no_upset"), strike="reinforcing", drain="p")
+    value = result(12.5)
+    assert greatest_qcrit([reinforcing, value][::order]) is value
+    assert greatest_qcrit([reinforcing]) is None
+
+
+def test_least_qcrit_of_nothing_is_none():
     assert least_qcrit([]) is None
+    assert greatest_qcrit([]) is None
+
+
+def test_result_without_value_or_mark_is_refused():
+    with pytest.raises(MeasureError, match="neither a value nor a mark"):
+        least_qcrit([result(), result(3.0)])

@@ -14,6 +14,23 @@ from . import report as report_module
 from .measure import qcrit
 
 
+def summary_lines(cells, results):
+    """Least and greatest critical charge of each cell, marks ranked as bounds."""
+    lines = ["%-16s %8s %10s %10s  %s" % ("cell", "points", "least", "greatest", "least at")]
+    for cell in cells:
+        cell_results = [r for r in results if r.cell == cell]
+        least = qcrit.least_qcrit(cell_results)
+        greatest = qcrit.greatest_qcrit(cell_results)
+        if least is None:
+            lines.append("%-16s %8d  no points" % (cell, 0))
+            continue
+        lines.append("%-16s %8d %10s %10s  %s %s cl=%g vdd=%g temp=%g"
+                     % (cell, len(cell_results), qcrit.format_qcrit(least),
+                        "-" if greatest is None else qcrit.format_qcrit(greatest),
+                        least.vector, least.strike, least.cl, least.vdd, least.temp))
+    return lines
+
+
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
     if arguments.cells:
@@ -26,23 +43,13 @@ def characterise(arguments):
     out = build_root / ("sample" if arguments.sample else "lib")
     start = time.monotonic()
     results = qcrit.measure(plan, build_root, arguments.jobs)
-    libraries = tables.build(results)
+    libraries = tables.build(results, conditions.qcrit_settings())
     for cell in plan.cells:
         path = tables.write_library(libraries[cell], out)
         print("wrote %s" % path)
 
-    # summary
-    print("%-16s %8s %8s %8s  %s" % ("cell", "points", "least", "greatest", "least at"))
-    for cell in plan.cells:
-        cell_results = [r for r in results if r.cell == cell]
-        least = qcrit.least_qcrit(cell_results)
-        if least is None:
-            print("%-16s %8d %8s %8s  every point is a mark" % (cell, len(cell_results), "-", "-"))
-            continue
-        greatest = max(r.qcrit for r in cell_results if r.qcrit is not None)
-        print("%-16s %8d %8.3f %8.3f  %s %s cl=%g vdd=%g temp=%g"
-              % (cell, len(cell_results), least.qcrit, greatest, least.vector, least.strike,
-                 least.cl, least.vdd, least.temp))
+    for line in summary_lines(plan.cells, results):
+        print(line)
     print("%d points, %d transients, in %.1f s wall"
           % (len(results), sum(r.transients for r in results), time.monotonic() - start))
     return 0
@@ -60,6 +67,16 @@ def playback(arguments):
     return playback_module.main(arguments)
 
 
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("%r is not a whole number" % text) from None
+    if value < 1:
+        raise argparse.ArgumentTypeError("needs at least one job, not %d" % value)
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wavestrike")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,7 +84,8 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="simulate and write the table models")
     run.add_argument("--sample", action="store_true", help="the fixed CI sample only")
     run.add_argument("--cells", nargs="+", help="rebuild only these cells of the plan")
-    run.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
+    run.add_argument("--jobs", type=job_count, default=None,
+                     help="parallel ngspice runs (default: one per usable core)")
     run.add_argument("--build", default="build", help="build folder")
     run.set_defaults(handler=characterise)
 
@@ -75,6 +93,7 @@ def main(argv=None):
     back.add_argument("metric", choices=["qcrit"])
     back.add_argument("--library", required=True, help="folder of CELL.set files")
     back.add_argument("--cells", nargs="+", required=True)
+    back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L, such as 1x1")
     back.set_defaults(handler=playback)
 
     summary = commands.add_parser("report", help="playback error histograms")

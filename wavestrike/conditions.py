@@ -18,6 +18,13 @@ BISECTION_STEPS = 14
 STRIKE_STOP = 1e-9         # s, transient length of one strike
 STRIKE_STEP = 1e-12        # s, also the largest internal step
 POINTS_PER_DECK = 200
+CRITERION = "vdd/2"        # upset when the struck output crosses VDD/2
+
+
+def qcrit_settings():
+    """Settings that define critical charge, as written into every CELL.set."""
+    return {"tau_rise": TAU_RISE, "tau_fall": TAU_FALL, "load": kit.LOAD_CELL,
+            "criterion": CRITERION}
 
 # ---------------------------------------------------------------------------
 # Axes

@@ -11,7 +11,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# The load is the kit's inverter under a name of its own, so that an edit of a
+# target's netlist never reaches the load.
 LOAD_CELL = "sg13g2_inv_1"
+LOAD_SUBCIRCUIT = "ws_load_inv_1"
 CELL_SET = (
     "sg13g2_inv_1",
     "sg13g2_nand2_1",
@@ -116,6 +120,27 @@ def write_netlists(cells, folder, kit=KIT):
     return written
 
 
+def load_netlist(kit=KIT):
+    """The load cell's subcircuit, renamed to LOAD_SUBCIRCUIT."""
+    text = subcircuit(LOAD_CELL, kit)
+    renamed, count = re.subn(r"^(\.subckt\s+)%s(?=\s)" % re.escape(LOAD_CELL),
+                             r"\g<1>%s" % LOAD_SUBCIRCUIT, text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise KitError("cannot rename the load cell %s" % LOAD_CELL)
+    renamed = re.sub(r"^(\.ends)\s+%s\b" % re.escape(LOAD_CELL), r"\g<1> %s" % LOAD_SUBCIRCUIT,
+                     renamed, flags=re.MULTILINE | re.IGNORECASE)
+    return renamed
+
+
+def write_load_netlist(folder, kit=KIT):
+    path = Path(folder) / ("%s.sp" % LOAD_SUBCIRCUIT)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = load_netlist(kit)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
 # ---------------------------------------------------------------------------
 # Cell functions from Liberty
 # ---------------------------------------------------------------------------
@@ -178,16 +203,6 @@ def static_vectors(function):
 
 def vector_name(values):
     return " ".join("%s=%d" % (pin, bit) for pin, bit in values.items())
-
-
-def parse_vector_name(name):
-    values = {}
-    for word in name.split():
-        pin, _, bit = word.partition("=")
-        if bit not in ("0", "1") or not pin:
-            raise ValueError("bad input vector %r" % name)
-        values[pin] = int(bit)
-    return values
 
 
 # ---------------------------------------------------------------------------

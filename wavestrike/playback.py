@@ -6,6 +6,8 @@
 
 import concurrent.futures
 import csv
+import itertools
+import math
 import os
 import re
 import shutil
@@ -13,7 +15,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import conditions, kit, tables
+from . import kit, tables
+
+# Study settings of the direct runs, held apart from characterisation; a
+# library made with other settings is refused.
+TAU_RISE = 5e-12              # s
+TAU_FALL = 50e-12             # s
+LOAD_CELL = "sg13g2_inv_1"
+CRITERION = "vdd/2"
+SETTINGS = {"tau_rise": TAU_RISE, "tau_fall": TAU_FALL, "load": LOAD_CELL, "criterion": CRITERION}
+SUPPLIES = ("VDD", "VSS")
 
 MARK_RATIO = 10.0
 BISECTION_STEPS = 20
@@ -63,6 +74,92 @@ def corner_from_environment(environment):
 
 
 # ---------------------------------------------------------------------------
+# Pins, vectors and settings
+# ---------------------------------------------------------------------------
+
+
+def netlist_ports(text, cell):
+    """Ports of cell's .subckt line in a SPICE netlist, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise PlaybackError("signoff's netlist holds no subcircuit %s" % cell)
+
+
+def input_pins(cell, ports, function):
+    """The netlist's input pins in port order; they must be the ones Liberty names."""
+    if function.output not in ports:
+        raise PlaybackError("%s: output %s is not a port of the netlist (%s)"
+                            % (cell, function.output, " ".join(ports)))
+    pins = [port for port in ports if port.upper() not in SUPPLIES and port != function.output]
+    if sorted(pins) != sorted(function.inputs):
+        raise PlaybackError("%s: netlist inputs %s differ from the Liberty inputs %s"
+                            % (cell, " ".join(pins), " ".join(function.inputs)))
+    return pins
+
+
+def every_vector(pins):
+    """Every combination of the input pins, the playback's own enumeration."""
+    return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+
+
+def name_vector(vector):
+    return " ".join("%s=%d" % (pin, bit) for pin, bit in vector.items())
+
+
+def read_vector(name):
+    vector = {}
+    for word in name.split():
+        pin, sign, bit = word.partition("=")
+        if not sign or not pin or bit not in ("0", "1") or pin in vector:
+            raise PlaybackError("library vector %r is unreadable" % name)
+        vector[pin] = int(bit)
+    return vector
+
+
+def library_vectors(library, vectors):
+    """Library vector name of each enumerated vector, None where it has no table."""
+    names = {}
+    for table in library.tables:
+        names[frozenset(read_vector(table.vector).items())] = table.vector
+    known = {frozenset(vector.items()) for vector in vectors}
+    stray = sorted(name for key, name in names.items() if key not in known)
+    if stray:
+        raise PlaybackError("%s: library vectors %s are no combination of the netlist's inputs"
+                            % (library.cell, ", ".join(stray)))
+    return [names.get(frozenset(vector.items())) for vector in vectors]
+
+
+def check_settings(library):
+    """The library's study settings must equal the playback's own."""
+    for name, own in SETTINGS.items():
+        if name not in library.settings:
+            raise PlaybackError("%s.set states no setting %s" % (library.cell, name))
+        value = library.settings[name]
+        if isinstance(own, str):
+            same = value == own
+        else:
+            same = not isinstance(value, str) and math.isclose(value, own, rel_tol=1e-6)
+        if not same:
+            raise PlaybackError("%s.set was made with %s = %s, the playback uses %s"
+                                % (library.cell, name, value, own))
+
+
+def parse_sizes(words):
+    sizes = []
+    for word in words:
+        match = re.fullmatch(r"(\d+)x(\d+)", word)
+        if match is None:
+            raise PlaybackError("size pair %r is not S_TxS_L" % word)
+        sizes.append((int(match.group(1)), int(match.group(2))))
+    if len(set(sizes)) != len(sizes):
+        raise PlaybackError("size pairs repeated: %s" % " ".join(words))
+    return sizes
+
+
+# ---------------------------------------------------------------------------
 # Direct runs
 # ---------------------------------------------------------------------------
 
@@ -86,16 +183,16 @@ def fixture(cell, inputs, output, ports, vector):
     return "\n".join(sources), " ".join(nodes)
 
 
-def render(cell, function, ports, vector_name, s_t, s_l, corner):
-    vector = kit.parse_vector_name(vector_name)
+def render(cell, function, ports, vector, s_t, s_l, corner):
     if sorted(vector) != sorted(function.inputs):
-        raise PlaybackError("%s: vector %s does not set the pins %s" % (cell, vector_name, function.inputs))
+        raise PlaybackError("%s: vector %s does not set the pins %s"
+                            % (cell, name_vector(vector), ", ".join(function.inputs)))
     sources, nodes = fixture(cell, function.inputs, function.output, ports, vector)
     values = {
-        "cell": cell, "vector": vector_name, "s_t": s_t, "s_l": s_l,
+        "cell": cell, "vector": name_vector(vector), "s_t": s_t, "s_l": s_l,
         "header": corner["header"], "netlist": corner["netlist"],
-        "inputs": sources, "dut_nodes": nodes, "load_cell": kit.LOAD_CELL,
-        "tau_rise": "%g" % conditions.TAU_RISE, "tau_fall": "%g" % conditions.TAU_FALL,
+        "inputs": sources, "dut_nodes": nodes, "load_cell": LOAD_CELL,
+        "tau_rise": "%g" % TAU_RISE, "tau_fall": "%g" % TAU_FALL,
         "charge_low": "%g" % CHARGE_LOW, "charge_high": "%g" % CHARGE_HIGH,
         "steps": BISECTION_STEPS + 1, "tstep": "%g" % TSTEP, "tstop": "%g" % TSTOP,
     }
@@ -223,22 +320,32 @@ def compare(library, vector, strike, s_t, s_l, corner, direct):
 
 def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(os.environ if environment is None else environment)
+    sizes = parse_sizes(arguments.sizes)
     functions = kit.cell_functions(arguments.cells)
+    if not corner["netlist"].is_file():
+        raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
+    netlist = corner["netlist"].read_text()
+    netlist_ports(netlist, LOAD_CELL)
     jobs = []
     for cell in arguments.cells:
         library = tables.read_library(Path(arguments.library) / ("%s.set" % cell))
         if library.cell != cell:
             raise PlaybackError("%s.set describes %s" % (cell, library.cell))
-        ports = kit.subcircuit_ports(kit.subcircuit(cell))
+        check_settings(library)
+        stray = sorted({(t.s_t, t.s_l) for t in library.tables} - set(sizes))
+        if stray:
+            raise PlaybackError("%s.set holds size pairs %s that the playback is not given"
+                                % (cell, ", ".join("%dx%d" % pair for pair in stray)))
 
-        # every static vector of the function, whether or not the library holds it
-        sizes = sorted({(t.s_t, t.s_l) for t in library.tables})
-        for values, _ in kit.static_vectors(functions[cell]):
-            vector = kit.vector_name(values)
+        # every input combination of signoff's netlist, whether or not the library holds it
+        ports = netlist_ports(netlist, cell)
+        vectors = every_vector(input_pins(cell, ports, functions[cell]))
+        for vector, library_name in zip(vectors, library_vectors(library, vectors)):
             for s_t, s_l in sizes:
-                name = "%s-%s-st%d-sl%d" % (cell, vector.replace(" ", "_").replace("=", ""), s_t, s_l)
+                own_name = name_vector(vector)
+                name = "%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""), s_t, s_l)
                 text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
-                jobs.append((library, vector, s_t, s_l, name, text))
+                jobs.append((library, library_name or own_name, s_t, s_l, name, text))
 
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -60,6 +60,10 @@ class Deck:
         return digest.hexdigest()
 
 
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def render(template_name, values):
     path = DECK_FOLDER / template_name
     if not path.is_file():
@@ -305,6 +309,10 @@ def usable_cores():
 
 def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
     """Records of every deck, in order; cached decks are not run again."""
+    if jobs is None:
+        jobs = usable_cores()
+    elif not isinstance(jobs, int) or jobs < 1:
+        raise DeckError("needs at least one parallel job, not %r" % (jobs,))
     build_root = Path(build_root)
     cache = Cache(build_root / "cache")
     results = [None] * len(decks)
@@ -320,7 +328,6 @@ def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
 
     failures = []
     if pending:
-        jobs = jobs or usable_cores()
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {}
             for index in pending:

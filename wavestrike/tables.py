@@ -3,12 +3,17 @@
 # ---------------------------------------------------------------------------
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-FORMAT = "wavestrike-set 1"
+FORMAT = "wavestrike-set 2"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
+
+# Study settings that define the metric; the playback refuses a library whose
+# settings differ from its own.  Numbers carry their unit, names none.
+SETTINGS = (("tau_rise", "s"), ("tau_fall", "s"), ("load", None), ("criterion", None))
 MARKS = ("no_upset", "below_range")
 KEY_FIELDS = ("vector", "state", "strike", "drain", "s_t", "s_l")
 
@@ -104,6 +109,7 @@ class QcritLibrary:
     cell: str
     axes: tuple                                    # cl, vdd, temp grids
     tables: list = field(default_factory=list)
+    settings: dict = field(default_factory=dict)   # name -> float or text
 
     def table(self, vector, strike, s_t=1, s_l=1):
         for table in self.tables:
@@ -121,8 +127,24 @@ def _grid(values):
     return tuple(sorted(set(values)))
 
 
-def build(results):
+def check_settings(settings):
+    names = [name for name, _ in SETTINGS]
+    if sorted(settings) != sorted(names):
+        raise TableError("study settings %s, expected %s" % (", ".join(sorted(settings)) or "none",
+                                                             ", ".join(names)))
+    for name, unit in SETTINGS:
+        value = settings[name]
+        if unit is None:
+            if not isinstance(value, str) or not re.fullmatch(r"\S+", value):
+                raise TableError("setting %s must be one word, not %r" % (name, value))
+        elif isinstance(value, str) or not math.isfinite(value) or value <= 0:
+            raise TableError("setting %s must be a finite positive number, not %r" % (name, value))
+    return settings
+
+
+def build(results, settings):
     """Table models, one library a cell, from critical-charge results."""
+    check_settings(settings)
     libraries = {}
     by_cell = {}
     for result in results:
@@ -149,7 +171,7 @@ def build(results):
                 raise TableError("%s %s holds %d of %d grid points"
                                  % (cell, key, len(table.values), expected))
         ordered = [tables[key] for key in sorted(tables)]
-        libraries[cell] = QcritLibrary(cell, axes, ordered)
+        libraries[cell] = QcritLibrary(cell, axes, ordered, dict(settings))
     return libraries
 
 
@@ -171,6 +193,13 @@ def format_library(library):
              "format %s" % FORMAT,
              "cell %s" % library.cell,
              "metric qcrit fC"]
+    check_settings(library.settings)
+    for name, unit in SETTINGS:
+        value = library.settings[name]
+        if unit is None:
+            lines.append("setting %s %s" % (name, value))
+        else:
+            lines.append("setting %s %s %s" % (name, _format_number(value), unit))
     for (name, unit), axis in zip(AXES, library.axes):
         lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
     for table in library.tables:
@@ -193,44 +222,85 @@ def write_library(library, folder):
     return path
 
 
-def _parse_value(text, where):
-    if text in MARKS:
-        return text
+def _parse_number(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise TableError("%s: unreadable value %r" % (where, text)) from None
+    if not math.isfinite(value):
+        raise TableError("%s: value %r is not finite" % (where, text))
+    return value
+
+
+def _parse_value(text, where):
+    """A table entry: a mark, or a finite positive charge."""
+    if text in MARKS:
+        return text
+    value = _parse_number(text, where)
+    if value <= 0:
+        raise TableError("%s: charge %r is not positive" % (where, text))
+    return value
+
+
+def _parse_setting(words, where):
+    units = dict(SETTINGS)
+    name = words[1] if len(words) > 1 else None
+    if name not in units:
+        raise TableError("%s: unknown setting %r" % (where, name))
+    if units[name] is None:
+        if len(words) != 3:
+            raise TableError("%s: bad setting line" % where)
+        return name, words[2]
+    if len(words) != 4 or words[3] != units[name]:
+        raise TableError("%s: setting %s needs a value in %s" % (where, name, units[name]))
+    value = _parse_number(words[2], where)
+    if value <= 0:
+        raise TableError("%s: setting %s must be positive" % (where, name))
+    return name, value
 
 
 def parse_library(text, source="library"):
-    cell = None
+    header = {}
     axes = {}
+    settings = {}
     tables = []
     table = None
-    seen_format = False
     for number, raw in enumerate(text.splitlines(), 1):
         where = "%s line %d" % (source, number)
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
         words = line.split()
-        if words[0] == "format":
-            if " ".join(words[1:]) != FORMAT:
-                raise TableError("%s: format %r is not %r" % (where, " ".join(words[1:]), FORMAT))
-            seen_format = True
-        elif words[0] == "cell" and len(words) == 2:
-            cell = words[1]
-        elif words[0] == "metric":
-            if words[1:] != ["qcrit", "fC"]:
-                raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
-        elif words[0] == "axis":
-            names = dict(AXES)
-            if len(words) < 4 or words[1] not in names or words[2] != names[words[1]]:
-                raise TableError("%s: bad axis line" % where)
-            grid = tuple(_parse_value(x, where) for x in words[3:])
-            if any(isinstance(x, str) for x in grid) or list(grid) != sorted(set(grid)):
-                raise TableError("%s: axis %s must rise strictly" % (where, words[1]))
-            axes[words[1]] = grid
+
+        # header, each line once and before the first table
+        if words[0] in ("format", "cell", "metric", "setting", "axis"):
+            if table is not None or tables:
+                raise TableError("%s: %s line after the first table" % (where, words[0]))
+            if words[0] == "setting":
+                name, value = _parse_setting(words, where)
+                if name in settings:
+                    raise TableError("%s: setting %s repeated" % (where, name))
+                settings[name] = value
+            elif words[0] == "axis":
+                names = dict(AXES)
+                if len(words) < 4 or words[1] not in names or words[2] != names[words[1]]:
+                    raise TableError("%s: bad axis line" % where)
+                if words[1] in axes:
+                    raise TableError("%s: axis %s repeated" % (where, words[1]))
+                grid = tuple(_parse_number(x, where) for x in words[3:])
+                if list(grid) != sorted(set(grid)):
+                    raise TableError("%s: axis %s must rise strictly" % (where, words[1]))
+                axes[words[1]] = grid
+            else:
+                if words[0] in header:
+                    raise TableError("%s: %s line repeated" % (where, words[0]))
+                header[words[0]] = words[1:]
+                if words[0] == "format" and " ".join(words[1:]) != FORMAT:
+                    raise TableError("%s: format %r is not %r" % (where, " ".join(words[1:]), FORMAT))
+                if words[0] == "cell" and len(words) != 2:
+                    raise TableError("%s: bad cell line" % where)
+                if words[0] == "metric" and words[1:] != ["qcrit", "fC"]:
+                    raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
         elif words[0] == "table":
             if table is not None:
                 raise TableError("%s: table inside a table" % where)
@@ -258,7 +328,7 @@ def parse_library(text, source="library"):
             missing = [name for name, _ in AXES if name not in axes]
             if missing:
                 raise TableError("%s: table row before the axis %s" % (where, ", ".join(missing)))
-            cl, vdd = _parse_value(match.group(1), where), _parse_value(match.group(2), where)
+            cl, vdd = _parse_number(match.group(1), where), _parse_number(match.group(2), where)
             row = [_parse_value(x, where) for x in match.group(3).split()]
             try:
                 i = axes["cl"].index(cl)
@@ -273,8 +343,13 @@ def parse_library(text, source="library"):
                 table.values[(i, j, k)] = value
     if table is not None:
         raise TableError("%s: last table has no end" % source)
-    if not seen_format or cell is None or len(axes) != len(AXES):
-        raise TableError("%s: header incomplete (format, cell and three axes are needed)" % source)
+    if sorted(header) != ["cell", "format", "metric"] or len(axes) != len(AXES):
+        raise TableError("%s: header incomplete (format, cell, metric and three axes are needed)"
+                         % source)
+    try:
+        check_settings(settings)
+    except TableError as error:
+        raise TableError("%s: %s" % (source, error)) from None
     grid = tuple(axes[name] for name, _ in AXES)
     expected = len(grid[0]) * len(grid[1]) * len(grid[2])
     for table in tables:
@@ -283,7 +358,7 @@ def parse_library(text, source="library"):
                              % (source, table.vector, table.strike, len(table.values), expected))
     if not tables:
         raise TableError("%s: no table" % source)
-    return QcritLibrary(cell, grid, tables)
+    return QcritLibrary(header["cell"][0], grid, tables, settings)
 
 
 def read_library(path):

@@ -62,8 +62,8 @@ def fixture_lines(function, netlist_text, vector):
     return "\n".join(inputs), " ".join(nodes)
 
 
-def load_line(s_l):
-    return "xload load_out y vdd 0 %s m=%d" % (kit.LOAD_CELL, s_l)
+def load_lines(s_l):
+    return ".include load.sp\nxload load_out y vdd 0 %s m=%d" % (kit.LOAD_SUBCIRCUIT, s_l)
 
 
 def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=True):
@@ -81,7 +81,7 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
         "tau_fall": "%g" % conditions.TAU_FALL,
         "inputs": inputs,
         "dut_nodes": nodes,
-        "load": load_line(s_l) if load else "* no load",
+        "load": load_lines(s_l) if load else "* no load",
         "cl_list": " ".join("%g" % value for value in cl),
         "vdd_list": " ".join("%g" % value for value in vdd),
         "temp_list": " ".join("%g" % value for value in temp),
@@ -91,12 +91,12 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
         "step": "%g" % conditions.STRIKE_STEP,
         "stop": "%g" % conditions.STRIKE_STOP,
     })
-    cells_text = netlists[cell]
-    if load and cell != kit.LOAD_CELL:
-        cells_text += netlists[kit.LOAD_CELL]
+    files = {"cells.sp": netlists[cell]}
+    if load:
+        files["load.sp"] = netlists[kit.LOAD_SUBCIRCUIT]
     name = "qcrit-%s-%s-st%d-sl%d" % (cell, kit.vector_name(vector).replace(" ", "_").replace("=", ""),
                                       s_t, s_l)
-    return spice.Deck(name=name, text=text, files={"cells.sp": cells_text}, points=points)
+    return spice.Deck(name=name, text=text, files=files, points=points)
 
 
 def plan_decks(plan, functions, netlists):
@@ -154,9 +154,12 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
 
 def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
     functions = kit.cell_functions(plan.cells, kit_name)
-    written = kit.write_netlists(sorted(set(plan.cells) | {kit.LOAD_CELL}),
-                                 Path(build_root) / "netlists", kit_name)
-    netlists = {cell: path.read_text() for cell, path in written.items()}
+    folder = Path(build_root) / "netlists"
+    written = kit.write_netlists(plan.cells, folder, kit_name)
+    written[kit.LOAD_SUBCIRCUIT] = kit.write_load_netlist(folder, kit_name)
+    netlists = {name: path.read_text() for name, path in written.items()}
+    for name in sorted(netlists):
+        print("netlist %-16s sha256 %s" % (name, spice.digest(netlists[name])[:16]))
     planned = plan_decks(plan, functions, netlists)
     options = {} if stream is None else {"stream": stream}
     records = spice.run_decks([item[0] for item in planned], build_root, jobs,
@@ -171,9 +174,48 @@ def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
     return results
 
 
+# ---------------------------------------------------------------------------
+# Worst cases
+# ---------------------------------------------------------------------------
+
+
+def _rank(result):
+    """below_range lies under every value and no_upset above every value."""
+    if result.mark == BELOW_RANGE:
+        return (0, 0.0)
+    if result.mark == NO_UPSET:
+        return (2, 0.0)
+    if result.qcrit is None:
+        raise MeasureError("result of %s at %s holds neither a value nor a mark"
+                           % (result.cell, result.vector))
+    return (1, result.qcrit)
+
+
 def least_qcrit(results):
-    """The least critical charge among results, skipping marks."""
-    valued = [result for result in results if result.qcrit is not None]
-    if not valued:
+    """The result with the least critical charge, marks ranked; None for no results."""
+    results = list(results)
+    if not results:
         return None
-    return min(valued, key=lambda result: result.qcrit)
+    return min(results, key=_rank)
+
+
+def greatest_qcrit(results):
+    """The result with the greatest critical charge, marks ranked.
+
+    A reinforcing strike that gives no_upset is the expected outcome and says
+    nothing about the cell, so it is passed over; an opposing no_upset ranks
+    above every value.
+    """
+    candidates = [r for r in results if not (r.strike == STRIKES[1] and r.mark == NO_UPSET)]
+    if not candidates:
+        return None
+    return max(candidates, key=_rank)
+
+
+def format_qcrit(result):
+    """Critical charge in fC as text, a mark as its bound."""
+    if result.mark == BELOW_RANGE:
+        return "< %g" % conditions.Q_LOW_FC
+    if result.mark == NO_UPSET:
+        return "> %g" % conditions.Q_HIGH_FC
+    return "%.3f" % result.qcrit

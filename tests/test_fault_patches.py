@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# test_fault_patches.py  planted faults reach only what they plant
+# ---------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from wavestrike import kit
+
+FAULTS = kit.PROJECT_ROOT / "tests" / "faults"
+
+
+def patched_copy(tmp_path, patch_name):
+    """A copy of the package, decks and scripts with one fault patch applied."""
+    copy = tmp_path / "project"
+    for folder in ("wavestrike", "decks", "sta"):
+        shutil.copytree(kit.PROJECT_ROOT / folder, copy / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    patch = (FAULTS / patch_name).read_text()
+    assert patch.splitlines()[0].startswith("Deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--forward", "--batch"], cwd=copy, input=patch,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def run_in(copy, script):
+    """JSON that script prints when run against the package in copy."""
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return json.loads(result.stdout.splitlines()[-1])
+
+
+NETLISTS = """
+import json, sys
+from wavestrike import kit
+written = kit.write_netlists(["sg13g2_inv_1", "sg13g2_nand2_1"], "netlists")
+written[kit.LOAD_SUBCIRCUIT] = kit.write_load_netlist("netlists")
+print(json.dumps({name: path.read_text() for name, path in written.items()}))
+"""
+
+
+def test_doubled_length_changes_the_target_and_not_the_load(tmp_path):
+    faulty = run_in(patched_copy(tmp_path, "restoring_length_doubled.patch"), NETLISTS)
+    clean = {"sg13g2_inv_1": kit.subcircuit("sg13g2_inv_1"),
+             "sg13g2_nand2_1": kit.subcircuit("sg13g2_nand2_1"),
+             kit.LOAD_SUBCIRCUIT: kit.load_netlist()}
+
+    assert faulty["sg13g2_inv_1"] != clean["sg13g2_inv_1"]
+    assert "l=260.00n" in faulty["sg13g2_inv_1"]
+    assert faulty[kit.LOAD_SUBCIRCUIT] == clean[kit.LOAD_SUBCIRCUIT]
+    assert "l=260.00n" not in faulty[kit.LOAD_SUBCIRCUIT]
+    assert faulty["sg13g2_nand2_1"] == clean["sg13g2_nand2_1"]
+
+
+VECTORS = """
+import json
+from wavestrike import kit, playback
+functions = kit.cell_functions(["sg13g2_inv_1", "sg13g2_nand2_1"])
+netlist = kit.stdcell_spice().read_text()
+out = {}
+for cell, function in functions.items():
+    pins = playback.input_pins(cell, playback.netlist_ports(netlist, cell), function)
+    out[cell] = {"characterised": [kit.vector_name(v) for v, _ in kit.static_vectors(function)],
+                 "played_back": [playback.name_vector(v) for v in playback.every_vector(pins)]}
+print(json.dumps(out))
+"""
+
+
+def test_dropped_vector_is_still_played_back(tmp_path):
+    faulty = run_in(patched_copy(tmp_path, "vector_dropped.patch"), VECTORS)
+    assert faulty["sg13g2_inv_1"]["characterised"] == ["A=0"]
+    assert faulty["sg13g2_inv_1"]["played_back"] == ["A=0", "A=1"]
+    assert faulty["sg13g2_nand2_1"]["characterised"] == ["A=0 B=0", "A=0 B=1", "A=1 B=0"]
+    assert faulty["sg13g2_nand2_1"]["played_back"] == ["A=0 B=0", "A=0 B=1", "A=1 B=0", "A=1 B=1"]
+
+
+@pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
+def test_every_patch_says_it_is_a_deliberate_bug(path):
+    assert path.read_text().startswith("Deliberate test bug")

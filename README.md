@@ -47,14 +47,17 @@ The following commands are provided.
 | Command | Result |
 |---|---|
 | `wavestrike characterise --sample` | the CI sample (sg13g2_inv_1 and sg13g2_nand2_1) in `build/sample/` |
-| `wavestrike characterise` | critical charge of all seven cells over the library grid in `build/lib/` |
+| `wavestrike characterise` | critical charge of all seven cells over the library grid in `build/lib/` (not run yet) |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners |
-| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run |
+| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench run by hand and not part of the tests |
+
+No library of all seven cells has been built yet, so the datasheet's figures are
+those of the CI sample.
 
 Simulation results are cached under `build/cache/` by a hash of the deck, its netlists,
 the kit's model files, the ngspice version and the parser version, so a second run
 reruns no deck and an interrupted run resumes. `--jobs N` sets the number of ngspice
-runs at once (default: one per core).
+runs at once (at least 1, default one per usable core).
 
 ## 4 Documents
 

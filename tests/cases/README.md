@@ -8,4 +8,4 @@ and are kept with their generators.
 | capnode.sp | capacitor-only node for the hand calculation of Q_CRIT | |
 | ngspice/*.sp | short decks, one for each ngspice behaviour the decks rely on | |
 | ngspice/aborted.log | ngspice's log of a transient that aborts at 300 ps | `ngspice -b` on ngspice/aborted_transient.sp, unchanged |
-| tables/sg13g2_inv_1.set | table model cut down to 2 × 3 × 3 points, four tables | `wavestrike characterise --sample`, trimmed to fewer rows |
+| tables/sg13g2_inv_1.set | table model cut down to 2 × 3 × 3 points, four tables | `wavestrike characterise --sample`, trimmed to fewer rows, with the format 2 header lines (`format`, `setting`) that the writer now gives |
