@@ -150,8 +150,10 @@ the greatest.
 The CI sample contains sg13g2_inv_1 and sg13g2_nand2_1 at S_T = S_L = 1, on
 C_L of 2 and 5 fF and the whole VDD and TEMP grid, with every static vector
 and both strikes. That is 504 points, 252 of them bisections. The figures
-below were made by ``wavestrike characterise --sample`` in CI at commit
-5d6fc23 on 2026-12-19.
+below were made by ``wavestrike characterise --sample`` in ``.ci/run`` on a
+clean clone of commit 857c2ed on 2026-12-20 (eight cores). Every value shown
+equals that of the run at commit 5d6fc23, made before the load was given a
+subcircuit of its own.
 
 The critical charge of the opposing strike at selected conditions is listed
 in the following table (C_L = 2 fF unless stated).
@@ -254,8 +256,9 @@ C_L grid. The corners are the four of the specification's limits (cold_high
 1.15 V -10 °C, warm_mid 0.925 V 60 °C, hot_low 0.825 V 100 °C, edge 1.18 V
 118 °C) and the centres of the twelve VDD and TEMP grid cells of the sample.
 
-The results of the signoff run in CI at commit 5d6fc23 on 2026-12-19 are
-listed in the following table. Marks are counted among the points.
+The results of ``signoff run signoff/sample.toml`` in ``.ci/run`` on a clean
+clone of commit 857c2ed on 2026-12-20 are listed in the following table, as
+printed by ``wavestrike report``. Marks are counted among the points.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +282,10 @@ listed in the following table. Marks are counted among the points.
 
 Every mark agreed with its direct run. The worst error, 0.29 of the bound,
 is about 0.6% of Q_CRIT. ``wavestrike report`` draws the error histogram of
-each cell into ``build/report/`` and prints the counts.
+each cell into ``build/report/`` and prints the counts. A row in which the
+library and the direct run hold the same mark carries no error and is left
+out of the picture, while a mark that disagrees is drawn at 10, and the
+picture's title counts both.
 
 
 6 Independent checks
@@ -316,9 +322,8 @@ tests of ``make test``.
 Each deck loads the models once and sweeps its points in one ngspice session.
 ``bench/session_vs_process.py``, a bench run by hand and not a test, measures
 this against one ngspice process for every operating point and transient, on
-the same six points (sg13g2_inv_1,
-A=0, 2 fF, 25 °C, 0.8, 1.0 and 1.2 V, both strikes), pinned to one core. Both
-ways gave the same Q_CRIT at every point. The result of
+the same six points (sg13g2_inv_1, A=0, 2 fF, 25 °C, 0.8, 1.0 and 1.2 V, both
+strikes), pinned to one core. Both ways gave the same Q_CRIT at every point. The result of
 ``bench/session_vs_process.py --repeat 3`` at commit 5d6fc23 on 2026-12-19 is
 listed in the following table.
 
@@ -349,44 +354,57 @@ One session gives 2.95 times the points per CPU-second.
 ====
 
 CI builds the sample, builds it again with a fresh cache and compares the
-two byte for byte, runs signoff with its three planted faults, and prints the
-pending list. The step times of ``.ci/run`` on two cores (``taskset -c 0,1``)
-at commit 5d6fc23 on 2026-12-19 are listed in the following table.
+two byte for byte, runs signoff with its four planted faults, and prints the
+pending list. The step times of ``.ci/run`` on a clean clone of commit
+857c2ed on 2026-12-20, with HOME empty, are listed in the following table,
+once pinned to two cores (``taskset -c 0,1``) and once on all eight. On
+eight cores the sample took 115 s, against 48 s in the run at commit 5d6fc23
+on 2026-12-19, although the decks differ only in the load's file. The cause
+was not measured, so times are best compared within one run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 20 15 15 50
 
    * - Step
-     - Wall time (s)
+     - Two cores (s)
+     - Eight cores (s)
      - Work
    * - install
-     - 3
+     - 4
+     - 7
      - Debian packages, checks for ngspice, OpenSTA, signoff and the PDK
    * - setup
-     - 32
+     - 42
+     - 48
      - ``make setup``
    * - test
-     - 12
+     - 19
+     - 22
      - ``make test``
    * - sample
-     - 187
+     - 345
+     - 115
      - 504 points, 18 decks
    * - rebuild
-     - 178
+     - 322
+     - 119
      - the sample again with its own cache, compared byte for byte
    * - signoff
-     - 514
-     - playback at 16 corners (97 s) and three faults (416 s)
+     - 1165
+     - 322
+     - playback at 16 corners (195 s and 52 s) and four faults (969 s and 269 s)
    * - report
+     - 2
      - 2
      - histograms
    * - total
-     - 928
-     - within the 60 minutes that CI is allowed
+     - 1899
+     - 635
+     - within the 60 minutes that CI is allowed on two cores
 
 The planted faults are listed in the following table with the figure by
-which signoff caught each in that run.
+which signoff caught each in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +421,19 @@ which signoff caught each in that run.
      - 10 (marks and values trade places) at cold_high
    * - restoring transistor's length doubled
      - the netlist writer (``wavestrike/kit.py``), pull-up PMOS of sg13g2_inv_1
-     - 14.40 at edge
+     - 15.55 at edge
+   * - a static vector dropped by the vector enumeration
+     - ``kit.static_vectors`` (``wavestrike/kit.py``), last vector of every cell
+     - 10 (the playback finds no table for inv_1 A=1) at cold_high
+
+The build of the doubled-length fault prints the digest of each netlist it
+writes. In both runs the target sg13g2_inv_1 changed (SHA-256 prefix
+269c76bbdf7ab58b to 3de2bdbca85de043) and the load ``ws_load_inv_1`` kept
+7fa3b20783a56d6b, so only the target changed. At edge and 3.3 fF the
+library of that fault gave 13.49 fC for inv_1 A=0 against 19.59 fC direct,
+and 22.88 fC for A=1, the value of the correct library, because the pull-up
+PMOS does not restore a low output. The same fault gave 14.40 at commit
+5d6fc23, where the load's PMOS was doubled too.
 
 
 9 Not built yet
