@@ -375,8 +375,8 @@ listed in the following table.
    * - 25
      - A vector lost by the vector enumeration was lost by the playback too,
        because both took their vectors from the same function. With the last
-       vector dropped, inv_1 A=1 and nand2_1 A=1 B=1 vanished from the
-       library and the playback, and signoff passed.
+       vector dropped, inv_1 A=1 and nand2_1 A=1 B=1 would vanish from the
+       library, and the playback would never look for them.
      - serious
      - The playback enumerates every combination of the input pins itself,
        from the ports of signoff's netlist, checks them against the Liberty
@@ -387,9 +387,11 @@ listed in the following table.
        ``tests/test_fault_patches.py`` (in a patched copy, characterisation
        loses A=1 and the playback keeps it).
    * - 26
-     - A second ``axis`` line in a ``CELL.set`` replaced the grid, so a query
-       at 0.9 V returned the value of 0.80 V, and ``nan``, ``inf`` and
-       negative values were read as charges.
+     - A second ``axis`` line in a ``CELL.set`` replaced the grid, and
+       ``nan``, ``inf`` and negative values were read as charges. With the
+       reader of commit ed3361f, run on 2026-12-20 on the inverter case file
+       with ``axis vdd V 0.9 1.1 1.15`` appended, a query at 0.9 V, 2 fF and
+       25 °C returned 7.16 fC, the value at 0.80 V.
      - serious
      - Every header line may appear once and only before the first table.
        Axis values must be finite, and table values finite and positive.
