@@ -39,6 +39,7 @@ foreach temp_v {{temp_list}}
   op
   let vout = v(y)
   let vhalf = $vdd_v / 2
+  set vhalf_v = "$&vhalf"
   set vout_v = "$&vout"
   if vout > vhalf
     set state = 1
@@ -46,6 +47,17 @@ foreach temp_v {{temp_list}}
     set state = 0
   end
   destroy all
+
+  * A transient may end at its first crossing of vhalf, because the upset is
+  * decided there; the log line names the crossing so the parser can tell that
+  * designed stop from an aborted run.
+  delete all
+  if $state = 1
+    set stop_field = "stop_below=$vhalf_v"
+  else
+    set stop_field = "stop_above=$vhalf_v"
+  end
+  {{stop_when}}
 
   * flip 1 strikes toward the other rail, flip -1 toward the node's own rail
   foreach flip 1 -1
@@ -65,7 +77,8 @@ foreach temp_v {{temp_list}}
     option temp = $temp_v
     tran {{step}} {{stop}}
     let tend = time[length(time) - 1]
-    echo "@ws tran tend=$&tend tstop={{stop}}"
+    let vend = v(y)[length(time) - 1]
+    echo "@ws tran tend=$&tend tstop={{stop}} vend=$&vend $stop_field"
     meas tran vlow min v(y)
     meas tran vhigh max v(y)
     let vhalf = $vdd_v / 2
@@ -87,9 +100,10 @@ foreach temp_v {{temp_list}}
         alterparam q = {$mid_v * 1e-15}
         reset
         option temp = $temp_v
-        tran {{step}} {{stop}}
+            tran {{step}} {{stop}}
         let tend = time[length(time) - 1]
-        echo "@ws tran tend=$&tend tstop={{stop}}"
+        let vend = v(y)[length(time) - 1]
+        echo "@ws tran tend=$&tend tstop={{stop}} vend=$&vend $stop_field"
         meas tran vlow min v(y)
         meas tran vhigh max v(y)
         let vhalf = $vdd_v / 2

@@ -353,11 +353,18 @@ def test_library_without_a_setting_is_refused():
         playback.check_settings(library)
 
 
-def test_size_pairs():
-    assert playback.parse_sizes(["1x1", "2x4"]) == [(1, 1), (2, 4)]
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 
 
-@pytest.mark.parametrize("words", [["1-1"], ["x1"], ["1x1", "1x1"], ["2x4x1"]])
+def test_size_pairs_of_every_cell_and_of_one():
+    sizes = playback.parse_sizes(["1x1", "sg13g2_inv_1:2x4"], CELLS)
+    assert sizes == {"sg13g2_inv_1": [(1, 1), (2, 4)], "sg13g2_nand2_1": [(1, 1)]}
+    assert playback.parse_sizes(["4x2"], CELLS)["sg13g2_nand2_1"] == [(4, 2)]
+
+
+@pytest.mark.parametrize("words", [["1-1"], ["x1"], ["1x1", "1x1"], ["2x4x1"],
+                                   ["1x1", "sg13g2_inv_1:1x1"], ["sg13g2_nor2_2:1x1"],
+                                   ["sg13g2_inv_1:"], [":1x1"]])
 def test_garbled_size_pairs_fail(words):
     with pytest.raises(PlaybackError):
-        playback.parse_sizes(words)
+        playback.parse_sizes(words, CELLS)

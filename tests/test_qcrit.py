@@ -73,9 +73,14 @@ def test_threshold_beside_each_bracket_end(tmp_path, threshold_fc, mark):
         assert result.qcrit is None
 
 
+def bracket_ratio(steps):
+    return (conditions.Q_HIGH_FC / conditions.Q_LOW_FC) ** (1 / 2 ** steps)
+
+
 def test_bisection_resolution_matches_step_count():
-    ratio = (conditions.Q_HIGH_FC / conditions.Q_LOW_FC) ** (1 / 2 ** conditions.BISECTION_STEPS)
-    assert ratio == pytest.approx(1.0006, abs=5e-5)
+    assert bracket_ratio(conditions.BISECTION_STEPS) == pytest.approx(1.00242, abs=5e-6)
+    assert bracket_ratio(conditions.BISECTION_STEPS) <= 1.0025
+    assert bracket_ratio(conditions.BISECTION_STEPS - 1) > 1.0025
 
 
 # ---------------------------------------------------------------------------

@@ -56,6 +56,36 @@ def test_garbled_or_failed_log_is_refused(bad, message):
         spice.parse_log(bad)
 
 
+EARLY = "@ws tran tend=3.9E-11 tstop=2.5e-10 vend=%s %s=0.6\n"
+
+
+@pytest.mark.parametrize("vend, level, accepted", [
+    ("0.5999", "stop_below", True),
+    ("0.6001", "stop_below", False),
+    ("0.6001", "stop_above", True),
+    ("0.5999", "stop_above", False),
+])
+def test_early_end_is_accepted_only_past_its_crossing(vend, level, accepted):
+    log = GOOD_LOG.replace("@ws tran tend=1E-09 tstop=1e-09\n", EARLY % (vend, level), 1)
+    if accepted:
+        assert [p["transients"] for p in spice.parse_log(log)] == ["1", "1"]
+    else:
+        with pytest.raises(spice.DeckError, match="short of a crossing"):
+            spice.parse_log(log)
+
+
+@pytest.mark.parametrize("line", [
+    "@ws tran tend=3.9E-11 tstop=2.5e-10 stop_below=0.6\n",
+    "@ws tran tend=3.9E-11 tstop=2.5e-10 vend=0.1\n",
+    "@ws tran tend=3.9E-11 tstop=2.5e-10 vend=0.1 stop_below=0.6 stop_above=0.6\n",
+    "@ws tran tend=3.9E-11 tstop=2.5e-10 vend=x stop_below=0.6\n",
+])
+def test_early_end_without_a_readable_crossing_is_refused(line):
+    log = GOOD_LOG.replace("@ws tran tend=1E-09 tstop=1e-09\n", line, 1)
+    with pytest.raises(spice.DeckError, match="short of a crossing"):
+        spice.parse_log(log)
+
+
 def test_expected_no_crossing_measure_may_fail():
     log = GOOD_LOG.replace("Circuit:", "meas tcross failed!\nCircuit:")
     assert len(spice.parse_log(log, expected_failures=("tcross",))) == 2
@@ -121,7 +151,7 @@ def test_template_needs_every_value():
 def test_template_refuses_unused_values():
     values = {name: "1" for name in (
         "cell", "vector", "s_t", "s_l", "tau_rise", "tau_fall", "inputs", "dut_nodes", "load",
-        "cl_list", "vdd_list", "temp_list", "q_low", "q_high", "steps", "step", "stop")}
+        "cl_list", "vdd_list", "temp_list", "q_low", "q_high", "steps", "step", "stop", "stop_when")}
     assert "{{" not in spice.render("qcrit.sp", values)
     values["spare"] = "1"
     with pytest.raises(spice.DeckError, match="no place for spare"):

@@ -93,7 +93,7 @@ def main(argv=None):
     back.add_argument("metric", choices=["qcrit"])
     back.add_argument("--library", required=True, help="folder of CELL.set files")
     back.add_argument("--cells", nargs="+", required=True)
-    back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L, such as 1x1")
+    back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one")
     back.set_defaults(handler=playback)
 
     summary = commands.add_parser("report", help="playback error histograms")

@@ -14,9 +14,10 @@ TAU_RISE = 5e-12           # s
 TAU_FALL = 50e-12          # s
 Q_LOW_FC = 0.1             # bisection bracket, fC
 Q_HIGH_FC = 2000.0
-BISECTION_STEPS = 14
-STRIKE_STOP = 1e-9         # s, transient length of one strike
+BISECTION_STEPS = 12       # final bracket ratio 1.0024
+STRIKE_STOP = 0.4e-9       # s, transient length of one strike
 STRIKE_STEP = 1e-12        # s, also the largest internal step
+STOP_AT_CROSSING = True    # a transient ends at its first VDD/2 crossing
 POINTS_PER_DECK = 200
 CRITERION = "vdd/2"        # upset when the struck output crosses VDD/2
 
@@ -74,10 +75,11 @@ def check(name, value):
 @dataclass(frozen=True)
 class QcritPlan:
     cells: tuple
-    sizes: tuple           # (s_t, s_l) pairs
+    sizes: tuple           # (s_t, s_l) pairs of every cell
     cl: tuple              # fF
     vdd: tuple             # V
     temp: tuple            # C
+    extra_sizes: tuple = ()    # (cell, (s_t, s_l)) pairs of one cell only
 
     def __post_init__(self):
         for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
@@ -87,20 +89,30 @@ class QcritPlan:
                 check(name, value)
             if list(values) != sorted(set(values)):
                 raise ConditionError("%s values must rise strictly: %s" % (name, values))
-        for s_t, s_l in self.sizes:
+        for s_t, s_l in self.sizes + tuple(pair for _, pair in self.extra_sizes):
             if s_t not in S_T.grid or s_l not in S_L.grid:
                 raise ConditionError("size pair (%s, %s) is not on the size grid" % (s_t, s_l))
         for cell in self.cells:
             if cell not in kit.CELL_SET:
                 raise ConditionError("cell %s is not in the study's cell set" % cell)
+        for cell, pair in self.extra_sizes:
+            if cell not in self.cells:
+                raise ConditionError("extra size pair for %s, which is not in the plan" % cell)
+            if pair in self.sizes:
+                raise ConditionError("size pair %s of %s is already common" % (pair, cell))
+
+    def sizes_of(self, cell):
+        return self.sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
 
 
+# inv_1 is also built at unequal target and load sizes, so that a swap shows
 SAMPLE = QcritPlan(
     cells=("sg13g2_inv_1", "sg13g2_nand2_1"),
     sizes=((1, 1),),
     cl=(2.0, 5.0),
     vdd=VDD.grid,
     temp=TEMP.grid,
+    extra_sizes=(("sg13g2_inv_1", (2, 4)),),
 )
 
 LIBRARY = QcritPlan(

@@ -147,15 +147,20 @@ def check_settings(library):
                                 % (library.cell, name, value, own))
 
 
-def parse_sizes(words):
-    sizes = []
+def parse_sizes(words, cells):
+    """Size pairs of each cell: SxL for every cell, CELL:SxL for one."""
+    sizes = {cell: [] for cell in cells}
     for word in words:
-        match = re.fullmatch(r"(\d+)x(\d+)", word)
+        match = re.fullmatch(r"(?:(\w+):)?(\d+)x(\d+)", word)
         if match is None:
-            raise PlaybackError("size pair %r is not S_TxS_L" % word)
-        sizes.append((int(match.group(1)), int(match.group(2))))
-    if len(set(sizes)) != len(sizes):
-        raise PlaybackError("size pairs repeated: %s" % " ".join(words))
+            raise PlaybackError("size pair %r is neither S_TxS_L nor CELL:S_TxS_L" % word)
+        owner, pair = match.group(1), (int(match.group(2)), int(match.group(3)))
+        if owner is not None and owner not in sizes:
+            raise PlaybackError("size pair %r names a cell that is not played back" % word)
+        for cell in ([owner] if owner else cells):
+            if pair in sizes[cell]:
+                raise PlaybackError("size pair %dx%d of %s given twice" % (pair + (cell,)))
+            sizes[cell].append(pair)
     return sizes
 
 
@@ -320,7 +325,7 @@ def compare(library, vector, strike, s_t, s_l, corner, direct):
 
 def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(os.environ if environment is None else environment)
-    sizes = parse_sizes(arguments.sizes)
+    sizes = parse_sizes(arguments.sizes, arguments.cells)
     functions = kit.cell_functions(arguments.cells)
     if not corner["netlist"].is_file():
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
@@ -332,7 +337,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         if library.cell != cell:
             raise PlaybackError("%s.set describes %s" % (cell, library.cell))
         check_settings(library)
-        stray = sorted({(t.s_t, t.s_l) for t in library.tables} - set(sizes))
+        stray = sorted({(t.s_t, t.s_l) for t in library.tables} - set(sizes[cell]))
         if stray:
             raise PlaybackError("%s.set holds size pairs %s that the playback is not given"
                                 % (cell, ", ".join("%dx%d" % pair for pair in stray)))
@@ -341,7 +346,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         ports = netlist_ports(netlist, cell)
         vectors = every_vector(input_pins(cell, ports, functions[cell]))
         for vector, library_name in zip(vectors, library_vectors(library, vectors)):
-            for s_t, s_l in sizes:
+            for s_t, s_l in sizes[cell]:
                 own_name = name_vector(vector)
                 name = "%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""), s_t, s_l)
                 text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)

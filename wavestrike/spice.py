@@ -168,6 +168,20 @@ def parse_tagged(line):
     return words[1], fields
 
 
+def crossed(fields):
+    """True where a transient's last value lies past its named stop level.
+
+    A deck that stops at the first crossing (ngspice's stop when) names the level
+    as stop_below or stop_above; only then may a transient end before its stop time.
+    """
+    end = _number(fields.get("vend", ""))
+    below = _number(fields.get("stop_below", ""))
+    above = _number(fields.get("stop_above", ""))
+    if end is None or (below is None) == (above is None):
+        return False
+    return end < below if below is not None else end > above
+
+
 def parse_log(text, expected_failures=()):
     """Points of a deck log; any sign of a failed run voids the whole deck."""
     points = []
@@ -191,8 +205,9 @@ def parse_log(text, expected_failures=()):
             stop = _number(fields.get("tstop", ""))
             if reached is None or stop is None:
                 raise DeckError("line %d: transient end time unreadable: %s" % (number, stripped))
-            if reached < stop * (1 - 1e-6):
-                raise DeckError("line %d: transient stopped at %g s of %g s" % (number, reached, stop))
+            if reached < stop * (1 - 1e-6) and not crossed(fields):
+                raise DeckError("line %d: transient stopped at %g s of %g s, short of a crossing"
+                                % (number, reached, stop))
             transients += 1
         elif tag == "point":
             if "transients" in fields:

@@ -66,6 +66,13 @@ def load_lines(s_l):
     return ".include load.sp\nxload load_out y vdd 0 %s m=%d" % (kit.LOAD_SUBCIRCUIT, s_l)
 
 
+STOP_WHEN = ("if $state = 1",
+             "    stop when v(y) < $vhalf_v",
+             "  else",
+             "    stop when v(y) > $vhalf_v",
+             "  end")
+
+
 def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=True):
     """One deck for a vector and size pair, sweeping cl, vdd and temp."""
     points = len(cl) * len(vdd) * len(temp) * len(STRIKES)
@@ -90,6 +97,8 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
         "steps": conditions.BISECTION_STEPS,
         "step": "%g" % conditions.STRIKE_STEP,
         "stop": "%g" % conditions.STRIKE_STOP,
+        "stop_when": ("\n  ".join(STOP_WHEN) if conditions.STOP_AT_CROSSING
+                      else "* every transient runs to its stop time"),
     })
     files = {"cells.sp": netlists[cell]}
     if load:
@@ -105,7 +114,7 @@ def plan_decks(plan, functions, netlists):
     for cell in plan.cells:
         function = functions[cell]
         for vector, state in kit.static_vectors(function):
-            for s_t, s_l in plan.sizes:
+            for s_t, s_l in plan.sizes_of(cell):
                 for temp in plan.temp:
                     deck = make_deck(cell, function, netlists, vector, s_t, s_l,
                                      plan.cl, plan.vdd, (temp,))
