@@ -50,14 +50,13 @@ foreach temp_v {{temp_list}}
 
   * A transient may end at its first crossing of vhalf, because the upset is
   * decided there; the log line names the crossing so the parser can tell that
-  * designed stop from an aborted run.
-  delete all
+  * designed stop from an aborted run.  reset drops the stop condition, so it
+  * is set again before every tran.
   if $state = 1
     set stop_field = "stop_below=$vhalf_v"
   else
     set stop_field = "stop_above=$vhalf_v"
   end
-  {{stop_when}}
 
   * flip 1 strikes toward the other rail, flip -1 toward the node's own rail
   foreach flip 1 -1
@@ -75,6 +74,7 @@ foreach temp_v {{temp_list}}
     alterparam q = {{q_high}}e-15
     reset
     option temp = $temp_v
+    {{stop_when}}
     tran {{step}} {{stop}}
     let tend = time[length(time) - 1]
     let vend = v(y)[length(time) - 1]
@@ -100,7 +100,8 @@ foreach temp_v {{temp_list}}
         alterparam q = {$mid_v * 1e-15}
         reset
         option temp = $temp_v
-            tran {{step}} {{stop}}
+        {{stop_when_inner}}
+        tran {{step}} {{stop}}
         let tend = time[length(time) - 1]
         let vend = v(y)[length(time) - 1]
         echo "@ws tran tend=$&tend tstop={{stop}} vend=$&vend $stop_field"

@@ -151,7 +151,7 @@ def test_template_needs_every_value():
 def test_template_refuses_unused_values():
     values = {name: "1" for name in (
         "cell", "vector", "s_t", "s_l", "tau_rise", "tau_fall", "inputs", "dut_nodes", "load",
-        "cl_list", "vdd_list", "temp_list", "q_low", "q_high", "steps", "step", "stop", "stop_when")}
+        "cl_list", "vdd_list", "temp_list", "q_low", "q_high", "steps", "step", "stop", "stop_when", "stop_when_inner")}
     assert "{{" not in spice.render("qcrit.sp", values)
     values["spare"] = "1"
     with pytest.raises(spice.DeckError, match="no place for spare"):

@@ -66,11 +66,18 @@ def load_lines(s_l):
     return ".include load.sp\nxload load_out y vdd 0 %s m=%d" % (kit.LOAD_SUBCIRCUIT, s_l)
 
 
-STOP_WHEN = ("if $state = 1",
-             "    stop when v(y) < $vhalf_v",
-             "  else",
-             "    stop when v(y) > $vhalf_v",
-             "  end")
+STOP_WHEN = ("delete all",
+             "if $state = 1",
+             "  stop when v(y) < $vhalf_v",
+             "else",
+             "  stop when v(y) > $vhalf_v",
+             "end")
+
+
+def stop_when(indent):
+    if not conditions.STOP_AT_CROSSING:
+        return "* every transient runs to its stop time"
+    return ("\n" + " " * indent).join(STOP_WHEN)
 
 
 def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=True):
@@ -97,8 +104,8 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
         "steps": conditions.BISECTION_STEPS,
         "step": "%g" % conditions.STRIKE_STEP,
         "stop": "%g" % conditions.STRIKE_STOP,
-        "stop_when": ("\n  ".join(STOP_WHEN) if conditions.STOP_AT_CROSSING
-                      else "* every transient runs to its stop time"),
+        "stop_when": stop_when(4),
+        "stop_when_inner": stop_when(8),
     })
     files = {"cells.sp": netlists[cell]}
     if load:
