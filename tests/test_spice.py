@@ -61,8 +61,10 @@ EARLY = "@ws tran tend=3.9E-11 tstop=2.5e-10 vend=%s %s=0.6\n"
 
 @pytest.mark.parametrize("vend, level, accepted", [
     ("0.5999", "stop_below", True),
+    ("0.6", "stop_below", True),
     ("0.6001", "stop_below", False),
     ("0.6001", "stop_above", True),
+    ("0.6", "stop_above", True),
     ("0.5999", "stop_above", False),
 ])
 def test_early_end_is_accepted_only_past_its_crossing(vend, level, accepted):

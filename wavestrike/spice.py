@@ -169,17 +169,19 @@ def parse_tagged(line):
 
 
 def crossed(fields):
-    """True where a transient's last value lies past its named stop level.
+    """True where a transient's last value lies at or past its named stop level.
 
     A deck that stops at the first crossing (ngspice's stop when) names the level
     as stop_below or stop_above; only then may a transient end before its stop time.
+    The echoed value is rounded to six digits, so a crossing by less than that
+    prints as the level itself.
     """
     end = _number(fields.get("vend", ""))
     below = _number(fields.get("stop_below", ""))
     above = _number(fields.get("stop_above", ""))
     if end is None or (below is None) == (above is None):
         return False
-    return end < below if below is not None else end > above
+    return end <= below if below is not None else end >= above
 
 
 def parse_log(text, expected_failures=()):
