@@ -4,11 +4,12 @@
 
 import argparse
 import dataclasses
+import resource
 import sys
 import time
 from pathlib import Path
 
-from . import conditions, kit, spice, tables
+from . import conditions, gridproof, kit, spice, tables
 from . import playback as playback_module
 from . import report as report_module
 from .measure import qcrit
@@ -31,6 +32,11 @@ def summary_lines(cells, results):
     return lines
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
     if arguments.cells:
@@ -42,16 +48,43 @@ def characterise(arguments):
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
     start = time.monotonic()
+    cpu = children_cpu()
     results = qcrit.measure(plan, build_root, arguments.jobs)
+    library_points = len(results)
+
+    # The sample is not proved, to hold CI's time; the library always is.
+    proofs = []
+    if not arguments.sample:
+        results, proofs = gridproof.prove(plan, results, build_root, arguments.jobs)
+        for path in gridproof.write_reports(proofs, build_root / "proof"):
+            print("wrote %s" % path)
+    missed = {proof.cell for proof in proofs if proof.verdict != "proved"}
+
     libraries = tables.build(results, conditions.qcrit_settings())
     for cell in plan.cells:
-        path = tables.write_library(libraries[cell], out)
+        path = out / ("%s.set" % cell)
+        if cell in missed:
+            path.unlink(missing_ok=True)
+            print("left out %s: its grid proof missed" % cell)
+            continue
+        tables.write_library(libraries[cell], out)
         print("wrote %s" % path)
 
     for line in summary_lines(plan.cells, results):
         print(line)
-    print("%d points, %d transients, in %.1f s wall"
-          % (len(results), sum(r.transients for r in results), time.monotonic() - start))
+    for row in gridproof.summary_rows(proofs):
+        print("grid proof %-16s %-7s %5d checks %2d splits worst %s at %s"
+              % (row["cell"], row["verdict"], row["points_checked"], row["splits"],
+                 row["worst_ratio"], row["worst_at"]))
+    wall = time.monotonic() - start
+    cpu = children_cpu() - cpu
+    proof_points = sum(proof.checked for proof in proofs)
+    print("%d points, %d transients, %.1f s wall, %.1f s CPU, %.2f points per CPU-second"
+          % (len(results), sum(r.transients for r in results), wall, cpu,
+             len(results) / cpu if cpu > 0 else float("nan")))
+    if proofs:
+        print("%d points on the library grid, %d added by splits, %d checked by the proof"
+              % (library_points, len(results) - library_points, proof_points))
     return 0
 
 
@@ -106,6 +139,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
             conditions.ConditionError, qcrit.MeasureError, playback_module.PlaybackError,
+            gridproof.ProofError,
             report_module.ReportError) as error:
         print("wavestrike: %s" % error, file=sys.stderr)
         return 2

@@ -115,6 +115,37 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
     return spice.Deck(name=name, text=text, files=files, points=points)
 
 
+def grid_decks(cell, function, netlists, vector, state, s_t, s_l, cl, vdd, temp):
+    """Jobs covering the product cl x vdd x temp, one deck a temperature."""
+    jobs = []
+    for value in temp:
+        deck = make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, (value,))
+        jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+    return jobs
+
+
+def added_decks(cell, function, netlists, vector, state, s_t, s_l, old, new):
+    """Jobs covering the points of grid new that grid old lacks.
+
+    Decks of the old grid keep their text, so a refined grid reruns only the
+    points that it adds.
+    """
+    (cl, vdd, temp), (cl_new, vdd_new, temp_new) = old, new
+    if not (set(cl) <= set(cl_new) and set(vdd) <= set(vdd_new) and set(temp) <= set(temp_new)):
+        raise MeasureError("refined grid of %s drops points of the grid before it" % cell)
+    jobs = []
+    for part in ((_added(cl, cl_new), vdd_new, temp_new),
+                 (cl, _added(vdd, vdd_new), temp_new),
+                 (cl, vdd, _added(temp, temp_new))):
+        if all(part):
+            jobs += grid_decks(cell, function, netlists, vector, state, s_t, s_l, *part)
+    return jobs
+
+
+def _added(old, new):
+    return tuple(value for value in new if value not in old)
+
+
 def plan_decks(plan, functions, netlists):
     """Decks of a plan, each with the cell, vector and expected state it measures."""
     jobs = []
@@ -122,10 +153,8 @@ def plan_decks(plan, functions, netlists):
         function = functions[cell]
         for vector, state in kit.static_vectors(function):
             for s_t, s_l in plan.sizes_of(cell):
-                for temp in plan.temp:
-                    deck = make_deck(cell, function, netlists, vector, s_t, s_l,
-                                     plan.cl, plan.vdd, (temp,))
-                    jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+                jobs += grid_decks(cell, function, netlists, vector, state, s_t, s_l,
+                                   plan.cl, plan.vdd, plan.temp)
     return jobs
 
 
@@ -168,18 +197,23 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
                        transients=int(record.get("transients", 0)))
 
 
-def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
-    functions = kit.cell_functions(plan.cells, kit_name)
+def prepare(cells, build_root, kit_name=kit.KIT):
+    """Functions and netlists of the cells and the load, written to the build."""
+    functions = kit.cell_functions(cells, kit_name)
     folder = Path(build_root) / "netlists"
-    written = kit.write_netlists(plan.cells, folder, kit_name)
+    written = kit.write_netlists(cells, folder, kit_name)
     written[kit.LOAD_SUBCIRCUIT] = kit.write_load_netlist(folder, kit_name)
     netlists = {name: path.read_text() for name, path in written.items()}
     for name in sorted(netlists):
         print("netlist %-16s sha256 %s" % (name, spice.digest(netlists[name])[:16]))
-    planned = plan_decks(plan, functions, netlists)
+    return functions, netlists
+
+
+def run_jobs(planned, build_root, jobs=None, label="qcrit", stream=None):
+    """Results of planned decks, every record checked against its deck."""
     options = {} if stream is None else {"stream": stream}
     records = spice.run_decks([item[0] for item in planned], build_root, jobs,
-                              label="qcrit", **options)
+                              label=label, **options)
     results = []
     for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
         if len(deck_records) != deck.points:
@@ -188,6 +222,11 @@ def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
         for record in deck_records:
             results.append(interpret(record, cell, vector, state, s_t, s_l))
     return results
+
+
+def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
+    functions, netlists = prepare(plan.cells, build_root, kit_name)
+    return run_jobs(plan_decks(plan, functions, netlists), build_root, jobs, stream=stream)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,340 @@
+# ---------------------------------------------------------------------------
+# gridproof.py  library grid proved by direct runs at midpoints
+# ---------------------------------------------------------------------------
+
+import csv
+import itertools
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import conditions, kit, tables
+from .measure import qcrit
+
+ERROR_SHARE = 0.02          # bound of the metric: 2 % of the direct value
+ERROR_FLOOR_FC = 0.1        # or 0.1 fC, whichever is larger
+SPLIT_RATIO = 0.5           # a midpoint past half the bound splits its interval
+MAX_SPLITS = 2              # splits of one interval, counted from the library grid
+MARK_RATIO = 10.0           # a mark that disagrees, or a query between mark and value
+AXIS_NAMES = ("cl", "vdd", "temp")
+NOMINAL = (conditions.CL.nominal, conditions.VDD.nominal, conditions.TEMP.nominal)
+CENTRE_SIZES = ((1, 1),)    # size pairs whose grid-cell centres are checked too
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Check:
+    cell: str
+    vector: str
+    strike: str
+    s_t: int
+    s_l: int
+    kind: str               # cl, vdd or temp for a line check, centre for a cell centre
+    point: tuple            # cl, vdd, temp
+    intervals: tuple        # (axis index, low, high) of every interval the point tests
+    library: object         # fC or mark
+    direct: object          # fC or mark
+    ratio: float
+
+
+@dataclass
+class CellProof:
+    cell: str
+    grid: tuple                                     # cl, vdd, temp values
+    depth: dict = field(default_factory=dict)       # (axis, low, high) -> splits so far
+    checks: list = field(default_factory=list)      # checks of the last round
+    checked: int = 0                                # checks over every round
+    added: list = field(default_factory=list)       # (axis name, value) of each split
+    verdict: str = "open"                           # open, proved or missed
+
+    @property
+    def worst(self):
+        return max(self.checks, key=lambda check: check.ratio, default=None)
+
+
+# ---------------------------------------------------------------------------
+# Error and split decision
+# ---------------------------------------------------------------------------
+
+
+def error_ratio(library_value, direct_value):
+    """Error as a share of the bound; a mark that disagrees scores MARK_RATIO."""
+    if isinstance(library_value, str) or isinstance(direct_value, str):
+        return 0.0 if library_value == direct_value else MARK_RATIO
+    bound = max(ERROR_SHARE * direct_value, ERROR_FLOOR_FC)
+    return abs(library_value - direct_value) / bound
+
+
+def decide(checks, depth):
+    """Intervals to split, and the checks that no further split may cure.
+
+    Every interval that a check past SPLIT_RATIO tests is split, unless it was
+    split MAX_SPLITS times already; a check whose intervals are all at that
+    depth is unresolved.
+    """
+    splits = set()
+    unresolved = []
+    for check in checks:
+        if check.ratio <= SPLIT_RATIO:
+            continue
+        open_intervals = [interval for interval in check.intervals
+                          if depth.get(interval, 0) < MAX_SPLITS]
+        if not open_intervals:
+            unresolved.append(check)
+        splits.update(open_intervals)
+    return sorted(splits), unresolved
+
+
+def split_grid(grid, depth, splits):
+    """Grid and depth map after inserting the midpoint of every split interval."""
+    grid = [list(axis) for axis in grid]
+    depth = dict(depth)
+    for axis, low, high in splits:
+        middle = midpoint(low, high)
+        conditions.check(AXIS_NAMES[axis], middle)
+        if middle in grid[axis]:
+            raise ProofError("%s = %g is already on the grid" % (AXIS_NAMES[axis], middle))
+        grid[axis].append(middle)
+        level = depth.pop((axis, low, high), 0) + 1
+        depth[(axis, low, middle)] = level
+        depth[(axis, middle, high)] = level
+    return tuple(tuple(sorted(axis)) for axis in grid), depth
+
+
+def midpoint(low, high):
+    return round((low + high) / 2, 9)
+
+
+# ---------------------------------------------------------------------------
+# Check points
+# ---------------------------------------------------------------------------
+
+
+def intervals(axis_values):
+    return list(zip(axis_values[:-1], axis_values[1:]))
+
+
+def line_points(grid):
+    """Midpoint of every interval on the line through the nominal point."""
+    for index, name in enumerate(AXIS_NAMES):
+        if NOMINAL[index] not in grid[index]:
+            raise ProofError("nominal %s = %g is off the grid" % (name, NOMINAL[index]))
+    points = []
+    for index, name in enumerate(AXIS_NAMES):
+        for low, high in intervals(grid[index]):
+            point = list(NOMINAL)
+            point[index] = midpoint(low, high)
+            points.append((name, tuple(point), ((index, low, high),)))
+    return points
+
+
+def centre_points(grid):
+    """Centre of every grid cell of the three axes."""
+    points = []
+    for cells in itertools.product(*(intervals(axis) for axis in grid)):
+        point = tuple(midpoint(low, high) for low, high in cells)
+        tested = tuple((index, low, high) for index, (low, high) in enumerate(cells))
+        points.append(("centre", point, tested))
+    return points
+
+
+def table_points(grid, s_t, s_l):
+    points = line_points(grid)
+    if (s_t, s_l) in CENTRE_SIZES:
+        points += centre_points(grid)
+    return points
+
+
+def _groups(points):
+    """Check points as products of axis values, each a deck."""
+    groups = {}
+    for kind, point, _ in points:
+        if kind == "centre":
+            key = ("centre", point[1], point[2])
+            groups.setdefault(key, ([], (point[1],), (point[2],)))[0].append(point[0])
+        else:
+            index = AXIS_NAMES.index(kind)
+            key = (kind,)
+            if key not in groups:
+                groups[key] = [[value] for value in point]
+                groups[key][index] = []
+            groups[key][index].append(point[index])
+    return [tuple(tuple(sorted(set(values))) for values in group) for _, group in sorted(groups.items())]
+
+
+# ---------------------------------------------------------------------------
+# Proof
+# ---------------------------------------------------------------------------
+
+
+def check_jobs(proof, function, netlists, sizes):
+    """Decks of every check point of a cell, for every vector and size pair."""
+    planned = []
+    for vector, state in kit.static_vectors(function):
+        for s_t, s_l in sizes:
+            for cl, vdd, temp in _groups(table_points(proof.grid, s_t, s_l)):
+                planned += qcrit.grid_decks(proof.cell, function, netlists, vector, state,
+                                            s_t, s_l, cl, vdd, temp)
+    return planned
+
+
+def evaluate(proof, library, direct_results, sizes):
+    """Checks of one round: the library at each check point against the direct run."""
+    direct = {(r.vector, r.strike, r.s_t, r.s_l, r.cl, r.vdd, r.temp): r for r in direct_results}
+    checks = []
+    for table in library.tables:
+        if (table.s_t, table.s_l) not in sizes:
+            raise ProofError("%s holds size pair %dx%d outside the plan"
+                             % (proof.cell, table.s_t, table.s_l))
+        for kind, point, tested in table_points(library.axes, table.s_t, table.s_l):
+            result = direct.get((table.vector, table.strike, table.s_t, table.s_l) + point)
+            if result is None:
+                raise ProofError("%s %s %s: no direct run at %s"
+                                 % (proof.cell, table.vector, table.strike, point))
+            direct_value = result.mark or result.qcrit
+            try:
+                library_value = library.lookup(table.vector, table.strike, *point,
+                                               s_t=table.s_t, s_l=table.s_l)
+            except tables.MarkBoundary:
+                library_value = "mark_boundary"
+            checks.append(Check(proof.cell, table.vector, table.strike, table.s_t, table.s_l,
+                                kind, point, tested, library_value, direct_value,
+                                error_ratio(library_value, direct_value)))
+    return checks
+
+
+def prove(plan, results, build_root, jobs=None, stream=None):
+    """Prove every cell's grid, refining it where a midpoint misses.
+
+    Returns the results on each cell's final grid and the proof of each cell.
+    """
+    functions, netlists = qcrit.prepare(plan.cells, build_root)
+    base = (tuple(plan.cl), tuple(plan.vdd), tuple(plan.temp))
+    proofs = {cell: CellProof(cell, base) for cell in plan.cells}
+    by_cell = {cell: [r for r in results if r.cell == cell] for cell in plan.cells}
+    settings = conditions.qcrit_settings()
+
+    for round_number in range(MAX_SPLITS + 1):
+        active = [cell for cell in plan.cells if proofs[cell].verdict == "open"]
+        if not active:
+            break
+
+        # direct runs at every check point of the open cells
+        planned = []
+        for cell in active:
+            planned += check_jobs(proofs[cell], functions[cell], netlists, plan.sizes_of(cell))
+        direct = qcrit.run_jobs(planned, build_root, jobs, label="proof %d" % round_number,
+                                stream=stream)
+
+        # split decision
+        refine = []
+        for cell in active:
+            proof = proofs[cell]
+            library = tables.build(by_cell[cell], settings)[cell]
+            if library.axes != proof.grid:
+                raise ProofError("%s: library grid %s differs from the proof's %s"
+                                 % (cell, library.axes, proof.grid))
+            proof.checks = evaluate(proof, library, [r for r in direct if r.cell == cell],
+                                    plan.sizes_of(cell))
+            proof.checked += len(proof.checks)
+            splits, unresolved = decide(proof.checks, proof.depth)
+            if not splits and not unresolved:
+                proof.verdict = "proved"
+            elif unresolved or round_number == MAX_SPLITS:
+                proof.verdict = "missed"
+            else:
+                old = proof.grid
+                proof.grid, proof.depth = split_grid(proof.grid, proof.depth, splits)
+                proof.added += [(AXIS_NAMES[axis], midpoint(low, high)) for axis, low, high in splits]
+                refine.append((cell, old))
+
+        # results at the points that the splits add
+        planned = []
+        for cell, old in refine:
+            for vector, state in kit.static_vectors(functions[cell]):
+                for s_t, s_l in plan.sizes_of(cell):
+                    planned += qcrit.added_decks(cell, functions[cell], netlists, vector, state,
+                                                 s_t, s_l, old, proofs[cell].grid)
+        if planned:
+            added = qcrit.run_jobs(planned, build_root, jobs, label="refine %d" % round_number,
+                                   stream=stream)
+            for result in added:
+                by_cell[result.cell].append(result)
+
+    refined = [result for cell in plan.cells for result in by_cell[cell]]
+    return refined, [proofs[cell] for cell in plan.cells]
+
+
+# ---------------------------------------------------------------------------
+# Reports
+# ---------------------------------------------------------------------------
+
+SUMMARY_COLUMNS = ("cell", "verdict", "points_checked", "splits", "added", "worst_ratio", "worst_at")
+CHECK_COLUMNS = ("cell", "vector", "strike", "s_t", "s_l", "kind", "cl_ff", "vdd", "temp",
+                 "library_fc", "direct_fc", "ratio")
+
+
+def source_revision():
+    """Commit of the checkout, marked dirty when it holds changes; unknown outside git."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.PROJECT_ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 cwd=kit.PROJECT_ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit + ("-dirty" if changes else "")
+
+
+def _text(value):
+    return value if isinstance(value, str) else "%.5g" % value
+
+
+def describe(check):
+    return "%s %s st%d sl%d %s cl=%g vdd=%g temp=%g" % (
+        (check.vector, check.strike, check.s_t, check.s_l, check.kind) + check.point)
+
+
+def summary_rows(proofs):
+    rows = []
+    for proof in proofs:
+        worst = proof.worst
+        rows.append({
+            "cell": proof.cell,
+            "verdict": proof.verdict,
+            "points_checked": proof.checked,
+            "splits": len(proof.added),
+            "added": " ".join("%s=%g" % pair for pair in proof.added) or "-",
+            "worst_ratio": "-" if worst is None else "%.3f" % worst.ratio,
+            "worst_at": "-" if worst is None else describe(worst),
+        })
+    return rows
+
+
+def write_reports(proofs, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summary = folder / "grid_proof.csv"
+    with open(summary, "w", newline="") as handle:
+        handle.write("# critical-charge grid proof, written by wavestrike characterise "
+                     "(wavestrike/gridproof.py) at %s\n" % source_revision())
+        writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(summary_rows(proofs))
+    points = folder / "grid_proof_points.csv"
+    with open(points, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CHECK_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for proof in proofs:
+            for check in proof.checks:
+                writer.writerow({"cell": check.cell, "vector": check.vector,
+                                 "strike": check.strike, "s_t": check.s_t, "s_l": check.s_l,
+                                 "kind": check.kind, "cl_ff": "%g" % check.point[0],
+                                 "vdd": "%g" % check.point[1], "temp": "%g" % check.point[2],
+                                 "library_fc": _text(check.library),
+                                 "direct_fc": _text(check.direct), "ratio": "%.4f" % check.ratio})
+    return summary, points
