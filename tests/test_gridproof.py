@@ -187,7 +187,7 @@ def test_curved_response_is_split_until_it_passes(fake, tmp_path):
     grid = [sorted({getattr(r, name) for r in results}) for name in ("cl", "vdd", "temp")]
     assert grid[1][:2] == [0.8, 0.9]
     assert tuple(map(tuple, grid)) == proof.grid
-    assert len(results) == len(grid[0]) * len(grid[1]) * len(grid[2]) * 2
+    assert len(results) == 2 * len(grid[0]) * len(grid[1]) * len(grid[2]) * 2
 
 
 def test_table_that_misses_after_two_splits_leaves_its_cell_out(fake, tmp_path):
