@@ -8,7 +8,9 @@ ngspice 45 runs on the kit's transistor netlists (``sg13g2_stdcell.spice``),
 with the typical MOS corner (``mos_tt``), the kit's ``.spiceinit`` and
 ``PDK=ihp-sg13g2``. The method follows the IHP workshop talk
 "Characterization and Modeling of SET Effects in Standard Combinational
-Cells", section 2. This edition covers critical charge on the CI sample.
+Cells", section 2. This edition covers critical charge of the seven cells of
+the study (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_2, sg13g2_a21oi_1,
+sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_4) over every axis.
 
 
 1 Critical charge
@@ -28,7 +30,9 @@ The strike is the double-exponential current of the talk (section 2)::
 
    I(t) = Q / (τ_f - τ_r) · (exp(-t/τ_f) - exp(-t/τ_r))
 
-It is placed at the output node. Two strikes are made at every vector and
+It is placed at the output node. The internal nodes of the two-stage cells
+(sg13g2_buf_4, sg13g2_mux2_1 and sg13g2_xnor2_1) are not struck, so their
+figures describe a strike at the output stage only. Two strikes are made at every vector and
 condition. The opposing strike pushes the node toward the other rail (charge
 collected at the drain of the off n-type device when the output is high, at
 the off p-type device when it is low). The reinforcing strike pushes it toward
@@ -39,8 +43,14 @@ Q_CRIT is found by bisection on the collected charge Q. The criterion is that
 the output crosses VDD/2 at any time of the transient. The upper bracket end
 (2000 fC) is run first. A strike that does not upset the node there is
 recorded as the mark ``no_upset`` and gets no value. Otherwise the bracket
-from 0.1 to 2000 fC is halved 14 times on a logarithmic scale, and the upper
-end of the final bracket is reported. A node that upsets at every step is
+from 0.1 to 2000 fC is halved 12 times on a logarithmic scale, which leaves a
+final bracket ratio of 1.0024 (an eighth of the 2% bound is 1.0025), and the
+upper end of the final bracket is reported. Each transient ends at the first
+VDD/2 crossing (ngspice ``stop when``), because the upset is decided there,
+and otherwise at 0.4 ns, by which time the strike has delivered all but
+0.04% of its charge. The log line of a transient that ends early names the
+crossing level and the last value, and the parser accepts an early end only
+at or past that level, so an aborted run is never taken for an upset. A node that upsets at every step is
 recorded as ``below_range``. In every correct run the reinforcing strike
 gives ``no_upset``.
 
@@ -68,11 +78,11 @@ its own.
      - 0.1 to 2000 fC
      - upper end run first
    * - bisection steps
-     - 14
-     - final bracket ratio 1.0006
+     - 12
+     - final bracket ratio 1.0024
    * - transient
-     - 1 ns, 1 ps largest step
-     - one run per charge
+     - 0.4 ns, 1 ps largest step
+     - one run per charge, ended at the first VDD/2 crossing
    * - criterion
      - output crosses VDD/2
      - minimum (output high) or maximum (output low) of the transient
@@ -117,8 +127,13 @@ column.
    * - S_T, S_L
      -
      - 1 to 4
-     - 1 2 4
-     - 1
+     - 1 2 4, all nine pairs
+     - (1, 1), and (2, 4) for sg13g2_inv_1 only
+
+The library grid is where the main job starts. The grid proof of section 4
+adds points to a cell's axes where its interpolation needs them, so the axes
+of a written ``CELL.set`` can be finer than the table above. The nominal
+point of the proof is 2 fF, 1.20 V and 25 °C.
 
 
 3 Table model
@@ -144,7 +159,31 @@ reinforcing ``no_upset``, which every correct run gives, is passed over by
 the greatest.
 
 
-4 Sample figures
+4 Grid proof
+============
+
+Every table that ``wavestrike characterise`` writes to ``build/lib/`` is
+checked by direct runs of the characterisation deck at points off its grid.
+For every table (cell, vector, strike and size pair), the midpoint of every
+interval of C_L, VDD and TEMP is run on the line through the nominal point,
+that is with the other two axes at 2 fF, 1.20 V or 25 °C. For
+S_T = S_L = 1 the centre of every C_L × VDD × TEMP grid cell is run too,
+because errors of the three axes can add up there. Each check is judged by
+the ratio of section 6, against the full bound of 2% or 0.1 fC.
+
+An interval whose check exceeds half the bound (a ratio above 0.5) is split.
+Its midpoint is added to that axis for the whole cell, for every table and
+size pair, and only the points that this adds are simulated. A failing
+centre splits all three of its intervals. An interval is split at most twice,
+counted from the library grid. A cell with a check still above 0.5 after
+that is not written to ``build/lib/``, and stands on ``signoff/pending`` by
+name with its worst ratio. The CI sample is not proved, to hold CI's time,
+and is played back by signoff instead.
+
+PROOF_FIGURES
+
+
+5 Sample figures
 ================
 
 The CI sample contains sg13g2_inv_1 and sg13g2_nand2_1 at S_T = S_L = 1, on

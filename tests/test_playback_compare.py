@@ -2,6 +2,7 @@
 # test_playback_compare.py  playback error ratio, corner and log reading
 # ---------------------------------------------------------------------------
 
+import argparse
 from pathlib import Path
 
 import pytest
@@ -368,3 +369,44 @@ def test_size_pairs_of_every_cell_and_of_one():
 def test_garbled_size_pairs_fail(words):
     with pytest.raises(PlaybackError):
         playback.parse_sizes(words, CELLS)
+
+
+# ---------------------------------------------------------------------------
+# Tables the library lacks
+# ---------------------------------------------------------------------------
+
+def test_complete_library_lacks_no_table():
+    library = tables.read_library(LIBRARY_FILE)
+    assert playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1)]) == []
+
+
+def test_library_without_a_vector_is_named():
+    library = tables.read_library(LIBRARY_FILE)
+    library.tables = [t for t in library.tables if t.vector != "A=1"]
+    lines = playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1)])
+    assert lines == ["sg13g2_inv_1.set holds no table for A=1, opposing strike, size pair 1x1",
+                     "sg13g2_inv_1.set holds no table for A=1, reinforcing strike, size pair 1x1"]
+
+
+def test_library_without_a_size_pair_is_named():
+    library = tables.read_library(LIBRARY_FILE)
+    lines = playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1), (2, 4)])
+    assert len(lines) == 4
+    assert all("size pair 2x4" in line for line in lines)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("  2 1 : ", "  2 1 :: ", 1), "unreadable"),
+    (lambda text: text.replace("axis temp C -40 25 125", "axis temp C -40 125 25"), "rise"),
+    (lambda text: text[:text.rindex("end")], "no end"),
+])
+def test_library_bench_fails_on_a_garbled_library(tmp_path, damage, message):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(kit.subcircuit("sg13g2_inv_1"))
+    library = tmp_path / "lib"
+    library.mkdir()
+    (library / "sg13g2_inv_1.set").write_text(damage(LIBRARY_FILE.read_text()))
+    environment = dict(ENVIRONMENT, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist))
+    arguments = argparse.Namespace(library=str(library), cells=["sg13g2_inv_1"], sizes=["1x1"])
+    with pytest.raises(tables.TableError, match=message):
+        playback.main(arguments, environment)

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import conditions, gridproof, kit, spice, tables
+from . import conditions, findings, gridproof, kit, spice, tables
 from . import playback as playback_module
 from . import report as report_module
 from .measure import qcrit
@@ -129,6 +129,12 @@ def main(argv=None):
     back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one")
     back.set_defaults(handler=playback)
 
+    ranking = commands.add_parser("findings", help="cell ranking and Q_CRIT trends of a library")
+    ranking.add_argument("--library", default="build/lib", help="folder of CELL.set files")
+    ranking.add_argument("--cells", nargs="+", default=list(kit.CELL_SET))
+    ranking.add_argument("--out", default="build/report", help="folder for the CSV files")
+    ranking.set_defaults(handler=findings.main)
+
     summary = commands.add_parser("report", help="playback error histograms")
     summary.add_argument("--signoff", default="build/signoff/sample", help="signoff output folder")
     summary.add_argument("--out", default="build/report", help="folder for the histograms")
@@ -139,7 +145,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
             conditions.ConditionError, qcrit.MeasureError, playback_module.PlaybackError,
-            gridproof.ProofError,
+            gridproof.ProofError, findings.FindingsError,
             report_module.ReportError) as error:
         print("wavestrike: %s" % error, file=sys.stderr)
         return 2

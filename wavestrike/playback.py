@@ -132,6 +132,22 @@ def library_vectors(library, vectors):
     return [names.get(frozenset(vector.items())) for vector in vectors]
 
 
+def missing_tables(library, vectors, sizes):
+    """A line for every vector and size pair that the library holds no table for.
+
+    Such a point is still played back, and scores like a wrong mark.
+    """
+    held = {(table.vector, table.strike, table.s_t, table.s_l) for table in library.tables}
+    lines = []
+    for vector, name in zip(vectors, library_vectors(library, vectors)):
+        for s_t, s_l in sizes:
+            for strike in ("opposing", "reinforcing"):
+                if name is None or (name, strike, s_t, s_l) not in held:
+                    lines.append("%s.set holds no table for %s, %s strike, size pair %dx%d"
+                                 % (library.cell, name_vector(vector), strike, s_t, s_l))
+    return lines
+
+
 def check_settings(library):
     """The library's study settings must equal the playback's own."""
     for name, own in SETTINGS.items():
@@ -345,6 +361,8 @@ def main(arguments, environment=None, stream=sys.stdout):
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
         vectors = every_vector(input_pins(cell, ports, functions[cell]))
+        for line in missing_tables(library, vectors, sizes[cell]):
+            print("playback: %s" % line, file=sys.stderr)
         for vector, library_name in zip(vectors, library_vectors(library, vectors)):
             for s_t, s_l in sizes[cell]:
                 own_name = name_vector(vector)

@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# test_findings.py  least critical charge and the cell ranking
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from wavestrike import findings, kit, tables
+from wavestrike.findings import Entry
+
+LIBRARY_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1.set"
+
+
+def entry(cell, value, vector="A=0", vdd=0.8, temp=25.0, cl=2.0, s_t=1, s_l=1):
+    return Entry(cell, vector, s_t, s_l, cl, vdd, temp, value)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_over_vectors_in_both_orders(order):
+    candidates = [entry("c", 7.5, "A=0"), entry("c", 6.25, "A=1")][::order]
+    assert findings.least(candidates).vector == "A=1"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_marks_rank_below_and_above_values(order):
+    low = [entry("c", 0.5), entry("c", "below_range", "A=1")][::order]
+    assert findings.least(low).value == "below_range"
+    high = [entry("c", 1900.0), entry("c", "no_upset", "A=1")][::order]
+    assert findings.least(high).value == 1900.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_ranking_in_both_orders(order):
+    candidates = [
+        entry("sg13g2_buf_4", 30.0), entry("sg13g2_buf_4", 25.0, "A=1", temp=125.0),
+        entry("sg13g2_inv_1", 6.9), entry("sg13g2_inv_1", 7.2, "A=1"),
+        entry("sg13g2_nand2_1", 5.7, "A=0 B=0", temp=-40.0),
+        entry("sg13g2_nand2_1", 1.0, vdd=0.9),             # other supply
+        entry("sg13g2_nand2_1", 1.0, s_t=2),               # other size pair
+        entry("sg13g2_nand2_1", 1.0, cl=5.0),              # other load
+    ][::order]
+    ranked = findings.rank_cells(candidates, 0.8)
+    assert [(e.cell, e.value, e.vector, e.temp) for e in ranked] == [
+        ("sg13g2_nand2_1", 5.7, "A=0 B=0", -40.0),
+        ("sg13g2_inv_1", 6.9, "A=0", 25.0),
+        ("sg13g2_buf_4", 25.0, "A=1", 125.0)]
+
+
+def test_unknown_mark_is_refused():
+    with pytest.raises(findings.FindingsError, match="unknown mark"):
+        findings.least([entry("c", "garbled"), entry("c", 1.0)])
+
+
+def test_entries_hold_opposing_values_on_the_grid():
+    library = tables.read_library(LIBRARY_FILE)
+    values = findings.entries(library)
+    assert {e.vector for e in values} == {"A=0", "A=1"}
+    first = [e for e in values if (e.vector, e.cl, e.vdd, e.temp) == ("A=0", 2.0, 0.8, -40.0)]
+    assert len(first) == 1 and first[0].value == pytest.approx(6.8968)
+
+
+def test_trends_divide_by_the_unit_size_value():
+    values = [entry("c", 10.0), entry("c", 15.0, s_t=4), entry("c", 12.0, s_l=4),
+              entry("c", 9.0, temp=-40.0), entry("c", 11.0, temp=125.0)]
+    row, = findings.trend_rows(values)
+    assert (row["target_4_ratio"], row["load_4_ratio"], row["hot_over_cold"]) == ("1.500", "1.200", "1.222")

@@ -6,24 +6,30 @@ ngspice 45 runs on the kit's transistor netlists, with the kit's `.spiceinit` an
 `PDK=ihp-sg13g2`. The method follows the IHP workshop talk "Characterization and
 Modeling of SET Effects in Standard Combinational Cells".
 
-The first part built is critical charge (Q_CRIT). A double-exponential current
-(τ_r = 5 ps, τ_f = 50 ps) is injected at the struck output for every static input
-vector and both strike directions, and Q_CRIT is found by bisection on the collected
-charge, with the output crossing VDD/2 as the criterion. The results are written as
-table models (`CELL.set`) and played back against fresh ngspice runs by signoff.
+The first part built is critical charge (Q_CRIT) of the seven cells of the study
+(sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_2, sg13g2_a21oi_1, sg13g2_mux2_1,
+sg13g2_xnor2_1 and sg13g2_buf_4). A double-exponential current (τ_r = 5 ps,
+τ_f = 50 ps) is injected at the struck output for every static input vector and both
+strike directions, and Q_CRIT is found by bisection on the collected charge, with the
+output crossing VDD/2 as the criterion. The results are written as table models
+(`CELL.set`), their grid is proved by direct runs at midpoints, and the library is
+played back against fresh ngspice runs by signoff.
 
-## 1 Set-up and tests
+## 1 Main job and tests
 
-The two commands below do the whole set-up on a fresh machine and run the tests.
+The two commands below do the whole set-up on a fresh clone. Each creates `.venv`
+and installs the Python packages into it when it is missing.
 
 ```
-make setup
+make run
 make test
 ```
 
-`make setup` creates `.venv` and installs numpy, scipy, lmfit, scikit-learn,
-matplotlib and pytest into it from PyPI. Every package the specification names is
-served, so none is replaced. `make test` runs pytest.
+`make run` runs the main job on its default, the CI sample, into `build/sample/`.
+`make run PLAN=library` builds and proves the library of all seven cells into
+`build/lib/`. `make test` runs pytest. The packages (numpy, scipy, lmfit,
+scikit-learn, matplotlib and pytest) come from PyPI, and every package the
+specification names is served, so none is replaced.
 
 ## 2 Tools the project needs
 
@@ -46,13 +52,18 @@ The following commands are provided.
 
 | Command | Result |
 |---|---|
-| `wavestrike characterise --sample` | the CI sample (sg13g2_inv_1 and sg13g2_nand2_1) in `build/sample/` |
-| `wavestrike characterise` | critical charge of all seven cells over the library grid in `build/lib/` (not run yet) |
-| `signoff run signoff/sample.toml` | playback of the sample at off-grid corners |
-| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench run by hand and not part of the tests |
+| `wavestrike characterise --sample` | the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
+| `wavestrike characterise` | critical charge of all seven cells over the library grid, proved and refined, in `build/lib/`, with the proof's figures in `build/proof/` |
+| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, in `build/report/` |
+| `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
+| `signoff run signoff/library.toml` | playback of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
+| `wavestrike report` | error histograms of the last playback |
+| `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample under each transient setting, side by side, a bench run by hand |
+| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench run by hand |
 
-No library of all seven cells has been built yet, so the datasheet's figures are
-those of the CI sample.
+The library's sign-off takes the library of the main job, so `make run PLAN=library`
+must come first. Both are long runs on eight cores, and their last figures are in the
+datasheet with the commit that made them.
 
 Simulation results are cached under `build/cache/` by a hash of the deck, its netlists,
 the kit's model files, the ngspice version and the parser version, so a second run
