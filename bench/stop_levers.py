@@ -106,6 +106,13 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(rows)
     print("wrote %s" % out)
+
+    # a lever is taken only where every point stays within a quarter of the bound
+    failed = [row["variant"] for row in rows
+              if float(row["worst_quarter_bound_ratio"]) > 1 or row["marks_differ"]]
+    if failed:
+        print("beyond a quarter of the bound: %s" % ", ".join(failed))
+        return 1
     return 0
 
 

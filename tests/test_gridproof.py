@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import tomllib
 
 import pytest
 
@@ -61,14 +62,42 @@ def test_centre_miss_splits_every_open_interval_of_its_grid_cell():
     assert unresolved == []
 
 
-def test_split_inserts_midpoints_and_counts_depth():
+def test_split_inserts_thirds_and_counts_depth():
     grid = ((0.0, 2.0), (0.8, 0.85, 0.9), (25.0,))
     grid, depth = gridproof.split_grid(grid, {}, [VDD_INTERVAL])
-    assert grid[1] == (0.8, 0.825, 0.85, 0.9)
-    assert depth == {(1, 0.8, 0.825): 1, (1, 0.825, 0.85): 1}
-    grid, depth = gridproof.split_grid(grid, depth, [(1, 0.8, 0.825)])
-    assert grid[1] == (0.8, 0.8125, 0.825, 0.85, 0.9)
-    assert depth[(1, 0.8, 0.8125)] == 2 and depth[(1, 0.825, 0.85)] == 1
+    assert grid[1] == (0.8, 0.816667, 0.833333, 0.85, 0.9)
+    assert depth == {(1, 0.8, 0.816667): 1, (1, 0.816667, 0.833333): 1, (1, 0.833333, 0.85): 1}
+    grid, depth = gridproof.split_grid(grid, depth, [(1, 0.8, 0.816667)])
+    assert grid[1][:4] == (0.8, 0.805556, 0.811111, 0.816667)
+    assert depth[(1, 0.8, 0.805556)] == 2 and depth[(1, 0.833333, 0.85)] == 1
+
+
+def locked_points():
+    """VDD, TEMP and C_L values at which signoff plays the sample and library back."""
+    values = {"vdd": set(), "temp": set(), "cl": set()}
+    for name in ("sample.limits.toml", "library.limits.toml", "sample.toml"):
+        data = tomllib.loads((kit.PROJECT_ROOT / "signoff" / name).read_text())
+        for corner in data.get("corner", []):
+            values["vdd"].add(corner["vdd"])
+            values["temp"].add(corner["temp"])
+        for spec in data.get("spec", []):
+            for text in spec.get("at", {}).get("cl", []):
+                values["cl"].add(float(text.rstrip("f")))
+    return values
+
+
+def test_two_splits_of_every_interval_keep_signoff_points_off_the_grid():
+    grid = (conditions.CL.grid, conditions.VDD.grid, conditions.TEMP.grid)
+    depth = {}
+    for _ in range(gridproof.MAX_SPLITS):
+        splits = [(axis, low, high) for axis in range(3) for low, high in gridproof.intervals(grid[axis])]
+        grid, depth = gridproof.split_grid(grid, depth, splits)
+    assert len(grid[1]) == 6 * 9 + 1
+    locked = locked_points()
+    assert locked["cl"] == {1.0, 3.3, 7.7} and 0.825 in locked["vdd"] and 100 in locked["temp"]
+    for index, name in enumerate(gridproof.AXIS_NAMES):
+        for value in locked[name]:
+            assert all(abs(value - node) > 1e-6 for node in grid[index]), (name, value)
 
 
 # ---------------------------------------------------------------------------
@@ -182,10 +211,10 @@ def test_curved_response_is_split_until_it_passes(fake, tmp_path):
     runs = fake(0.02)
     results, (proof,) = gridproof.prove(PLAN, base_results(runs), tmp_path)
     assert proof.verdict == "proved"
-    assert ("vdd", 0.9) in proof.added
+    assert ("vdd", 0.866667) in proof.added and ("vdd", 0.933333) in proof.added
     assert proof.worst.ratio <= gridproof.SPLIT_RATIO
     grid = [sorted({getattr(r, name) for r in results}) for name in ("cl", "vdd", "temp")]
-    assert grid[1][:2] == [0.8, 0.9]
+    assert grid[1][:3] == [0.8, 0.866667, 0.933333]
     assert tuple(map(tuple, grid)) == proof.grid
     assert len(results) == 2 * len(grid[0]) * len(grid[1]) * len(grid[2]) * 2
 
@@ -197,7 +226,27 @@ def test_table_that_misses_after_two_splits_leaves_its_cell_out(fake, tmp_path):
     assert proof.worst.ratio > gridproof.SPLIT_RATIO
     rows = gridproof.summary_rows([proof])
     assert rows[0]["verdict"] == "missed" and float(rows[0]["worst_ratio"]) > 0.5
-    summary, points = gridproof.write_reports([proof], tmp_path / "proof")
+    summary, points = gridproof.write_reports([proof], tmp_path / "proof", "abc1234")
     lines = summary.read_text().splitlines()
     assert lines[0].startswith("# critical-charge grid proof, written by wavestrike characterise")
+    assert lines[0].endswith(" at abc1234")
     assert next(csv.DictReader(lines[1:]))["cell"] == "sg13g2_inv_1"
+
+
+def test_added_decks_of_a_twice_split_grid_fit_and_cover_the_new_points(fake):
+    functions, netlists = qcrit.prepare(("sg13g2_inv_1",), None)
+    grid = (conditions.CL.grid, conditions.VDD.grid, conditions.TEMP.grid)
+    splits = [(axis, low, high) for axis in range(3) for low, high in gridproof.intervals(grid[axis])]
+    once, depth = gridproof.split_grid(grid, {}, splits)
+    splits = [(axis, low, high) for axis in range(2) for low, high in gridproof.intervals(once[axis])]
+    twice, _ = gridproof.split_grid(once, depth, splits)
+    jobs = qcrit.added_decks("sg13g2_inv_1", functions["sg13g2_inv_1"], netlists, {"A": 0}, 1,
+                             1, 1, once, twice)
+    covered = []
+    for deck, *_ in jobs:
+        assert deck.points <= conditions.POINTS_PER_DECK
+        cl, vdd, temp = deck.grid
+        covered += [(c, v, t) for c in cl for v in vdd for t in temp]
+    new = {(c, v, t) for c in twice[0] for v in twice[1] for t in twice[2]}
+    new -= {(c, v, t) for c in once[0] for v in once[1] for t in once[2]}
+    assert len(covered) == len(set(covered)) and set(covered) == new

@@ -54,6 +54,16 @@ def test_capacitor_node_matches_c_vdd_over_2(tmp_path, held_high):
         assert result.qcrit is None
 
 
+@pytest.mark.parametrize("held_high, level", [(True, "stop_below"), (False, "stop_above")])
+def test_upset_transients_end_at_the_crossing(tmp_path, held_high, level):
+    run_capnode(tmp_path, 10.0, held_high=held_high)
+    lines = [spice.parse_tagged(line)[1] for line in (tmp_path / "run" / "deck.log").read_text().splitlines()
+             if line.startswith("@ws tran")]
+    early = [f for f in lines if float(f["tend"]) < float(f["tstop"]) * 0.99]
+    assert early and all(level in f and spice.crossed(f) for f in early)
+    assert any(float(f["tend"]) == pytest.approx(conditions.STRIKE_STOP) for f in lines)
+
+
 # ---------------------------------------------------------------------------
 # Bracket limits
 # ---------------------------------------------------------------------------

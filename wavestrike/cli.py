@@ -47,6 +47,7 @@ def characterise(arguments):
         plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells if c in arguments.cells))
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
+    revision = gridproof.source_revision()
     start = time.monotonic()
     cpu = children_cpu()
     results = qcrit.measure(plan, build_root, arguments.jobs)
@@ -56,7 +57,7 @@ def characterise(arguments):
     proofs = []
     if not arguments.sample:
         results, proofs = gridproof.prove(plan, results, build_root, arguments.jobs)
-        for path in gridproof.write_reports(proofs, build_root / "proof"):
+        for path in gridproof.write_reports(proofs, build_root / "proof", revision):
             print("wrote %s" % path)
     missed = {proof.cell for proof in proofs if proof.verdict != "proved"}
 

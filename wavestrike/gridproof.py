@@ -13,7 +13,7 @@ from .measure import qcrit
 
 ERROR_SHARE = 0.02          # bound of the metric: 2 % of the direct value
 ERROR_FLOOR_FC = 0.1        # or 0.1 fC, whichever is larger
-SPLIT_RATIO = 0.5           # a midpoint past half the bound splits its interval
+SPLIT_RATIO = 0.5           # a check past half the bound splits its interval
 MAX_SPLITS = 2              # splits of one interval, counted from the library grid
 MARK_RATIO = 10.0           # a mark that disagrees, or a query between mark and value
 AXIS_NAMES = ("cl", "vdd", "temp")
@@ -89,23 +89,39 @@ def decide(checks, depth):
 
 
 def split_grid(grid, depth, splits):
-    """Grid and depth map after inserting the midpoint of every split interval."""
+    """Grid and depth map after splitting every split interval into thirds.
+
+    Thirds, not halves, because the sign-off's corners and loads lie on the
+    midpoints of the library grid, and a halved interval would put them on the
+    grid, where the playback no longer sees an interpolated value.
+    """
     grid = [list(axis) for axis in grid]
     depth = dict(depth)
     for axis, low, high in splits:
-        middle = midpoint(low, high)
-        conditions.check(AXIS_NAMES[axis], middle)
-        if middle in grid[axis]:
-            raise ProofError("%s = %g is already on the grid" % (AXIS_NAMES[axis], middle))
-        grid[axis].append(middle)
+        points = split_points(low, high)
+        for value in points:
+            conditions.check(AXIS_NAMES[axis], value)
+            if value in grid[axis]:
+                raise ProofError("%s = %g is already on the grid" % (AXIS_NAMES[axis], value))
+            grid[axis].append(value)
         level = depth.pop((axis, low, high), 0) + 1
-        depth[(axis, low, middle)] = level
-        depth[(axis, middle, high)] = level
+        edges = (low,) + points + (high,)
+        for part in zip(edges[:-1], edges[1:]):
+            depth[(axis,) + part] = level
     return tuple(tuple(sorted(axis)) for axis in grid), depth
 
 
+def spice_value(value):
+    """A value as the deck prints it (%g), so that results match their points."""
+    return float("%g" % value)
+
+
+def split_points(low, high):
+    return (spice_value(low + (high - low) / 3), spice_value(low + 2 * (high - low) / 3))
+
+
 def midpoint(low, high):
-    return round((low + high) / 2, 9)
+    return spice_value((low + high) / 2)
 
 
 # ---------------------------------------------------------------------------
@@ -248,7 +264,8 @@ def prove(plan, results, build_root, jobs=None, stream=None):
             else:
                 old = proof.grid
                 proof.grid, proof.depth = split_grid(proof.grid, proof.depth, splits)
-                proof.added += [(AXIS_NAMES[axis], midpoint(low, high)) for axis, low, high in splits]
+                proof.added += [(AXIS_NAMES[axis], value) for axis, low, high in splits
+                                for value in split_points(low, high)]
                 refine.append((cell, old))
 
         # results at the points that the splits add
@@ -315,13 +332,14 @@ def summary_rows(proofs):
     return rows
 
 
-def write_reports(proofs, folder):
+def write_reports(proofs, folder, revision):
+    """Summary and every check of the last round; revision names the code that ran."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     summary = folder / "grid_proof.csv"
     with open(summary, "w", newline="") as handle:
         handle.write("# critical-charge grid proof, written by wavestrike characterise "
-                     "(wavestrike/gridproof.py) at %s\n" % source_revision())
+                     "(wavestrike/gridproof.py) at %s\n" % revision)
         writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(summary_rows(proofs))

@@ -116,11 +116,21 @@ def make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, load=Tr
 
 
 def grid_decks(cell, function, netlists, vector, state, s_t, s_l, cl, vdd, temp):
-    """Jobs covering the product cl x vdd x temp, one deck a temperature."""
+    """Jobs covering the product cl x vdd x temp, one deck a temperature.
+
+    A refined grid can hold more points than a deck may, so the supply list is
+    cut into runs that fit.
+    """
+    per_supply = len(cl) * len(STRIKES)
+    if per_supply > conditions.POINTS_PER_DECK:
+        raise MeasureError("%d loads exceed a deck of %d points" % (len(cl), conditions.POINTS_PER_DECK))
+    step = conditions.POINTS_PER_DECK // per_supply
     jobs = []
     for value in temp:
-        deck = make_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, (value,))
-        jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+        for start in range(0, len(vdd), step):
+            deck = make_deck(cell, function, netlists, vector, s_t, s_l, cl,
+                             vdd[start:start + step], (value,))
+            jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
     return jobs
 
 
