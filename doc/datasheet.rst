@@ -40,7 +40,7 @@ its own rail. Both are run in the same way, and the operating point alone
 decides which physical direction each one takes.
 
 Q_CRIT is found by bisection on the collected charge Q. The criterion is that
-the output crosses VDD/2 at any time of the transient. The upper bracket end
+the output crosses VDD/2 within the transient. The upper bracket end
 (2000 fC) is run first. A strike that does not upset the node there is
 recorded as the mark ``no_upset`` and gets no value. Otherwise the bracket
 from 0.1 to 2000 fC is halved 12 times on a logarithmic scale, which leaves a

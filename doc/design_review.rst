@@ -12,9 +12,8 @@ design review of the architecture, section 1. The project has not repeated
 them, so the rows below describe each case without its figures, except where
 a row names a run of the project's own. Every finding led to a fix in the
 architecture. Each row gives the failing case, its severity, the fix and the
-test or run that covers it. The project has built critical charge on the CI
-sample of sg13g2_inv_1 and sg13g2_nand2_1 (the architecture, section 13,
-step 1). A row whose test belongs to a later step names that step. Cases that
+test or run that covers it. The project has built critical charge of all
+seven cells over every axis (the architecture, section 13, steps 1 and 2). A row whose test belongs to a later step names that step. Cases that
 the review worked through and found to hold (the design review of the
 architecture, section 3) are not listed.
 
@@ -442,3 +441,97 @@ listed in the following table.
        own, which it holds apart from characterisation.
      - ``tests/test_playback_compare.py`` (each setting changed in turn is
        refused).
+
+
+6 Review of the critical-charge library
+=======================================
+
+When critical charge was widened to the seven cells, the method changed in
+four places: every transient ends at its first VDD/2 crossing, the stop time
+is 0.4 ns, the bisection takes 12 steps, and the grid proof refines each
+cell's axes. One fresh reviewer with the specification, the architecture and
+a list of these changes read the code and made short ngspice runs of its own
+(inv_1, nand2_1 and a21oi_1 at 0.80 V, under the first setting and the new
+one). The reviewer found that the stop fires after every ``reset``, that the
+latest crossing of any upset run was 115 ps in the weakest case run (a21oi_1,
+S_L = 4, 10 fF, 0.80 V), and that 12 steps moved Q_CRIT by at most 0.18%.
+The eight findings and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A split at the midpoint of an interval puts the sign-off's points on
+       the grid. 0.825, 0.925 and 1.15 V, 1 fF and, after two splits,
+       100 °C are midpoints of the library grid, so hot_low at 1 fF would be
+       played back on a measured node and pass by construction.
+     - serious
+     - A failing interval is split into thirds. No locked corner, load or
+       sample centre lies on a third or a ninth of a library interval.
+     - ``tests/test_gridproof.py`` (two levels of thirds on every interval
+       keep every locked value off the grid).
+   * - 33
+     - A cell left out by the grid proof was only printed. The library's
+       sign-off names all seven cells, so its bench would stop on the missing
+       ``CELL.set`` and lose the figures of the other six.
+     - serious
+     - The proof writes the verdict and worst ratio of every cell to
+       ``build/proof/grid_proof.csv``. A cell that misses must be taken out
+       of ``signoff/library.toml`` and listed on ``signoff/pending`` with that
+       ratio, so the bench never meets a missing file.
+     - ``tests/test_gridproof.py`` (a cell that misses after two splits is
+       reported as missed with its ratio). No cell missed in the full run
+       (datasheet, section 4).
+   * - 34
+     - The first side-by-side run of the levers was made before the stop was
+       set after every ``reset``, so the stop never fired in it and saved 3%
+       of CPU time. No test would notice a stop that never fires.
+     - minor
+     - The comparison was run again with the stop in place, and a test
+       checks that upset transients end early at their crossing.
+     - ``doc/figures/stop_levers.csv`` and ``tests/test_qcrit.py``.
+   * - 35
+     - ``bench/stop_levers.py`` wrote its deviation and exited 0 whatever it
+       was.
+     - minor
+     - The bench exits 1 when any point of a variant lies beyond a quarter
+       of the bound or a mark differs.
+     - ``tests/test_stop_levers.py`` (both sides of the limit, the floor, and
+       marks in both orders).
+   * - 36
+     - The proof's cost was in no budget. Its first round adds 18% to the
+       library grid's points, and a failing grid-cell centre splits all three
+       of its intervals for every size pair of the cell.
+     - minor
+     - The full run prints the points of the grid, of the splits and of the
+       proof, with wall and CPU time, and the datasheet gives them.
+     - The datasheet, section 9.
+   * - 37
+     - After two splits of every C_L and VDD interval, one deck of added
+       points would hold 300 points against the limit of 200, and the proof
+       would stop without writing any cell.
+     - minor
+     - The supply list of a deck is cut into runs that fit the limit.
+     - ``tests/test_gridproof.py`` (added decks of a twice-split grid).
+   * - 38
+     - A cell whose error stays between half and the whole bound after two
+       splits is left out, although it meets the bound at the points
+       checked.
+     - minor
+     - Kept as planned. The half bound leaves room for the points that the
+       proof does not check (grid-cell centres at the other eight size
+       pairs), and the datasheet gives this reason.
+     - The datasheet, section 4.
+   * - 39
+     - The datasheet still defined an upset as a crossing at any time of the
+       transient, and ``signoff/pending`` still listed the proof, the size
+       axes and the library's sign-off as not built.
+     - minor
+     - Both were corrected.
+     - The datasheet, section 1, and ``signoff/pending``.
