@@ -183,28 +183,28 @@ and is played back by signoff instead.
 PROOF_FIGURES
 
 
-5 Sample figures
-================
+SAMPLE_HEADING
 
-The CI sample contains sg13g2_inv_1 and sg13g2_nand2_1 at S_T = S_L = 1, on
-C_L of 2 and 5 fF and the whole VDD and TEMP grid, with every static vector
-and both strikes. That is 504 points, 252 of them bisections. The figures
-below were made by ``wavestrike characterise --sample`` in ``.ci/run`` on a
-clean clone of commit 857c2ed on 2026-12-20 (eight cores). Every value shown
-equals that of the run at commit 5d6fc23, made before the load was given a
-subcircuit of its own.
+The CI sample contains sg13g2_inv_1 at S_T = S_L = 1 and at S_T = 2,
+S_L = 4, and sg13g2_nand2_1 at S_T = S_L = 1, on C_L of 2 and 5 fF and the
+whole VDD and TEMP grid, with every static vector and both strikes. That is
+672 points, 336 of them bisections. The figures below were made by
+``make run`` in the two-core run of ``.ci/run`` on a clean clone of commit
+f79a433 on 2026-12-20. With 12 bisection steps instead of 14, every value
+lies within 0.2% of the run at commit 857c2ed.
 
 The critical charge of the opposing strike at selected conditions is listed
 in the following table (C_L = 2 fF unless stated).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 8 8 12 12 12 12 12
+   :widths: 16 10 7 6 7 11 11 11 11 10
 
    * - Cell
      - Vector
      - Output
      - Drain
+     - S_T, S_L
      - 1.20 V 25 °C (fC)
      - 0.80 V 25 °C (fC)
      - 0.80 V -40 °C (fC)
@@ -214,90 +214,136 @@ in the following table (C_L = 2 fF unless stated).
      - A=0
      - 1
      - n
+     - 1, 1
      - 19.46
-     - 7.16
+     - 7.17
      - 6.90
      - 7.82
      - 22.28
    * - sg13g2_inv_1
+     - A=0
+     - 1
+     - n
+     - 2, 4
+     - 42.80
+     - 15.77
+     - 15.13
+     - 17.37
+     - 45.47
+   * - sg13g2_inv_1
      - A=1
      - 0
      - p
+     - 1, 1
      - 24.01
-     - 7.75
-     - 7.16
-     - 8.30
+     - 7.76
+     - 7.17
+     - 8.31
      - 27.04
+   * - sg13g2_inv_1
+     - A=1
+     - 0
+     - p
+     - 2, 4
+     - 52.31
+     - 17.16
+     - 15.88
+     - 18.50
+     - 55.17
    * - sg13g2_nand2_1
      - A=0 B=0
      - 1
      - n
-     - 33.18
+     - 1, 1
+     - 33.20
      - 11.38
-     - 10.92
-     - 12.52
-     - 36.29
+     - 10.94
+     - 12.53
+     - 36.31
    * - sg13g2_nand2_1
      - A=0 B=1
      - 1
      - n
-     - 20.30
+     - 1, 1
+     - 20.32
      - 7.67
      - 7.40
-     - 8.34
-     - 23.08
+     - 8.35
+     - 23.10
    * - sg13g2_nand2_1
      - A=1 B=0
      - 1
      - n
-     - 20.55
+     - 1, 1
+     - 20.57
      - 7.69
-     - 7.42
-     - 8.38
-     - 23.31
+     - 7.43
+     - 8.39
+     - 23.33
    * - sg13g2_nand2_1
      - A=1 B=1
      - 0
      - p
+     - 1, 1
      - 17.20
-     - 6.12
+     - 6.13
      - 5.73
-     - 6.53
-     - 19.83
+     - 6.54
+     - 19.84
 
 Over the whole sample grid, Q_CRIT of sg13g2_inv_1 lies between 6.90 and
-27.66 fC (84 values) and that of sg13g2_nand2_1 between 5.73 and 37.79 fC
-(168 values). The least value of each cell is found at 0.80 V, -40 °C and
-2 fF (inv_1 at A=0, nand2_1 at A=1 B=1). Every reinforcing strike gave
-``no_upset``. Q_CRIT rises with supply and load. At 0.80 V it rises with
-temperature, and at 1.20 V it falls slightly with temperature.
+27.70 fC at S_T = S_L = 1 and between 15.13 and 56.38 fC at S_T = 2,
+S_L = 4 (84 values each), and that of sg13g2_nand2_1 between 5.73 and
+37.83 fC (168 values). Every reinforcing strike gave ``no_upset``.
 
 
-5 Playback
-==========
+PLAYBACK_HEADING
 
-The table models are played back by ``signoff run signoff/sample.toml``. Its
-bench (``decks/playback_qcrit.sp``, run by ``wavestrike playback``) includes
+The table models are played back by signoff. Its bench
+(``decks/playback_qcrit.sp``, run by ``wavestrike playback``) includes
 signoff's own model header and kit netlists, takes each direction from its
 own operating point, states the charge in coulombs, and finds Q_CRIT again by
-a 20-step bisection. It shares no code with characterisation other than the
+a 20-step bisection with every transient run to 1 ns, so it takes none of the
+levers of section 10. It shares no code with characterisation other than the
 library reader. It takes the input pins from the ports of signoff's netlist,
 checks them against the inputs of the Liberty function, and plays back every
-combination of them at every size pair given on its command line. A vector
-or size pair for which the library holds no table scores 10, and a library
-made with other study settings is refused. Each point is judged by::
+combination of them at every size pair given on its command line (``1x1``
+for every cell, ``sg13g2_inv_1:2x4`` for one). A vector or size pair for
+which the library holds no table is named on the bench's error output and
+scores 10, and a library made with other study settings, a garbled
+``CELL.set`` or a size pair that the command line does not give is refused.
+Each point is judged by::
 
    qcrit_error_ratio = |Q_lib - Q_direct| / max(0.02 · Q_direct, 0.1 fC)
 
 which must not exceed 1. A mark that disagrees with the direct run scores 10.
-All corners lie off the grid in VDD and TEMP, and the load is 3.3 fF, off the
-C_L grid. The corners are the four of the specification's limits (cold_high
-1.15 V -10 °C, warm_mid 0.925 V 60 °C, hot_low 0.825 V 100 °C, edge 1.18 V
-118 °C) and the centres of the twelve VDD and TEMP grid cells of the sample.
+All corners lie off the grid in VDD and TEMP, and every load lies off the
+C_L grid. The grid proof splits intervals into thirds, so no corner or load
+lands on a refined grid either.
 
-The results of ``signoff run signoff/sample.toml`` in ``.ci/run`` on a clean
-clone of commit 857c2ed on 2026-12-20 are listed in the following table, as
-printed by ``wavestrike report``. Marks are counted among the points.
+The two configurations are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Configuration
+     - Library
+     - Corners
+     - Loads
+   * - ``signoff/sample.toml``
+     - ``build/sample/``, run in CI with four planted faults
+     - cold_high 1.15 V -10 °C, warm_mid 0.925 V 60 °C, hot_low 0.825 V 100 °C, edge 1.18 V 118 °C, and the twelve VDD and TEMP grid-cell centres of the sample
+     - 3.3 fF
+   * - ``signoff/library.toml``
+     - ``build/lib/``, every cell, vector and size pair
+     - the four above and cold_low 0.825 V -10 °C
+     - 1, 3.3 and 7.7 fF
+
+The results of ``signoff run signoff/sample.toml`` in the two-core CI run at
+commit f79a433 are listed in the following table, as printed by
+``wavestrike report``. Marks are counted among the points. The verdict was
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -309,22 +355,23 @@ printed by ``wavestrike report``. Marks are counted among the points.
      - Worst ratio
      - Worst at
    * - sg13g2_inv_1
+     - 128
      - 64
-     - 32
-     - 0.269
-     - 0.875 V 75 °C, A=1
+     - 0.335
+     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4
    * - sg13g2_nand2_1
      - 128
      - 64
-     - 0.290
+     - 0.329
      - 1.05 V 75 °C, A=0 B=0
 
-Every mark agreed with its direct run. The worst error, 0.29 of the bound,
-is about 0.6% of Q_CRIT. ``wavestrike report`` draws the error histogram of
-each cell into ``build/report/`` and prints the counts. A row in which the
-library and the direct run hold the same mark carries no error and is left
-out of the picture, while a mark that disagrees is drawn at 10, and the
-picture's title counts both.
+Every mark agreed with its direct run. ``wavestrike report`` draws the error
+histogram of each cell into ``build/report/`` and prints the counts. A row in
+which the library and the direct run hold the same mark carries no error and
+is left out of the picture, while a mark that disagrees is drawn at 10, and
+the picture's title counts both.
+
+LIBRARY_SIGNOFF
 
 
 6 Independent checks
@@ -364,7 +411,8 @@ this against one ngspice process for every operating point and transient, on
 the same six points (sg13g2_inv_1, A=0, 2 fF, 25 °C, 0.8, 1.0 and 1.2 V, both
 strikes), pinned to one core. Both ways gave the same Q_CRIT at every point. The result of
 ``bench/session_vs_process.py --repeat 3`` at commit 5d6fc23 on 2026-12-19 is
-listed in the following table.
+listed in the following table. It was made with the first transient setting
+(1 ns, no stop at the crossing, 14 steps).
 
 .. list-table::
    :header-rows: 1
@@ -388,18 +436,71 @@ listed in the following table.
 
 One session gives 2.95 times the points per CPU-second.
 
+The transient setting was then changed in three steps, each taken only
+after a side-by-side run over the whole CI sample (672 points, with
+sg13g2_inv_1 at both size pairs) kept every point within a quarter of the
+bound (0.5% or 0.025 fC) of the first setting, with every mark equal.
+``bench/stop_levers.py`` runs the sample under each setting with a cache of
+its own and exits 1 when a point lies beyond that. Its run at commit 83a7a35
+on 2026-12-20 (two jobs, beside the library run) is listed in the following
+table and kept in ``doc/figures/stop_levers.csv``. Each row adds one lever to
+the row above it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 17 17
+
+   * - Setting
+     - Transients
+     - CPU (s)
+     - Worst share of a quarter bound
+     - Worst change
+     - Marks changed
+   * - 1 ns, every run to its end, 14 steps (first setting)
+     - 5376
+     - 909
+     - 0
+     - 0
+     - 0
+   * - stop at the first VDD/2 crossing
+     - 5376
+     - 550
+     - 0
+     - 0
+     - 0
+   * - and 0.4 ns instead of 1 ns
+     - 5376
+     - 312
+     - 0
+     - 0
+     - 0
+   * - and 12 steps instead of 14 (study setting)
+     - 4704
+     - 269
+     - 0.365
+     - 0.18% (nand2_1, A=0 B=1, 5 fF, 0.85 V, 125 °C)
+     - 0
+
+The two stops changed no value at all, because the upset is decided at the
+first crossing and the strike has delivered all but 0.04% of its charge by
+0.4 ns. The 12-step bracket moves a value by at most one step of 0.24%.
+Together they cut the CPU time of the sample by a factor of 3.4. A largest
+transient step of 10 ps instead of 1 ps was not taken, because in one deck
+of the design review it moved Q_CRIT at 1.20 V by 2.4%.
+
+LIBRARY_THROUGHPUT
+
 
 8 CI
 ====
 
 CI builds the sample, builds it again with a fresh cache and compares the
 two byte for byte, runs signoff with its four planted faults, and prints the
-pending list. The step times of ``.ci/run`` on a clean clone of commit
-857c2ed on 2026-12-20, with HOME empty, are listed in the following table,
-once pinned to two cores (``taskset -c 0,1``) and once on all eight. On
-eight cores the sample took 115 s, against 48 s in the run at commit 5d6fc23
-on 2026-12-19, although the decks differ only in the load's file. The cause
-was not measured, so times are best compared within one run.
+pending list. The step times of ``.ci/run`` on clean clones with HOME empty
+are listed in the following table. The two-core run, at commit f79a433 on
+2026-12-20, was pinned to two cores (``taskset -c 0,1``) while the library
+run of section 9 used all eight, so its times are upper bounds.
+EIGHT_CORE_RUN
 
 .. list-table::
    :header-rows: 1
@@ -410,40 +511,40 @@ was not measured, so times are best compared within one run.
      - Eight cores (s)
      - Work
    * - install
-     - 4
-     - 7
+     - 9
+     - CI8_INSTALL
      - Debian packages, checks for ngspice, OpenSTA, signoff and the PDK
    * - setup
-     - 42
-     - 48
-     - ``make setup``
+     - 61
+     - CI8_SETUP
+     - ``make venv``, the set-up that ``make run`` and ``make test`` make on first use
    * - test
-     - 19
-     - 22
+     - 21
+     - CI8_TEST
      - ``make test``
    * - sample
-     - 345
-     - 115
-     - 504 points, 18 decks
+     - 212
+     - CI8_SAMPLE
+     - ``make run``, 672 points in 24 decks
    * - rebuild
-     - 322
-     - 119
+     - 216
+     - CI8_REBUILD
      - the sample again with its own cache, compared byte for byte
    * - signoff
-     - 1165
-     - 322
-     - playback at 16 corners (195 s and 52 s) and four faults (969 s and 269 s)
+     - 1456
+     - CI8_SIGNOFF
+     - playback at 16 corners and four faults
    * - report
-     - 2
-     - 2
+     - 5
+     - CI8_REPORT
      - histograms
    * - total
-     - 1899
-     - 635
-     - within the 60 minutes that CI is allowed on two cores
+     - 1980
+     - CI8_TOTAL
+     - within the 60 minutes that CI is allowed on two cores and the 30 on eight
 
 The planted faults are listed in the following table with the figure by
-which signoff caught each in both runs.
+which signoff caught each in the two-core run.
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +561,19 @@ which signoff caught each in both runs.
      - 10 (marks and values trade places) at cold_high
    * - restoring transistor's length doubled
      - the netlist writer (``wavestrike/kit.py``), pull-up PMOS of sg13g2_inv_1
-     - 15.55 at edge
+     - 15.51 at edge
    * - a static vector dropped by the vector enumeration
      - ``kit.static_vectors`` (``wavestrike/kit.py``), last vector of every cell
      - 10 (the playback finds no table for inv_1 A=1) at cold_high
 
 The build of the doubled-length fault prints the digest of each netlist it
-writes. In both runs the target sg13g2_inv_1 changed (SHA-256 prefix
-269c76bbdf7ab58b to 3de2bdbca85de043) and the load ``ws_load_inv_1`` kept
-7fa3b20783a56d6b, so only the target changed. At edge and 3.3 fF the
-library of that fault gave 13.49 fC for inv_1 A=0 against 19.59 fC direct,
-and 22.88 fC for A=1, the value of the correct library, because the pull-up
-PMOS does not restore a low output. The same fault gave 14.40 at commit
-5d6fc23, where the load's PMOS was doubled too.
+writes. The target sg13g2_inv_1 changed (SHA-256 prefix 269c76bbdf7ab58b to
+3de2bdbca85de043) and the load ``ws_load_inv_1`` kept 7fa3b20783a56d6b, so
+only the target changed. At edge and 3.3 fF the library of that fault gave
+13.51 fC for inv_1 A=0 against 19.59 fC direct at S_T = S_L = 1, and
+29.37 fC against 41.78 fC at S_T = 2, S_L = 4 (a ratio of 14.86).
+For A=1 it gave 22.91 fC against 22.89 fC direct, close to the correct
+library, because the pull-up PMOS does not restore a low output.
 
 
 9 Not built yet

@@ -80,9 +80,10 @@ def characterise(arguments):
     wall = time.monotonic() - start
     cpu = children_cpu() - cpu
     proof_points = sum(proof.checked for proof in proofs)
+    simulated = len(results) + proof_points
     print("%d points, %d transients, %.1f s wall, %.1f s CPU, %.2f points per CPU-second"
-          % (len(results), sum(r.transients for r in results), wall, cpu,
-             len(results) / cpu if cpu > 0 else float("nan")))
+          % (simulated, sum(r.transients for r in results), wall, cpu,
+             simulated / cpu if cpu > 0 else float("nan")))
     if proofs:
         print("%d points on the library grid, %d added by splits, %d checked by the proof"
               % (library_points, len(results) - library_points, proof_points))
