@@ -63,3 +63,24 @@ def test_trends_divide_by_the_unit_size_value():
               entry("c", 9.0, temp=-40.0), entry("c", 11.0, temp=125.0)]
     row, = findings.trend_rows(values)
     assert (row["target_4_ratio"], row["load_4_ratio"], row["hot_over_cold"]) == ("1.500", "1.200", "1.222")
+
+
+def test_statements_count_where_each_holds():
+    values = []
+    for (s_t, s_l), base in (((1, 1), 10.0), ((2, 1), 13.0), ((4, 1), 16.0), ((1, 2), 11.0), ((1, 4), 12.0)):
+        for vdd, step in ((0.8, 0.0), (1.2, 10.0)):
+            values.append(entry("c", base + step, vdd=vdd, temp=-40.0, s_t=s_t, s_l=s_l))
+            # hotter is stronger at 0.8 V and weaker at 1.2 V
+            values.append(entry("c", base + step + (1.0 if vdd == 0.8 else -1.0), vdd=vdd,
+                                temp=125.0, s_t=s_t, s_l=s_l))
+    rows = {(r["statement"], r["vdd"]): (r["cases"], r["holds"]) for r in findings.statement_rows(values)}
+    assert rows[("rises_with_target_size", "0.8")] == (2, 2)
+    assert rows[("target_stronger_than_load", "1.2")] == (2, 2)
+    assert rows[("rises_with_supply", "1.2")] == (10, 10)
+    assert rows[("higher_when_cold", "0.8")] == (5, 0)
+    assert rows[("higher_when_cold", "1.2")] == (5, 5)
+
+
+def test_statements_skip_marks():
+    values = [entry("c", 10.0, vdd=0.8), entry("c", "no_upset", vdd=1.2)]
+    assert all(r["statement"] != "rises_with_supply" for r in findings.statement_rows(values))

@@ -109,6 +109,55 @@ def trend_rows(all_entries, cl=RANK_CL, temp=25.0):
     return rows
 
 
+def statement_rows(all_entries):
+    """How often each of the talk's statements on Q_CRIT holds over the grid.
+
+    Only grid points where every value compared is a number are counted.
+    """
+    index = {(e.cell, e.vector, e.s_t, e.s_l, e.cl, e.vdd, e.temp): e.value for e in all_entries
+             if not isinstance(e.value, str)}
+    conditions_seen = sorted({(e.cell, e.vector, e.cl, e.vdd, e.temp) for e in all_entries})
+    supplies = sorted({e.vdd for e in all_entries})
+    temps = sorted({e.temp for e in all_entries})
+    counts = {}
+
+    def count(statement, vdd, holds):
+        cases, held = counts.get((statement, vdd), (0, 0))
+        counts[(statement, vdd)] = (cases + 1, held + int(holds))
+
+    # sizes, at every condition
+    for cell, vector, cl, vdd, temp in conditions_seen:
+        value = {pair: index.get((cell, vector) + pair + (cl, vdd, temp))
+                 for pair in ((1, 1), (2, 1), (4, 1), (1, 2), (1, 4))}
+        if None in value.values():
+            continue
+        count("rises_with_target_size", vdd, value[(1, 1)] < value[(2, 1)] < value[(4, 1)])
+        count("rises_with_load_size", vdd, value[(1, 1)] < value[(1, 2)] < value[(1, 4)])
+        count("target_stronger_than_load", vdd, value[(4, 1)] > value[(1, 4)])
+
+    # supply, every step of the grid at each size, load and temperature
+    rows_of_supply = sorted({(e.cell, e.vector, e.s_t, e.s_l, e.cl, e.temp) for e in all_entries})
+    for cell, vector, s_t, s_l, cl, temp in rows_of_supply:
+        values = [index.get((cell, vector, s_t, s_l, cl, vdd, temp)) for vdd in supplies]
+        for low, high, vdd in zip(values[:-1], values[1:], supplies[1:]):
+            if low is not None and high is not None:
+                count("rises_with_supply", vdd, high > low)
+
+    # temperature, coldest against hottest at each supply
+    rows_of_temperature = sorted({(e.cell, e.vector, e.s_t, e.s_l, e.cl, e.vdd) for e in all_entries})
+    for cell, vector, s_t, s_l, cl, vdd in rows_of_temperature:
+        cold = index.get((cell, vector, s_t, s_l, cl, vdd, temps[0]))
+        hot = index.get((cell, vector, s_t, s_l, cl, vdd, temps[-1]))
+        if cold is not None and hot is not None:
+            count("higher_when_cold", vdd, cold > hot)
+
+    rows = []
+    for (statement, vdd), (cases, held) in sorted(counts.items()):
+        rows.append({"statement": statement, "vdd": "%g" % vdd, "cases": cases, "holds": held,
+                     "share": "%.3f" % (held / cases)})
+    return rows
+
+
 def format_value(entry):
     if entry.value == "below_range":
         return "< 0.1"
@@ -152,7 +201,9 @@ def main(arguments):
     for path in (write_csv(out / "qcrit_ranking.csv", ranking,
                            "cells ranked by least critical charge"),
                  write_csv(out / "qcrit_trends.csv", trend_rows(all_entries),
-                           "critical-charge trends with size, supply and temperature")):
+                           "critical-charge trends with size, supply and temperature"),
+                 write_csv(out / "qcrit_statements.csv", statement_rows(all_entries),
+                           "the talk's statements on critical charge, counted over the grid")):
         print("wrote %s" % path)
     for row in ranking:
         print("%-5s %d %-16s %8s fC  %s  %s C" % (row["vdd"], row["place"], row["cell"],
