@@ -169,7 +169,7 @@ interval of C_L, VDD and TEMP is run on the line through the nominal point,
 that is with the other two axes at 2 fF, 1.20 V or 25 °C. For
 S_T = S_L = 1 the centre of every C_L × VDD × TEMP grid cell is run too,
 because errors of the three axes can add up there. Each check is judged by
-the ratio of section 6, against the full bound of 2% or 0.1 fC.
+the ratio of section 8, against the full bound of 2% or 0.1 fC.
 
 An interval whose check exceeds half the bound (a ratio above 0.5) is split.
 Its midpoint is added to that axis for the whole cell, for every table and
@@ -180,10 +180,260 @@ that is not written to ``build/lib/``, and stands on ``signoff/pending`` by
 name with its worst ratio. The CI sample is not proved, to hold CI's time,
 and is played back by signoff instead.
 
-PROOF_FIGURES
+The proof of the library run at commit fc9975e on 2026-12-20 is listed in
+the following table and kept in ``doc/figures/grid_proof.csv``. That file was
+written by a second run of ``wavestrike characterise`` at commit baac48a,
+which found every deck of the first run in the cache and wrote the same
+seven ``CELL.set`` files byte for byte. A check counts each strike
+separately.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 13 45
+
+   * - Cell
+     - Checks
+     - Splits
+     - Worst ratio
+     - Worst at (opposing strike, grid-cell centre, S_T = S_L = 1)
+   * - sg13g2_inv_1
+     - 540
+     - 0
+     - 0.317
+     - A=1, 1 fF, 0.925 V, 75 °C
+   * - sg13g2_nand2_1
+     - 1080
+     - 0
+     - 0.330
+     - A=1 B=0, 1 fF, 1.15 V, 75 °C
+   * - sg13g2_nor2_2
+     - 1080
+     - 0
+     - 0.376
+     - A=1 B=1, 7.5 fF, 0.875 V, 75 °C
+   * - sg13g2_a21oi_1
+     - 2160
+     - 0
+     - 0.348
+     - A1=1 A2=1 B1=1, 7.5 fF, 0.875 V, 75 °C
+   * - sg13g2_mux2_1
+     - 2160
+     - 0
+     - 0.362
+     - A0=0 A1=1 S=0, 7.5 fF, 0.925 V, 75 °C
+   * - sg13g2_xnor2_1
+     - 1080
+     - 0
+     - 0.323
+     - A=1 B=1, 1 fF, 1.05 V, 75 °C
+   * - sg13g2_buf_4
+     - 540
+     - 0
+     - 0.389
+     - A=1, 3.5 fF, 1.05 V, 75 °C
+
+All seven cells were proved on the library grid without a split. Of the
+8,640 checks, 4,320 compared marks (every reinforcing strike, ``no_upset``
+on both sides), and 278 lay above a quarter of the bound. The worst check on
+a line through the nominal point was 0.31 (sg13g2_buf_4, A=1, S_T = 2,
+S_L = 1, 75 °C), and the worst on each axis were 0.16 for C_L, 0.27 for VDD
+and 0.31 for TEMP. Every worst point lies at 75 °C, in the middle of the
+widest TEMP interval (25 to 125 °C), where Q_CRIT bends most. The half bound
+is the proof's limit, not the whole bound, because the grid-cell centres are
+checked at S_T = S_L = 1 only, and the other eight size pairs need the
+margin. The centre checks answer case 2 of the second review
+(``doc/design_review.rst``, row 15): errors of C_L, VDD and TEMP that add up
+at a centre reached 0.39 of the bound at most.
 
 
-SAMPLE_HEADING
+5 Library figures
+=================
+
+The library of all seven cells was built by ``wavestrike characterise`` at
+commit fc9975e on 2026-12-20, every static vector at all nine size pairs, on
+the library grid of section 2, with both strikes. The operating point of
+every vector agreed with the Liberty function at every condition. The
+opposing strike of each cell is summed up in the following table (extremes
+over every vector, size pair and condition).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 10 9 17 10 17
+
+   * - Cell
+     - Vectors
+     - Tables
+     - Opposing values
+     - Least (fC)
+     - Least at
+     - Greatest (fC)
+     - Greatest at
+   * - sg13g2_inv_1
+     - 2
+     - 36
+     - 1512
+     - 5.73
+     - A=0
+     - 100.73
+     - A=1
+   * - sg13g2_nand2_1
+     - 4
+     - 72
+     - 3024
+     - 4.72
+     - A=1 B=1
+     - 140.97
+     - A=0 B=0
+   * - sg13g2_nor2_2
+     - 4
+     - 72
+     - 3024
+     - 7.03
+     - A=0 B=0
+     - 316.11
+     - A=1 B=1
+   * - sg13g2_a21oi_1
+     - 8
+     - 144
+     - 6048
+     - 4.51
+     - A1=0 A2=1 B1=0
+     - 143.72
+     - A1=1 A2=1 B1=1
+   * - sg13g2_mux2_1
+     - 8
+     - 144
+     - 6048
+     - 6.23
+     - A0=1 A1=1 S=0
+     - 108.05
+     - A0=0 A1=1 S=0
+   * - sg13g2_xnor2_1
+     - 4
+     - 72
+     - 3024
+     - 4.59
+     - A=0 B=0
+     - 89.69
+     - A=1 B=1
+   * - sg13g2_buf_4
+     - 2
+     - 36
+     - 1512
+     - 22.28
+     - A=1
+     - 365.46
+     - A=0
+
+Every least value lies at S_T = S_L = 1, 0 fF, 0.80 V and -40 °C, and every
+greatest at S_T = S_L = 4, 10 fF, 1.20 V and -40 °C. No opposing strike gave
+a mark, and every reinforcing strike gave ``no_upset``. sg13g2_buf_4 is the
+most robust by a factor of about four, because its output stage is four
+times the size of an inverter's.
+
+The cells are ranked by their least Q_CRIT at S_T = S_L = 1 and C_L = 2 fF
+over the vectors and the three temperatures of the grid, at the chip's
+supplies, in the following table (``wavestrike findings`` at commit 3964f79,
+kept in ``doc/figures/qcrit_ranking.csv``). The vector and temperature of
+each least value are given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 31 31 30
+
+   * - Place
+     - 0.80 V
+     - 0.90 V
+     - 1.00 V
+   * - 1
+     - sg13g2_a21oi_1, 5.508 fC (A1=0 A2=1 B1=0, -40 °C)
+     - sg13g2_a21oi_1, 7.380 fC (A1=0 A2=1 B1=0, -40 °C)
+     - sg13g2_a21oi_1, 9.513 fC (A1=0 A2=1 B1=0, -40 °C)
+   * - 2
+     - sg13g2_xnor2_1, 5.588 fC (A=0 B=0, -40 °C)
+     - sg13g2_xnor2_1, 7.488 fC (A=0 B=0, -40 °C)
+     - sg13g2_xnor2_1, 9.628 fC (A=0 B=0, -40 °C)
+   * - 3
+     - sg13g2_nand2_1, 5.725 fC (A=1 B=1, -40 °C)
+     - sg13g2_nand2_1, 8.051 fC (A=1 B=1, -40 °C)
+     - sg13g2_nand2_1, 10.813 fC (A=1 B=1, -40 °C)
+   * - 4
+     - sg13g2_inv_1, 6.897 fC (A=0, -40 °C)
+     - sg13g2_inv_1, 9.698 fC (A=0, -40 °C)
+     - sg13g2_inv_1, 12.807 fC (A=0, 25 °C)
+   * - 5
+     - sg13g2_mux2_1, 7.380 fC (A0=1 A1=1 S=0, -40 °C)
+     - sg13g2_mux2_1, 10.278 fC (A0=1 A1=1 S=0, -40 °C)
+     - sg13g2_mux2_1, 13.377 fC (A0=1 A1=1 S=0, 25 °C)
+   * - 6
+     - sg13g2_nor2_2, 8.110 fC (A=0 B=0, -40 °C)
+     - sg13g2_nor2_2, 11.213 fC (A=0 B=0, -40 °C)
+     - sg13g2_nor2_2, 14.736 fC (A=0 B=0, 25 °C)
+   * - 7
+     - sg13g2_buf_4, 23.441 fC (A=1, -40 °C)
+     - sg13g2_buf_4, 33.203 fC (A=1, 25 °C)
+     - sg13g2_buf_4, 43.636 fC (A=1, 25 °C)
+
+The order is the same at all three supplies. sg13g2_a21oi_1 and
+sg13g2_xnor2_1 are the least robust, within 2% of each other, and both are
+weakest at a vector whose output is high and pulled up through a series pair
+of PMOS devices. sg13g2_buf_4 needs about three times the charge of any other
+cell.
+
+
+6 Comparison with the talk
+==========================
+
+The talk (section 3) makes two statements on critical charge. Each was
+counted over the library grid by ``wavestrike findings`` at commit 3964f79
+(``doc/figures/qcrit_statements.csv``), for the opposing strike at every
+vector, load and temperature.
+
+Q_CRIT rises with the size of the target and of the load, and the target has
+the stronger effect. This holds at every one of the 2,688 conditions
+counted: Q_CRIT rises from S = 1 to 2 to 4 for the target at S_L = 1 and for
+the load at S_T = 1, and Q_CRIT at S_T = 4, S_L = 1 exceeds that at S_T = 1,
+S_L = 4 everywhere.
+
+A cell is more robust at higher supply and at lower temperature. The supply
+half holds everywhere: Q_CRIT rises at each of the 20,736 steps of the VDD
+grid. The temperature half holds only at the top of the range. From 0.80 to
+0.90 V every cell is more robust at 125 °C than at -40 °C at every
+condition, and the least Q_CRIT of every cell lies at -40 °C at 0.80 V. The share of conditions at which Q_CRIT at -40 °C
+exceeds that at 125 °C is listed in the following table for each supply
+(1,152 conditions each, every vector, size pair and load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - VDD
+     - -40 °C above 125 °C
+   * - 0.8 V
+     - 0 of 1152
+   * - 0.85 V
+     - 0 of 1152
+   * - 0.9 V
+     - 0 of 1152
+   * - 0.95 V
+     - 68 of 1152
+   * - 1 V
+     - 440 of 1152
+   * - 1.1 V
+     - 1042 of 1152
+   * - 1.2 V
+     - 1140 of 1152
+
+The crossover lies between 1.00 and 1.10 V. This is the temperature
+inversion of CMOS at low supply, where the threshold voltage that rises as the
+die cools lowers the restoring current more than the higher mobility raises
+it. It was not separated into those two parts here. For the chip, which runs
+from 0.80 to 1.00 V, -40 °C is the worst case of critical charge, not
+125 °C.
+
+
+7 Sample figures
+================
 
 The CI sample contains sg13g2_inv_1 at S_T = S_L = 1 and at S_T = 2,
 S_L = 4, and sg13g2_nand2_1 at S_T = S_L = 1, on C_L of 2 and 5 fF and the
@@ -297,7 +547,8 @@ S_L = 4 (84 values each), and that of sg13g2_nand2_1 between 5.73 and
 37.83 fC (168 values). Every reinforcing strike gave ``no_upset``.
 
 
-PLAYBACK_HEADING
+8 Playback
+==========
 
 The table models are played back by signoff. Its bench
 (``decks/playback_qcrit.sp``, run by ``wavestrike playback``) includes
@@ -374,7 +625,7 @@ the picture's title counts both.
 LIBRARY_SIGNOFF
 
 
-6 Independent checks
+9 Independent checks
 ====================
 
 The critical-charge figures are compared with a hand calculation or a second
@@ -402,8 +653,8 @@ tests of ``make test``.
      - value within 1%, or the mark
 
 
-7 Throughput
-============
+10 Throughput
+=============
 
 Each deck loads the models once and sweeps its points in one ngspice session.
 ``bench/session_vs_process.py``, a bench run by hand and not a test, measures
@@ -488,18 +739,55 @@ Together they cut the CPU time of the sample by a factor of 3.4. A largest
 transient step of 10 ps instead of 1 ps was not taken, because in one deck
 of the design review it moved Q_CRIT at 1.20 V by 2.4%.
 
-LIBRARY_THROUGHPUT
+The library run of section 5, ``wavestrike characterise`` at commit fc9975e
+on 2026-12-20 with eight jobs, is summed up in the following table, as it
+printed its figures. The machine was shared for about 58 of its 93 minutes,
+with the lever bench above (two jobs) and then the two-core CI run of
+section 11, so its wall time is an upper bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15 25
+
+   * - Part
+     - Decks
+     - Points
+     - Wall (s)
+     - Note
+   * - library grid
+     - 864
+     - 48,384
+     - 4,895
+     - 338,688 transients
+   * - grid proof, one round
+     - 1,536
+     - 8,640
+     - 658
+     - no split was needed
+   * - whole run
+     - 2,400
+     - 57,024
+     - 5,556
+     - 38,022 s of CPU, 1.50 points per CPU-second
+
+The run printed 1.27 points per CPU-second, because it counted only the
+library grid's points against the CPU time of the whole run. The proof's
+points are counted since commit baac48a. The goal of one hour on eight cores
+was missed. The CPU time alone is 79 minutes of eight cores at full use, so
+the miss does not come from the sharing, and it stands on ``signoff/pending``
+as ``goal:qcrit_library_hour``. The next lever is a bracket taken from the
+neighbouring point and proved at both ends by a run, which is not built.
 
 
-8 CI
-====
+11 CI
+=====
 
 CI builds the sample, builds it again with a fresh cache and compares the
 two byte for byte, runs signoff with its four planted faults, and prints the
 pending list. The step times of ``.ci/run`` on clean clones with HOME empty
 are listed in the following table. The two-core run, at commit f79a433 on
 2026-12-20, was pinned to two cores (``taskset -c 0,1``) while the library
-run of section 9 used all eight, so its times are upper bounds.
+run of section 10 used all eight, so its times are upper bounds.
 EIGHT_CORE_RUN
 
 .. list-table::
@@ -576,10 +864,10 @@ For A=1 it gave 22.91 fC against 22.89 fC direct, close to the correct
 library, because the pull-up PMOS does not restore a low output.
 
 
-9 Not built yet
-===============
+12 Not built yet
+================
 
 Generated and propagated pulse width, the additive models and their LUT
-files, the regressors, the path study, the other five cells, the size axes
-and C_L of 0 and 10 fF are not built yet. Each stands as a row of
-``signoff/pending`` with its reason, and CI prints that list.
+files, the regressors and the path study are not built yet. Each stands as
+a row of ``signoff/pending`` with its reason, and CI prints that list, as
+does the one-hour goal of the critical-charge library.

@@ -233,12 +233,17 @@ following table.
        TEMP grid cell of the sample (twelve corners, from 0.825 V and
        -7.5 °C to 1.15 V and 75 °C), played back by signoff against the full
        bound at C_L = 3.3 fF, which lies inside the 2 to 5 fF interval. The
-       midpoint checks along single axes are not built yet.
-     - The CI step ``signoff run signoff/sample.toml``. In its run in CI at
-       commit 5d6fc23 on 2026-12-19, the worst qcrit_error_ratio at 0.825 V,
-       -7.5 °C and 3.3 fF was 0.18 (sg13g2_nand2_1, A = 0, B = 0), and 0.29
-       over all sixteen corners, so the case does not fail for critical
-       charge (datasheet, section 5).
+       grid proof of the library checks the centre of every C_L × VDD × TEMP
+       grid cell at S_T = S_L = 1 against half the bound.
+     - The CI step ``signoff run signoff/sample.toml``, and the grid proof of
+       ``wavestrike characterise``. In the two-core CI run at commit f79a433
+       on 2026-12-20 the worst qcrit_error_ratio over all sixteen corners was
+       0.34 (sg13g2_inv_1 at 0.825 V, 75 °C, S_T = 2, S_L = 4). In the
+       library run at commit fc9975e the worst of 2,304 centre checks of the
+       seven cells was 0.39 (sg13g2_buf_4, A = 1, 3.5 fF, 1.05 V, 75 °C), so
+       the case does not fail for critical charge (datasheet, sections 4
+       and 8). ``tests/test_gridproof.py`` covers the centre checks and the
+       splits they cause.
    * - 16
      - Rows are simulated at the same absolute LETs but looked up by
        LET / LET_TH. With LET_TH of 1.7 at 1.10 V and 1.9 at 1.20 V, a query
@@ -511,7 +516,7 @@ The eight findings and their fixes are listed in the following table.
      - minor
      - The full run prints the points of the grid, of the splits and of the
        proof, with wall and CPU time, and the datasheet gives them.
-     - The datasheet, section 9.
+     - The datasheet, section 10.
    * - 37
      - After two splits of every C_L and VDD interval, one deck of added
        points would hold 300 points against the limit of 200, and the proof
