@@ -5,12 +5,12 @@
 
 import argparse
 import csv
-import resource
 import sys
 import time
 from pathlib import Path
 
 from wavestrike import conditions
+from wavestrike.cli import children_cpu
 from wavestrike.measure import qcrit
 
 # The reference is the setting of the first sample build; each variant adds one
@@ -23,11 +23,6 @@ VARIANTS = (
 )
 QUARTER_SHARE = 0.005          # a quarter of the 2 % bound
 QUARTER_FLOOR_FC = 0.025       # a quarter of the 0.1 fC floor
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_variant(name, settings, build_root, jobs):
