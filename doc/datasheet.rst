@@ -21,8 +21,8 @@ vector and its output node loaded by one sg13g2_inv_1 of size S_L and a wire
 capacitance C_L to ground. The target's size S_T and the load's size S_L are
 the device multiplier ``m`` of their instances. The load is the kit's
 sg13g2_inv_1 written under a name of its own (``ws_load_inv_1``) into a file
-of its own, so that an edit of the target's netlist never reaches it. The output level is taken
-from an ngspice operating point at each condition and must agree with the
+of its own, so that an edit of the target's netlist never reaches it. The
+output level is taken from an ngspice operating point at each condition and must agree with the
 cell's Liberty function, read through OpenSTA from the kit's typical Liberty.
 No table of that Liberty is read.
 
@@ -32,8 +32,8 @@ The strike is the double-exponential current of the talk (section 2)::
 
 It is placed at the output node. The internal nodes of the two-stage cells
 (sg13g2_buf_4, sg13g2_mux2_1 and sg13g2_xnor2_1) are not struck, so their
-figures describe a strike at the output stage only. Two strikes are made at every vector and
-condition. The opposing strike pushes the node toward the other rail (charge
+figures describe a strike at the output node only. Two strikes are made at
+every vector and condition. The opposing strike pushes the node toward the other rail (charge
 collected at the drain of the off n-type device when the output is high, at
 the off p-type device when it is low). The reinforcing strike pushes it toward
 its own rail. Both are run in the same way, and the operating point alone
@@ -50,8 +50,8 @@ VDD/2 crossing (ngspice ``stop when``), because the upset is decided there,
 and otherwise at 0.4 ns, by which time the strike has delivered all but
 0.04% of its charge. The log line of a transient that ends early names the
 crossing level and the last value, and the parser accepts an early end only
-at or past that level, so an aborted run is never taken for an upset. A node that upsets at every step is
-recorded as ``below_range``. In every correct run the reinforcing strike
+at or past that level, so an aborted run is never taken for an upset. A node
+that upsets at every step is recorded as ``below_range``. In every correct run the reinforcing strike
 gives ``no_upset``.
 
 
@@ -171,9 +171,11 @@ S_T = S_L = 1 the centre of every C_L × VDD × TEMP grid cell is run too,
 because errors of the three axes can add up there. Each check is judged by
 the ratio of section 8, against the full bound of 2% or 0.1 fC.
 
-An interval whose check exceeds half the bound (a ratio above 0.5) is split.
-Its midpoint is added to that axis for the whole cell, for every table and
-size pair, and only the points that this adds are simulated. A failing
+An interval whose check exceeds half the bound (a ratio above 0.5) is split
+into thirds. The two new values are added to that axis for the whole cell,
+for every table and size pair, and only the points that this adds are
+simulated. Thirds are used, not the midpoint, because the sign-off's corners
+and loads lie on midpoints of the library grid and must stay off it. A failing
 centre splits all three of its intervals. An interval is split at most twice,
 counted from the library grid. A cell with a check still above 0.5 after
 that is not written to ``build/lib/``, and stands on ``signoff/pending`` by
@@ -238,12 +240,12 @@ on both sides), and 278 lay above a quarter of the bound. The worst check on
 a line through the nominal point was 0.31 (sg13g2_buf_4, A=1, S_T = 2,
 S_L = 1, 75 °C), and the worst on each axis were 0.16 for C_L, 0.27 for VDD
 and 0.31 for TEMP. Every worst point lies at 75 °C, in the middle of the
-widest TEMP interval (25 to 125 °C), where Q_CRIT bends most. The half bound
+widest TEMP interval (25 to 125 °C). The half bound
 is the proof's limit, not the whole bound, because the grid-cell centres are
 checked at S_T = S_L = 1 only, and the other eight size pairs need the
-margin. The centre checks answer case 2 of the second review
-(``doc/design_review.rst``, row 15): errors of C_L, VDD and TEMP that add up
-at a centre reached 0.39 of the bound at most.
+margin. The centre checks answer case 2 of the second review (the design
+review, section 3, row 15). Where errors of C_L, VDD and TEMP add up at a
+centre, they reached 0.39 of the bound at most.
 
 
 5 Library figures
@@ -377,8 +379,8 @@ each least value are given in parentheses.
 The order is the same at all three supplies. sg13g2_a21oi_1 and
 sg13g2_xnor2_1 are the least robust, within 2% of each other, and both are
 weakest at a vector whose output is high and pulled up through a series pair
-of PMOS devices. sg13g2_buf_4 needs about three times the charge of any other
-cell.
+of PMOS devices. sg13g2_buf_4 needs about three times the charge of the next
+cell, sg13g2_nor2_2.
 
 
 6 Comparison with the talk
@@ -399,9 +401,10 @@ A cell is more robust at higher supply and at lower temperature. The supply
 half holds everywhere: Q_CRIT rises at each of the 20,736 steps of the VDD
 grid. The temperature half holds only at the top of the range. From 0.80 to
 0.90 V every cell is more robust at 125 °C than at -40 °C at every
-condition, and the least Q_CRIT of every cell lies at -40 °C at 0.80 V. The share of conditions at which Q_CRIT at -40 °C
-exceeds that at 125 °C is listed in the following table for each supply
-(1,152 conditions each, every vector, size pair and load).
+condition, and the least Q_CRIT of every cell lies at -40 °C at 0.80 V. The
+share of conditions at which Q_CRIT at -40 °C exceeds that at 125 °C is
+listed in the following table for each supply (1,152 conditions each, every
+vector, size pair and load).
 
 .. list-table::
    :header-rows: 1
@@ -428,8 +431,9 @@ The crossover lies between 1.00 and 1.10 V. This is the temperature
 inversion of CMOS at low supply, where the threshold voltage that rises as the
 die cools lowers the restoring current more than the higher mobility raises
 it. It was not separated into those two parts here. For the chip, which runs
-from 0.80 to 1.00 V, -40 °C is the worst case of critical charge, not
-125 °C.
+from 0.80 to 1.00 V, the cold end is the worst case of critical charge. The
+least Q_CRIT of the ranking above lies at -40 °C up to 0.90 V, and at -40 or
+25 °C at 1.00 V, never at 125 °C.
 
 
 7 Sample figures
@@ -440,8 +444,9 @@ S_L = 4, and sg13g2_nand2_1 at S_T = S_L = 1, on C_L of 2 and 5 fF and the
 whole VDD and TEMP grid, with every static vector and both strikes. That is
 672 points, 336 of them bisections. The figures below were made by
 ``make run`` in the two-core run of ``.ci/run`` on a clean clone of commit
-f79a433 on 2026-12-20. With 12 bisection steps instead of 14, every value
-lies within 0.2% of the run at commit 857c2ed.
+f79a433 on 2026-12-20. The figures of the previous edition were made with
+the first transient setting, from which the lever comparison of section 10
+found every value of the sample within 0.18%.
 
 The critical charge of the opposing strike at selected conditions is listed
 in the following table (C_L = 2 fF unless stated).
