@@ -628,7 +628,7 @@ is left out of the picture, while a mark that disagrees is drawn at 10, and
 the picture's title counts both.
 
 ``signoff run signoff/library.toml`` was run whole on the library of
-section 5 at commit 643ae56 on 2026-12-20, on an otherwise idle machine. It
+section 5 at commit 643ae56 on 2026-12-20, with the tests run twice beside it. It
 played back 8,640 points (every cell, vector, size pair and strike at the
 five corners and three loads), and its spec row took 3,389 s. The verdict
 was SIGNOFF PASS. The results are listed in the following table, as printed
