@@ -201,7 +201,7 @@ def base_results(runs):
 
 def test_linear_response_is_proved_without_splits(fake, tmp_path):
     runs = fake(0.0)
-    results, (proof,) = gridproof.prove(PLAN, base_results(runs), tmp_path)
+    results, (proof,) = gridproof.prove(PLAN, base_results(runs), *qcrit.prepare(PLAN.cells, None), tmp_path)
     assert proof.verdict == "proved"
     assert proof.added == []
     assert proof.worst.ratio < 1e-6
@@ -209,7 +209,7 @@ def test_linear_response_is_proved_without_splits(fake, tmp_path):
 
 def test_curved_response_is_split_until_it_passes(fake, tmp_path):
     runs = fake(0.02)
-    results, (proof,) = gridproof.prove(PLAN, base_results(runs), tmp_path)
+    results, (proof,) = gridproof.prove(PLAN, base_results(runs), *qcrit.prepare(PLAN.cells, None), tmp_path)
     assert proof.verdict == "proved"
     assert ("vdd", 0.866667) in proof.added and ("vdd", 0.933333) in proof.added
     assert proof.worst.ratio <= gridproof.SPLIT_RATIO
@@ -221,7 +221,7 @@ def test_curved_response_is_split_until_it_passes(fake, tmp_path):
 
 def test_table_that_misses_after_two_splits_leaves_its_cell_out(fake, tmp_path):
     runs = fake(2.0)
-    results, (proof,) = gridproof.prove(PLAN, base_results(runs), tmp_path)
+    results, (proof,) = gridproof.prove(PLAN, base_results(runs), *qcrit.prepare(PLAN.cells, None), tmp_path)
     assert proof.verdict == "missed"
     assert proof.worst.ratio > gridproof.SPLIT_RATIO
     rows = gridproof.summary_rows([proof])

@@ -375,22 +375,27 @@ def test_garbled_size_pairs_fail(words):
 # Tables the library lacks
 # ---------------------------------------------------------------------------
 
+def missing(library, sizes):
+    vectors = playback.every_vector(["A"])
+    return playback.missing_tables(library, vectors, playback.library_vectors(library, vectors), sizes)
+
+
 def test_complete_library_lacks_no_table():
     library = tables.read_library(LIBRARY_FILE)
-    assert playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1)]) == []
+    assert missing(library, [(1, 1)]) == []
 
 
 def test_library_without_a_vector_is_named():
     library = tables.read_library(LIBRARY_FILE)
     library.tables = [t for t in library.tables if t.vector != "A=1"]
-    lines = playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1)])
+    lines = missing(library, [(1, 1)])
     assert lines == ["sg13g2_inv_1.set holds no table for A=1, opposing strike, size pair 1x1",
                      "sg13g2_inv_1.set holds no table for A=1, reinforcing strike, size pair 1x1"]
 
 
 def test_library_without_a_size_pair_is_named():
     library = tables.read_library(LIBRARY_FILE)
-    lines = playback.missing_tables(library, playback.every_vector(["A"]), [(1, 1), (2, 4)])
+    lines = missing(library, [(1, 1), (2, 4)])
     assert len(lines) == 4
     assert all("size pair 2x4" in line for line in lines)
 

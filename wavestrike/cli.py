@@ -50,13 +50,16 @@ def characterise(arguments):
     revision = gridproof.source_revision()
     start = time.monotonic()
     cpu = children_cpu()
-    results = qcrit.measure(plan, build_root, arguments.jobs)
+    functions, netlists = qcrit.prepare(plan.cells, build_root)
+    results = qcrit.run_jobs(qcrit.plan_decks(plan, functions, netlists), build_root,
+                             arguments.jobs)
     library_points = len(results)
 
     # The sample is not proved, to hold CI's time; the library always is.
     proofs = []
     if not arguments.sample:
-        results, proofs = gridproof.prove(plan, results, build_root, arguments.jobs)
+        results, proofs = gridproof.prove(plan, results, functions, netlists, build_root,
+                                          arguments.jobs)
         for path in gridproof.write_reports(proofs, build_root / "proof", revision):
             print("wrote %s" % path)
     missed = {proof.cell for proof in proofs if proof.verdict != "proved"}

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import gridproof, tables
+from .measure import qcrit
 
 OPPOSING = "opposing"
 CHIP_SUPPLIES = (0.80, 0.90, 1.00)       # V, the chip's supply range
@@ -30,14 +31,11 @@ class Entry:
 
     @property
     def rank(self):
-        """below_range lies under every value and no_upset above every value."""
-        if self.value == "below_range":
-            return (0, 0.0)
-        if self.value == "no_upset":
-            return (2, 0.0)
-        if isinstance(self.value, str):
-            raise FindingsError("unknown mark %r" % self.value)
-        return (1, self.value)
+        mark = self.value if isinstance(self.value, str) else None
+        try:
+            return qcrit.rank(mark, None if mark else self.value)
+        except qcrit.MeasureError as error:
+            raise FindingsError("%s %s: %s" % (self.cell, self.vector, error)) from None
 
 
 def entries(library):

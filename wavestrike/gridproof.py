@@ -222,12 +222,11 @@ def evaluate(proof, library, direct_results, sizes):
     return checks
 
 
-def prove(plan, results, build_root, jobs=None, stream=None):
-    """Prove every cell's grid, refining it where a midpoint misses.
+def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None):
+    """Prove every cell's grid, refining it where a check misses.
 
     Returns the results on each cell's final grid and the proof of each cell.
     """
-    functions, netlists = qcrit.prepare(plan.cells, build_root)
     base = (tuple(plan.cl), tuple(plan.vdd), tuple(plan.temp))
     proofs = {cell: CellProof(cell, base) for cell in plan.cells}
     by_cell = {cell: [r for r in results if r.cell == cell] for cell in plan.cells}

@@ -132,14 +132,15 @@ def library_vectors(library, vectors):
     return [names.get(frozenset(vector.items())) for vector in vectors]
 
 
-def missing_tables(library, vectors, sizes):
+def missing_tables(library, vectors, names, sizes):
     """A line for every vector and size pair that the library holds no table for.
 
-    Such a point is still played back, and scores like a wrong mark.
+    names are the library's vector names from library_vectors. Such a point is
+    still played back, and scores like a wrong mark.
     """
     held = {(table.vector, table.strike, table.s_t, table.s_l) for table in library.tables}
     lines = []
-    for vector, name in zip(vectors, library_vectors(library, vectors)):
+    for vector, name in zip(vectors, names):
         for s_t, s_l in sizes:
             for strike in ("opposing", "reinforcing"):
                 if name is None or (name, strike, s_t, s_l) not in held:
@@ -361,9 +362,10 @@ def main(arguments, environment=None, stream=sys.stdout):
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
         vectors = every_vector(input_pins(cell, ports, functions[cell]))
-        for line in missing_tables(library, vectors, sizes[cell]):
+        names = library_vectors(library, vectors)
+        for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)
-        for vector, library_name in zip(vectors, library_vectors(library, vectors)):
+        for vector, library_name in zip(vectors, names):
             for s_t, s_l in sizes[cell]:
                 own_name = name_vector(vector)
                 name = "%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""), s_t, s_l)

@@ -244,16 +244,24 @@ def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
 # ---------------------------------------------------------------------------
 
 
-def _rank(result):
-    """below_range lies under every value and no_upset above every value."""
-    if result.mark == BELOW_RANGE:
+def rank(mark, value):
+    """Sort key of a critical charge: below_range under every value, no_upset above."""
+    if mark == BELOW_RANGE:
         return (0, 0.0)
-    if result.mark == NO_UPSET:
+    if mark == NO_UPSET:
         return (2, 0.0)
-    if result.qcrit is None:
-        raise MeasureError("result of %s at %s holds neither a value nor a mark"
-                           % (result.cell, result.vector))
-    return (1, result.qcrit)
+    if mark is not None:
+        raise MeasureError("unknown mark %r" % mark)
+    if value is None:
+        raise MeasureError("a critical charge holds neither a value nor a mark")
+    return (1, value)
+
+
+def _rank(result):
+    try:
+        return rank(result.mark, result.qcrit)
+    except MeasureError as error:
+        raise MeasureError("result of %s at %s: %s" % (result.cell, result.vector, error)) from None
 
 
 def least_qcrit(results):
