@@ -704,7 +704,7 @@ tests of ``make test``.
      - ``meas integ`` of the strike current against the requested 10 fC, with its sign for both directions
      - 0.5%
    * - Q_CRIT of sg13g2_inv_1, A=0, 1.20 V, 25 °C, 2 fF
-     - 19.45 fC from a second simulation during the design review (measured 19.46 fC)
+     - 19.45 fC from a second simulation during the design review (19.46 fC in the sample run of section 7)
      - 2%
    * - bracket ends
      - capacitor nodes with thresholds 0.5% inside and outside each end

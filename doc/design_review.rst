@@ -455,9 +455,9 @@ When critical charge was widened to the seven cells, the method changed in
 four places: every transient ends at its first VDD/2 crossing, the stop time
 is 0.4 ns, the bisection takes 12 steps, and the grid proof refines each
 cell's axes. One fresh reviewer with the specification, the architecture and
-a list of these changes read the code and made short ngspice runs of its own
-(inv_1, nand2_1 and a21oi_1 at 0.80 V, under the first setting and the new
-one). The reviewer found that the stop fires after every ``reset``, that the
+a list of these changes read the code at commit 9269e0d and made short
+ngspice runs of its own there (inv_1, nand2_1 and a21oi_1 at 0.80 V, under
+the first setting and the new one). The reviewer found that the stop fires after every ``reset``, that the
 latest crossing of any upset run was 115 ps in the weakest case run (a21oi_1,
 S_L = 4, 10 fF, 0.80 V), and that 12 steps moved Q_CRIT by at most 0.18%.
 The eight findings and their fixes are listed in the following table.
