@@ -88,5 +88,5 @@ def test_sample_builds_inv_1_at_unequal_sizes_only():
 ])
 def test_bad_extra_size_pair_is_refused(extra, message):
     with pytest.raises(conditions.ConditionError, match=message):
-        conditions.QcritPlan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,), vdd=(1.2,),
+        conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,), vdd=(1.2,),
                              temp=(25.0,), extra_sizes=extra)

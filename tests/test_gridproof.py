@@ -190,7 +190,7 @@ def fake(monkeypatch):
     return install
 
 
-PLAN = conditions.QcritPlan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0, 5.0),
+PLAN = conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0, 5.0),
                             vdd=(0.8, 1.0, 1.2), temp=(25.0, 125.0))
 
 

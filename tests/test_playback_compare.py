@@ -135,7 +135,7 @@ def test_corner_on_a_library_node_beside_marks():
             for k in range(3):
                 values[(i, j, k)] = "no_upset" if i == 0 else 10.0 + i + j + k
     table = tables.QcritTable("A=0", 1, "opposing", "n", 1, 1, values)
-    library = tables.QcritLibrary("sg13g2_inv_1", axes, [table])
+    library = tables.SetLibrary("sg13g2_inv_1", axes, [table])
 
     corner = playback.corner_from_environment(dict(ENVIRONMENT, SIGNOFF_CL="3.6f",
                                                    SIGNOFF_VDD="1", SIGNOFF_TEMP="25"))

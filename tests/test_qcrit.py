@@ -134,7 +134,7 @@ def test_strike_integral_equals_requested_charge(tmp_path, direction):
 # ---------------------------------------------------------------------------
 
 def test_inv_1_nominal_matches_second_simulation(tmp_path):
-    plan = conditions.QcritPlan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,),
+    plan = conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,),
                                 vdd=(1.2,), temp=(25.0,))
     results = qcrit.measure(plan, tmp_path)
     by_key = {(r.vector, r.strike): r for r in results}

@@ -170,7 +170,7 @@ def test_missing_template_is_named():
 # ---------------------------------------------------------------------------
 
 def small_plan():
-    return conditions.QcritPlan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,),
+    return conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,),
                                 vdd=(1.2,), temp=(25.0,))
 
 

@@ -38,7 +38,7 @@ def grid_values():
 
 def library_of(values):
     table = tables.QcritTable("A=0", 1, "opposing", "n", 1, 1, values)
-    return tables.QcritLibrary("sg13g2_inv_1", GRID, [table])
+    return tables.SetLibrary("sg13g2_inv_1", GRID, [table])
 
 
 def by_interpolate(values, point):
@@ -277,7 +277,7 @@ def test_format_holds_no_date_commit_or_command():
     row = re.compile(r"  \S+ \S+ : \S+( \S+)*")
     for line in text.splitlines():
         if line.startswith("#"):
-            assert line == "# sg13g2_nand2_1.set  critical-charge table model"
+            assert line == "# sg13g2_nand2_1.set  SET table model"
         elif line:
             assert line.split()[0] in keywords or row.fullmatch(line), line
 
@@ -306,7 +306,7 @@ GARBLED = [
     pytest.param(garbled(FIRST_ROW, "  2 0.8 : 6.8968 7.16018\n"), r"line 16: row holds 2 of 3 values",
                  id="value-short"),
     pytest.param(garbled("7.16018", "7.1x018"), r"line 16: unreadable value '7.1x018'", id="unreadable"),
-    pytest.param(garbled("format wavestrike-set 2", "format wavestrike-set 1"),
+    pytest.param(garbled("format wavestrike-set 3", "format wavestrike-set 1"),
                  r"line 4: format 'wavestrike-set 1' is not", id="format"),
     pytest.param(garbled(FIRST_ROW, "  3 0.8 : 6.8968 7.16018 7.81606\n"), r"line 16: row 3 0.8 is not on the grid",
                  id="off-grid"),

@@ -22,10 +22,41 @@ POINTS_PER_DECK = 200
 CRITERION = "vdd/2"        # upset when the struck output crosses VDD/2
 
 
+# Bias-dependent current model of the generated width.  The reservoir gives
+# up its charge with a time constant of DRAIN_RES * RESERVOIR_CAP (5 ps),
+# throttled by tanh(V_junction / JUNCTION_LIMIT) once the struck junction's
+# bias collapses, which is the plateau.
+CHARGE_PER_LET = 10.36     # fC/um per MeV cm2/mg
+COLLECTION_DEPTH = 1.0     # um, L_c
+RESERVOIR_CAP = 1e-12      # F
+DRAIN_RES = 5.0            # ohm
+JUNCTION_LIMIT = 0.05      # V
+LET_LOW = 0.1              # LET_TH bisection bracket, MeV cm2/mg
+LET_HIGH = 80.0
+THRESHOLD_STEPS = 14       # final bracket ratio 1.0004
+NU = (1.02, 1.05, 1.1, 1.2, 1.3, 1.5, 1.75, 2.0, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0, 20.0,
+      28.0, 40.0, 56.0, 80.0, 112.0, 160.0, 224.0, 320.0)
+WIDTH_STOP_BASE = 0.5e-9   # s, added to the plateau estimate
+WIDTH_STOP_MARGIN = 1.5    # times Q over the restoring current
+RECOVERY_SHARE = 0.1       # a recovered node lies within this share of VDD of its rail
+WIDTH_POINTS_PER_DECK = 120
+
+
 def qcrit_settings():
     """Settings that define critical charge, as written into every CELL.set."""
     return {"tau_rise": TAU_RISE, "tau_fall": TAU_FALL, "load": kit.LOAD_CELL,
             "criterion": CRITERION}
+
+
+def generated_settings():
+    """Settings that define LET_TH and the generated width, beside qcrit_settings."""
+    return dict(qcrit_settings(), charge_per_let=CHARGE_PER_LET, collection_depth=COLLECTION_DEPTH,
+                reservoir_cap=RESERVOIR_CAP, drain_res=DRAIN_RES, junction_limit=JUNCTION_LIMIT)
+
+
+def charge_fc(let):
+    """Deposited charge in fC of a strike of the given LET."""
+    return CHARGE_PER_LET * let * COLLECTION_DEPTH
 
 # ---------------------------------------------------------------------------
 # Axes
@@ -68,18 +99,21 @@ def check(name, value):
 
 
 # ---------------------------------------------------------------------------
-# Critical-charge plans
+# Plans
 # ---------------------------------------------------------------------------
+
+METRICS = ("qcrit", "generated")
 
 
 @dataclass(frozen=True)
-class QcritPlan:
+class Plan:
     cells: tuple
     sizes: tuple           # (s_t, s_l) pairs of every cell
     cl: tuple              # fF
     vdd: tuple             # V
     temp: tuple            # C
     extra_sizes: tuple = ()    # (cell, (s_t, s_l)) pairs of one cell only
+    metrics: tuple = ("qcrit",)
 
     def __post_init__(self):
         for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
@@ -95,6 +129,10 @@ class QcritPlan:
         for cell in self.cells:
             if cell not in kit.CELL_SET:
                 raise ConditionError("cell %s is not in the study's cell set" % cell)
+        unknown = sorted(set(self.metrics) - set(METRICS))
+        if unknown or not self.metrics:
+            raise ConditionError("plan metrics %s; known are %s" % (", ".join(self.metrics) or "none",
+                                                                    ", ".join(METRICS)))
         for cell, pair in self.extra_sizes:
             if cell not in self.cells:
                 raise ConditionError("extra size pair for %s, which is not in the plan" % cell)
@@ -106,16 +144,17 @@ class QcritPlan:
 
 
 # inv_1 is also built at unequal target and load sizes, so that a swap shows
-SAMPLE = QcritPlan(
+SAMPLE = Plan(
     cells=("sg13g2_inv_1", "sg13g2_nand2_1"),
     sizes=((1, 1),),
     cl=(2.0, 5.0),
     vdd=VDD.grid,
     temp=TEMP.grid,
     extra_sizes=(("sg13g2_inv_1", (2, 4)),),
+    metrics=("qcrit", "generated"),
 )
 
-LIBRARY = QcritPlan(
+LIBRARY = Plan(
     cells=kit.CELL_SET,
     sizes=tuple((s_t, s_l) for s_t in S_T.grid for s_l in S_L.grid),
     cl=CL.grid,

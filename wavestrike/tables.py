@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# tables.py  critical-charge table model: build, write, read, query
+# tables.py  SET table model: build, write, read, query
 # ---------------------------------------------------------------------------
 
 import itertools
@@ -8,14 +8,27 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-FORMAT = "wavestrike-set 2"
-AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
+from . import conditions
 
-# Study settings that define the metric; the playback refuses a library whose
+FORMAT = "wavestrike-set 3"
+AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
+NU_AXIS = ("nu", "LET/LET_TH")
+METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps"}
+
+# Study settings that define the metrics; the playback refuses a library whose
 # settings differ from its own.  Numbers carry their unit, names none.
 SETTINGS = (("tau_rise", "s"), ("tau_fall", "s"), ("load", None), ("criterion", None))
+GENERATED_SETTINGS = (("charge_per_let", "fC/um"), ("collection_depth", "um"),
+                      ("reservoir_cap", "F"), ("drain_res", "ohm"), ("junction_limit", "V"))
 MARKS = ("no_upset", "below_range")
+NO_SET = "no_set"
+THRESHOLD_MARKS = (NO_SET, "below_range")
 KEY_FIELDS = ("vector", "state", "strike", "drain", "s_t", "s_l")
+GENERATED_FIELDS = ("vector", "state", "drain", "s_t", "s_l")
+
+# Width against nu = LET / LET_TH: in sqrt(nu - 1) up to this node, with zero
+# width at nu = 1, and linear in nu above it
+SQRT_LIMIT = 1.5
 
 
 class TableError(ValueError):
@@ -85,6 +98,42 @@ def interpolate(axes, values, point, names=None):
 
 
 # ---------------------------------------------------------------------------
+# Width against normalised LET
+# ---------------------------------------------------------------------------
+
+
+def row_width(nu_axis, widths, nu, where="width row"):
+    """Width of one row at nu: sqrt(nu - 1) pieces up to SQRT_LIMIT, linear above.
+
+    The row holds widths at the first len(widths) nodes of nu_axis and zero
+    width at nu = 1; a nu past its last node is refused.
+    """
+    nodes = (1.0,) + tuple(nu_axis[:len(widths)])
+    values = (0.0,) + tuple(widths)
+    tolerance = 1e-9 * nodes[-1]
+    if nu < 1.0 - 1e-12 or nu > nodes[-1] + tolerance:
+        raise OutsideGrid("%s: nu = %.6g lies outside its points 1 to %g" % (where, nu, nodes[-1]))
+    nu = min(max(nu, 1.0), nodes[-1])
+    for index in range(len(nodes) - 1):
+        low, high = nodes[index], nodes[index + 1]
+        if nu > high + tolerance:
+            continue
+        if high <= SQRT_LIMIT + 1e-12:
+            position = ((math.sqrt(nu - 1.0) - math.sqrt(low - 1.0))
+                        / (math.sqrt(high - 1.0) - math.sqrt(low - 1.0)))
+        else:
+            position = (nu - low) / (high - low)
+        weights = ((values[index], 1.0 - position), (values[index + 1], position))
+        used = [value for value, weight in weights if abs(weight) > 1e-12]
+        if any(isinstance(value, str) for value in used):
+            if len(used) == 1:
+                return used[0]
+            raise MarkBoundary("%s: nu = %.6g lies next to a width mark" % (where, nu))
+        return sum(value * weight for value, weight in weights if abs(weight) > 1e-12)
+    raise OutsideGrid("%s: nu = %.6g lies outside its points" % (where, nu))
+
+
+# ---------------------------------------------------------------------------
 # Tables
 # ---------------------------------------------------------------------------
 
@@ -105,11 +154,51 @@ class QcritTable:
 
 
 @dataclass
-class QcritLibrary:
+class ThresholdTable:
+    vector: str
+    state: int
+    drain: str
+    s_t: int
+    s_l: int
+    values: dict = field(default_factory=dict)     # (i_cl, i_vdd, i_temp) -> LET_TH or mark
+
+    @property
+    def key(self):
+        return (self.vector, self.s_t, self.s_l)
+
+
+@dataclass
+class WidthTable:
+    vector: str
+    state: int
+    drain: str
+    s_t: int
+    s_l: int
+    rows: dict = field(default_factory=dict)       # (i_cl, i_vdd, i_temp) -> ps at nu nodes
+
+    @property
+    def key(self):
+        return (self.vector, self.s_t, self.s_l)
+
+
+@dataclass
+class SetLibrary:
     cell: str
     axes: tuple                                    # cl, vdd, temp grids
-    tables: list = field(default_factory=list)
+    tables: list = field(default_factory=list)     # critical charge
     settings: dict = field(default_factory=dict)   # name -> float or text
+    nu: tuple = ()                                 # nodes of LET / LET_TH
+    thresholds: list = field(default_factory=list)
+    widths: list = field(default_factory=list)
+
+    @property
+    def metrics(self):
+        held = []
+        if self.tables:
+            held.append("qcrit")
+        if self.thresholds:
+            held += ["let_th", "width"]
+        return held
 
     def table(self, vector, strike, s_t=1, s_l=1):
         for table in self.tables:
@@ -122,17 +211,77 @@ class QcritLibrary:
         table = self.table(vector, strike, s_t, s_l)
         return interpolate(self.axes, table.values, (cl, vdd, temp), [name for name, _ in AXES])
 
+    def _generated(self, tables_of_kind, kind, vector, s_t, s_l):
+        for table in tables_of_kind:
+            if table.key == (vector, s_t, s_l):
+                return table
+        raise TableError("%s has no %s table for %s, s_t=%s s_l=%s"
+                         % (self.cell, kind, vector, s_t, s_l))
+
+    def threshold_table(self, vector, s_t=1, s_l=1):
+        return self._generated(self.thresholds, "LET_TH", vector, s_t, s_l)
+
+    def width_table(self, vector, s_t=1, s_l=1):
+        return self._generated(self.widths, "width", vector, s_t, s_l)
+
+    def lookup_threshold(self, vector, cl, vdd, temp, s_t=1, s_l=1):
+        table = self.threshold_table(vector, s_t, s_l)
+        return interpolate(self.axes, table.values, (cl, vdd, temp), [name for name, _ in AXES])
+
+    def lookup_width(self, vector, cl, vdd, temp, let, s_t=1, s_l=1):
+        """Generated width in ps at an absolute LET, or no_set below LET_TH.
+
+        LET_TH is interpolated first; the width tables are then interpolated
+        at nu = LET / LET_TH in every corner row of the query's grid cell.
+        """
+        # LET_TH can lie below the study's least LET, so only the top is a limit
+        high = conditions.LET.high
+        if not 0 < let <= high + 1e-9:
+            raise OutsideGrid("LET = %g lies outside the study's range, above 0 and up to %g"
+                              % (let, high))
+        threshold = self.lookup_threshold(vector, cl, vdd, temp, s_t, s_l)
+        if threshold == NO_SET:
+            return NO_SET
+        if isinstance(threshold, str):
+            raise MarkBoundary("%s %s: LET_TH is %s, so no width is held" % (self.cell, vector, threshold))
+        if let < threshold:
+            return NO_SET
+        nu = let / threshold
+        table = self.width_table(vector, s_t, s_l)
+        names = [name for name, _ in AXES]
+        brackets = [_bracket(axis, x, name) for axis, x, name in zip(self.axes, (cl, vdd, temp), names)]
+        total = 0.0
+        for offsets in itertools.product((0, 1), repeat=3):
+            weight = 1.0
+            index = []
+            for (lower, t), offset in zip(brackets, offsets):
+                weight *= t if offset else 1.0 - t
+                index.append(lower + offset)
+            if weight == 0.0:
+                continue
+            row = table.rows.get(tuple(index))
+            where = "%s %s row %s" % (self.cell, vector, ",".join(
+                "%g" % axis[i] for axis, i in zip(self.axes, index)))
+            if row is None:
+                raise MarkBoundary("%s: no widths, its LET_TH is a mark" % where)
+            width = row_width(self.nu, row, nu, where)
+            if isinstance(width, str):
+                raise MarkBoundary("%s: width mark %s at nu = %.6g" % (where, width, nu))
+            total += weight * width
+        return total
+
 
 def _grid(values):
     return tuple(sorted(set(values)))
 
 
-def check_settings(settings):
-    names = [name for name, _ in SETTINGS]
+def check_settings(settings, generated=False):
+    wanted = SETTINGS + (GENERATED_SETTINGS if generated else ())
+    names = [name for name, _ in wanted]
     if sorted(settings) != sorted(names):
         raise TableError("study settings %s, expected %s" % (", ".join(sorted(settings)) or "none",
                                                              ", ".join(names)))
-    for name, unit in SETTINGS:
+    for name, unit in wanted:
         value = settings[name]
         if unit is None:
             if not isinstance(value, str) or not re.fullmatch(r"\S+", value):
@@ -142,36 +291,98 @@ def check_settings(settings):
     return settings
 
 
-def build(results, settings):
-    """Table models, one library a cell, from critical-charge results."""
-    check_settings(settings)
-    libraries = {}
+def check_nu(nu):
+    if not nu or list(nu) != sorted(set(nu)) or nu[0] <= 1.0:
+        raise TableError("nu nodes must rise strictly from above 1: %s" % (nu,))
+    if not any(abs(x - SQRT_LIMIT) < 1e-12 for x in nu):
+        raise TableError("nu nodes must hold %g, where the square-root piece ends" % SQRT_LIMIT)
+    return tuple(nu)
+
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+
+def _index(axes, result):
+    return (axes[0].index(result.cl), axes[1].index(result.vdd), axes[2].index(result.temp))
+
+
+def _qcrit_tables(cell, axes, results):
+    tables = {}
+    for result in results:
+        key = (result.vector, result.strike, result.s_t, result.s_l)
+        table = tables.get(key)
+        if table is None:
+            table = tables[key] = QcritTable(result.vector, result.state, result.strike,
+                                             result.drain, result.s_t, result.s_l)
+        elif (table.state, table.drain) != (result.state, result.drain):
+            raise TableError("%s %s: state or drain changes across the grid" % (cell, key))
+        index = _index(axes, result)
+        if index in table.values:
+            raise TableError("%s %s: two results at %s" % (cell, key, index))
+        table.values[index] = result.mark if result.mark else result.qcrit
+    return [tables[key] for key in sorted(tables)]
+
+
+def _generated_tables(cell, axes, results, nu):
+    thresholds = {}
+    widths = {}
+    for result in results:
+        key = (result.vector, result.s_t, result.s_l)
+        threshold = thresholds.get(key)
+        if threshold is None:
+            threshold = thresholds[key] = ThresholdTable(result.vector, result.state, result.drain,
+                                                         result.s_t, result.s_l)
+            widths[key] = WidthTable(result.vector, result.state, result.drain, result.s_t, result.s_l)
+        elif (threshold.state, threshold.drain) != (result.state, result.drain):
+            raise TableError("%s %s: state or drain changes across the grid" % (cell, key))
+        index = _index(axes, result)
+        if index in threshold.values:
+            raise TableError("%s %s: two results at %s" % (cell, key, index))
+        if result.mark:
+            if result.mark not in THRESHOLD_MARKS or result.widths:
+                raise TableError("%s %s at %s: mark %s with widths %s"
+                                 % (cell, key, index, result.mark, result.widths))
+            threshold.values[index] = result.mark
+            continue
+        if not result.widths or len(result.widths) > len(nu):
+            raise TableError("%s %s at %s: %d widths for %d nu nodes"
+                             % (cell, key, index, len(result.widths), len(nu)))
+        threshold.values[index] = result.let_th
+        widths[key].rows[index] = tuple(result.widths)
+    return ([thresholds[key] for key in sorted(thresholds)], [widths[key] for key in sorted(widths)])
+
+
+def build(results, settings, generated=(), nu=()):
+    """Table models, one library a cell, from critical-charge and generated-width results."""
+    check_settings(settings, bool(generated))
+    if generated:
+        nu = check_nu(nu)
     by_cell = {}
     for result in results:
-        by_cell.setdefault(result.cell, []).append(result)
-    for cell, cell_results in sorted(by_cell.items()):
-        axes = (_grid(r.cl for r in cell_results), _grid(r.vdd for r in cell_results),
-                _grid(r.temp for r in cell_results))
-        tables = {}
-        for result in cell_results:
-            key = (result.vector, result.strike, result.s_t, result.s_l)
-            table = tables.get(key)
-            if table is None:
-                table = tables[key] = QcritTable(result.vector, result.state, result.strike,
-                                                 result.drain, result.s_t, result.s_l)
-            elif (table.state, table.drain) != (result.state, result.drain):
-                raise TableError("%s %s: state or drain changes across the grid" % (cell, key))
-            index = (axes[0].index(result.cl), axes[1].index(result.vdd), axes[2].index(result.temp))
-            if index in table.values:
-                raise TableError("%s %s: two results at %s" % (cell, key, index))
-            table.values[index] = result.mark if result.mark else result.qcrit
+        by_cell.setdefault(result.cell, ([], []))[0].append(result)
+    for result in generated:
+        by_cell.setdefault(result.cell, ([], []))[1].append(result)
+    libraries = {}
+    for cell, (qcrit_results, generated_results) in sorted(by_cell.items()):
+        grids = []
+        for part in (qcrit_results, generated_results):
+            if part:
+                grids.append((_grid(r.cl for r in part), _grid(r.vdd for r in part),
+                              _grid(r.temp for r in part)))
+        if len(grids) == 2 and grids[0] != grids[1]:
+            raise TableError("%s: critical charge and generated width lie on different grids" % cell)
+        axes = grids[0]
+        qcrit_tables = _qcrit_tables(cell, axes, qcrit_results)
+        thresholds, widths = _generated_tables(cell, axes, generated_results, nu)
         expected = len(axes[0]) * len(axes[1]) * len(axes[2])
-        for key, table in tables.items():
+        for table in qcrit_tables + thresholds:
             if len(table.values) != expected:
                 raise TableError("%s %s holds %d of %d grid points"
-                                 % (cell, key, len(table.values), expected))
-        ordered = [tables[key] for key in sorted(tables)]
-        libraries[cell] = QcritLibrary(cell, axes, ordered, dict(settings))
+                                 % (cell, table.key, len(table.values), expected))
+        libraries[cell] = SetLibrary(cell, axes, qcrit_tables, dict(settings),
+                                     nu if generated_results else (), thresholds, widths)
     return libraries
 
 
@@ -189,12 +400,14 @@ def _format_value(value):
 
 
 def format_library(library):
-    lines = ["# %s.set  critical-charge table model" % library.cell,
+    generated = bool(library.thresholds)
+    check_settings(library.settings, generated)
+    lines = ["# %s.set  SET table model" % library.cell,
              "format %s" % FORMAT,
-             "cell %s" % library.cell,
-             "metric qcrit fC"]
-    check_settings(library.settings)
-    for name, unit in SETTINGS:
+             "cell %s" % library.cell]
+    for metric in library.metrics:
+        lines.append("metric %s %s" % (metric, METRICS[metric]))
+    for name, unit in SETTINGS + (GENERATED_SETTINGS if generated else ()):
         value = library.settings[name]
         if unit is None:
             lines.append("setting %s %s" % (name, value))
@@ -202,17 +415,43 @@ def format_library(library):
             lines.append("setting %s %s %s" % (name, _format_number(value), unit))
     for (name, unit), axis in zip(AXES, library.axes):
         lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
+    if generated:
+        lines.append("axis %s %s %s" % (NU_AXIS + (" ".join(_format_number(x) for x in library.nu),)))
+
     for table in library.tables:
         lines.append("")
         lines.append("table vector=%s state=%d strike=%s drain=%s s_t=%d s_l=%d"
                      % (table.vector.replace(" ", ","), table.state, table.strike, table.drain,
                         table.s_t, table.s_l))
-        for i, cl in enumerate(library.axes[0]):
-            for j, vdd in enumerate(library.axes[1]):
-                row = [_format_value(table.values[(i, j, k)]) for k in range(len(library.axes[2]))]
-                lines.append("  %s %s : %s" % (_format_number(cl), _format_number(vdd), " ".join(row)))
+        lines += _grid_rows(library.axes, table.values)
+        lines.append("end")
+    for table in library.thresholds:
+        lines.append("")
+        lines.append("threshold %s" % _generated_fields(table))
+        lines += _grid_rows(library.axes, table.values)
+        lines.append("end")
+    for table in library.widths:
+        lines.append("")
+        lines.append("width %s" % _generated_fields(table))
+        for index in sorted(table.rows):
+            point = " ".join(_format_number(axis[i]) for axis, i in zip(library.axes, index))
+            lines.append("  %s : %s" % (point, " ".join(_format_value(w) for w in table.rows[index])))
         lines.append("end")
     return "\n".join(lines) + "\n"
+
+
+def _generated_fields(table):
+    return ("vector=%s state=%d drain=%s s_t=%d s_l=%d"
+            % (table.vector.replace(" ", ","), table.state, table.drain, table.s_t, table.s_l))
+
+
+def _grid_rows(axes, values):
+    lines = []
+    for i, cl in enumerate(axes[0]):
+        for j, vdd in enumerate(axes[1]):
+            row = [_format_value(values[(i, j, k)]) for k in range(len(axes[2]))]
+            lines.append("  %s %s : %s" % (_format_number(cl), _format_number(vdd), " ".join(row)))
+    return lines
 
 
 def write_library(library, folder):
@@ -232,18 +471,18 @@ def _parse_number(text, where):
     return value
 
 
-def _parse_value(text, where):
-    """A table entry: a mark, or a finite positive charge."""
-    if text in MARKS:
+def _parse_value(text, where, marks=MARKS, quantity="charge"):
+    """A table entry: a mark, or a finite positive number."""
+    if text in marks:
         return text
     value = _parse_number(text, where)
     if value <= 0:
-        raise TableError("%s: charge %r is not positive" % (where, text))
+        raise TableError("%s: %s %r is not positive" % (where, quantity, text))
     return value
 
 
 def _parse_setting(words, where):
-    units = dict(SETTINGS)
+    units = dict(SETTINGS + GENERATED_SETTINGS)
     name = words[1] if len(words) > 1 else None
     if name not in units:
         raise TableError("%s: unknown setting %r" % (where, name))
@@ -259,12 +498,75 @@ def _parse_setting(words, where):
     return name, value
 
 
+def _parse_table_line(words, where):
+    """The table a header line opens: critical charge, LET_TH or width."""
+    kind = words[0]
+    fields = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    wanted = KEY_FIELDS if kind == "table" else GENERATED_FIELDS
+    if sorted(fields) != sorted(wanted) or len(fields) != len(words) - 1:
+        raise TableError("%s: bad %s line" % (where, kind))
+    try:
+        vector = fields["vector"].replace(",", " ")
+        state, s_t, s_l = int(fields["state"]), int(fields["s_t"]), int(fields["s_l"])
+    except ValueError:
+        raise TableError("%s: bad %s line" % (where, kind)) from None
+    if kind == "table":
+        return QcritTable(vector, state, fields["strike"], fields["drain"], s_t, s_l)
+    if kind == "threshold":
+        return ThresholdTable(vector, state, fields["drain"], s_t, s_l)
+    return WidthTable(vector, state, fields["drain"], s_t, s_l)
+
+
+def _parse_grid_row(line, table, axes, where):
+    """One table row: cl vdd : a value each temp, or cl vdd temp : a width each nu node."""
+    match = re.fullmatch(r"(\S+(?:\s+\S+)*?)\s+:\s+(.+)", line)
+    if match is None:
+        raise TableError("%s: unreadable line %r" % (where, line))
+    missing = [name for name, _ in AXES if name not in axes]
+    if missing:
+        raise TableError("%s: table row before the axis %s" % (where, ", ".join(missing)))
+    point = [_parse_number(x, where) for x in match.group(1).split()]
+    entries = match.group(2).split()
+    names = [name for name, _ in AXES]
+    width = isinstance(table, WidthTable)
+    if len(point) != (3 if width else 2):
+        raise TableError("%s: unreadable line %r" % (where, line))
+    try:
+        index = tuple(axes[name].index(x) for name, x in zip(names, point))
+    except ValueError:
+        raise TableError("%s: row %s is not on the grid"
+                         % (where, " ".join("%g" % x for x in point))) from None
+    if width:
+        if "nu" not in axes:
+            raise TableError("%s: width row before the axis nu" % where)
+        if len(entries) > len(axes["nu"]):
+            raise TableError("%s: row holds %d widths for %d nu nodes"
+                             % (where, len(entries), len(axes["nu"])))
+        if index in table.rows:
+            raise TableError("%s: row repeated" % where)
+        table.rows[index] = tuple(_parse_value(x, where, (NO_SET,), "width") for x in entries)
+        return
+    if len(entries) != len(axes["temp"]):
+        raise TableError("%s: row holds %d of %d values" % (where, len(entries), len(axes["temp"])))
+    if isinstance(table, ThresholdTable):
+        values = [_parse_value(x, where, THRESHOLD_MARKS, "LET_TH") for x in entries]
+    else:
+        values = [_parse_value(x, where) for x in entries]
+    for k, value in enumerate(values):
+        if index + (k,) in table.values:
+            raise TableError("%s: row repeated" % where)
+        table.values[index + (k,)] = value
+
+
 def parse_library(text, source="library"):
     header = {}
+    metrics = []
     axes = {}
     settings = {}
-    tables = []
+    tables = {"table": [], "threshold": [], "width": []}
     table = None
+    kind = None
+    axis_units = dict(AXES + (NU_AXIS,))
     for number, raw in enumerate(text.splitlines(), 1):
         where = "%s line %d" % (source, number)
         line = raw.strip()
@@ -274,7 +576,7 @@ def parse_library(text, source="library"):
 
         # header, each line once and before the first table
         if words[0] in ("format", "cell", "metric", "setting", "axis"):
-            if table is not None or tables:
+            if table is not None or any(tables.values()):
                 raise TableError("%s: %s line after the first table" % (where, words[0]))
             if words[0] == "setting":
                 name, value = _parse_setting(words, where)
@@ -282,8 +584,7 @@ def parse_library(text, source="library"):
                     raise TableError("%s: setting %s repeated" % (where, name))
                 settings[name] = value
             elif words[0] == "axis":
-                names = dict(AXES)
-                if len(words) < 4 or words[1] not in names or words[2] != names[words[1]]:
+                if len(words) < 4 or words[1] not in axis_units or words[2] != axis_units[words[1]]:
                     raise TableError("%s: bad axis line" % where)
                 if words[1] in axes:
                     raise TableError("%s: axis %s repeated" % (where, words[1]))
@@ -291,6 +592,12 @@ def parse_library(text, source="library"):
                 if list(grid) != sorted(set(grid)):
                     raise TableError("%s: axis %s must rise strictly" % (where, words[1]))
                 axes[words[1]] = grid
+            elif words[0] == "metric":
+                if len(words) != 3 or METRICS.get(words[1]) != words[2]:
+                    raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
+                if words[1] in metrics:
+                    raise TableError("%s: metric %s repeated" % (where, words[1]))
+                metrics.append(words[1])
             else:
                 if words[0] in header:
                     raise TableError("%s: %s line repeated" % (where, words[0]))
@@ -299,66 +606,66 @@ def parse_library(text, source="library"):
                     raise TableError("%s: format %r is not %r" % (where, " ".join(words[1:]), FORMAT))
                 if words[0] == "cell" and len(words) != 2:
                     raise TableError("%s: bad cell line" % where)
-                if words[0] == "metric" and words[1:] != ["qcrit", "fC"]:
-                    raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
-        elif words[0] == "table":
+        elif words[0] in tables:
             if table is not None:
                 raise TableError("%s: table inside a table" % where)
-            fields = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            if sorted(fields) != sorted(KEY_FIELDS) or len(fields) != len(words) - 1:
-                raise TableError("%s: bad table line" % where)
-            try:
-                table = QcritTable(fields["vector"].replace(",", " "), int(fields["state"]),
-                                   fields["strike"], fields["drain"], int(fields["s_t"]),
-                                   int(fields["s_l"]))
-            except ValueError:
-                raise TableError("%s: bad table line" % where) from None
+            kind = words[0]
+            table = _parse_table_line(words, where)
         elif words[0] == "end":
             if table is None:
                 raise TableError("%s: end without a table" % where)
-            if any(other.key == table.key for other in tables):
-                raise TableError("%s: second table for %s, %s strike, s_t=%d s_l=%d"
-                                 % (where, table.vector, table.strike, table.s_t, table.s_l))
-            tables.append(table)
+            if any(other.key == table.key for other in tables[kind]):
+                raise TableError("%s: second %s for %s" % (where, kind, ", ".join(map(str, table.key))))
+            tables[kind].append(table)
             table = None
         else:
-            match = re.fullmatch(r"(\S+)\s+(\S+)\s+:\s+(.+)", line)
-            if table is None or match is None:
+            if table is None:
                 raise TableError("%s: unreadable line %r" % (where, line))
-            missing = [name for name, _ in AXES if name not in axes]
-            if missing:
-                raise TableError("%s: table row before the axis %s" % (where, ", ".join(missing)))
-            cl, vdd = _parse_number(match.group(1), where), _parse_number(match.group(2), where)
-            row = [_parse_value(x, where) for x in match.group(3).split()]
-            try:
-                i = axes["cl"].index(cl)
-                j = axes["vdd"].index(vdd)
-            except ValueError:
-                raise TableError("%s: row %g %g is not on the grid" % (where, cl, vdd)) from None
-            if len(row) != len(axes["temp"]):
-                raise TableError("%s: row holds %d of %d values" % (where, len(row), len(axes["temp"])))
-            for k, value in enumerate(row):
-                if (i, j, k) in table.values:
-                    raise TableError("%s: row repeated" % where)
-                table.values[(i, j, k)] = value
+            _parse_grid_row(line, table, axes, where)
     if table is not None:
         raise TableError("%s: last table has no end" % source)
-    if sorted(header) != ["cell", "format", "metric"] or len(axes) != len(AXES):
+    if sorted(header) != ["cell", "format"] or not metrics or any(name not in axes for name, _ in AXES):
         raise TableError("%s: header incomplete (format, cell, metric and three axes are needed)"
                          % source)
+    generated = "let_th" in metrics or "width" in metrics
+    if generated and not ("let_th" in metrics and "width" in metrics and "nu" in axes):
+        raise TableError("%s: LET_TH and width come together, with the nu axis" % source)
+    if "nu" in axes and not generated:
+        raise TableError("%s: nu axis without generated width" % source)
     try:
-        check_settings(settings)
+        check_settings(settings, generated)
+        nu = check_nu(axes["nu"]) if generated else ()
     except TableError as error:
         raise TableError("%s: %s" % (source, error)) from None
+
+    # every declared metric holds tables, every table kind is declared
+    for metric, kind in (("qcrit", "table"), ("let_th", "threshold"), ("width", "width")):
+        if (metric in metrics) != bool(tables[kind]):
+            raise TableError("%s: metric %s %s" % (source, metric, "has no table" if metric in metrics
+                                                   else "is not declared, yet has tables"))
     grid = tuple(axes[name] for name, _ in AXES)
     expected = len(grid[0]) * len(grid[1]) * len(grid[2])
-    for table in tables:
+    for table in tables["table"] + tables["threshold"]:
         if len(table.values) != expected:
-            raise TableError("%s: table %s %s holds %d of %d values"
-                             % (source, table.vector, table.strike, len(table.values), expected))
-    if not tables:
-        raise TableError("%s: no table" % source)
-    return QcritLibrary(header["cell"][0], grid, tables, settings)
+            raise TableError("%s: table %s holds %d of %d values"
+                             % (source, " ".join(map(str, table.key)), len(table.values), expected))
+
+    # a width row for every LET_TH that is a number, and for no other
+    thresholds = {table.key: table for table in tables["threshold"]}
+    if sorted(thresholds) != sorted(table.key for table in tables["width"]):
+        raise TableError("%s: LET_TH and width tables name different vectors or sizes" % source)
+    for table in tables["width"]:
+        numbered = {index for index, value in thresholds[table.key].values.items()
+                    if not isinstance(value, str)}
+        if set(table.rows) != numbered:
+            raise TableError("%s: width table %s holds rows at %d points, LET_TH numbers at %d"
+                             % (source, " ".join(map(str, table.key)), len(table.rows), len(numbered)))
+        state = thresholds[table.key]
+        if (table.state, table.drain) != (state.state, state.drain):
+            raise TableError("%s: width table %s disagrees with its LET_TH table on state or drain"
+                             % (source, " ".join(map(str, table.key))))
+    return SetLibrary(header["cell"][0], grid, tables["table"], settings, nu,
+                      tables["threshold"], tables["width"])
 
 
 def read_library(path):
