@@ -5,7 +5,7 @@
 .lib cornerMOSlv.lib mos_tt
 {{includes}}
 
-.param vdd=1.2 cl=2e-15 let=0 drain=1 rclamp=1e12 vclamp=0
+.param vdd=1.2 cl=2e-15 let=0 drain=1 rclamp=1e12 clampv=0
 .param taur={{tau_rise}} tauf={{tau_fall}}
 .param qlet={{charge_per_let}} depth={{collection_depth}}
 .param cres={{reservoir_cap}} rd={{drain_res}} vlim={{junction_limit}}
@@ -20,7 +20,7 @@ cload y 0 {cl}
 
 * Restoring current estimate: y is clamped through rclamp = 1 ohm for one op.
 rclamp y clamp {rclamp}
-vclamp clamp 0 {vclamp}
+vclamp clamp 0 {clampv}
 
 * ---------------------------------------------------------------------------
 * Bias-dependent current model
@@ -37,7 +37,7 @@ bnode_n y 0 i = {(1+drain)/2} * v(res) / {rd} * tanh(v(y) / {vlim})
 bnode_p vdd y i = {(1-drain)/2} * v(res) / {rd} * tanh((v(vdd) - v(y)) / {vlim})
 bdrain res 0 i = v(res) / {rd} * ({(1+drain)/2} * tanh(v(y) / {vlim}) + {(1-drain)/2} * tanh((v(vdd) - v(y)) / {vlim}))
 
-.save v(y) v(res) @bnode_n[i] @bnode_p[i]
+.save v(y) v(res) v(clamp) @bnode_n[i] @bnode_p[i]
 
 * ---------------------------------------------------------------------------
 * Sweep

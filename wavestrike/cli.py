@@ -12,7 +12,7 @@ from pathlib import Path
 from . import conditions, findings, gridproof, kit, spice, tables
 from . import playback as playback_module
 from . import report as report_module
-from .measure import qcrit
+from .measure import generated, qcrit
 
 
 def summary_lines(cells, results):
@@ -37,6 +37,34 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def generated_summary_lines(cells, results):
+    """Least LET_TH and widest pulse up to LET 80 of each cell."""
+    lines = ["%-16s %8s %10s %12s  %s" % ("cell", "rows", "least LET", "widest ps", "widest at")]
+    for cell in cells:
+        cell_results = [r for r in results if r.cell == cell]
+        least = generated.least_threshold(cell_results)
+        if least is None:
+            continue
+        points = [((result, let), width) for result in cell_results
+                  for let, width in generated.widths_up_to(result, conditions.LET_HIGH)]
+        widest = generated.widest_pulse(points)
+        least_text = least.mark or "%.4f" % least.let_th
+        if widest is None:
+            lines.append("%-16s %8d %10s %12s" % (cell, len(cell_results), least_text, "-"))
+            continue
+        (result, let), width = widest
+        lines.append("%-16s %8d %10s %12s  %s LET %.3g cl=%g vdd=%g temp=%g"
+                     % (cell, len(cell_results), least_text,
+                        width if isinstance(width, str) else "%.1f" % width,
+                        result.vector, let, result.cl, result.vdd, result.temp))
+    return lines
+
+
+def _cost_line(label, points, transients, wall, cpu):
+    return ("%s: %d points, %d transients, %.1f s wall, %.1f s CPU, %.2f points per CPU-second"
+            % (label, points, transients, wall, cpu, points / cpu if cpu > 0 else float("nan")))
+
+
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
     if arguments.cells:
@@ -45,26 +73,52 @@ def characterise(arguments):
             raise conditions.ConditionError("%s not in the plan's cells %s"
                                             % (", ".join(unknown), ", ".join(plan.cells)))
         plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells if c in arguments.cells))
+    metrics = tuple(arguments.metrics or plan.metrics)
+    unplanned = sorted(set(metrics) - set(plan.metrics))
+    if unplanned:
+        raise conditions.ConditionError("metric %s is not in the %s plan, which holds %s"
+                                        % (", ".join(unplanned), "sample" if arguments.sample
+                                           else "library", ", ".join(plan.metrics)))
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
     revision = gridproof.source_revision()
     start = time.monotonic()
     cpu = children_cpu()
     functions, netlists = qcrit.prepare(plan.cells, build_root)
-    results = qcrit.run_jobs(qcrit.plan_decks(plan, functions, netlists), build_root,
-                             arguments.jobs)
-    library_points = len(results)
+    costs = []
 
-    # The sample is not proved, to hold CI's time; the library always is.
-    proofs = []
-    if not arguments.sample:
-        results, proofs = gridproof.prove(plan, results, functions, netlists, build_root,
-                                          arguments.jobs)
-        for path in gridproof.write_reports(proofs, build_root / "proof", revision):
-            print("wrote %s" % path)
+    # critical charge, with the grid proof on the library
+    results, proofs, library_points = [], [], 0
+    if "qcrit" in metrics:
+        results = qcrit.run_jobs(qcrit.plan_decks(plan, functions, netlists), build_root,
+                                 arguments.jobs)
+        library_points = len(results)
+
+        # The sample is not proved, to hold CI's time; the library always is.
+        if not arguments.sample:
+            results, proofs = gridproof.prove(plan, results, functions, netlists, build_root,
+                                              arguments.jobs)
+            for path in gridproof.write_reports(proofs, build_root / "proof", revision):
+                print("wrote %s" % path)
+        proof_points = sum(proof.checked for proof in proofs)
+        costs.append(_cost_line("qcrit", len(results) + proof_points,
+                                sum(r.transients for r in results),
+                                time.monotonic() - start, children_cpu() - cpu))
     missed = {proof.cell for proof in proofs if proof.verdict != "proved"}
 
-    libraries = tables.build(results, conditions.qcrit_settings())
+    # LET_TH and generated width
+    generated_results = []
+    if "generated" in metrics:
+        begun, cpu_begun = time.monotonic(), children_cpu()
+        generated_results = generated.measure(plan, functions, netlists, build_root, arguments.jobs)
+        width_points = sum(len(r.widths) for r in generated_results)
+        costs.append(_cost_line("generated", len(generated_results) + width_points,
+                                sum(r.transients for r in generated_results),
+                                time.monotonic() - begun, children_cpu() - cpu_begun))
+
+    settings = (conditions.generated_settings() if generated_results
+                else conditions.qcrit_settings())
+    libraries = tables.build(results, settings, generated_results, conditions.NU)
     for cell in plan.cells:
         path = out / ("%s.set" % cell)
         if cell in missed:
@@ -74,22 +128,24 @@ def characterise(arguments):
         tables.write_library(libraries[cell], out)
         print("wrote %s" % path)
 
-    for line in summary_lines(plan.cells, results):
-        print(line)
+    if results:
+        for line in summary_lines(plan.cells, results):
+            print(line)
+    if generated_results:
+        for line in generated_summary_lines(plan.cells, generated_results):
+            print(line)
     for row in gridproof.summary_rows(proofs):
         print("grid proof %-16s %-7s %5d checks %2d splits worst %s at %s"
               % (row["cell"], row["verdict"], row["points_checked"], row["splits"],
                  row["worst_ratio"], row["worst_at"]))
-    wall = time.monotonic() - start
-    cpu = children_cpu() - cpu
-    proof_points = sum(proof.checked for proof in proofs)
-    simulated = len(results) + proof_points
-    print("%d points, %d transients, %.1f s wall, %.1f s CPU, %.2f points per CPU-second"
-          % (simulated, sum(r.transients for r in results), wall, cpu,
-             simulated / cpu if cpu > 0 else float("nan")))
+    for line in costs:
+        print(line)
+    if len(costs) > 1:
+        print("whole run: %.1f s wall, %.1f s CPU" % (time.monotonic() - start, children_cpu() - cpu))
     if proofs:
         print("%d points on the library grid, %d added by splits, %d checked by the proof"
-              % (library_points, len(results) - library_points, proof_points))
+              % (library_points, len(results) - library_points,
+                 sum(proof.checked for proof in proofs)))
     return 0
 
 
@@ -102,6 +158,9 @@ def report(arguments):
 
 
 def playback(arguments):
+    if arguments.metric == "generated":
+        from . import playback_generated
+        return playback_generated.main(arguments)
     return playback_module.main(arguments)
 
 
@@ -122,13 +181,15 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="simulate and write the table models")
     run.add_argument("--sample", action="store_true", help="the fixed CI sample only")
     run.add_argument("--cells", nargs="+", help="rebuild only these cells of the plan")
+    run.add_argument("--metrics", nargs="+", choices=conditions.METRICS,
+                     help="only these metrics (default: every metric of the plan)")
     run.add_argument("--jobs", type=job_count, default=None,
                      help="parallel ngspice runs (default: one per usable core)")
     run.add_argument("--build", default="build", help="build folder")
     run.set_defaults(handler=characterise)
 
     back = commands.add_parser("playback", help="signoff bench: library against direct runs")
-    back.add_argument("metric", choices=["qcrit"])
+    back.add_argument("metric", choices=["qcrit", "generated"])
     back.add_argument("--library", required=True, help="folder of CELL.set files")
     back.add_argument("--cells", nargs="+", required=True)
     back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one")

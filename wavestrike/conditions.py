@@ -39,6 +39,8 @@ NU = (1.02, 1.05, 1.1, 1.2, 1.3, 1.5, 1.75, 2.0, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0,
 WIDTH_STOP_BASE = 0.5e-9   # s, added to the plateau estimate
 WIDTH_STOP_MARGIN = 1.5    # times Q over the restoring current
 RECOVERY_SHARE = 0.1       # a recovered node lies within this share of VDD of its rail
+RESERVOIR_EMPTY = 1e-3     # share of the deposited charge left when a run may end
+WIDTH_SETTLE = 0.3e-9      # s, no width run ends before this
 WIDTH_POINTS_PER_DECK = 120
 
 

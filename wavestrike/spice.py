@@ -217,6 +217,9 @@ def parse_log(text, expected_failures=()):
             fields["transients"] = str(transients)
             transients = 0
             points.append(fields)
+        elif tag == "unrecovered":
+            raise DeckError("line %d: the struck node did not recover within its stop time, "
+                            "nor at twice it: %s" % (number, stripped))
         elif tag == "end":
             count = _number(fields.get("points", ""))
             if count is None or int(count) != len(points):

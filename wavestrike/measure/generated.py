@@ -1,0 +1,415 @@
+# ---------------------------------------------------------------------------
+# generated.py  LET_TH and generated pulse width, bias-dependent model
+# ---------------------------------------------------------------------------
+
+import itertools
+from dataclasses import dataclass
+
+from .. import conditions, kit, spice
+from . import qcrit
+from .qcrit import MeasureError
+
+NO_SET = "no_set"              # no crossing up to the top of the LET bracket
+BELOW_RANGE = "below_range"    # a crossing at the bottom of the LET bracket already
+PS = 1e-12
+
+
+@dataclass(frozen=True)
+class ThresholdRow:
+    cell: str
+    vector: str
+    state: int
+    drain: str            # n: charge leaves the node, p: charge enters it
+    s_t: int
+    s_l: int
+    cl: float             # fF
+    vdd: float            # V
+    temp: float           # C
+    let_th: float = None  # MeV cm2/mg, upper end of the final bracket
+    mark: str = None
+    transients: int = 0
+
+    @property
+    def key(self):
+        return (self.cell, self.vector, self.s_t, self.s_l)
+
+
+@dataclass(frozen=True)
+class GeneratedResult:
+    cell: str
+    vector: str
+    state: int
+    drain: str
+    s_t: int
+    s_l: int
+    cl: float
+    vdd: float
+    temp: float
+    let_th: float = None
+    mark: str = None
+    widths: tuple = ()    # ps at the first len(widths) nodes of conditions.NU, or no_set
+    transients: int = 0
+
+    @property
+    def key(self):
+        return (self.cell, self.vector, self.s_t, self.s_l)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+
+def _fixture(cell, function, netlists, vector, s_t, s_l):
+    inputs, nodes = qcrit.fixture_lines(function, netlists[cell], vector)
+    return "\n".join(part for part in (inputs, "xdut %s %s m=%d" % (nodes, cell, s_t),
+                                       qcrit.load_lines(s_l)) if part)
+
+
+def render(title, fixture, sweep, includes=".include cells.sp"):
+    """A deck of the bias-dependent model around fixture, with its control sweep."""
+    return spice.render("generated.sp", {
+        "title": title,
+        "includes": includes,
+        "fixture": fixture,
+        "sweep": sweep,
+        "tau_rise": "%g" % conditions.TAU_RISE,
+        "tau_fall": "%g" % conditions.TAU_FALL,
+        "charge_per_let": "%g" % (conditions.CHARGE_PER_LET * 1e-15),
+        "collection_depth": "%g" % conditions.COLLECTION_DEPTH,
+        "reservoir_cap": "%g" % conditions.RESERVOIR_CAP,
+        "drain_res": "%g" % conditions.DRAIN_RES,
+        "junction_limit": "%g" % conditions.JUNCTION_LIMIT,
+    })
+
+
+def _deck_name(kind, cell, vector, s_t, s_l):
+    return "%s-%s-%s-st%d-sl%d" % (kind, cell, kit.vector_name(vector).replace(" ", "_").replace("=", ""),
+                                   s_t, s_l)
+
+
+def threshold_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp):
+    """One deck finding LET_TH at every point of cl x vdd x temp."""
+    points = len(cl) * len(vdd) * len(temp)
+    if points > conditions.POINTS_PER_DECK:
+        raise MeasureError("deck of %d points exceeds %d" % (points, conditions.POINTS_PER_DECK))
+    sweep = spice.render("generated_threshold.ctl", {
+        "cl_list": " ".join("%g" % value for value in cl),
+        "vdd_list": " ".join("%g" % value for value in vdd),
+        "temp_list": " ".join("%g" % value for value in temp),
+        "let_low": "%g" % conditions.LET_LOW,
+        "let_high": "%g" % conditions.LET_HIGH,
+        "steps": conditions.THRESHOLD_STEPS,
+        "step": "%g" % conditions.STRIKE_STEP,
+        "stop": "%g" % conditions.STRIKE_STOP,
+        "stop_when": qcrit.stop_when(2),
+        "stop_when_inner": qcrit.stop_when(6),
+    })
+    title = "%s at %s, s_t=%d s_l=%d, LET_TH" % (cell, kit.vector_name(vector), s_t, s_l)
+    text = render(title, _fixture(cell, function, netlists, vector, s_t, s_l), sweep)
+    files = {"cells.sp": netlists[cell], "load.sp": netlists[kit.LOAD_SUBCIRCUIT]}
+    return spice.Deck(name=_deck_name("letth", cell, vector, s_t, s_l), text=text, files=files,
+                      points=points)
+
+
+def threshold_jobs(plan, functions, netlists, cells=None):
+    """Threshold decks of a plan, one a vector, size pair and temperature."""
+    jobs = []
+    per_temp = len(plan.cl) * len(plan.vdd)
+    if per_temp > conditions.POINTS_PER_DECK:
+        raise MeasureError("%d loads and supplies exceed a deck of %d points"
+                           % (per_temp, conditions.POINTS_PER_DECK))
+    for cell in cells or plan.cells:
+        for vector, state in kit.static_vectors(functions[cell]):
+            for s_t, s_l in plan.sizes_of(cell):
+                for temp in plan.temp:
+                    deck = threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
+                                          plan.cl, plan.vdd, (temp,))
+                    jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+    return jobs
+
+
+def width_row_block(cl, vdd, temp, lets):
+    return spice.render("generated_width_row.ctl", {
+        "cl": "%g" % cl,
+        "cl_farad": "%g" % (cl * 1e-15),
+        "vdd": "%g" % vdd,
+        "temp": "%g" % temp,
+        "lets": " ".join("%.9g" % let for let in lets),
+        "recovery_share": "%g" % conditions.RECOVERY_SHARE,
+        "stop_base": "%g" % conditions.WIDTH_STOP_BASE,
+        "stop_margin": "%g" % conditions.WIDTH_STOP_MARGIN,
+        "charge_per_let_c": "%g" % (conditions.CHARGE_PER_LET * conditions.COLLECTION_DEPTH * 1e-15),
+        "reservoir_cap": "%g" % conditions.RESERVOIR_CAP,
+        "empty_share": "%g" % conditions.RESERVOIR_EMPTY,
+        "settle": "%g" % conditions.WIDTH_SETTLE,
+        "step": "%g" % conditions.STRIKE_STEP,
+    })
+
+
+def width_decks(cell, function, netlists, vector, s_t, s_l, rows):
+    """Decks measuring widths; rows are (cl, vdd, temp, lets), packed in order."""
+    decks = []
+    batch = []
+    count = 0
+
+    def flush():
+        if not batch:
+            return
+        sweep = spice.render("generated_width.ctl", {
+            "rows": "\n".join(width_row_block(*row) for row in batch)})
+        first = batch[0]
+        title = "%s at %s, s_t=%d s_l=%d, widths from cl=%g vdd=%g temp=%g" % (
+            cell, kit.vector_name(vector), s_t, s_l, first[0], first[1], first[2])
+        text = render(title, _fixture(cell, function, netlists, vector, s_t, s_l), sweep)
+        files = {"cells.sp": netlists[cell], "load.sp": netlists[kit.LOAD_SUBCIRCUIT]}
+        name = "%s-%d" % (_deck_name("width", cell, vector, s_t, s_l), len(decks))
+        decks.append(spice.Deck(name=name, text=text, files=files,
+                                points=sum(len(row[3]) for row in batch)))
+
+    for row in rows:
+        if not row[3]:
+            raise MeasureError("%s at %s: a width row holds no LET" % (cell, kit.vector_name(vector)))
+        if count and count + len(row[3]) > conditions.WIDTH_POINTS_PER_DECK:
+            flush()
+            batch, count = [], 0
+        batch.append(row)
+        count += len(row[3])
+    flush()
+    return decks
+
+
+# ---------------------------------------------------------------------------
+# Records to results
+# ---------------------------------------------------------------------------
+
+
+def _float(record, key):
+    try:
+        return float(record[key])
+    except (KeyError, ValueError):
+        raise MeasureError("point record lacks a number for %s: %r" % (key, record)) from None
+
+
+def _state_and_drain(record, cell, vector, expected_state):
+    state = int(_float(record, "state"))
+    if state != expected_state:
+        raise MeasureError("%s at %s: operating point gives output %d, the function %d"
+                           % (cell, vector, state, expected_state))
+    drain = record.get("drain")
+    if drain not in ("1", "-1") or (drain == "1") != (state == 1):
+        raise MeasureError("%s at %s: drain %r does not follow output %d" % (cell, vector, drain, state))
+    return state, "n" if drain == "1" else "p"
+
+
+def interpret_threshold(record, cell, vector, expected_state, s_t, s_l):
+    state, drain = _state_and_drain(record, cell, vector, expected_state)
+    set_high = record.get("set_high")
+    if set_high not in ("0", "1"):
+        raise MeasureError("%s at %s: set_high %r is neither 0 nor 1" % (cell, vector, set_high))
+    low, high = _float(record, "let_lo"), _float(record, "let_hi")
+    value = mark = None
+    if set_high == "0":
+        mark = NO_SET
+    elif low <= conditions.LET_LOW:
+        mark = BELOW_RANGE
+    else:
+        value = high
+    return ThresholdRow(cell=cell, vector=vector, state=state, drain=drain, s_t=s_t, s_l=s_l,
+                        cl=_float(record, "cl"), vdd=_float(record, "vdd"), temp=_float(record, "temp"),
+                        let_th=value, mark=mark, transients=int(record.get("transients", 0)))
+
+
+def interpret_width(record, cell, vector, expected_state):
+    """(cl, vdd, temp), LET and width in ps (or no_set) of one width point."""
+    _state_and_drain(record, cell, vector, expected_state)
+    crossed = record.get("crossed")
+    if crossed not in ("0", "1"):
+        raise MeasureError("%s at %s: crossed %r is neither 0 nor 1" % (cell, vector, crossed))
+    point = (_float(record, "cl"), _float(record, "vdd"), _float(record, "temp"))
+    let = _float(record, "let")
+    if crossed == "0":
+        return point, let, NO_SET
+    first, second = _float(record, "first"), _float(record, "second")
+    if not 0 <= first < second:
+        raise MeasureError("%s at %s, LET %g: crossings at %g s and %g s are out of order"
+                           % (cell, vector, let, first, second))
+    return point, let, (second - first) / PS
+
+
+# ---------------------------------------------------------------------------
+# Normalised LET
+# ---------------------------------------------------------------------------
+
+
+def ceilings(rows):
+    """Highest nu each row must reach: LET_HIGH over the least LET_TH of the
+    rows that share a grid cell with it, within its own table.
+
+    An interpolated LET_TH never lies below the least of its cell's corners,
+    so every corner row of an in-range query then holds the query's nu.
+    Rows whose LET_TH is a mark get none.
+    """
+    by_table = {}
+    for row in rows:
+        by_table.setdefault(row.key, []).append(row)
+    result = {}
+    for table_rows in by_table.values():
+        axes = [sorted({getattr(row, name) for row in table_rows}) for name in ("cl", "vdd", "temp")]
+        at = {}
+        for row in table_rows:
+            index = (axes[0].index(row.cl), axes[1].index(row.vdd), axes[2].index(row.temp))
+            if index in at:
+                raise MeasureError("%s %s: two LET_TH rows at %s" % (row.cell, row.vector, index))
+            at[index] = row
+        for index, row in at.items():
+            if row.mark:
+                continue
+            neighbours = [at.get(tuple(i + d for i, d in zip(index, offset)))
+                          for offset in itertools.product((-1, 0, 1), repeat=3)]
+            least = min(other.let_th for other in neighbours if other is not None and not other.mark)
+            result[(row.key, row.cl, row.vdd, row.temp)] = conditions.LET_HIGH / least
+    return result
+
+
+def nu_nodes(ceiling):
+    """The nodes of conditions.NU up to and including the first at or above ceiling."""
+    for count, node in enumerate(conditions.NU, 1):
+        if node >= ceiling * (1 - 1e-12):
+            return conditions.NU[:count]
+    raise MeasureError("nu ceiling %.4g lies past the last node %g" % (ceiling, conditions.NU[-1]))
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+
+def _run(planned, build_root, jobs, label, stream):
+    options = {} if stream is None else {"stream": stream}
+    records = spice.run_decks([item[0] for item in planned], build_root, jobs, label=label, **options)
+    for (deck, *_), deck_records in zip(planned, records):
+        if len(deck_records) != deck.points:
+            raise MeasureError("deck %s returned %d of %d points"
+                               % (deck.name, len(deck_records), deck.points))
+    return records
+
+
+def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=None):
+    planned = threshold_jobs(plan, functions, netlists)
+    records = _run(planned, build_root, jobs, "let_th", stream)
+    rows = []
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
+        for record in deck_records:
+            rows.append(interpret_threshold(record, cell, vector, state, s_t, s_l))
+    return rows
+
+
+def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None):
+    """Generated results of threshold rows, widths simulated at the common nu nodes."""
+    limits = ceilings(rows)
+    by_table = {}
+    for row in rows:
+        by_table.setdefault(row.key, []).append(row)
+    planned = []
+    for key, table_rows in sorted(by_table.items()):
+        cell, vector_name, s_t, s_l = key
+        vectors = {kit.vector_name(v): v for v, _ in kit.static_vectors(functions[cell])}
+        if vector_name not in vectors:
+            raise MeasureError("%s has no static vector %s" % (cell, vector_name))
+        vector = vectors[vector_name]
+        width_rows = []
+        for row in sorted(table_rows, key=lambda r: (r.temp, r.cl, r.vdd)):
+            if row.mark:
+                continue
+            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
+            width_rows.append((row.cl, row.vdd, row.temp, [nu * row.let_th for nu in nodes]))
+        state = table_rows[0].state
+        for deck in width_decks(cell, functions[cell], netlists, vector, s_t, s_l, width_rows):
+            planned.append((deck, cell, vector_name, state))
+    records = _run(planned, build_root, jobs, "width", stream) if planned else []
+
+    measured = {}
+    transients = {}
+    for (deck, cell, vector, state), deck_records in zip(planned, records):
+        for record in deck_records:
+            point, let, width = interpret_width(record, cell, vector, state)
+            place = (cell, vector) + point
+            measured.setdefault(place, []).append((let, width))
+            transients[place] = transients.get(place, 0) + int(record.get("transients", 0))
+
+    results = []
+    for row in rows:
+        place = (row.cell, row.vector, row.cl, row.vdd, row.temp)
+        widths = ()
+        if not row.mark:
+            points = measured.get(place, [])
+            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
+            lets = [nu * row.let_th for nu in nodes]
+            if len(points) != len(lets) or any(abs(let - wanted) > 1e-6 * wanted
+                                               for (let, _), wanted in zip(points, lets)):
+                raise MeasureError("%s at %s, cl=%g vdd=%g temp=%g: widths at %d of %d LETs"
+                                   % (row.cell, row.vector, row.cl, row.vdd, row.temp,
+                                      len(points), len(lets)))
+            widths = tuple(width for _, width in points)
+        results.append(GeneratedResult(
+            cell=row.cell, vector=row.vector, state=row.state, drain=row.drain, s_t=row.s_t,
+            s_l=row.s_l, cl=row.cl, vdd=row.vdd, temp=row.temp, let_th=row.let_th, mark=row.mark,
+            widths=widths, transients=row.transients + transients.get(place, 0)))
+    return results
+
+
+def measure(plan, functions, netlists, build_root, jobs=None, stream=None):
+    rows = measure_thresholds(plan, functions, netlists, build_root, jobs, stream)
+    return measure_widths(rows, functions, netlists, build_root, jobs, stream)
+
+
+# ---------------------------------------------------------------------------
+# Worst cases
+# ---------------------------------------------------------------------------
+
+
+def threshold_rank(mark, value):
+    """Sort key of a LET_TH: below_range under every value, no_set above."""
+    if mark == BELOW_RANGE:
+        return (0, 0.0)
+    if mark == NO_SET:
+        return (2, 0.0)
+    if mark is not None:
+        raise MeasureError("unknown LET_TH mark %r" % mark)
+    if value is None:
+        raise MeasureError("a LET_TH holds neither a value nor a mark")
+    return (1, value)
+
+
+def least_threshold(rows):
+    """The row with the least LET_TH, marks ranked; None for no rows."""
+    rows = list(rows)
+    if not rows:
+        return None
+    return min(rows, key=lambda row: threshold_rank(row.mark, row.let_th))
+
+
+def width_rank(width):
+    """Sort key of a width: no_set under every width."""
+    if width == NO_SET:
+        return (0, 0.0)
+    if isinstance(width, str) or width is None:
+        raise MeasureError("unknown width %r" % (width,))
+    return (1, width)
+
+
+def widest_pulse(points):
+    """The (label, width) pair with the widest pulse, no_set ranked lowest; None for none."""
+    points = list(points)
+    if not points:
+        return None
+    return max(points, key=lambda point: width_rank(point[1]))
+
+
+def widths_up_to(result, let):
+    """(LET, width) of a result's points at or below an absolute LET."""
+    if result.mark:
+        return []
+    return [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
+            if nu * result.let_th <= let * (1 + 1e-12)]
