@@ -51,6 +51,11 @@ foreach let_v {{lets}}
   set attempt = 1
   set recovered = 0
   while $attempt < 3
+    if $stop_v > {{long_run}}
+      set step_v = {{long_step}}
+    else
+      set step_v = {{step}}
+    end
     reset
     option temp = {{temp}}
     delete all
@@ -59,7 +64,7 @@ foreach let_v {{lets}}
     else
       stop when v(y) < $recover_v when v(res) < $empty_v when time > {{settle}}
     end
-    tran {{step}} $stop_v
+    tran $step_v $stop_v
     set ran_v = "$stop_v"
     let tend = time[length(time) - 1]
     let vend = v(y)[length(time) - 1]

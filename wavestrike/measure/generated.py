@@ -80,6 +80,7 @@ def render(title, fixture, sweep, includes=".include cells.sp"):
         "reservoir_cap": "%g" % conditions.RESERVOIR_CAP,
         "drain_res": "%g" % conditions.DRAIN_RES,
         "junction_limit": "%g" % conditions.JUNCTION_LIMIT,
+        "integration": conditions.INTEGRATION,
     })
 
 
@@ -143,6 +144,8 @@ def width_row_block(cl, vdd, temp, lets):
         "reservoir_cap": "%g" % conditions.RESERVOIR_CAP,
         "empty_share": "%g" % conditions.RESERVOIR_EMPTY,
         "settle": "%g" % conditions.WIDTH_SETTLE,
+        "long_run": "%g" % conditions.LONG_RUN,
+        "long_step": "%g" % conditions.LONG_STEP,
         "step": "%g" % conditions.STRIKE_STEP,
     })
 
@@ -326,21 +329,21 @@ def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None
             width_rows.append((row.cl, row.vdd, row.temp, [nu * row.let_th for nu in nodes]))
         state = table_rows[0].state
         for deck in width_decks(cell, functions[cell], netlists, vector, s_t, s_l, width_rows):
-            planned.append((deck, cell, vector_name, state))
+            planned.append((deck, cell, vector_name, state, s_t, s_l))
     records = _run(planned, build_root, jobs, "width", stream) if planned else []
 
     measured = {}
     transients = {}
-    for (deck, cell, vector, state), deck_records in zip(planned, records):
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
         for record in deck_records:
             point, let, width = interpret_width(record, cell, vector, state)
-            place = (cell, vector) + point
+            place = (cell, vector, s_t, s_l) + point
             measured.setdefault(place, []).append((let, width))
             transients[place] = transients.get(place, 0) + int(record.get("transients", 0))
 
     results = []
     for row in rows:
-        place = (row.cell, row.vector, row.cl, row.vdd, row.temp)
+        place = row.key + (row.cl, row.vdd, row.temp)
         widths = ()
         if not row.mark:
             points = measured.get(place, [])

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# width_levers.py  sample generated width under each step setting
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import sys
+import time
+from pathlib import Path
+
+from wavestrike import conditions, tables
+from wavestrike.cli import children_cpu
+from wavestrike.measure import generated, qcrit
+
+# The reference takes 1 ps steps with trapezoidal integration everywhere; the
+# lever lets width runs estimated past LONG_RUN take 10 ps with Gear steps.
+VARIANTS = (
+    ("reference", {"LONG_STEP": 1e-12, "INTEGRATION": "trap"}),
+    ("gear_10ps_long", {"LONG_STEP": 10e-12, "INTEGRATION": "gear"}),
+)
+QUARTER = 0.25
+
+
+def run_variant(name, settings, build_root, jobs):
+    saved = {key: getattr(conditions, key) for key in settings}
+    for key, value in settings.items():
+        setattr(conditions, key, value)
+    try:
+        cpu = children_cpu()
+        start = time.monotonic()
+        plan = conditions.SAMPLE
+        folder = Path(build_root) / name
+        functions, netlists = qcrit.prepare(plan.cells, folder)
+        results = generated.measure(plan, functions, netlists, folder, jobs)
+        wall = time.monotonic() - start
+        cpu = children_cpu() - cpu
+    finally:
+        for key, value in saved.items():
+            setattr(conditions, key, value)
+    libraries = tables.build([], conditions.generated_settings(), results, conditions.NU)
+    return results, libraries, wall, cpu
+
+
+def ratios(reference, variant_library):
+    """Each reference point against the variant's table at the same LET, as a share of its bound."""
+    rows = []
+    for result in reference:
+        where = (result.cell, result.vector, result.s_t, result.s_l, result.cl, result.vdd, result.temp)
+        other = variant_library[result.cell].lookup_threshold(result.vector, result.cl, result.vdd,
+                                                              result.temp, result.s_t, result.s_l)
+        if result.mark or isinstance(other, str):
+            rows.append(where + ("let_th", 0.0, 0.0 if result.mark == other else float("inf")))
+            continue
+        floor = 0.1 / (conditions.CHARGE_PER_LET * conditions.COLLECTION_DEPTH)
+        rows.append(where + ("let_th", 0.0, abs(other - result.let_th)
+                             / max(0.02 * result.let_th, floor)))
+        for nu, width in zip(conditions.NU, result.widths):
+            let = nu * result.let_th
+            if let > conditions.LET_HIGH:
+                break
+            other_width = variant_library[result.cell].lookup_width(
+                result.vector, result.cl, result.vdd, result.temp, let, result.s_t, result.s_l)
+            if isinstance(width, str) or isinstance(other_width, str):
+                ratio = 0.0 if width == other_width else float("inf")
+            elif nu < 1.1:
+                ratio = abs(other_width - width) / max(0.10 * width, 4.0)
+            else:
+                ratio = abs(other_width - width) / max(0.05 * width, 2.0)
+            rows.append(where + ("width", nu, ratio))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="generated width of the CI sample under each step setting")
+    parser.add_argument("--build", default="build/width_levers")
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--out", default="doc/figures/width_levers.csv")
+    parser.add_argument("--commit", required=True, help="commit the run was made at")
+    arguments = parser.parse_args(argv)
+
+    runs = []
+    for name, settings in VARIANTS:
+        results, libraries, wall, cpu = run_variant(name, settings, arguments.build, arguments.jobs)
+        runs.append((name, settings, results, libraries, wall, cpu))
+        print("%-16s %5d rows %7d transients %7.1f s wall %8.1f s CPU"
+              % (name, len(results), sum(r.transients for r in results), wall, cpu))
+
+    reference = runs[0][2]
+    table = []
+    for name, settings, results, libraries, wall, cpu in runs:
+        points = ratios(reference, libraries)
+        worst = max(points, key=lambda point: point[-1])
+        for kind in ("let_th", "width"):
+            of_kind = [point for point in points if point[7] == kind]
+            worst_kind = max(of_kind, key=lambda point: point[-1])
+            table.append({
+                "variant": name,
+                "long_step_ps": "%g" % (settings["LONG_STEP"] * 1e12),
+                "integration": settings["INTEGRATION"],
+                "rows": len(results),
+                "transients": sum(r.transients for r in results),
+                "wall_s": "%.0f" % wall,
+                "cpu_s": "%.0f" % cpu,
+                "figure": kind,
+                "points": len(of_kind),
+                "worst_bound_ratio": "%.3f" % worst_kind[-1],
+                "worst_at": "%s %s st%d sl%d cl=%g vdd=%g temp=%g nu=%g"
+                            % (worst_kind[:7] + (worst_kind[8],)),
+            })
+        print("%-16s worst %.3f of the bound at %s" % (name, worst[-1], worst[:7] + (worst[8],)))
+
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out, "w", newline="") as handle:
+        handle.write("# generated by bench/width_levers.py on the CI sample, run at %s\n" % arguments.commit)
+        writer = csv.DictWriter(handle, fieldnames=list(table[0]), lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(table)
+    print("wrote %s" % out)
+
+    # a lever is taken only where every point stays within a quarter of its bound
+    failed = sorted({row["variant"] for row in table if float(row["worst_bound_ratio"]) > QUARTER})
+    if failed:
+        print("beyond a quarter of the bound: %s" % ", ".join(failed))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
