@@ -13,11 +13,11 @@ from wavestrike import conditions, tables
 from wavestrike.cli import children_cpu
 from wavestrike.measure import generated, qcrit
 
-# The reference takes 1 ps steps with trapezoidal integration everywhere; the
-# lever lets width runs estimated past LONG_RUN take 10 ps with Gear steps.
+# The reference takes 1 ps trapezoidal steps everywhere; the lever lets width
+# runs estimated past LONG_RUN take 10 ps Gear steps.
 VARIANTS = (
-    ("reference", {"LONG_STEP": 1e-12, "INTEGRATION": "trap"}),
-    ("gear_10ps_long", {"LONG_STEP": 10e-12, "INTEGRATION": "gear"}),
+    ("reference", {"LONG_STEP": 1e-12, "LONG_METHOD": "trap"}),
+    ("gear_10ps_long", {"LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
 )
 QUARTER = 0.25
 
@@ -97,7 +97,7 @@ def main(argv=None):
             table.append({
                 "variant": name,
                 "long_step_ps": "%g" % (settings["LONG_STEP"] * 1e12),
-                "integration": settings["INTEGRATION"],
+                "long_method": settings["LONG_METHOD"],
                 "rows": len(results),
                 "transients": sum(r.transients for r in results),
                 "wall_s": "%.0f" % wall,

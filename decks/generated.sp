@@ -10,7 +10,6 @@
 .param qlet={{charge_per_let}} depth={{collection_depth}}
 .param cres={{reservoir_cap}} rd={{drain_res}} vlim={{junction_limit}}
 .temp 25
-.options method={{integration}}
 
 * ---------------------------------------------------------------------------
 * Fixture

@@ -47,17 +47,20 @@ foreach let_v {{lets}}
 
   * A run ends once y is back within the recovery share of its rail and the
   * reservoir is empty; one that is not back by its stop time is run once
-  * more at twice the stop time.
+  * more at twice the stop time, then the deck fails.
   set attempt = 1
   set recovered = 0
-  while $attempt < 3
+  while $recovered = 0
     if $stop_v > {{long_run}}
       set step_v = {{long_step}}
+      set method_v = {{long_method}}
     else
       set step_v = {{step}}
+      set method_v = trap
     end
     reset
     option temp = {{temp}}
+    option method = $method_v
     delete all
     if $state = 1
       stop when v(y) > $recover_v when v(res) < $empty_v when time > {{settle}}
@@ -65,7 +68,6 @@ foreach let_v {{lets}}
       stop when v(y) < $recover_v when v(res) < $empty_v when time > {{settle}}
     end
     tran $step_v $stop_v
-    set ran_v = "$stop_v"
     let tend = time[length(time) - 1]
     let vend = v(y)[length(time) - 1]
     if $state = 1
@@ -79,39 +81,43 @@ foreach let_v {{lets}}
     if $recovered = 1
       break
     end
+    if $attempt = 2
+      break
+    end
     destroy all
     let longer = 2 * $stop_v
     set stop_v = "$&longer"
-    let next = $attempt + 1
-    set attempt = "$&next"
-  end
-  if $recovered = 0
-    echo "@ws unrecovered cl={{cl}} vdd={{vdd}} temp={{temp}} let=$let_v tstop=$ran_v"
+    set attempt = 2
   end
 
-  * width between the two vdd/2 crossings; none is no SET
-  meas tran vlow min v(y)
-  meas tran vhigh max v(y)
-  if $state = 1
-    let crossed = vlow lt $vhalf_v
+  if $recovered = 0
+    echo "@ws unrecovered cl={{cl}} vdd={{vdd}} temp={{temp}} let=$let_v tstop=$stop_v"
   else
-    let crossed = vhigh gt $vhalf_v
-  end
-  set crossed_v = "$&crossed"
-  set first_v = 0
-  set second_v = 0
-  if $crossed_v = 1
+
+    * width between the two vdd/2 crossings; none is no SET
+    meas tran vlow min v(y)
+    meas tran vhigh max v(y)
     if $state = 1
-      meas tran first when v(y)=$vhalf_v fall=1
-      meas tran second when v(y)=$vhalf_v rise=1
+      let crossed = vlow lt $vhalf_v
     else
-      meas tran first when v(y)=$vhalf_v rise=1
-      meas tran second when v(y)=$vhalf_v fall=1
+      let crossed = vhigh gt $vhalf_v
     end
-    set first_v = "$&first"
-    set second_v = "$&second"
+    set crossed_v = "$&crossed"
+    set first_v = 0
+    set second_v = 0
+    if $crossed_v = 1
+      if $state = 1
+        meas tran first when v(y)=$vhalf_v fall=1
+        meas tran second when v(y)=$vhalf_v rise=1
+      else
+        meas tran first when v(y)=$vhalf_v rise=1
+        meas tran second when v(y)=$vhalf_v fall=1
+      end
+      set first_v = "$&first"
+      set second_v = "$&second"
+    end
+    echo "@ws point cl={{cl}} vdd={{vdd}} temp={{temp}} state=$state vout=$vout_v drain=$drain let=$let_v irest=$irest_v stop=$stop_v attempts=$attempt crossed=$crossed_v first=$first_v second=$second_v"
   end
-  echo "@ws point cl={{cl}} vdd={{vdd}} temp={{temp}} state=$state vout=$vout_v drain=$drain let=$let_v irest=$irest_v stop=$stop_v attempts=$attempt crossed=$crossed_v first=$first_v second=$second_v"
   let count = $points + 1
   set points = "$&count"
   destroy all

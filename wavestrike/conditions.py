@@ -43,7 +43,7 @@ RESERVOIR_EMPTY = 1e-3     # share of the deposited charge left when a run may e
 WIDTH_SETTLE = 0.3e-9      # s, no width run ends before this
 LONG_RUN = 2e-9            # s, width runs estimated longer than this take LONG_STEP
 LONG_STEP = 1e-12          # s
-INTEGRATION = "trap"
+LONG_METHOD = "trap"
 WIDTH_POINTS_PER_DECK = 120
 
 

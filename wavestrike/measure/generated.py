@@ -4,6 +4,7 @@
 
 import itertools
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import conditions, kit, spice
 from . import qcrit
@@ -80,7 +81,6 @@ def render(title, fixture, sweep, includes=".include cells.sp"):
         "reservoir_cap": "%g" % conditions.RESERVOIR_CAP,
         "drain_res": "%g" % conditions.DRAIN_RES,
         "junction_limit": "%g" % conditions.JUNCTION_LIMIT,
-        "integration": conditions.INTEGRATION,
     })
 
 
@@ -146,6 +146,7 @@ def width_row_block(cl, vdd, temp, lets):
         "settle": "%g" % conditions.WIDTH_SETTLE,
         "long_run": "%g" % conditions.LONG_RUN,
         "long_step": "%g" % conditions.LONG_STEP,
+        "long_method": conditions.LONG_METHOD,
         "step": "%g" % conditions.STRIKE_STEP,
     })
 
@@ -416,3 +417,49 @@ def widths_up_to(result, let):
         return []
     return [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
             if nu * result.let_th <= let * (1 + 1e-12)]
+
+
+# ---------------------------------------------------------------------------
+# Single strikes
+# ---------------------------------------------------------------------------
+
+
+def trace_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp, lets, stop, fixture=None):
+    """A deck of single strikes at each LET, writing time, v(y), v(res) and the delivered current."""
+    sweep = spice.render("generated_trace.ctl", {
+        "lets": " ".join("%.9g" % let for let in lets),
+        "vdd": "%g" % vdd,
+        "cl_farad": "%g" % (cl * 1e-15),
+        "temp": "%g" % temp,
+        "step": "%g" % conditions.STRIKE_STEP,
+        "stop": "%g" % stop,
+    })
+    if fixture is None:
+        fixture = _fixture(cell, function, netlists, vector, s_t, s_l)
+        files = {"cells.sp": netlists[cell], "load.sp": netlists[kit.LOAD_SUBCIRCUIT]}
+        includes = ".include cells.sp"
+    else:
+        files, includes = {}, "* no cells"
+    title = "%s at %s, single strikes" % (cell, kit.vector_name(vector) if vector else "-")
+    return spice.Deck(name="trace-%s" % cell, text=render(title, fixture, sweep, includes),
+                      files=files, points=len(lets))
+
+
+def run_traces(deck, folder):
+    """Waveforms of a trace deck run in folder: one (let, state, columns) a strike.
+
+    columns maps time, v_y, v_res and delivered (A, into the struck node for a
+    p-drain, out of it for an n-drain) to numpy arrays.
+    """
+    import numpy
+
+    records = spice.run_deck(deck, folder)
+    traces = []
+    for record in records:
+        data = numpy.loadtxt(Path(folder) / record["file"])
+        if data.ndim != 2 or data.shape[1] != 6:
+            raise MeasureError("trace %s holds %s columns, not 6" % (record["file"], data.shape))
+        traces.append((float(record["let"]), int(record["state"]),
+                       {"time": data[:, 0], "v_y": data[:, 1], "v_res": data[:, 3],
+                        "delivered": data[:, 5]}))
+    return traces
