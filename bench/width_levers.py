@@ -13,11 +13,12 @@ from wavestrike import conditions, tables
 from wavestrike.cli import children_cpu
 from wavestrike.measure import generated, qcrit
 
-# The reference takes 1 ps trapezoidal steps everywhere; the lever lets width
-# runs estimated past LONG_RUN take 10 ps Gear steps.
+# The reference takes 1 ps trapezoidal steps everywhere; each lever lets width
+# runs whose stop estimate passes LONG_RUN take 10 ps Gear steps.
 VARIANTS = (
-    ("reference", {"LONG_STEP": 1e-12, "LONG_METHOD": "trap"}),
-    ("gear_10ps_long", {"LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
+    ("reference", {"LONG_RUN": 2e-9, "LONG_STEP": 1e-12, "LONG_METHOD": "trap"}),
+    ("gear_10ps_past_2ns", {"LONG_RUN": 2e-9, "LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
+    ("gear_10ps_past_3ns", {"LONG_RUN": 3e-9, "LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
 )
 QUARTER = 0.25
 
@@ -96,6 +97,7 @@ def main(argv=None):
             worst_kind = max(of_kind, key=lambda point: point[-1])
             table.append({
                 "variant": name,
+                "long_run_ns": "%g" % (settings["LONG_RUN"] * 1e9),
                 "long_step_ps": "%g" % (settings["LONG_STEP"] * 1e12),
                 "long_method": settings["LONG_METHOD"],
                 "rows": len(results),
@@ -123,8 +125,13 @@ def main(argv=None):
     failed = sorted({row["variant"] for row in table if float(row["worst_bound_ratio"]) > QUARTER})
     if failed:
         print("beyond a quarter of the bound: %s" % ", ".join(failed))
+    study = [name for name, settings in VARIANTS
+             if all(getattr(conditions, key) == value for key, value in settings.items())]
+    if len(study) != 1:
+        print("no variant holds the study's own setting")
         return 1
-    return 0
+    print("the study's setting is %s" % study[0])
+    return 1 if study[0] in failed else 0
 
 
 if __name__ == "__main__":

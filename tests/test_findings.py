@@ -4,7 +4,7 @@
 
 import pytest
 
-from wavestrike import findings, kit, tables
+from wavestrike import conditions, findings, kit, tables
 from wavestrike.findings import Entry
 
 LIBRARY_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1.set"
@@ -84,3 +84,48 @@ def test_statements_count_where_each_holds():
 def test_statements_skip_marks():
     values = [entry("c", 10.0, vdd=0.8), entry("c", "no_upset", vdd=1.2)]
     assert all(r["statement"] != "rises_with_supply" for r in findings.statement_rows(values))
+
+
+# ---------------------------------------------------------------------------
+# Generated-width statements
+# ---------------------------------------------------------------------------
+
+NU = (1.02, 1.05, 1.1, 1.2, 1.5, 2.0, 5.0, 10.0, 20.0, 40.0, 80.0, 160.0)
+
+
+def width_library(width_of):
+    """LET_TH 1 everywhere on a 2 x 2 x 2 grid, widths of width_of(cl, vdd, temp) times nu."""
+    axes = ((2.0, 5.0), (0.8, 1.2), (-40.0, 125.0))
+    threshold = tables.ThresholdTable("A=0", 1, "n", 1, 1)
+    width = tables.WidthTable("A=0", 1, "n", 1, 1)
+    for i, cl in enumerate(axes[0]):
+        for j, vdd in enumerate(axes[1]):
+            for k, temp in enumerate(axes[2]):
+                threshold.values[(i, j, k)] = 1.0
+                width.rows[(i, j, k)] = tuple(width_of(cl, vdd, temp) * nu for nu in NU)
+    return tables.SetLibrary("sg13g2_inv_1", axes, [], conditions.generated_settings(), NU,
+                             [threshold], [width])
+
+
+def statements(library):
+    return {(row["statement"], row["let"], row["vdd"]): (row["cases"], row["holds"])
+            for row in findings.width_statement_rows([library], lets=(40.0,))}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_width_statements_follow_each_axis_in_both_senses(sign):
+    library = width_library(lambda cl, vdd, temp: 100.0 + sign * (cl - 8.0 * vdd + 0.05 * temp))
+    counted = statements(library)
+    assert counted[("rises_with_load", "40", "0.8")] == (2, 2 if sign == 1 else 0)
+    assert counted[("falls_with_supply", "40", "0.8")] == (4, 4 if sign == 1 else 0)
+    assert counted[("falls_when_colder", "40", "1.2")] == (2, 2 if sign == 1 else 0)
+    assert counted[("rises_with_let", "-", "-")] == (8, 8)
+
+
+def test_width_statements_skip_no_set():
+    library = width_library(lambda cl, vdd, temp: 10.0)
+    library.thresholds[0].values[(0, 0, 0)] = tables.NO_SET
+    del library.widths[0].rows[(0, 0, 0)]
+    counted = statements(library)
+    assert counted[("rises_with_load", "40", "0.8")] == (1, 0)
+    assert counted[("rises_with_let", "-", "-")] == (7, 7)

@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import shutil
 
 import pytest
 
-from wavestrike import report
+from wavestrike import kit, report
 
+CASES = kit.PROJECT_ROOT / "tests" / "cases"
 FIELDS = ["corner", "cell", "vector", "strike", "library_fc", "direct_fc", "ratio"]
 
 
@@ -97,3 +99,124 @@ def test_short_row_fails(tmp_path):
     path.write_text(",".join(FIELDS) + "\na,sg13g2_inv_1,A=0,opposing,10.0\n")
     with pytest.raises(report.ReportError, match="short or long row"):
         report.read_playback(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# LET_TH and generated width
+# ---------------------------------------------------------------------------
+
+GENERATED_CASE = CASES / "generated_playback.csv"
+CORNER = "centre_1p15_75"
+
+
+def generated_path(folder, corner=CORNER):
+    path = folder / "spec" / "generated_playback" / corner / "generated_playback.csv"
+    path.parent.mkdir(parents=True)
+    return path
+
+
+def case_rows():
+    with open(GENERATED_CASE, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def write_generated(folder, rows, corner=CORNER, fields=report.GENERATED_COLUMNS):
+    with open(generated_path(folder, corner), "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def test_generated_case_is_read(tmp_path):
+    shutil.copy(GENERATED_CASE, generated_path(tmp_path))
+    rows = report.read_generated_playback(tmp_path)
+    assert len(rows) == 12
+    assert {row["kind"] for row in rows} == set(report.KINDS)
+    assert [row["ratio"] for row in rows[:2]] == [0.2060, 0.3559]
+
+
+def test_generated_summary_by_cell_and_kind(tmp_path):
+    shutil.copy(GENERATED_CASE, generated_path(tmp_path))
+    entries = report.generated_summary(report.read_generated_playback(tmp_path))
+    assert len(entries) == 6
+    worst = {key: (entry["worst"]["vector"], entry["worst"]["ratio"]) for key, entry in entries.items()}
+    assert worst[("sg13g2_inv_1", "let_th")] == ("A=1", 1.4002)
+    assert worst[("sg13g2_inv_1", "threshold_width")] == ("A=0", 0.3559)
+    assert worst[("sg13g2_inv_1", "width")] == ("A=1", 10.0)
+    assert worst[("sg13g2_nand2_1", "let_th")] == ("A=1 B=1", 0.1429)
+
+    nand_threshold = entries[("sg13g2_nand2_1", "let_th")]
+    assert (nand_threshold["points"], nand_threshold["marks"], nand_threshold["drawn"]) == (2, 1, 1)
+    inv_width = entries[("sg13g2_inv_1", "width")]
+    assert (inv_width["points"], inv_width["marks"], inv_width["drawn"]) == (3, 0, 3)
+
+
+@pytest.mark.parametrize("first, second", [("0.25", "0.75"), ("0.75", "0.25")])
+def test_generated_worst_is_found_in_either_order(tmp_path, first, second):
+    base = case_rows()[3]
+    write_generated(tmp_path, [base | {"corner": "a", "ratio": first}], corner="a")
+    write_generated(tmp_path, [base | {"corner": "b", "ratio": second}], corner="b")
+    entry = report.generated_summary(report.read_generated_playback(tmp_path))[("sg13g2_inv_1", "width")]
+    assert entry["points"] == 2
+    assert entry["worst"]["ratio"] == 0.75
+    assert entry["worst"]["corner"] == ("b" if second == "0.75" else "a")
+
+
+def test_generated_report_lists_every_kind(tmp_path):
+    rows = case_rows()
+    write_generated(tmp_path, [row for row in rows if not (row["cell"] == "sg13g2_nand2_1"
+                                                          and row["kind"] == "width")])
+    text = report.format_generated_report(report.read_generated_playback(tmp_path))
+    lines = text.splitlines()
+    assert any(line.split()[:3] == ["sg13g2_nand2_1", "width", "0"] and "no points" in line
+               for line in lines)
+    worst = next(line for line in lines if line.split()[:2] == ["sg13g2_inv_1", "width"])
+    assert "10.0000" in worst and "A=1 1x1 nu=1.5 let=4.607 library=outside_row" in worst
+    assert "threshold_width error ratio histogram, all cells" in text
+
+
+def test_generated_histograms_are_written(tmp_path):
+    shutil.copy(GENERATED_CASE, generated_path(tmp_path))
+    paths = report.write_generated_histograms(report.read_generated_playback(tmp_path), tmp_path / "out")
+    assert sorted(path.name for path in paths) == sorted(
+        "%s_error_%s.png" % (kind, cell) for kind in report.KINDS
+        for cell in ("sg13g2_inv_1", "sg13g2_nand2_1"))
+    assert all(path.stat().st_size > 1000 for path in paths)
+
+
+def test_missing_generated_playback_fails(tmp_path):
+    write_rows(tmp_path, "a", [row("a", "0.5")])
+    with pytest.raises(report.ReportError, match="no generated_playback.csv"):
+        report.read_generated_playback(tmp_path)
+
+
+@pytest.mark.parametrize("column", ["cell", "kind", "ratio", "library", "direct", "nu"])
+def test_generated_csv_without_a_column_fails(tmp_path, column):
+    write_generated(tmp_path, case_rows(),
+                    fields=[name for name in report.GENERATED_COLUMNS if name != column])
+    with pytest.raises(report.ReportError, match="lacks the column %s" % column):
+        report.read_generated_playback(tmp_path)
+
+
+@pytest.mark.parametrize("ratio", ["n/a", "", "nan", "-0.5"])
+def test_generated_garbled_ratio_fails(tmp_path, ratio):
+    rows = case_rows()
+    rows[4]["ratio"] = ratio
+    write_generated(tmp_path, rows)
+    with pytest.raises(report.ReportError, match="ratio"):
+        report.read_generated_playback(tmp_path)
+
+
+def test_generated_unknown_kind_fails(tmp_path):
+    rows = case_rows()
+    rows[1]["kind"] = "pulse"
+    write_generated(tmp_path, rows)
+    with pytest.raises(report.ReportError, match="unknown kind"):
+        report.read_generated_playback(tmp_path)
+
+
+@pytest.mark.slow
+def test_delivered_current_figure(tmp_path):
+    path = report.write_delivered_current(tmp_path / "build", tmp_path / "out")
+    assert path == tmp_path / "out" / "delivered_current.png"
+    assert path.stat().st_size > 10000

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import conditions, findings, gridproof, kit, spice, tables
 from . import playback as playback_module
+from . import playback_generated
 from . import report as report_module
 from .measure import generated, qcrit
 
@@ -152,14 +153,19 @@ def characterise(arguments):
 def report(arguments):
     rows = report_module.read_playback(arguments.signoff)
     print(report_module.format_report(rows))
-    for path in report_module.write_histograms(rows, arguments.out):
+    written = report_module.write_histograms(rows, arguments.out)
+    rows = report_module.read_generated_playback(arguments.signoff)
+    print()
+    print(report_module.format_generated_report(rows))
+    written += report_module.write_generated_histograms(rows, arguments.out)
+    written.append(report_module.write_delivered_current(arguments.build, arguments.out))
+    for path in written:
         print("wrote %s" % path)
     return 0
 
 
 def playback(arguments):
     if arguments.metric == "generated":
-        from . import playback_generated
         return playback_generated.main(arguments)
     return playback_module.main(arguments)
 
@@ -201,9 +207,10 @@ def main(argv=None):
     ranking.add_argument("--out", default="build/report", help="folder for the CSV files")
     ranking.set_defaults(handler=findings.main)
 
-    summary = commands.add_parser("report", help="playback error histograms")
+    summary = commands.add_parser("report", help="playback error histograms, delivered current")
     summary.add_argument("--signoff", default="build/signoff/sample", help="signoff output folder")
     summary.add_argument("--out", default="build/report", help="folder for the histograms")
+    summary.add_argument("--build", default="build", help="build folder for the strike traces")
     summary.set_defaults(handler=report)
 
     arguments = parser.parse_args(argv)

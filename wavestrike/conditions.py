@@ -41,9 +41,9 @@ WIDTH_STOP_MARGIN = 1.5    # times Q over the restoring current
 RECOVERY_SHARE = 0.1       # a recovered node lies within this share of VDD of its rail
 RESERVOIR_EMPTY = 1e-3     # share of the deposited charge left when a run may end
 WIDTH_SETTLE = 0.3e-9      # s, no width run ends before this
-LONG_RUN = 2e-9            # s, width runs estimated longer than this take LONG_STEP
-LONG_STEP = 1e-12          # s
-LONG_METHOD = "trap"
+LONG_RUN = 3e-9            # s, width runs whose stop estimate passes this take
+LONG_STEP = 10e-12         # s, LONG_STEP with LONG_METHOD, because trapezoidal
+LONG_METHOD = "gear"       # steps of 10 ps ring and abort where the junction collapses
 WIDTH_POINTS_PER_DECK = 120
 
 

@@ -156,6 +156,108 @@ def statement_rows(all_entries):
     return rows
 
 
+# ---------------------------------------------------------------------------
+# Generated width
+# ---------------------------------------------------------------------------
+
+STATEMENT_LETS = (10.0, 40.0, 70.0)      # MeV cm2/mg
+
+
+def width_points(library, lets=STATEMENT_LETS):
+    """Width at each grid point and LET: (vector, s_t, s_l, cl, vdd, temp, let) -> ps or no_set."""
+    points = {}
+    for table in library.thresholds:
+        for cl, vdd, temp in ((a, b, c) for a in library.axes[0] for b in library.axes[1]
+                              for c in library.axes[2]):
+            for let in lets:
+                try:
+                    value = library.lookup_width(table.vector, cl, vdd, temp, let, table.s_t, table.s_l)
+                except tables.TableError as error:
+                    raise FindingsError("%s %s: %s" % (library.cell, table.vector, error)) from None
+                points[(library.cell, table.vector, table.s_t, table.s_l, cl, vdd, temp, let)] = value
+    return points
+
+
+def rises_with_let(library):
+    """(rows, rows whose widths rise at every nu node up to LET 80)."""
+    rows = held = 0
+    for table in library.widths:
+        for index, widths in table.rows.items():
+            threshold = library.threshold_table(table.vector, table.s_t, table.s_l).values[index]
+            values = [w for nu, w in zip(library.nu, widths) if nu * threshold <= 80.0 * (1 + 1e-9)]
+            if any(isinstance(w, str) for w in values):
+                continue
+            rows += 1
+            held += all(high > low for low, high in zip(values[:-1], values[1:]))
+    return rows, held
+
+
+def width_statement_rows(libraries, lets=STATEMENT_LETS):
+    """How often each of the talk's statements on generated width holds over the grid.
+
+    Widths are compared at equal absolute LET at grid points, by the supply of
+    the point; a comparison with no SET on either side is not counted.  The
+    median ratio is the changed width over the width it is compared with.
+    """
+    counts = {}
+
+    def count(statement, let, vdd, ratio, holds):
+        entry = counts.setdefault((statement, let, vdd), [0, 0, []])
+        entry[0] += 1
+        entry[1] += int(holds)
+        entry[2].append(ratio)
+
+    names = ("cell", "vector", "s_t", "s_l", "cl", "vdd", "temp", "let")
+    for library in libraries:
+        rows, held = rises_with_let(library)
+        entry = counts.setdefault(("rises_with_let", None, None), [0, 0, []])
+        entry[0] += rows
+        entry[1] += held
+        points = width_points(library, lets)
+        axes = dict(zip(("cl", "vdd", "temp"), library.axes))
+        pairs = sorted({(t.s_t, t.s_l) for t in library.thresholds})
+        for key, width in points.items():
+            if isinstance(width, str):
+                continue
+            where = dict(zip(names, key))
+
+            def other(**change):
+                moved = dict(where, **change)
+                value = points.get(tuple(moved[name] for name in names))
+                return None if value is None or isinstance(value, str) else value
+
+            # each step of an axis, the next grid value against this one
+            for name, statement, rises in (("cl", "rises_with_load", True),
+                                           ("vdd", "falls_with_supply", False),
+                                           ("temp", "falls_when_colder", True)):
+                axis = axes[name]
+                position = axis.index(where[name])
+                if position + 1 < len(axis):
+                    after = other(**{name: axis[position + 1]})
+                    if after is not None:
+                        count(statement, where["let"], where["vdd"], after / width,
+                              after > width if rises else after < width)
+            if (where["s_t"], where["s_l"]) == (1, 1):
+                for pair in pairs:
+                    if pair[0] > 1:
+                        larger = other(s_t=pair[0], s_l=pair[1])
+                        if larger is not None:
+                            count("falls_with_target_size_%dx%d" % pair, where["let"], where["vdd"],
+                                  larger / width, larger < width)
+
+    rows = []
+    for (statement, let, vdd), (cases, held, ratios) in sorted(
+            counts.items(), key=lambda item: (item[0][0], item[0][1] or 0, item[0][2] or 0)):
+        if not cases:
+            continue
+        ratios = sorted(ratios)
+        rows.append({"statement": statement, "let": "-" if let is None else "%g" % let,
+                     "vdd": "-" if vdd is None else "%g" % vdd, "cases": cases, "holds": held,
+                     "share": "%.3f" % (held / cases),
+                     "median_ratio": "%.3f" % ratios[len(ratios) // 2] if ratios else "-"})
+    return rows
+
+
 def format_value(entry):
     if entry.value == "below_range":
         return "< 0.1"
@@ -189,13 +291,19 @@ def write_csv(path, rows, title):
 def main(arguments):
     folder = Path(arguments.library)
     all_entries = []
-    for cell in arguments.cells:
-        all_entries += entries(tables.read_library(folder / ("%s.set" % cell)))
+    libraries = [tables.read_library(folder / ("%s.set" % cell)) for cell in arguments.cells]
+    for library in libraries:
+        all_entries += entries(library)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     ranking = ranking_rows(all_entries)
     if len(ranking) != len(CHIP_SUPPLIES) * len(arguments.cells):
         raise FindingsError("the ranking lacks a cell at S_T = S_L = 1, C_L = %g fF" % RANK_CL)
+    generated = [library for library in libraries if library.thresholds]
+    if generated:
+        path = write_csv(out / "width_statements.csv", width_statement_rows(generated),
+                         "the talk's statements on generated width, counted over the grid")
+        print("wrote %s" % path)
     for path in (write_csv(out / "qcrit_ranking.csv", ranking,
                            "cells ranked by least critical charge"),
                  write_csv(out / "qcrit_trends.csv", trend_rows(all_entries),

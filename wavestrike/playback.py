@@ -119,10 +119,13 @@ def read_vector(name):
     return vector
 
 
-def library_vectors(library, vectors):
-    """Library vector name of each enumerated vector, None where it has no table."""
+def library_vectors(library, vectors, held=None):
+    """Library vector name of each enumerated vector, None where it has no table.
+
+    held are the tables to search, the critical-charge tables by default.
+    """
     names = {}
-    for table in library.tables:
+    for table in library.tables if held is None else held:
         names[frozenset(read_vector(table.vector).items())] = table.vector
     known = {frozenset(vector.items()) for vector in vectors}
     stray = sorted(name for key, name in names.items() if key not in known)
@@ -353,6 +356,8 @@ def main(arguments, environment=None, stream=sys.stdout):
         library = tables.read_library(Path(arguments.library) / ("%s.set" % cell))
         if library.cell != cell:
             raise PlaybackError("%s.set describes %s" % (cell, library.cell))
+        if not library.tables:
+            raise PlaybackError("%s.set holds no critical-charge tables" % cell)
         check_settings(library)
         stray = sorted({(t.s_t, t.s_l) for t in library.tables} - set(sizes[cell]))
         if stray:

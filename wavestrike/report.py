@@ -1,30 +1,47 @@
 # ---------------------------------------------------------------------------
-# report.py  playback error histograms and summaries
+# report.py  playback error histograms, summaries and strike currents
 # ---------------------------------------------------------------------------
 
 import csv
+import math
 from pathlib import Path
 
 import numpy
 
+from . import conditions
+from .measure import generated, qcrit
+
 BINS = (0.0, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 2.0, 10.0, numpy.inf)
 COLUMNS = ("corner", "cell", "vector", "strike", "library_fc", "direct_fc", "ratio")
+GENERATED_COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "kind", "nu",
+                     "let", "library", "direct", "ratio")
+KINDS = ("let_th", "width", "threshold_width")
+KIND_NAMES = {"let_th": "LET_TH", "width": "generated width", "threshold_width": "threshold width"}
+
+# Single strikes of the delivered-current figure
+DELIVERED_CELL = "sg13g2_inv_1"
+DELIVERED_VECTOR = {"A": 0}
+DELIVERED_LETS = (1.0, 10.0, 80.0)
+DELIVERED_SUPPLIES = ((0.80, 16e-9), (1.20, 5e-9))    # V, stop time in s
+DELIVERED_LOAD = 2.0                                  # fF
+DELIVERED_TEMP = 25.0                                 # C
 
 
 class ReportError(RuntimeError):
     pass
 
 
-def read_playback(folder):
-    """Every playback point that signoff's runs of the bench wrote under folder."""
-    paths = sorted(Path(folder).glob("spec/qcrit_playback/*/qcrit_playback.csv"))
-    if not paths:
-        raise ReportError("no qcrit_playback.csv under %s; run signoff first" % folder)
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+
+def _read_rows(paths, columns):
     rows = []
     for path in paths:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            missing = [name for name in COLUMNS if name not in (reader.fieldnames or ())]
+            missing = [name for name in columns if name not in (reader.fieldnames or ())]
             if missing:
                 raise ReportError("%s lacks the column %s" % (path, ", ".join(missing)))
             for row in reader:
@@ -36,7 +53,34 @@ def read_playback(folder):
             row["ratio"] = float(row["ratio"])
         except (KeyError, ValueError):
             raise ReportError("playback row without a readable ratio: %r" % row) from None
+        if not math.isfinite(row["ratio"]) or row["ratio"] < 0:
+            raise ReportError("playback row with a ratio of %r: %r" % (row["ratio"], row))
     return rows
+
+
+def read_playback(folder):
+    """Every critical-charge playback point that signoff's runs of the bench wrote under folder."""
+    paths = sorted(Path(folder).glob("spec/qcrit_playback/*/qcrit_playback.csv"))
+    if not paths:
+        raise ReportError("no qcrit_playback.csv under %s; run signoff first" % folder)
+    return _read_rows(paths, COLUMNS)
+
+
+def read_generated_playback(folder):
+    """Every LET_TH and width playback point that signoff's runs wrote under folder."""
+    paths = sorted(Path(folder).glob("spec/generated_playback/*/generated_playback.csv"))
+    if not paths:
+        raise ReportError("no generated_playback.csv under %s; run signoff first" % folder)
+    rows = _read_rows(paths, GENERATED_COLUMNS)
+    for row in rows:
+        if row["kind"] not in KINDS:
+            raise ReportError("playback row of unknown kind %r: %r" % (row["kind"], row))
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Summaries
+# ---------------------------------------------------------------------------
 
 
 def histogram(rows):
@@ -45,29 +89,53 @@ def histogram(rows):
     return counts
 
 
+def _tally(rows, library, direct):
+    entry = {"points": 0, "marks": 0, "drawn": 0, "worst": None}
+    for row in rows:
+        entry["points"] += 1
+        if not _is_number(row[direct]):
+            entry["marks"] += 1
+        if not _same_mark(row[library], row[direct]):
+            entry["drawn"] += 1
+        if entry["worst"] is None or row["ratio"] > entry["worst"]["ratio"]:
+            entry["worst"] = row
+    return entry
+
+
 def summary(rows):
     """Per cell: points, marks compared, worst ratio and where it was."""
     cells = {}
     for row in rows:
-        entry = cells.setdefault(row["cell"], {"points": 0, "marks": 0, "drawn": 0, "worst": None})
-        entry["points"] += 1
-        if not _is_number(row["direct_fc"]):
-            entry["marks"] += 1
-        if not same_mark(row):
-            entry["drawn"] += 1
-        if entry["worst"] is None or row["ratio"] > entry["worst"]["ratio"]:
-            entry["worst"] = row
-    return cells
+        cells.setdefault(row["cell"], []).append(row)
+    return {cell: _tally(cell_rows, "library_fc", "direct_fc") for cell, cell_rows in cells.items()}
+
+
+def generated_summary(rows):
+    """Per cell and kind: points, marks compared, worst ratio and where it was."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["cell"], row["kind"]), []).append(row)
+    return {key: _tally(group, "library", "direct") for key, group in groups.items()}
+
+
+def _same_mark(library, direct):
+    return not _is_number(direct) and library == direct
 
 
 def same_mark(row):
     """Both sides hold the same mark, so the row carries no error to draw."""
-    return not _is_number(row["direct_fc"]) and row["library_fc"] == row["direct_fc"]
+    return _same_mark(row["library_fc"], row["direct_fc"])
 
 
 def drawn_rows(rows, cell):
     """Rows of a cell that the histogram draws: all but those holding the same mark twice."""
     return [row for row in rows if row["cell"] == cell and not same_mark(row)]
+
+
+def drawn_generated_rows(rows, cell, kind):
+    """Rows of a cell and kind that the histogram draws, as drawn_rows does."""
+    return [row for row in rows if row["cell"] == cell and row["kind"] == kind
+            and not _same_mark(row["library"], row["direct"])]
 
 
 def _is_number(text):
@@ -76,34 +144,6 @@ def _is_number(text):
     except ValueError:
         return False
     return True
-
-
-def write_histograms(rows, folder):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell in sorted({row["cell"] for row in rows}):
-        cell_rows = [row for row in rows if row["cell"] == cell]
-        drawn = drawn_rows(rows, cell)
-        figure, axis = pyplot.subplots(figsize=(6, 3.5))
-        ratios = [row["ratio"] for row in drawn]
-        axis.hist(ratios, bins=20, range=(0, max([1.2] + ratios)), color="tab:blue")
-        axis.axvline(1.0, color="tab:red", linestyle="--", label="bound")
-        axis.set_xlabel("|Q_lib - Q_direct| / max(2 %, 0.1 fC)")
-        axis.set_ylabel("points")
-        axis.set_title("%s critical charge, %d points, %d equal marks not drawn"
-                       % (cell, len(drawn), len(cell_rows) - len(drawn)), fontsize=10)
-        axis.legend()
-        figure.tight_layout()
-        path = folder / ("qcrit_error_%s.png" % cell)
-        figure.savefig(path, dpi=100)
-        pyplot.close(figure)
-        written.append(path)
-    return written
 
 
 def format_report(rows):
@@ -119,3 +159,158 @@ def format_report(rows):
     for low, high, count in zip(BINS[:-1], BINS[1:], counts):
         lines.append("  %5.2f to %5.2f  %4d" % (low, high, count))
     return "\n".join(lines)
+
+
+def _place(row):
+    where = "%s %s %sx%s" % (row["corner"], row["vector"], row["s_t"], row["s_l"])
+    if row["kind"] != "let_th":
+        where += " nu=%s let=%s" % (row["nu"] or "-", row["let"] or "-")
+    return where + " library=%s direct=%s" % (row["library"], row["direct"])
+
+
+def format_generated_report(rows):
+    lines = ["%-16s %-16s %7s %6s %6s %8s  %s"
+             % ("cell", "kind", "points", "marks", "drawn", "worst", "worst at")]
+    entries = generated_summary(rows)
+
+    # a kind without points is listed, so that the gap shows
+    for cell in sorted({row["cell"] for row in rows}):
+        for kind in KINDS:
+            entry = entries.get((cell, kind))
+            if entry is None:
+                lines.append("%-16s %-16s %7d  no points" % (cell, kind, 0))
+                continue
+            lines.append("%-16s %-16s %7d %6d %6d %8.4f  %s" % (
+                cell, kind, entry["points"], entry["marks"], entry["drawn"], entry["worst"]["ratio"],
+                _place(entry["worst"])))
+
+    for kind in KINDS:
+        counts = histogram([row for row in rows if row["kind"] == kind])
+        lines.append("")
+        lines.append("%s error ratio histogram, all cells" % kind)
+        for low, high, count in zip(BINS[:-1], BINS[1:], counts):
+            lines.append("  %5.2f to %5.2f  %4d" % (low, high, count))
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Histograms
+# ---------------------------------------------------------------------------
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def _draw_histogram(ratios, xlabel, title, path):
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(6, 3.5))
+    axis.hist(ratios, bins=20, range=(0, max([1.2] + ratios)), color="tab:blue")
+    axis.axvline(1.0, color="tab:red", linestyle="--", label="bound")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("points")
+    axis.set_title(title, fontsize=10)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    return path
+
+
+def write_histograms(rows, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in sorted({row["cell"] for row in rows}):
+        cell_rows = [row for row in rows if row["cell"] == cell]
+        drawn = drawn_rows(rows, cell)
+        title = ("%s critical charge, %d points, %d equal marks not drawn"
+                 % (cell, len(drawn), len(cell_rows) - len(drawn)))
+        written.append(_draw_histogram([row["ratio"] for row in drawn],
+                                       "|Q_lib - Q_direct| / max(2 %, 0.1 fC)", title,
+                                       folder / ("qcrit_error_%s.png" % cell)))
+    return written
+
+
+def write_generated_histograms(rows, folder):
+    """One histogram a cell and kind, named KIND_error_CELL.png; a kind without rows gets none."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in sorted({row["cell"] for row in rows}):
+        for kind in KINDS:
+            kind_rows = [row for row in rows if row["cell"] == cell and row["kind"] == kind]
+            if not kind_rows:
+                continue
+            drawn = drawn_generated_rows(rows, cell, kind)
+            title = ("%s %s, %d points, %d equal marks not drawn"
+                     % (cell, KIND_NAMES[kind], len(drawn), len(kind_rows) - len(drawn)))
+            written.append(_draw_histogram([row["ratio"] for row in drawn],
+                                           "|library - direct| / bound", title,
+                                           folder / ("%s_error_%s.png" % (kind, cell))))
+    return written
+
+
+# ---------------------------------------------------------------------------
+# Delivered current
+# ---------------------------------------------------------------------------
+
+
+def delivered_traces(build_root):
+    """Single strikes of the figure: {vdd: [(let, columns), ...]}, each node back at its rail."""
+    build_root = Path(build_root)
+    functions, netlists = qcrit.prepare([DELIVERED_CELL], build_root)
+    traces = {}
+    for vdd, stop in DELIVERED_SUPPLIES:
+        deck = generated.trace_deck(DELIVERED_CELL, functions[DELIVERED_CELL], netlists,
+                                    DELIVERED_VECTOR, 1, 1, DELIVERED_LOAD, vdd, DELIVERED_TEMP,
+                                    DELIVERED_LETS, stop)
+        strikes = generated.run_traces(deck, build_root / "runs" / ("delivered-%gV" % vdd))
+        if [let for let, _, _ in strikes] != list(DELIVERED_LETS):
+            raise ReportError("delivered-current run at %g V gave LETs %s"
+                              % (vdd, [let for let, _, _ in strikes]))
+
+        # a strike cut off before recovery would hide the end of the plateau
+        for let, state, columns in strikes:
+            if state != 1:
+                raise ReportError("%s at A=0 reads output %d at %g V" % (DELIVERED_CELL, state, vdd))
+            if columns["v_y"][-1] < vdd * (1 - conditions.RECOVERY_SHARE):
+                raise ReportError("LET %g at %g V: y is at %.3g V after %g ns, not back at its rail"
+                                  % (let, vdd, columns["v_y"][-1], stop / 1e-9))
+        traces[vdd] = [(let, columns) for let, _, columns in strikes]
+    return traces
+
+
+def write_delivered_current(build_root, out):
+    """Delivered current of single strikes at 0.80 V and 1.20 V, drawn into out/delivered_current.png."""
+    traces = delivered_traces(build_root)
+    pyplot = _pyplot()
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    # log axes, so that the LET 1 pulse and the plateau of LET 80 both show
+    peak = max(columns["delivered"].max() for strikes in traces.values() for _, columns in strikes)
+    figure, axes = pyplot.subplots(1, len(traces), figsize=(10, 4), sharey=True)
+    for axis, (vdd, strikes) in zip(axes, sorted(traces.items())):
+        for let, columns in strikes:
+            shown = (columns["time"] > 0) & (columns["delivered"] > 0)
+            axis.plot(columns["time"][shown] / 1e-9, columns["delivered"][shown] / 1e-6,
+                      label="LET %g" % let)
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xlim(1e-3, max(columns["time"][-1] for _, columns in strikes) / 1e-9)
+        axis.set_ylim(1.0, 2 * peak / 1e-6)
+        axis.set_xlabel("time (ns)")
+        axis.set_title("%s A=0, %.2f V, %g fF, %g C" % (DELIVERED_CELL, vdd, DELIVERED_LOAD,
+                                                       DELIVERED_TEMP), fontsize=10)
+        axis.grid(True, which="major", alpha=0.3)
+        axis.legend()
+    axes[0].set_ylabel("delivered current (uA)")
+    figure.tight_layout()
+    path = out / "delivered_current.png"
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+    return path

@@ -15,6 +15,12 @@ output crossing VDD/2 as the criterion. The results are written as table models
 (`CELL.set`), their grid is proved by direct runs at midpoints, and the library is
 played back against fresh ngspice runs by signoff.
 
+The second part is the generated pulse width, built so far on the CI sample
+(sg13g2_inv_1 and sg13g2_nand2_1). A bias-dependent current model after Kauppila et
+al. (2009) strikes the output's reverse-biased drain. The threshold LET_TH is found by
+bisection, and the width between the output's two VDD/2 crossings is tabulated
+against LET / LET_TH in the same `CELL.set` files.
+
 ## 1 Main job and tests
 
 The two commands below do the whole set-up on a fresh clone. Each creates `.venv`
@@ -52,14 +58,16 @@ The following commands are provided.
 
 | Command | Result |
 |---|---|
-| `wavestrike characterise --sample` | the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
+| `wavestrike characterise --sample` | critical charge, LET_TH and generated width of the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
+| `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it |
 | `wavestrike characterise` | critical charge of all seven cells over the library grid, proved and refined, in `build/lib/`, with the proof's figures in `build/proof/` |
-| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, in `build/report/` |
+| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, and the talk's statements on generated width where the library holds it, in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
 | `signoff run signoff/library.toml` | playback of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
-| `wavestrike report` | error histograms of the last playback |
-| `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample under each transient setting, side by side, a bench run by hand |
-| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench run by hand |
+| `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
+| `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
+| `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
+| `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench outside CI |
 
 The library's sign-off takes the library of the main job, so `make run PLAN=library`
 must come first. Both are long runs on eight cores, and their last figures are in the
