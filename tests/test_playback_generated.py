@@ -381,7 +381,8 @@ def test_bad_log_fails(log, message):
 @pytest.fixture
 def corner_folder(tmp_path):
     header = tmp_path / "corner.sp"
-    header.write_text(".lib cornerMOSlv.lib mos_tt\n.param vdd=0.925 cl=3.3f\n.temp 60\n")
+    header.write_text(".lib cornerMOSlv.lib mos_tt\n.param vdd=0.925 cl=3.3f\n.temp 60\n.param let=70\n"
+                      ".param nu=1.02 1.05 1.15 1.35 3\n")
     netlist = tmp_path / "cells.sp"
     netlist.write_text(kit.subcircuit("sg13g2_inv_1"))
     work = tmp_path / "work"
@@ -392,6 +393,7 @@ def corner_folder(tmp_path):
 
 def run_inverter(environment, nu, let):
     corner = generated.corner_from_environment(environment)
+    corner = dict(corner, header=generated.readable_header(corner, (1.02, 1.05, 1.15, 1.35, 3.0)))
     function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
     text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
                             corner, nu, let)
@@ -445,3 +447,41 @@ def test_no_set_skips_the_nu_points(corner_folder, monkeypatch):
     assert direct["threshold"] == "no_set"
     assert direct["points"] == {None: (0.5, "no_set")}
     assert direct["skipped"] == [1.05, 1.5]
+
+
+# ---------------------------------------------------------------------------
+# signoff's header
+# ---------------------------------------------------------------------------
+
+LISTED_HEADER = (".lib cornerMOSlv.lib mos_tt\n.temp -10\n.param vdd=1.15\n.param cl=3.3f\n"
+                 ".param let=70\n.param nu=1.02 1.05 1.15 1.35 3\n")
+
+
+def header_corner(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    return {"header": header, "folder": tmp_path}
+
+
+def test_header_loses_only_the_listed_nu_line(tmp_path):
+    path = generated.readable_header(header_corner(tmp_path, LISTED_HEADER),
+                                              (1.02, 1.05, 1.15, 1.35, 3.0))
+    lines = path.read_text().splitlines()
+    assert lines == LISTED_HEADER.splitlines()[:-1]
+
+
+def test_header_with_a_single_nu_is_kept_whole(tmp_path):
+    text = LISTED_HEADER.replace("1.02 1.05 1.15 1.35 3", "1.02")
+    path = generated.readable_header(header_corner(tmp_path, text), (1.02,))
+    assert path.read_text() == text
+
+
+def test_header_list_unlike_signoff_nu_fails(tmp_path):
+    with pytest.raises(PlaybackError, match="does not match SIGNOFF_NU"):
+        generated.readable_header(header_corner(tmp_path, LISTED_HEADER), (1.02, 1.05))
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(PlaybackError, match="header"):
+        generated.readable_header({"header": tmp_path / "none.spice", "folder": tmp_path},
+                                           (1.02,))

@@ -100,6 +100,37 @@ def study_from_environment(environment):
     return nu, let
 
 
+def readable_header(corner, nu):
+    """signoff's header as ngspice can read it, written into the corner's folder.
+
+    signoff writes the list of normalised LETs as ``.param nu=1.02 1.05 ...``,
+    which ngspice refuses, so every deck would die on the include.  That one
+    line is left out (the list comes from SIGNOFF_NU); any other line is kept.
+    """
+    if not corner["header"].is_file():
+        raise PlaybackError("signoff's header %s not found" % corner["header"])
+    kept = []
+    dropped = []
+    for line in corner["header"].read_text().splitlines():
+        match = re.fullmatch(r"\s*\.param\s+nu\s*=\s*(.+?)\s*", line, re.IGNORECASE)
+        if match and len(match.group(1).split()) > 1:
+            try:
+                listed = tuple(spice_number(word) for word in match.group(1).split())
+            except PlaybackError:
+                listed = None
+            if listed != tuple(nu):
+                raise PlaybackError("signoff's header line %r does not match SIGNOFF_NU" % line)
+            dropped.append(line)
+            continue
+        kept.append(line)
+    path = corner["folder"] / "header_readable.spice"
+    path.write_text("\n".join(kept) + "\n")
+    for line in dropped:
+        print("playback: left out of signoff's header, which ngspice cannot read: %s" % line.strip(),
+              file=sys.stderr)
+    return path
+
+
 def read_library(folder, cell):
     try:
         library = tables.read_library(Path(folder) / ("%s.set" % cell))
@@ -461,6 +492,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
     netlist = corner["netlist"].read_text()
     check_load(netlist)
+    corner = dict(corner, header=readable_header(corner, nu))
 
     jobs = []
     for cell in arguments.cells:
