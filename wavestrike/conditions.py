@@ -34,8 +34,12 @@ JUNCTION_LIMIT = 0.05      # V
 LET_LOW = 0.1              # LET_TH bisection bracket, MeV cm2/mg
 LET_HIGH = 80.0
 THRESHOLD_STEPS = 14       # final bracket ratio 1.0004
-NU = (1.02, 1.05, 1.1, 1.2, 1.3, 1.5, 1.75, 2.0, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0, 20.0,
-      28.0, 40.0, 56.0, 80.0, 112.0, 160.0, 224.0, 320.0)
+# Nodes of LET / LET_TH.  They are close between 1.1 and 2, where the width
+# bends from its square-root rise onto the plateau at a nu that moves with
+# supply and temperature.
+NU = (1.02, 1.05, 1.1, 1.16, 1.22, 1.28, 1.34, 1.4, 1.45, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0,
+      2.25, 2.6, 3.2, 3.8, 4.5, 5.5, 7.0, 10.0, 14.0, 20.0, 28.0, 40.0, 56.0, 80.0, 112.0,
+      160.0, 224.0, 320.0)
 WIDTH_STOP_BASE = 0.5e-9   # s, added to the plateau estimate
 WIDTH_STOP_MARGIN = 1.5    # times Q over the restoring current
 RECOVERY_SHARE = 0.1       # a recovered node lies within this share of VDD of its rail
