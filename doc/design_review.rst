@@ -13,7 +13,8 @@ them, so the rows below describe each case without its figures, except where
 a row names a run of the project's own. Every finding led to a fix in the
 architecture. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. The project has built critical charge of all
-seven cells over every axis (the architecture, section 13, steps 1 and 2). A row whose test belongs to a later step names that step. Cases that
+seven cells over every axis (the architecture, section 13, steps 1 and 2),
+and generated width on the CI sample (the first half of step 3). A row whose test belongs to a later step names that step. Cases that
 the review worked through and found to hold (the design review of the
 architecture, section 3) are not listed.
 
@@ -199,7 +200,8 @@ The minor findings and their fixes are listed in the following table.
 
 A second reading of the architecture and the specification produced six cases,
 found by reasoning and not by simulation. Case 2 concerns critical charge and
-was run on the CI sample. The other five concern parts that are not built yet.
+was run on the CI sample. Cases 1 and 3 concern generated width, which is
+built on the CI sample. The other three concern parts that are not built yet.
 Their rules are written into the reasons of their rows in ``signoff/pending``,
 where they stay until the part and its check exist. The cases are listed in the
 following table.
@@ -222,7 +224,13 @@ following table.
      - Near threshold, width is to be held against sqrt(LET / LET_TH - 1)
        with simulated points close to 1, and played back at about 1.05 and
        1.2 times LET_TH.
-     - Not built yet, step 3. Row ``scope:generated_width_threshold``.
+     - Built in step 3 (datasheet, section 12): the width is held against
+       LET / LET_TH, interpolated in sqrt(ν - 1) up to 1.5 with zero width at
+       1, on nodes from 1.02. ``tests/test_generated_tables.py`` checks both
+       pieces off the grid in every axis and in the last interval, and a
+       query just below and just above LET_TH. The CI rows
+       threshold_width_error (ν 1.02 and 1.05) and generated_width_error
+       (1.15, 1.35, 3 and LET 70) play it back (datasheet, section 13.2).
    * - 15
      - The grid proof checks one axis at a time at half the bound, so errors
        of 0.9% in VDD, TEMP and C_L of the same sign add to about 2.7%
@@ -254,7 +262,11 @@ following table.
      - Every row is to be simulated at one common set of normalised LETs,
        from just above 1 to the largest that any query can need, above LET 80
        where necessary.
-     - Not built yet, step 3. Row ``scope:generated_width_common_let``.
+     - Built in step 3: every row is simulated at the common nodes of
+       ν up to its own ceiling (row 21).
+       ``test_every_corner_row_of_an_in_range_query_holds_its_nu`` queries
+       400 random points at LET 80 on a table of random LET_TH, and the
+       LET 70 point of generated_width_error is played back in CI.
    * - 17
      - Where a 50 ps input is filtered and a 100 ps input passes, a query at
        75 ps lies between a mark and a value and cannot be answered, and a
@@ -313,16 +325,21 @@ the following table.
        crossing, brackets start from the neighbouring row and are proved at
        both ends, runs over 2 ns may take a 10 ps step, and the full run is
        timed against the goal.
-     - Not built yet, steps 2 and 3. The full run's time is to go into the
-       datasheet.
+     - Bisection runs stop at the first crossing (step 2, and LET_TH in
+       step 3). Width runs end once the node has recovered, and runs whose
+       stop estimate passes 3 ns take 10 ps Gear steps, after
+       ``bench/width_levers.py`` kept every point of the sample within a
+       quarter of its bound (datasheet, section 13.5). The neighbouring
+       bracket is not built. The full run's time belongs to step 3's second
+       half, the library.
    * - 21
      - One normalised-LET ceiling for the whole grid, set by the least LET_TH
        of all rows, ran rows with a high LET_TH far beyond LET 80.
      - serious
      - Each row runs up to LET 80 over the least LET_TH among the rows that
        share a grid cell with it.
-     - Not built yet, step 3 (a test that every corner row of an in-range
-       query holds its normalised LET).
+     - ``test_every_corner_row_of_an_in_range_query_holds_its_nu`` and the
+       ceiling tests of ``tests/test_generated_tables.py``.
    * - 22
      - Recounted with generated width, the sample's vector and size
        combinations, sixteen playback corners and the fault rebuilds, CI
@@ -331,9 +348,11 @@ the following table.
      - Each fault's build starts from the sample's cache and rebuilds only
        the metric its row judges, and the cuts of row 20 apply to the sample
        and the benches.
-     - The fault builds of ``signoff/sample.toml`` rebuild one cell from the
-       sample's cache. CI's step times on two cores are in the datasheet,
-       section 8. Generated width is not built yet, step 3.
+     - The fault builds of ``signoff/sample.toml`` rebuild one metric of one
+       cell (``--metrics qcrit`` or ``--metrics generated``) from the
+       sample's cache, so the polarity fault in the model writer runs no
+       simulation. CI's step times on two cores are in the datasheet,
+       section 11.
    * - 23
      - Playback at fixed LETs fails just above threshold by construction,
        because the width grows as the square root of (LET / LET_TH - 1) and
@@ -345,7 +364,7 @@ the following table.
        below 1.1 form a class with twice the bound, and LET_TH is played back
        as a figure of its own. The three rows are in the locked limits of
        generated width.
-     - Not built yet, step 3 (the three spec rows in CI).
+     - The three spec rows in CI (datasheet, section 13.2).
 
 
 5 First review of critical charge
