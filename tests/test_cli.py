@@ -5,6 +5,7 @@
 import pytest
 
 from wavestrike import cli
+from wavestrike.measure.generated import GeneratedResult
 from wavestrike.measure.qcrit import QcritResult
 
 
@@ -65,3 +66,25 @@ def test_summary_ranks_marks_as_bounds(order):
 def test_summary_of_a_cell_without_points():
     lines = cli.summary_lines(["sg13g2_inv_1"], [])
     assert "no points" in lines[1]
+
+
+def test_generated_width_of_the_library_is_refused(capsys):
+    assert cli.main(["characterise", "--metrics", "generated"]) == 2
+    assert "metric generated is not in the library plan" in capsys.readouterr().err
+
+
+def test_unknown_metric_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["characterise", "--sample", "--metrics", "width"])
+    assert "invalid choice: 'width'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_generated_summary_names_least_threshold_and_widest_pulse(order):
+    narrow = GeneratedResult("sg13g2_inv_1", "A=0", 1, "n", 1, 1, 2.0, 1.2, 25.0, let_th=1.9,
+                             widths=(15.0, 23.0))
+    wide = GeneratedResult("sg13g2_inv_1", "A=1", 0, "p", 1, 1, 2.0, 0.8, 25.0, let_th=0.7,
+                           widths=(25.0, 40.0))
+    line = cli.generated_summary_lines(["sg13g2_inv_1"], [narrow, wide][::order])[1].split()
+    assert line[:4] == ["sg13g2_inv_1", "2", "0.7000", "40.0"]
+    assert line[4] == "A=1"
