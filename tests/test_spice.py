@@ -50,6 +50,8 @@ def test_transients_are_counted_per_point():
     (GOOD_LOG.replace("Circuit:", "tran simulation(s) aborted\nCircuit:"), "failure"),
     (GOOD_LOG.replace("Circuit:", "Error: no such vector vlow\nCircuit:"), "failure"),
     (GOOD_LOG.replace("Circuit:", "meas vlow failed!\nCircuit:"), "failure"),
+    (GOOD_LOG.replace("@ws end points=2", "@ws unrecovered cl=2 let=80 tstop=2.8e-08\n@ws end points=2"),
+     "did not recover within its stop time, nor at twice it"),
 ])
 def test_garbled_or_failed_log_is_refused(bad, message):
     with pytest.raises(spice.DeckError, match=message):
