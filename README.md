@@ -67,6 +67,7 @@ The following commands are provided.
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
+| `.venv/bin/python bench/nu_midpoints.py` | widths of 30 sample rows at the midpoints of the ν nodes against the rows' interpolation, a bench outside CI |
 | `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench outside CI |
 
 The library's sign-off takes the library of the main job, so `make run PLAN=library`
