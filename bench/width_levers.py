@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from wavestrike import conditions, tables
+from wavestrike import conditions, kit, spice, tables
 from wavestrike.cli import children_cpu
 from wavestrike.measure import generated, qcrit
 
@@ -19,8 +19,57 @@ VARIANTS = (
     ("reference", {"LONG_RUN": 2e-9, "LONG_STEP": 1e-12, "LONG_METHOD": "trap"}),
     ("gear_10ps_past_2ns", {"LONG_RUN": 2e-9, "LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
     ("gear_10ps_past_3ns", {"LONG_RUN": 3e-9, "LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
+    ("gear_10ps_past_5ns", {"LONG_RUN": 5e-9, "LONG_STEP": 10e-12, "LONG_METHOD": "gear"}),
 )
 QUARTER = 0.25
+
+# Library rows whose weak restoring stack gives pulses of about 1.2 ns from a
+# stop estimate just past 3 ns, where the sample has none; each is run at
+# normalised LETs 3 to 9 in steps of 0.25 under every variant.
+WEAK_ROWS = (
+    ("sg13g2_a21oi_1", {"A1": 0, "A2": 1, "B1": 0}, 1, 4, 10.0, 0.8, -40.0),
+    ("sg13g2_xnor2_1", {"A": 0, "B": 0}, 1, 4, 10.0, 0.8, -40.0),
+    ("sg13g2_nand2_1", {"A": 1, "B": 1}, 1, 4, 10.0, 0.8, -40.0),
+    ("sg13g2_a21oi_1", {"A1": 0, "A2": 1, "B1": 0}, 1, 4, 10.0, 0.8, 25.0),
+)
+WEAK_NU = tuple(3.0 + 0.25 * step for step in range(25))
+
+
+def weak_rows(name, settings, build_root, jobs):
+    """(row, nu) -> width of the weak rows under one variant."""
+    saved = {key: getattr(conditions, key) for key in settings}
+    for key, value in settings.items():
+        setattr(conditions, key, value)
+    try:
+        folder = Path(build_root) / ("weak-" + name)
+        cells = sorted({row[0] for row in WEAK_ROWS})
+        functions, netlists = qcrit.prepare(cells, folder)
+        decks = [generated.threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
+                                          (cl,), (vdd,), (temp,))
+                 for cell, vector, s_t, s_l, cl, vdd, temp in WEAK_ROWS]
+        thresholds = []
+        for row, records in zip(WEAK_ROWS, spice.run_decks(decks, folder, jobs, label="weak let_th")):
+            state = records[0]["state"]
+            result = generated.interpret_threshold(records[0], row[0], kit.vector_name(row[1]),
+                                                   int(state), row[2], row[3])
+            if result.mark:
+                raise SystemExit("weak row %s has LET_TH %s" % (row[:2], result.mark))
+            thresholds.append((result.let_th, int(state)))
+        decks = []
+        for (cell, vector, s_t, s_l, cl, vdd, temp), (threshold, _) in zip(WEAK_ROWS, thresholds):
+            decks += generated.width_decks(cell, functions[cell], netlists, vector, s_t, s_l,
+                                           [(cl, vdd, temp, [nu * threshold for nu in WEAK_NU])])
+        widths = {}
+        records = spice.run_decks(decks, folder, jobs, label="weak width")
+        for row, (threshold, state), deck_records in zip(WEAK_ROWS, thresholds, records):
+            for nu, record in zip(WEAK_NU, deck_records):
+                name = kit.vector_name(row[1])
+                widths[(row[0], name) + row[2:] + (nu,)] = generated.interpret_width(
+                    record, row[0], name, state)[2]
+    finally:
+        for key, value in saved.items():
+            setattr(conditions, key, value)
+    return widths
 
 
 def run_variant(name, settings, build_root, jobs):
@@ -87,12 +136,18 @@ def main(argv=None):
         print("%-16s %5d rows %7d transients %7.1f s wall %8.1f s CPU"
               % (name, len(results), sum(r.transients for r in results), wall, cpu))
 
+    weak = [weak_rows(name, settings, arguments.build, arguments.jobs) for name, settings in VARIANTS]
+
     reference = runs[0][2]
     table = []
-    for name, settings, results, libraries, wall, cpu in runs:
+    for (name, settings, results, libraries, wall, cpu), weak_widths in zip(runs, weak):
         points = ratios(reference, libraries)
+        for key, width in weak_widths.items():
+            base = weak[0][key]
+            points.append(key[:2] + key[2:4] + key[4:7] + ("weak_width", key[7],
+                                                           abs(width - base) / max(0.05 * base, 2.0)))
         worst = max(points, key=lambda point: point[-1])
-        for kind in ("let_th", "width"):
+        for kind in ("let_th", "width", "weak_width"):
             of_kind = [point for point in points if point[7] == kind]
             worst_kind = max(of_kind, key=lambda point: point[-1])
             table.append({

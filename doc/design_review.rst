@@ -559,3 +559,99 @@ The eight findings and their fixes are listed in the following table.
      - minor
      - Both were corrected.
      - The datasheet, section 1, and ``signoff/pending``.
+
+
+7 Review of generated width on the sample
+=========================================
+
+Generated width was built on the CI sample with a deck design that the
+architecture does not spell out: the model's three sources in one template,
+a width run that ends once the output has recovered, a stop estimate from a
+clamped operating point, Gear steps of 10 ps for long runs, and a ``CELL.set``
+format that holds LET_TH and width tables beside critical charge. One fresh
+reviewer with the specification, the architecture and the design review of
+the architecture read the code at commit 276531c and made ngspice runs of its
+own there. The reviewer rebuilt the sample with the earlier and the present
+ν nodes, ran dense-ν rows of all seven cells, and played the sample back at
+all sixteen corners. It found charge conserved by construction, the plateau
+at Q over the restoring current (41.38 ns against 41.6 ns on an a21oi_1
+row), no run ended early by its stop or recovery test, and the
+characterisation and playback decks within 0.04% of each other on the grid.
+Rows 42 to 44 were found while the part was built, before the review, and
+the review checked their fixes. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The 10 ps Gear step, taken past a 3 ns stop estimate, moves widths of
+       library rows with a weak restoring stack past a quarter of the bound.
+       sg13g2_a21oi_1, A1=0 A2=1 B1=0, S_T = 1, S_L = 4, 10 fF, 0.80 V,
+       -40 °C has a stop estimate of 3.01 ns at ν = 3.325 and gives
+       1149.55 ps against 1169.19 ps with 1 ps trapezoidal steps (0.336 of
+       the bound). The sample has no such row, so the side-by-side run over
+       the sample did not see it.
+     - serious for the library, not seen by CI
+     - The lever is taken only past a 5 ns stop estimate, and the lever
+       bench runs four weak-restore rows of the library (a21oi_1, xnor2_1
+       and nand2_1 at S_T = 1, S_L = 4, 10 fF, 0.80 V) at ν = 3 to 9 under
+       every setting beside the sample.
+     - ``bench/width_levers.py`` (datasheet, section 13.5).
+   * - 41
+     - The datasheet held the ν nodes to within 0.19 of the bound between
+       them, a figure from a few sample rows. Library rows reach 0.296
+       (nand2_1, A=1 B=1, S_L = 4, 0 fF, 0.80 V, 25 °C, ν = 1.65), still
+       within the bound.
+     - minor
+     - The datasheet names the 30 rows of ``bench/nu_midpoints.py`` and
+       their worst (0.227). The library's nodes are to be proved on every
+       size pair and load by the grid proof of generated width.
+     - ``bench/nu_midpoints.py``. The grid proof stands on
+       ``signoff/pending`` as ``scope:generated_width_grid_proof``.
+   * - 42
+     - With nodes at 1.3 and 1.5 only, the width bends onto the plateau
+       between them at a ν that moves with supply and temperature. A direct
+       run at ν = 1.4 on a grid row of sg13g2_inv_1 (A=1, S_T = 2, S_L = 4,
+       2 fF, 0.95 V, 25 °C) lay 4.7% below the table, and the first signoff
+       run of the sample failed generated_width_error with 1.0096 at 0.975 V,
+       75 °C, ν = 1.35.
+     - serious
+     - Nodes 0.05 to 0.06 apart between 1.1 and 1.5, and 0.1 apart up to 2.
+     - The CI row generated_width_error (worst 0.50 since), and
+       ``bench/nu_midpoints.py``.
+   * - 43
+     - signoff writes the locked list of normalised LETs into its header as
+       ``.param nu=1.02 1.05 1.15 1.35 3``, which ngspice refuses, so every
+       deck of the generated-width bench died on the include and all three
+       rows gave no value.
+     - serious
+     - The bench includes a copy of the header without that one line, and
+       fails when the line differs from ``SIGNOFF_NU``. The defect of the
+       tool stands on ``signoff/pending`` as ``tool:signoff_header_list``.
+     - ``tests/test_playback_generated.py`` (the header copy, and the end-to-
+       end runs with the listed line in their header).
+   * - 44
+     - A width run that was not back after its rerun still measured the
+       crossings of a destroyed plot, so the deck failed on a "measure
+       limited to tran" line instead of the failed recovery, and the point
+       line named a stop time that never ran.
+     - minor
+     - The run is not measured and its deck fails on the unrecovered line.
+     - ``tests/test_generated_checks.py`` and ``tests/test_spice.py``.
+   * - 45
+     - Three of the playback's normalised LETs lie on or next to nodes
+       (1.02 and 1.05 are nodes, and 1.35 lies beside 1.34), so nothing
+       played back tests ν between 1.4 and 2.6. With the nodes 1.6 to 1.9 removed the sample still
+       stayed at 0.73 or below, so no failing case was found.
+     - minor
+     - The locked points are kept, because they are the specification's.
+       Widths between nodes are checked by ``bench/nu_midpoints.py``, and
+       are to be checked by the grid proof of generated width.
+     - ``scope:generated_width_grid_proof`` on ``signoff/pending``.
