@@ -152,9 +152,9 @@ def missing_tables(library, vectors, names, sizes):
     return lines
 
 
-def check_settings(library):
-    """The library's study settings must equal the playback's own."""
-    for name, own in SETTINGS.items():
+def check_settings(library, settings=None):
+    """The library's study settings must equal the playback's own (SETTINGS by default)."""
+    for name, own in (SETTINGS if settings is None else settings).items():
         if name not in library.settings:
             raise PlaybackError("%s.set states no setting %s" % (library.cell, name))
         value = library.settings[name]

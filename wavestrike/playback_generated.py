@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit, tables
+from . import kit, playback, tables
 from .playback import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
                        library_vectors, name_vector, netlist_ports, parse_sizes, spice_number)
 
@@ -145,17 +145,7 @@ def check_settings(library):
     """The library must hold generated tables, made with the playback's own settings."""
     if not library.thresholds:
         raise PlaybackError("%s.set holds no generated-width tables" % library.cell)
-    for name, own in SETTINGS.items():
-        if name not in library.settings:
-            raise PlaybackError("%s.set states no setting %s" % (library.cell, name))
-        value = library.settings[name]
-        if isinstance(own, str):
-            same = value == own
-        else:
-            same = not isinstance(value, str) and math.isclose(value, own, rel_tol=1e-6)
-        if not same:
-            raise PlaybackError("%s.set was made with %s = %s, the playback uses %s"
-                                % (library.cell, name, value, own))
+    playback.check_settings(library, SETTINGS)
 
 
 def check_corner(library, corner):

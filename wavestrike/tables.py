@@ -248,27 +248,23 @@ class SetLibrary:
             return NO_SET
         nu = let / threshold
         table = self.width_table(vector, s_t, s_l)
-        names = [name for name, _ in AXES]
-        brackets = [_bracket(axis, x, name) for axis, x, name in zip(self.axes, (cl, vdd, temp), names)]
-        total = 0.0
-        for offsets in itertools.product((0, 1), repeat=3):
-            weight = 1.0
-            index = []
-            for (lower, t), offset in zip(brackets, offsets):
-                weight *= t if offset else 1.0 - t
-                index.append(lower + offset)
-            if weight == 0.0:
-                continue
-            row = table.rows.get(tuple(index))
-            where = "%s %s row %s" % (self.cell, vector, ",".join(
-                "%g" % axis[i] for axis, i in zip(self.axes, index)))
-            if row is None:
-                raise MarkBoundary("%s: no widths, its LET_TH is a mark" % where)
-            width = row_width(self.nu, row, nu, where)
-            if isinstance(width, str):
-                raise MarkBoundary("%s: width mark %s at nu = %.6g" % (where, width, nu))
-            total += weight * width
-        return total
+        return interpolate(self.axes, _RowWidths(self, table, nu), (cl, vdd, temp),
+                           [name for name, _ in AXES])
+
+
+class _RowWidths:
+    """Width of each corner row at one nu, computed as interpolate reads it."""
+
+    def __init__(self, library, table, nu):
+        self.library, self.table, self.nu = library, table, nu
+
+    def __getitem__(self, index):
+        where = "%s %s row %s" % (self.library.cell, self.table.vector, ",".join(
+            "%g" % axis[i] for axis, i in zip(self.library.axes, index)))
+        row = self.table.rows.get(index)
+        if row is None:
+            raise MarkBoundary("%s: no widths, its LET_TH is a mark" % where)
+        return row_width(self.library.nu, row, self.nu, where)
 
 
 def _grid(values):

@@ -11,7 +11,7 @@ from . import qcrit
 from .qcrit import MeasureError
 
 NO_SET = "no_set"              # no crossing up to the top of the LET bracket
-BELOW_RANGE = "below_range"    # a crossing at the bottom of the LET bracket already
+BELOW_RANGE = qcrit.BELOW_RANGE    # a crossing at the bottom of the bracket already
 PS = 1e-12
 
 
@@ -375,15 +375,7 @@ def measure(plan, functions, netlists, build_root, jobs=None, stream=None):
 
 def threshold_rank(mark, value):
     """Sort key of a LET_TH: below_range under every value, no_set above."""
-    if mark == BELOW_RANGE:
-        return (0, 0.0)
-    if mark == NO_SET:
-        return (2, 0.0)
-    if mark is not None:
-        raise MeasureError("unknown LET_TH mark %r" % mark)
-    if value is None:
-        raise MeasureError("a LET_TH holds neither a value nor a mark")
-    return (1, value)
+    return qcrit.rank(mark, value, NO_SET, "LET_TH")
 
 
 def least_threshold(rows):

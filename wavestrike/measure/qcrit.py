@@ -244,16 +244,16 @@ def measure(plan, build_root, jobs=None, kit_name=kit.KIT, stream=None):
 # ---------------------------------------------------------------------------
 
 
-def rank(mark, value):
-    """Sort key of a critical charge: below_range under every value, no_upset above."""
+def rank(mark, value, above=NO_UPSET, quantity="critical charge"):
+    """Sort key of a bisected figure: below_range under every value, the mark above it over them."""
     if mark == BELOW_RANGE:
         return (0, 0.0)
-    if mark == NO_UPSET:
+    if mark == above:
         return (2, 0.0)
     if mark is not None:
         raise MeasureError("unknown mark %r" % mark)
     if value is None:
-        raise MeasureError("a critical charge holds neither a value nor a mark")
+        raise MeasureError("a %s holds neither a value nor a mark" % quantity)
     return (1, value)
 
 
