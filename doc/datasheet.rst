@@ -10,7 +10,9 @@ with the typical MOS corner (``mos_tt``), the kit's ``.spiceinit`` and
 "Characterization and Modeling of SET Effects in Standard Combinational
 Cells", section 2. This edition covers critical charge of the seven cells of
 the study (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_2, sg13g2_a21oi_1,
-sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_4) over every axis.
+sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_4) over every axis, and the
+threshold LET and generated pulse width of the CI sample (sg13g2_inv_1 and
+sg13g2_nand2_1, sections 12 and 13).
 
 
 1 Critical charge
@@ -588,7 +590,7 @@ The two configurations are listed in the following table.
      - Corners
      - Loads
    * - ``signoff/sample.toml``
-     - ``build/sample/``, run in CI with four planted faults
+     - ``build/sample/``, run in CI with five planted faults
      - cold_high 1.15 V -10 °C, warm_mid 0.925 V 60 °C, hot_low 0.825 V 100 °C, edge 1.18 V 118 °C, and the twelve VDD and TEMP grid-cell centres of the sample
      - 3.3 fF
    * - ``signoff/library.toml``
@@ -840,15 +842,19 @@ neighbouring point and proved at both ends by a run, which is not built.
 11 CI
 =====
 
-CI builds the sample, builds it again with a fresh cache and compares the
-two byte for byte, runs signoff with its four planted faults, and prints the
-pending list. The step times of ``.ci/run`` on clean clones with HOME empty
-are listed in the following table. The two-core run, at commit f79a433 on
-2026-12-20, was pinned to two cores (``taskset -c 0,1``) while the library
-run of section 10 used all eight, so its times are upper bounds.
-The eight-core run, at commit 6b6c460 on 2026-12-20, had the machine to
-itself. Both runs ended in SIGNOFF PASS with the same worst ratios and fault
-figures.
+CI builds the sample (critical charge, LET_TH and generated width), builds it
+again with a fresh cache and compares the two byte for byte, runs signoff
+with its five planted faults, draws the report and prints the pending list.
+The step times of ``.ci/run`` on clean clones with a copy of the shared
+documents beside them and HOME empty are listed in the following table. The
+two-core run, at commit 048b132 on 2026-12-20, was pinned to two cores
+(``taskset -c 0,1``) while the width lever bench of section 13.5 used six
+others. The eight-core run, at commit 8f2a268, shared the machine with one
+design-review run of ngspice and a test run, so its times are upper bounds.
+It was made before the Gear lever moved from a 3 ns to a 5 ns stop
+estimate, which raised the CPU time of the sample's widths from 612 s to
+749 s in the lever bench (section 13.5). Both runs ended in SIGNOFF PASS with the figures of
+sections 8 and 13.2.
 
 .. list-table::
    :header-rows: 1
@@ -859,40 +865,43 @@ figures.
      - Eight cores (s)
      - Work
    * - install
-     - 9
+     - 3
      - 4
      - Debian packages, checks for ngspice, OpenSTA, signoff and the PDK
    * - setup
-     - 61
-     - 49
+     - 28
+     - 30
      - ``make venv``, the set-up that ``make run`` and ``make test`` make on first use
    * - test
-     - 21
-     - 16
+     - 30
+     - 32
      - ``make test``
    * - sample
-     - 212
-     - 33
-     - ``make run``, 672 points in 24 decks (2.94 points per CPU-second on eight cores)
+     - 508
+     - 184
+     - ``make run``: 672 critical-charge points and 336 LET_TH rows with 9,670 widths, in 24, 24 and 91 decks
    * - rebuild
-     - 216
-     - 35
+     - 517
+     - 144
      - the sample again with its own cache, compared byte for byte
    * - signoff
-     - 1456
-     - 327
-     - playback at 16 corners, and four faults (1,198 s and 267 s)
+     - 1148
+     - 335
+     - both playbacks at 16 corners (304 s and 85 s), and five faults (844 s and 250 s)
    * - report
-     - 5
-     - 3
-     - histograms
+     - 10
+     - 7
+     - histograms and the delivered current
    * - total
-     - 1980
-     - 467
+     - 2244
+     - 736
      - within the 60 minutes that CI is allowed on two cores and the 30 on eight
 
 The planted faults are listed in the following table with the figure by
-which signoff caught each in both runs.
+which signoff caught each in both runs. The four faults of
+critical charge rebuild only the critical charge of sg13g2_inv_1
+(``--metrics qcrit``), and the polarity fault only its generated width
+(``--metrics generated``), each from the sample's cache.
 
 .. list-table::
    :header-rows: 1
@@ -900,34 +909,675 @@ which signoff caught each in both runs.
 
    * - Fault
      - Planted in
-     - Caught by qcrit_error
+     - Caught by
    * - charge written in pC as fC
      - the model writer (``wavestrike/tables.py``)
-     - 49.95 at warm_mid
+     - qcrit_error, 49.95 at warm_mid
    * - strike placed on the wrong output state
      - the step of ``decks/qcrit.sp`` that turns the output state into a direction
-     - 10 (marks and values trade places) at cold_high
+     - qcrit_error, 10 (marks and values trade places) at cold_high
    * - restoring transistor's length doubled
      - the netlist writer (``wavestrike/kit.py``), pull-up PMOS of sg13g2_inv_1
-     - 15.51 at edge
+     - qcrit_error, 15.51 at edge
    * - a static vector dropped by the vector enumeration
      - ``kit.static_vectors`` (``wavestrike/kit.py``), last vector of every cell
-     - 10 (the playback finds no table for inv_1 A=1) at cold_high
+     - qcrit_error, 10 (the playback finds no table for inv_1 A=1) at cold_high
+   * - positive and negative pulse polarity swapped
+     - the model writer (``wavestrike/tables.py``), both generated-width models of each size pair
+     - generated_width_error, 17.52 at 0.975 V 75 °C
 
 The build of the doubled-length fault prints the digest of each netlist it
 writes. The target sg13g2_inv_1 changed (SHA-256 prefix 269c76bbdf7ab58b to
 3de2bdbca85de043) and the load ``ws_load_inv_1`` kept 7fa3b20783a56d6b, so
-only the target changed. At edge and 3.3 fF the library of that fault gave
+only the target changed. In the two-core CI run at commit f79a433, at edge
+and 3.3 fF, the library of that fault gave
 13.51 fC for inv_1 A=0 against 19.59 fC direct at S_T = S_L = 1, and
 29.37 fC against 41.78 fC at S_T = 2, S_L = 4 (a ratio of 14.86).
 For A=1 it gave 22.91 fC against 22.89 fC direct, close to the correct
 library, because the pull-up PMOS does not restore a low output.
 
 
-12 Not built yet
+12 Generated pulse width
+========================
+
+The generated width is the width of the pulse at the struck output. It is
+measured with the bias-dependent current model of Kauppila et al., "A
+Bias-Dependent Single-Event Compact Model Implemented Into BSIM4 and a 90 nm
+CMOS Process Design Kit" (IEEE Trans. Nucl. Sci., 2009), which the talk uses
+(section 2). The fixture, the load and the output state are those of
+section 1. The model consists of the three sources listed in the following
+table (``decks/generated.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Source
+     - Kind
+     - Role
+   * - ``bdeposit``
+     - double exponential
+     - deposits Q = 10.36 fC/µm · LET · L_c into the reservoir capacitor C_R, with the τ_r and τ_f of critical charge
+   * - ``bnode_n``, ``bnode_p``
+     - voltage-controlled current
+     - delivers v(res) / R_D · tanh(V_j / V_lim) to the struck output, where V_j is the struck junction's reverse bias
+   * - ``bdrain``
+     - voltage-controlled current
+     - takes the same current out of the reservoir, so the delivered charge equals the deposited charge
+
+The strike is placed on the reverse-biased drain of the output, as the
+operating point finds it. With the output high it is the n-drain
+(V_j = v(y), charge leaves the node, a negative pulse). With the output low
+it is the p-drain (V_j = VDD - v(y), the junction to the n-well at VDD,
+charge enters the node, a positive pulse). At low LET the junction keeps its
+bias, the tanh factor is 1, and the delivered current follows the deposit
+with a lag of R_D · C_R. At high LET the output collapses to within a
+millivolt of the rail, the tanh factor throttles the delivery to exactly the
+current that the restoring transistor supplies, and the current shows the
+plateau of the talk. The pulse then lasts about Q over that current.
+
+The settings of the model are listed in the following table. They are held
+once in ``wavestrike/conditions.py`` and written into the header of every
+``CELL.set`` that holds generated width, and the playback refuses a library
+whose settings differ from its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Setting
+     - Value
+     - Reason
+   * - charge per LET
+     - 10.36 fC/µm per MeV·cm²/mg
+     - charge of one MeV·cm²/mg in silicon
+   * - L_c
+     - 1 µm
+     - collection depth of the plan, so LET 1 deposits 10.36 fC
+   * - τ_r, τ_f
+     - 5 ps, 50 ps
+     - those of critical charge, so LET_TH · 10.36 fC can be set beside Q_CRIT
+   * - C_R, R_D
+     - 1 pF, 5 Ω
+     - a lag of 5 ps, a tenth of τ_f, so the delivered current follows the deposit below the plateau
+   * - V_lim
+     - 50 mV
+     - the limit acts only once the junction has collapsed far below VDD/2, never while the node still decides the upset
+
+LET_TH, the least LET that makes the output cross VDD/2, is found by the
+bisection of critical charge with LET in place of charge
+(``decks/generated_threshold.ctl``). The bracket runs from 0.1 to 80
+MeV·cm²/mg, the upper end is run first, and 14 halvings on a logarithmic
+scale leave a bracket ratio of 1.0004. The upper end of the final bracket is
+reported. No crossing at LET 80 is the mark ``no_set`` (no SET in the
+study's range), and a crossing at every step is ``below_range``. Every run
+ends at its first VDD/2 crossing or at 0.4 ns, as for critical charge.
+
+Widths are then simulated at one common set of normalised LETs,
+ν = LET / LET_TH, for every row (cell, vector, size pair, C_L, VDD and TEMP)::
+
+   1.02 1.05 1.1 1.16 1.22 1.28 1.34 1.4 1.45 1.5 1.6 1.7 1.8 1.9 2 2.25 2.6
+   3.2 3.8 4.5 5.5 7 10 14 20 28 40 56 80 112 160 224 320
+
+The nodes lie close between 1.1 and 2 because the width bends there. Past
+the square-root rise it turns onto the plateau at a ν between about 1.2 and
+1.6, which moves with supply and temperature, and the slope about doubles
+(sg13g2_inv_1, A=1, S_T = 2, S_L = 4, 2 fF: at 1.36 at 1.00 V and 25 °C, at
+1.6 at 0.80 V and -40 °C). With nodes at 1.3 and 1.5 only, a direct run at
+ν = 1.4 on a grid row lay 4.7% below the table, and the first signoff run of
+the sample failed generated_width_error with 1.0096 at 0.975 V and 75 °C
+(ν = 1.35). ``bench/nu_midpoints.py`` runs 30 rows of the sample (both
+pulses of each cell, five conditions each) at every node up to ν = 20 and at
+the midpoint of every interval, and compares each midpoint with the row's
+interpolation. In its run at commit abea907 the worst of the 750 midpoints lay at
+0.227 of its bound (sg13g2_nand2_1, A=1 B=1, 2 fF, 0.80 V, -40 °C, ν = 1.55).
+
+Each row runs up to the first node at or above its own ceiling, which is
+LET 80 over the least LET_TH among the rows that share a grid cell with it.
+An interpolated LET_TH never lies below the least of its cell's corners, so
+every corner row of a query at LET 80 or below holds the query's ν, and no
+row runs far past LET 80. The width is the time between the output's two
+VDD/2 crossings (``decks/generated_width_row.ctl``). A run without a crossing
+is the mark ``no_set``, never a width.
+
+The stop time of each width run is 0.5 ns plus 1.5 times Q over the
+restoring current, which an operating point measures with the output clamped
+to the struck drain's rail through 1 Ω. A run ends earlier, once the output
+is back within 10% of VDD of its rail, the reservoir holds less than 0.1% of
+the deposited charge, and 0.3 ns have passed. A run whose output is not back
+by its stop time is run once more at twice the stop time, and then fails its
+deck, which is never cached. Runs whose stop estimate passes 5 ns take a
+largest step of 10 ps with Gear integration. All others take 1 ps with
+trapezoidal integration (section 13.5).
+
+Each cell's ``CELL.set`` holds the LET_TH and width tables after its
+critical-charge tables, in the same format (``format wavestrike-set 3``). Its
+header declares each metric it holds (``metric qcrit fC``, ``metric let_th
+MeV.cm2/mg``, ``metric width ps``), the settings of both metrics and the ν
+axis. A LET_TH table is interpolated like Q_CRIT. A width query at an absolute
+LET first interpolates LET_TH. Below it the answer is ``no_set``. Above it,
+ν = LET / LET_TH is looked up in each corner row of the query's grid cell and
+the results are combined multilinearly in C_L, VDD and TEMP. Between ν = 1
+(zero width) and 1.5 a row is interpolated in sqrt(ν - 1), because just
+above threshold the width grows as the square root, and above 1.5 linearly
+in ν, because on the plateau it grows in proportion to the charge. A query
+above LET 80, outside the C_L, VDD or TEMP grid, or past a row's last node is
+refused.
+
+
+13 Generated-width figures
+==========================
+
+13.1 Sample figures
+-------------------
+
+``wavestrike characterise --sample`` builds LET_TH and width of the CI sample
+beside its critical charge: 336 rows (six vectors at S_T = S_L = 1, and
+sg13g2_inv_1 also at S_T = 2, S_L = 4, each at two loads, seven supplies and
+three temperatures), and 9,670 widths. LET_TH and the width at three LETs at
+2 fF and 25 °C are listed in the following table, as read from
+``build/sample/`` as built at commit 1842ddb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 8 8 12 14 14 14
+
+   * - Cell, vector
+     - Pulse
+     - Sizes
+     - VDD (V)
+     - LET_TH
+     - Width at LET 10 (ps)
+     - at LET 40 (ps)
+     - at LET 80 (ps)
+   * - inv_1, A=0
+     - negative
+     - 1x1
+     - 0.80
+     - 0.697
+     - 1693
+     - 6944
+     - 13926
+   * - inv_1, A=0
+     - negative
+     - 1x1
+     - 1.20
+     - 1.913
+     - 414
+     - 1728
+     - 3482
+   * - inv_1, A=1
+     - positive
+     - 1x1
+     - 0.80
+     - 0.757
+     - 1543
+     - 6335
+     - 12708
+   * - inv_1, A=1
+     - positive
+     - 1x1
+     - 1.20
+     - 2.376
+     - 336
+     - 1410
+     - 2839
+   * - inv_1, A=0
+     - negative
+     - 2x4
+     - 0.80
+     - 1.533
+     - 793
+     - 3426
+     - 6926
+   * - inv_1, A=0
+     - negative
+     - 2x4
+     - 1.20
+     - 4.185
+     - 179
+     - 843
+     - 1719
+   * - nand2_1, A=1 B=1
+     - positive
+     - 1x1
+     - 0.80
+     - 0.594
+     - 3271
+     - 13468
+     - 27037
+   * - nand2_1, A=1 B=1
+     - positive
+     - 1x1
+     - 1.20
+     - 1.683
+     - 634
+     - 2663
+     - 5362
+   * - nand2_1, A=0 B=0
+     - negative
+     - 1x1
+     - 0.80
+     - 1.114
+     - 842
+     - 3471
+     - 6961
+   * - nand2_1, A=0 B=0
+     - negative
+     - 1x1
+     - 1.20
+     - 3.292
+     - 200
+     - 862
+     - 1737
+
+The least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
+-40 °C), where the positive pulse is restored through the two series
+n-type devices, and its widest pulse at LET 80 or below is 30.8 ns (same
+vector, 5 fF, 0.80 V, -40 °C, LET 77.8). LET_TH · 10.36 fC lies close to
+Q_CRIT of the same row, a little above it because the reservoir lags the
+deposit. At 1.20 V, 25 °C and 2 fF, sg13g2_inv_1 A=0 has LET_TH 1.913, or
+19.81 fC, against Q_CRIT 19.46 fC.
+
+The positive and negative pulses of sg13g2_inv_1 differ beyond the 5% bound
+at every LET of the table above, for example 6,944 ps against 6,335 ps at
+LET 40 and 0.80 V (9.6%) and 1,728 ps against 1,410 ps at 1.20 V (23%),
+because the n-type device that restores a positive pulse is stronger than
+the p-type device that restores a negative one. In ν they lie closer, since
+LET_TH rises with the restoring current too. The planted polarity fault
+(section 13.3) swaps the two models of each size pair, LET_TH and widths
+together.
+
+13.2 Playback
+-------------
+
+The generated-width model is played back by its own signoff bench,
+``generated_playback`` (``wavestrike playback generated``, with its own deck
+template ``decks/playback_generated.sp``). Like the critical-charge bench it
+includes signoff's header and kit netlists, enumerates every input
+combination of the netlist's ports, takes the struck drain from its own
+operating point, and shares no code with characterisation other than the
+library reader. It holds its own copy of the model and its settings, and
+refuses a library made with other settings or holding no generated tables.
+At each corner it finds LET_TH directly by a 20-step bisection over 0.1 to
+80, and measures widths with 1 ps trapezoidal steps at the normalised LETs
+of the locked limits (1.02, 1.05, 1.15, 1.35 and 3 times its own LET_TH)
+and at LET 70, at C_L = 3.3 fF. The points are placed in ν, not in LET,
+because just above threshold the width grows as sqrt(ν - 1), so an absolute
+LET that lands a fraction of a percent above some row's LET_TH would fail by
+construction. Each point prints one of three figures::
+
+   width_error_ratio           = |W_lib - W_direct| / max(0.05 · W_direct, 2 ps)     ν ≥ 1.1
+   threshold_width_error_ratio = |W_lib - W_direct| / max(0.10 · W_direct, 4 ps)     ν < 1.1
+   let_th_error_ratio          = |LET_TH_lib - LET_TH_direct| / max(0.02 · LET_TH_direct, 0.00965)
+
+The floor of the last is the LET that deposits 0.1 fC. A mark that disagrees,
+a missing table and a query that the library cannot answer score 10. Every
+point goes into ``generated_playback.csv`` in the bench's folder.
+
+signoff writes the list of normalised LETs into its header as
+``.param nu=1.02 1.05 1.15 1.35 3``, a line that ngspice refuses with a fatal
+error. The bench therefore includes a copy of the header without that one
+line and takes the list from ``SIGNOFF_NU``. It fails when the line does not
+match that list. The defect stands on ``signoff/pending`` as
+``tool:signoff_header_list``.
+
+The results of ``signoff run signoff/sample.toml`` in the two-core CI run
+of section 11, at commit 048b132 on 2026-12-20, are listed in the following
+table, as printed by ``wavestrike report``. The verdict was SIGNOFF PASS.
+A run at commit 276531c, with the Gear lever past 3 ns, gave the same worst
+ratios. No mark occurred, and every direct run's state agreed with the
+library's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 10 12 42
+
+   * - Cell
+     - Figure
+     - Points
+     - Worst ratio
+     - Worst at
+   * - sg13g2_inv_1
+     - let_th_error_ratio
+     - 64
+     - 0.282
+     - 1.05 V 75 °C, A=0, S_T = 2, S_L = 4
+   * - sg13g2_inv_1
+     - width_error_ratio
+     - 256
+     - 0.500
+     - 1.05 V -7.5 °C, A=1, S_T = 2, S_L = 4, ν = 1.35
+   * - sg13g2_inv_1
+     - threshold_width_error_ratio
+     - 128
+     - 0.900
+     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4, ν = 1.02
+   * - sg13g2_nand2_1
+     - let_th_error_ratio
+     - 64
+     - 0.309
+     - 1.05 V 75 °C, A=0 B=0
+   * - sg13g2_nand2_1
+     - width_error_ratio
+     - 256
+     - 0.475
+     - 1.05 V 75 °C, A=0 B=0, ν = 1.15
+   * - sg13g2_nand2_1
+     - threshold_width_error_ratio
+     - 128
+     - 0.847
+     - 0.875 V 75 °C, A=1 B=1, ν = 1.02
+
+The worst ratio of each cell and figure at each corner of the same run is
+listed in the following table. The centre corners are named by their supply
+and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - inv_1 LET_TH
+     - inv_1 width
+     - inv_1 threshold width
+     - nand2_1 LET_TH
+     - nand2_1 width
+     - nand2_1 threshold width
+   * - cold_high, 1.15 V -10 °C
+     - 0.198
+     - 0.312
+     - 0.417
+     - 0.226
+     - 0.348
+     - 0.466
+   * - warm_mid, 0.925 V 60 °C
+     - 0.251
+     - 0.401
+     - 0.652
+     - 0.222
+     - 0.398
+     - 0.778
+   * - hot_low, 0.825 V 100 °C
+     - 0.211
+     - 0.313
+     - 0.634
+     - 0.191
+     - 0.334
+     - 0.595
+   * - edge, 1.18 V 118 °C
+     - 0.083
+     - 0.111
+     - 0.154
+     - 0.083
+     - 0.120
+     - 0.136
+   * - 0.825 V 75 °C
+     - 0.282
+     - 0.460
+     - 0.900
+     - 0.261
+     - 0.455
+     - 0.840
+   * - 0.825 V -7.5 °C
+     - 0.211
+     - 0.318
+     - 0.701
+     - 0.194
+     - 0.349
+     - 0.510
+   * - 0.875 V 75 °C
+     - 0.269
+     - 0.453
+     - 0.748
+     - 0.243
+     - 0.463
+     - 0.847
+   * - 0.875 V -7.5 °C
+     - 0.194
+     - 0.319
+     - 0.579
+     - 0.179
+     - 0.327
+     - 0.631
+   * - 0.925 V 75 °C
+     - 0.265
+     - 0.429
+     - 0.680
+     - 0.232
+     - 0.424
+     - 0.811
+   * - 0.925 V -7.5 °C
+     - 0.226
+     - 0.352
+     - 0.613
+     - 0.176
+     - 0.356
+     - 0.696
+   * - 0.975 V 75 °C
+     - 0.251
+     - 0.474
+     - 0.596
+     - 0.229
+     - 0.412
+     - 0.750
+   * - 0.975 V -7.5 °C
+     - 0.243
+     - 0.361
+     - 0.609
+     - 0.203
+     - 0.348
+     - 0.715
+   * - 1.05 V 75 °C
+     - 0.282
+     - 0.372
+     - 0.674
+     - 0.309
+     - 0.475
+     - 0.673
+   * - 1.05 V -7.5 °C
+     - 0.234
+     - 0.500
+     - 0.552
+     - 0.261
+     - 0.377
+     - 0.506
+   * - 1.15 V 75 °C
+     - 0.265
+     - 0.363
+     - 0.572
+     - 0.291
+     - 0.416
+     - 0.572
+   * - 1.15 V -7.5 °C
+     - 0.199
+     - 0.312
+     - 0.417
+     - 0.226
+     - 0.348
+     - 0.465
+
+The threshold class has twice the bound of the others for a measured
+reason. Below ν = 1.1 the width grows as sqrt(ν - 1), so a relative error δ
+of the interpolated LET_TH moves the width at ν = 1.02 by about δ / (2 · 0.02),
+or 25 times δ. In the run above LET_TH was interpolated to within 0.62% of
+the direct bisection (the worst let_th_error_ratio, 0.309 of 2%), which moves
+a width at ν = 1.02 by up to 15% and at 1.05 by up to 6%. The worst
+threshold point shows it: sg13g2_inv_1, A=0, S_T = 2, S_L = 4 at 0.825 V and
+75 °C has LET_TH 1.8146 in the library against 1.8044 direct (+0.56%), so
+the library is asked for ν = 1.0143 instead of 1.02, and gives 20.14 ps
+against 23.74 ps (-15%, a ratio of 0.90 against 4 ps). A width error of up to
+15% near threshold is the LET_TH error of the model and not a width error.
+The class bound of 10% or 4 ps holds it in this run, through its 4 ps floor,
+because the direct widths at ν = 1.02 lie between 13.4 and 35.8 ps. From ν = 1.1 on
+the same LET_TH error moves a width by about 3% or less.
+
+13.3 Polarity fault
+-------------------
+
+The polarity fault swaps the positive- and negative-pulse models of each size
+pair in the model writer (``tests/faults/polarity_swapped.patch``, planted
+in ``wavestrike/tables.py``), so the A=0 tables of sg13g2_inv_1 hold the
+LET_TH and widths of A=1 and the reverse. Its build rebuilds only the
+generated width of sg13g2_inv_1 from the sample's cache
+(``--metrics generated``), which runs no simulation. In the run above
+generated_width_error caught it with a ratio of 17.52 at 0.975 V and 75 °C,
+with 249 of 505 points past the bound.
+
+13.4 Independent checks
+-----------------------
+
+The generated-width figures are compared with a hand calculation or a second
+simulation at one point each, as listed in the following table. They are
+tests of ``make test`` (``tests/test_generated_checks.py``), and the figures
+are those of a run of the same measurements at commit 1842ddb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 15 15
+
+   * - Figure
+     - Second source
+     - Measured
+     - Tolerance
+   * - LET to charge at LET 10
+     - 10.36 fC/µm · 10 · 1 µm = 103.6 fC by hand, and the integral of the deposited current of the deck
+     - 103.6 fC, 103.598 fC
+     - exact, 0.5%
+   * - width of a node held by 10 kΩ to 1.2 V with 10 fF, struck by 90 µA for 1 ns through the model's sources
+     - RC charging equation, 930.68 ps
+     - 930.68 ps
+     - 3%
+   * - delivered charge of sg13g2_inv_1, A=0, 1.20 V, 25 °C, 2 fF
+     - deposited charge, 10.36 fC at LET 1 and 828.8 fC at LET 80
+     - 10.357 fC, 828.62 fC
+     - 1%
+   * - plateau current at LET 80, same condition
+     - drain current of the restoring device from an operating point with the output clamped at the collapsed voltage (0.145 mV)
+     - 236.70 µA against 236.70 µA
+     - 15%
+
+In the RC check both crossings come about 5.6 ps after the hand values,
+which is the lag of the reservoir, and the lag cancels in the width.
+
+13.5 Throughput
+---------------
+
+A width run on the plateau lasts as long as its pulse, up to 31 ns at
+LET 80 and 0.80 V, so the width runs dominate the cost. Their setting was
+changed once, after a side-by-side run kept every point within a quarter of
+its bound (5% or 2 ps, 10% or 4 ps below ν = 1.1, 2% for LET_TH) of the
+reference, with every mark equal. ``bench/width_levers.py`` runs the
+sample's LET_TH and widths under each setting with a cache of its own, and
+beside them four library rows whose weak restoring stack gives pulses of
+about 1.2 ns (sg13g2_a21oi_1 A1=0 A2=1 B1=0 at -40 and 25 °C, sg13g2_xnor2_1
+A=0 B=0 and sg13g2_nand2_1 A=1 B=1, each at S_T = 1, S_L = 4, 10 fF and
+0.80 V) at ν = 3 to 9 in steps of 0.25. It exits 1 when the study's own
+setting lies beyond a quarter of a bound. Its run at commit 048b132 on
+2026-12-20 (six cores, beside the two-core CI run of section 11) is listed
+in the following table, with each worst as a share of the full bound, and
+kept in ``doc/figures/width_levers.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 32
+
+   * - Setting of the width runs
+     - CPU (s)
+     - Sample widths, worst ratio
+     - Weak rows, worst ratio
+     - Worst at
+   * - 1 ps trapezoidal steps (reference)
+     - 1,669
+     - 0
+     - 0
+     -
+   * - 10 ps Gear steps past a 2 ns stop estimate
+     - 749
+     - 0.338
+     - 0.384
+     - xnor2_1, A=0 B=0, S_L = 4, 10 fF, 0.80 V, -40 °C, ν = 3
+   * - 10 ps Gear steps past a 3 ns stop estimate
+     - 612
+     - 0.095
+     - 0.328
+     - the same row, ν = 3.5
+   * - 10 ps Gear steps past a 5 ns stop estimate (study setting)
+     - 749
+     - 0.077
+     - 0.142
+     - the same row, ν = 6
+
+Each setting ran 14,710 transients for the 336 rows and 9,114 widths of the
+sample at LET 80 or below, and the 100 widths of the weak rows. LET_TH does
+not depend on the setting and moved by nothing. The CPU times were taken
+while the two-core CI run shared the machine, so they show the halving by
+the lever and not the differences between its three thresholds.
+
+Gear integration is needed with the 10 ps step, because trapezoidal steps of
+10 ps ring at the collapsing junction and abort with "Timestep too small" (2
+of 4 decks in a first trial). Past a stop estimate of 2 or 3 ns the 10 ps
+step reaches pulses of about 1.2 ns, whose second crossing it moves by up to
+1.7%, so the lever is taken only past 5 ns. The weak-restore rows were added
+after the design review of generated width found them (row 40), because
+the sample alone kept the 3 ns setting within a quarter. A bracket started
+from the neighbouring row was not built, because LET_TH takes 15 short runs
+a row. In the sample step of the two-core CI run of section 11 the
+threshold decks took 101 s and the width decks 325 s.
+
+
+13.6 Comparison with the talk
+-----------------------------
+
+The talk states five trends of the generated width (section 3). Each was
+counted over the sample's grid at LET 10, 40 and 70 by ``wavestrike findings
+--library build/sample --cells sg13g2_inv_1 sg13g2_nand2_1`` at commit
+1842ddb, on the sample built by the same code, and the counts are kept in
+``doc/figures/width_statements.csv`` by supply and LET.
+Widths are compared at equal absolute LET between neighbouring grid points,
+at S_T = S_L = 1 unless named. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 40
+
+   * - Statement of the talk
+     - Counted as
+     - Holds
+   * - width rises with LET
+     - widths of a row at every ν node up to LET 80
+     - in all 336 rows
+   * - a larger gate narrows the pulse
+     - sg13g2_inv_1 at S_T = 2, S_L = 4 against S_T = S_L = 1, because the sample has no pair that changes S_T alone
+     - in all 252 cases
+   * - a large load widens the pulse at high LET
+     - C_L of 5 fF against 2 fF
+     - in 5 of 504 cases, all at LET 70 and 0.80 or 0.85 V. The larger load narrows the pulse by a median 1 to 2% at LET 10 and by less than 0.4% at LET 40 and 70
+   * - a higher VDD narrows the pulse
+     - each step of the supply grid
+     - in all 864 cases
+   * - a lower temperature narrows the pulse
+     - each step of the temperature grid
+     - at 1.10 and 1.20 V in 186 of 192 cases. At 0.95 and 1.00 V in 80 of 192, and at 0.80 to 0.90 V in none of 288, where at 0.80 V the pulse at the colder end of each step is a median 15% wider
+
+Three of the talk's statements hold on the sample without exception. The
+load statement does not hold for C_L: on the plateau the pulse lasts about
+the collected charge over the restoring current, and the charge that a
+larger C_L takes to pull the node down is given back when the node recovers,
+so C_L moves the width by a few picoseconds at most. The effect of the
+load's gate size S_L alone is not in the sample. The temperature statement
+holds only near nominal supply, as it does for critical charge (section 6).
+Below 1.00 V the restoring current rises with temperature, so the pulse is
+wider when cold, and -40 °C is the worst case of the chip's supply range for
+generated width too.
+
+
+14 Not built yet
 ================
 
-Generated and propagated pulse width, the additive models and their LUT
-files, the regressors and the path study are not built yet. Each stands as
-a row of ``signoff/pending`` with its reason, and CI prints that list, as
-does the one-hour goal of the critical-charge library.
+Generated width of the five other cells and of every size pair in the
+library, the grid proof of LET_TH and width, propagated pulse width, the
+additive models and their LUT files, the regressors and the path study are
+not built yet. Each stands as a row of ``signoff/pending`` with its reason,
+and CI prints that list, as does the one-hour goal of the critical-charge
+library and the defect of signoff's header (section 13.2).
