@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import conditions, kit, spice
 from . import qcrit
-from .qcrit import MeasureError
+from .qcrit import MeasureError, record_number
 
 NO_SET = "no_set"              # no crossing up to the top of the LET bracket
 BELOW_RANGE = qcrit.BELOW_RANGE    # a crossing at the bottom of the bracket already
@@ -188,15 +188,8 @@ def width_decks(cell, function, netlists, vector, s_t, s_l, rows):
 # ---------------------------------------------------------------------------
 
 
-def _float(record, key):
-    try:
-        return float(record[key])
-    except (KeyError, ValueError):
-        raise MeasureError("point record lacks a number for %s: %r" % (key, record)) from None
-
-
 def _state_and_drain(record, cell, vector, expected_state):
-    state = int(_float(record, "state"))
+    state = int(record_number(record, "state"))
     if state != expected_state:
         raise MeasureError("%s at %s: operating point gives output %d, the function %d"
                            % (cell, vector, state, expected_state))
@@ -211,7 +204,7 @@ def interpret_threshold(record, cell, vector, expected_state, s_t, s_l):
     set_high = record.get("set_high")
     if set_high not in ("0", "1"):
         raise MeasureError("%s at %s: set_high %r is neither 0 nor 1" % (cell, vector, set_high))
-    low, high = _float(record, "let_lo"), _float(record, "let_hi")
+    low, high = record_number(record, "let_lo"), record_number(record, "let_hi")
     value = mark = None
     if set_high == "0":
         mark = NO_SET
@@ -220,7 +213,7 @@ def interpret_threshold(record, cell, vector, expected_state, s_t, s_l):
     else:
         value = high
     return ThresholdRow(cell=cell, vector=vector, state=state, drain=drain, s_t=s_t, s_l=s_l,
-                        cl=_float(record, "cl"), vdd=_float(record, "vdd"), temp=_float(record, "temp"),
+                        cl=record_number(record, "cl"), vdd=record_number(record, "vdd"), temp=record_number(record, "temp"),
                         let_th=value, mark=mark, transients=int(record.get("transients", 0)))
 
 
@@ -230,11 +223,11 @@ def interpret_width(record, cell, vector, expected_state):
     crossed = record.get("crossed")
     if crossed not in ("0", "1"):
         raise MeasureError("%s at %s: crossed %r is neither 0 nor 1" % (cell, vector, crossed))
-    point = (_float(record, "cl"), _float(record, "vdd"), _float(record, "temp"))
-    let = _float(record, "let")
+    point = (record_number(record, "cl"), record_number(record, "vdd"), record_number(record, "temp"))
+    let = record_number(record, "let")
     if crossed == "0":
         return point, let, NO_SET
-    first, second = _float(record, "first"), _float(record, "second")
+    first, second = record_number(record, "first"), record_number(record, "second")
     if not 0 <= first < second:
         raise MeasureError("%s at %s, LET %g: crossings at %g s and %g s are out of order"
                            % (cell, vector, let, first, second))

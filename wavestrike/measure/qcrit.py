@@ -173,7 +173,7 @@ def plan_decks(plan, functions, netlists):
 # ---------------------------------------------------------------------------
 
 
-def _float(record, key):
+def record_number(record, key):
     try:
         return float(record[key])
     except (KeyError, ValueError):
@@ -181,7 +181,7 @@ def _float(record, key):
 
 
 def interpret(record, cell, vector, expected_state, s_t, s_l):
-    state = int(_float(record, "state"))
+    state = int(record_number(record, "state"))
     if state != expected_state:
         raise MeasureError("%s at %s: operating point gives output %d, the function %d"
                            % (cell, vector, state, expected_state))
@@ -189,10 +189,10 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
     if flip not in ("1", "-1"):
         raise MeasureError("unknown strike flip %r" % flip)
     strike = STRIKES[0] if flip == "1" else STRIKES[1]
-    sign = _float(record, "sign")
-    upset_high = int(_float(record, "upset_high"))
-    q_lo = _float(record, "q_lo")
-    q_hi = _float(record, "q_hi")
+    sign = record_number(record, "sign")
+    upset_high = int(record_number(record, "upset_high"))
+    q_lo = record_number(record, "q_lo")
+    q_hi = record_number(record, "q_hi")
     value = mark = None
     if not upset_high:
         mark = NO_UPSET
@@ -202,8 +202,8 @@ def interpret(record, cell, vector, expected_state, s_t, s_l):
         value = q_hi
     return QcritResult(cell=cell, vector=vector, state=state, strike=strike,
                        drain="n" if sign > 0 else "p", s_t=s_t, s_l=s_l,
-                       cl=_float(record, "cl"), vdd=_float(record, "vdd"),
-                       temp=_float(record, "temp"), qcrit=value, mark=mark,
+                       cl=record_number(record, "cl"), vdd=record_number(record, "vdd"),
+                       temp=record_number(record, "temp"), qcrit=value, mark=mark,
                        transients=int(record.get("transients", 0)))
 
 
