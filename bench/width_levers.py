@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import contextlib
 import csv
 import sys
 import time
@@ -37,10 +38,7 @@ WEAK_NU = tuple(3.0 + 0.25 * step for step in range(25))
 
 def weak_rows(name, settings, build_root, jobs):
     """(row, nu) -> width of the weak rows under one variant."""
-    saved = {key: getattr(conditions, key) for key in settings}
-    for key, value in settings.items():
-        setattr(conditions, key, value)
-    try:
+    with applied(settings):
         folder = Path(build_root) / ("weak-" + name)
         cells = sorted({row[0] for row in WEAK_ROWS})
         functions, netlists = qcrit.prepare(cells, folder)
@@ -66,17 +64,24 @@ def weak_rows(name, settings, build_root, jobs):
                 name = kit.vector_name(row[1])
                 widths[(row[0], name) + row[2:] + (nu,)] = generated.interpret_width(
                     record, row[0], name, state)[2]
-    finally:
-        for key, value in saved.items():
-            setattr(conditions, key, value)
     return widths
 
 
-def run_variant(name, settings, build_root, jobs):
+@contextlib.contextmanager
+def applied(settings):
+    """The study settings of a variant, restored afterwards."""
     saved = {key: getattr(conditions, key) for key in settings}
     for key, value in settings.items():
         setattr(conditions, key, value)
     try:
+        yield
+    finally:
+        for key, value in saved.items():
+            setattr(conditions, key, value)
+
+
+def run_variant(name, settings, build_root, jobs):
+    with applied(settings):
         cpu = children_cpu()
         start = time.monotonic()
         plan = conditions.SAMPLE
@@ -85,9 +90,6 @@ def run_variant(name, settings, build_root, jobs):
         results = generated.measure(plan, functions, netlists, folder, jobs)
         wall = time.monotonic() - start
         cpu = children_cpu() - cpu
-    finally:
-        for key, value in saved.items():
-            setattr(conditions, key, value)
     libraries = tables.build([], conditions.generated_settings(), results, conditions.NU)
     return results, libraries, wall, cpu
 

@@ -167,6 +167,14 @@ def check_settings(library, settings=None):
                                 % (library.cell, name, value, own))
 
 
+def check_sizes(cell, held, sizes):
+    """Every size pair of the held tables must be one that the playback is given."""
+    stray = sorted({(table.s_t, table.s_l) for table in held} - set(sizes))
+    if stray:
+        raise PlaybackError("%s.set holds size pairs %s that the playback is not given"
+                            % (cell, ", ".join("%dx%d" % pair for pair in stray)))
+
+
 def parse_sizes(words, cells):
     """Size pairs of each cell: SxL for every cell, CELL:SxL for one."""
     sizes = {cell: [] for cell in cells}
@@ -359,10 +367,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         if not library.tables:
             raise PlaybackError("%s.set holds no critical-charge tables" % cell)
         check_settings(library)
-        stray = sorted({(t.s_t, t.s_l) for t in library.tables} - set(sizes[cell]))
-        if stray:
-            raise PlaybackError("%s.set holds size pairs %s that the playback is not given"
-                                % (cell, ", ".join("%dx%d" % pair for pair in stray)))
+        check_sizes(cell, library.tables, sizes[cell])
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)

@@ -489,10 +489,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         library = read_library(arguments.library, cell)
         check_settings(library)
         check_corner(library, corner)
-        stray = sorted({(table.s_t, table.s_l) for table in library.thresholds} - set(sizes[cell]))
-        if stray:
-            raise PlaybackError("%s.set holds size pairs %s that the playback is not given"
-                                % (cell, ", ".join("%dx%d" % pair for pair in stray)))
+        playback.check_sizes(cell, library.thresholds, sizes[cell])
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
