@@ -1023,10 +1023,10 @@ The nodes lie close between 1.1 and 2 because the width bends there. Past
 the square-root rise it turns onto the plateau at a ν between about 1.2 and
 1.6, which moves with supply and temperature, and the slope about doubles
 (sg13g2_inv_1, A=1, S_T = 2, S_L = 4, 2 fF: at 1.36 at 1.00 V and 25 °C, at
-1.6 at 0.80 V and -40 °C). With nodes at 1.3 and 1.5 only, a direct run at
-ν = 1.4 on a grid row lay 4.7% below the table, and the first signoff run of
-the sample failed generated_width_error with 1.0096 at 0.975 V and 75 °C
-(ν = 1.35). ``bench/nu_midpoints.py`` runs 30 rows of the sample (both
+1.6 at 0.80 V and -40 °C, in dense-ν runs at commit ed543cf). With nodes at
+1.3 and 1.5 only, the table of a grid row lay 4.7% above a direct run at
+ν = 1.4 in those runs, and the signoff run of the sample at ed543cf failed
+generated_width_error with 1.0096 at 0.975 V and 75 °C (ν = 1.35). ``bench/nu_midpoints.py`` runs 30 rows of the sample (both
 pulses of each cell, five conditions each) at every node up to ν = 20 and at
 the midpoint of every interval, and compares each midpoint with the row's
 interpolation. In its run at commit abea907 the worst of the 750 midpoints lay at
@@ -1171,7 +1171,7 @@ three temperatures), and 9,670 widths. LET_TH and the width at three LETs at
      - 862
      - 1737
 
-The least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
+In the same build the least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
 -40 °C), where the positive pulse is restored through the two series
 n-type devices, and its widest pulse at LET 80 or below is 30.8 ns (same
 vector, 5 fF, 0.80 V, -40 °C, LET 77.8). LET_TH · 10.36 fC lies close to
@@ -1515,10 +1515,12 @@ while the two-core CI run shared the machine, so they show the halving by
 the lever and not the differences between its three thresholds.
 
 Gear integration is needed with the 10 ps step, because trapezoidal steps of
-10 ps ring at the collapsing junction and abort with "Timestep too small" (2
-of 4 decks in a first trial). Past a stop estimate of 2 or 3 ns the 10 ps
-step reaches pulses of about 1.2 ns, whose second crossing it moves by up to
-1.7%, so the lever is taken only past 5 ns. The weak-restore rows were added
+10 ps ring at the collapsing junction and abort with "Timestep too small"
+(2 of the 4 width decks of a trial at commit 69b0d7b with the step set to
+10 ps: sg13g2_inv_1 at S_T = S_L = 1, 2 and 5 fF, 0.80 and 1.20 V, -40 and
+125 °C). Past a stop estimate of 2 or 3 ns the 10 ps step reaches pulses of
+about 1.2 ns, whose second crossing it moves by up to 1.7% (the design
+review's runs at commit 276531c), so the lever is taken only past 5 ns. The weak-restore rows were added
 after the design review of generated width found them (row 40), because
 the sample alone kept the 3 ns setting within a quarter. A bracket started
 from the neighbouring row was not built, because LET_TH takes 15 short runs

@@ -617,11 +617,11 @@ table.
        ``signoff/pending`` as ``scope:generated_width_grid_proof``.
    * - 42
      - With nodes at 1.3 and 1.5 only, the width bends onto the plateau
-       between them at a ν that moves with supply and temperature. A direct
-       run at ν = 1.4 on a grid row of sg13g2_inv_1 (A=1, S_T = 2, S_L = 4,
-       2 fF, 0.95 V, 25 °C) lay 4.7% below the table, and the first signoff
-       run of the sample failed generated_width_error with 1.0096 at 0.975 V,
-       75 °C, ν = 1.35.
+       between them at a ν that moves with supply and temperature. At
+       commit ed543cf the table of a grid row of sg13g2_inv_1 (A=1,
+       S_T = 2, S_L = 4, 2 fF, 0.95 V, 25 °C) lay 4.7% above a direct run at
+       ν = 1.4, and the signoff run of the sample failed
+       generated_width_error with 1.0096 at 0.975 V, 75 °C, ν = 1.35.
      - serious
      - Nodes 0.05 to 0.06 apart between 1.1 and 1.5, and 0.1 apart up to 2.
      - The CI row generated_width_error (worst 0.50 since), and
