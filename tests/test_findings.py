@@ -104,7 +104,7 @@ def width_library(width_of):
                 threshold.values[(i, j, k)] = 1.0
                 width.rows[(i, j, k)] = tuple(width_of(cl, vdd, temp) * nu for nu in NU)
     return tables.SetLibrary("sg13g2_inv_1", axes, [], conditions.generated_settings(), NU,
-                             [threshold], [width])
+                             [threshold], [width], axes)
 
 
 def statements(library):

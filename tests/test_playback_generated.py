@@ -177,7 +177,7 @@ def test_other_state_scores_ten():
 def test_nu_past_the_row_scores_ten():
     library = tables.read_library(LIBRARY_FILE)
     for table in library.widths:
-        table.rows = {index: row[:-1] for index, row in table.rows.items()}
+        table.rows = {index: row[:-2] for index, row in table.rows.items()}
     rows = generated.compare(library, "A=0", 1, 1, CORNER, direct_values(), NU)
     assert rows[-1]["library"] == "outside_row"
     assert rows[-1]["ratio"] == "10.0000"

@@ -112,7 +112,7 @@ def characterise(arguments):
     if "generated" in metrics:
         begun, cpu_begun = time.monotonic(), children_cpu()
         generated_results = generated.measure(plan, functions, netlists, build_root, arguments.jobs)
-        width_points = sum(len(r.widths) for r in generated_results)
+        width_points = sum(len(r.widths or ()) for r in generated_results)
         costs.append(_cost_line("generated", len(generated_results) + width_points,
                                 sum(r.transients for r in generated_results),
                                 time.monotonic() - begun, children_cpu() - cpu_begun))

@@ -34,6 +34,10 @@ JUNCTION_LIMIT = 0.05      # V
 LET_LOW = 0.1              # LET_TH bisection bracket, MeV cm2/mg
 LET_HIGH = 80.0
 THRESHOLD_STEPS = 14       # final bracket ratio 1.0004
+# LET_TH is tabulated with every temperature interval of the width grid cut
+# in thirds, because a width just above threshold moves 25 times as much as
+# LET_TH does, and LET_TH bends with temperature below 1 V.
+THRESHOLD_TEMP_PARTS = 3
 # Nodes of LET / LET_TH.  They are close between 1.1 and 2, where the width
 # bends from its square-root rise onto the plateau at a nu that moves with
 # supply and temperature.
@@ -61,6 +65,14 @@ def generated_settings():
     """Settings that define LET_TH and the generated width, beside qcrit_settings."""
     return dict(qcrit_settings(), charge_per_let=CHARGE_PER_LET, collection_depth=COLLECTION_DEPTH,
                 reservoir_cap=RESERVOIR_CAP, drain_res=DRAIN_RES, junction_limit=JUNCTION_LIMIT)
+
+
+def split_grid(values, parts):
+    """values with every interval cut into parts equal pieces, rounded to 1e-4."""
+    points = []
+    for low, high in zip(values[:-1], values[1:]):
+        points += [round(low + (high - low) * k / parts, 4) for k in range(parts)]
+    return tuple(points + [values[-1]]) if values else ()
 
 
 def charge_fc(let):
@@ -150,6 +162,11 @@ class Plan:
 
     def sizes_of(self, cell):
         return self.sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
+
+    @property
+    def threshold_temp(self):
+        """Temperatures of the LET_TH tables, finer than those of the widths."""
+        return split_grid(self.temp, THRESHOLD_TEMP_PARTS)
 
 
 # inv_1 is also built at unequal target and load sizes, so that a swap shows

@@ -183,7 +183,7 @@ def rises_with_let(library):
     rows = held = 0
     for table in library.widths:
         for index, widths in table.rows.items():
-            threshold = library.threshold_table(table.vector, table.s_t, table.s_l).values[index]
+            threshold = library.row_threshold(table, index)
             values = [w for nu, w in zip(library.nu, widths) if nu * threshold <= 80.0 * (1 + 1e-9)]
             if any(isinstance(w, str) for w in values):
                 continue

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import conditions
 
-FORMAT = "wavestrike-set 3"
+FORMAT = "wavestrike-set 4"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
 NU_AXIS = ("nu", "LET/LET_TH")
 METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps"}
@@ -95,6 +95,91 @@ def interpolate(axes, values, point, names=None):
                                % (dict(zip(names, point)), "/".join(sorted(seen_marks))))
         return seen_marks.pop()
     return total
+
+
+def _pchip_slopes(xs, ys):
+    """Shape-preserving slopes: weighted harmonic means inside, three-point ends."""
+    steps = [b - a for a, b in zip(xs[:-1], xs[1:])]
+    secants = [(b - a) / h for a, b, h in zip(ys[:-1], ys[1:], steps)]
+    if len(xs) == 2:
+        return [secants[0], secants[0]]
+
+    def end(h0, h1, m0, m1):
+        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        if math.copysign(1, slope) != math.copysign(1, m0) or m0 == 0:
+            return 0.0
+        if math.copysign(1, m0) != math.copysign(1, m1) and abs(slope) > 3 * abs(m0):
+            return 3 * m0
+        return slope
+
+    slopes = [end(steps[0], steps[1], secants[0], secants[1])]
+    for k in range(1, len(xs) - 1):
+        m0, m1 = secants[k - 1], secants[k]
+        if m0 == 0 or m1 == 0 or (m0 > 0) != (m1 > 0):
+            slopes.append(0.0)
+            continue
+        w1, w2 = 2 * steps[k] + steps[k - 1], steps[k] + 2 * steps[k - 1]
+        slopes.append((w1 + w2) / (w1 / m0 + w2 / m1))
+    slopes.append(end(steps[-1], steps[-2], secants[-1], secants[-2]))
+    return slopes
+
+
+def _pchip(xs, ys, low, t):
+    """Monotone cubic through (xs, ys) in interval low at position t of it."""
+    if len(xs) == 1:
+        return ys[0]
+    slopes = _pchip_slopes(xs, ys)
+    h = xs[low + 1] - xs[low]
+    t2, t3 = t * t, t * t * t
+    return ((2 * t3 - 3 * t2 + 1) * ys[low] + (t3 - 2 * t2 + t) * h * slopes[low]
+            + (-2 * t3 + 3 * t2) * ys[low + 1] + (t3 - t2) * h * slopes[low + 1])
+
+
+def _pchip_line(axes, values, brackets, prefix):
+    """Value along the remaining axes, or None where a node it needs is a mark.
+
+    Each axis uses the nodes from one below its interval to one above it,
+    which gives the slopes of the whole axis, and stops at a mark outside
+    the interval, which shortens the window instead.
+    """
+    depth = len(prefix)
+    if depth == len(axes):
+        value = values[prefix]
+        return None if isinstance(value, str) else value
+    low, t = brackets[depth]
+    axis = axes[depth]
+
+    # on a node the other nodes of this axis weigh nothing
+    if t == 0.0 or len(axis) == 1:
+        return _pchip_line(axes, values, brackets, prefix + (low,))
+    if t == 1.0:
+        return _pchip_line(axes, values, brackets, prefix + (low + 1,))
+
+    first, last = max(low - 1, 0), min(low + 2, len(axis) - 1)
+    line = {k: _pchip_line(axes, values, brackets, prefix + (k,)) for k in range(first, last + 1)}
+    if line[low] is None or line[low + 1] is None:
+        return None
+    start, stop = low, low + 1
+    while start - 1 >= first and line[start - 1] is not None:
+        start -= 1
+    while stop + 1 <= last and line[stop + 1] is not None:
+        stop += 1
+    nodes = list(range(start, stop + 1))
+    return _pchip([axis[k] for k in nodes], [line[k] for k in nodes], low - start, t)
+
+
+def pchip_interpolate(axes, values, point, names=None):
+    """Tensor-product monotone cubic at point; marks are treated as in interpolate.
+
+    On each grid cell the result lies between the least and the greatest of
+    the cell's corners, as a multilinear value does.
+    """
+    names = names or ["axis%d" % i for i in range(len(axes))]
+    brackets = [_bracket(axis, x, name) for axis, x, name in zip(axes, point, names)]
+    value = _pchip_line(axes, values, brackets, ())
+    if value is None:
+        return interpolate(axes, values, point, names)
+    return value
 
 
 # ---------------------------------------------------------------------------
@@ -190,6 +275,7 @@ class SetLibrary:
     nu: tuple = ()                                 # nodes of LET / LET_TH
     thresholds: list = field(default_factory=list)
     widths: list = field(default_factory=list)
+    threshold_axes: tuple = ()                     # cl, vdd, temp grids of LET_TH
 
     @property
     def metrics(self):
@@ -225,8 +311,16 @@ class SetLibrary:
         return self._generated(self.widths, "width", vector, s_t, s_l)
 
     def lookup_threshold(self, vector, cl, vdd, temp, s_t=1, s_l=1):
+        """LET_TH by monotone cubics on its own grid, or a mark."""
         table = self.threshold_table(vector, s_t, s_l)
-        return interpolate(self.axes, table.values, (cl, vdd, temp), [name for name, _ in AXES])
+        return pchip_interpolate(self.threshold_axes, table.values, (cl, vdd, temp),
+                                 [name for name, _ in AXES])
+
+    def row_threshold(self, table, index):
+        """LET_TH of the width row at index of the width grid."""
+        positions = grid_positions(self.axes, self.threshold_axes)
+        return self.threshold_table(table.vector, table.s_t, table.s_l).values[
+            tuple(p[i] for p, i in zip(positions, index))]
 
     def lookup_width(self, vector, cl, vdd, temp, let, s_t=1, s_l=1):
         """Generated width in ps at an absolute LET, or no_set below LET_TH.
@@ -269,6 +363,47 @@ class _RowWidths:
 
 def _grid(values):
     return tuple(sorted(set(values)))
+
+
+def grid_positions(axes, threshold_axes):
+    """Index on the LET_TH grid of every node of the width grid; the first must lie in the second."""
+    positions = []
+    for (name, _), axis, fine in zip(AXES, axes, threshold_axes):
+        if not set(axis) <= set(fine) or axis[0] != fine[0] or axis[-1] != fine[-1]:
+            raise TableError("LET_TH axis %s (%s) must hold every node and both ends of the width axis (%s)"
+                             % (name, " ".join("%g" % x for x in fine), " ".join("%g" % x for x in axis)))
+        positions.append([fine.index(x) for x in axis])
+    return positions
+
+
+def row_ceilings(axes, threshold_axes, values):
+    """Highest nu that each width row must reach, by width-grid index.
+
+    It is LET_HIGH over the least LET_TH that the LET_TH grid holds inside
+    the width-grid cells around the row.  An interpolated LET_TH never lies
+    below the least corner of its LET_TH cell, so every corner row of a
+    query at LET_HIGH or below then holds the query's nu.  Rows whose LET_TH
+    is a mark have none.
+    """
+    positions = grid_positions(axes, threshold_axes)
+    ceilings = {}
+    for index in itertools.product(*[range(len(axis)) for axis in axes]):
+        value = values[tuple(p[i] for p, i in zip(positions, index))]
+        if isinstance(value, str):
+            continue
+        box = [range(p[max(i - 1, 0)], p[min(i + 1, len(p) - 1)] + 1) for p, i in zip(positions, index)]
+        least = min(other for other in (values[k] for k in itertools.product(*box))
+                    if not isinstance(other, str))
+        ceilings[index] = conditions.LET_HIGH / least
+    return ceilings
+
+
+def row_length(nu, ceiling):
+    """Nodes of a row: those of nu up to and including the first at or above its ceiling."""
+    for count, node in enumerate(nu, 1):
+        if node >= ceiling * (1 - 1e-12):
+            return count
+    raise TableError("nu ceiling %.6g lies past the last node %g" % (ceiling, nu[-1]))
 
 
 def check_settings(settings, generated=False):
@@ -321,7 +456,11 @@ def _qcrit_tables(cell, axes, results):
     return [tables[key] for key in sorted(tables)]
 
 
-def _generated_tables(cell, axes, results, nu):
+def _generated_tables(cell, axes, threshold_axes, results, nu):
+    """LET_TH tables on their own grid, width tables on the width grid.
+
+    A result off the width grid carries widths None: it holds LET_TH alone.
+    """
     thresholds = {}
     widths = {}
     for result in results:
@@ -333,7 +472,7 @@ def _generated_tables(cell, axes, results, nu):
             widths[key] = WidthTable(result.vector, result.state, result.drain, result.s_t, result.s_l)
         elif (threshold.state, threshold.drain) != (result.state, result.drain):
             raise TableError("%s %s: state or drain changes across the grid" % (cell, key))
-        index = _index(axes, result)
+        index = _index(threshold_axes, result)
         if index in threshold.values:
             raise TableError("%s %s: two results at %s" % (cell, key, index))
         if result.mark:
@@ -342,12 +481,42 @@ def _generated_tables(cell, axes, results, nu):
                                  % (cell, key, index, result.mark, result.widths))
             threshold.values[index] = result.mark
             continue
+        threshold.values[index] = result.let_th
+        if result.widths is None:
+            continue
         if not result.widths or len(result.widths) > len(nu):
             raise TableError("%s %s at %s: %d widths for %d nu nodes"
                              % (cell, key, index, len(result.widths), len(nu)))
-        threshold.values[index] = result.let_th
-        widths[key].rows[index] = tuple(result.widths)
+        widths[key].rows[_index(axes, result)] = tuple(result.widths)
     return ([thresholds[key] for key in sorted(thresholds)], [widths[key] for key in sorted(widths)])
+
+
+def check_rows(library, where):
+    """Every width row where LET_TH is a number, exactly as long as its ceiling asks.
+
+    The ceilings are taken from LET_TH as the file writes it, so a row reads
+    back with the length that it was built with.  A mark may open a row but
+    never follow a width.
+    """
+    for table in library.widths:
+        name = " ".join(map(str, table.key))
+        values = library.threshold_table(table.vector, table.s_t, table.s_l).values
+        ceilings = row_ceilings(library.axes, library.threshold_axes,
+                                {index: value if isinstance(value, str) else float(_format_number(value))
+                                 for index, value in values.items()})
+        if set(table.rows) != set(ceilings):
+            raise TableError("%s: width table %s holds rows at %d points, LET_TH numbers at %d"
+                             % (where, name, len(table.rows), len(ceilings)))
+        for index, row in sorted(table.rows.items()):
+            point = " ".join(_format_number(axis[i]) for axis, i in zip(library.axes, index))
+            wanted = row_length(library.nu, ceilings[index])
+            if len(row) != wanted:
+                raise TableError("%s: width table %s row %s holds %d widths, its ceiling nu %.4g needs %d"
+                                 % (where, name, point, len(row), ceilings[index], wanted))
+            first_width = next((k for k, value in enumerate(row) if not isinstance(value, str)), len(row))
+            if any(isinstance(value, str) for value in row[first_width:]):
+                raise TableError("%s: width table %s row %s holds a mark after a width"
+                                 % (where, name, point))
 
 
 def build(results, settings, generated=(), nu=()):
@@ -363,23 +532,34 @@ def build(results, settings, generated=(), nu=()):
     libraries = {}
     for cell, (qcrit_results, generated_results) in sorted(by_cell.items()):
         grids = []
-        for part in (qcrit_results, generated_results):
+        width_results = [r for r in generated_results if r.widths is not None]
+        for part in (qcrit_results, width_results):
             if part:
-                grids.append((_grid(r.cl for r in part), _grid(r.vdd for r in part),
-                              _grid(r.temp for r in part)))
+                grids.append(_grid_of(part))
+        if generated_results and not width_results:
+            raise TableError("%s: LET_TH results without a width grid" % cell)
         if len(grids) == 2 and grids[0] != grids[1]:
             raise TableError("%s: critical charge and generated width lie on different grids" % cell)
         axes = grids[0]
+        threshold_axes = _grid_of(generated_results) if generated_results else ()
+        if threshold_axes:
+            grid_positions(axes, threshold_axes)
         qcrit_tables = _qcrit_tables(cell, axes, qcrit_results)
-        thresholds, widths = _generated_tables(cell, axes, generated_results, nu)
-        expected = len(axes[0]) * len(axes[1]) * len(axes[2])
-        for table in qcrit_tables + thresholds:
+        thresholds, widths = _generated_tables(cell, axes, threshold_axes, generated_results, nu)
+        for table, grid in [(t, axes) for t in qcrit_tables] + [(t, threshold_axes) for t in thresholds]:
+            expected = len(grid[0]) * len(grid[1]) * len(grid[2])
             if len(table.values) != expected:
                 raise TableError("%s %s holds %d of %d grid points"
                                  % (cell, table.key, len(table.values), expected))
-        libraries[cell] = SetLibrary(cell, axes, qcrit_tables, dict(settings),
-                                     nu if generated_results else (), thresholds, widths)
+        library = SetLibrary(cell, axes, qcrit_tables, dict(settings),
+                             nu if generated_results else (), thresholds, widths, threshold_axes)
+        check_rows(library, cell)
+        libraries[cell] = library
     return libraries
+
+
+def _grid_of(results):
+    return (_grid(r.cl for r in results), _grid(r.vdd for r in results), _grid(r.temp for r in results))
 
 
 # ---------------------------------------------------------------------------
@@ -413,6 +593,9 @@ def format_library(library):
         lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
     if generated:
         lines.append("axis %s %s %s" % (NU_AXIS + (" ".join(_format_number(x) for x in library.nu),)))
+        for (name, unit), axis in zip(AXES, library.threshold_axes):
+            lines.append("threshold_axis %s %s %s"
+                         % (name, unit, " ".join(_format_number(x) for x in axis)))
 
     for table in library.tables:
         lines.append("")
@@ -424,7 +607,7 @@ def format_library(library):
     for table in library.thresholds:
         lines.append("")
         lines.append("threshold %s" % _generated_fields(table))
-        lines += _grid_rows(library.axes, table.values)
+        lines += _grid_rows(library.threshold_axes, table.values)
         lines.append("end")
     for table in library.widths:
         lines.append("")
@@ -546,6 +729,10 @@ def _parse_grid_row(line, table, axes, where):
         raise TableError("%s: row holds %d of %d values" % (where, len(entries), len(axes["temp"])))
     if isinstance(table, ThresholdTable):
         values = [_parse_value(x, where, THRESHOLD_MARKS, "LET_TH") for x in entries]
+        for value in values:
+            if not isinstance(value, str) and not conditions.LET_LOW < value <= conditions.LET_HIGH:
+                raise TableError("%s: LET_TH %s lies outside the bisection's bracket, above %g and up to %g"
+                                 % (where, _format_number(value), conditions.LET_LOW, conditions.LET_HIGH))
     else:
         values = [_parse_value(x, where) for x in entries]
     for k, value in enumerate(values):
@@ -558,6 +745,7 @@ def parse_library(text, source="library"):
     header = {}
     metrics = []
     axes = {}
+    threshold_axes = {}
     settings = {}
     tables = {"table": [], "threshold": [], "width": []}
     table = None
@@ -571,7 +759,7 @@ def parse_library(text, source="library"):
         words = line.split()
 
         # header, each line once and before the first table
-        if words[0] in ("format", "cell", "metric", "setting", "axis"):
+        if words[0] in ("format", "cell", "metric", "setting", "axis", "threshold_axis"):
             if table is not None or any(tables.values()):
                 raise TableError("%s: %s line after the first table" % (where, words[0]))
             if words[0] == "setting":
@@ -579,15 +767,17 @@ def parse_library(text, source="library"):
                 if name in settings:
                     raise TableError("%s: setting %s repeated" % (where, name))
                 settings[name] = value
-            elif words[0] == "axis":
-                if len(words) < 4 or words[1] not in axis_units or words[2] != axis_units[words[1]]:
-                    raise TableError("%s: bad axis line" % where)
-                if words[1] in axes:
-                    raise TableError("%s: axis %s repeated" % (where, words[1]))
+            elif words[0] in ("axis", "threshold_axis"):
+                held = axes if words[0] == "axis" else threshold_axes
+                units = axis_units if words[0] == "axis" else dict(AXES)
+                if len(words) < 4 or words[1] not in units or words[2] != units[words[1]]:
+                    raise TableError("%s: bad %s line" % (where, words[0]))
+                if words[1] in held:
+                    raise TableError("%s: %s %s repeated" % (where, words[0], words[1]))
                 grid = tuple(_parse_number(x, where) for x in words[3:])
                 if list(grid) != sorted(set(grid)):
-                    raise TableError("%s: axis %s must rise strictly" % (where, words[1]))
-                axes[words[1]] = grid
+                    raise TableError("%s: %s %s must rise strictly" % (where, words[0], words[1]))
+                held[words[1]] = grid
             elif words[0] == "metric":
                 if len(words) != 3 or METRICS.get(words[1]) != words[2]:
                     raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
@@ -617,7 +807,7 @@ def parse_library(text, source="library"):
         else:
             if table is None:
                 raise TableError("%s: unreadable line %r" % (where, line))
-            _parse_grid_row(line, table, axes, where)
+            _parse_grid_row(line, table, threshold_axes if kind == "threshold" else axes, where)
     if table is not None:
         raise TableError("%s: last table has no end" % source)
     if sorted(header) != ["cell", "format"] or not metrics or any(name not in axes for name, _ in AXES):
@@ -628,6 +818,8 @@ def parse_library(text, source="library"):
         raise TableError("%s: LET_TH and width come together, with the nu axis" % source)
     if "nu" in axes and not generated:
         raise TableError("%s: nu axis without generated width" % source)
+    if generated != bool(threshold_axes) or any(name not in threshold_axes for name, _ in AXES if generated):
+        raise TableError("%s: generated width needs the three LET_TH axes, and only it has them" % source)
     try:
         check_settings(settings, generated)
         nu = check_nu(axes["nu"]) if generated else ()
@@ -640,28 +832,32 @@ def parse_library(text, source="library"):
             raise TableError("%s: metric %s %s" % (source, metric, "has no table" if metric in metrics
                                                    else "is not declared, yet has tables"))
     grid = tuple(axes[name] for name, _ in AXES)
-    expected = len(grid[0]) * len(grid[1]) * len(grid[2])
-    for table in tables["table"] + tables["threshold"]:
+    threshold_grid = tuple(threshold_axes[name] for name, _ in AXES) if generated else ()
+    if generated:
+        try:
+            grid_positions(grid, threshold_grid)
+        except TableError as error:
+            raise TableError("%s: %s" % (source, error)) from None
+    for table, held in ([(t, grid) for t in tables["table"]]
+                        + [(t, threshold_grid) for t in tables["threshold"]]):
+        expected = len(held[0]) * len(held[1]) * len(held[2])
         if len(table.values) != expected:
             raise TableError("%s: table %s holds %d of %d values"
                              % (source, " ".join(map(str, table.key)), len(table.values), expected))
 
-    # a width row for every LET_TH that is a number, and for no other
+    # a width row for every LET_TH that is a number, as long as its ceiling asks
     thresholds = {table.key: table for table in tables["threshold"]}
     if sorted(thresholds) != sorted(table.key for table in tables["width"]):
         raise TableError("%s: LET_TH and width tables name different vectors or sizes" % source)
     for table in tables["width"]:
-        numbered = {index for index, value in thresholds[table.key].values.items()
-                    if not isinstance(value, str)}
-        if set(table.rows) != numbered:
-            raise TableError("%s: width table %s holds rows at %d points, LET_TH numbers at %d"
-                             % (source, " ".join(map(str, table.key)), len(table.rows), len(numbered)))
         state = thresholds[table.key]
         if (table.state, table.drain) != (state.state, state.drain):
             raise TableError("%s: width table %s disagrees with its LET_TH table on state or drain"
                              % (source, " ".join(map(str, table.key))))
-    return SetLibrary(header["cell"][0], grid, tables["table"], settings, nu,
-                      tables["threshold"], tables["width"])
+    library = SetLibrary(header["cell"][0], grid, tables["table"], settings, nu,
+                         tables["threshold"], tables["width"], threshold_grid)
+    check_rows(library, source)
+    return library
 
 
 def read_library(path):

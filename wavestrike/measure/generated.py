@@ -2,11 +2,10 @@
 # generated.py  LET_TH and generated pulse width, bias-dependent model
 # ---------------------------------------------------------------------------
 
-import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import conditions, kit, spice
+from .. import conditions, kit, spice, tables
 from . import qcrit
 from .qcrit import MeasureError, record_number
 
@@ -48,7 +47,7 @@ class GeneratedResult:
     temp: float
     let_th: float = None
     mark: str = None
-    widths: tuple = ()    # ps at the first len(widths) nodes of conditions.NU, or no_set
+    widths: tuple = ()    # ps at the first nodes of conditions.NU; None off the width grid
     transients: int = 0
 
     @property
@@ -114,7 +113,7 @@ def threshold_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, temp):
 
 
 def threshold_jobs(plan, functions, netlists, cells=None):
-    """Threshold decks of a plan, one a vector, size pair and temperature."""
+    """Threshold decks of a plan's LET_TH grid, one a vector, size pair and temperature."""
     jobs = []
     per_temp = len(plan.cl) * len(plan.vdd)
     if per_temp > conditions.POINTS_PER_DECK:
@@ -123,7 +122,7 @@ def threshold_jobs(plan, functions, netlists, cells=None):
     for cell in cells or plan.cells:
         for vector, state in kit.static_vectors(functions[cell]):
             for s_t, s_l in plan.sizes_of(cell):
-                for temp in plan.temp:
+                for temp in plan.threshold_temp:
                     deck = threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
                                           plan.cl, plan.vdd, (temp,))
                     jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
@@ -239,42 +238,39 @@ def interpret_width(record, cell, vector, expected_state):
 # ---------------------------------------------------------------------------
 
 
-def ceilings(rows):
-    """Highest nu each row must reach: LET_HIGH over the least LET_TH of the
-    rows that share a grid cell with it, within its own table.
+def ceilings(rows, grid):
+    """Highest nu that each row of the width grid must reach, by the table model's rule.
 
-    An interpolated LET_TH never lies below the least of its cell's corners,
-    so every corner row of an in-range query then holds the query's nu.
-    Rows whose LET_TH is a mark get none.
+    rows lie on the LET_TH grid, which holds grid (cl, vdd, temp); LET_TH is
+    taken as the table file writes it, so the rows read back unchanged.
     """
     by_table = {}
     for row in rows:
         by_table.setdefault(row.key, []).append(row)
     result = {}
-    for table_rows in by_table.values():
-        axes = [sorted({getattr(row, name) for row in table_rows}) for name in ("cl", "vdd", "temp")]
-        at = {}
+    for key, table_rows in by_table.items():
+        fine = tuple(sorted({getattr(row, name) for row in table_rows}) for name in ("cl", "vdd", "temp"))
+        values = {}
         for row in table_rows:
-            index = (axes[0].index(row.cl), axes[1].index(row.vdd), axes[2].index(row.temp))
-            if index in at:
+            index = tuple(axis.index(getattr(row, name)) for axis, name in zip(fine, ("cl", "vdd", "temp")))
+            if index in values:
                 raise MeasureError("%s %s: two LET_TH rows at %s" % (row.cell, row.vector, index))
-            at[index] = row
-        for index, row in at.items():
-            if row.mark:
-                continue
-            neighbours = [at.get(tuple(i + d for i, d in zip(index, offset)))
-                          for offset in itertools.product((-1, 0, 1), repeat=3)]
-            least = min(other.let_th for other in neighbours if other is not None and not other.mark)
-            result[(row.key, row.cl, row.vdd, row.temp)] = conditions.LET_HIGH / least
+            values[index] = row.mark or float("%.6g" % row.let_th)
+        try:
+            limits = tables.row_ceilings(grid, fine, values)
+        except tables.TableError as error:
+            raise MeasureError("%s %s: %s" % (key[0], key[1], error)) from None
+        for index, ceiling in limits.items():
+            result[(key,) + tuple(axis[i] for axis, i in zip(grid, index))] = ceiling
     return result
 
 
 def nu_nodes(ceiling):
     """The nodes of conditions.NU up to and including the first at or above ceiling."""
-    for count, node in enumerate(conditions.NU, 1):
-        if node >= ceiling * (1 - 1e-12):
-            return conditions.NU[:count]
-    raise MeasureError("nu ceiling %.4g lies past the last node %g" % (ceiling, conditions.NU[-1]))
+    try:
+        return conditions.NU[:tables.row_length(conditions.NU, ceiling)]
+    except tables.TableError as error:
+        raise MeasureError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
@@ -302,9 +298,16 @@ def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=
     return rows
 
 
-def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None):
-    """Generated results of threshold rows, widths simulated at the common nu nodes."""
-    limits = ceilings(rows)
+def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, stream=None):
+    """Generated results of threshold rows, widths simulated at the common nu nodes.
+
+    Rows on grid (cl, vdd, temp) get widths; the others hold LET_TH alone.
+    """
+    limits = ceilings(rows, grid)
+
+    def on_grid(row):
+        return row.cl in grid[0] and row.vdd in grid[1] and row.temp in grid[2]
+
     by_table = {}
     for row in rows:
         by_table.setdefault(row.key, []).append(row)
@@ -317,7 +320,7 @@ def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None
         vector = vectors[vector_name]
         width_rows = []
         for row in sorted(table_rows, key=lambda r: (r.temp, r.cl, r.vdd)):
-            if row.mark:
+            if row.mark or not on_grid(row):
                 continue
             nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
             width_rows.append((row.cl, row.vdd, row.temp, [nu * row.let_th for nu in nodes]))
@@ -338,8 +341,8 @@ def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None
     results = []
     for row in rows:
         place = row.key + (row.cl, row.vdd, row.temp)
-        widths = ()
-        if not row.mark:
+        widths = () if on_grid(row) else None
+        if not row.mark and on_grid(row):
             points = measured.get(place, [])
             nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
             lets = [nu * row.let_th for nu in nodes]
@@ -358,7 +361,8 @@ def measure_widths(rows, functions, netlists, build_root, jobs=None, stream=None
 
 def measure(plan, functions, netlists, build_root, jobs=None, stream=None):
     rows = measure_thresholds(plan, functions, netlists, build_root, jobs, stream)
-    return measure_widths(rows, functions, netlists, build_root, jobs, stream)
+    return measure_widths(rows, (plan.cl, plan.vdd, plan.temp), functions, netlists, build_root,
+                          jobs, stream)
 
 
 # ---------------------------------------------------------------------------
@@ -398,7 +402,7 @@ def widest_pulse(points):
 
 def widths_up_to(result, let):
     """(LET, width) of a result's points at or below an absolute LET."""
-    if result.mark:
+    if result.mark or result.widths is None:
         return []
     return [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
             if nu * result.let_th <= let * (1 + 1e-12)]
