@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "tables"
 LIBRARY_FILE = CASES / "sg13g2_inv_1_generated.set"
 QCRIT_FILE = CASES / "sg13g2_inv_1.set"
 NU = (1.02, 1.05, 1.15, 1.35, 3.0)
+LOCKED_NU = (1.02, 1.05, 1.15, 1.35, 1.55, 2.4, 3.0)
 CORNER = {"name": "centre", "cl_ff": 3.3, "vdd": 0.925, "temp": 60.0}
 DECK = "generated-sg13g2_inv_1-A0-st1-sl1"
 
@@ -27,7 +28,13 @@ ENVIRONMENT = {
     "SIGNOFF_VDD":     "0.925",
     "SIGNOFF_TEMP":    "60",
     "SIGNOFF_CL":      "3.3f",
-    "SIGNOFF_NU":      "1.02 1.05 1.15 1.35 3",
+    "SIGNOFF_NU1":     "1.02",
+    "SIGNOFF_NU2":     "1.05",
+    "SIGNOFF_NU3":     "1.15",
+    "SIGNOFF_NU4":     "1.35",
+    "SIGNOFF_NU5":     "1.55",
+    "SIGNOFF_NU6":     "2.4",
+    "SIGNOFF_NU7":     "3",
     "SIGNOFF_LET":     "70",
     "SIGNOFF_CORNER":  "centre",
 }
@@ -230,16 +237,24 @@ def test_library_with_other_settings_is_refused(name, value):
 
 
 def test_study_from_environment():
-    assert generated.study_from_environment(ENVIRONMENT) == (NU, 70.0)
+    assert generated.study_from_environment(ENVIRONMENT) == (LOCKED_NU, 70.0)
 
 
 @pytest.mark.parametrize("name, text, message", [
-    ("SIGNOFF_NU",  None,           "did not set SIGNOFF_NU"),
-    ("SIGNOFF_NU",  " ",            "did not set SIGNOFF_NU"),
-    ("SIGNOFF_NU",  "1.02 abc",     "cannot read 'abc'"),
-    ("SIGNOFF_NU",  "1.02,1.05",    "cannot read"),
-    ("SIGNOFF_NU",  "0.9 1.05",     "above 1"),
-    ("SIGNOFF_NU",  "1.05 1.05",    "distinct"),
+    ("SIGNOFF_NU3", None,           "did not set SIGNOFF_NU3$"),
+    ("SIGNOFF_NU7", None,           "did not set SIGNOFF_NU7$"),
+    ("SIGNOFF_NU1", " ",            "did not set SIGNOFF_NU1$"),
+    ("SIGNOFF_NU2", "abc",          "SIGNOFF_NU2 'abc': cannot read"),
+    ("SIGNOFF_NU2", "1.05 1.15",    "cannot read"),
+    ("SIGNOFF_NU2", "1.05,",        "cannot read"),
+    ("SIGNOFF_NU1", "0.9",          "SIGNOFF_NU1 '0.9' must be a LET/LET_TH above 1"),
+    ("SIGNOFF_NU1", "1",            "above 1"),
+    ("SIGNOFF_NU1", "1.02f",        "above 1"),
+    ("SIGNOFF_NU3", "1.050",        "SIGNOFF_NU3 '1.050' repeats SIGNOFF_NU2"),
+    ("SIGNOFF_NU7", "1.02",         "SIGNOFF_NU7 '1.02' repeats SIGNOFF_NU1"),
+    ("SIGNOFF_NU8", "3.5",          "signoff set SIGNOFF_NU8 beside"),
+    ("SIGNOFF_NU",  "1.02 1.05",    "signoff set SIGNOFF_NU beside"),
+    ("SIGNOFF_NU0", "1.01",         "signoff set SIGNOFF_NU0 beside"),
     ("SIGNOFF_LET", None,           "did not set SIGNOFF_LET"),
     ("SIGNOFF_LET", "seventy",      "cannot read"),
     ("SIGNOFF_LET", "70 60",        "one LET"),
@@ -381,8 +396,9 @@ def test_bad_log_fails(log, message):
 @pytest.fixture
 def corner_folder(tmp_path):
     header = tmp_path / "corner.sp"
+    keys = "".join(".param nu%d=%g\n" % (index + 1, nu) for index, nu in enumerate(LOCKED_NU))
     header.write_text(".lib cornerMOSlv.lib mos_tt\n.param vdd=0.925 cl=3.3f\n.temp 60\n.param let=70\n"
-                      ".param nu=1.02 1.05 1.15 1.35 3\n")
+                      + keys)
     netlist = tmp_path / "cells.sp"
     netlist.write_text(kit.subcircuit("sg13g2_inv_1"))
     work = tmp_path / "work"
@@ -393,7 +409,6 @@ def corner_folder(tmp_path):
 
 def run_inverter(environment, nu, let):
     corner = generated.corner_from_environment(environment)
-    corner = dict(corner, header=generated.readable_header(corner, (1.02, 1.05, 1.15, 1.35, 3.0)))
     function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
     text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
                             corner, nu, let)
@@ -416,9 +431,10 @@ def test_bench_on_the_inverter(corner_folder, tmp_path, capsys):
 
     with open(Path(corner_folder["SIGNOFF_DIR"]) / "generated_playback.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 14 == len(figures)
+    assert len(rows) == 18 == len(figures)
     held = [row for row in rows if row["vector"] == "A=0"]
-    assert [row["kind"] for row in held] == ["let_th"] + ["threshold_width"] * 2 + ["width"] * 4
+    assert [row["kind"] for row in held] == ["let_th"] + ["threshold_width"] * 2 + ["width"] * 6
+    assert [row["nu"] for row in held[1:-1]] == ["1.02", "1.05", "1.15", "1.35", "1.55", "2.4", "3"]
     assert float(held[0]["ratio"]) == pytest.approx(0.1, abs=0.01)
     assert all(0 < float(row["ratio"]) < 1 for row in held)
     assert all(row["ratio"] == "10.0000" for row in rows if row["vector"] == "A=1")
@@ -453,35 +469,16 @@ def test_no_set_skips_the_nu_points(corner_folder, monkeypatch):
 # signoff's header
 # ---------------------------------------------------------------------------
 
-LISTED_HEADER = (".lib cornerMOSlv.lib mos_tt\n.temp -10\n.param vdd=1.15\n.param cl=3.3f\n"
-                 ".param let=70\n.param nu=1.02 1.05 1.15 1.35 3\n")
+
+def test_header_is_included_as_signoff_wrote_it():
+    corner = dict(CORNER, header=Path("build/signoff/centre/header.spice"), netlist=Path("cells.sp"))
+    text = generated.render("sg13g2_inv_1", kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A"),
+                            ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1, corner, NU, 70.0)
+    assert ".include build/signoff/centre/header.spice\n" in text
 
 
-def header_corner(tmp_path, text):
-    header = tmp_path / "header.spice"
-    header.write_text(text)
-    return {"header": header, "folder": tmp_path}
-
-
-def test_header_loses_only_the_listed_nu_line(tmp_path):
-    path = generated.readable_header(header_corner(tmp_path, LISTED_HEADER),
-                                              (1.02, 1.05, 1.15, 1.35, 3.0))
-    lines = path.read_text().splitlines()
-    assert lines == LISTED_HEADER.splitlines()[:-1]
-
-
-def test_header_with_a_single_nu_is_kept_whole(tmp_path):
-    text = LISTED_HEADER.replace("1.02 1.05 1.15 1.35 3", "1.02")
-    path = generated.readable_header(header_corner(tmp_path, text), (1.02,))
-    assert path.read_text() == text
-
-
-def test_header_list_unlike_signoff_nu_fails(tmp_path):
-    with pytest.raises(PlaybackError, match="does not match SIGNOFF_NU"):
-        generated.readable_header(header_corner(tmp_path, LISTED_HEADER), (1.02, 1.05))
-
-
-def test_missing_header_fails(tmp_path):
-    with pytest.raises(PlaybackError, match="header"):
-        generated.readable_header({"header": tmp_path / "none.spice", "folder": tmp_path},
-                                           (1.02,))
+def test_missing_header_fails(corner_folder, tmp_path):
+    environment = dict(corner_folder, SIGNOFF_HEADER=str(tmp_path / "none.spice"))
+    arguments = argparse.Namespace(library=str(CASES), cells=["sg13g2_inv_1"], sizes=["1x1"])
+    with pytest.raises(PlaybackError, match="signoff's header .*none.spice not found"):
+        generated.main(arguments, environment, io.StringIO())

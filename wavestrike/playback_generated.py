@@ -54,6 +54,7 @@ FAILURES = ("aborted", "Timestep too small", "Error", "failed!")
 TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_generated.sp"
 
 # Figures
+NU_KEYS = 7                   # SIGNOFF_NU1 to SIGNOFF_NU7
 MARK_RATIO = 10.0
 WIDTH_SPLIT = 1.1             # nu from which a width is held to the tight bound
 LET_TH_SHARE = 0.02
@@ -73,18 +74,32 @@ COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "ki
 
 
 def study_from_environment(environment):
-    """Normalised LETs of SIGNOFF_NU and the absolute LET of SIGNOFF_LET."""
-    missing = [name for name in ("SIGNOFF_NU", "SIGNOFF_LET") if not environment.get(name, "").strip()]
+    """Normalised LETs of SIGNOFF_NU1 to SIGNOFF_NU7 and the absolute LET of SIGNOFF_LET."""
+    names = ["SIGNOFF_NU%d" % index for index in range(1, NU_KEYS + 1)]
+    missing = [name for name in names + ["SIGNOFF_LET"] if not environment.get(name, "").strip()]
     if missing:
         raise PlaybackError("signoff did not set %s" % ", ".join(missing))
 
-    text = environment["SIGNOFF_NU"]
-    try:
-        nu = tuple(spice_number(word) for word in text.split())
-    except PlaybackError as error:
-        raise PlaybackError("SIGNOFF_NU %r: %s" % (text, error)) from None
-    if any(value <= 1.0 for value in nu) or len(set(nu)) != len(nu):
-        raise PlaybackError("SIGNOFF_NU %r must hold distinct LET/LET_TH values above 1" % text)
+    # a key past the seventh is a locked point that this bench would leave unplayed
+    stray = sorted(name for name in environment
+                   if re.fullmatch(r"SIGNOFF_NU\d*", name) and name not in names)
+    if stray:
+        raise PlaybackError("signoff set %s beside SIGNOFF_NU1 to SIGNOFF_NU%d"
+                            % (", ".join(stray), NU_KEYS))
+
+    nu = []
+    for name in names:
+        text = environment[name]
+        try:
+            value = spice_number(text)
+        except PlaybackError as error:
+            raise PlaybackError("%s %r: %s" % (name, text, error)) from None
+        if not value > 1.0:
+            raise PlaybackError("%s %r must be a LET/LET_TH above 1" % (name, text))
+        for other, earlier in zip(names, nu):
+            if math.isclose(value, earlier, rel_tol=1e-9):
+                raise PlaybackError("%s %r repeats %s" % (name, text, other))
+        nu.append(value)
 
     text = environment["SIGNOFF_LET"]
     words = text.split()
@@ -97,38 +112,7 @@ def study_from_environment(environment):
     if not 0 < let <= LET_HIGH:
         raise PlaybackError("SIGNOFF_LET %r lies outside the study's LET range, above 0 and up to %g"
                             % (text, LET_HIGH))
-    return nu, let
-
-
-def readable_header(corner, nu):
-    """signoff's header as ngspice can read it, written into the corner's folder.
-
-    signoff writes the list of normalised LETs as ``.param nu=1.02 1.05 ...``,
-    which ngspice refuses, so every deck would die on the include.  That one
-    line is left out (the list comes from SIGNOFF_NU); any other line is kept.
-    """
-    if not corner["header"].is_file():
-        raise PlaybackError("signoff's header %s not found" % corner["header"])
-    kept = []
-    dropped = []
-    for line in corner["header"].read_text().splitlines():
-        match = re.fullmatch(r"\s*\.param\s+nu\s*=\s*(.+?)\s*", line, re.IGNORECASE)
-        if match and len(match.group(1).split()) > 1:
-            try:
-                listed = tuple(spice_number(word) for word in match.group(1).split())
-            except PlaybackError:
-                listed = None
-            if listed != tuple(nu):
-                raise PlaybackError("signoff's header line %r does not match SIGNOFF_NU" % line)
-            dropped.append(line)
-            continue
-        kept.append(line)
-    path = corner["folder"] / "header_readable.spice"
-    path.write_text("\n".join(kept) + "\n")
-    for line in dropped:
-        print("playback: left out of signoff's header, which ngspice cannot read: %s" % line.strip(),
-              file=sys.stderr)
-    return path
+    return tuple(nu), let
 
 
 def read_library(folder, cell):
@@ -464,7 +448,7 @@ def check_figures(rows, nu, let):
     """Every figure needs a point; one with none would read as a pass."""
     empty = [kind for kind in KINDS if not any(row["kind"] == kind for row in rows)]
     if empty:
-        raise PlaybackError("no point of the figures %s; NU %s and LET %g leave them empty"
+        raise PlaybackError("no point of the figures %s; nu %s and LET %g leave them empty"
                             % (", ".join("%s_error_ratio" % kind for kind in empty),
                                " ".join("%g" % value for value in nu), let))
 
@@ -482,7 +466,8 @@ def main(arguments, environment=None, stream=sys.stdout):
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
     netlist = corner["netlist"].read_text()
     check_load(netlist)
-    corner = dict(corner, header=readable_header(corner, nu))
+    if not corner["header"].is_file():
+        raise PlaybackError("signoff's header %s not found" % corner["header"])
 
     jobs = []
     for cell in arguments.cells:
