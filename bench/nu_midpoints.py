@@ -21,8 +21,8 @@ CONDITIONS = ((2.0, 0.8, -40.0), (2.0, 1.0, 25.0), (5.0, 1.2, 125.0), (5.0, 0.9,
 TOP = 20.0                    # highest nu node checked
 
 
-def bound(nu, width):
-    return max(0.05 * width, 2.0) if nu >= 1.1 else max(0.10 * width, 4.0)
+def bound(width):
+    return max(0.05 * width, 2.0)
 
 
 def main(argv=None):
@@ -64,7 +64,7 @@ def main(argv=None):
         row = [widths[round(nu, 6)] for nu in nodes]
         for nu in midpoints:
             direct = widths[round(nu, 6)]
-            ratio = abs(tables.row_width(nodes, row, nu) - direct) / bound(nu, direct)
+            ratio = abs(tables.row_width(nodes, row, nu) - direct) / bound(direct)
             if ratio > worst[0]:
                 worst = (ratio, key + (nu,))
     print("%d rows, %d midpoints, worst %.3f of the bound at %s"

@@ -115,8 +115,6 @@ def ratios(reference, variant_library):
                 result.vector, result.cl, result.vdd, result.temp, let, result.s_t, result.s_l)
             if isinstance(width, str) or isinstance(other_width, str):
                 ratio = 0.0 if width == other_width else float("inf")
-            elif nu < 1.1:
-                ratio = abs(other_width - width) / max(0.10 * width, 4.0)
             else:
                 ratio = abs(other_width - width) / max(0.05 * width, 2.0)
             rows.append(where + ("width", nu, ratio))

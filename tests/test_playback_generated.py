@@ -54,22 +54,8 @@ ENVIRONMENT = {
     (22.1,  20.0,  True),
 ])
 def test_width_ratio_at_its_bound(library, direct, past):
-    ratio = generated.width_ratio("width", library, direct)
+    ratio = generated.width_ratio(library, direct)
     assert ratio == pytest.approx(1.0, abs=0.06)
-    assert (ratio > 1.0) is past
-
-
-@pytest.mark.parametrize("library, direct, past", [
-    (43.9,  40.0,  False),
-    (44.1,  40.0,  True),
-    (23.9,  20.0,  False),
-    (24.1,  20.0,  True),
-    (109.9, 100.0, False),
-    (110.1, 100.0, True),
-])
-def test_threshold_width_ratio_at_its_bound(library, direct, past):
-    ratio = generated.width_ratio("threshold_width", library, direct)
-    assert ratio == pytest.approx(1.0, abs=0.03)
     assert (ratio > 1.0) is past
 
 
@@ -84,20 +70,8 @@ def test_let_th_ratio_at_two_percent(library, past):
     assert (generated.let_th_ratio(library, 10.0) > 1.0) is past
 
 
-@pytest.mark.parametrize("nu, kind", [
-    (1.1,     "width"),
-    (1.15,    "width"),
-    (1.0999,  "threshold_width"),
-    (1.02,    "threshold_width"),
-])
-def test_width_class_splits_at_one_point_one(nu, kind):
-    assert generated.width_kind(nu) == kind
-
-
-@pytest.mark.parametrize("score", [generated.let_th_ratio,
-                                   lambda a, b: generated.width_ratio("width", a, b),
-                                   lambda a, b: generated.width_ratio("threshold_width", a, b)],
-                         ids=["let_th", "width", "threshold_width"])
+@pytest.mark.parametrize("score", [generated.let_th_ratio, generated.width_ratio],
+                         ids=["let_th", "width"])
 @pytest.mark.parametrize("library, direct, ratio", [
     ("no_set",        "no_set",      0.0),
     ("below_range",   "below_range", 0.0),
@@ -130,7 +104,7 @@ def rows_by_nu(rows):
 def test_rows_of_a_deck_by_hand():
     library = tables.read_library(LIBRARY_FILE)
     rows = generated.compare(library, "A=0", 1, 1, CORNER, direct_values(), NU)
-    assert [row["kind"] for row in rows] == ["let_th", "threshold_width", "width", "width"]
+    assert [row["kind"] for row in rows] == ["let_th", "width", "width", "width"]
     assert float(rows[0]["ratio"]) == pytest.approx(abs(1.12576 - 1.12351) / (0.02 * 1.12351), abs=1e-4)
     absolute = rows[-1]
     assert absolute["let"] == "70"
@@ -139,20 +113,25 @@ def test_rows_of_a_deck_by_hand():
     assert float(absolute["ratio"]) == pytest.approx(abs(library_ps - 6843.61) / (0.05 * 6843.61), abs=1e-4)
 
 
-def test_absolute_let_at_exactly_one_point_one_is_a_width():
+def test_width_next_to_threshold_has_the_one_bound(monkeypatch):
     library = tables.read_library(LIBRARY_FILE)
-    direct = direct_values(threshold=50.0, points={None: (55.0, 300.0)})
-    rows = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)
-    assert rows[-1]["kind"] == "width"
+    monkeypatch.setattr(library, "lookup_width", lambda *arguments: 22.6)
+
+    # 13 % at 20 ps lay inside the withdrawn 10 % or 4 ps of nu below 1.1
+    for key in (1.02, None):
+        direct = direct_values(threshold=1.12351, points={key: (1.02 * 1.12351, 20.0)})
+        row = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)[-1]
+        assert (row["kind"], row["nu"]) == ("width", "1.02")
+        assert float(row["ratio"]) == pytest.approx(2.6 / 2.0)
 
 
-@pytest.mark.parametrize("threshold, kind", [("no_set", "threshold_width"), ("below_range", "width")])
-def test_absolute_let_beside_a_direct_mark(threshold, kind):
+@pytest.mark.parametrize("threshold", ["no_set", "below_range"])
+def test_absolute_let_beside_a_direct_mark(threshold):
     library = tables.read_library(LIBRARY_FILE)
     direct = direct_values(threshold=threshold, points={None: (70.0, "no_set")})
     rows = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)
     assert rows[0]["ratio"] == "10.0000"
-    assert rows[-1]["kind"] == kind
+    assert rows[-1]["kind"] == "width"
     assert rows[-1]["nu"] == ""
 
 
@@ -200,7 +179,7 @@ def test_corner_off_the_grid_is_a_set_up_fault():
 
 
 def test_a_figure_without_points_fails():
-    rows = [{"kind": "let_th"}, {"kind": "threshold_width"}]
+    rows = [{"kind": "let_th"}]
     with pytest.raises(PlaybackError, match="no point of the figures width_error_ratio"):
         generated.check_figures(rows, NU, 70.0)
     generated.check_figures(rows + [{"kind": "width"}], NU, 70.0)
@@ -426,14 +405,14 @@ def test_bench_on_the_inverter(corner_folder, tmp_path, capsys):
 
     printed = stream.getvalue().splitlines()
     figures = [line.split(" = ")[0] for line in printed if not line.startswith("#")]
-    assert set(figures) == {"let_th_error_ratio", "width_error_ratio", "threshold_width_error_ratio"}
+    assert set(figures) == {"let_th_error_ratio", "width_error_ratio"}
     assert "A=1, size pair 1x1" in capsys.readouterr().err
 
     with open(Path(corner_folder["SIGNOFF_DIR"]) / "generated_playback.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 18 == len(figures)
     held = [row for row in rows if row["vector"] == "A=0"]
-    assert [row["kind"] for row in held] == ["let_th"] + ["threshold_width"] * 2 + ["width"] * 6
+    assert [row["kind"] for row in held] == ["let_th"] + ["width"] * 8
     assert [row["nu"] for row in held[1:-1]] == ["1.02", "1.05", "1.15", "1.35", "1.55", "2.4", "3"]
     assert float(held[0]["ratio"]) == pytest.approx(0.1, abs=0.01)
     assert all(0 < float(row["ratio"]) < 1 for row in held)

@@ -132,23 +132,23 @@ def test_generated_case_is_read(tmp_path):
     rows = report.read_generated_playback(tmp_path)
     assert len(rows) == 12
     assert {row["kind"] for row in rows} == set(report.KINDS)
-    assert [row["ratio"] for row in rows[:2]] == [0.2060, 0.3559]
+    assert [row["ratio"] for row in rows[:2]] == [0.2060, 0.7118]
 
 
 def test_generated_summary_by_cell_and_kind(tmp_path):
     shutil.copy(GENERATED_CASE, generated_path(tmp_path))
     entries = report.generated_summary(report.read_generated_playback(tmp_path))
-    assert len(entries) == 6
+    assert len(entries) == 4
     worst = {key: (entry["worst"]["vector"], entry["worst"]["ratio"]) for key, entry in entries.items()}
     assert worst[("sg13g2_inv_1", "let_th")] == ("A=1", 1.4002)
-    assert worst[("sg13g2_inv_1", "threshold_width")] == ("A=0", 0.3559)
     assert worst[("sg13g2_inv_1", "width")] == ("A=1", 10.0)
     assert worst[("sg13g2_nand2_1", "let_th")] == ("A=1 B=1", 0.1429)
+    assert worst[("sg13g2_nand2_1", "width")] == ("A=1 B=1", 1.5471)
 
     nand_threshold = entries[("sg13g2_nand2_1", "let_th")]
     assert (nand_threshold["points"], nand_threshold["marks"], nand_threshold["drawn"]) == (2, 1, 1)
     inv_width = entries[("sg13g2_inv_1", "width")]
-    assert (inv_width["points"], inv_width["marks"], inv_width["drawn"]) == (3, 0, 3)
+    assert (inv_width["points"], inv_width["marks"], inv_width["drawn"]) == (6, 0, 6)
 
 
 @pytest.mark.parametrize("first, second", [("0.25", "0.75"), ("0.75", "0.25")])
@@ -172,7 +172,8 @@ def test_generated_report_lists_every_kind(tmp_path):
                for line in lines)
     worst = next(line for line in lines if line.split()[:2] == ["sg13g2_inv_1", "width"])
     assert "10.0000" in worst and "A=1 1x1 nu=1.5 let=4.607 library=outside_row" in worst
-    assert "threshold_width error ratio histogram, all cells" in text
+    assert "width error ratio histogram, all cells" in text
+    assert "threshold" not in text
 
 
 def test_generated_histograms_are_written(tmp_path):
@@ -207,9 +208,10 @@ def test_generated_garbled_ratio_fails(tmp_path, ratio):
         report.read_generated_playback(tmp_path)
 
 
-def test_generated_unknown_kind_fails(tmp_path):
+@pytest.mark.parametrize("kind", ["pulse", "threshold_width"])
+def test_generated_unknown_kind_fails(tmp_path, kind):
     rows = case_rows()
-    rows[1]["kind"] = "pulse"
+    rows[1]["kind"] = kind
     write_generated(tmp_path, rows)
     with pytest.raises(report.ReportError, match="unknown kind"):
         report.read_generated_playback(tmp_path)

@@ -56,14 +56,11 @@ TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_generated.sp"
 # Figures
 NU_KEYS = 7                   # SIGNOFF_NU1 to SIGNOFF_NU7
 MARK_RATIO = 10.0
-WIDTH_SPLIT = 1.1             # nu from which a width is held to the tight bound
 LET_TH_SHARE = 0.02
 LET_TH_FLOOR_FC = 0.1         # fC
 WIDTH_SHARE = 0.05
 WIDTH_FLOOR_PS = 2.0
-THRESHOLD_WIDTH_SHARE = 0.10
-THRESHOLD_WIDTH_FLOOR_PS = 4.0
-KINDS = ("let_th", "width", "threshold_width")
+KINDS = ("let_th", "width")
 COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "kind", "nu", "let",
            "library", "direct", "ratio")
 
@@ -347,18 +344,12 @@ def let_th_ratio(library_value, direct_value):
     return error_ratio(library_value, direct_value, LET_TH_SHARE, floor)
 
 
-def width_kind(nu):
-    return "width" if nu >= WIDTH_SPLIT else "threshold_width"
-
-
-def width_ratio(kind, library_value, direct_value):
-    if kind == "width":
-        return error_ratio(library_value, direct_value, WIDTH_SHARE, WIDTH_FLOOR_PS)
-    return error_ratio(library_value, direct_value, THRESHOLD_WIDTH_SHARE, THRESHOLD_WIDTH_FLOOR_PS)
+def width_ratio(library_value, direct_value):
+    return error_ratio(library_value, direct_value, WIDTH_SHARE, WIDTH_FLOOR_PS)
 
 
 def absolute_nu(let, threshold):
-    """nu of the absolute LET; no SET counts as below the split, a LET_TH below range above it."""
+    """nu of the absolute LET, shown beside its row; 0 for no SET, inf for a LET_TH below range."""
     if threshold == tables.NO_SET:
         return 0.0
     if isinstance(threshold, str):
@@ -421,13 +412,13 @@ def compare(library, vector, s_t, s_l, corner, direct, nu):
             continue
         let, width = direct["points"][key]
         point_nu = absolute_nu(let, direct["threshold"]) if key is None else key
-        kind = width_kind(point_nu)
         library_value = library_width(library, vector, s_t, s_l, corner, let)
-        ratio = width_ratio(kind, library_value, width)
+        ratio = width_ratio(library_value, width)
         if state != direct["state"]:
             ratio = MARK_RATIO
         shown = point_nu if math.isfinite(point_nu) and point_nu > 0 else None
-        rows.append(_row(library, vector, s_t, s_l, corner, kind, shown, let, library_value, width, ratio))
+        rows.append(_row(library, vector, s_t, s_l, corner, "width", shown, let, library_value, width,
+                         ratio))
     return rows
 
 

@@ -15,8 +15,8 @@ BINS = (0.0, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 2.0, 10.0, numpy.inf)
 COLUMNS = ("corner", "cell", "vector", "strike", "library_fc", "direct_fc", "ratio")
 GENERATED_COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "kind", "nu",
                      "let", "library", "direct", "ratio")
-KINDS = ("let_th", "width", "threshold_width")
-KIND_NAMES = {"let_th": "LET_TH", "width": "generated width", "threshold_width": "threshold width"}
+KINDS = ("let_th", "width")
+KIND_NAMES = {"let_th": "LET_TH", "width": "generated width"}
 
 # Single strikes of the delivered-current figure
 DELIVERED_CELL = "sg13g2_inv_1"

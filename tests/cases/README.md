@@ -10,4 +10,4 @@ and are kept with their generators.
 | ngspice/aborted.log | ngspice's log of a transient that aborts at 300 ps | `ngspice -b` on ngspice/aborted_transient.sp, unchanged |
 | tables/sg13g2_inv_1.set | table model cut down to 2 × 3 × 3 points, four tables | `wavestrike characterise --sample`, trimmed to fewer rows, with the format 3 header lines (`format`, `metric`, `setting`) that the writer now gives |
 | tables/sg13g2_inv_1_generated.set | LET_TH and width tables of sg13g2_inv_1 A=0 only, every grid point holding one direct result at 0.925 V, 60 °C and 3.3 fF with LET_TH raised by 0.2% and the widths by 2% | one run of the generated-width playback's direct deck, its values written into the table format |
-| generated_playback.csv | twelve generated-width playback rows of two cells, all three kinds, one pair of equal marks and one disagreeing mark | written for the report tests |
+| generated_playback.csv | twelve generated-width playback rows of two cells, both kinds, one pair of equal marks and one disagreeing mark | written for the report tests |
