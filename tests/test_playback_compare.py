@@ -277,9 +277,9 @@ def test_netlist_without_the_cell_fails():
 
 
 def test_every_combination_of_the_netlist_inputs():
-    function = kit.CellFunction("sg13g2_mux2_1", ("S", "A1", "A0"), "X", "(!S&A0)|(S&A1)")
+    cell_pins = playback.CellPins("sg13g2_mux2_1", ("S", "A1", "A0"), "X")
     pins = playback.input_pins("sg13g2_mux2_1", playback.netlist_ports(NETLIST, "sg13g2_mux2_1"),
-                               function)
+                               cell_pins)
     assert pins == ["A0", "A1", "S"]
     vectors = playback.every_vector(pins)
     assert len(vectors) == 8
@@ -288,14 +288,18 @@ def test_every_combination_of_the_netlist_inputs():
     assert vectors[-1] == {"A0": 1, "A1": 1, "S": 1}
 
 
-@pytest.mark.parametrize("function, message", [
-    (kit.CellFunction("sg13g2_inv_1", ("A", "B"), "Y", "!(A&B)"), "differ from the Liberty inputs"),
-    (kit.CellFunction("sg13g2_inv_1", (), "Y", "0"), "differ from the Liberty inputs"),
-    (kit.CellFunction("sg13g2_inv_1", ("A",), "Z", "!A"), "output Z is not a port"),
+@pytest.mark.parametrize("cell_pins, message", [
+    (playback.CellPins("sg13g2_inv_1", ("A", "B"), "Y"), "differ from the Liberty inputs"),
+    (playback.CellPins("sg13g2_inv_1", (), "Y"), "differ from the Liberty inputs"),
+    (playback.CellPins("sg13g2_inv_1", ("A",), "Z"), "output Z is not a port"),
+    pytest.param(playback.CellPins("sg13g2_inv_1", ("Y",), "A"), "output", id="output-and-input-swapped",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: port names alone cannot tell "
+                                         "the output from an input, so a swap of the two agrees with "
+                                         "the netlist")),
 ])
-def test_netlist_and_liberty_pins_must_agree(function, message):
+def test_netlist_and_liberty_pins_must_agree(cell_pins, message):
     with pytest.raises(PlaybackError, match=message):
-        playback.input_pins("sg13g2_inv_1", playback.netlist_ports(NETLIST, "sg13g2_inv_1"), function)
+        playback.input_pins("sg13g2_inv_1", playback.netlist_ports(NETLIST, "sg13g2_inv_1"), cell_pins)
 
 
 def test_vector_without_a_table_is_kept_for_playback():

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from wavestrike import kit, playback_generated as generated, tables
-from wavestrike.playback import PlaybackError
+from wavestrike.playback import CellPins, PlaybackError
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 LIBRARY_FILE = CASES / "sg13g2_inv_1_generated.set"
@@ -267,9 +267,9 @@ def test_load_port_order_is_checked():
 
 
 def test_deck_keeps_no_placeholder():
-    function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
+    cell_pins = CellPins("sg13g2_inv_1", ("A",), "Y")
     corner = dict(CORNER, header=Path("corner.sp"), netlist=Path("cells.sp"))
-    text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 1}, 2, 4,
+    text = generated.render("sg13g2_inv_1", cell_pins, ["Y", "A", "VDD", "VSS"], {"A": 1}, 2, 4,
                             corner, NU, 70.0)
     assert "{{" not in text
     assert "xdut y pin_a vdd 0 sg13g2_inv_1 m=2" in text
@@ -388,8 +388,8 @@ def corner_folder(tmp_path):
 
 def run_inverter(environment, nu, let):
     corner = generated.corner_from_environment(environment)
-    function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
-    text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
+    cell_pins = CellPins("sg13g2_inv_1", ("A",), "Y")
+    text = generated.render("sg13g2_inv_1", cell_pins, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
                             corner, nu, let)
     return generated.run_direct(corner["folder"] / DECK, text, DECK, nu)
 
@@ -451,7 +451,7 @@ def test_no_set_skips_the_nu_points(corner_folder, monkeypatch):
 
 def test_header_is_included_as_signoff_wrote_it():
     corner = dict(CORNER, header=Path("build/signoff/centre/header.spice"), netlist=Path("cells.sp"))
-    text = generated.render("sg13g2_inv_1", kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A"),
+    text = generated.render("sg13g2_inv_1", CellPins("sg13g2_inv_1", ("A",), "Y"),
                             ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1, corner, NU, 70.0)
     assert ".include build/signoff/centre/header.spice\n" in text
 

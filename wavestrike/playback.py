@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, tables
@@ -36,6 +37,8 @@ ERROR_SHARE = 0.02
 ERROR_FLOOR_FC = 0.1
 TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_qcrit.sp"
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+LIBERTY_TOKEN = re.compile(r'/\*[\s\S]*?(?:\*/|$)|"(?:[^"\\]|\\[\s\S])*"|[{}();:,]|\\\r?\n'
+                           r'|[^\s{}();:,"\\]+|\S')
 
 
 class PlaybackError(RuntimeError):
@@ -74,6 +77,186 @@ def corner_from_environment(environment):
 
 
 # ---------------------------------------------------------------------------
+# Liberty pins
+# ---------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class CellPins:
+    cell: str
+    inputs: tuple
+    output: str
+
+
+@dataclass
+class LibertyGroup:
+    kind: str
+    names: list
+    line: int
+    attributes: list
+    groups: list
+
+
+def liberty_tokens(text, source):
+    """(token, line) pairs of a Liberty text, comments and line continuations left out."""
+    tokens = []
+    line = 1
+    last = 0
+    for match in LIBERTY_TOKEN.finditer(text):
+        line += text.count("\n", last, match.start())
+        last = match.start()
+        token = match.group(0)
+        if token.startswith("/*"):
+            if len(token) < 4 or not token.endswith("*/"):
+                raise PlaybackError("%s line %d: comment is never closed" % (source, line))
+            continue
+        if token in ("\\\n", "\\\r\n"):
+            continue
+        if token in ('"', "\\"):
+            raise PlaybackError("%s line %d: stray %s" % (source, line, token))
+        tokens.append((token, line))
+    return tokens
+
+
+def _unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def _is_value(token):
+    return token not in ("{", "}", "(", ")", ";", ":", ",")
+
+
+def _liberty_group(tokens, index, kind, names, line, source):
+    """The group whose body starts at tokens[index], and the index past its closing brace."""
+    group = LibertyGroup(kind, names, line, [], [])
+    while True:
+        if index >= len(tokens):
+            raise PlaybackError("%s ends inside %s (%s), opened on line %d"
+                                % (source, kind, ", ".join(names), line))
+        word, where = tokens[index]
+        if word == "}":
+            return group, index + 1
+        following = [token for token, _ in tokens[index + 1:index + 4]] + [None] * 3
+        if not _is_value(word) or word.startswith('"'):
+            raise PlaybackError("%s line %d: %r where a name should stand" % (source, where, word))
+
+        # simple attribute
+        if following[0] == ":":
+            if following[1] is None or not _is_value(following[1]) or following[2] != ";":
+                raise PlaybackError("%s line %d: attribute %s is not NAME : VALUE ;"
+                                    % (source, where, word))
+            group.attributes.append((word, _unquote(following[1]), where))
+            index += 4
+            continue
+
+        if following[0] != "(":
+            raise PlaybackError("%s line %d: %s is followed by %r, not by ':' or '('"
+                                % (source, where, word, following[0]))
+
+        # arguments of a group or complex attribute
+        arguments = []
+        index += 2
+        while index < len(tokens) and tokens[index][0] != ")":
+            if arguments:
+                if tokens[index][0] != ",":
+                    raise PlaybackError("%s line %d: garbled arguments of %s" % (source, where, word))
+                index += 1
+            if index >= len(tokens) or not _is_value(tokens[index][0]):
+                raise PlaybackError("%s line %d: garbled arguments of %s" % (source, where, word))
+            arguments.append(_unquote(tokens[index][0]))
+            index += 1
+        if index + 1 >= len(tokens):
+            raise PlaybackError("%s ends inside the arguments of %s on line %d" % (source, word, where))
+        if tokens[index + 1][0] == "{":
+            child, index = _liberty_group(tokens, index + 2, word, arguments, where, source)
+            group.groups.append(child)
+        elif tokens[index + 1][0] == ";":
+            index += 2
+        else:
+            raise PlaybackError("%s line %d: %s (...) is followed by %r, not by '{' or ';'"
+                                % (source, where, word, tokens[index + 1][0]))
+
+
+def read_liberty(text, source="Liberty"):
+    """The library group of a Liberty text; anything that does not parse is refused."""
+    tokens = liberty_tokens(text, source)
+    opening = [token for token, _ in tokens[:5]]
+    if (len(opening) < 5 or opening[:2] != ["library", "("] or not _is_value(opening[2])
+            or opening[3:] != [")", "{"]):
+        raise PlaybackError("%s does not begin with library (NAME) {" % source)
+    library, index = _liberty_group(tokens, 5, "library", [_unquote(opening[2])], tokens[0][1], source)
+    if index != len(tokens):
+        raise PlaybackError("%s line %d: %r after the library group" % (source, tokens[index][1],
+                                                                        tokens[index][0]))
+    return library
+
+
+def liberty_pins(text, cells, source="Liberty"):
+    """Input and output pins of each cell, by the direction attributes of its pin groups."""
+    library = read_liberty(text, source)
+    groups = {}
+    for group in library.groups:
+        if group.kind == "cell":
+            if len(group.names) != 1:
+                raise PlaybackError("%s line %d: cell group with %d names"
+                                    % (source, group.line, len(group.names)))
+            groups.setdefault(group.names[0], []).append(group)
+
+    pins = {}
+    for cell in cells:
+        found = groups.get(cell, [])
+        if not found:
+            raise PlaybackError("%s holds no cell %s" % (source, cell))
+        if len(found) > 1:
+            raise PlaybackError("%s holds cell %s twice, on lines %s"
+                                % (source, cell, " and ".join(str(group.line) for group in found)))
+        pins[cell] = _cell_pins(found[0], source)
+    return pins
+
+
+def _cell_pins(group, source):
+    cell = group.names[0]
+    directions = {}
+    for pin in group.groups:
+        if pin.kind in ("bus", "bundle"):
+            raise PlaybackError("%s: cell %s has a %s group, which the playback cannot drive"
+                                % (source, cell, pin.kind))
+        if pin.kind != "pin":
+            continue
+        if len(pin.names) != 1:
+            raise PlaybackError("%s line %d: pin group of %s with %d names"
+                                % (source, pin.line, cell, len(pin.names)))
+        name = pin.names[0]
+        if name in directions:
+            raise PlaybackError("%s: cell %s has pin %s twice" % (source, cell, name))
+        stated = [value for key, value, _ in pin.attributes if key == "direction"]
+        if len(stated) != 1:
+            raise PlaybackError("%s line %d: pin %s of %s states %d directions"
+                                % (source, pin.line, name, cell, len(stated)))
+        if stated[0] not in ("input", "output"):
+            raise PlaybackError("%s line %d: pin %s of %s is %s, the playback drives only input and "
+                                "output pins" % (source, pin.line, name, cell, stated[0]))
+        directions[name] = stated[0]
+
+    outputs = [name for name, direction in directions.items() if direction == "output"]
+    if len(outputs) != 1:
+        raise PlaybackError("%s: cell %s has %d output pins%s, the playback needs exactly one"
+                            % (source, cell, len(outputs),
+                               " (%s)" % ", ".join(outputs) if outputs else ""))
+    inputs = tuple(name for name, direction in directions.items() if direction == "input")
+    return CellPins(cell, inputs, outputs[0])
+
+
+def typical_pins(cells):
+    """Pins of each cell in the kit's typical Liberty, read without the characterisation's reader."""
+    try:
+        path = kit.typical_liberty()
+    except kit.KitError as error:
+        raise PlaybackError(str(error)) from None
+    return liberty_pins(path.read_text(), cells, path.name)
+
+
+# ---------------------------------------------------------------------------
 # Pins, vectors and settings
 # ---------------------------------------------------------------------------
 
@@ -88,15 +271,15 @@ def netlist_ports(text, cell):
     raise PlaybackError("signoff's netlist holds no subcircuit %s" % cell)
 
 
-def input_pins(cell, ports, function):
+def input_pins(cell, ports, cell_pins):
     """The netlist's input pins in port order; they must be the ones Liberty names."""
-    if function.output not in ports:
+    if cell_pins.output not in ports:
         raise PlaybackError("%s: output %s is not a port of the netlist (%s)"
-                            % (cell, function.output, " ".join(ports)))
-    pins = [port for port in ports if port.upper() not in SUPPLIES and port != function.output]
-    if sorted(pins) != sorted(function.inputs):
+                            % (cell, cell_pins.output, " ".join(ports)))
+    pins = [port for port in ports if port.upper() not in SUPPLIES and port != cell_pins.output]
+    if sorted(pins) != sorted(cell_pins.inputs):
         raise PlaybackError("%s: netlist inputs %s differ from the Liberty inputs %s"
-                            % (cell, " ".join(pins), " ".join(function.inputs)))
+                            % (cell, " ".join(pins), " ".join(cell_pins.inputs)))
     return pins
 
 
@@ -216,11 +399,11 @@ def fixture(cell, inputs, output, ports, vector):
     return "\n".join(sources), " ".join(nodes)
 
 
-def render(cell, function, ports, vector, s_t, s_l, corner):
-    if sorted(vector) != sorted(function.inputs):
+def render(cell, cell_pins, ports, vector, s_t, s_l, corner):
+    if sorted(vector) != sorted(cell_pins.inputs):
         raise PlaybackError("%s: vector %s does not set the pins %s"
-                            % (cell, name_vector(vector), ", ".join(function.inputs)))
-    sources, nodes = fixture(cell, function.inputs, function.output, ports, vector)
+                            % (cell, name_vector(vector), ", ".join(cell_pins.inputs)))
+    sources, nodes = fixture(cell, cell_pins.inputs, cell_pins.output, ports, vector)
     values = {
         "cell": cell, "vector": name_vector(vector), "s_t": s_t, "s_l": s_l,
         "header": corner["header"], "netlist": corner["netlist"],
@@ -354,7 +537,7 @@ def compare(library, vector, strike, s_t, s_l, corner, direct):
 def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(os.environ if environment is None else environment)
     sizes = parse_sizes(arguments.sizes, arguments.cells)
-    functions = kit.cell_functions(arguments.cells)
+    pins = typical_pins(arguments.cells)
     if not corner["netlist"].is_file():
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
     netlist = corner["netlist"].read_text()
@@ -371,7 +554,7 @@ def main(arguments, environment=None, stream=sys.stdout):
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, ports, functions[cell]))
+        vectors = every_vector(input_pins(cell, ports, pins[cell]))
         names = library_vectors(library, vectors)
         for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)
@@ -379,7 +562,7 @@ def main(arguments, environment=None, stream=sys.stdout):
             for s_t, s_l in sizes[cell]:
                 own_name = name_vector(vector)
                 name = "%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""), s_t, s_l)
-                text = render(cell, functions[cell], ports, vector, s_t, s_l, corner)
+                text = render(cell, pins[cell], ports, vector, s_t, s_l, corner)
                 jobs.append((library, library_name or own_name, s_t, s_l, name, text))
 
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from . import kit, playback, tables
 from .playback import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
-                       library_vectors, name_vector, netlist_ports, parse_sizes, spice_number)
+                       library_vectors, name_vector, netlist_ports, parse_sizes, spice_number,
+                       typical_pins)
 
 # Study settings of the direct runs, held apart from characterisation; a
 # library made with other settings is refused.
@@ -161,11 +162,11 @@ def missing_tables(library, vectors, names, sizes):
 # ---------------------------------------------------------------------------
 
 
-def render(cell, function, ports, vector, s_t, s_l, corner, nu, let):
-    if sorted(vector) != sorted(function.inputs):
+def render(cell, cell_pins, ports, vector, s_t, s_l, corner, nu, let):
+    if sorted(vector) != sorted(cell_pins.inputs):
         raise PlaybackError("%s: vector %s does not set the pins %s"
-                            % (cell, name_vector(vector), ", ".join(function.inputs)))
-    sources, nodes = fixture(cell, function.inputs, function.output, ports, vector)
+                            % (cell, name_vector(vector), ", ".join(cell_pins.inputs)))
+    sources, nodes = fixture(cell, cell_pins.inputs, cell_pins.output, ports, vector)
     values = {
         "cell": cell, "vector": name_vector(vector), "s_t": s_t, "s_l": s_l,
         "header": corner["header"], "netlist": corner["netlist"],
@@ -449,10 +450,7 @@ def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(environment)
     nu, let = study_from_environment(environment)
     sizes = parse_sizes(arguments.sizes, arguments.cells)
-    try:
-        functions = kit.cell_functions(arguments.cells)
-    except kit.KitError as error:
-        raise PlaybackError(str(error)) from None
+    pins = typical_pins(arguments.cells)
     if not corner["netlist"].is_file():
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
     netlist = corner["netlist"].read_text()
@@ -469,7 +467,7 @@ def main(arguments, environment=None, stream=sys.stdout):
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, ports, functions[cell]))
+        vectors = every_vector(input_pins(cell, ports, pins[cell]))
         names = generated_vectors(library, vectors)
         for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)
@@ -478,7 +476,7 @@ def main(arguments, environment=None, stream=sys.stdout):
                 own_name = name_vector(vector)
                 name = "generated-%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""),
                                                       s_t, s_l)
-                text = render(cell, functions[cell], ports, vector, s_t, s_l, corner, nu, let)
+                text = render(cell, pins[cell], ports, vector, s_t, s_l, corner, nu, let)
                 jobs.append((library, library_name or own_name, s_t, s_l, name, text))
 
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
