@@ -564,12 +564,20 @@ own operating point, states the charge in coulombs, and finds Q_CRIT again by
 a 20-step bisection with every transient run to 1 ns, so it takes none of the
 levers of section 10. It shares no code with characterisation other than the
 library reader. It takes the input pins from the ports of signoff's netlist,
-checks them against the inputs of the Liberty function, and plays back every
-combination of them at every size pair given on its command line (``1x1``
+checks them and the output against the pin directions of the kit's typical
+Liberty, and plays back every combination of them at every size pair given
+on its command line (``1x1``
 for every cell, ``sg13g2_inv_1:2x4`` for one). A vector or size pair for
 which the library holds no table is named on the bench's error output and
 scores 10, and a library made with other study settings, a garbled
 ``CELL.set`` or a size pair that the command line does not give is refused.
+The pin directions are read by a small Liberty reader of the playback's
+own, not through the OpenSTA script of characterisation, so that an output
+swapped with an input there cannot reach both. It refuses a cell that it
+cannot find, a cell without exactly one output pin, a pin that is neither
+input nor output, and any text that does not parse. Note that the check
+against the netlist cannot catch such a swap by itself, because port names
+do not tell an output from an input.
 Each point is judged by::
 
    qcrit_error_ratio = |Q_lib - Q_direct| / max(0.02 · Q_direct, 0.1 fC)
@@ -1201,26 +1209,26 @@ library reader. It holds its own copy of the model and its settings, and
 refuses a library made with other settings or holding no generated tables.
 At each corner it finds LET_TH directly by a 20-step bisection over 0.1 to
 80, and measures widths with 1 ps trapezoidal steps at the normalised LETs
-of the locked limits (1.02, 1.05, 1.15, 1.35 and 3 times its own LET_TH)
-and at LET 70, at C_L = 3.3 fF. The points are placed in ν, not in LET,
-because just above threshold the width grows as sqrt(ν - 1), so an absolute
-LET that lands a fraction of a percent above some row's LET_TH would fail by
-construction. Each point prints one of three figures::
+of the locked limits (1.02, 1.05, 1.15, 1.35, 1.55, 2.4 and 3 times its own
+LET_TH) and at LET 70, at C_L = 3.3 fF. The points are placed in ν, not in
+LET, because just above threshold the width grows as sqrt(ν - 1), so an
+absolute LET that lands a fraction of a percent above some row's LET_TH
+would fail by construction. Each point prints one of two figures::
 
-   width_error_ratio           = |W_lib - W_direct| / max(0.05 · W_direct, 2 ps)     ν ≥ 1.1
-   threshold_width_error_ratio = |W_lib - W_direct| / max(0.10 · W_direct, 4 ps)     ν < 1.1
-   let_th_error_ratio          = |LET_TH_lib - LET_TH_direct| / max(0.02 · LET_TH_direct, 0.00965)
+   width_error_ratio  = |W_lib - W_direct| / max(0.05 · W_direct, 2 ps)
+   let_th_error_ratio = |LET_TH_lib - LET_TH_direct| / max(0.02 · LET_TH_direct, 0.00965)
 
 The floor of the last is the LET that deposits 0.1 fC. A mark that disagrees,
 a missing table and a query that the library cannot answer score 10. Every
 point goes into ``generated_playback.csv`` in the bench's folder.
 
-signoff writes the list of normalised LETs into its header as
-``.param nu=1.02 1.05 1.15 1.35 3``, a line that ngspice refuses with a fatal
-error. The bench therefore includes a copy of the header without that one
-line and takes the list from ``SIGNOFF_NU``. It fails when the line does not
-match that list. The defect stands on ``signoff/pending`` as
-``tool:signoff_header_list``.
+Every width point, at every ν and at LET 70, is held to the same bound. The
+locked limits give each normalised LET a key of its own (``nu1`` to
+``nu7``), so signoff's header holds one ``.param`` line for each, which
+ngspice reads, and the bench includes the header unchanged. It takes the
+seven values from ``SIGNOFF_NU1`` to ``SIGNOFF_NU7`` and refuses a run in
+which one is missing, is not a number above 1 or repeats another, or in
+which a further key such as ``SIGNOFF_NU8`` or a bare ``SIGNOFF_NU`` is set.
 
 The results of ``signoff run signoff/sample.toml`` in the two-core CI run
 of section 11, at commit 048b132 on 2026-12-20, are listed in the following
@@ -1397,20 +1405,56 @@ and temperature.
      - 0.348
      - 0.465
 
-The threshold class has twice the bound of the others for a measured
-reason. Below ν = 1.1 the width grows as sqrt(ν - 1), so a relative error δ
-of the interpolated LET_TH moves the width at ν = 1.02 by about δ / (2 · 0.02),
-or 25 times δ. In the run above LET_TH was interpolated to within 0.62% of
-the direct bisection (the worst let_th_error_ratio, 0.309 of 2%), which moves
-a width at ν = 1.02 by up to 15% and at 1.05 by up to 6%. The worst
-threshold point shows it: sg13g2_inv_1, A=0, S_T = 2, S_L = 4 at 0.825 V and
-75 °C has LET_TH 1.8146 in the library against 1.8044 direct (+0.56%), so
-the library is asked for ν = 1.0143 instead of 1.02, and gives 20.14 ps
-against 23.74 ps (-15%, a ratio of 0.90 against 4 ps). A width error of up to
-15% near threshold is the LET_TH error of the model and not a width error.
-The class bound of 10% or 4 ps holds it in this run, through its 4 ps floor,
-because the direct widths at ν = 1.02 lie between 13.4 and 35.8 ps. From ν = 1.1 on
-the same LET_TH error moves a width by about 3% or less.
+The run above held widths below ν = 1.1 to a class bound of 10% or 4 ps
+(threshold_width_error_ratio). That class is withdrawn, and every width point
+is now held to 5% or 2 ps. Below ν = 1.1 the width grows as sqrt(ν - 1), so a
+relative error δ of the interpolated LET_TH moves the width at ν = 1.02 by
+about δ / (2 · 0.02), or 25 times δ. In the run above LET_TH was interpolated
+to within 0.62% of the direct bisection (the worst let_th_error_ratio, 0.309
+of 2%), which moves a width at ν = 1.02 by up to 15% and at 1.05 by up to 6%.
+The worst threshold point shows it: sg13g2_inv_1, A=0, S_T = 2, S_L = 4 at
+0.825 V and 75 °C has LET_TH 1.8146 in the library against 1.8044 direct
+(+0.56%), so the library is asked for ν = 1.0143 instead of 1.02, and gives
+20.14 ps against 23.74 ps (-15%). Against 2 ps this is a ratio of 1.80.
+
+``signoff run signoff/sample.toml --only spec`` with the bench of commit
+fb5307d, on the same CI sample, gave the same values at that point. Its
+verdict was SIGNOFF FAIL. generated_width_error reached 1.80, and 60 of its
+1,024 points lay past the bound, all at ν = 1.02 and 1.05. The worst point
+of each cell and ν is listed in the following table. Every other ν stayed at 0.50 or
+below, LET 70 at 0.30, let_threshold_error at 0.309 and qcrit_error at 0.335.
+The width bound near threshold is therefore missed until LET_TH is
+interpolated to within about 0.2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 12 14 48
+
+   * - Cell
+     - ν
+     - Worst ratio
+     - Points past 1
+     - Worst at
+   * - sg13g2_inv_1
+     - 1.02
+     - 1.801
+     - 27 of 64
+     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4 (20.14 ps against 23.74 ps)
+   * - sg13g2_inv_1
+     - 1.05
+     - 1.092
+     - 3 of 64
+     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4 (35.12 ps against 37.30 ps)
+   * - sg13g2_nand2_1
+     - 1.02
+     - 1.693
+     - 30 of 64
+     - 0.875 V 75 °C, A=1 B=1 (33.84 ps against 30.45 ps)
+   * - sg13g2_nand2_1
+     - 1.05
+     - 0.997
+     - 0 of 64
+     - 0.925 V 75 °C, A=1 B=1 (46.65 ps against 44.43 ps)
 
 13.3 Polarity fault
 -------------------
@@ -1582,4 +1626,4 @@ library, the grid proof of LET_TH and width, propagated pulse width, the
 additive models and their LUT files, the regressors and the path study are
 not built yet. Each stands as a row of ``signoff/pending`` with its reason,
 and CI prints that list, as does the one-hour goal of the critical-charge
-library and the defect of signoff's header (section 13.2).
+library.

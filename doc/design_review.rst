@@ -228,9 +228,9 @@ following table.
        LET / LET_TH, interpolated in sqrt(ν - 1) up to 1.5 with zero width at
        1, on nodes from 1.02. ``tests/test_generated_tables.py`` checks both
        pieces off the grid in every axis and in the last interval, and a
-       query just below and just above LET_TH. The CI rows
-       threshold_width_error (ν 1.02 and 1.05) and generated_width_error
-       (1.15, 1.35, 3 and LET 70) play it back (datasheet, section 13.2).
+       query just below and just above LET_TH. The CI row
+       generated_width_error plays it back at ν 1.02, 1.05, 1.15, 1.35,
+       1.55, 2.4 and 3 and at LET 70 (datasheet, section 13.2).
    * - 15
      - The grid proof checks one axis at a time at half the bound, so errors
        of 0.9% in VDD, TEMP and C_L of the same sign add to about 2.7%
@@ -360,11 +360,11 @@ the following table.
        or turns it into "no SET".
      - serious
      - Playback points are placed in LET / LET_TH relative to the bench's
-       own direct LET_TH (1.02, 1.05, 1.15, 1.35 and 3) plus LET 70. Widths
-       below 1.1 form a class with twice the bound, and LET_TH is played back
-       as a figure of its own. The three rows are in the locked limits of
-       generated width.
-     - The three spec rows in CI (datasheet, section 13.2).
+       own direct LET_TH (1.02, 1.05, 1.15, 1.35, 1.55, 2.4 and 3) plus
+       LET 70, and LET_TH is played back as a figure of its own. Both rows
+       are in the locked limits of generated width, which hold every width
+       to 5% or 2 ps.
+     - The two spec rows in CI (datasheet, section 13.2).
 
 
 5 First review of critical charge
@@ -632,11 +632,11 @@ table.
        deck of the generated-width bench died on the include and all three
        rows gave no value.
      - serious
-     - The bench includes a copy of the header without that one line, and
-       fails when the line differs from ``SIGNOFF_NU``. The defect of the
-       tool stands on ``signoff/pending`` as ``tool:signoff_header_list``.
-     - ``tests/test_playback_generated.py`` (the header copy, and the end-to-
-       end runs with the listed line in their header).
+     - The locked limits give each normalised LET a key of its own (``nu1``
+       to ``nu7``), whose header lines ngspice reads, and the bench includes
+       the header unchanged.
+     - ``tests/test_playback_generated.py`` (the end-to-end runs with one
+       ``.param`` line a key in their header).
    * - 44
      - A width run that was not back after its rerun still measured the
        crossings of a destroyed plot, so the deck failed on a "measure
@@ -651,7 +651,7 @@ table.
        played back tests ν between 1.4 and 2.6. With the nodes 1.6 to 1.9 removed the sample still
        stayed at 0.73 or below, so no failing case was found.
      - minor
-     - The locked points are kept, because they are the specification's.
-       Widths between nodes are checked by ``bench/nu_midpoints.py``, and
+     - The locked limits add ν = 1.55 and 2.4, both between nodes. Other
+       widths between nodes are checked by ``bench/nu_midpoints.py``, and
        are to be checked by the grid proof of generated width.
      - ``scope:generated_width_grid_proof`` on ``signoff/pending``.
