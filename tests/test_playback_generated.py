@@ -11,12 +11,13 @@ from pathlib import Path
 import pytest
 
 from wavestrike import kit, playback_generated as generated, tables
-from wavestrike.playback import PlaybackError
+from wavestrike.playback import CellPins, PlaybackError
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 LIBRARY_FILE = CASES / "sg13g2_inv_1_generated.set"
 QCRIT_FILE = CASES / "sg13g2_inv_1.set"
 NU = (1.02, 1.05, 1.15, 1.35, 3.0)
+LOCKED_NU = (1.02, 1.05, 1.15, 1.35, 1.55, 2.4, 3.0)
 CORNER = {"name": "centre", "cl_ff": 3.3, "vdd": 0.925, "temp": 60.0}
 DECK = "generated-sg13g2_inv_1-A0-st1-sl1"
 
@@ -27,7 +28,13 @@ ENVIRONMENT = {
     "SIGNOFF_VDD":     "0.925",
     "SIGNOFF_TEMP":    "60",
     "SIGNOFF_CL":      "3.3f",
-    "SIGNOFF_NU":      "1.02 1.05 1.15 1.35 3",
+    "SIGNOFF_NU1":     "1.02",
+    "SIGNOFF_NU2":     "1.05",
+    "SIGNOFF_NU3":     "1.15",
+    "SIGNOFF_NU4":     "1.35",
+    "SIGNOFF_NU5":     "1.55",
+    "SIGNOFF_NU6":     "2.4",
+    "SIGNOFF_NU7":     "3",
     "SIGNOFF_LET":     "70",
     "SIGNOFF_CORNER":  "centre",
 }
@@ -47,22 +54,8 @@ ENVIRONMENT = {
     (22.1,  20.0,  True),
 ])
 def test_width_ratio_at_its_bound(library, direct, past):
-    ratio = generated.width_ratio("width", library, direct)
+    ratio = generated.width_ratio(library, direct)
     assert ratio == pytest.approx(1.0, abs=0.06)
-    assert (ratio > 1.0) is past
-
-
-@pytest.mark.parametrize("library, direct, past", [
-    (43.9,  40.0,  False),
-    (44.1,  40.0,  True),
-    (23.9,  20.0,  False),
-    (24.1,  20.0,  True),
-    (109.9, 100.0, False),
-    (110.1, 100.0, True),
-])
-def test_threshold_width_ratio_at_its_bound(library, direct, past):
-    ratio = generated.width_ratio("threshold_width", library, direct)
-    assert ratio == pytest.approx(1.0, abs=0.03)
     assert (ratio > 1.0) is past
 
 
@@ -77,20 +70,8 @@ def test_let_th_ratio_at_two_percent(library, past):
     assert (generated.let_th_ratio(library, 10.0) > 1.0) is past
 
 
-@pytest.mark.parametrize("nu, kind", [
-    (1.1,     "width"),
-    (1.15,    "width"),
-    (1.0999,  "threshold_width"),
-    (1.02,    "threshold_width"),
-])
-def test_width_class_splits_at_one_point_one(nu, kind):
-    assert generated.width_kind(nu) == kind
-
-
-@pytest.mark.parametrize("score", [generated.let_th_ratio,
-                                   lambda a, b: generated.width_ratio("width", a, b),
-                                   lambda a, b: generated.width_ratio("threshold_width", a, b)],
-                         ids=["let_th", "width", "threshold_width"])
+@pytest.mark.parametrize("score", [generated.let_th_ratio, generated.width_ratio],
+                         ids=["let_th", "width"])
 @pytest.mark.parametrize("library, direct, ratio", [
     ("no_set",        "no_set",      0.0),
     ("below_range",   "below_range", 0.0),
@@ -123,7 +104,7 @@ def rows_by_nu(rows):
 def test_rows_of_a_deck_by_hand():
     library = tables.read_library(LIBRARY_FILE)
     rows = generated.compare(library, "A=0", 1, 1, CORNER, direct_values(), NU)
-    assert [row["kind"] for row in rows] == ["let_th", "threshold_width", "width", "width"]
+    assert [row["kind"] for row in rows] == ["let_th", "width", "width", "width"]
     assert float(rows[0]["ratio"]) == pytest.approx(abs(1.12576 - 1.12351) / (0.02 * 1.12351), abs=1e-4)
     absolute = rows[-1]
     assert absolute["let"] == "70"
@@ -132,20 +113,25 @@ def test_rows_of_a_deck_by_hand():
     assert float(absolute["ratio"]) == pytest.approx(abs(library_ps - 6843.61) / (0.05 * 6843.61), abs=1e-4)
 
 
-def test_absolute_let_at_exactly_one_point_one_is_a_width():
+def test_width_next_to_threshold_has_the_one_bound(monkeypatch):
     library = tables.read_library(LIBRARY_FILE)
-    direct = direct_values(threshold=50.0, points={None: (55.0, 300.0)})
-    rows = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)
-    assert rows[-1]["kind"] == "width"
+    monkeypatch.setattr(library, "lookup_width", lambda *arguments: 22.6)
+
+    # 13 % at 20 ps lay inside the withdrawn 10 % or 4 ps of nu below 1.1
+    for key in (1.02, None):
+        direct = direct_values(threshold=1.12351, points={key: (1.02 * 1.12351, 20.0)})
+        row = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)[-1]
+        assert (row["kind"], row["nu"]) == ("width", "1.02")
+        assert float(row["ratio"]) == pytest.approx(2.6 / 2.0)
 
 
-@pytest.mark.parametrize("threshold, kind", [("no_set", "threshold_width"), ("below_range", "width")])
-def test_absolute_let_beside_a_direct_mark(threshold, kind):
+@pytest.mark.parametrize("threshold", ["no_set", "below_range"])
+def test_absolute_let_beside_a_direct_mark(threshold):
     library = tables.read_library(LIBRARY_FILE)
     direct = direct_values(threshold=threshold, points={None: (70.0, "no_set")})
     rows = generated.compare(library, "A=0", 1, 1, CORNER, direct, NU)
     assert rows[0]["ratio"] == "10.0000"
-    assert rows[-1]["kind"] == kind
+    assert rows[-1]["kind"] == "width"
     assert rows[-1]["nu"] == ""
 
 
@@ -193,7 +179,7 @@ def test_corner_off_the_grid_is_a_set_up_fault():
 
 
 def test_a_figure_without_points_fails():
-    rows = [{"kind": "let_th"}, {"kind": "threshold_width"}]
+    rows = [{"kind": "let_th"}]
     with pytest.raises(PlaybackError, match="no point of the figures width_error_ratio"):
         generated.check_figures(rows, NU, 70.0)
     generated.check_figures(rows + [{"kind": "width"}], NU, 70.0)
@@ -230,16 +216,24 @@ def test_library_with_other_settings_is_refused(name, value):
 
 
 def test_study_from_environment():
-    assert generated.study_from_environment(ENVIRONMENT) == (NU, 70.0)
+    assert generated.study_from_environment(ENVIRONMENT) == (LOCKED_NU, 70.0)
 
 
 @pytest.mark.parametrize("name, text, message", [
-    ("SIGNOFF_NU",  None,           "did not set SIGNOFF_NU"),
-    ("SIGNOFF_NU",  " ",            "did not set SIGNOFF_NU"),
-    ("SIGNOFF_NU",  "1.02 abc",     "cannot read 'abc'"),
-    ("SIGNOFF_NU",  "1.02,1.05",    "cannot read"),
-    ("SIGNOFF_NU",  "0.9 1.05",     "above 1"),
-    ("SIGNOFF_NU",  "1.05 1.05",    "distinct"),
+    ("SIGNOFF_NU3", None,           "did not set SIGNOFF_NU3$"),
+    ("SIGNOFF_NU7", None,           "did not set SIGNOFF_NU7$"),
+    ("SIGNOFF_NU1", " ",            "did not set SIGNOFF_NU1$"),
+    ("SIGNOFF_NU2", "abc",          "SIGNOFF_NU2 'abc': cannot read"),
+    ("SIGNOFF_NU2", "1.05 1.15",    "cannot read"),
+    ("SIGNOFF_NU2", "1.05,",        "cannot read"),
+    ("SIGNOFF_NU1", "0.9",          "SIGNOFF_NU1 '0.9' must be a LET/LET_TH above 1"),
+    ("SIGNOFF_NU1", "1",            "above 1"),
+    ("SIGNOFF_NU1", "1.02f",        "above 1"),
+    ("SIGNOFF_NU3", "1.050",        "SIGNOFF_NU3 '1.050' repeats SIGNOFF_NU2"),
+    ("SIGNOFF_NU7", "1.02",         "SIGNOFF_NU7 '1.02' repeats SIGNOFF_NU1"),
+    ("SIGNOFF_NU8", "3.5",          "signoff set SIGNOFF_NU8 beside"),
+    ("SIGNOFF_NU",  "1.02 1.05",    "signoff set SIGNOFF_NU beside"),
+    ("SIGNOFF_NU0", "1.01",         "signoff set SIGNOFF_NU0 beside"),
     ("SIGNOFF_LET", None,           "did not set SIGNOFF_LET"),
     ("SIGNOFF_LET", "seventy",      "cannot read"),
     ("SIGNOFF_LET", "70 60",        "one LET"),
@@ -273,9 +267,9 @@ def test_load_port_order_is_checked():
 
 
 def test_deck_keeps_no_placeholder():
-    function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
+    cell_pins = CellPins("sg13g2_inv_1", ("A",), "Y")
     corner = dict(CORNER, header=Path("corner.sp"), netlist=Path("cells.sp"))
-    text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 1}, 2, 4,
+    text = generated.render("sg13g2_inv_1", cell_pins, ["Y", "A", "VDD", "VSS"], {"A": 1}, 2, 4,
                             corner, NU, 70.0)
     assert "{{" not in text
     assert "xdut y pin_a vdd 0 sg13g2_inv_1 m=2" in text
@@ -381,8 +375,9 @@ def test_bad_log_fails(log, message):
 @pytest.fixture
 def corner_folder(tmp_path):
     header = tmp_path / "corner.sp"
+    keys = "".join(".param nu%d=%g\n" % (index + 1, nu) for index, nu in enumerate(LOCKED_NU))
     header.write_text(".lib cornerMOSlv.lib mos_tt\n.param vdd=0.925 cl=3.3f\n.temp 60\n.param let=70\n"
-                      ".param nu=1.02 1.05 1.15 1.35 3\n")
+                      + keys)
     netlist = tmp_path / "cells.sp"
     netlist.write_text(kit.subcircuit("sg13g2_inv_1"))
     work = tmp_path / "work"
@@ -393,9 +388,8 @@ def corner_folder(tmp_path):
 
 def run_inverter(environment, nu, let):
     corner = generated.corner_from_environment(environment)
-    corner = dict(corner, header=generated.readable_header(corner, (1.02, 1.05, 1.15, 1.35, 3.0)))
-    function = kit.CellFunction("sg13g2_inv_1", ("A",), "Y", "!A")
-    text = generated.render("sg13g2_inv_1", function, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
+    cell_pins = CellPins("sg13g2_inv_1", ("A",), "Y")
+    text = generated.render("sg13g2_inv_1", cell_pins, ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1,
                             corner, nu, let)
     return generated.run_direct(corner["folder"] / DECK, text, DECK, nu)
 
@@ -411,14 +405,15 @@ def test_bench_on_the_inverter(corner_folder, tmp_path, capsys):
 
     printed = stream.getvalue().splitlines()
     figures = [line.split(" = ")[0] for line in printed if not line.startswith("#")]
-    assert set(figures) == {"let_th_error_ratio", "width_error_ratio", "threshold_width_error_ratio"}
+    assert set(figures) == {"let_th_error_ratio", "width_error_ratio"}
     assert "A=1, size pair 1x1" in capsys.readouterr().err
 
     with open(Path(corner_folder["SIGNOFF_DIR"]) / "generated_playback.csv") as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 14 == len(figures)
+    assert len(rows) == 18 == len(figures)
     held = [row for row in rows if row["vector"] == "A=0"]
-    assert [row["kind"] for row in held] == ["let_th"] + ["threshold_width"] * 2 + ["width"] * 4
+    assert [row["kind"] for row in held] == ["let_th"] + ["width"] * 8
+    assert [row["nu"] for row in held[1:-1]] == ["1.02", "1.05", "1.15", "1.35", "1.55", "2.4", "3"]
     assert float(held[0]["ratio"]) == pytest.approx(0.1, abs=0.01)
     assert all(0 < float(row["ratio"]) < 1 for row in held)
     assert all(row["ratio"] == "10.0000" for row in rows if row["vector"] == "A=1")
@@ -453,35 +448,16 @@ def test_no_set_skips_the_nu_points(corner_folder, monkeypatch):
 # signoff's header
 # ---------------------------------------------------------------------------
 
-LISTED_HEADER = (".lib cornerMOSlv.lib mos_tt\n.temp -10\n.param vdd=1.15\n.param cl=3.3f\n"
-                 ".param let=70\n.param nu=1.02 1.05 1.15 1.35 3\n")
+
+def test_header_is_included_as_signoff_wrote_it():
+    corner = dict(CORNER, header=Path("build/signoff/centre/header.spice"), netlist=Path("cells.sp"))
+    text = generated.render("sg13g2_inv_1", CellPins("sg13g2_inv_1", ("A",), "Y"),
+                            ["Y", "A", "VDD", "VSS"], {"A": 0}, 1, 1, corner, NU, 70.0)
+    assert ".include build/signoff/centre/header.spice\n" in text
 
 
-def header_corner(tmp_path, text):
-    header = tmp_path / "header.spice"
-    header.write_text(text)
-    return {"header": header, "folder": tmp_path}
-
-
-def test_header_loses_only_the_listed_nu_line(tmp_path):
-    path = generated.readable_header(header_corner(tmp_path, LISTED_HEADER),
-                                              (1.02, 1.05, 1.15, 1.35, 3.0))
-    lines = path.read_text().splitlines()
-    assert lines == LISTED_HEADER.splitlines()[:-1]
-
-
-def test_header_with_a_single_nu_is_kept_whole(tmp_path):
-    text = LISTED_HEADER.replace("1.02 1.05 1.15 1.35 3", "1.02")
-    path = generated.readable_header(header_corner(tmp_path, text), (1.02,))
-    assert path.read_text() == text
-
-
-def test_header_list_unlike_signoff_nu_fails(tmp_path):
-    with pytest.raises(PlaybackError, match="does not match SIGNOFF_NU"):
-        generated.readable_header(header_corner(tmp_path, LISTED_HEADER), (1.02, 1.05))
-
-
-def test_missing_header_fails(tmp_path):
-    with pytest.raises(PlaybackError, match="header"):
-        generated.readable_header({"header": tmp_path / "none.spice", "folder": tmp_path},
-                                           (1.02,))
+def test_missing_header_fails(corner_folder, tmp_path):
+    environment = dict(corner_folder, SIGNOFF_HEADER=str(tmp_path / "none.spice"))
+    arguments = argparse.Namespace(library=str(CASES), cells=["sg13g2_inv_1"], sizes=["1x1"])
+    with pytest.raises(PlaybackError, match="signoff's header .*none.spice not found"):
+        generated.main(arguments, environment, io.StringIO())

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from . import kit, playback, tables
 from .playback import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
-                       library_vectors, name_vector, netlist_ports, parse_sizes, spice_number)
+                       library_vectors, name_vector, netlist_ports, parse_sizes, spice_number,
+                       typical_pins)
 
 # Study settings of the direct runs, held apart from characterisation; a
 # library made with other settings is refused.
@@ -54,15 +55,13 @@ FAILURES = ("aborted", "Timestep too small", "Error", "failed!")
 TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_generated.sp"
 
 # Figures
+NU_KEYS = 7                   # SIGNOFF_NU1 to SIGNOFF_NU7
 MARK_RATIO = 10.0
-WIDTH_SPLIT = 1.1             # nu from which a width is held to the tight bound
 LET_TH_SHARE = 0.02
 LET_TH_FLOOR_FC = 0.1         # fC
 WIDTH_SHARE = 0.05
 WIDTH_FLOOR_PS = 2.0
-THRESHOLD_WIDTH_SHARE = 0.10
-THRESHOLD_WIDTH_FLOOR_PS = 4.0
-KINDS = ("let_th", "width", "threshold_width")
+KINDS = ("let_th", "width")
 COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "kind", "nu", "let",
            "library", "direct", "ratio")
 
@@ -73,18 +72,32 @@ COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "ki
 
 
 def study_from_environment(environment):
-    """Normalised LETs of SIGNOFF_NU and the absolute LET of SIGNOFF_LET."""
-    missing = [name for name in ("SIGNOFF_NU", "SIGNOFF_LET") if not environment.get(name, "").strip()]
+    """Normalised LETs of SIGNOFF_NU1 to SIGNOFF_NU7 and the absolute LET of SIGNOFF_LET."""
+    names = ["SIGNOFF_NU%d" % index for index in range(1, NU_KEYS + 1)]
+    missing = [name for name in names + ["SIGNOFF_LET"] if not environment.get(name, "").strip()]
     if missing:
         raise PlaybackError("signoff did not set %s" % ", ".join(missing))
 
-    text = environment["SIGNOFF_NU"]
-    try:
-        nu = tuple(spice_number(word) for word in text.split())
-    except PlaybackError as error:
-        raise PlaybackError("SIGNOFF_NU %r: %s" % (text, error)) from None
-    if any(value <= 1.0 for value in nu) or len(set(nu)) != len(nu):
-        raise PlaybackError("SIGNOFF_NU %r must hold distinct LET/LET_TH values above 1" % text)
+    # a key past the seventh is a locked point that this bench would leave unplayed
+    stray = sorted(name for name in environment
+                   if re.fullmatch(r"SIGNOFF_NU\d*", name) and name not in names)
+    if stray:
+        raise PlaybackError("signoff set %s beside SIGNOFF_NU1 to SIGNOFF_NU%d"
+                            % (", ".join(stray), NU_KEYS))
+
+    nu = []
+    for name in names:
+        text = environment[name]
+        try:
+            value = spice_number(text)
+        except PlaybackError as error:
+            raise PlaybackError("%s %r: %s" % (name, text, error)) from None
+        if not value > 1.0:
+            raise PlaybackError("%s %r must be a LET/LET_TH above 1" % (name, text))
+        for other, earlier in zip(names, nu):
+            if math.isclose(value, earlier, rel_tol=1e-9):
+                raise PlaybackError("%s %r repeats %s" % (name, text, other))
+        nu.append(value)
 
     text = environment["SIGNOFF_LET"]
     words = text.split()
@@ -97,38 +110,7 @@ def study_from_environment(environment):
     if not 0 < let <= LET_HIGH:
         raise PlaybackError("SIGNOFF_LET %r lies outside the study's LET range, above 0 and up to %g"
                             % (text, LET_HIGH))
-    return nu, let
-
-
-def readable_header(corner, nu):
-    """signoff's header as ngspice can read it, written into the corner's folder.
-
-    signoff writes the list of normalised LETs as ``.param nu=1.02 1.05 ...``,
-    which ngspice refuses, so every deck would die on the include.  That one
-    line is left out (the list comes from SIGNOFF_NU); any other line is kept.
-    """
-    if not corner["header"].is_file():
-        raise PlaybackError("signoff's header %s not found" % corner["header"])
-    kept = []
-    dropped = []
-    for line in corner["header"].read_text().splitlines():
-        match = re.fullmatch(r"\s*\.param\s+nu\s*=\s*(.+?)\s*", line, re.IGNORECASE)
-        if match and len(match.group(1).split()) > 1:
-            try:
-                listed = tuple(spice_number(word) for word in match.group(1).split())
-            except PlaybackError:
-                listed = None
-            if listed != tuple(nu):
-                raise PlaybackError("signoff's header line %r does not match SIGNOFF_NU" % line)
-            dropped.append(line)
-            continue
-        kept.append(line)
-    path = corner["folder"] / "header_readable.spice"
-    path.write_text("\n".join(kept) + "\n")
-    for line in dropped:
-        print("playback: left out of signoff's header, which ngspice cannot read: %s" % line.strip(),
-              file=sys.stderr)
-    return path
+    return tuple(nu), let
 
 
 def read_library(folder, cell):
@@ -180,11 +162,11 @@ def missing_tables(library, vectors, names, sizes):
 # ---------------------------------------------------------------------------
 
 
-def render(cell, function, ports, vector, s_t, s_l, corner, nu, let):
-    if sorted(vector) != sorted(function.inputs):
+def render(cell, cell_pins, ports, vector, s_t, s_l, corner, nu, let):
+    if sorted(vector) != sorted(cell_pins.inputs):
         raise PlaybackError("%s: vector %s does not set the pins %s"
-                            % (cell, name_vector(vector), ", ".join(function.inputs)))
-    sources, nodes = fixture(cell, function.inputs, function.output, ports, vector)
+                            % (cell, name_vector(vector), ", ".join(cell_pins.inputs)))
+    sources, nodes = fixture(cell, cell_pins.inputs, cell_pins.output, ports, vector)
     values = {
         "cell": cell, "vector": name_vector(vector), "s_t": s_t, "s_l": s_l,
         "header": corner["header"], "netlist": corner["netlist"],
@@ -363,18 +345,12 @@ def let_th_ratio(library_value, direct_value):
     return error_ratio(library_value, direct_value, LET_TH_SHARE, floor)
 
 
-def width_kind(nu):
-    return "width" if nu >= WIDTH_SPLIT else "threshold_width"
-
-
-def width_ratio(kind, library_value, direct_value):
-    if kind == "width":
-        return error_ratio(library_value, direct_value, WIDTH_SHARE, WIDTH_FLOOR_PS)
-    return error_ratio(library_value, direct_value, THRESHOLD_WIDTH_SHARE, THRESHOLD_WIDTH_FLOOR_PS)
+def width_ratio(library_value, direct_value):
+    return error_ratio(library_value, direct_value, WIDTH_SHARE, WIDTH_FLOOR_PS)
 
 
 def absolute_nu(let, threshold):
-    """nu of the absolute LET; no SET counts as below the split, a LET_TH below range above it."""
+    """nu of the absolute LET, shown beside its row; 0 for no SET, inf for a LET_TH below range."""
     if threshold == tables.NO_SET:
         return 0.0
     if isinstance(threshold, str):
@@ -437,13 +413,13 @@ def compare(library, vector, s_t, s_l, corner, direct, nu):
             continue
         let, width = direct["points"][key]
         point_nu = absolute_nu(let, direct["threshold"]) if key is None else key
-        kind = width_kind(point_nu)
         library_value = library_width(library, vector, s_t, s_l, corner, let)
-        ratio = width_ratio(kind, library_value, width)
+        ratio = width_ratio(library_value, width)
         if state != direct["state"]:
             ratio = MARK_RATIO
         shown = point_nu if math.isfinite(point_nu) and point_nu > 0 else None
-        rows.append(_row(library, vector, s_t, s_l, corner, kind, shown, let, library_value, width, ratio))
+        rows.append(_row(library, vector, s_t, s_l, corner, "width", shown, let, library_value, width,
+                         ratio))
     return rows
 
 
@@ -464,7 +440,7 @@ def check_figures(rows, nu, let):
     """Every figure needs a point; one with none would read as a pass."""
     empty = [kind for kind in KINDS if not any(row["kind"] == kind for row in rows)]
     if empty:
-        raise PlaybackError("no point of the figures %s; NU %s and LET %g leave them empty"
+        raise PlaybackError("no point of the figures %s; nu %s and LET %g leave them empty"
                             % (", ".join("%s_error_ratio" % kind for kind in empty),
                                " ".join("%g" % value for value in nu), let))
 
@@ -474,15 +450,13 @@ def main(arguments, environment=None, stream=sys.stdout):
     corner = corner_from_environment(environment)
     nu, let = study_from_environment(environment)
     sizes = parse_sizes(arguments.sizes, arguments.cells)
-    try:
-        functions = kit.cell_functions(arguments.cells)
-    except kit.KitError as error:
-        raise PlaybackError(str(error)) from None
+    pins = typical_pins(arguments.cells)
     if not corner["netlist"].is_file():
         raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
     netlist = corner["netlist"].read_text()
     check_load(netlist)
-    corner = dict(corner, header=readable_header(corner, nu))
+    if not corner["header"].is_file():
+        raise PlaybackError("signoff's header %s not found" % corner["header"])
 
     jobs = []
     for cell in arguments.cells:
@@ -493,7 +467,7 @@ def main(arguments, environment=None, stream=sys.stdout):
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, ports, functions[cell]))
+        vectors = every_vector(input_pins(cell, ports, pins[cell]))
         names = generated_vectors(library, vectors)
         for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)
@@ -502,7 +476,7 @@ def main(arguments, environment=None, stream=sys.stdout):
                 own_name = name_vector(vector)
                 name = "generated-%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""),
                                                       s_t, s_l)
-                text = render(cell, functions[cell], ports, vector, s_t, s_l, corner, nu, let)
+                text = render(cell, pins[cell], ports, vector, s_t, s_l, corner, nu, let)
                 jobs.append((library, library_name or own_name, s_t, s_l, name, text))
 
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
