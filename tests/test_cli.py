@@ -4,9 +4,9 @@
 
 import pytest
 
-from wavestrike import cli
+from wavestrike import cli, conditions
 from wavestrike.measure.generated import GeneratedResult
-from wavestrike.measure.qcrit import QcritResult
+from wavestrike.measure.qcrit import MeasureError, QcritResult
 
 
 def test_cell_outside_the_plan_is_refused(capsys):
@@ -79,12 +79,48 @@ def test_unknown_metric_is_refused(capsys):
     assert "invalid choice: 'width'" in capsys.readouterr().err
 
 
+def width_row(vector, vdd, let_th, widths):
+    return GeneratedResult("sg13g2_inv_1", vector, 1 if vector == "A=0" else 0,
+                           "n" if vector == "A=0" else "p", 1, 1, 2.0, vdd, 25.0,
+                           let_th=let_th, widths=tuple(widths))
+
+
+def rising(let_th, count, slope):
+    """Widths of slope ps per unit LET at the first count nu nodes."""
+    return [slope * nu * let_th for nu in conditions.NU[:count]]
+
+
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
 def test_generated_summary_names_least_threshold_and_widest_pulse(order):
-    narrow = GeneratedResult("sg13g2_inv_1", "A=0", 1, "n", 1, 1, 2.0, 1.2, 25.0, let_th=1.9,
-                             widths=(15.0, 23.0))
-    wide = GeneratedResult("sg13g2_inv_1", "A=1", 0, "p", 1, 1, 2.0, 0.8, 25.0, let_th=0.7,
-                           widths=(25.0, 40.0))
+    # rows flat past their second node, reaching LET 80 (nu 56 and nu 160)
+    narrow = width_row("A=0", 1.2, 1.9, [15.0] + [23.0] * 27)
+    wide = width_row("A=1", 0.8, 0.7, [25.0] + [40.0] * 30)
     line = cli.generated_summary_lines(["sg13g2_inv_1"], [narrow, wide][::order])[1].split()
     assert line[:4] == ["sg13g2_inv_1", "2", "0.7000", "40.0"]
     assert line[4] == "A=1"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_widest_pulse_is_read_at_let_80_between_nodes(order):
+    # A=0 has its last node below LET 80 at 57.2 (nu 40), A=1 has a node on LET 80.
+    # At the nodes A=1 is wider (28,000 ps against 22,861 ps), at LET 80 A=0 is.
+    far = width_row("A=0", 1.2, 1.4288, rising(1.4288, 28, 400.0))
+    near = width_row("A=1", 0.8, 1.0, rising(1.0, 29, 350.0))
+    line = cli.generated_summary_lines(["sg13g2_inv_1"], [far, near][::order])[1].split()
+    assert line[3:7] == ["32000.0", "A=0", "LET", "80"]
+    assert "vdd=1.2" in line
+
+
+@pytest.mark.parametrize("let_th, count", [(1.0, 28), (0.9999, 29), (1.4288, 27)],
+                         ids=["node_56", "node_80_just_below", "node_40"])
+def test_row_short_of_let_80_is_refused(let_th, count):
+    rows = [width_row("A=0", 1.2, let_th, rising(let_th, count, 400.0)),
+            width_row("A=1", 0.8, 1.0, rising(1.0, 29, 350.0))]
+    with pytest.raises(MeasureError, match="A=0, cl=2 vdd=1.2 temp=25: widths stop at LET"):
+        cli.generated_summary_lines(["sg13g2_inv_1"], rows)
+
+
+def test_row_reaching_let_80_on_its_last_node_is_read_there():
+    lines = cli.generated_summary_lines(["sg13g2_inv_1"], [width_row("A=0", 1.2, 1.0,
+                                                                     rising(1.0, 29, 350.0))])
+    assert lines[1].split()[3:7] == ["28000.0", "A=0", "LET", "80"]

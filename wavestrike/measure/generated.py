@@ -6,7 +6,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import conditions, kit, spice
+from .. import conditions, kit, spice, tables
 from . import qcrit
 from .qcrit import MeasureError, record_number
 
@@ -397,11 +397,23 @@ def widest_pulse(points):
 
 
 def widths_up_to(result, let):
-    """(LET, width) of a result's points at or below an absolute LET."""
+    """(LET, width) of a result's nodes below an absolute LET, and at that LET itself.
+
+    The width rises with LET, so the widest pulse up to a limit lies on the
+    limit, mostly between two nodes, and is read there from the row.
+    """
     if result.mark:
         return []
-    return [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
-            if nu * result.let_th <= let * (1 + 1e-12)]
+    ceiling = let / result.let_th
+    where = "%s at %s, cl=%g vdd=%g temp=%g" % (result.cell, result.vector, result.cl,
+                                                result.vdd, result.temp)
+    reached = result.let_th * (conditions.NU[len(result.widths) - 1] if result.widths else 1.0)
+    if reached < let * (1 - 1e-12):
+        raise MeasureError("%s: widths stop at LET %.4g, short of %g" % (where, reached, let))
+    points = [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
+              if nu < ceiling * (1 - 1e-12)]
+    points.append((let, tables.row_width(conditions.NU, result.widths, ceiling, where)))
+    return points
 
 
 # ---------------------------------------------------------------------------
