@@ -66,6 +66,24 @@ def _cost_line(label, points, transients, wall, cpu):
             % (label, points, transients, wall, cpu, points / cpu if cpu > 0 else float("nan")))
 
 
+def read_earlier(cells, folder, kept_metrics):
+    """Models of the cells as they stand, for the metrics that a run keeps."""
+    earlier = {}
+    if not kept_metrics:
+        return earlier
+    for cell in cells:
+        path = folder / ("%s.set" % cell)
+        if not path.exists():
+            continue
+        try:
+            earlier[cell] = tables.read_library(path)
+        except tables.TableError as error:
+            raise tables.TableError("cannot keep the %s of %s: %s"
+                                    % (" and ".join(tables.METRIC_NAMES[m] for m in kept_metrics),
+                                       cell, error)) from None
+    return earlier
+
+
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
     if arguments.cells:
@@ -82,6 +100,8 @@ def characterise(arguments):
                                            else "library", ", ".join(plan.metrics)))
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
+    kept_metrics = [metric for metric in plan.metrics if metric not in metrics]
+    earlier = read_earlier(plan.cells, out, kept_metrics)
     revision = gridproof.source_revision()
     start = time.monotonic()
     cpu = children_cpu()
@@ -120,6 +140,17 @@ def characterise(arguments):
     settings = (conditions.generated_settings() if generated_results
                 else conditions.qcrit_settings())
     libraries = tables.build(results, settings, generated_results, conditions.NU)
+
+    # metrics of the plan left out of this run, kept from the earlier files
+    for cell in plan.cells:
+        for metric in kept_metrics:
+            if cell not in earlier:
+                print("%s.set keeps no %s, because no earlier file was found"
+                      % (cell, tables.METRIC_NAMES[metric]))
+            elif not tables.keep_metric(libraries[cell], earlier[cell], metric):
+                print("%s.set keeps no %s, because the earlier file held none"
+                      % (cell, tables.METRIC_NAMES[metric]))
+
     for cell in plan.cells:
         path = out / ("%s.set" % cell)
         if cell in missed:

@@ -669,3 +669,74 @@ def read_library(path):
     if not path.is_file():
         raise TableError("library file %s not found" % path)
     return parse_library(path.read_text(), path.name)
+
+
+# ---------------------------------------------------------------------------
+# One metric rebuilt
+# ---------------------------------------------------------------------------
+
+# Grids and settings the tables of each metric depend on.  A kept metric must
+# agree with the rebuilt library wherever that holds them too, and brings the
+# rest along with its tables.
+DEPENDS_ON = {
+    "qcrit":     (("axes",),      SETTINGS),
+    "generated": (("axes", "nu"), SETTINGS + GENERATED_SETTINGS),
+}
+METRIC_NAMES = {"qcrit": "critical charge", "generated": "LET_TH and generated width"}
+
+
+def _as_written(value):
+    """A number, word or nested tuple of them, rounded as the file writes it."""
+    if isinstance(value, tuple):
+        return tuple(_as_written(part) for part in value)
+    return value if isinstance(value, str) else float(_format_number(value))
+
+
+def _text(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, tuple):
+        return (" / " if value and isinstance(value[0], tuple) else " ").join(map(_text, value))
+    return _format_number(value)
+
+
+def keep_metric(library, earlier, metric):
+    """Move the tables of metric (qcrit or generated) from earlier, the cell's
+    model before the rebuild, into library, which was built without them.
+
+    Returns False where earlier holds no such tables. A grid or setting of
+    theirs that differs from the rebuilt library's is refused before library
+    is changed.
+    """
+    name_of_metric = METRIC_NAMES[metric]
+    if earlier.cell != library.cell:
+        raise TableError("the earlier %s.set describes %s" % (library.cell, earlier.cell))
+    held = earlier.tables if metric == "qcrit" else earlier.thresholds
+    if not held:
+        return False
+
+    # grids and settings, all compared before any is taken
+    grids, settings = DEPENDS_ON[metric]
+    for name in grids:
+        rebuilt, kept = getattr(library, name), getattr(earlier, name)
+        if rebuilt and _as_written(rebuilt) != _as_written(kept):
+            raise TableError("%s: the earlier file's %s lies on %s %s, the rebuilt metric's on %s"
+                             % (library.cell, name_of_metric, name, _text(kept), _text(rebuilt)))
+    for name, _ in settings:
+        if name in library.settings and (_as_written(library.settings[name])
+                                         != _as_written(earlier.settings[name])):
+            raise TableError("%s: the earlier file's %s was made with %s %s, the rebuilt metric "
+                             "with %s" % (library.cell, name_of_metric, name,
+                                          _text(earlier.settings[name]),
+                                          _text(library.settings[name])))
+
+    for name in grids:
+        if not getattr(library, name):
+            setattr(library, name, getattr(earlier, name))
+    for name, _ in settings:
+        library.settings.setdefault(name, earlier.settings[name])
+    if metric == "qcrit":
+        library.tables = earlier.tables
+    else:
+        library.thresholds, library.widths = earlier.thresholds, earlier.widths
+    return True
