@@ -59,7 +59,7 @@ The following commands are provided.
 | Command | Result |
 |---|---|
 | `wavestrike characterise --sample` | critical charge, LET_TH and generated width of the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
-| `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it |
+| `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it, with the other metric kept from the `CELL.set` already in `build/sample/` |
 | `wavestrike characterise` | critical charge of all seven cells over the library grid, proved and refined, in `build/lib/`, with the proof's figures in `build/proof/` |
 | `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, and the talk's statements on generated width where the library holds it, in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
