@@ -67,7 +67,7 @@ functions = kit.cell_functions(["sg13g2_inv_1", "sg13g2_nand2_1"])
 netlist = kit.stdcell_spice().read_text()
 out = {}
 for cell, function in functions.items():
-    pins = playback.input_pins(cell, playback.netlist_ports(netlist, cell), function)
+    pins = playback.input_pins(cell, netlist, function)
     out[cell] = {"characterised": [kit.vector_name(v) for v, _ in kit.static_vectors(function)],
                  "played_back": [playback.name_vector(v) for v in playback.every_vector(pins)]}
 print(json.dumps(out))

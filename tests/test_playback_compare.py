@@ -278,8 +278,7 @@ def test_netlist_without_the_cell_fails():
 
 def test_every_combination_of_the_netlist_inputs():
     cell_pins = playback.CellPins("sg13g2_mux2_1", ("S", "A1", "A0"), "X")
-    pins = playback.input_pins("sg13g2_mux2_1", playback.netlist_ports(NETLIST, "sg13g2_mux2_1"),
-                               cell_pins)
+    pins = playback.input_pins("sg13g2_mux2_1", NETLIST, cell_pins)
     assert pins == ["A0", "A1", "S"]
     vectors = playback.every_vector(pins)
     assert len(vectors) == 8
@@ -292,14 +291,22 @@ def test_every_combination_of_the_netlist_inputs():
     (playback.CellPins("sg13g2_inv_1", ("A", "B"), "Y"), "differ from the Liberty inputs"),
     (playback.CellPins("sg13g2_inv_1", (), "Y"), "differ from the Liberty inputs"),
     (playback.CellPins("sg13g2_inv_1", ("A",), "Z"), "output Z is not a port"),
-    pytest.param(playback.CellPins("sg13g2_inv_1", ("Y",), "A"), "output", id="output-and-input-swapped",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: port names alone cannot tell "
-                                         "the output from an input, so a swap of the two agrees with "
-                                         "the netlist")),
+    pytest.param(playback.CellPins("sg13g2_inv_1", ("Y",), "A"), "drives Y from a transistor channel, "
+                 "where Liberty names the output A", id="output-and-input-swapped"),
 ])
 def test_netlist_and_liberty_pins_must_agree(cell_pins, message):
     with pytest.raises(PlaybackError, match=message):
-        playback.input_pins("sg13g2_inv_1", playback.netlist_ports(NETLIST, "sg13g2_inv_1"), cell_pins)
+        playback.input_pins("sg13g2_inv_1", NETLIST, cell_pins)
+
+
+def test_channel_ports_of_the_kit_cells():
+    from wavestrike import kit
+
+    netlist = kit.stdcell_spice().read_text()
+    assert playback.channel_ports(netlist, "sg13g2_mux2_1") == {"X", "VDD", "VSS"}
+    assert playback.channel_ports(netlist, "sg13g2_buf_4") == {"X", "VDD", "VSS"}
+    with pytest.raises(PlaybackError, match="no subcircuit sg13g2_nokit_1"):
+        playback.channel_ports(netlist, "sg13g2_nokit_1")
 
 
 def test_vector_without_a_table_is_kept_for_playback():

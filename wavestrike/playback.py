@@ -271,8 +271,30 @@ def netlist_ports(text, cell):
     raise PlaybackError("signoff's netlist holds no subcircuit %s" % cell)
 
 
-def input_pins(cell, ports, cell_pins):
-    """The netlist's input pins in port order; they must be the ones Liberty names."""
+def channel_ports(text, cell):
+    """Ports of cell that reach the drain or source of a MOS device inside it."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    match = re.search(r"^\.subckt\s+%s\s.*?^\.ends\b" % re.escape(cell), joined,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise PlaybackError("signoff's netlist holds no subcircuit %s" % cell)
+    lines = match.group(0).splitlines()
+    ports = set(netlist_ports(lines[0], cell))
+    reached = set()
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and "mos" in words[5].lower():
+            reached.update({words[1], words[3]} & ports)
+    return reached
+
+
+def input_pins(cell, netlist, cell_pins):
+    """The netlist's input pins in port order; they must be the ones Liberty names.
+
+    Names alone cannot tell the output from an input, so the output must
+    reach a MOS channel in the netlist and no input may.
+    """
+    ports = netlist_ports(netlist, cell)
     if cell_pins.output not in ports:
         raise PlaybackError("%s: output %s is not a port of the netlist (%s)"
                             % (cell, cell_pins.output, " ".join(ports)))
@@ -280,6 +302,11 @@ def input_pins(cell, ports, cell_pins):
     if sorted(pins) != sorted(cell_pins.inputs):
         raise PlaybackError("%s: netlist inputs %s differ from the Liberty inputs %s"
                             % (cell, " ".join(pins), " ".join(cell_pins.inputs)))
+    channels = sorted(port for port in channel_ports(netlist, cell) if port.upper() not in SUPPLIES)
+    if channels != [cell_pins.output]:
+        raise PlaybackError("%s: the netlist drives %s from a transistor channel, where Liberty "
+                            "names the output %s" % (cell, ", ".join(channels) or "no pin",
+                                                     cell_pins.output))
     return pins
 
 
@@ -554,7 +581,7 @@ def main(arguments, environment=None, stream=sys.stdout):
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, ports, pins[cell]))
+        vectors = every_vector(input_pins(cell, netlist, pins[cell]))
         names = library_vectors(library, vectors)
         for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)

@@ -467,7 +467,7 @@ def main(arguments, environment=None, stream=sys.stdout):
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, ports, pins[cell]))
+        vectors = every_vector(input_pins(cell, netlist, pins[cell]))
         names = generated_vectors(library, vectors)
         for line in missing_tables(library, vectors, names, sizes[cell]):
             print("playback: %s" % line, file=sys.stderr)
