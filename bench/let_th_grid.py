@@ -4,8 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import dataclasses
-import itertools
+import csv
 import random
 import resource
 import sys
@@ -14,7 +13,7 @@ import time
 import numpy
 from scipy import interpolate
 
-from wavestrike import conditions
+from wavestrike import conditions, kit, tables
 from wavestrike.measure import generated, qcrit
 
 SEED = 20261220
@@ -24,18 +23,14 @@ VDDS_DRAWN = 5
 CLS_DRAWN = 2
 
 
-def thirds(grid):
-    points = []
-    for low, high in zip(grid[:-1], grid[1:]):
-        points += [low, round(low + (high - low) / 3, 4), round(low + 2 * (high - low) / 3, 4)]
-    return tuple(points + [grid[-1]])
-
-
+# LET_TH grids of the sample: (vdd, temp), each with the sample's C_L
 GRIDS = {
-    "library grid":        {},
-    "temp thirds":         {"temp": thirds(conditions.TEMP.grid)},
-    "temp and vdd thirds": {"temp": thirds(conditions.TEMP.grid), "vdd": thirds(conditions.VDD.grid)},
+    "width grid":          (conditions.VDD.grid, conditions.TEMP.grid),
+    "temp thirds":         (conditions.VDD.grid, conditions.split_grid(conditions.TEMP.grid, 3)),
+    "temp and vdd thirds": (conditions.split_grid(conditions.VDD.grid, 3),
+                            conditions.split_grid(conditions.TEMP.grid, 3)),
 }
+COLUMNS = ("grid", "rows", "cpu_s", "method", "points", "mean_pct", "p95_pct", "worst_pct", "worst_at")
 
 
 def children_cpu():
@@ -54,8 +49,6 @@ def along(method, xs, ys, x):
         return ys[0]
     if method == "linear" or len(xs) == 2:
         return numpy.interp(x, xs, ys)
-    if method == "pchip":
-        return interpolate.PchipInterpolator(xs, ys)(x)
     if method == "akima":
         if len(xs) < 3:
             return numpy.interp(x, xs, ys)
@@ -68,7 +61,10 @@ def along(method, xs, ys, x):
 
 
 def tensor(method, axes, values, point):
-    """Interpolate along the last axis first, down to a scalar."""
+    """Interpolate along the last axis first, down to a scalar; pchip is the table model's own."""
+    if method == "pchip":
+        held = {index: float(value) for index, value in numpy.ndenumerate(values)}
+        return tables.pchip_interpolate(tuple(tuple(axis) for axis in axes), held, point)
     if not axes:
         return float(values)
     head = [tensor(method, axes[1:], values[i], point[1:]) for i in range(len(axes[0]))]
@@ -93,17 +89,17 @@ def drawn_points(plan, generator):
     return points
 
 
-def direct_thresholds(plan, functions, netlists, build, jobs):
-    generator = random.Random(SEED)
+def thresholds(plan, functions, netlists, decks_of, build, jobs, label):
+    """LET_TH rows of every vector and size pair of plan, decks_of giving (cl, vdd, temps) lists."""
     planned = []
     for cell in plan.cells:
-        for vector, state in qcrit.kit.static_vectors(functions[cell]):
+        for vector, state in kit.static_vectors(functions[cell]):
             for s_t, s_l in plan.sizes_of(cell):
-                for cl, vdd, temp in drawn_points(plan, generator):
+                for cl, vdd, temp in decks_of():
                     deck = generated.threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
                                                     cl, vdd, (temp,))
-                    planned.append((deck, cell, qcrit.kit.vector_name(vector), state, s_t, s_l))
-    records = generated._run(planned, build, jobs, "direct", None)
+                    planned.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+    records = generated._run(planned, build, jobs, label, None)
     rows = []
     for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
         rows += [generated.interpret_threshold(r, cell, vector, state, s_t, s_l) for r in deck_records]
@@ -131,21 +127,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LET_TH grids and interpolants against direct runs")
     parser.add_argument("--build", default="build/let_th_grid")
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--csv", default=None, help="write the summary here")
     arguments = parser.parse_args(argv)
 
     plan = conditions.SAMPLE
     functions, netlists = qcrit.prepare(plan.cells, arguments.build)
 
+    # direct runs at seeded points off every grid, with a finer bisection
+    generator = random.Random(SEED)
     conditions.THRESHOLD_STEPS, steps = DIRECT_STEPS, conditions.THRESHOLD_STEPS
-    direct = direct_thresholds(plan, functions, netlists, "%s/direct" % arguments.build, arguments.jobs)
-    conditions.THRESHOLD_STEPS = steps
+    try:
+        direct = thresholds(plan, functions, netlists, lambda: drawn_points(plan, generator),
+                            "%s/direct" % arguments.build, arguments.jobs, "direct")
+    finally:
+        conditions.THRESHOLD_STEPS = steps
 
-    for name, change in GRIDS.items():
-        variant = dataclasses.replace(plan, **change)
+    summary = []
+    for name, (vdd, temps) in GRIDS.items():
         cpu, wall = children_cpu(), time.monotonic()
-        rows = generated.measure_thresholds(variant, functions, netlists,
-                                            "%s/%s" % (arguments.build, name.replace(" ", "_")),
-                                            arguments.jobs)
+        rows = thresholds(plan, functions, netlists, lambda: [(plan.cl, vdd, t) for t in temps],
+                          "%s/%s" % (arguments.build, name.replace(" ", "_")), arguments.jobs, name)
         cpu, wall = children_cpu() - cpu, time.monotonic() - wall
         held = tables_of(rows)
         print("%s: %d rows, %.0f s CPU, %.0f s wall" % (name, len(rows), cpu, wall))
@@ -159,10 +160,22 @@ def main(argv=None):
                 errors.append(((value - row.let_th) / row.let_th, row))
             worst = max(errors, key=lambda e: abs(e[0]))
             absolute = numpy.abs([e for e, _ in errors])
-            print("  %-10s %4d points  mean %.3f %%  p95 %.3f %%  worst %+.3f %% at %s %s %dx%d cl=%g vdd=%g temp=%g"
-                  % (method, len(errors), 100 * absolute.mean(), 100 * numpy.percentile(absolute, 95),
-                     100 * worst[0], worst[1].cell, worst[1].vector, worst[1].s_t, worst[1].s_l,
-                     worst[1].cl, worst[1].vdd, worst[1].temp))
+            at = "%s %s %dx%d cl=%g vdd=%g temp=%g" % (worst[1].cell, worst[1].vector, worst[1].s_t,
+                                                       worst[1].s_l, worst[1].cl, worst[1].vdd, worst[1].temp)
+            summary.append({"grid": name, "rows": len(rows), "cpu_s": "%.0f" % cpu, "method": method,
+                            "points": len(errors), "mean_pct": "%.3f" % (100 * absolute.mean()),
+                            "p95_pct": "%.3f" % (100 * numpy.percentile(absolute, 95)),
+                            "worst_pct": "%+.3f" % (100 * worst[0]), "worst_at": at})
+            print("  %-10s %4d points  mean %s %%  p95 %s %%  worst %s %% at %s"
+                  % (method, len(errors), summary[-1]["mean_pct"], summary[-1]["p95_pct"],
+                     summary[-1]["worst_pct"], at))
+
+    if arguments.csv:
+        with open(arguments.csv, "w", newline="") as handle:
+            handle.write("# written by bench/let_th_grid.py\n")
+            writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(summary)
     return 0
 
 

@@ -107,7 +107,7 @@ def ratios(reference, variant_library):
         floor = 0.1 / (conditions.CHARGE_PER_LET * conditions.COLLECTION_DEPTH)
         rows.append(where + ("let_th", 0.0, abs(other - result.let_th)
                              / max(0.02 * result.let_th, floor)))
-        for nu, width in zip(conditions.NU, result.widths):
+        for nu, width in zip(conditions.NU, result.widths or ()):
             let = nu * result.let_th
             if let > conditions.LET_HIGH:
                 break

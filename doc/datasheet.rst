@@ -575,9 +575,9 @@ The pin directions are read by a small Liberty reader of the playback's
 own, not through the OpenSTA script of characterisation, so that an output
 swapped with an input there cannot reach both. It refuses a cell that it
 cannot find, a cell without exactly one output pin, a pin that is neither
-input nor output, and any text that does not parse. Note that the check
-against the netlist cannot catch such a swap by itself, because port names
-do not tell an output from an input.
+input nor output, and any text that does not parse. Port names alone cannot
+tell an output from an input, so the output must also be the one signal
+port of signoff's netlist that reaches the drain or source of a transistor.
 Each point is judged by::
 
    qcrit_error_ratio = |Q_lib - Q_direct| / max(0.02 · Q_direct, 0.1 fC)
@@ -1021,6 +1021,16 @@ reported. No crossing at LET 80 is the mark ``no_set`` (no SET in the
 study's range), and a crossing at every step is ``below_range``. Every run
 ends at its first VDD/2 crossing or at 0.4 ns, as for critical charge.
 
+LET_TH is found on a grid of its own, finer than that of the widths. It has
+the C_L and VDD nodes of the width grid, and every TEMP interval of the width
+grid is cut in thirds (-40, -18.3333, 3.3333, 25, 58.3333, 91.6667 and
+125 °C). Just above threshold the width grows as sqrt(ν - 1), so a relative
+error δ of the interpolated LET_TH moves the width at ν = 1.02 by about
+δ / (2 · 0.02), or 25 times δ. A width of 20 to 40 ps there is held to
+2 ps, which LET_TH must meet to about 0.2%. LET_TH bends with temperature
+below 1 V, and the temperature axis was the one that set the error of a
+linear interpolation on the width grid (section 13.7).
+
 Widths are then simulated at one common set of normalised LETs,
 ν = LET / LET_TH, for every row (cell, vector, size pair, C_L, VDD and TEMP)::
 
@@ -1028,23 +1038,20 @@ Widths are then simulated at one common set of normalised LETs,
    3.2 3.8 4.5 5.5 7 10 14 20 28 40 56 80 112 160 224 320
 
 The nodes lie close between 1.1 and 2 because the width bends there. Past
-the square-root rise it turns onto the plateau at a ν between about 1.2 and
-1.6, which moves with supply and temperature, and the slope about doubles
-(sg13g2_inv_1, A=1, S_T = 2, S_L = 4, 2 fF: at 1.36 at 1.00 V and 25 °C, at
-1.6 at 0.80 V and -40 °C, in dense-ν runs at commit ed543cf). With nodes at
-1.3 and 1.5 only, the table of a grid row lay 4.7% above a direct run at
-ν = 1.4 in those runs, and the signoff run of the sample at ed543cf failed
-generated_width_error with 1.0096 at 0.975 V and 75 °C (ν = 1.35). ``bench/nu_midpoints.py`` runs 30 rows of the sample (both
+the square-root rise it turns onto the plateau at a ν that moves with supply
+and temperature. With nodes at 1.3 and 1.5 only, the signoff run of the
+sample at commit ed543cf failed generated_width_error with 1.0096 at
+0.975 V and 75 °C (ν = 1.35). ``bench/nu_midpoints.py`` runs 30 rows of the sample (both
 pulses of each cell, five conditions each) at every node up to ν = 20 and at
 the midpoint of every interval, and compares each midpoint with the row's
 interpolation. In its run at commit abea907 the worst of the 750 midpoints lay at
 0.227 of its bound (sg13g2_nand2_1, A=1 B=1, 2 fF, 0.80 V, -40 °C, ν = 1.55).
 
 Each row runs up to the first node at or above its own ceiling, which is
-LET 80 over the least LET_TH among the rows that share a grid cell with it.
-An interpolated LET_TH never lies below the least of its cell's corners, so
-every corner row of a query at LET 80 or below holds the query's ν, and no
-row runs far past LET 80. The width is the time between the output's two
+LET 80 over the least LET_TH that the LET_TH grid holds inside the
+width-grid cells around the row. An interpolated LET_TH never lies below the
+least corner of its LET_TH cell, so every corner row of a query at LET 80 or
+below holds the query's ν, and no row runs far past LET 80. The width is the time between the output's two
 VDD/2 crossings (``decks/generated_width_row.ctl``). A run without a crossing
 is the mark ``no_set``, never a width.
 
@@ -1059,10 +1066,18 @@ largest step of 10 ps with Gear integration. All others take 1 ps with
 trapezoidal integration (section 13.5).
 
 Each cell's ``CELL.set`` holds the LET_TH and width tables after its
-critical-charge tables, in the same format (``format wavestrike-set 3``). Its
+critical-charge tables, in the same format (``format wavestrike-set 4``). Its
 header declares each metric it holds (``metric qcrit fC``, ``metric let_th
-MeV.cm2/mg``, ``metric width ps``), the settings of both metrics and the ν
-axis. A LET_TH table is interpolated like Q_CRIT. A width query at an absolute
+MeV.cm2/mg``, ``metric width ps``), the settings of both metrics, the ν axis
+and the three axes of the LET_TH grid (``threshold_axis cl``, ``vdd`` and
+``temp``). LET_TH is interpolated by monotone cubics (the shape-preserving
+Hermite cubic of Fritsch and Butland, as in scipy's PchipInterpolator), along
+TEMP first, then VDD, then C_L. Each axis uses its interval and one node on
+either side of it, which gives the slopes of the whole axis. A mark at a
+corner of the query's cell is treated as for Q_CRIT, and a mark beside the
+cell shortens the axis to the nodes up to it. On every cell the result lies
+between the least and the greatest of the cell's corners, as a multilinear
+value does, which the ceiling rule above needs. A width query at an absolute
 LET first interpolates LET_TH. Below it the answer is ``no_set``. Above it,
 ν = LET / LET_TH is looked up in each corner row of the query's grid cell and
 the results are combined multilinearly in C_L, VDD and TEMP. Between ν = 1
@@ -1072,6 +1087,16 @@ in ν, because on the plateau it grows in proportion to the charge. A query
 above LET 80, outside the C_L, VDD or TEMP grid, or past a row's last node is
 refused.
 
+The reader refuses a file that the characterisation could not have written.
+Besides the refusals of critical charge, it recomputes every row's ceiling
+from the LET_TH table by the rule above and requires exactly that many
+widths, refuses a mark after a width in a row, a numbered LET_TH outside the
+bisection's bracket (above 0.1 and up to 80), and a LET_TH grid that does not
+hold every node and both ends of the width grid. A ``characterise --metrics
+qcrit`` or ``--metrics generated`` rebuild keeps the tables of the other
+metric from the ``CELL.set`` that it replaces, and refuses to write where that
+file lies on another grid or was made with other settings.
+
 
 13 Generated-width figures
 ==========================
@@ -1080,11 +1105,13 @@ refused.
 -------------------
 
 ``wavestrike characterise --sample`` builds LET_TH and width of the CI sample
-beside its critical charge: 336 rows (six vectors at S_T = S_L = 1, and
-sg13g2_inv_1 also at S_T = 2, S_L = 4, each at two loads, seven supplies and
-three temperatures), and 9,670 widths. LET_TH and the width at three LETs at
-2 fF and 25 °C are listed in the following table, as read from
-``build/sample/`` as built at commit 1842ddb.
+beside its critical charge: 336 rows of the width grid (six vectors at
+S_T = S_L = 1, and sg13g2_inv_1 also at S_T = 2, S_L = 4, each at two loads,
+seven supplies and three temperatures) with 9,670 widths, and LET_TH alone
+at 448 more rows on the four temperatures that the LET_TH grid adds. LET_TH
+and the width at three LETs at 2 fF and 25 °C are listed in the following
+table, as read from ``build/sample/`` as built at commit 1842ddb. The rows
+of the width grid are the same in a build at commit 4cc6fa4.
 
 .. list-table::
    :header-rows: 1
@@ -1179,10 +1206,12 @@ three temperatures), and 9,670 widths. LET_TH and the width at three LETs at
      - 862
      - 1737
 
-In the same build the least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
+The least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
 -40 °C), where the positive pulse is restored through the two series
-n-type devices, and its widest pulse at LET 80 or below is 30.8 ns (same
-vector, 5 fF, 0.80 V, -40 °C, LET 77.8). LET_TH · 10.36 fC lies close to
+n-type devices, and its widest pulse up to LET 80 is 31.6 ns (31,634.5 ps,
+same vector, 2 fF, 0.80 V, -40 °C, at LET 80), as ``wavestrike characterise
+--sample`` printed them in the CI run at commit 4cc6fa4. Each row is read at
+LET 80 itself, between its nodes, because the width rises with LET. LET_TH · 10.36 fC lies close to
 Q_CRIT of the same row, a little above it because the reservoir lags the
 deposit. At 1.20 V, 25 °C and 2 fF, sg13g2_inv_1 A=0 has LET_TH 1.913, or
 19.81 fC, against Q_CRIT 19.46 fC.
@@ -1230,12 +1259,10 @@ seven values from ``SIGNOFF_NU1`` to ``SIGNOFF_NU7`` and refuses a run in
 which one is missing, is not a number above 1 or repeats another, or in
 which a further key such as ``SIGNOFF_NU8`` or a bare ``SIGNOFF_NU`` is set.
 
-The results of ``signoff run signoff/sample.toml`` in the two-core CI run
-of section 11, at commit 048b132 on 2026-12-20, are listed in the following
-table, as printed by ``wavestrike report``. The verdict was SIGNOFF PASS.
-A run at commit 276531c, with the Gear lever past 3 ns, gave the same worst
-ratios. No mark occurred, and every direct run's state agreed with the
-library's.
+The results of ``signoff run signoff/sample.toml`` in the CI run at commit
+4cc6fa4 on 2026-12-20 (a clean clone on eight cores, section 11) are listed
+in the following table. The verdict of its spec rows was PASS. No mark
+occurred, and every direct run's state agreed with the library's.
 
 .. list-table::
    :header-rows: 1
@@ -1249,212 +1276,94 @@ library's.
    * - sg13g2_inv_1
      - let_th_error_ratio
      - 64
-     - 0.282
-     - 1.05 V 75 °C, A=0, S_T = 2, S_L = 4
+     - 0.069
+     - 0.825 V -7.5 °C, A=0, S_T = S_L = 1
    * - sg13g2_inv_1
      - width_error_ratio
-     - 256
-     - 0.500
-     - 1.05 V -7.5 °C, A=1, S_T = 2, S_L = 4, ν = 1.35
-   * - sg13g2_inv_1
-     - threshold_width_error_ratio
-     - 128
-     - 0.900
-     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4, ν = 1.02
+     - 512
+     - 0.485
+     - 0.825 V -7.5 °C, A=1, S_T = S_L = 1, ν = 1.02 (26.03 ps against 25.06 ps)
    * - sg13g2_nand2_1
      - let_th_error_ratio
      - 64
-     - 0.309
-     - 1.05 V 75 °C, A=0 B=0
+     - 0.061
+     - 0.975 V -7.5 °C, A=1 B=1
    * - sg13g2_nand2_1
      - width_error_ratio
-     - 256
-     - 0.475
-     - 1.05 V 75 °C, A=0 B=0, ν = 1.15
-   * - sg13g2_nand2_1
-     - threshold_width_error_ratio
-     - 128
-     - 0.847
-     - 0.875 V 75 °C, A=1 B=1, ν = 1.02
+     - 512
+     - 0.658
+     - 0.825 V -7.5 °C, A=1 B=1, ν = 1.02 (37.14 ps against 35.83 ps)
 
-The worst ratio of each cell and figure at each corner of the same run is
-listed in the following table. The centre corners are named by their supply
-and temperature.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
-
-   * - Corner
-     - inv_1 LET_TH
-     - inv_1 width
-     - inv_1 threshold width
-     - nand2_1 LET_TH
-     - nand2_1 width
-     - nand2_1 threshold width
-   * - cold_high, 1.15 V -10 °C
-     - 0.198
-     - 0.312
-     - 0.417
-     - 0.226
-     - 0.348
-     - 0.466
-   * - warm_mid, 0.925 V 60 °C
-     - 0.251
-     - 0.401
-     - 0.652
-     - 0.222
-     - 0.398
-     - 0.778
-   * - hot_low, 0.825 V 100 °C
-     - 0.211
-     - 0.313
-     - 0.634
-     - 0.191
-     - 0.334
-     - 0.595
-   * - edge, 1.18 V 118 °C
-     - 0.083
-     - 0.111
-     - 0.154
-     - 0.083
-     - 0.120
-     - 0.136
-   * - 0.825 V 75 °C
-     - 0.282
-     - 0.460
-     - 0.900
-     - 0.261
-     - 0.455
-     - 0.840
-   * - 0.825 V -7.5 °C
-     - 0.211
-     - 0.318
-     - 0.701
-     - 0.194
-     - 0.349
-     - 0.510
-   * - 0.875 V 75 °C
-     - 0.269
-     - 0.453
-     - 0.748
-     - 0.243
-     - 0.463
-     - 0.847
-   * - 0.875 V -7.5 °C
-     - 0.194
-     - 0.319
-     - 0.579
-     - 0.179
-     - 0.327
-     - 0.631
-   * - 0.925 V 75 °C
-     - 0.265
-     - 0.429
-     - 0.680
-     - 0.232
-     - 0.424
-     - 0.811
-   * - 0.925 V -7.5 °C
-     - 0.226
-     - 0.352
-     - 0.613
-     - 0.176
-     - 0.356
-     - 0.696
-   * - 0.975 V 75 °C
-     - 0.251
-     - 0.474
-     - 0.596
-     - 0.229
-     - 0.412
-     - 0.750
-   * - 0.975 V -7.5 °C
-     - 0.243
-     - 0.361
-     - 0.609
-     - 0.203
-     - 0.348
-     - 0.715
-   * - 1.05 V 75 °C
-     - 0.282
-     - 0.372
-     - 0.674
-     - 0.309
-     - 0.475
-     - 0.673
-   * - 1.05 V -7.5 °C
-     - 0.234
-     - 0.500
-     - 0.552
-     - 0.261
-     - 0.377
-     - 0.506
-   * - 1.15 V 75 °C
-     - 0.265
-     - 0.363
-     - 0.572
-     - 0.291
-     - 0.416
-     - 0.572
-   * - 1.15 V -7.5 °C
-     - 0.199
-     - 0.312
-     - 0.417
-     - 0.226
-     - 0.348
-     - 0.465
-
-The run above held widths below ν = 1.1 to a class bound of 10% or 4 ps
-(threshold_width_error_ratio). That class is withdrawn, and every width point
-is now held to 5% or 2 ps. Below ν = 1.1 the width grows as sqrt(ν - 1), so a
-relative error δ of the interpolated LET_TH moves the width at ν = 1.02 by
-about δ / (2 · 0.02), or 25 times δ. In the run above LET_TH was interpolated
-to within 0.62% of the direct bisection (the worst let_th_error_ratio, 0.309
-of 2%), which moves a width at ν = 1.02 by up to 15% and at 1.05 by up to 6%.
-The worst threshold point shows it: sg13g2_inv_1, A=0, S_T = 2, S_L = 4 at
-0.825 V and 75 °C has LET_TH 1.8146 in the library against 1.8044 direct
-(+0.56%), so the library is asked for ν = 1.0143 instead of 1.02, and gives
-20.14 ps against 23.74 ps (-15%). Against 2 ps this is a ratio of 1.80.
-
-``signoff run signoff/sample.toml --only spec`` with the bench of commit
-fb5307d, on the same CI sample, gave the same values at that point. Its
-verdict was SIGNOFF FAIL. generated_width_error reached 1.80, and 60 of its
-1,024 points lay past the bound, all at ν = 1.02 and 1.05. The worst point
-of each cell and ν is listed in the following table. Every other ν stayed at 0.50 or
-below, LET 70 at 0.30, let_threshold_error at 0.309 and qcrit_error at 0.335.
-The width bound near threshold is therefore missed until LET_TH is
-interpolated to within about 0.2%.
+The worst width ratio at each normalised LET is listed in the following
+table, before and after LET_TH was given its own grid (section 12). The
+column before is ``signoff run signoff/sample.toml --only spec`` with the
+bench of commit fb5307d, which holds every width to 5% or 2 ps, on the
+sample built at commit 6b4aff8, whose LET_TH lies on the width grid and is
+interpolated multilinearly. Its verdict was SIGNOFF FAIL, with 60 of 1,024
+width points past the bound, all at ν = 1.02 and 1.05. The column after is
+the CI run above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 8 12 14 48
+   :widths: 16 14 14 14 14
 
-   * - Cell
-     - ν
-     - Worst ratio
-     - Points past 1
-     - Worst at
-   * - sg13g2_inv_1
-     - 1.02
+   * - ν
+     - inv_1 before
+     - inv_1 after
+     - nand2_1 before
+     - nand2_1 after
+   * - 1.02
      - 1.801
-     - 27 of 64
-     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4 (20.14 ps against 23.74 ps)
-   * - sg13g2_inv_1
-     - 1.05
-     - 1.092
-     - 3 of 64
-     - 0.825 V 75 °C, A=0, S_T = 2, S_L = 4 (35.12 ps against 37.30 ps)
-   * - sg13g2_nand2_1
-     - 1.02
+     - 0.485
      - 1.693
-     - 30 of 64
-     - 0.875 V 75 °C, A=1 B=1 (33.84 ps against 30.45 ps)
-   * - sg13g2_nand2_1
-     - 1.05
+     - 0.658
+   * - 1.05
+     - 1.092
+     - 0.344
      - 0.997
-     - 0 of 64
-     - 0.925 V 75 °C, A=1 B=1 (46.65 ps against 44.43 ps)
+     - 0.354
+   * - 1.15
+     - 0.460
+     - 0.176
+     - 0.475
+     - 0.220
+   * - 1.35
+     - 0.500
+     - 0.392
+     - 0.463
+     - 0.316
+   * - 1.55
+     - 0.491
+     - 0.444
+     - 0.287
+     - 0.170
+   * - 2.4
+     - 0.206
+     - 0.113
+     - 0.251
+     - 0.194
+   * - 3
+     - 0.213
+     - 0.131
+     - 0.263
+     - 0.213
+   * - LET 70
+     - 0.281
+     - 0.223
+     - 0.299
+     - 0.271
+   * - LET_TH
+     - 0.282
+     - 0.069
+     - 0.309
+     - 0.061
+
+The worst point before shows the cause: sg13g2_inv_1, A=0, S_T = 2, S_L = 4
+at 0.825 V and 75 °C had LET_TH 1.8146 in the library against 1.8044
+direct (+0.56%), so the library was asked for ν = 1.0143 instead of 1.02,
+and gave 20.14 ps against 23.74 ps (-15%, a ratio of 1.80). With LET_TH on
+its own grid no band next to threshold has to be left out of the library.
+
 
 13.3 Polarity fault
 -------------------

@@ -573,11 +573,11 @@ reviewer with the specification, the architecture and the design review of
 the architecture read the code at commit 276531c and made ngspice runs of its
 own there. The reviewer rebuilt the sample with the earlier and the present
 ν nodes, ran dense-ν rows of all seven cells, and played the sample back at
-all sixteen corners. It found charge conserved by construction, the plateau
-at Q over the restoring current (41.38 ns against 41.6 ns on an a21oi_1
-row), no run ended early by its stop or recovery test, and the
-characterisation and playback decks within 0.04% of each other on the grid.
-Rows 42 to 44 were found while the part was built, before the review, and
+all sixteen corners. It reported charge conserved by construction, the
+plateau at Q over the restoring current, no run ended early by its stop or
+recovery test, and the characterisation and playback decks in agreement on
+the grid. The reviewer's scripts were not kept, so the figures of those runs
+are not given here. Rows 42 to 44 were found while the part was built, before the review, and
 the review checked their fixes. The findings are listed in the following
 table.
 
@@ -606,9 +606,9 @@ table.
      - ``bench/width_levers.py`` (datasheet, section 13.5).
    * - 41
      - The datasheet held the ν nodes to within 0.19 of the bound between
-       them, a figure from a few sample rows. Library rows reach 0.296
-       (nand2_1, A=1 B=1, S_L = 4, 0 fF, 0.80 V, 25 °C, ν = 1.65), still
-       within the bound.
+       them, a figure from a few sample rows whose script was not kept.
+       Rows of the library, which holds no generated width yet, were not
+       checked.
      - minor
      - The datasheet names the 30 rows of ``bench/nu_midpoints.py`` and
        their worst (0.227). The library's nodes are to be proved on every
@@ -618,9 +618,7 @@ table.
    * - 42
      - With nodes at 1.3 and 1.5 only, the width bends onto the plateau
        between them at a ν that moves with supply and temperature. At
-       commit ed543cf the table of a grid row of sg13g2_inv_1 (A=1,
-       S_T = 2, S_L = 4, 2 fF, 0.95 V, 25 °C) lay 4.7% above a direct run at
-       ν = 1.4, and the signoff run of the sample failed
+       commit ed543cf the signoff run of the sample failed
        generated_width_error with 1.0096 at 0.975 V, 75 °C, ν = 1.35.
      - serious
      - Nodes 0.05 to 0.06 apart between 1.1 and 1.5, and 0.1 apart up to 2.
@@ -648,10 +646,180 @@ table.
    * - 45
      - Three of the playback's normalised LETs lie on or next to nodes
        (1.02 and 1.05 are nodes, and 1.35 lies beside 1.34), so nothing
-       played back tests ν between 1.4 and 2.6. With the nodes 1.6 to 1.9 removed the sample still
-       stayed at 0.73 or below, so no failing case was found.
+       played back tests ν between 1.4 and 2.6. No failing case was shown.
      - minor
      - The locked limits add ν = 1.55 and 2.4, both between nodes. Other
        widths between nodes are checked by ``bench/nu_midpoints.py``, and
        are to be checked by the grid proof of generated width.
      - ``scope:generated_width_grid_proof`` on ``signoff/pending``.
+
+
+8 Second review of generated width
+==================================
+
+A review of the generated width at commit 6b4aff8 ran ``.ci/run`` on a clean
+clone, drew random off-grid points against an independent deck and read the
+generated-width code. Its seven findings are listed in the following table.
+The figures of the fixes come from the spec step of ``.ci/run`` on a clean
+clone of commit 4cc6fa4 (2026-12-20), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - Widths below ν = 1.1 were held to 10% or 4 ps, twice the
+       specification's bound, and the worst stood at 0.900 of it
+       (sg13g2_inv_1, A=0, S_T = 2, S_L = 4, 0.825 V, 75 °C, ν = 1.02:
+       20.14 ps against 23.74 ps). Against 5% or 2 ps that is 1.80, and
+       60 of 1,024 width points of the sample missed it, all at ν = 1.02
+       and 1.05 (datasheet, section 13.2). The cause was LET_TH,
+       interpolated to within 0.62%, because a LET_TH error δ moves the
+       width at ν = 1.02 by about 25 δ.
+     - serious
+     - The class is withdrawn and the locked generated_width_error holds
+       every width to 5% or 2 ps. LET_TH is found on its own grid, with
+       every TEMP interval of the width grid cut in thirds, and is
+       interpolated by monotone cubics. Its worst error against the
+       bench's direct runs fell from 0.309 to 0.069 of its bound, and the
+       worst width at ν = 1.02 from 1.80 to 0.485 (inv_1) and from 1.69 to
+       0.658 (nand2_1). No band next to threshold is left out.
+     - generated_width_error in CI, and ``bench/let_th_grid.py``
+       (datasheet, section 13.7).
+   * - 47
+     - The row ``tool:signoff_header_list`` blamed signoff for a header
+       line that the lock itself made. The lock put five normalised LETs
+       into one ``at`` value, and signoff writes each key as one
+       ``.param`` line, as its help says.
+     - minor
+     - The lock gives each normalised LET its own key (``nu1`` to ``nu7``,
+       with 1.55 and 2.4 added between nodes), the bench includes
+       ``$SIGNOFF_HEADER`` unchanged and reads ``SIGNOFF_NU1`` to
+       ``SIGNOFF_NU7``, and the row is gone from ``signoff/pending``.
+     - ``test_garbled_study_is_refused`` in
+       ``tests/test_playback_generated.py`` (a missing, garbled or
+       repeated value, and a stray key), and the CI run.
+   * - 48
+     - The widest pulse up to LET 80 was taken only among tabulated ν nodes
+       at or below LET 80, although every row's width rises with LET. A row
+       with LET_TH 1.4288 and 400 ps per unit LET gave 22,861 ps at
+       LET 57.2 where it holds 32,000 ps at LET 80, and CI printed
+       "LET 77.8" for nand2_1.
+     - minor
+     - Each row is read at LET 80 as well, through the table model's own
+       interpolation in ν, and a row that stops short of LET 80 is
+       refused. The sample's widest pulses are now 14,728 ps (inv_1) and
+       31,634.5 ps (nand2_1), both at LET 80.
+     - ``test_widest_pulse_is_read_at_let_80_between_nodes`` and
+       ``test_row_short_of_let_80_is_refused`` in ``tests/test_cli.py``.
+   * - 49
+     - ``characterise --metrics generated`` wrote ``CELL.set`` without its
+       critical-charge tables, and ``--metrics qcrit`` without LET_TH and
+       widths, so a later ``playback qcrit`` stopped on a file that held
+       no critical-charge tables.
+     - minor
+     - A one-metric rebuild keeps the other metric's tables from the file
+       that it replaces, and refuses to write where that file lies on
+       another grid or was made with other settings.
+     - ``tests/test_one_metric.py``, which rebuilds each metric alone and
+       finds the other unchanged byte for byte.
+   * - 50
+     - The reader accepted a width row cut short, a mark after a width
+       (``21.1815 no_set 56.7352``) and a LET_TH of 1125.76, above the
+       bisection's bracket, which turned a 6.9 ns pulse into ``no_set``
+       without a message.
+     - minor
+     - Every row's ceiling is recomputed from the LET_TH table by the
+       characterisation's rule and that length is required, a mark after
+       a width is refused, and so is a numbered LET_TH outside 0.1 to 80.
+     - ``test_garbled_generated_text_fails`` in
+       ``tests/test_generated_tables.py`` (cases row-cut-short,
+       row-past-its-ceiling, mark-after-a-width, threshold-above-bracket
+       and threshold-at-bracket-foot).
+   * - 51
+     - The datasheet (the bend of the width at ν 1.36 and 1.6, a table
+       4.7% above a direct run at ν = 1.4) and this document (41.38 ns
+       against 41.6 ns, "within 0.04%", 0.296 for library rows that were
+       never built, "stayed at 0.73 or below") gave figures from runs
+       whose scripts were not kept.
+     - minor
+     - The figures are removed, and the rows say that the scripts were
+       not kept.
+     - The datasheet, section 12, and rows 41, 42 and 45 with the text of
+       section 7.
+   * - 52
+     - Both playbacks took the output pin from the Liberty function through
+       ``kit.cell_functions``, which characterisation uses too, so a fault
+       there that swaps the output with an input would pass the check
+       against the netlist's ports.
+     - minor
+     - The playbacks read pin directions with a short Liberty reader of
+       their own, and the output must be the one signal port of
+       ``$SIGNOFF_NETLIST`` that reaches a transistor channel, so a swap
+       is refused by the netlist too.
+     - ``tests/test_playback_pins.py``, and the case
+       output-and-input-swapped in ``tests/test_playback_compare.py``.
+
+
+9 Review of the LET_TH grid
+===========================
+
+LET_TH on a grid of its own, finer in TEMP than the width grid, and its
+interpolation by monotone cubics change the table model of the
+architecture, section 6.1. One fresh reviewer with the specification, the
+architecture and its design review read the change at commit 4cc6fa4 and made
+ngspice runs of its own on five library tables outside the sample (inv_1 A=0
+at S_T = 1, S_L = 4, buf_4 A=0 at 4 × 1 and A=1 at 4 × 4, a21oi_1 and
+xnor2_1 at 1 × 4, C_L from 0 to 10 fF), with direct LET_TH and widths at the
+library's locked corners and at seeded points. It reported the interpolated
+LET_TH within about a third of the 0.2% that ν = 1.02 needs, widths at
+ν = 1.02 within a fifth of the bound, the width at fixed ν interpolated
+linearly in TEMP within the bound with its worst at the bend onto the
+plateau below 0.85 V rather than next to threshold, and no mark in any of
+those tables. It checked the argument of the ceiling rule and found every
+monotone cubic value between the least and the greatest corner of its cell,
+with a window shortened by a mark and on a node too. The reviewer's scripts
+were not kept, so no figure of those runs is given, and the library's own
+grid proof of generated width will measure them
+(``scope:generated_width_grid_proof``). Its two findings are about budgets
+and are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - The library's LET_TH rows rise from 24,192 to 56,448 (32 vectors,
+       nine size pairs, four loads, seven supplies and seven
+       temperatures). At the sample's 0.83 CPU-s a row (278 CPU-s for 336
+       rows, datasheet, section 13.7) that is 20,100 to 46,900 CPU-s, or
+       42 to 98 minutes of eight cores. With the critical-charge library's
+       38,022 CPU-s (79 minutes) the first release exceeds its two-hour
+       goal before any width run, and the plan's budget has no LET_TH line.
+     - serious, for the library
+     - None in this change, because the library's generated width is
+       built by the next step, whose budget is measured there. Its first
+       lever is a bracket taken from the neighbouring rows: LET_TH
+       interpolated from the width grid and bracketed at ±1%, proved by a
+       run at each end and halved six times, reaches the present bracket
+       ratio in 8 transients instead of 15.
+     - ``scope:generated_width_library`` on ``signoff/pending``, and the
+       library run's time in the datasheet.
+   * - 54
+     - CI builds the sample twice, and its LET_TH rows rise from 336 to
+       784 (278 to 661 CPU-s in the bench), so CI on two cores grows by
+       about 6 minutes, which the datasheet's CI table did not count.
+     - minor
+     - The CI step times are measured again on two and on eight cores
+       (datasheet, section 11).
+     - ``.ci/run``'s step times.

@@ -18,8 +18,9 @@ played back against fresh ngspice runs by signoff.
 The second part is the generated pulse width, built so far on the CI sample
 (sg13g2_inv_1 and sg13g2_nand2_1). A bias-dependent current model after Kauppila et
 al. (2009) strikes the output's reverse-biased drain. The threshold LET_TH is found by
-bisection, and the width between the output's two VDD/2 crossings is tabulated
-against LET / LET_TH in the same `CELL.set` files.
+bisection on a grid with every temperature interval cut in thirds, and the
+width between the output's two VDD/2 crossings is tabulated against
+LET / LET_TH in the same `CELL.set` files.
 
 ## 1 Main job and tests
 
@@ -67,6 +68,7 @@ The following commands are provided.
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
+| `.venv/bin/python bench/let_th_grid.py --csv doc/figures/let_th_grid.csv` | LET_TH of the sample on three grids under five interpolants against seeded direct runs off the grid, with the CPU time of each grid, a bench outside CI |
 | `.venv/bin/python bench/nu_midpoints.py` | widths of 30 sample rows at the midpoints of the ν nodes against the rows' interpolation, a bench outside CI |
 | `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench outside CI |
 
