@@ -85,3 +85,27 @@ def test_dropped_vector_is_still_played_back(tmp_path):
 @pytest.mark.parametrize("path", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
 def test_every_patch_says_it_is_a_deliberate_bug(path):
     assert path.read_text().startswith("Deliberate test bug")
+
+
+WRITTEN = """
+import itertools, json
+from wavestrike import tables
+library = tables.read_library("tables/sg13g2_inv_1_generated.set")
+charge = tables.QcritTable("A=0", 1, "opposing", "n", 1, 1)
+for index in itertools.product(*[range(len(axis)) for axis in library.axes]):
+    charge.values[index] = 19.4
+library.tables = [charge]
+back = tables.parse_library(tables.format_library(library))
+print(json.dumps({"qcrit": back.tables[0].values[(0, 0, 0)],
+                  "let_th": back.thresholds[0].values[(0, 0, 0)],
+                  "width": back.widths[0].rows[(0, 0, 0)][0]}))
+"""
+
+
+def test_charge_in_pc_changes_critical_charge_alone(tmp_path):
+    copy = patched_copy(tmp_path, "charge_pc_as_fc.patch")
+    shutil.copytree(kit.PROJECT_ROOT / "tests" / "cases" / "tables", copy / "tables")
+    faulty = run_in(copy, WRITTEN)
+    assert faulty["qcrit"] == pytest.approx(0.0194)
+    assert faulty["let_th"] == pytest.approx(1.12576)
+    assert faulty["width"] == pytest.approx(21.1815)
