@@ -1373,9 +1373,10 @@ pair in the model writer (``tests/faults/polarity_swapped.patch``, planted
 in ``wavestrike/tables.py``), so the A=0 tables of sg13g2_inv_1 hold the
 LET_TH and widths of A=1 and the reverse. Its build rebuilds only the
 generated width of sg13g2_inv_1 from the sample's cache
-(``--metrics generated``), which runs no simulation. In the run above
-generated_width_error caught it with a ratio of 17.52 at 0.975 V and 75 °C,
-with 249 of 505 points past the bound.
+(``--metrics generated``), which runs no simulation and keeps the critical
+charge of the file it replaces. In the two-core CI run of section 11 at
+commit 165fcc6 generated_width_error caught it with a ratio of 19.83 at
+1.15 V and -7.5 °C, with 448 of 954 points past the bound.
 
 13.4 Independent checks
 -----------------------
@@ -1475,10 +1476,12 @@ Gear integration is needed with the 10 ps step, because trapezoidal steps of
 about 1.2 ns, whose second crossing it moves by up to 1.7% (the design
 review's runs at commit 276531c), so the lever is taken only past 5 ns. The weak-restore rows were added
 after the design review of generated width found them (row 40), because
-the sample alone kept the 3 ns setting within a quarter. A bracket started
-from the neighbouring row was not built, because LET_TH takes 15 short runs
-a row. In the sample step of the two-core CI run of section 11 the
-threshold decks took 101 s and the width decks 325 s.
+the sample alone kept the 3 ns setting within a quarter. In the sample step
+of the two-core CI run of section 11 (commit 165fcc6) the critical-charge
+decks took 99 s, the LET_TH decks 364 s and the width decks 743 s. LET_TH
+takes 15 short runs a row on a grid with 2.3 times the rows of the widths
+(section 13.7), and a bracket started from the neighbouring rows, which
+would take 8, is not built yet (design review, row 53).
 
 
 13.6 Comparison with the talk
@@ -1525,6 +1528,83 @@ holds only near nominal supply, as it does for critical charge (section 6).
 Below 1.00 V the restoring current rises with temperature, so the pulse is
 wider when cold, and -40 °C is the worst case of the chip's supply range for
 generated width too.
+
+
+13.7 LET_TH grid
+----------------
+
+``bench/let_th_grid.py`` builds LET_TH of the sample on three grids with the
+characterisation's own threshold decks (14 steps), each with a cache of its
+own so that its CPU time is that of a fresh build, and interpolates each
+under five rules. It compares them with direct runs at 480 points off every
+grid, drawn with a fixed seed within the sample's range (for each of the
+eight tables of vector and size pair, six temperatures, five supplies and
+two loads) and bisected in 20 steps (bracket ratio 1.0000064). Its run at
+commit 165fcc6 on 2026-12-20, on six cores beside the two-core CI run of
+section 11, is listed in the following table and kept in
+``doc/figures/let_th_grid.csv``. Errors are those of the interpolated LET_TH
+against the direct run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 10 16 14 14 14
+
+   * - LET_TH grid
+     - Rows
+     - CPU (s)
+     - Interpolation
+     - Mean (%)
+     - 95th percentile (%)
+     - Worst (%)
+   * - width grid (3 temperatures)
+     - 336
+     - 246
+     - multilinear
+     - 0.279
+     - 0.513
+     - -0.570
+   * - width grid (3 temperatures)
+     - 336
+     - 246
+     - monotone cubic
+     - 0.123
+     - 0.342
+     - +0.442
+   * - temperature thirds (7)
+     - 784
+     - 496
+     - multilinear
+     - 0.083
+     - 0.177
+     - +0.317
+   * - temperature thirds (7), study setting
+     - 784
+     - 496
+     - monotone cubic
+     - 0.041
+     - 0.097
+     - -0.136
+   * - temperature and supply thirds (7 × 19)
+     - 2,128
+     - 1,919
+     - monotone cubic
+     - 0.040
+     - 0.101
+     - -0.146
+
+The temperature axis sets the error. Three temperatures cannot follow the
+bend of LET_TH below 1 V under any rule tried (Akima's cubic 0.275%, a
+natural spline 0.327%, multilinear in the logarithm 1.05%), and the thirds
+in temperature bring every rule to about 0.14%. Thirds in the supply as well
+change nothing measurable at 3.9 times the CPU time. On the thirds Akima's
+cubic and the spline give the same worst as the monotone cubic, which alone
+keeps every value between the corners of its cell, as the ceiling rule of
+section 12 needs. The remaining 0.14% is of the order of the bracket of the
+14-step bisection (0.04%, its upper end reported) and the step control of
+the transients. The finer grid costs twice the CPU time of the LET_TH of
+the width grid, 250 CPU-s more for each build of the sample, and the width
+runs are unchanged. The sign-off of section 13.2 shows the effect on the
+widths next to threshold.
 
 
 14 Not built yet

@@ -801,9 +801,9 @@ and are listed in the following table.
    * - 53
      - The library's LET_TH rows rise from 24,192 to 56,448 (32 vectors,
        nine size pairs, four loads, seven supplies and seven
-       temperatures). At the sample's 0.83 CPU-s a row (278 CPU-s for 336
-       rows, datasheet, section 13.7) that is 20,100 to 46,900 CPU-s, or
-       42 to 98 minutes of eight cores. With the critical-charge library's
+       temperatures). At the sample's 0.73 CPU-s a row (246 CPU-s for 336
+       rows, datasheet, section 13.7) that is 17,700 to 41,300 CPU-s, or
+       37 to 86 minutes of eight cores. With the critical-charge library's
        38,022 CPU-s (79 minutes) the first release exceeds its two-hour
        goal before any width run, and the plan's budget has no LET_TH line.
      - serious, for the library
@@ -817,9 +817,12 @@ and are listed in the following table.
        library run's time in the datasheet.
    * - 54
      - CI builds the sample twice, and its LET_TH rows rise from 336 to
-       784 (278 to 661 CPU-s in the bench), so CI on two cores grows by
-       about 6 minutes, which the datasheet's CI table did not count.
+       784 (246 to 496 CPU-s in the bench), so CI on two cores grows by
+       about 4 minutes, which the datasheet's CI table did not count.
      - minor
-     - The CI step times are measured again on two and on eight cores
-       (datasheet, section 11).
-     - ``.ci/run``'s step times.
+     - The CI step times were measured again on two cores: 4,549 s at
+       commit 165fcc6, past the plan's 60 minutes. The byte-compare rebuild
+       now covers sg13g2_inv_1 alone, as the plan allows, which puts the run
+       at about 3,790 s, still past it.
+     - ``.ci/run``'s step times (datasheet, section 11), and
+       ``goal:ci_two_cores_hour`` on ``signoff/pending``.
