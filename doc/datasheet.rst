@@ -850,19 +850,23 @@ neighbouring point and proved at both ends by a run, which is not built.
 11 CI
 =====
 
-CI builds the sample (critical charge, LET_TH and generated width), builds it
-again with a fresh cache and compares the two byte for byte, runs signoff
-with its five planted faults, draws the report and prints the pending list.
-The step times of ``.ci/run`` on clean clones with a copy of the shared
-documents beside them and HOME empty are listed in the following table. The
-two-core run, at commit 048b132 on 2026-12-20, was pinned to two cores
-(``taskset -c 0,1``) while the width lever bench of section 13.5 used six
-others. The eight-core run, at commit 8f2a268, shared the machine with one
-design-review run of ngspice and a test run, so its times are upper bounds.
-It was made before the Gear lever moved from a 3 ns to a 5 ns stop
-estimate, which raised the CPU time of the sample's widths from 612 s to
-749 s in the lever bench (section 13.5). Both runs ended in SIGNOFF PASS with the figures of
-sections 8 and 13.2.
+CI builds the sample (critical charge, LET_TH and generated width), builds
+sg13g2_inv_1 again with a fresh cache and compares the two files byte for
+byte, runs signoff with its five planted faults, draws the report and prints
+the pending list. The rebuild covers one cell, with every metric and size
+pair of it, because two builds of the whole sample do not fit in the plan's
+60 minutes on two cores. The step times of ``.ci/run`` on clean clones with a
+copy of the shared documents beside them and HOME empty are listed in the
+following table. The two-core run, at commit 165fcc6 on 2026-12-20, was
+pinned to two cores (``taskset -c 0,1``) and still rebuilt the whole sample.
+The rebuild of sg13g2_inv_1 alone (``wavestrike characterise --sample
+--cells sg13g2_inv_1`` into a fresh build folder) took 438 s on two other
+cores of the same machine during that run, which puts the two-core run at
+about 3,790 s, past the plan's 60 minutes. That goal stands on
+``signoff/pending`` as ``goal:ci_two_cores_hour``. The eight-core run, at
+commit 75af103, had the machine to itself. Both runs ended in SIGNOFF PASS
+with the figures of sections 8 and 13.2, and caught every fault with the
+figures below.
 
 .. list-table::
    :header-rows: 1
@@ -873,43 +877,44 @@ sections 8 and 13.2.
      - Eight cores (s)
      - Work
    * - install
-     - 3
+     - 4
      - 4
      - Debian packages, checks for ngspice, OpenSTA, signoff and the PDK
    * - setup
-     - 28
-     - 30
+     - 51
+     - 45
      - ``make venv``, the set-up that ``make run`` and ``make test`` make on first use
    * - test
-     - 30
-     - 32
+     - 59
+     - 56
      - ``make test``
    * - sample
-     - 508
-     - 184
-     - ``make run``: 672 critical-charge points and 336 LET_TH rows with 9,670 widths, in 24, 24 and 91 decks
+     - 1,207
+     - 290
+     - ``make run``: 672 critical-charge points, 784 LET_TH rows and 9,670 widths, in 24, 56 and 91 decks
    * - rebuild
-     - 517
-     - 144
-     - the sample again with its own cache, compared byte for byte
+     - 1,193
+     - 112
+     - sg13g2_inv_1 again with its own cache, compared byte for byte (the whole sample in the two-core run)
    * - signoff
-     - 1148
-     - 335
-     - both playbacks at 16 corners (304 s and 85 s), and five faults (844 s and 250 s)
+     - 2,021
+     - 460
+     - both playbacks at 16 corners (530 s and 136 s), and five faults (1,489 s and 323 s)
    * - report
-     - 10
-     - 7
+     - 14
+     - 14
      - histograms and the delivered current
    * - total
-     - 2244
-     - 736
-     - within the 60 minutes that CI is allowed on two cores and the 30 on eight
+     - 4,549
+     - 981
+     - CI is allowed 60 minutes, and the plan's goal is to meet them on two cores
 
 The planted faults are listed in the following table with the figure by
-which signoff caught each in both runs. The four faults of
-critical charge rebuild only the critical charge of sg13g2_inv_1
-(``--metrics qcrit``), and the polarity fault only its generated width
-(``--metrics generated``), each from the sample's cache.
+which signoff caught each in the two-core run. The four faults of critical
+charge rebuild only the critical charge of sg13g2_inv_1 (``--metrics
+qcrit``), and the polarity fault only its generated width (``--metrics
+generated``), each from the sample's cache and each keeping the other metric
+of the file it replaces.
 
 .. list-table::
    :header-rows: 1
@@ -919,7 +924,7 @@ critical charge rebuild only the critical charge of sg13g2_inv_1
      - Planted in
      - Caught by
    * - charge written in pC as fC
-     - the model writer (``wavestrike/tables.py``)
+     - the critical-charge tables of the model writer (``wavestrike/tables.py``)
      - qcrit_error, 49.95 at warm_mid
    * - strike placed on the wrong output state
      - the step of ``decks/qcrit.sp`` that turns the output state into a direction
@@ -932,7 +937,7 @@ critical charge rebuild only the critical charge of sg13g2_inv_1
      - qcrit_error, 10 (the playback finds no table for inv_1 A=1) at cold_high
    * - positive and negative pulse polarity swapped
      - the model writer (``wavestrike/tables.py``), both generated-width models of each size pair
-     - generated_width_error, 17.52 at 0.975 V 75 °C
+     - generated_width_error, 19.83 at 1.15 V -7.5 °C
 
 The build of the doubled-length fault prints the digest of each netlist it
 writes. The target sg13g2_inv_1 changed (SHA-256 prefix 269c76bbdf7ab58b to
@@ -1614,5 +1619,6 @@ Generated width of the five other cells and of every size pair in the
 library, the grid proof of LET_TH and width, propagated pulse width, the
 additive models and their LUT files, the regressors and the path study are
 not built yet. Each stands as a row of ``signoff/pending`` with its reason,
-and CI prints that list, as does the one-hour goal of the critical-charge
-library.
+and CI prints that list. The list also holds two goals that are missed: the
+critical-charge library within one hour on eight cores, and CI within
+60 minutes on two cores (section 11).
