@@ -380,6 +380,8 @@ GARBLED = [
                  r"LET_TH 1125.76 lies outside the bisection's bracket", id="threshold-above-bracket"),
     pytest.param(lambda: garble(first_threshold_row(), with_entry(first_threshold_row(), 2, "0.1")),
                  r"LET_TH 0.1 lies outside the bisection's bracket", id="threshold-at-bracket-foot"),
+    pytest.param(lambda: garble(first_threshold_row(), with_entry(first_threshold_row(), 2, "80.0001")),
+                 r"LET_TH 80.0001 lies outside the bisection's bracket", id="threshold-just-above-bracket"),
     pytest.param(lambda: garble("threshold_axis temp C -40 -18.3333 3.3333 25",
                                 "threshold_axis temp C -40 -18.3333 3.3333 24"),
                  r"must hold every node and both ends", id="threshold-axis-without-width-node"),
@@ -393,6 +395,11 @@ GARBLED = [
     pytest.param(lambda: tables.format_library(library()).rsplit("end", 1)[0], r"no end", id="truncated"),
     pytest.param(lambda: garble("setting junction_limit 0.05 V\n", ""), r"study settings", id="setting-missing"),
 ]
+
+
+def test_threshold_at_the_top_of_the_bracket_is_read():
+    text = garble(first_threshold_row(), with_entry(first_threshold_row(), 2, "80"))
+    assert tables.parse_library(text, "test.set").thresholds[0].values[(0, 0, 2)] == 80.0
 
 
 @pytest.mark.parametrize("make, message", GARBLED)
