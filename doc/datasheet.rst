@@ -1215,7 +1215,8 @@ The least LET_TH of the sample is 0.555 (nand2_1, A=1 B=1, 2 fF, 0.80 V,
 -40 °C), where the positive pulse is restored through the two series
 n-type devices, and its widest pulse up to LET 80 is 31.6 ns (31,634.5 ps,
 same vector, 2 fF, 0.80 V, -40 °C, at LET 80), as ``wavestrike characterise
---sample`` printed them in the CI run at commit 4cc6fa4. Each row is read at
+--sample`` printed them in the CI runs at commits 4cc6fa4, 165fcc6 and
+75af103. Each row is read at
 LET 80 itself, between its nodes, because the width rises with LET. LET_TH · 10.36 fC lies close to
 Q_CRIT of the same row, a little above it because the reservoir lags the
 deposit. At 1.20 V, 25 °C and 2 fF, sg13g2_inv_1 A=0 has LET_TH 1.913, or
@@ -1264,10 +1265,11 @@ seven values from ``SIGNOFF_NU1`` to ``SIGNOFF_NU7`` and refuses a run in
 which one is missing, is not a number above 1 or repeats another, or in
 which a further key such as ``SIGNOFF_NU8`` or a bare ``SIGNOFF_NU`` is set.
 
-The results of ``signoff run signoff/sample.toml`` in the CI run at commit
-4cc6fa4 on 2026-12-20 (a clean clone on eight cores, section 11) are listed
-in the following table. The verdict of its spec rows was PASS. No mark
-occurred, and every direct run's state agreed with the library's.
+The results of ``signoff run signoff/sample.toml`` in the eight-core CI run
+of section 11, at commit 75af103 on 2026-12-20, are listed in the following
+table. The verdict was SIGNOFF PASS. The spec rows of the CI runs at commits
+4cc6fa4 and 165fcc6 gave the same worst ratios. No mark occurred, and every
+direct run's state agreed with the library's.
 
 .. list-table::
    :header-rows: 1
