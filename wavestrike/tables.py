@@ -502,8 +502,7 @@ def check_rows(library, where):
         name = " ".join(map(str, table.key))
         values = library.threshold_table(table.vector, table.s_t, table.s_l).values
         ceilings = row_ceilings(library.axes, library.threshold_axes,
-                                {index: value if isinstance(value, str) else float(_format_number(value))
-                                 for index, value in values.items()})
+                                {index: as_written(value) for index, value in values.items()})
         if set(table.rows) != set(ceilings):
             raise TableError("%s: width table %s holds rows at %d points, LET_TH numbers at %d"
                              % (where, name, len(table.rows), len(ceilings)))
@@ -573,6 +572,13 @@ def _format_number(value):
 
 def _format_value(value):
     return value if isinstance(value, str) else "%.6g" % value
+
+
+def as_written(value):
+    """A number, word or nested tuple of them, rounded as the file writes it."""
+    if isinstance(value, tuple):
+        return tuple(as_written(part) for part in value)
+    return value if isinstance(value, str) else float(_format_number(value))
 
 
 def format_library(library):
@@ -881,13 +887,6 @@ DEPENDS_ON = {
 METRIC_NAMES = {"qcrit": "critical charge", "generated": "LET_TH and generated width"}
 
 
-def _as_written(value):
-    """A number, word or nested tuple of them, rounded as the file writes it."""
-    if isinstance(value, tuple):
-        return tuple(_as_written(part) for part in value)
-    return value if isinstance(value, str) else float(_format_number(value))
-
-
 def _text(value):
     if isinstance(value, str):
         return value
@@ -915,12 +914,12 @@ def keep_metric(library, earlier, metric):
     grids, settings = DEPENDS_ON[metric]
     for name in grids:
         rebuilt, kept = getattr(library, name), getattr(earlier, name)
-        if rebuilt and _as_written(rebuilt) != _as_written(kept):
+        if rebuilt and as_written(rebuilt) != as_written(kept):
             raise TableError("%s: the earlier file's %s lies on %s %s, the rebuilt metric's on %s"
                              % (library.cell, name_of_metric, name, _text(kept), _text(rebuilt)))
     for name, _ in settings:
-        if name in library.settings and (_as_written(library.settings[name])
-                                         != _as_written(earlier.settings[name])):
+        if name in library.settings and (as_written(library.settings[name])
+                                         != as_written(earlier.settings[name])):
             raise TableError("%s: the earlier file's %s was made with %s %s, the rebuilt metric "
                              "with %s" % (library.cell, name_of_metric, name,
                                           _text(earlier.settings[name]),

@@ -255,7 +255,7 @@ def ceilings(rows, grid):
             index = tuple(axis.index(getattr(row, name)) for axis, name in zip(fine, ("cl", "vdd", "temp")))
             if index in values:
                 raise MeasureError("%s %s: two LET_TH rows at %s" % (row.cell, row.vector, index))
-            values[index] = row.mark or float("%.6g" % row.let_th)
+            values[index] = row.mark or tables.as_written(row.let_th)
         try:
             limits = tables.row_ceilings(grid, fine, values)
         except tables.TableError as error:
