@@ -68,9 +68,17 @@ def test_summary_of_a_cell_without_points():
     assert "no points" in lines[1]
 
 
-def test_generated_width_of_the_library_is_refused(capsys):
-    assert cli.main(["characterise", "--metrics", "generated"]) == 2
-    assert "metric generated is not in the library plan" in capsys.readouterr().err
+def test_library_builds_generated_width_at_the_model_pairs():
+    assert conditions.LIBRARY.generated_sizes_of("sg13g2_mux2_1") == conditions.MODEL_SIZES
+    assert len(conditions.LIBRARY.sizes_of("sg13g2_mux2_1")) == 9
+    assert conditions.SAMPLE.generated_sizes_of("sg13g2_inv_1") == ((1, 1), (2, 4))
+
+
+@pytest.mark.parametrize("pairs", [((1, 1), (3, 1)), ((1, 1), (1, 1)), ()], ids=["off", "twice", "none"])
+def test_generated_pairs_outside_the_plan_are_refused(pairs):
+    with pytest.raises(conditions.ConditionError, match="generated size pairs"):
+        conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1), (2, 1)), cl=(2.0,), vdd=(1.2,),
+                        temp=(25.0,), generated_sizes=pairs)
 
 
 def test_unknown_metric_is_refused(capsys):
@@ -124,3 +132,29 @@ def test_row_reaching_let_80_on_its_last_node_is_read_there():
     lines = cli.generated_summary_lines(["sg13g2_inv_1"], [width_row("A=0", 1.2, 1.0,
                                                                      rising(1.0, 29, 350.0))])
     assert lines[1].split()[3:7] == ["28000.0", "A=0", "LET", "80"]
+
+
+def test_size_pairs_restrict_both_metrics():
+    plan = cli.restrict_sizes(conditions.LIBRARY, ["2x1", "1x1", "2x2"])
+    assert plan.sizes == ((1, 1), (2, 1), (2, 2))
+    assert plan.generated_sizes_of("sg13g2_inv_1") == ((1, 1), (2, 1))
+    assert plan.metrics == ("qcrit", "generated")
+
+
+def test_size_pairs_without_a_generated_pair_leave_critical_charge():
+    plan = cli.restrict_sizes(conditions.LIBRARY, ["2x2"])
+    assert plan.metrics == ("qcrit",)
+
+
+@pytest.mark.parametrize("words, message", [
+    (["3x1"], "not in the plan"), (["1x1", "1x1"], "given twice"), (["1by1"], "is not S_TxS_L"),
+    (["2x4"], "no pair common")])
+def test_size_pairs_outside_the_plan_are_refused(words, message):
+    plan = conditions.SAMPLE if words == ["2x4"] else conditions.LIBRARY
+    with pytest.raises(conditions.ConditionError, match=message):
+        cli.restrict_sizes(plan, words)
+
+
+def test_generated_metric_without_its_pairs_is_refused(capsys):
+    assert cli.main(["characterise", "--sizes", "2x2", "--metrics", "generated", "--build", "/nonexistent"]) == 2
+    assert "metric generated is not in the library plan" in capsys.readouterr().err

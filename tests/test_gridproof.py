@@ -7,7 +7,8 @@ import tomllib
 
 import pytest
 
-from wavestrike import conditions, gridproof, kit
+from wavestrike import conditions, kit
+from wavestrike.proof import qcrit as gridproof
 from wavestrike.measure import qcrit
 
 VDD_INTERVAL = (1, 0.8, 0.85)

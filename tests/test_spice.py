@@ -191,6 +191,41 @@ def test_second_run_reruns_no_deck(tmp_path):
     assert not any((tmp_path / "runs").iterdir())
 
 
+def test_each_deck_keeps_its_cost_beside_its_results(tmp_path):
+    spice.LEDGER.clear()
+    qcrit.measure(small_plan(), tmp_path, jobs=2, stream=io.StringIO())
+    run = list(spice.LEDGER)
+    assert len(run) == 2 and not any(entry.cached for entry in run)
+    assert all(entry.cpu > 0 and entry.wall >= entry.cpu * 0.5 for entry in run)
+
+    # a second build reads the cost that the first one kept
+    qcrit.measure(small_plan(), tmp_path, jobs=2, stream=io.StringIO())
+    cached = spice.LEDGER[2:]
+    assert all(entry.cached for entry in cached)
+    assert sorted(entry.cpu for entry in cached) == pytest.approx(sorted(entry.cpu for entry in run), abs=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cpu_s,wall_s\n1.0\n", "garbled"), ("cpu,wall\n1.0,2.0\n", "garbled"),
+    ("cpu_s,wall_s\n-1.0,2.0\n", "negative"), ("cpu_s,wall_s\nnan,2.0\n", "negative"),
+    ("cpu_s,wall_s\n1.0,2.0\n3.0,4.0\n", "garbled")])
+def test_garbled_cost_file_fails(tmp_path, text, message):
+    cache = spice.Cache(tmp_path)
+    deck = spice.Deck(name="a", text="x")
+    cache.put(deck, [{"a": "1"}], (1.0, 2.0))
+    assert cache.cost(deck) == (1.0, 2.0)
+    cache.path(deck.key).with_name("cost.csv").write_text(text)
+    with pytest.raises(spice.CacheError, match=message):
+        cache.cost(deck)
+
+
+def test_cache_without_a_cost_reads_as_unknown(tmp_path):
+    cache = spice.Cache(tmp_path)
+    deck = spice.Deck(name="a", text="x")
+    cache.put(deck, [{"a": "1"}])
+    assert cache.cost(deck) is None
+
+
 def test_failed_deck_is_reported_and_never_cached(tmp_path):
     deck = spice.Deck(name="broken", text="* broken\nvx a 0 1\n.control\nop\nlet x = nosuch\n"
                       "echo \"@ws end points=0\"\n.endc\n.end\n")

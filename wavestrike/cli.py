@@ -9,11 +9,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import conditions, findings, gridproof, kit, spice, tables
+from . import conditions, findings, kit, proof, spice, tables
 from . import playback as playback_module
 from . import playback_generated
 from . import report as report_module
 from .measure import generated, qcrit
+from .proof import generated as generated_proof
+from .proof import qcrit as gridproof
 
 
 def summary_lines(cells, results):
@@ -38,7 +40,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def generated_summary_lines(cells, results):
+def generated_summary_lines(cells, results, nu_of=None):
     """Least LET_TH and widest pulse up to LET 80 of each cell."""
     lines = ["%-16s %8s %10s %12s  %s" % ("cell", "rows", "least LET", "widest ps", "widest at")]
     for cell in cells:
@@ -46,8 +48,9 @@ def generated_summary_lines(cells, results):
         least = generated.least_threshold(cell_results)
         if least is None:
             continue
+        nu = (nu_of or {}).get(cell, conditions.NU)
         points = [((result, let), width) for result in cell_results
-                  for let, width in generated.widths_up_to(result, conditions.LET_HIGH)]
+                  for let, width in generated.widths_up_to(result, conditions.LET_HIGH, nu)]
         widest = generated.widest_pulse(points)
         least_text = least.mark or "%.4f" % least.let_th
         if widest is None:
@@ -64,6 +67,18 @@ def generated_summary_lines(cells, results):
 def _cost_line(label, points, transients, wall, cpu):
     return ("%s: %d points, %d transients, %.1f s wall, %.1f s CPU, %.2f points per CPU-second"
             % (label, points, transients, wall, cpu, points / cpu if cpu > 0 else float("nan")))
+
+
+def ledger_line(label, prefixes, since=0):
+    """CPU of the decks a part used, as run now or as the cache recorded it."""
+    entries = [entry for entry in spice.LEDGER[since:] if entry.label.split(" ")[0] in prefixes]
+    run = [entry for entry in entries if not entry.cached]
+    kept = [entry for entry in entries if entry.cached and entry.cpu is not None]
+    unknown = len(entries) - len(run) - len(kept)
+    return ("%s decks: %d, %d run now (%.1f s CPU), %d cached (%.1f s CPU when run)%s"
+            % (label, len(entries), len(run), sum(entry.cpu for entry in run), len(kept),
+               sum(entry.cpu for entry in kept),
+               ", %d cached without a recorded cost" % unknown if unknown else ""))
 
 
 def read_earlier(cells, folder, kept_metrics):
@@ -84,6 +99,37 @@ def read_earlier(cells, folder, kept_metrics):
     return earlier
 
 
+def restrict_sizes(plan, words):
+    """The plan at some of its size pairs, for a library built a few pairs at a time."""
+    wanted = []
+    for word in words:
+        parts = word.split("x")
+        if len(parts) != 2 or not all(part.isdigit() for part in parts):
+            raise conditions.ConditionError("size pair %r is not S_TxS_L" % word)
+        pair = (int(parts[0]), int(parts[1]))
+        if pair in wanted:
+            raise conditions.ConditionError("size pair %s given twice" % word)
+        wanted.append(pair)
+    every = set(plan.sizes) | {pair for _, pair in plan.extra_sizes}
+    stray = [pair for pair in wanted if pair not in every]
+    if stray:
+        raise conditions.ConditionError("size pair %s is not in the plan, which holds %s"
+                                        % (", ".join("%dx%d" % pair for pair in stray),
+                                           " ".join("%dx%d" % pair for pair in sorted(every))))
+    sizes = tuple(pair for pair in plan.sizes if pair in wanted)
+    extra = tuple(item for item in plan.extra_sizes if item[1] in wanted)
+    if not sizes:
+        raise conditions.ConditionError("size pairs %s leave no pair common to every cell" % " ".join(words))
+    metrics = plan.metrics
+    generated_sizes = plan.generated_sizes
+    if generated_sizes is not None:
+        generated_sizes = tuple(pair for pair in generated_sizes if pair in wanted)
+        if not generated_sizes:
+            generated_sizes, metrics = None, tuple(m for m in metrics if m != "generated")
+    return dataclasses.replace(plan, sizes=sizes, generated_sizes=generated_sizes, extra_sizes=extra,
+                               metrics=metrics)
+
+
 def characterise(arguments):
     plan = conditions.SAMPLE if arguments.sample else conditions.LIBRARY
     if arguments.cells:
@@ -92,6 +138,8 @@ def characterise(arguments):
             raise conditions.ConditionError("%s not in the plan's cells %s"
                                             % (", ".join(unknown), ", ".join(plan.cells)))
         plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells if c in arguments.cells))
+    if arguments.sizes:
+        plan = restrict_sizes(plan, arguments.sizes)
     metrics = tuple(arguments.metrics or plan.metrics)
     unplanned = sorted(set(metrics) - set(plan.metrics))
     if unplanned:
@@ -102,7 +150,8 @@ def characterise(arguments):
     out = build_root / ("sample" if arguments.sample else "lib")
     kept_metrics = [metric for metric in plan.metrics if metric not in metrics]
     earlier = read_earlier(plan.cells, out, kept_metrics)
-    revision = gridproof.source_revision()
+    revision = proof.source_revision()
+    ledger_start = len(spice.LEDGER)
     start = time.monotonic()
     cpu = children_cpu()
     functions, netlists = qcrit.prepare(plan.cells, build_root)
@@ -127,19 +176,37 @@ def characterise(arguments):
                                 time.monotonic() - start, children_cpu() - cpu))
     missed = {proof.cell for proof in proofs if proof.verdict != "proved"}
 
-    # LET_TH and generated width
-    generated_results = []
+    # LET_TH and generated width, with the grid proof on the library
+    generated_results, generated_proofs = [], []
     if "generated" in metrics:
         begun, cpu_begun = time.monotonic(), children_cpu()
         generated_results = generated.measure(plan, functions, netlists, build_root, arguments.jobs)
+        if not arguments.sample:
+            # a split of the width grid adds critical-charge points beside it
+            generated_results, refined, generated_proofs = generated_proof.prove(
+                plan, generated_results, functions, netlists, build_root, arguments.jobs,
+                qcrit_results=results if "qcrit" in metrics else None)
+            if "qcrit" in metrics:
+                results = refined
+            for path in generated_proof.write_reports(generated_proofs, build_root / "proof", revision):
+                print("wrote %s" % path)
         width_points = sum(len(r.widths or ()) for r in generated_results)
-        costs.append(_cost_line("generated", len(generated_results) + width_points,
+        proof_checks = sum(proof.checked for proof in generated_proofs)
+        costs.append(_cost_line("generated", len(generated_results) + width_points + proof_checks,
                                 sum(r.transients for r in generated_results),
                                 time.monotonic() - begun, children_cpu() - cpu_begun))
+    nu_of = {proof.cell: proof.nu for proof in generated_proofs}
+    width_missed = {proof.cell for proof in generated_proofs if proof.verdict != "proved"}
 
-    settings = (conditions.generated_settings() if generated_results
-                else conditions.qcrit_settings())
-    libraries = tables.build(results, settings, generated_results, conditions.NU)
+    # one library a cell; a cell whose width grid missed keeps its critical charge
+    libraries = {}
+    for cell in plan.cells:
+        cell_results = [r for r in results if r.cell == cell]
+        cell_generated = [] if cell in width_missed else [r for r in generated_results if r.cell == cell]
+        settings = conditions.generated_settings() if cell_generated else conditions.qcrit_settings()
+        if cell_results or cell_generated:
+            libraries.update(tables.build(cell_results, settings, cell_generated,
+                                          nu_of.get(cell, conditions.NU)))
 
     # metrics of the plan left out of this run, kept from the earlier files
     for cell in plan.cells:
@@ -157,6 +224,8 @@ def characterise(arguments):
             path.unlink(missing_ok=True)
             print("left out %s: its grid proof missed" % cell)
             continue
+        if cell in width_missed:
+            print("left out the LET_TH and width of %s: their grid proof missed" % cell)
         tables.write_library(libraries[cell], out)
         print("wrote %s" % path)
 
@@ -164,14 +233,21 @@ def characterise(arguments):
         for line in summary_lines(plan.cells, results):
             print(line)
     if generated_results:
-        for line in generated_summary_lines(plan.cells, generated_results):
+        for line in generated_summary_lines(plan.cells, generated_results, nu_of):
             print(line)
     for row in gridproof.summary_rows(proofs):
         print("grid proof %-16s %-7s %5d checks %2d splits worst %s at %s"
               % (row["cell"], row["verdict"], row["points_checked"], row["splits"],
                  row["worst_ratio"], row["worst_at"]))
+    for row in generated_proof.summary_rows(generated_proofs):
+        print("width proof %-16s %-7s %5d LET_TH and %5d width checks %2d splits worst %s and %s%s"
+              % (row["cell"], row["verdict"], row["let_th_checks"], row["width_checks"], row["splits"],
+                 row["worst_let_th_ratio"], row["worst_width_ratio"],
+                 "" if row["reason"] == "-" else " (%s)" % row["reason"]))
     for line in costs:
         print(line)
+    print(ledger_line("qcrit", ("qcrit", "proof", "refine"), ledger_start))
+    print(ledger_line("generated", ("let_th", "width"), ledger_start))
     if len(costs) > 1:
         print("whole run: %.1f s wall, %.1f s CPU" % (time.monotonic() - start, children_cpu() - cpu))
     if proofs:
@@ -218,6 +294,8 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="simulate and write the table models")
     run.add_argument("--sample", action="store_true", help="the fixed CI sample only")
     run.add_argument("--cells", nargs="+", help="rebuild only these cells of the plan")
+    run.add_argument("--sizes", nargs="+", metavar="S_TxS_L",
+                     help="only these size pairs of the plan (default: every pair)")
     run.add_argument("--metrics", nargs="+", choices=conditions.METRICS,
                      help="only these metrics (default: every metric of the plan)")
     run.add_argument("--jobs", type=job_count, default=None,
@@ -249,7 +327,7 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (kit.KitError, spice.DeckError, spice.CacheError, tables.TableError,
             conditions.ConditionError, qcrit.MeasureError, playback_module.PlaybackError,
-            gridproof.ProofError, findings.FindingsError,
+            gridproof.ProofError, generated_proof.ProofError, findings.FindingsError,
             report_module.ReportError) as error:
         print("wavestrike: %s" % error, file=sys.stderr)
         return 2

@@ -135,6 +135,7 @@ class Plan:
     temp: tuple            # C
     extra_sizes: tuple = ()    # (cell, (s_t, s_l)) pairs of one cell only
     metrics: tuple = ("qcrit",)
+    generated_sizes: tuple = None  # pairs of LET_TH and width, if fewer than sizes
 
     def __post_init__(self):
         for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
@@ -144,6 +145,11 @@ class Plan:
                 check(name, value)
             if list(values) != sorted(set(values)):
                 raise ConditionError("%s values must rise strictly: %s" % (name, values))
+        if self.generated_sizes is not None:
+            stray = [pair for pair in self.generated_sizes if pair not in self.sizes]
+            if stray or not self.generated_sizes or len(set(self.generated_sizes)) != len(self.generated_sizes):
+                raise ConditionError("generated size pairs %s must be distinct pairs of %s"
+                                     % (self.generated_sizes, self.sizes))
         for s_t, s_l in self.sizes + tuple(pair for _, pair in self.extra_sizes):
             if s_t not in S_T.grid or s_l not in S_L.grid:
                 raise ConditionError("size pair (%s, %s) is not on the size grid" % (s_t, s_l))
@@ -163,6 +169,12 @@ class Plan:
     def sizes_of(self, cell):
         return self.sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
 
+    def generated_sizes_of(self, cell):
+        """Size pairs of LET_TH and width, in the order they are built."""
+        if self.generated_sizes is None:
+            return self.sizes_of(cell)
+        return self.generated_sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
+
     @property
     def threshold_temp(self):
         """Temperatures of the LET_TH tables, finer than those of the widths."""
@@ -180,10 +192,16 @@ SAMPLE = Plan(
     metrics=("qcrit", "generated"),
 )
 
+# The generated width is built at the pairs of the talk's width model, S_T
+# at S_L = 1 and S_L at S_T = 1, because all nine did not fit its budget.
+MODEL_SIZES = ((1, 1), (2, 1), (4, 1), (1, 2), (1, 4))
+
 LIBRARY = Plan(
     cells=kit.CELL_SET,
     sizes=tuple((s_t, s_l) for s_t in S_T.grid for s_l in S_L.grid),
     cl=CL.grid,
     vdd=VDD.grid,
     temp=TEMP.grid,
+    metrics=("qcrit", "generated"),
+    generated_sizes=MODEL_SIZES,
 )

@@ -6,7 +6,8 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gridproof, tables
+from . import tables
+from .proof import source_revision
 from .measure import qcrit
 
 OPPOSING = "opposing"
@@ -281,7 +282,7 @@ def write_csv(path, rows, title):
         raise FindingsError("no rows for %s" % path)
     with open(path, "w", newline="") as handle:
         handle.write("# %s, written by wavestrike findings (wavestrike/findings.py) at %s\n"
-                     % (title, gridproof.source_revision()))
+                     % (title, source_revision()))
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)

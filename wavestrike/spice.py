@@ -9,6 +9,7 @@ import hashlib
 import io
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -274,6 +275,9 @@ def read_results(path):
     return rows
 
 
+COST_COLUMNS = "cpu_s,wall_s"
+
+
 class Cache:
     def __init__(self, root):
         self.root = Path(root)
@@ -287,8 +291,29 @@ class Cache:
             return None
         return read_results(path)
 
-    def put(self, deck, records):
+    def put(self, deck, records, cost=None):
         write_results(self.path(deck.key), records)
+        if cost is not None:
+            path = self.path(deck.key).with_name("cost.csv")
+            temporary = path.with_name(path.name + ".tmp%d" % os.getpid())
+            temporary.write_text("%s\n%.3f,%.3f\n" % ((COST_COLUMNS,) + tuple(cost)))
+            os.replace(temporary, path)
+
+    def cost(self, deck):
+        """(CPU s, wall s) of the run that filled a deck's entry; None where none was kept."""
+        path = self.path(deck.key).with_name("cost.csv")
+        if not path.exists():
+            return None
+        lines = path.read_text().split("\n")
+        try:
+            if lines[0] != COST_COLUMNS or lines[2:] != [""]:
+                raise ValueError
+            cpu, wall = (float(word) for word in lines[1].split(","))
+        except ValueError:
+            raise CacheError("cost file %s is garbled" % path) from None
+        if not (cpu >= 0 and wall >= 0):
+            raise CacheError("cost file %s holds a negative or nan time" % path)
+        return cpu, wall
 
 
 # ---------------------------------------------------------------------------
@@ -296,10 +321,31 @@ class Cache:
 # ---------------------------------------------------------------------------
 
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _worker(deck, folder):
+    # a pool process runs one ngspice at a time, so its children's CPU is the deck's
+    cpu, wall = _children_cpu(), time.monotonic()
     records = run_deck(deck, folder)
+    cost = (_children_cpu() - cpu, time.monotonic() - wall)
     shutil.rmtree(folder, ignore_errors=True)
-    return records
+    return records, cost
+
+
+@dataclass(frozen=True)
+class DeckCost:
+    label: str
+    name: str
+    cpu: float             # s, None where the cache kept no cost
+    wall: float
+    cached: bool
+
+
+# every deck that run_decks has returned in this process, run or cached
+LEDGER = []
 
 
 class Progress:
@@ -338,12 +384,15 @@ def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
     results = [None] * len(decks)
     progress = Progress(len(decks), label, stream)
     pending = []
+    costs = [None] * len(decks)
     for index, deck in enumerate(decks):
         records = cache.get(deck)
         if records is None:
             pending.append(index)
         else:
             results[index] = records
+            kept = cache.cost(deck)
+            costs[index] = DeckCost(label, deck.name, *(kept or (None, None)), cached=True)
             progress.step(cached=True)
 
     failures = []
@@ -358,15 +407,17 @@ def run_decks(decks, build_root, jobs=None, label="ngspice", stream=sys.stderr):
             for future in concurrent.futures.as_completed(futures):
                 index = futures[future]
                 try:
-                    records = future.result()
+                    records, cost = future.result()
                 except Exception as error:       # every failed deck is reported
                     failures.append(str(error))
                     progress.step()
                     continue
-                cache.put(decks[index], records)
+                cache.put(decks[index], records, cost)
                 results[index] = records
+                costs[index] = DeckCost(label, decks[index].name, *cost, cached=False)
                 progress.step()
     if failures:
         raise DeckError("%d of %d decks failed:\n  %s"
                         % (len(failures), len(decks), "\n  ".join(failures)))
+    LEDGER.extend(costs)
     return results

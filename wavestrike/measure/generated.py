@@ -121,10 +121,32 @@ def threshold_jobs(plan, functions, netlists, cells=None):
                            % (per_temp, conditions.POINTS_PER_DECK))
     for cell in cells or plan.cells:
         for vector, state in kit.static_vectors(functions[cell]):
-            for s_t, s_l in plan.sizes_of(cell):
+            for s_t, s_l in plan.generated_sizes_of(cell):
                 for temp in plan.threshold_temp:
                     deck = threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
                                           plan.cl, plan.vdd, (temp,))
+                    jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
+    return jobs
+
+
+def added_threshold_jobs(cell, function, netlists, sizes, old, new):
+    """Threshold decks of the points of grid new that grid old lacks, one a temperature.
+
+    Decks of the old grid keep their text, so a refined LET_TH grid runs only
+    the points that it adds.
+    """
+    if not all(set(a) <= set(b) for a, b in zip(old, new)):
+        raise MeasureError("refined LET_TH grid of %s drops points of the grid before it" % cell)
+    added = [tuple(value for value in b if value not in a) for a, b in zip(old, new)]
+    parts = ((added[0], new[1], new[2]), (old[0], added[1], new[2]), (old[0], old[1], added[2]))
+    jobs = []
+    for vector, state in kit.static_vectors(function):
+        for s_t, s_l in sizes:
+            for cl, vdd, temps in parts:
+                if not (cl and vdd and temps):
+                    continue
+                for temp in temps:
+                    deck = threshold_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, (temp,))
                     jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
     return jobs
 
@@ -265,10 +287,10 @@ def ceilings(rows, grid):
     return result
 
 
-def nu_nodes(ceiling):
-    """The nodes of conditions.NU up to and including the first at or above ceiling."""
+def nu_nodes(ceiling, nu=conditions.NU):
+    """The nodes of nu up to and including the first at or above ceiling."""
     try:
-        return conditions.NU[:tables.row_length(conditions.NU, ceiling)]
+        return tuple(nu[:tables.row_length(nu, ceiling)])
     except tables.TableError as error:
         raise MeasureError(str(error)) from None
 
@@ -288,9 +310,11 @@ def _run(planned, build_root, jobs, label, stream):
     return records
 
 
-def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=None):
-    planned = threshold_jobs(plan, functions, netlists)
-    records = _run(planned, build_root, jobs, "let_th", stream)
+def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=None, planned=None,
+                       label="let_th"):
+    if planned is None:
+        planned = threshold_jobs(plan, functions, netlists)
+    records = _run(planned, build_root, jobs, label, stream)
     rows = []
     for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
         for record in deck_records:
@@ -298,7 +322,8 @@ def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=
     return rows
 
 
-def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, stream=None):
+def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, stream=None,
+                   nu=conditions.NU, label="width"):
     """Generated results of threshold rows, widths simulated at the common nu nodes.
 
     Rows on grid (cl, vdd, temp) get widths; the others hold LET_TH alone.
@@ -322,12 +347,12 @@ def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, strea
         for row in sorted(table_rows, key=lambda r: (r.temp, r.cl, r.vdd)):
             if row.mark or not on_grid(row):
                 continue
-            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
+            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)], nu)
             width_rows.append((row.cl, row.vdd, row.temp, [nu * row.let_th for nu in nodes]))
         state = table_rows[0].state
         for deck in width_decks(cell, functions[cell], netlists, vector, s_t, s_l, width_rows):
             planned.append((deck, cell, vector_name, state, s_t, s_l))
-    records = _run(planned, build_root, jobs, "width", stream) if planned else []
+    records = _run(planned, build_root, jobs, label, stream) if planned else []
 
     measured = {}
     transients = {}
@@ -344,8 +369,8 @@ def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, strea
         widths = () if on_grid(row) else None
         if not row.mark and on_grid(row):
             points = measured.get(place, [])
-            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)])
-            lets = [nu * row.let_th for nu in nodes]
+            nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)], nu)
+            lets = [node * row.let_th for node in nodes]
             if len(points) != len(lets) or any(abs(let - wanted) > 1e-6 * wanted
                                                for (let, _), wanted in zip(points, lets)):
                 raise MeasureError("%s at %s, cl=%g vdd=%g temp=%g: widths at %d of %d LETs"
@@ -400,7 +425,7 @@ def widest_pulse(points):
     return max(points, key=lambda point: width_rank(point[1]))
 
 
-def widths_up_to(result, let):
+def widths_up_to(result, let, nu=conditions.NU):
     """(LET, width) of a result's nodes below an absolute LET, and at that LET itself.
 
     The width rises with LET, so the widest pulse up to a limit lies on the
@@ -411,12 +436,12 @@ def widths_up_to(result, let):
     ceiling = let / result.let_th
     where = "%s at %s, cl=%g vdd=%g temp=%g" % (result.cell, result.vector, result.cl,
                                                 result.vdd, result.temp)
-    reached = result.let_th * (conditions.NU[len(result.widths) - 1] if result.widths else 1.0)
+    reached = result.let_th * (nu[len(result.widths) - 1] if result.widths else 1.0)
     if reached < let * (1 - 1e-12):
         raise MeasureError("%s: widths stop at LET %.4g, short of %g" % (where, reached, let))
-    points = [(nu * result.let_th, width) for nu, width in zip(conditions.NU, result.widths)
-              if nu < ceiling * (1 - 1e-12)]
-    points.append((let, tables.row_width(conditions.NU, result.widths, ceiling, where)))
+    points = [(node * result.let_th, width) for node, width in zip(nu, result.widths)
+              if node < ceiling * (1 - 1e-12)]
+    points.append((let, tables.row_width(nu, result.widths, ceiling, where)))
     return points
 
 

@@ -1,15 +1,15 @@
 # ---------------------------------------------------------------------------
-# gridproof.py  library grid proved by direct runs at midpoints
+# qcrit.py  critical-charge grid proved by direct runs at midpoints
 # ---------------------------------------------------------------------------
 
 import csv
 import itertools
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import conditions, kit, tables
-from .measure import qcrit
+from .. import conditions, kit, tables
+from ..measure import qcrit
+from . import source_revision
 
 ERROR_SHARE = 0.02          # bound of the metric: 2 % of the direct value
 ERROR_FLOOR_FC = 0.1        # or 0.1 fC, whichever is larger
@@ -293,19 +293,6 @@ CHECK_COLUMNS = ("cell", "vector", "strike", "s_t", "s_l", "kind", "cl_ff", "vdd
                  "library_fc", "direct_fc", "ratio")
 
 
-def source_revision():
-    """Commit of the checkout, marked dirty when it holds changes; unknown outside git."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.PROJECT_ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 cwd=kit.PROJECT_ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return commit + ("-dirty" if changes else "")
-
-
 def _text(value):
     return value if isinstance(value, str) else "%.5g" % value
 
@@ -338,7 +325,7 @@ def write_reports(proofs, folder, revision):
     summary = folder / "grid_proof.csv"
     with open(summary, "w", newline="") as handle:
         handle.write("# critical-charge grid proof, written by wavestrike characterise "
-                     "(wavestrike/gridproof.py) at %s\n" % revision)
+                     "(wavestrike/proof/qcrit.py) at %s\n" % revision)
         writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(summary_rows(proofs))

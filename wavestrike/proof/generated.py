@@ -1,0 +1,490 @@
+# ---------------------------------------------------------------------------
+# generated.py  LET_TH and width grids proved by direct runs
+# ---------------------------------------------------------------------------
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import conditions, kit, tables
+from ..measure import generated, qcrit
+from . import qcrit as qcrit_proof
+
+LET_TH_SHARE = 0.02               # bounds of the sign-off's generated rows
+LET_TH_FLOOR_FC = 0.1
+WIDTH_SHARE = 0.05
+WIDTH_FLOOR_PS = 2.0
+SPLIT_RATIO = qcrit_proof.SPLIT_RATIO
+MAX_SPLITS = qcrit_proof.MAX_SPLITS
+MARK_RATIO = qcrit_proof.MARK_RATIO
+CENTRE_SIZES = qcrit_proof.CENTRE_SIZES
+THRESHOLD, WIDTH, NU_AXIS = "let_th", "width", 3
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Check:
+    cell: str
+    vector: str
+    s_t: int
+    s_l: int
+    metric: str             # let_th or width
+    kind: str               # cl, vdd, temp or nu for a line check, centre for a cell centre
+    point: tuple            # cl, vdd, temp
+    nu: float               # LET over the direct LET_TH; None for a LET_TH check
+    let: float              # absolute LET of a width check
+    intervals: tuple        # (grid, axis, low, high) of every interval the point tests
+    library: object
+    direct: object
+    ratio: float
+
+
+@dataclass
+class CellProof:
+    cell: str
+    threshold_grid: tuple                           # cl, vdd, temp of LET_TH
+    width_grid: tuple                               # cl, vdd, temp of the widths
+    nu: tuple
+    depth: dict = field(default_factory=dict)       # (grid, axis, low, high) -> splits so far
+    checks: list = field(default_factory=list)      # checks of the last round
+    checked: int = 0
+    added: list = field(default_factory=list)       # (grid, axis name, value) of each split
+    verdict: str = "open"                           # open, proved or missed
+    reason: str = ""
+
+    @property
+    def worst(self):
+        return max(self.checks, key=lambda check: check.ratio, default=None)
+
+    def worst_of(self, metric):
+        return max((c for c in self.checks if c.metric == metric), key=lambda c: c.ratio, default=None)
+
+
+# ---------------------------------------------------------------------------
+# Error
+# ---------------------------------------------------------------------------
+
+
+def _ratio(library_value, direct_value, share, floor):
+    if isinstance(library_value, str) or isinstance(direct_value, str):
+        return 0.0 if library_value == direct_value else MARK_RATIO
+    return abs(library_value - direct_value) / max(share * direct_value, floor)
+
+
+def threshold_ratio(library_value, direct_value):
+    floor = LET_TH_FLOOR_FC / (conditions.CHARGE_PER_LET * conditions.COLLECTION_DEPTH)
+    return _ratio(library_value, direct_value, LET_TH_SHARE, floor)
+
+
+def width_ratio(library_value, direct_value):
+    return _ratio(library_value, direct_value, WIDTH_SHARE, WIDTH_FLOOR_PS)
+
+
+# ---------------------------------------------------------------------------
+# Check points
+# ---------------------------------------------------------------------------
+
+
+def _tagged(points, grid_name):
+    return [(kind, point, tuple((grid_name,) + interval for interval in tested))
+            for kind, point, tested in points]
+
+
+def threshold_points(grid, s_t, s_l):
+    """LET_TH check points of a table: (kind, point, intervals)."""
+    points = qcrit_proof.line_points(grid)
+    if (s_t, s_l) in CENTRE_SIZES:
+        points += qcrit_proof.centre_points(grid)
+    return _tagged(points, THRESHOLD)
+
+
+def nu_midpoints(nu):
+    return [(qcrit_proof.spice_value((low + high) / 2), low, high) for low, high in zip(nu[:-1], nu[1:])]
+
+
+def width_points(grid, nu, s_t, s_l):
+    """Width check points of a table: (kind, point, nu values, intervals of each).
+
+    A line check off the grid in C_L, VDD or TEMP reads every nu node; the nu
+    line reads every nu midpoint at the nominal point; a centre reads the nu
+    midpoints off the grid in all four axes.
+    """
+    points = []
+    for kind, point, tested in _tagged(qcrit_proof.line_points(grid), WIDTH):
+        points.append((kind, point, [(node, tested) for node in nu]))
+    nominal = qcrit_proof.NOMINAL
+    points.append(("nu", nominal, [(middle, ((WIDTH, NU_AXIS, low, high),))
+                                   for middle, low, high in nu_midpoints(nu)]))
+    if (s_t, s_l) in CENTRE_SIZES:
+        for kind, point, tested in _tagged(qcrit_proof.centre_points(grid), WIDTH):
+            points.append((kind, point, [(middle, tested + ((WIDTH, NU_AXIS, low, high),))
+                                         for middle, low, high in nu_midpoints(nu)]))
+    return points
+
+
+def reachable(nu_values, threshold):
+    """Those nu of a point whose LET lies within the study's range."""
+    return [(value, tested) for value, tested in nu_values
+            if value * threshold <= conditions.LET_HIGH * (1 + 1e-12)]
+
+
+def _deck_groups(points):
+    """Check points as products of axis values, each a LET_TH deck of one temperature.
+
+    At each temperature the supplies that share a set of loads go in one deck,
+    so every point is run once and no point is added.
+    """
+    by_temp = {}
+    for cl, vdd, temp in set(points):
+        by_temp.setdefault(temp, {}).setdefault(vdd, set()).add(cl)
+    products = []
+    for temp, supplies in sorted(by_temp.items()):
+        by_loads = {}
+        for vdd, loads in supplies.items():
+            by_loads.setdefault(tuple(sorted(loads)), []).append(vdd)
+        for loads, vdds in sorted(by_loads.items()):
+            products.append((loads, tuple(sorted(vdds)), (temp,)))
+    return products
+
+
+# ---------------------------------------------------------------------------
+# Direct runs
+# ---------------------------------------------------------------------------
+
+
+def _vectors(function):
+    return {kit.vector_name(vector): (vector, state) for vector, state in kit.static_vectors(function)}
+
+
+def threshold_jobs(proof, function, netlists, sizes):
+    """LET_TH decks at every check point of a cell, LET_TH and width points alike."""
+    planned = []
+    for name, (vector, state) in sorted(_vectors(function).items()):
+        for s_t, s_l in sizes:
+            points = [point for _, point, _ in threshold_points(proof.threshold_grid, s_t, s_l)]
+            points += [point for _, point, _ in width_points(proof.width_grid, proof.nu, s_t, s_l)]
+            for cl, vdd, temp in _deck_groups(points):
+                deck = generated.threshold_deck(proof.cell, function, netlists, vector, s_t, s_l,
+                                                cl, vdd, temp)
+                deck.name = "proof-" + deck.name
+                planned.append((deck, proof.cell, name, state, s_t, s_l))
+    return planned
+
+
+def width_jobs(proof, function, netlists, sizes, thresholds):
+    """Width decks at every width check of a cell, at LETs of the direct LET_TH."""
+    planned = []
+    for name, (vector, state) in sorted(_vectors(function).items()):
+        for s_t, s_l in sizes:
+            rows = []
+            for kind, point, nu_values in width_points(proof.width_grid, proof.nu, s_t, s_l):
+                row = thresholds[(proof.cell, name, s_t, s_l) + point]
+                if row.mark:
+                    continue
+                lets = [value * row.let_th for value, _ in reachable(nu_values, row.let_th)]
+                if lets:
+                    rows.append(point + (lets,))
+            for deck in generated.width_decks(proof.cell, function, netlists, vector, s_t, s_l, rows):
+                deck.name = "proof-" + deck.name
+                planned.append((deck, proof.cell, name, state, s_t, s_l))
+    return planned
+
+
+def direct_thresholds(planned, build_root, jobs, stream, label):
+    """(cell, vector, s_t, s_l, cl, vdd, temp) -> direct ThresholdRow."""
+    records = generated._run(planned, build_root, jobs, label, stream) if planned else []
+    rows = {}
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
+        for record in deck_records:
+            row = generated.interpret_threshold(record, cell, vector, state, s_t, s_l)
+            rows[(cell, vector, s_t, s_l, row.cl, row.vdd, row.temp)] = row
+    return rows
+
+
+def direct_widths(planned, build_root, jobs, stream, label):
+    """(cell, vector, s_t, s_l, cl, vdd, temp) -> [(let, width)] in run order."""
+    records = generated._run(planned, build_root, jobs, label, stream) if planned else []
+    measured = {}
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
+        for record in deck_records:
+            point, let, width = generated.interpret_width(record, cell, vector, state)
+            measured.setdefault((cell, vector, s_t, s_l) + point, []).append((let, width))
+    return measured
+
+
+# ---------------------------------------------------------------------------
+# Evaluation and split decision
+# ---------------------------------------------------------------------------
+
+
+def evaluate(proof, library, thresholds, widths, sizes):
+    """Checks of one round: the library at each check point against the direct run."""
+    checks = []
+    for table in library.thresholds:
+        if (table.s_t, table.s_l) not in sizes:
+            raise ProofError("%s holds size pair %dx%d outside the plan" % (proof.cell, table.s_t, table.s_l))
+        key = (proof.cell, table.vector, table.s_t, table.s_l)
+
+        def direct_threshold(point):
+            row = thresholds.get(key + point)
+            if row is None:
+                raise ProofError("%s %s: no direct LET_TH at %s" % (proof.cell, table.vector, point))
+            return row
+
+        for kind, point, tested in threshold_points(proof.threshold_grid, table.s_t, table.s_l):
+            row = direct_threshold(point)
+            direct = row.mark or row.let_th
+            try:
+                value = library.lookup_threshold(table.vector, *point, s_t=table.s_t, s_l=table.s_l)
+            except tables.MarkBoundary:
+                value = "mark_boundary"
+            checks.append(Check(proof.cell, table.vector, table.s_t, table.s_l, THRESHOLD, kind, point,
+                                None, None, tested, value, direct, threshold_ratio(value, direct)))
+
+        for kind, point, nu_values in width_points(proof.width_grid, proof.nu, table.s_t, table.s_l):
+            row = direct_threshold(point)
+            if row.mark:
+                continue
+            measured = widths.get(key + point, [])
+            expected = reachable(nu_values, row.let_th)
+            if len(measured) != len(expected):
+                raise ProofError("%s %s at %s: %d direct widths for %d nu values"
+                                 % (proof.cell, table.vector, point, len(measured), len(expected)))
+            for (value_nu, tested), (let, direct) in zip(expected, measured):
+                if not math.isclose(let, value_nu * row.let_th, rel_tol=1e-6):
+                    raise ProofError("%s %s at %s: direct width at LET %g, wanted %g"
+                                     % (proof.cell, table.vector, point, let, value_nu * row.let_th))
+                try:
+                    value = library.lookup_width(table.vector, *point, let, s_t=table.s_t, s_l=table.s_l)
+                except tables.MarkBoundary:
+                    value = "mark_boundary"
+                except tables.OutsideGrid:
+                    value = "outside_row"
+                checks.append(Check(proof.cell, table.vector, table.s_t, table.s_l, WIDTH, kind, point,
+                                    value_nu, let, tested, value, direct, width_ratio(value, direct)))
+    return checks
+
+
+def decide(checks, depth):
+    return qcrit_proof.decide(checks, depth)
+
+
+def split(proof, splits):
+    """The proof's grids and nu nodes with every split interval cut in thirds.
+
+    A width interval is cut on the LET_TH grid too, which must hold every
+    node of the width grid.
+    """
+    threshold = [list(axis) for axis in proof.threshold_grid]
+    width = [list(axis) for axis in proof.width_grid]
+    nu = list(proof.nu)
+    depth = dict(proof.depth)
+    added = []
+    for grid_name, axis, low, high in splits:
+        values = qcrit_proof.split_points(low, high)
+        if axis == NU_AXIS:
+            target, name = nu, "nu"
+        else:
+            name = qcrit_proof.AXIS_NAMES[axis]
+            for value in values:
+                conditions.check(name, value)
+            target = threshold[axis] if grid_name == THRESHOLD else width[axis]
+        for value in values:
+            if value in target:
+                raise ProofError("%s %s = %g is already a node" % (grid_name, name, value))
+            target.append(value)
+            added.append((grid_name, name, value))
+            if grid_name == WIDTH and axis != NU_AXIS and value not in threshold[axis]:
+                threshold[axis].append(value)
+        level = depth.pop((grid_name, axis, low, high), 0) + 1
+        edges = (low,) + values + (high,)
+        for part in zip(edges[:-1], edges[1:]):
+            depth[(grid_name, axis) + part] = level
+    proof.threshold_grid = tuple(tuple(sorted(axis)) for axis in threshold)
+    proof.width_grid = tuple(tuple(sorted(axis)) for axis in width)
+    proof.nu = tuple(sorted(nu))
+    proof.depth = depth
+    proof.added += added
+    return added
+
+
+# ---------------------------------------------------------------------------
+# Proof
+# ---------------------------------------------------------------------------
+
+
+def threshold_row(result):
+    return generated.ThresholdRow(cell=result.cell, vector=result.vector, state=result.state,
+                                  drain=result.drain, s_t=result.s_t, s_l=result.s_l, cl=result.cl,
+                                  vdd=result.vdd, temp=result.temp, let_th=result.let_th,
+                                  mark=result.mark)
+
+
+def rebuild(proof, rows, old_threshold, function, netlists, sizes, build_root, jobs, stream, label):
+    """LET_TH rows and generated results of one cell on the proof's grids and nu nodes.
+
+    Width decks of a table whose rows are unchanged keep their text, so only
+    what a split adds or moves is simulated.
+    """
+    planned = generated.added_threshold_jobs(proof.cell, function, netlists, sizes, old_threshold,
+                                             proof.threshold_grid)
+    if planned:
+        rows = rows + generated.measure_thresholds(None, None, netlists, build_root, jobs, stream,
+                                                   planned=planned, label="let_th " + label)
+    functions = {proof.cell: function}
+    results = generated.measure_widths(rows, proof.width_grid, functions, netlists, build_root, jobs,
+                                       stream, nu=proof.nu, label="width " + label)
+    return rows, results
+
+
+def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None, qcrit_results=None):
+    """Prove the LET_TH and width grids of every cell, refining them where a check misses.
+
+    Critical charge shares the width grid, so a split of the width grid adds
+    critical-charge points to qcrit_results as well; without them such a
+    split is not taken and the cell misses.  Returns the generated and the
+    critical-charge results on each cell's final grids and each cell's proof.
+    """
+    proofs = {}
+    by_cell = {}
+    rows_of = {}
+    qcrit_of = {cell: [] for cell in plan.cells}
+    for result in qcrit_results or ():
+        qcrit_of.setdefault(result.cell, []).append(result)
+    for cell in plan.cells:
+        cell_results = [r for r in results if r.cell == cell]
+        threshold_grid = tuple(tuple(sorted({getattr(r, name) for r in cell_results}))
+                               for name in ("cl", "vdd", "temp"))
+        width_grid = tuple(tuple(sorted({getattr(r, name) for r in cell_results if r.widths is not None}))
+                           for name in ("cl", "vdd", "temp"))
+        proofs[cell] = CellProof(cell, threshold_grid, width_grid, tuple(conditions.NU))
+        by_cell[cell] = cell_results
+        rows_of[cell] = [threshold_row(result) for result in cell_results]
+    settings = conditions.generated_settings()
+
+    for round_number in range(MAX_SPLITS + 1):
+        active = [cell for cell in plan.cells if proofs[cell].verdict == "open"]
+        if not active:
+            break
+
+        # direct runs of every open cell at once
+        planned = []
+        for cell in active:
+            planned += threshold_jobs(proofs[cell], functions[cell], netlists, plan.generated_sizes_of(cell))
+        thresholds = direct_thresholds(planned, build_root, jobs, stream, "let_th proof %d" % round_number)
+        planned = []
+        for cell in active:
+            planned += width_jobs(proofs[cell], functions[cell], netlists, plan.generated_sizes_of(cell),
+                                  thresholds)
+        widths = direct_widths(planned, build_root, jobs, stream, "width proof %d" % round_number)
+
+        # split decision
+        for cell in active:
+            proof = proofs[cell]
+            sizes = plan.generated_sizes_of(cell)
+            library = tables.build([], settings, by_cell[cell], proof.nu)[cell]
+            if library.axes != proof.width_grid or library.threshold_axes != proof.threshold_grid:
+                raise ProofError("%s: library grids differ from the proof's" % cell)
+            proof.checks = evaluate(proof, library, thresholds, widths, sizes)
+            proof.checked += len(proof.checks)
+            splits, unresolved = decide(proof.checks, proof.depth)
+            width_splits = [s for s in splits if s[0] == WIDTH and s[1] != NU_AXIS]
+            if not splits and not unresolved:
+                proof.verdict = "proved"
+                continue
+            if unresolved or round_number == MAX_SPLITS:
+                proof.verdict = "missed"
+                proof.reason = "%d checks past half the bound after %d splits" % (
+                    len(unresolved) or sum(c.ratio > SPLIT_RATIO for c in proof.checks), MAX_SPLITS)
+                continue
+            if width_splits and qcrit_results is None:
+                proof.verdict = "missed"
+                proof.reason = "needs a split of the width grid in %s, and no critical charge was given to split with it" % (
+                    ", ".join(sorted({qcrit_proof.AXIS_NAMES[s[1]] for s in width_splits})))
+                continue
+            old_threshold, old_width = proof.threshold_grid, proof.width_grid
+            split(proof, splits)
+            label = "refine %d" % round_number
+            rows_of[cell], by_cell[cell] = rebuild(proof, rows_of[cell], old_threshold, functions[cell],
+                                                   netlists, sizes, build_root, jobs, stream, label)
+            if proof.width_grid != old_width:
+                added = []
+                for vector, state in kit.static_vectors(functions[cell]):
+                    for s_t, s_l in plan.sizes_of(cell):
+                        added += qcrit.added_decks(cell, functions[cell], netlists, vector, state,
+                                                   s_t, s_l, old_width, proof.width_grid)
+                qcrit_of[cell] += qcrit.run_jobs(added, build_root, jobs, label="qcrit " + label,
+                                                 stream=stream)
+
+    refined = [result for cell in plan.cells for result in by_cell[cell]]
+    refined_qcrit = [result for cell in plan.cells for result in qcrit_of[cell]]
+    return refined, refined_qcrit, [proofs[cell] for cell in plan.cells]
+
+
+# ---------------------------------------------------------------------------
+# Reports
+# ---------------------------------------------------------------------------
+
+SUMMARY_COLUMNS = ("cell", "verdict", "let_th_checks", "width_checks", "splits", "added",
+                   "worst_let_th_ratio", "worst_let_th_at", "worst_width_ratio", "worst_width_at", "reason")
+CHECK_COLUMNS = ("cell", "vector", "s_t", "s_l", "metric", "kind", "cl_ff", "vdd", "temp", "nu", "let",
+                 "library", "direct", "ratio")
+
+
+def _text(value):
+    return value if isinstance(value, str) else "%.6g" % value
+
+
+def describe(check):
+    where = "%s st%d sl%d %s cl=%g vdd=%g temp=%g" % ((check.vector, check.s_t, check.s_l, check.kind)
+                                                      + check.point)
+    return where if check.nu is None else "%s nu=%.4g" % (where, check.nu)
+
+
+def summary_rows(proofs):
+    rows = []
+    for proof in proofs:
+        row = {"cell": proof.cell, "verdict": proof.verdict,
+               "let_th_checks": sum(c.metric == THRESHOLD for c in proof.checks),
+               "width_checks": sum(c.metric == WIDTH for c in proof.checks),
+               "splits": len(proof.added),
+               "added": " ".join("%s:%s=%g" % item for item in proof.added) or "-",
+               "reason": proof.reason or "-"}
+        for metric in (THRESHOLD, WIDTH):
+            worst = proof.worst_of(metric)
+            row["worst_%s_ratio" % metric] = "-" if worst is None else "%.3f" % worst.ratio
+            row["worst_%s_at" % metric] = "-" if worst is None else describe(worst)
+        rows.append(row)
+    return rows
+
+
+def write_reports(proofs, folder, revision):
+    """Summary and every check of the last round; revision names the code that ran."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summary = folder / "generated_proof.csv"
+    with open(summary, "w", newline="") as handle:
+        handle.write("# LET_TH and generated-width grid proof, written by wavestrike characterise "
+                     "(wavestrike/proof/generated.py) at %s\n" % revision)
+        writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(summary_rows(proofs))
+    points = folder / "generated_proof_points.csv"
+    with open(points, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CHECK_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for proof in proofs:
+            for check in proof.checks:
+                writer.writerow({"cell": check.cell, "vector": check.vector, "s_t": check.s_t,
+                                 "s_l": check.s_l, "metric": check.metric, "kind": check.kind,
+                                 "cl_ff": "%g" % check.point[0], "vdd": "%g" % check.point[1],
+                                 "temp": "%g" % check.point[2],
+                                 "nu": "" if check.nu is None else "%.6g" % check.nu,
+                                 "let": "" if check.let is None else "%.6g" % check.let,
+                                 "library": _text(check.library), "direct": _text(check.direct),
+                                 "ratio": "%.4f" % check.ratio})
+    return summary, points
