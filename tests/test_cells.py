@@ -7,7 +7,7 @@ import re
 import pytest
 
 from wavestrike import conditions, kit, spice
-from wavestrike.measure import qcrit
+from wavestrike.measure import generated, qcrit
 
 CASES = kit.PROJECT_ROOT / "tests" / "cases"
 NEW_CELLS = ("sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_buf_4")
@@ -56,6 +56,36 @@ def test_function_has_both_output_states(kit_views):
     for cell in NEW_CELLS:
         states = {state for _, state in kit.static_vectors(functions[cell])}
         assert states == {0, 1}, cell
+
+
+# ---------------------------------------------------------------------------
+# Generated width of a two-stage cell
+# ---------------------------------------------------------------------------
+
+def test_buffer_pulse_follows_its_output_state(tmp_path, kit_views):
+    functions, netlists = kit_views
+    cell = "sg13g2_buf_4"
+    vdd = 1.2
+    vectors = kit.static_vectors(functions[cell])
+    assert [(vector["A"], state) for vector, state in vectors] == [(0, 0), (1, 1)]
+    decks = [deck for vector, _ in vectors for deck in generated.width_decks(
+        cell, functions[cell], netlists, vector, 1, 1, [(2.0, vdd, 25.0, [10.0])])]
+    records = spice.run_decks(decks, tmp_path, jobs=1, label=cell)
+
+    # The record gives no direction of the pulse. It is read from the state at
+    # the operating point, the struck drain and the VDD/2 crossing times, because
+    # the deck measures the first crossing falling and the second rising for a
+    # high output (the reverse for a low one), and an output at one rail can only
+    # cross VDD/2 away from it first.
+    for (vector, state), (record,) in zip(vectors, records):
+        point, let, width = generated.interpret_width(record, cell, kit.vector_name(vector), state)
+        assert (point, let) == ((2.0, vdd, 25.0), 10.0)
+        assert record["state"] == str(state)
+        assert abs(float(record["vout"]) - (vdd if state else 0.0)) < 0.1 * vdd
+        assert record["drain"] == ("1" if state else "-1")
+        assert record["crossed"] == "1"
+        assert 0 < float(record["first"]) < float(record["second"]) < float(record["stop"])
+        assert width > 0
 
 
 # ---------------------------------------------------------------------------

@@ -1,13 +1,17 @@
 # ---------------------------------------------------------------------------
-# test_findings.py  least critical charge and the cell ranking
+# test_findings.py  cell rankings, hardening worst cases and trends
 # ---------------------------------------------------------------------------
+
+import csv
+import itertools
 
 import pytest
 
-from wavestrike import conditions, findings, kit, tables
+from wavestrike import cli, conditions, findings, kit, tables
 from wavestrike.findings import Entry
 
 LIBRARY_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1.set"
+GENERATED_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1_generated.set"
 
 
 def entry(cell, value, vector="A=0", vdd=0.8, temp=25.0, cl=2.0, s_t=1, s_l=1):
@@ -129,3 +133,178 @@ def test_width_statements_skip_no_set():
     counted = statements(library)
     assert counted[("rises_with_load", "40", "0.8")] == (1, 0)
     assert counted[("rises_with_let", "-", "-")] == (7, 7)
+
+
+# ---------------------------------------------------------------------------
+# Hardening worst cases
+# ---------------------------------------------------------------------------
+
+def ranked(places):
+    return [(place, e.cell, e.value, e.vector, e.vdd, e.temp) for place, e in places]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_threshold_over_cells_vectors_and_supplies(order):
+    candidates = [
+        entry("sg13g2_inv_1", 3.2), entry("sg13g2_inv_1", 2.9, "A=1", vdd=1.0, temp=125.0),
+        entry("sg13g2_buf_4", "no_set"), entry("sg13g2_buf_4", 40.0, "A=1", temp=-40.0),
+        entry("sg13g2_nand2_1", 1.5, "A=0 B=0"),
+        entry("sg13g2_nand2_1", "below_range", "A=1 B=1", vdd=0.9),
+        entry("sg13g2_buf_4", 0.5, vdd=1.1),               # other supply
+        entry("sg13g2_buf_4", 0.5, s_t=2),                 # other size pair
+        entry("sg13g2_buf_4", 0.5, cl=5.0),                # other load
+    ][::order]
+    assert ranked(findings.rank_over_range(candidates, findings.threshold_key)) == [
+        (1, "sg13g2_nand2_1", "below_range", "A=1 B=1", 0.9, 25.0),
+        (2, "sg13g2_inv_1", 2.9, "A=1", 1.0, 125.0),
+        (3, "sg13g2_buf_4", 40.0, "A=1", 0.8, -40.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_pulse_over_cells_vectors_and_supplies(order):
+    candidates = [
+        entry("sg13g2_inv_1", 120.0), entry("sg13g2_inv_1", 180.0, "A=1", vdd=1.0, temp=-40.0),
+        entry("sg13g2_buf_4", "no_set"), entry("sg13g2_buf_4", 35.0, "A=1", vdd=0.9),
+        entry("sg13g2_nand2_1", "no_set", "A=1 B=1"), entry("sg13g2_nand2_1", "no_set", "A=0 B=0"),
+        entry("sg13g2_mux2_1", "no_set", "A0=0 A1=0 S=0"),
+        entry("sg13g2_nand2_1", 900.0, vdd=0.75),          # other supply
+        entry("sg13g2_nand2_1", 900.0, s_l=4),             # other size pair
+        entry("sg13g2_nand2_1", 900.0, cl=0.0),            # other load
+    ][::order]
+    assert ranked(findings.rank_over_range(candidates, findings.width_key)) == [
+        (1, "sg13g2_inv_1", 180.0, "A=1", 1.0, -40.0),
+        (2, "sg13g2_buf_4", 35.0, "A=1", 0.9, 25.0),
+        (3, "sg13g2_mux2_1", "no_set", "A0=0 A1=0 S=0", 0.8, 25.0),
+        (3, "sg13g2_nand2_1", "no_set", "A=0 B=0", 0.8, 25.0)]
+
+
+@pytest.mark.parametrize("key", [findings.threshold_key, findings.width_key])
+def test_unknown_generated_mark_is_refused(key):
+    with pytest.raises(findings.FindingsError, match="unknown"):
+        findings.rank_over_range([entry("c", 1.0), entry("c", "garbled", "A=1")], key)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_disagreement_names_the_cells_placed_differently(order):
+    def places(*cells):
+        return [(place, entry(cell, 1.0)) for place, cell in enumerate(cells, 1)][::order]
+
+    rankings = {"qcrit": places("a", "b", "c", "d"), "let_th": places("a", "c", "b", "d")}
+    rows = findings.disagreement_rows(rankings, (("qcrit", "let_th"), ("let_th", "qcrit")))
+    assert [(r["ranking"], r["cell"], r["place"], r["place_against"]) for r in rows] == [
+        ("qcrit", "b", 2, 3), ("qcrit", "c", 3, 2), ("let_th", "c", 2, 3), ("let_th", "b", 3, 2)]
+    rankings["let_th"] = rankings["let_th"][1:]
+    with pytest.raises(findings.FindingsError, match="different cells"):
+        findings.disagreement_rows(rankings, (("qcrit", "let_th"),))
+
+
+GRID = ((2.0, 5.0), (0.8, 0.9, 1.0), (25.0, 125.0))
+NU_HARDENING = (1.05, 1.2, 1.5, 2.0, 5.0, 10.0, 20.0, 40.0)
+
+
+def hardening_library(cell, charge, threshold, slope, grid=GRID, pairs=((1, 1),), generated=True):
+    """A one-input cell; Q_CRIT and LET_TH rise from charge and threshold, widths are slope times nu."""
+    settings = conditions.generated_settings() if generated else conditions.qcrit_settings()
+    library = tables.SetLibrary(cell, grid, [], settings, NU_HARDENING if generated else (), [], [],
+                                grid if generated else ())
+    points = list(itertools.product(*[enumerate(axis) for axis in grid]))
+    for vector, state, drain in (("A=0", 1, "n"), ("A=1", 0, "p")):
+        step = 0.5 if vector == "A=0" else 0.0
+        values = {tuple(i for i, _ in point): (point[0][1] / 2 + 10 * (point[1][1] - 0.8)
+                                               + point[2][1] / 100 + step) for point in points}
+        library.tables.append(tables.QcritTable(vector, state, "opposing", drain, 1, 1,
+                                                {k: charge + v for k, v in values.items()}))
+        for s_t, s_l in pairs if generated else ():
+            levels = {k: threshold + v / 10 for k, v in values.items()}
+            library.thresholds.append(tables.ThresholdTable(vector, state, drain, s_t, s_l, levels))
+            rows = {k: tuple(slope * nu for nu in NU_HARDENING[:tables.row_length(NU_HARDENING, top)])
+                    for k, top in tables.row_ceilings(grid, grid, levels).items()}
+            library.widths.append(tables.WidthTable(vector, state, drain, s_t, s_l, rows))
+    return library
+
+
+def test_hardening_rankings_of_two_libraries():
+    # inv_1 holds the least Q_CRIT, buf_4 the least LET_TH, inv_1 the widest pulses
+    rankings = findings.hardening_rankings([hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0),
+                                            hardening_library("sg13g2_buf_4", 20.0, 2.0, 5.0)])
+    least = ("A=1", 0.8, 25.0)
+    assert [(p, e.cell, e.vector, e.vdd, e.temp) for p, e in rankings["qcrit"]] == [
+        (1, "sg13g2_inv_1") + least, (2, "sg13g2_buf_4") + least]
+    assert ranked(rankings["let_th"])[0] == (1, "sg13g2_buf_4", pytest.approx(2.125)) + least
+    widest = ranked(rankings["width_let40"])
+    assert widest[0] == (1, "sg13g2_inv_1", pytest.approx(10.0 * 40.0 / 2.625)) + least
+    assert [(r["ranking"], r["against"], r["cell"]) for r in findings.disagreement_rows(rankings)] == [
+        ("qcrit", "let_th", "sg13g2_inv_1"), ("qcrit", "let_th", "sg13g2_buf_4"),
+        ("let_th", "width_let10", "sg13g2_buf_4"), ("let_th", "width_let10", "sg13g2_inv_1"),
+        ("let_th", "width_let40", "sg13g2_buf_4"), ("let_th", "width_let40", "sg13g2_inv_1")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(pairs=((2, 4),)), "no LET_TH table for A=0, s_t=1 s_l=1"),
+    (dict(grid=((1.0, 5.0),) + GRID[1:]), "lacks C_L = 2 fF"),
+    (dict(grid=(GRID[0], (0.8, 1.0, 1.2), GRID[2])), "lacks VDD = 0.9 V"),
+])
+def test_short_library_is_refused(change, message):
+    library = hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0, **change)
+    with pytest.raises(findings.FindingsError, match=message):
+        findings.hardening_rankings([library])
+
+
+def test_library_without_a_vector_is_refused():
+    library = hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0)
+    del library.thresholds[1], library.widths[1]
+    with pytest.raises(findings.FindingsError, match="no LET_TH table for A=1"):
+        findings.hardening_rankings([library])
+
+
+@pytest.mark.parametrize("pair", [(2, 4), (1, 2)])
+def test_size_pair_the_library_lacks_is_refused(pair):
+    library = tables.read_library(GENERATED_FILE)
+    assert library.lookup_width("A=0", 2.0, 0.9, 25.0, 10.0) > 0
+    where = "for A=0, s_t=%d s_l=%d" % pair
+    with pytest.raises(tables.TableError, match="no LET_TH table " + where):
+        library.lookup_threshold("A=0", 2.0, 0.9, 25.0, *pair)
+    with pytest.raises(tables.TableError, match="no LET_TH table " + where):
+        library.lookup_width("A=0", 2.0, 0.9, 25.0, 10.0, *pair)
+    with pytest.raises(tables.TableError, match="no width table " + where):
+        library.width_table("A=0", *pair)
+
+
+def run_findings(tmp_path, libraries):
+    for library in libraries:
+        tables.write_library(library, tmp_path / "lib")
+    return cli.main(["findings", "--library", str(tmp_path / "lib"), "--out", str(tmp_path / "out"),
+                     "--cells"] + [library.cell for library in libraries])
+
+
+def read_rows(path):
+    with open(path) as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def test_findings_writes_the_hardening_files(tmp_path, capsys):
+    assert run_findings(tmp_path, [hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0),
+                                   hardening_library("sg13g2_buf_4", 20.0, 2.0, 5.0)]) == 0
+    rows = read_rows(tmp_path / "out" / "hardening_ranking.csv")
+    assert list(rows[0]) == ["ranking", "place", "cell", "value", "unit", "vector", "vdd", "temp"]
+    assert [(r["ranking"], r["cell"], r["unit"]) for r in rows[2:4]] == [
+        ("let_th", "sg13g2_buf_4", "MeV cm2/mg"), ("let_th", "sg13g2_inv_1", "MeV cm2/mg")]
+    assert len(read_rows(tmp_path / "out" / "hardening_disagreement.csv")) == 6
+    assert "let_th against width_let10: sg13g2_buf_4 1/2, sg13g2_inv_1 2/1" in capsys.readouterr().out
+
+
+def test_findings_on_critical_charge_alone(tmp_path, capsys):
+    libraries = [hardening_library(cell, 5.0, 2.5, 10.0, generated=False)
+                 for cell in ("sg13g2_inv_1", "sg13g2_buf_4")]
+    assert run_findings(tmp_path, libraries) == 0
+    assert "hardening rankings not made" in capsys.readouterr().out
+    assert (tmp_path / "out" / "qcrit_ranking.csv").exists()
+    assert not (tmp_path / "out" / "hardening_ranking.csv").exists()
+
+
+def test_findings_refuses_a_library_without_the_unit_size_tables(tmp_path, capsys):
+    libraries = [hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0, pairs=((2, 4),)),
+                 hardening_library("sg13g2_buf_4", 20.0, 2.0, 5.0)]
+    assert run_findings(tmp_path, libraries) == 2
+    assert "no LET_TH table for A=0, s_t=1 s_l=1" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -232,7 +232,7 @@ def main(argv=None):
     back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one")
     back.set_defaults(handler=playback)
 
-    ranking = commands.add_parser("findings", help="cell ranking and Q_CRIT trends of a library")
+    ranking = commands.add_parser("findings", help="cell rankings, hardening worst cases and Q_CRIT trends")
     ranking.add_argument("--library", default="build/lib", help="folder of CELL.set files")
     ranking.add_argument("--cells", nargs="+", default=list(kit.CELL_SET))
     ranking.add_argument("--out", default="build/report", help="folder for the CSV files")

@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import itertools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gridproof, tables
-from .measure import qcrit
+from . import conditions, gridproof, tables
+from .measure import generated, qcrit
 
 OPPOSING = "opposing"
 CHIP_SUPPLIES = (0.80, 0.90, 1.00)       # V, the chip's supply range
@@ -27,7 +29,7 @@ class Entry:
     cl: float
     vdd: float
     temp: float
-    value: object                        # fC, or below_range / no_upset
+    value: object                        # fC, MeV cm2/mg or ps, or a mark
 
     @property
     def rank(self):
@@ -258,12 +260,200 @@ def width_statement_rows(libraries, lets=STATEMENT_LETS):
     return rows
 
 
-def format_value(entry):
-    if entry.value == "below_range":
+# ---------------------------------------------------------------------------
+# Hardening worst cases
+# ---------------------------------------------------------------------------
+
+HARDENING_LETS = (10.0, 40.0)            # MeV cm2/mg
+SUPPLY_RANGE = (CHIP_SUPPLIES[0], CHIP_SUPPLIES[-1])
+RANKING_UNITS = {"qcrit": "fC", "let_th": "MeV cm2/mg"}      # widths in ps
+DISAGREEMENT_PAIRS = (("qcrit", "let_th"), ("qcrit", "width_let10"), ("qcrit", "width_let40"),
+                      ("let_th", "width_let10"), ("let_th", "width_let40"))
+HARDENING_FILES = ("hardening_ranking.csv", "hardening_disagreement.csv")
+DISAGREEMENT_FIELDS = ("ranking", "against", "cell", "place", "place_against")
+
+
+def width_ranking(let):
+    return "width_let%g" % let
+
+
+def in_range(vdd, low=SUPPLY_RANGE[0], high=SUPPLY_RANGE[1]):
+    return low - 1e-9 <= vdd <= high + 1e-9
+
+
+# sort keys, the worst case least
+def qcrit_key(entry):
+    return entry.rank
+
+
+def threshold_key(entry):
+    mark = entry.value if isinstance(entry.value, str) else None
+    try:
+        return generated.threshold_rank(mark, None if mark else entry.value)
+    except qcrit.MeasureError as error:
+        raise FindingsError("%s %s: %s" % (entry.cell, entry.vector, error)) from None
+
+
+def width_key(entry):
+    try:
+        group, width = generated.width_rank(entry.value)
+    except qcrit.MeasureError as error:
+        raise FindingsError("%s %s: %s" % (entry.cell, entry.vector, error)) from None
+    return (-group, -width)
+
+
+def rank_over_range(all_entries, key, low=SUPPLY_RANGE[0], high=SUPPLY_RANGE[1], cl=RANK_CL,
+                    s_t=1, s_l=1):
+    """(place, entry) of each cell's worst entry over the supply range, worst first.
+
+    Cells whose worst cases rank equal share a place, so that two cells with
+    the same mark are not told apart by their names. A tie inside one cell
+    names its lowest supply, then its coldest temperature.
+    """
+    chosen = {}
+    for entry in all_entries:
+        if (entry.cl, entry.s_t, entry.s_l) != (cl, s_t, s_l) or not in_range(entry.vdd, low, high):
+            continue
+        order = (key(entry), entry.vdd, entry.temp, entry.vector)
+        best = chosen.get(entry.cell)
+        if best is None or order < best[0]:
+            chosen[entry.cell] = (order, entry)
+    ranks = [order[0] for order, _ in chosen.values()]
+    ranked = sorted(chosen.values(), key=lambda item: (item[0][0], item[1].cell))
+    return [(1 + sum(rank < order[0] for rank in ranks), entry) for order, entry in ranked]
+
+
+def threshold_entries(library):
+    """Every LET_TH value of a library, on the LET_TH grid."""
+    out = []
+    cl_axis, vdd_axis, temp_axis = library.threshold_axes
+    for table in library.thresholds:
+        for (i, j, k), value in table.values.items():
+            out.append(Entry(library.cell, table.vector, table.s_t, table.s_l,
+                             cl_axis[i], vdd_axis[j], temp_axis[k], value))
+    return out
+
+
+def width_entries(library, let, cl=RANK_CL, s_t=1, s_l=1, low=SUPPLY_RANGE[0], high=SUPPLY_RANGE[1]):
+    """Width at an absolute LET on every width-grid row of one load, size pair and supply range."""
+    out = []
+    _, vdd_axis, temp_axis = library.axes
+    for table in library.widths:
+        if (table.s_t, table.s_l) != (s_t, s_l):
+            continue
+        for vdd, temp in itertools.product(vdd_axis, temp_axis):
+            if not in_range(vdd, low, high):
+                continue
+            try:
+                value = library.lookup_width(table.vector, cl, vdd, temp, let, s_t, s_l)
+            except tables.TableError as error:
+                raise FindingsError("%s %s at cl=%g vdd=%g temp=%g, LET %g: %s"
+                                    % (library.cell, table.vector, cl, vdd, temp, let, error)) from None
+            out.append(Entry(library.cell, table.vector, s_t, s_l, cl, vdd, temp, value))
+    return out
+
+
+def cell_vectors(library):
+    """Every input vector of the cell, from the pins that its tables name."""
+    names = {table.vector for table in library.tables + library.thresholds + library.widths}
+    if not names:
+        raise FindingsError("%s holds no tables" % library.cell)
+    pins = set()
+    for name in names:
+        words = name.split()
+        if not words or not all(re.fullmatch(r"[A-Za-z_]\w*=[01]", word) for word in words):
+            raise FindingsError("%s: garbled vector %r" % (library.cell, name))
+        pins.add(tuple(word.split("=")[0] for word in words))
+    if len(pins) != 1:
+        raise FindingsError("%s: its tables name different input pins" % library.cell)
+    pins = pins.pop()
+    return [" ".join("%s=%d" % pair for pair in zip(pins, bits))
+            for bits in itertools.product((0, 1), repeat=len(pins))]
+
+
+def check_hardening(library, cl=RANK_CL, supplies=CHIP_SUPPLIES):
+    """Refuse a library that lacks a table or grid value that the rankings read."""
+    for vector in cell_vectors(library):
+        try:
+            library.table(vector, OPPOSING)
+            library.threshold_table(vector)
+            library.width_table(vector)
+        except tables.TableError as error:
+            raise FindingsError(str(error)) from None
+    for name, grid in (("width", library.axes), ("LET_TH", library.threshold_axes)):
+        if not grid or cl not in grid[0]:
+            raise FindingsError("%s: the %s grid lacks C_L = %g fF" % (library.cell, name, cl))
+        missing = [vdd for vdd in supplies if not any(abs(vdd - x) < 1e-9 for x in grid[1])]
+        if missing:
+            raise FindingsError("%s: the %s grid lacks VDD = %s V"
+                                % (library.cell, name, ", ".join("%g" % vdd for vdd in missing)))
+
+
+def hardening_rankings(libraries, lets=HARDENING_LETS):
+    """Least Q_CRIT, least LET_TH and widest pulse at each LET, by ranking name."""
+    for library in libraries:
+        check_hardening(library)
+    charges, thresholds = [], []
+    widths = {let: [] for let in lets}
+    for library in libraries:
+        charges += entries(library)
+        thresholds += threshold_entries(library)
+        for let in lets:
+            widths[let] += width_entries(library, let)
+    rankings = {"qcrit": rank_over_range(charges, qcrit_key),
+                "let_th": rank_over_range(thresholds, threshold_key)}
+    for let in lets:
+        rankings[width_ranking(let)] = rank_over_range(widths[let], width_key)
+    return rankings
+
+
+def disagreement_rows(rankings, pairs=DISAGREEMENT_PAIRS):
+    """The cells placed differently by the two rankings of each pair."""
+    rows = []
+    for first, second in pairs:
+        places = [{entry.cell: place for place, entry in rankings[name]} for name in (first, second)]
+        if sorted(places[0]) != sorted(places[1]):
+            raise FindingsError("rankings %s and %s hold different cells" % (first, second))
+        for cell in sorted(places[0], key=lambda cell: (places[0][cell], cell)):
+            if places[0][cell] != places[1][cell]:
+                rows.append({"ranking": first, "against": second, "cell": cell,
+                             "place": places[0][cell], "place_against": places[1][cell]})
+    return rows
+
+
+def format_hardening(name, value):
+    if name == "qcrit":
+        return format_charge(value)
+    if name == "let_th":
+        if value == "below_range":
+            return "< %g" % conditions.LET_LOW
+        if value == tables.NO_SET:
+            return "> %g" % conditions.LET_HIGH
+        return "%.4f" % value
+    return value if isinstance(value, str) else "%.1f" % value
+
+
+def hardening_rows(rankings):
+    rows = []
+    for name, places in rankings.items():
+        for place, entry in places:
+            rows.append({"ranking": name, "place": place, "cell": entry.cell,
+                         "value": format_hardening(name, entry.value),
+                         "unit": RANKING_UNITS.get(name, "ps"), "vector": entry.vector,
+                         "vdd": "%g" % entry.vdd, "temp": "%g" % entry.temp})
+    return rows
+
+
+def format_charge(value):
+    if value == "below_range":
         return "< 0.1"
-    if entry.value == "no_upset":
+    if value == "no_upset":
         return "> 2000"
-    return "%.3f" % entry.value
+    return "%.3f" % value
+
+
+def format_value(entry):
+    return format_charge(entry.value)
 
 
 def ranking_rows(all_entries, supplies=CHIP_SUPPLIES):
@@ -276,13 +466,13 @@ def ranking_rows(all_entries, supplies=CHIP_SUPPLIES):
     return rows
 
 
-def write_csv(path, rows, title):
-    if not rows:
+def write_csv(path, rows, title, fields=None):
+    if not rows and fields is None:
         raise FindingsError("no rows for %s" % path)
     with open(path, "w", newline="") as handle:
         handle.write("# %s, written by wavestrike findings (wavestrike/findings.py) at %s\n"
                      % (title, gridproof.source_revision()))
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
+        writer = csv.DictWriter(handle, fieldnames=list(fields or rows[0]), lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
     return path
@@ -295,23 +485,59 @@ def main(arguments):
     for library in libraries:
         all_entries += entries(library)
     out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
     ranking = ranking_rows(all_entries)
     if len(ranking) != len(CHIP_SUPPLIES) * len(arguments.cells):
         raise FindingsError("the ranking lacks a cell at S_T = S_L = 1, C_L = %g fF" % RANK_CL)
-    generated = [library for library in libraries if library.thresholds]
-    if generated:
-        path = write_csv(out / "width_statements.csv", width_statement_rows(generated),
-                         "the talk's statements on generated width, counted over the grid")
+
+    # hardening rankings, refused before any file is written
+    generated_cells = [library for library in libraries if library.thresholds or library.widths]
+    without = [library.cell for library in libraries if not (library.thresholds or library.widths)]
+    if generated_cells and without:
+        raise FindingsError("%s hold no LET_TH or width tables, yet the hardening rankings "
+                            "need every cell" % ", ".join(without))
+    rankings = hardening_rankings(libraries) if generated_cells else None
+    statements = width_statement_rows(generated_cells) if generated_cells else None
+
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    if statements:
+        written.append(write_csv(out / "width_statements.csv", statements,
+                                 "the talk's statements on generated width, counted over the grid"))
+    written += [write_csv(out / "qcrit_ranking.csv", ranking, "cells ranked by least critical charge"),
+                write_csv(out / "qcrit_trends.csv", trend_rows(all_entries),
+                          "critical-charge trends with size, supply and temperature"),
+                write_csv(out / "qcrit_statements.csv", statement_rows(all_entries),
+                          "the talk's statements on critical charge, counted over the grid")]
+    if rankings:
+        disagreements = disagreement_rows(rankings)
+        written += [write_csv(out / HARDENING_FILES[0], hardening_rows(rankings),
+                              "hardening worst cases from %.2f to %.2f V" % SUPPLY_RANGE),
+                    write_csv(out / HARDENING_FILES[1], disagreements,
+                              "cells placed differently by two hardening rankings",
+                              DISAGREEMENT_FIELDS)]
+    else:
+        # Hardening files of an earlier run are removed, because they would
+        # otherwise sit beside the rankings of another library.
+        for name in HARDENING_FILES:
+            (out / name).unlink(missing_ok=True)
+    for path in written:
         print("wrote %s" % path)
-    for path in (write_csv(out / "qcrit_ranking.csv", ranking,
-                           "cells ranked by least critical charge"),
-                 write_csv(out / "qcrit_trends.csv", trend_rows(all_entries),
-                           "critical-charge trends with size, supply and temperature"),
-                 write_csv(out / "qcrit_statements.csv", statement_rows(all_entries),
-                           "the talk's statements on critical charge, counted over the grid")):
-        print("wrote %s" % path)
+
     for row in ranking:
         print("%-5s %d %-16s %8s fC  %s  %s C" % (row["vdd"], row["place"], row["cell"],
                                                 row["least_qcrit_fc"], row["vector"], row["temp"]))
+    if not rankings:
+        print("hardening rankings not made: the library holds critical charge only, "
+              "no LET_TH or width tables")
+        return 0
+    print("hardening worst cases, %.2f to %.2f V, S_T = S_L = 1, C_L = %g fF" % (SUPPLY_RANGE + (RANK_CL,)))
+    for row in hardening_rows(rankings):
+        print("%-11s %d %-16s %9s %-10s  %-16s %4s V %4s C"
+              % (row["ranking"], row["place"], row["cell"], row["value"], row["unit"],
+                 row["vector"], row["vdd"], row["temp"]))
+    for first, second in DISAGREEMENT_PAIRS:
+        rows = [row for row in disagreements if (row["ranking"], row["against"]) == (first, second)]
+        print("%s against %s: %s" % (first, second, ", ".join(
+            "%s %d/%d" % (row["cell"], row["place"], row["place_against"]) for row in rows)
+            or "same places"))
     return 0
