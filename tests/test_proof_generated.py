@@ -15,7 +15,7 @@ CELL = "sg13g2_inv_1"
 FUNCTION = kit.CellFunction(CELL, ("A",), "Y", "!A")
 PLAN = conditions.Plan(cells=(CELL,), sizes=((1, 1), (2, 1)), cl=(2.0, 5.0), vdd=(0.8, 1.0, 1.2),
                        temp=(25.0, 125.0), metrics=("qcrit", "generated"))
-NU = (1.02, 1.05, 1.1, 1.5, 2.0, 4.0, 10.0, 40.0, 80.0, 160.0)
+NU = (1.05, 1.5, 4.0, 20.0, 80.0, 400.0)
 
 
 # ---------------------------------------------------------------------------
@@ -161,7 +161,8 @@ def test_centres_only_at_unit_sizes():
 def test_reachable_keeps_lets_up_to_the_top():
     values = [(nu, ()) for nu in NU]
     assert [nu for nu, _ in proof_module.reachable(values, 1.0)] == list(NU[:-1])
-    assert [nu for nu, _ in proof_module.reachable(values, 0.5)] == list(NU)
+    assert [nu for nu, _ in proof_module.reachable(values, 0.2)] == list(NU)
+    assert [nu for nu, _ in proof_module.reachable(values, 0.2 * 1.0001)] == list(NU[:-1])
 
 
 def test_deck_groups_cover_every_point_once():
@@ -197,7 +198,13 @@ def test_curved_threshold_splits_the_let_th_grid_alone(response, tmp_path):
     assert set(proof.width_grid[1]) <= set(proof.threshold_grid[1])
 
 
-def test_width_split_adds_critical_charge_at_every_pair(response, tmp_path):
+def one_split(monkeypatch):
+    monkeypatch.setattr(proof_module, "MAX_SPLITS", 1)
+    monkeypatch.setattr(proof_module.qcrit_proof, "MAX_SPLITS", 1)
+
+
+def test_width_split_adds_critical_charge_at_every_pair(response, tmp_path, monkeypatch):
+    one_split(monkeypatch)
     made = response(temp_curve=0.01)
     results, (proof,) = prove(tmp_path, qcrit_results=[])
     assert ("width", "temp", 58.3333) in proof.added
@@ -208,7 +215,8 @@ def test_width_split_adds_critical_charge_at_every_pair(response, tmp_path):
     assert {r.temp for r in results if r.widths is not None} >= {58.3333, 91.6667}
 
 
-def test_wavy_width_splits_nu(response, tmp_path):
+def test_wavy_width_splits_nu(response, tmp_path, monkeypatch):
+    one_split(monkeypatch)
     response(width_curve=0.4)
     results, (proof,) = prove(tmp_path, qcrit_results=[])
     assert any(grid == "width" and name == "nu" for grid, name, _ in proof.added)
