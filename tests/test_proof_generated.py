@@ -253,3 +253,21 @@ def test_a_missing_direct_width_fails(response, tmp_path):
     generated._run = short
     with pytest.raises(proof_module.ProofError, match="direct widths"):
         prove(tmp_path)
+
+
+def test_threshold_intervals_hold_only_the_axes_off_the_grid():
+    grid = ((2.0, 5.0), (0.8, 1.0, 1.2), (25.0, 125.0))
+    assert proof_module.threshold_intervals(grid, (2.0, 1.1, 75.0)) == (
+        ("let_th", 1, 1.0, 1.2), ("let_th", 2, 25.0, 125.0))
+    assert proof_module.threshold_intervals(grid, (2.0, 1.2, 25.0)) == ()
+
+
+def test_width_miss_from_let_th_splits_the_let_th_grid(response, tmp_path, monkeypatch):
+    # LET_TH bends between supply nodes; the rows are exact at the direct nu
+    one_split(monkeypatch)
+    response(threshold_curve=0.2)
+    results, (proof,) = prove(tmp_path)
+    width_misses = [c for c in proof.checks if c.metric == "width" and c.ratio > 0.5]
+    assert all(interval[0] == "let_th" for c in width_misses for interval in c.intervals)
+    assert any(grid == "let_th" and name == "vdd" for grid, name, _ in proof.added)
+    assert not any(grid == "width" for grid, _, _ in proof.added)

@@ -340,7 +340,10 @@ class SetLibrary:
             raise MarkBoundary("%s %s: LET_TH is %s, so no width is held" % (self.cell, vector, threshold))
         if let < threshold:
             return NO_SET
-        nu = let / threshold
+        return self.width_at_nu(vector, cl, vdd, temp, let / threshold, s_t, s_l)
+
+    def width_at_nu(self, vector, cl, vdd, temp, nu, s_t=1, s_l=1):
+        """Width in ps interpolated over the corner rows of a query at one nu."""
         table = self.width_table(vector, s_t, s_l)
         return interpolate(self.axes, _RowWidths(self, table, nu), (cl, vdd, temp),
                            [name for name, _ in AXES])

@@ -221,6 +221,27 @@ def direct_widths(planned, build_root, jobs, stream, label):
 # ---------------------------------------------------------------------------
 
 
+def _width(lookup, table, point, argument):
+    try:
+        return lookup(table.vector, *point, argument, s_t=table.s_t, s_l=table.s_l)
+    except tables.MarkBoundary:
+        return "mark_boundary"
+    except tables.OutsideGrid:
+        return "outside_row"
+
+
+def threshold_intervals(grid, point):
+    """Intervals of the LET_TH grid that hold a point off its nodes."""
+    tested = []
+    for axis, (values, x) in enumerate(zip(grid, point)):
+        if x in values:
+            continue
+        for low, high in zip(values[:-1], values[1:]):
+            if low < x < high:
+                tested.append((THRESHOLD, axis, low, high))
+    return tuple(tested)
+
+
 def evaluate(proof, library, thresholds, widths, sizes):
     """Checks of one round: the library at each check point against the direct run."""
     checks = []
@@ -258,14 +279,17 @@ def evaluate(proof, library, thresholds, widths, sizes):
                 if not math.isclose(let, value_nu * row.let_th, rel_tol=1e-6):
                     raise ProofError("%s %s at %s: direct width at LET %g, wanted %g"
                                      % (proof.cell, table.vector, point, let, value_nu * row.let_th))
-                try:
-                    value = library.lookup_width(table.vector, *point, let, s_t=table.s_t, s_l=table.s_l)
-                except tables.MarkBoundary:
-                    value = "mark_boundary"
-                except tables.OutsideGrid:
-                    value = "outside_row"
+                value = _width(library.lookup_width, table, point, let)
+                ratio = width_ratio(value, direct)
+
+                # A miss that the rows alone, read at the direct nu, do not
+                # show comes from LET_TH, whose grid is then split instead.
+                if ratio > SPLIT_RATIO:
+                    rows_alone = _width(library.width_at_nu, table, point, value_nu)
+                    if width_ratio(rows_alone, direct) <= SPLIT_RATIO:
+                        tested = threshold_intervals(proof.threshold_grid, point)
                 checks.append(Check(proof.cell, table.vector, table.s_t, table.s_l, WIDTH, kind, point,
-                                    value_nu, let, tested, value, direct, width_ratio(value, direct)))
+                                    value_nu, let, tested, value, direct, ratio))
     return checks
 
 
