@@ -145,8 +145,12 @@ def added_threshold_jobs(cell, function, netlists, sizes, old, new):
             for cl, vdd, temps in parts:
                 if not (cl and vdd and temps):
                     continue
-                for temp in temps:
-                    deck = threshold_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd, (temp,))
+                # one deck a part where it fits, since most of a small deck's time is set-up
+                per_temp = len(cl) * len(vdd)
+                step = max(1, conditions.POINTS_PER_DECK // per_temp)
+                for start in range(0, len(temps), step):
+                    deck = threshold_deck(cell, function, netlists, vector, s_t, s_l, cl, vdd,
+                                          temps[start:start + step])
                     jobs.append((deck, cell, kit.vector_name(vector), state, s_t, s_l))
     return jobs
 

@@ -15,8 +15,9 @@ output crossing VDD/2 as the criterion. The results are written as table models
 (`CELL.set`), their grid is proved by direct runs at midpoints, and the library is
 played back against fresh ngspice runs by signoff.
 
-The second part is the generated pulse width, built so far on the CI sample
-(sg13g2_inv_1 and sg13g2_nand2_1). A bias-dependent current model after Kauppila et
+The second part is the generated pulse width, built on the CI sample (sg13g2_inv_1
+and sg13g2_nand2_1) and, in the library, at the five size pairs of the talk's width
+model. A bias-dependent current model after Kauppila et
 al. (2009) strikes the output's reverse-biased drain. The threshold LET_TH is found by
 bisection on a grid with every temperature interval cut in thirds, and the
 width between the output's two VDD/2 crossings is tabulated against
@@ -61,10 +62,12 @@ The following commands are provided.
 |---|---|
 | `wavestrike characterise --sample` | critical charge, LET_TH and generated width of the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
 | `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it, with the other metric kept from the `CELL.set` already in `build/sample/` |
-| `wavestrike characterise` | critical charge of all seven cells over the library grid, proved and refined, in `build/lib/`, with the proof's figures in `build/proof/` |
-| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, and the talk's statements on generated width where the library holds it, in `build/report/` |
+| `wavestrike characterise` | critical charge (nine size pairs), LET_TH and generated width (five size pairs) of all seven cells over the library grid, each proved and refined, in `build/lib/`, with the proofs' figures in `build/proof/` and the CPU time of every metric |
+| `wavestrike characterise --sizes 1x1 2x1` | the library at some of its size pairs, with `--metrics` as for the sample; a pair outside the plan is refused |
+| `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
+| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
-| `signoff run signoff/library.toml` | playback of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
+| `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`); `-D generated_sizes="1x1 2x1"` plays back the generated width of a library built a few pairs at a time |
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
@@ -78,7 +81,9 @@ datasheet with the commit that made them.
 
 Simulation results are cached under `build/cache/` by a hash of the deck, its netlists,
 the kit's model files, the ngspice version and the parser version, so a second run
-reruns no deck and an interrupted run resumes. `--jobs N` sets the number of ngspice
+reruns no deck and an interrupted run resumes. Each entry also keeps the CPU and wall
+time of the run that filled it, so the cost of a library built over several runs can be
+summed. `--jobs N` sets the number of ngspice
 runs at once (at least 1, default one per usable core).
 
 ## 4 Documents
