@@ -158,3 +158,28 @@ def test_size_pairs_outside_the_plan_are_refused(words, message):
 def test_generated_metric_without_its_pairs_is_refused(capsys):
     assert cli.main(["characterise", "--sizes", "2x2", "--metrics", "generated", "--build", "/nonexistent"]) == 2
     assert "metric generated is not in the library plan" in capsys.readouterr().err
+
+
+def test_cell_whose_width_proof_misses_is_left_out_cleanly(monkeypatch, tmp_path, capsys):
+    # a generated-only run with no earlier file: the cell keeps no metric at all
+    from wavestrike.proof import generated as generated_proof
+
+    def measure(plan, functions, netlists, build_root, jobs=None, stream=None):
+        return [width_row("A=0", 1.2, 1.9, rising(1.9, 28, 1.0))]
+
+    def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None, qcrit_results=None):
+        proof = generated_proof.CellProof("sg13g2_inv_1", (), (), conditions.NU, verdict="missed",
+                                          reason="needs a split of the width grid in temp")
+        return results, [], [proof]
+
+    monkeypatch.setattr(cli.qcrit, "prepare", lambda cells, build_root: ({}, {}))
+    monkeypatch.setattr(cli.generated, "measure", measure)
+    monkeypatch.setattr(cli.generated_proof, "prove", prove)
+    monkeypatch.setattr(cli.generated_proof, "write_reports", lambda proofs, folder, revision: [])
+    code = cli.main(["characterise", "--cells", "sg13g2_inv_1", "--sizes", "1x1", "--metrics", "generated",
+                     "--build", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "left out the LET_TH and width of sg13g2_inv_1" in out
+    assert "left out sg13g2_inv_1: this run keeps no metric of it" in out
+    assert not (tmp_path / "lib" / "sg13g2_inv_1.set").exists()

@@ -25,7 +25,8 @@ NU = (1.05, 1.5, 4.0, 20.0, 80.0, 400.0)
 class Response:
     """LET_TH and width from formulas, in place of ngspice."""
 
-    def __init__(self, threshold_curve=0.0, width_curve=0.0, temp_curve=0.0):
+    def __init__(self, threshold_curve=0.0, width_curve=0.0, temp_curve=0.0, low_supply_curve=0.0):
+        self.low_supply_curve = low_supply_curve
         self.threshold_curve = threshold_curve
         self.width_curve = width_curve
         self.temp_curve = temp_curve
@@ -38,6 +39,7 @@ class Response:
     def width(self, cl, vdd, temp, s_t, let):
         nu = let / self.threshold(cl, vdd, temp, s_t)
         scale = 20.0 + 2.0 * cl - 5.0 * vdd + 0.02 * temp + self.temp_curve * (temp - 25.0) ** 2
+        scale += self.low_supply_curve * max(0.0, 0.9 - vdd) * (temp - 25.0) ** 2
         base = math.sqrt(nu - 1.0) / math.sqrt(0.5) if nu <= 1.5 else 1.0 + (nu - 1.5)
         return scale * base * (1.0 + self.width_curve * math.sin(nu))
 
@@ -135,27 +137,44 @@ def test_threshold_bound_is_two_percent_or_the_let_of_a_tenth_fc():
 # ---------------------------------------------------------------------------
 
 
-def test_width_points_test_every_interval_once_on_the_line():
+def test_lines_pass_through_the_nominal_point_and_the_corners():
+    grid = (PLAN.cl, PLAN.vdd, PLAN.temp)
+    assert proof_module.bases(grid) == [(2.0, 1.2, 25.0), (2.0, 0.8, 25.0), (2.0, 0.8, 125.0),
+                                        (2.0, 1.2, 125.0)]
+    points = proof_module.line_points(grid)
+    assert len({point for _, point, _ in points}) == len(points)
+    by_kind = {}
+    for kind, point, _ in points:
+        by_kind.setdefault(kind, []).append(point)
+    assert sorted(by_kind["cl"]) == [(3.5, 0.8, 25.0), (3.5, 0.8, 125.0), (3.5, 1.2, 25.0), (3.5, 1.2, 125.0)]
+    assert sorted(by_kind["vdd"]) == [(2.0, 0.9, 25.0), (2.0, 0.9, 125.0), (2.0, 1.1, 25.0), (2.0, 1.1, 125.0)]
+    assert sorted(by_kind["temp"]) == [(2.0, 0.8, 75.0), (2.0, 1.2, 75.0)]
+    with pytest.raises(proof_module.ProofError, match="nominal"):
+        proof_module.bases(((0.0, 5.0), (0.8, 1.2), (25.0, 125.0)))
+
+
+def test_width_points_read_nodes_on_the_lines_and_midpoints_on_the_nu_lines():
     grid = (PLAN.cl, PLAN.vdd, PLAN.temp)
     points = proof_module.width_points(grid, NU, 2, 1)
     kinds = [kind for kind, _, _ in points]
-    assert kinds == ["cl", "vdd", "vdd", "temp", "nu"]
-    nu_line = points[-1]
-    assert nu_line[1] == (2.0, 1.2, 25.0)
-    assert [value for value, _ in nu_line[2]] == [pytest.approx((a + b) / 2, rel=1e-5)
+    assert kinds.count("nu") == 4 and len(kinds) == 10 + 4
+    nu_lines = [point for point in points if point[0] == "nu"]
+    assert [line[1] for line in nu_lines] == proof_module.bases(grid)
+    for _, _, values in nu_lines:
+        assert [value for value, _ in values] == [pytest.approx((a + b) / 2, rel=1e-5)
                                                   for a, b in zip(NU[:-1], NU[1:])]
-    assert {tested for _, tested in nu_line[2]} == {(("width", 3, a, b),) for a, b in zip(NU[:-1], NU[1:])}
+        assert {tested for _, tested in values} == {(("width", 3, a, b),) for a, b in zip(NU[:-1], NU[1:])}
     assert [value for value, _ in points[0][2]] == list(NU)
 
 
 def test_centres_only_at_unit_sizes():
     grid = (PLAN.cl, PLAN.vdd, PLAN.temp)
-    assert len(proof_module.width_points(grid, NU, 1, 1)) == 5 + 1 * 2 * 1
+    assert len(proof_module.width_points(grid, NU, 1, 1)) == 14 + 1 * 2 * 1
     centre = proof_module.width_points(grid, NU, 1, 1)[-1]
     assert centre[0] == "centre"
     assert len(centre[2][0][1]) == 4                     # cl, vdd, temp and nu intervals
-    assert len(proof_module.threshold_points(grid, 1, 1)) == 4 + 2
-    assert len(proof_module.threshold_points(grid, 2, 1)) == 4
+    assert len(proof_module.threshold_points(grid, 1, 1)) == 10 + 2
+    assert len(proof_module.threshold_points(grid, 2, 1)) == 10
 
 
 def test_reachable_keeps_lets_up_to_the_top():
@@ -271,3 +290,15 @@ def test_width_miss_from_let_th_splits_the_let_th_grid(response, tmp_path, monke
     assert all(interval[0] == "let_th" for c in width_misses for interval in c.intervals)
     assert any(grid == "let_th" and name == "vdd" for grid, name, _ in proof.added)
     assert not any(grid == "width" for grid, _, _ in proof.added)
+
+
+def test_bend_at_low_supply_alone_is_found_on_the_corner_lines(response, tmp_path):
+    response(low_supply_curve=0.05)
+    results, (proof,) = prove(tmp_path)
+    misses = [c for c in proof.checks if c.metric == "width" and c.ratio > 0.5]
+    corner_line = [c for c in misses if c.kind == "temp" and c.point == (2.0, 0.8, 75.0)]
+    assert {(c.s_t, c.s_l) for c in corner_line} == {(1, 1), (2, 1)}
+    nominal_lines = [c for c in proof.checks if c.metric == "width" and c.kind != "centre"
+                     and sum(x == y for x, y in zip(c.point, (2.0, 1.2, 25.0))) == 2]
+    assert nominal_lines and max(c.ratio for c in nominal_lines) < 0.5
+    assert proof.verdict == "missed"

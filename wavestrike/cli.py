@@ -178,16 +178,25 @@ def characterise(arguments):
 
     # LET_TH and generated width, with the grid proof on the library
     generated_results, generated_proofs = [], []
-    if "generated" in metrics:
+    refined_cells = [cell for cell in plan.cells if cell not in missed and any(
+        proof.cell == cell and proof.added for proof in proofs)]
+    generated_plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells
+                                                           if c not in refined_cells and c not in missed))
+    for cell in refined_cells:
+        print("generated width of %s not built: the critical-charge proof refined its grid, and "
+              "generated width is measured on the plan's grid" % cell)
+    if "generated" in metrics and generated_plan.cells:
         begun, cpu_begun = time.monotonic(), children_cpu()
-        generated_results = generated.measure(plan, functions, netlists, build_root, arguments.jobs)
+        generated_results = generated.measure(generated_plan, functions, netlists, build_root,
+                                              arguments.jobs)
         if not arguments.sample:
             # a split of the width grid adds critical-charge points beside it
             generated_results, refined, generated_proofs = generated_proof.prove(
-                plan, generated_results, functions, netlists, build_root, arguments.jobs,
-                qcrit_results=results if "qcrit" in metrics else None)
+                generated_plan, generated_results, functions, netlists, build_root, arguments.jobs,
+                qcrit_results=[r for r in results if r.cell in generated_plan.cells]
+                if "qcrit" in metrics else None)
             if "qcrit" in metrics:
-                results = refined
+                results = [r for r in results if r.cell not in generated_plan.cells] + refined
             for path in generated_proof.write_reports(generated_proofs, build_root / "proof", revision):
                 print("wrote %s" % path)
         width_points = sum(len(r.widths or ()) for r in generated_results)
@@ -210,6 +219,8 @@ def characterise(arguments):
 
     # metrics of the plan left out of this run, kept from the earlier files
     for cell in plan.cells:
+        if cell not in libraries and cell in earlier:
+            libraries[cell] = tables.SetLibrary(cell, ())
         for metric in kept_metrics:
             if cell not in earlier:
                 print("%s.set keeps no %s, because no earlier file was found"
@@ -226,6 +237,9 @@ def characterise(arguments):
             continue
         if cell in width_missed:
             print("left out the LET_TH and width of %s: their grid proof missed" % cell)
+        if cell not in libraries or not libraries[cell].metrics:
+            print("left out %s: this run keeps no metric of it" % cell)
+            continue
         tables.write_library(libraries[cell], out)
         print("wrote %s" % path)
 

@@ -94,9 +94,40 @@ def _tagged(points, grid_name):
             for kind, point, tested in points]
 
 
+def bases(grid):
+    """Points the check lines pass through: the nominal point and the four VDD and TEMP corners.
+
+    The nominal supply is the top of the range, where LET_TH is highest and a
+    row reaches the lowest nu, so the corners at the least supply carry the
+    lines of the low supplies and the nu line of the highest nu.
+    """
+    nominal = qcrit_proof.NOMINAL
+    for index, name in enumerate(qcrit_proof.AXIS_NAMES):
+        if nominal[index] not in grid[index]:
+            raise ProofError("nominal %s = %g is off the grid" % (name, nominal[index]))
+    corners = [(nominal[0], vdd, temp) for vdd in (grid[1][0], grid[1][-1])
+               for temp in (grid[2][0], grid[2][-1])]
+    return [nominal] + [corner for corner in corners if corner != nominal]
+
+
+def line_points(grid):
+    """Midpoint of every interval on the lines through each base point, each point once."""
+    points, seen = [], set()
+    for base in bases(grid):
+        for index, name in enumerate(qcrit_proof.AXIS_NAMES):
+            for low, high in qcrit_proof.intervals(grid[index]):
+                point = list(base)
+                point[index] = qcrit_proof.midpoint(low, high)
+                point = tuple(point)
+                if point not in seen:
+                    seen.add(point)
+                    points.append((name, point, ((index, low, high),)))
+    return points
+
+
 def threshold_points(grid, s_t, s_l):
     """LET_TH check points of a table: (kind, point, intervals)."""
-    points = qcrit_proof.line_points(grid)
+    points = line_points(grid)
     if (s_t, s_l) in CENTRE_SIZES:
         points += qcrit_proof.centre_points(grid)
     return _tagged(points, THRESHOLD)
@@ -110,15 +141,15 @@ def width_points(grid, nu, s_t, s_l):
     """Width check points of a table: (kind, point, nu values, intervals of each).
 
     A line check off the grid in C_L, VDD or TEMP reads every nu node; the nu
-    line reads every nu midpoint at the nominal point; a centre reads the nu
+    lines read every nu midpoint at each base point; a centre reads the nu
     midpoints off the grid in all four axes.
     """
     points = []
-    for kind, point, tested in _tagged(qcrit_proof.line_points(grid), WIDTH):
+    for kind, point, tested in _tagged(line_points(grid), WIDTH):
         points.append((kind, point, [(node, tested) for node in nu]))
-    nominal = qcrit_proof.NOMINAL
-    points.append(("nu", nominal, [(middle, ((WIDTH, NU_AXIS, low, high),))
-                                   for middle, low, high in nu_midpoints(nu)]))
+    for base in bases(grid):
+        points.append(("nu", base, [(middle, ((WIDTH, NU_AXIS, low, high),))
+                                    for middle, low, high in nu_midpoints(nu)]))
     if (s_t, s_l) in CENTRE_SIZES:
         for kind, point, tested in _tagged(qcrit_proof.centre_points(grid), WIDTH):
             points.append((kind, point, [(middle, tested + ((WIDTH, NU_AXIS, low, high),))

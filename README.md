@@ -67,7 +67,7 @@ The following commands are provided.
 | `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
 | `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
-| `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`); `-D generated_sizes="1x1 2x1"` plays back the generated width of a library built a few pairs at a time |
+| `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
