@@ -53,9 +53,19 @@ foreach toward 1 -1
   while $step < {{steps}}
     alterparam charge = $probe
     reset
+
+    * the upset is decided at the first crossing of half, so a run may end
+    * there; reset drops the condition, so it is set before every run
+    delete all
+    if $high = 1
+      stop when v(y) < $half_v
+    else
+      stop when v(y) > $half_v
+    end
     tran {{tstep}} {{tstop}}
     let last = time[length(time) - 1]
-    echo "@pb tran reached=$&last stop={{tstop}}"
+    let final = v(y)[length(time) - 1]
+    echo "@pb tran reached=$&last stop={{tstop}} final=$&final half=$half_v high=$high"
     if $high = 1
       meas tran extreme min v(y)
       let flipped = extreme lt $half_v

@@ -10,11 +10,13 @@ that could be shown with a concrete case, several of them with short ngspice 45
 runs on the IHP SG13G2 kit. Those runs and their figures are recorded in the
 design review of the architecture, section 1. The project has not repeated
 them, so the rows below describe each case without its figures, except where
-a row names a run of the project's own. Every finding led to a fix in the
-architecture. Each row gives the failing case, its severity, the fix and the
+a row names a run of the project's own. Every finding of that review led to a
+fix in the architecture, while a later review's rows say where a fix is not
+built yet. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. The project has built critical charge of all
 seven cells over every axis (the architecture, section 13, steps 1 and 2),
-and generated width on the CI sample (the first half of step 3). A row whose test belongs to a later step names that step. Cases that
+and generated width on the CI sample and, at one size pair, in the library
+(step 3). A row whose test belongs to a later step names that step. Cases that
 the review worked through and found to hold (the design review of the
 architecture, section 3) are not listed.
 
@@ -826,3 +828,126 @@ and are listed in the following table.
        at about 3,790 s, still past it.
      - ``.ci/run``'s step times (datasheet, section 11), and
        ``goal:ci_two_cores_hour`` on ``signoff/pending``.
+
+
+10 Review of the generated-width library
+========================================
+
+The grid proof of LET_TH and generated width, the five size pairs of the
+library's generated width and its sign-off in ``signoff/library.toml``
+change the architecture, sections 6.1 and 11. One fresh reviewer with the
+specification and the architecture read the change at commit 90bffb2, ran
+short Python checks on the code and one ngspice run of about 5 s for
+row 56, and reported nine findings. They are listed in the following table,
+with the state of each at the end of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - Five size pairs do not fit the budget either. LET_TH and width of
+       one size pair of the seven cells take about 24,000 CPU-s, and the
+       critical-charge library of nine pairs took 38,022 CPU-s, so the
+       first release needs far more than the 57,600 CPU-s of two hours on
+       eight cores, before its grid proofs.
+     - serious, for the library
+     - The five pairs are kept, because the talk's width model needs them,
+       and are characterised first. The library's measured CPU time stands
+       on ``signoff/pending`` as ``goal:library_two_hours``.
+     - ``bench/library_budget.py``, which sums the cost that the cache
+       keeps for every deck, and the datasheet, section 15.
+   * - 56
+     - The four pairs left out can be served exactly from the five held.
+       The size factor scales every device of the target and of the load,
+       and the strike is linear in the deposited charge, so scaling S_T,
+       S_L, C_L and LET together by k leaves the node's waveform unchanged.
+       The reviewer's run of inv_1 A=0 at 0.85 V and -40 °C gave LET_TH
+       0.80402 at 1 × 1 and 2 fF against 1.60811 at 2 × 2 and 4 fF, and
+       widths at ν = 1.05, 1.5 and 3.2 within 0.02 ps of each other. The
+       five pairs of the width model are exactly the five ratios S_L / S_T,
+       and C_L / k stays within 0 to 5 fF. The same holds for critical
+       charge, which would then need five pairs instead of nine.
+     - moderate
+     - Not built in this step. The scaling is the largest lever on the
+       budget (critical charge at five pairs saves about 17,000 CPU-s), and
+       is taken with a test of two points by ngspice and playback at all
+       nine pairs, so that direct runs at the real pair test it. Until then
+       a query for a pair outside the five is refused.
+     - ``scope:generated_width_library`` on ``signoff/pending``.
+   * - 57
+     - ``wavestrike characterise`` stopped with an error in two cases. A
+       cell whose critical-charge grid the proof refined still had its
+       generated width measured on the plan's grid, so the tables could not
+       be built. A run of the generated metric alone whose width proof
+       missed left the cell without a library and raised a KeyError.
+     - moderate
+     - Generated width is not measured for a cell whose critical-charge
+       grid was refined, and the run says so. A cell that keeps no metric
+       is left out with a message.
+     - ``tests/test_cli.py`` (a cell whose width proof misses in a run of
+       the generated metric alone).
+   * - 58
+     - The library's sign-off could pass with planned pairs missing. The
+       size pairs of the generated bench were a ``[vars]`` entry, so a run
+       with fewer pairs than the plan played back only those and passed.
+     - moderate
+     - The bench names the five pairs of the plan, as the critical-charge
+       bench names its nine, so a library that lacks one fails its
+       sign-off.
+     - ``signoff/library.toml``.
+   * - 59
+     - The proof checked only the lines through the nominal point, whose
+       supply is the top of the range, and only the 1 × 1 tables have
+       centre checks. For the other pairs the C_L and TEMP interpolation
+       between 0.80 and 1.00 V was never checked, although LET_TH bends
+       with temperature there.
+     - moderate
+     - Lines also run through the four VDD and TEMP corners, as the
+       architecture, section 6.1, asks, each point once.
+     - ``tests/test_proof_generated.py`` (a width that bends in TEMP only
+       at 0.80 V is caught on the corner line at every pair, and not on
+       the nominal lines).
+   * - 60
+     - The ν line at the nominal point reaches only low ν, because LET_TH
+       is highest at 1.20 V. On the sample's tables the intervals from 112
+       to 160 were never checked, although queries reach ν 144. A last
+       interval whose midpoint lies above LET 80 is skipped, although part
+       of it can be queried.
+     - moderate
+     - A ν line runs at each base point, so the corners at 0.80 V carry
+       the highest ν. The midpoint of the reachable part of a last interval
+       is not checked yet.
+     - ``tests/test_proof_generated.py`` (ν lines at every base point).
+   * - 61
+     - A split reruns far more than it adds. Width decks are packed in row
+       order, so a ν split reruns every width point of the cell at all
+       five pairs, and a VDD or C_L split reruns most decks.
+     - moderate, cost
+     - Not built in this step. A deck a row, or the added LETs in decks of
+       their own merged into the rows, would keep the text of every
+       unchanged deck.
+     - ``scope:generated_width_grid_proof`` on ``signoff/pending``.
+   * - 62
+     - A cell whose only miss after two splits lies next to threshold
+       loses all of its LET_TH and width, where the architecture, section
+       7, leaves out only the band up to ν 1.1.
+     - moderate
+     - Not built in this step. The proof reports such a cell by name with
+       its worst check.
+     - ``scope:generated_width_grid_proof`` on ``signoff/pending``.
+   * - 63
+     - Smaller points. A query next to a ``no_set`` corner reads
+       ``mark_boundary`` on any grid, so splits cannot cure it. Intervals
+       first checked after a split get one split and not two. Critical
+       charge added by a width split is not proved again. The ν interval
+       from 1 to 1.02 is never checked.
+     - minor
+     - Not changed in this step. No measured table of the sample holds a
+       ``no_set`` LET_TH.
+     - The library run's proof, datasheet, section 15.

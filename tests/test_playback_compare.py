@@ -197,6 +197,25 @@ def test_bad_log_fails(log, message):
         playback.read_direct(log, DECK)
 
 
+@pytest.mark.parametrize("high, final, crossed", [
+    ("1", "4.12e-01", True), ("1", "4.125e-01", True), ("1", "4.13e-01", False),
+    ("0", "4.13e-01", True), ("0", "4.125e-01", True), ("0", "4.12e-01", False)])
+def test_run_may_end_early_only_past_half(high, final, crossed):
+    early = "@pb tran reached=6.2e-11 stop=1e-09 final=%s half=0.4125 high=%s\n" % (final, high)
+    log = LOG.replace(TRAN, early, 1)
+    if crossed:
+        assert playback.read_direct(log, DECK)["opposing"] == (1, pytest.approx(12.0))
+    else:
+        with pytest.raises(PlaybackError, match="stopped at 6.2e-11"):
+            playback.read_direct(log, DECK)
+
+
+def test_early_end_with_a_garbled_level_fails():
+    early = "@pb tran reached=6.2e-11 stop=1e-09 final=0.3 half=0.4125 high=2\n"
+    with pytest.raises(PlaybackError, match="high must be 0 or 1"):
+        playback.read_direct(LOG.replace(TRAN, early, 1), DECK)
+
+
 @pytest.mark.parametrize("log", [
     pytest.param(LOG.replace(" upsets_at_top=1", ""), id="strike-without-field"),
     pytest.param(LOG.replace("upper=1.2e-14", "upper=1.2x-14"), id="strike-unreadable"),

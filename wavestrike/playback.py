@@ -468,6 +468,16 @@ def read_direct(log, deck):
     return strikes
 
 
+def _crossed(fields):
+    """A run may end early only with its output past half, where the upset is decided."""
+    if "final" not in fields:
+        return False
+    final, half = float(fields["final"]), float(fields["half"])
+    if fields["high"] not in ("0", "1"):
+        raise ValueError("high must be 0 or 1")
+    return final <= half if fields["high"] == "1" else final >= half
+
+
 def _read_line(text, strikes):
     words = text.split()
     fields = {}
@@ -478,7 +488,7 @@ def _read_line(text, strikes):
         fields[key] = value
     kind = words[1]
     if kind == "tran":
-        if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6):
+        if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6) and not _crossed(fields):
             raise ValueError("transient stopped at %s s" % fields["reached"])
     elif kind == "strike":
         if fields["toward"] not in ("1", "-1"):
