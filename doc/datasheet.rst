@@ -1614,13 +1614,306 @@ runs are unchanged. The sign-off of section 13.2 shows the effect on the
 widths next to threshold.
 
 
-14 Not built yet
+14 Generated-width library
+==========================
+
+LET_TH and the generated width of the library are built by ``wavestrike
+characterise`` on the library grid of section 2, every static vector of the
+seven cells, with the method and settings of section 12. The LET_TH grid is
+the width grid with every TEMP interval cut in thirds (section 13.7).
+
+14.1 Size pairs and cost
+------------------------
+
+The generated width is planned at five size pairs, those of the talk's
+width model: S_T of 1, 2 and 4 at S_L = 1, and S_L of 2 and 4 at S_T = 1.
+They are characterised in that order, 1 × 1 first. The other four pairs
+(2 × 2, 2 × 4, 4 × 2 and 4 × 4) are left out of the plan, and a query for
+one is refused (``TableError``, and ``missing`` with a ratio of 10 in the
+playback). The cost that ruled them out is listed below. Each entry of the
+cache keeps the CPU and wall time of the run that filled it (``cost.csv``),
+and ``bench/library_budget.py`` sums these over the decks of the library,
+so a library built over several runs is counted whole.
+
+The 1 × 1 tables were measured on 2026-12-20 by a script outside the
+repository that called ``measure_thresholds`` and ``measure_widths`` of
+``wavestrike/measure/generated.py`` as the code stood between commits
+0faff9e and 438c0b1, with seven jobs. ``wavestrike characterise --metrics
+generated --sizes 1x1 --jobs 8`` at commit 18c1526 (its working tree held
+edits to the playback and the documents only) then found every one of those
+934 decks in the cache, so their texts are those of the committed code, ran
+the grid proof, and wrote ``build/lib/``. The costs are listed in the
+following table, as ``bench/library_budget.py --sizes 1x1 --metrics
+generated --cached-only`` and ``wavestrike characterise`` printed them. The
+proof shared the machine with the two-core CI run of section 11 for most of
+its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 32
+
+   * - Part, seven cells at S_T = S_L = 1
+     - Decks
+     - Points
+     - CPU (s)
+     - Note
+   * - LET_TH
+     - 224
+     - 6,272 rows
+     - 8,004
+     - 1.28 CPU-s a row
+   * - widths
+     - 722
+     - 78,281 widths in 2,688 rows
+     - 14,736
+     - 12 decks were run before the cache kept costs, and are not counted
+   * - grid proof, one round
+     - 1,208
+     - 4,896 LET_TH and 67,365 width checks
+     - 19,973
+     - 3,067 s of wall time, no split
+
+The critical-charge library of nine pairs with its proof took 38,022 CPU-s
+(section 10). At the rates of the table, LET_TH and width cost about
+22,700 CPU-s a size pair, and the grid proof of a pair without centre checks
+about 10,000 CPU-s (54% of the width checks and 29% of the LET_TH checks of
+1 × 1 lie on lines). The first release at the five pairs then takes about
+212,000 CPU-s, or 7.4 hours of eight cores at full use, and at nine pairs
+about 343,000 CPU-s (11.9 hours). The goal of two hours on eight cores is
+57,600 CPU-s, so it is missed even at one pair with critical charge
+(80,700 CPU-s), and the four pairs outside the width model are left out.
+The miss stands on ``signoff/pending`` as ``goal:library_two_hours``. The
+largest lever not taken is the exact scaling of the design review, row 56:
+S_T, S_L, C_L and LET scaled together by k leave the struck node's waveform
+unchanged, so five pairs would serve all nine, for critical charge too.
+
+14.2 Grid proof
+---------------
+
+The grid proof of LET_TH and width follows that of critical charge
+(section 4), with the bounds of the generated sign-off: 2% or the LET that
+deposits 0.1 fC for LET_TH, and 5% or 2 ps for the width. Every check is a
+direct run of the characterisation's own threshold and width decks at a
+point off the grid. The check points are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Check
+     - Points
+     - Values compared
+   * - LET_TH lines
+     - midpoint of every interval of the LET_TH grid (C_L, VDD and TEMP in thirds), on the lines through the nominal point (2 fF, 1.20 V, 25 °C) and through the four VDD and TEMP corners at 2 fF, every table
+     - LET_TH
+   * - LET_TH centres
+     - centre of every cell of the LET_TH grid, at S_T = S_L = 1
+     - LET_TH
+   * - width lines
+     - midpoint of every interval of the width grid on the same five lines, every table
+     - the width at every ν node whose LET is at most 80
+   * - ν lines
+     - the nominal point and the four corners, every table
+     - the width at the midpoint of every ν interval whose LET is at most 80
+   * - width centres
+     - centre of every cell of the width grid, at S_T = S_L = 1
+     - the width at the midpoint of every ν interval whose LET is at most 80
+
+The width is read from the library at the absolute LET of the direct run
+(ν times the direct LET_TH), so an error of the interpolated LET_TH shows in
+the width, which is steep next to threshold. A check past half its bound
+splits every interval that it tests into thirds, at most twice, as for
+critical charge. A width check that misses, but whose rows read at the
+direct ν would not, is charged to the LET_TH grid, whose intervals around
+the point are split instead. A split of the width grid adds the same points
+to the LET_TH grid and to critical charge, which shares the width grid. A
+ν split adds its nodes for the whole cell. A cell with a check still past
+half its bound after that keeps its critical charge, loses its LET_TH and
+width in ``build/lib/``, and stands on ``signoff/pending`` with its worst
+ratio. ``build/proof/generated_proof.csv`` and
+``generated_proof_points.csv`` hold the summary and every check of the last
+round.
+
+The proof of the 1 × 1 tables of all seven cells, in the run named in
+section 14.1, is listed in the following table and kept in
+``doc/figures/generated_proof.csv``. Every cell was proved in its first
+round, without a split. No check compared a mark, because no LET_TH of the
+1 × 1 tables is ``no_set`` or ``below_range``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 27 27
+
+   * - Cell
+     - LET_TH checks
+     - Width checks
+     - Worst ratio (LET_TH, width)
+     - Worst LET_TH at
+     - Worst width at
+   * - sg13g2_inv_1
+     - 306
+     - 4,274
+     - 0.040, 0.348
+     - A=0, centre 7.5 fF 0.825 V -7.5 °C
+     - A=1, centre 1 fF 1.15 V -7.5 °C, ν 1.25
+   * - sg13g2_nand2_1
+     - 612
+     - 8,509
+     - 0.034, 0.389
+     - A=1 B=1, centre 3.5 fF 1.05 V 14.2 °C
+     - A=1 B=1, centre 1 fF 1.15 V -7.5 °C, ν 1.25
+   * - sg13g2_nor2_2
+     - 612
+     - 8,002
+     - 0.043, 0.311
+     - A=1 B=0, VDD line 2 fF 1.05 V -40 °C
+     - A=1 B=0, centre 3.5 fF 1.15 V 75 °C, ν 1.19
+   * - sg13g2_a21oi_1
+     - 1,224
+     - 17,176
+     - 0.041, 0.498
+     - A1=0 A2=0 B1=1, centre 7.5 fF 0.825 V -29.2 °C
+     - A1=1 A2=1 B1=0, centre 1 fF 0.825 V 75 °C, ν 1.55
+   * - sg13g2_mux2_1
+     - 1,224
+     - 16,988
+     - 0.043, 0.307
+     - A0=0 A1=0 S=0, centre 1 fF 1.05 V -7.5 °C
+     - A0=1 A1=0 S=1, centre 1 fF 1.15 V -7.5 °C, ν 1.25
+   * - sg13g2_xnor2_1
+     - 612
+     - 8,690
+     - 0.035, 0.423
+     - A=0 B=1, centre 3.5 fF 1.15 V -7.5 °C
+     - A=1 B=0, centre 1 fF 1.15 V 75 °C, ν 1.19
+   * - sg13g2_buf_4
+     - 306
+     - 3,726
+     - 0.058, 0.207
+     - A=0, centre 7.5 fF 1.15 V -29.2 °C
+     - A=0, C_L line 1 fF 0.80 V -40 °C, ν 1.02
+
+Of the 67,365 width checks, 355 lay above a quarter of the bound and 18
+above 0.4, all at grid-cell centres and at ν from 1.19 to 1.65, where the
+width bends from its square-root rise onto the plateau. The worst, 0.498 of
+the bound (sg13g2_a21oi_1, A1=1 A2=1 B1=0, 125.7 ps against 122.7 ps
+direct), lies just under the half bound at which an interval is split. The
+worst width check on a line was 0.343 (TEMP), and on a ν line 0.235. No
+LET_TH check exceeded 0.058 of its bound, so the LET_TH grid with thirds in
+TEMP holds LET_TH within about 0.12%, and no width miss next to threshold
+was charged to it. The tables of the other four pairs of the width model are
+not built yet, and their proof has not run.
+
+14.3 Worst cases for hardening
+------------------------------
+
+The chip runs from 0.80 to 1.00 V, so its cells are ranked over that range
+for hardening, at S_T = S_L = 1 and C_L = 2 fF, by ``wavestrike findings``
+at commit 7e0210e (its working tree held edits to the documents only) on
+``build/lib/`` as it stood after the runs of section 14.1 and a
+critical-charge run at 1 × 1 (``wavestrike characterise --metrics qcrit
+--sizes 1x1``, 5,260 CPU-s with its proof, which again proved every cell
+without a split and with the worst ratios of section 4). Each cell's worst
+case is taken over every vector, every supply of the grid from 0.80 to
+1.00 V and every temperature: the least Q_CRIT (opposing strike), the least
+LET_TH, and the widest pulse at LET 10 and at LET 40, read from each row of
+the width grid at that absolute LET. The rankings are listed in the
+following table and kept in ``doc/figures/hardening_ranking.csv``. Every
+worst case lies at 0.80 V and -40 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 19 17 17 21 20
+
+   * - Place
+     - Least Q_CRIT (fC)
+     - Least LET_TH (MeV cm²/mg)
+     - Widest at LET 10 (ps)
+     - Widest at LET 40 (ps)
+     - Vector of the worst case
+   * - 1
+     - a21oi_1, 5.508
+     - a21oi_1, 0.5329
+     - a21oi_1, 4,101.6
+     - a21oi_1, 16,845.1
+     - A1=0 A2=1 B1=0 in all four
+   * - 2
+     - xnor2_1, 5.588
+     - xnor2_1, 0.5408
+     - xnor2_1, 4,060.9
+     - xnor2_1, 16,808.1
+     - A=0 B=0 in all four
+   * - 3
+     - nand2_1, 5.725
+     - nand2_1, 0.5553
+     - nand2_1, 3,831.4
+     - nand2_1, 15,765.1
+     - A=1 B=1 in all four
+   * - 4
+     - inv_1, 6.897
+     - inv_1, 0.6716
+     - nor2_2, 2,033.3
+     - nor2_2, 8,411.5
+     - inv_1 A=0, nor2_2 A=0 B=0
+   * - 5
+     - mux2_1, 7.380
+     - mux2_1, 0.7181
+     - inv_1, 1,790.9
+     - inv_1, 7,344.3
+     - mux2_1 A0=1 A1=1 S=0, inv_1 A=0
+   * - 6
+     - nor2_2, 8.110
+     - nor2_2, 0.7875
+     - mux2_1, 1,774.8
+     - mux2_1, 7,329.5
+     - nor2_2 A=0 B=0, mux2_1 A0=0 A1=1 S=1
+   * - 7
+     - buf_4, 23.441
+     - buf_4, 2.2934
+     - buf_4, 410.9
+     - buf_4, 1,799.9
+     - A=1 in all four
+
+Q_CRIT and LET_TH rank the seven cells alike, with the same vector for each.
+The widths disagree with both in three places, listed in
+``doc/figures/hardening_disagreement.csv``: sg13g2_nor2_2 moves from sixth
+to fourth, and sg13g2_inv_1 and sg13g2_mux2_1 move down one place each, at
+both LETs. nor2_2 needs more charge to upset, but at A=0 B=0 its high output
+is restored through two PMOS in series, and on the plateau a pulse lasts
+about the collected charge over the restoring current (section 12), so once
+it is struck its pulse is longer than those of inv_1 and mux2_1. The widest
+pulse of mux2_1 comes from another vector (A0=0 A1=1 S=1) than its least
+Q_CRIT. The three weakest cells are the same by every measure: a21oi_1,
+xnor2_1 and nand2_1, each at the vector whose output is restored through a
+series stack, with pulses of about 4 ns at LET 10 and 16 to 17 ns at LET 40,
+and buf_4 is the most robust, with about three times the Q_CRIT and
+LET_TH of the next cell and about a quarter of its pulse width.
+
+14.4 Library sign-off
+---------------------
+
+``signoff/library.toml`` plays back critical charge at its nine size pairs
+and LET_TH and width at the five pairs of the width model, every cell and
+vector, at the five corners of section 8. The generated rows are those of
+the sample's sign-off (``signoff/generated.limits.toml``, 3.3 fF, ν from
+1.02 to 3 and LET 70), and the bench names the five pairs, so a library that
+lacks one fails. It was not run in this step. ``build/lib/`` holds critical
+charge, LET_TH and width at 1 × 1 alone, because the library of section 5
+was emptied from the build folder since and its nine pairs take
+38,022 CPU-s to build again, and four pairs of the width model are not
+built. The only direct runs of the generated library so far are those of
+its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
+``scope:library_signoff``.
+
+
+15 Not built yet
 ================
 
-Generated width of the five other cells and of every size pair in the
-library, the grid proof of LET_TH and width, propagated pulse width, the
-additive models and their LUT files, the regressors and the path study are
-not built yet. Each stands as a row of ``signoff/pending`` with its reason,
-and CI prints that list. The list also holds two goals that are missed: the
-critical-charge library within one hour on eight cores, and CI within
-60 minutes on two cores (section 11).
+LET_TH and generated width at the four other size pairs of the width model,
+their grid proof, the library's sign-off with both metrics, propagated pulse
+width, the additive models and their LUT files, the regressors and the path
+study are not built yet. Each stands as a row of ``signoff/pending`` with its
+reason, and CI prints that list. The list also holds three goals that are
+missed: the critical-charge library within one hour on eight cores, the
+first-release library within two hours on eight cores (section 14.1), and CI
+within 60 minutes on two cores (section 11).
