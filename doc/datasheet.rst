@@ -12,7 +12,8 @@ Cells", section 2. This edition covers critical charge of the seven cells of
 the study (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_4) over every axis, and the
 threshold LET and generated pulse width of the CI sample (sg13g2_inv_1 and
-sg13g2_nand2_1, sections 12 and 13).
+sg13g2_nand2_1, sections 12 and 13) and of all seven cells at
+S_T = S_L = 1 (section 14).
 
 
 1 Critical charge

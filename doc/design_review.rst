@@ -852,14 +852,16 @@ with the state of each at the end of the step.
      - Covered by
    * - 55
      - Five size pairs do not fit the budget either. LET_TH and width of
-       one size pair of the seven cells take about 24,000 CPU-s, and the
-       critical-charge library of nine pairs took 38,022 CPU-s, so the
-       first release needs far more than the 57,600 CPU-s of two hours on
-       eight cores, before its grid proofs.
+       one size pair of the seven cells take about 24,000 CPU-s by the
+       reviewer's count, and the critical-charge library of nine pairs took
+       38,022 CPU-s, so the first release needs far more than the
+       57,600 CPU-s of two hours on eight cores, before its grid proofs.
      - serious, for the library
      - The five pairs are kept, because the talk's width model needs them,
-       and are characterised first. The library's measured CPU time stands
-       on ``signoff/pending`` as ``goal:library_two_hours``.
+       and are characterised first. The 1 × 1 tables measured 22,740 CPU-s
+       and their grid proof 19,973 CPU-s (datasheet, section 14.1), which
+       puts the first release at about 212,000 CPU-s. The miss stands on
+       ``signoff/pending`` as ``goal:library_two_hours``.
      - ``bench/library_budget.py``, which sums the cost that the cache
        keeps for every deck, and the datasheet, section 15.
    * - 56
