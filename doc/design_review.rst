@@ -852,8 +852,8 @@ with the state of each at the end of the step.
      - Covered by
    * - 55
      - Five size pairs do not fit the budget either. LET_TH and width of
-       one size pair of the seven cells take about 24,000 CPU-s by the
-       reviewer's count, and the critical-charge library of nine pairs took
+       one size pair of the seven cells take about 24,000 CPU-s, as the
+       change estimated them, and the critical-charge library of nine pairs took
        38,022 CPU-s, so the first release needs far more than the
        57,600 CPU-s of two hours on eight cores, before its grid proofs.
      - serious, for the library
