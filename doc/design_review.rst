@@ -863,7 +863,7 @@ with the state of each at the end of the step.
        puts the first release at about 212,000 CPU-s. The miss stands on
        ``signoff/pending`` as ``goal:library_two_hours``.
      - ``bench/library_budget.py``, which sums the cost that the cache
-       keeps for every deck, and the datasheet, section 15.
+       keeps for every deck, and the datasheet, section 14.1.
    * - 56
      - The four pairs left out can be served exactly from the five held.
        The size factor scales every device of the target and of the load,
@@ -952,4 +952,4 @@ with the state of each at the end of the step.
      - minor
      - Not changed in this step. No measured table of the sample holds a
        ``no_set`` LET_TH.
-     - The library run's proof, datasheet, section 15.
+     - The library run's proof, datasheet, section 14.2.
