@@ -2,14 +2,13 @@
 # generated.py  LET_TH and width grids proved by direct runs
 # ---------------------------------------------------------------------------
 
-import csv
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from .. import conditions, kit, tables
 from ..measure import generated, qcrit
 from . import qcrit as qcrit_proof
+from . import write_tables
 
 LET_TH_SHARE = 0.02               # bounds of the sign-off's generated rows
 LET_TH_FLOOR_FC = 0.1
@@ -519,27 +518,14 @@ def summary_rows(proofs):
 
 def write_reports(proofs, folder, revision):
     """Summary and every check of the last round; revision names the code that ran."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    summary = folder / "generated_proof.csv"
-    with open(summary, "w", newline="") as handle:
-        handle.write("# LET_TH and generated-width grid proof, written by wavestrike characterise "
-                     "(wavestrike/proof/generated.py) at %s\n" % revision)
-        writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(summary_rows(proofs))
-    points = folder / "generated_proof_points.csv"
-    with open(points, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=CHECK_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for proof in proofs:
-            for check in proof.checks:
-                writer.writerow({"cell": check.cell, "vector": check.vector, "s_t": check.s_t,
-                                 "s_l": check.s_l, "metric": check.metric, "kind": check.kind,
-                                 "cl_ff": "%g" % check.point[0], "vdd": "%g" % check.point[1],
-                                 "temp": "%g" % check.point[2],
-                                 "nu": "" if check.nu is None else "%.6g" % check.nu,
-                                 "let": "" if check.let is None else "%.6g" % check.let,
-                                 "library": _text(check.library), "direct": _text(check.direct),
-                                 "ratio": "%.4f" % check.ratio})
-    return summary, points
+    checks = [{"cell": check.cell, "vector": check.vector, "s_t": check.s_t, "s_l": check.s_l,
+               "metric": check.metric, "kind": check.kind, "cl_ff": "%g" % check.point[0],
+               "vdd": "%g" % check.point[1], "temp": "%g" % check.point[2],
+               "nu": "" if check.nu is None else "%.6g" % check.nu,
+               "let": "" if check.let is None else "%.6g" % check.let,
+               "library": _text(check.library), "direct": _text(check.direct),
+               "ratio": "%.4f" % check.ratio}
+              for proof in proofs for check in proof.checks]
+    return write_tables(folder, "generated_proof", "LET_TH and generated-width grid proof, written by "
+                        "wavestrike characterise (wavestrike/proof/generated.py) at %s" % revision,
+                        SUMMARY_COLUMNS, summary_rows(proofs), CHECK_COLUMNS, checks)

@@ -2,14 +2,12 @@
 # qcrit.py  critical-charge grid proved by direct runs at midpoints
 # ---------------------------------------------------------------------------
 
-import csv
 import itertools
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from .. import conditions, kit, tables
 from ..measure import qcrit
-from . import source_revision
+from . import write_tables
 
 ERROR_SHARE = 0.02          # bound of the metric: 2 % of the direct value
 ERROR_FLOOR_FC = 0.1        # or 0.1 fC, whichever is larger
@@ -320,25 +318,12 @@ def summary_rows(proofs):
 
 def write_reports(proofs, folder, revision):
     """Summary and every check of the last round; revision names the code that ran."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    summary = folder / "grid_proof.csv"
-    with open(summary, "w", newline="") as handle:
-        handle.write("# critical-charge grid proof, written by wavestrike characterise "
-                     "(wavestrike/proof/qcrit.py) at %s\n" % revision)
-        writer = csv.DictWriter(handle, fieldnames=SUMMARY_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(summary_rows(proofs))
-    points = folder / "grid_proof_points.csv"
-    with open(points, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=CHECK_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for proof in proofs:
-            for check in proof.checks:
-                writer.writerow({"cell": check.cell, "vector": check.vector,
-                                 "strike": check.strike, "s_t": check.s_t, "s_l": check.s_l,
-                                 "kind": check.kind, "cl_ff": "%g" % check.point[0],
-                                 "vdd": "%g" % check.point[1], "temp": "%g" % check.point[2],
-                                 "library_fc": _text(check.library),
-                                 "direct_fc": _text(check.direct), "ratio": "%.4f" % check.ratio})
-    return summary, points
+    checks = [{"cell": check.cell, "vector": check.vector, "strike": check.strike, "s_t": check.s_t,
+               "s_l": check.s_l, "kind": check.kind, "cl_ff": "%g" % check.point[0],
+               "vdd": "%g" % check.point[1], "temp": "%g" % check.point[2],
+               "library_fc": _text(check.library), "direct_fc": _text(check.direct),
+               "ratio": "%.4f" % check.ratio}
+              for proof in proofs for check in proof.checks]
+    return write_tables(folder, "grid_proof", "critical-charge grid proof, written by wavestrike "
+                        "characterise (wavestrike/proof/qcrit.py) at %s" % revision,
+                        SUMMARY_COLUMNS, summary_rows(proofs), CHECK_COLUMNS, checks)
