@@ -910,6 +910,20 @@ figures below.
      - 981
      - CI is allowed 60 minutes, and the plan's goal is to meet them on two cores
 
+The critical-charge playback then ended each run at its first crossing of
+half the supply, where the upset is decided, as characterisation does
+(``decks/playback_qcrit.sp``). A run may end before its stop time only with
+its last value past half, and the reader refuses any other early end. At
+14 of the sample's 16 corners the changed bench gave every one of its 224
+direct values exactly as the CI run at commit 0faff9e had (the other two
+corners' runs were stopped by another job on the machine). The two-core CI
+run at commit 7e0210e took 3,905 s (install 6, setup 58, test 75,
+sample 1,636, rebuild 644, signoff 1,472 of which spec 416 and faults 1,053,
+report 14) and ended in SIGNOFF PASS, but the other six cores ran the
+library's grid proof for all of it, which slowed the sample and the rebuild
+by about a third against the runs above. The signoff step fell from 2,021 s
+to 1,472 s in spite of that.
+
 The planted faults are listed in the following table with the figure by
 which signoff caught each in the two-core run. The four faults of critical
 charge rebuild only the critical charge of sg13g2_inv_1 (``--metrics
