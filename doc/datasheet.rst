@@ -863,8 +863,8 @@ pinned to two cores (``taskset -c 0,1``) and still rebuilt the whole sample.
 The rebuild of sg13g2_inv_1 alone (``wavestrike characterise --sample
 --cells sg13g2_inv_1`` into a fresh build folder) took 438 s on two other
 cores of the same machine during that run, which puts the two-core run at
-about 3,790 s, past the plan's 60 minutes. That goal stands on
-``signoff/pending`` as ``goal:ci_two_cores_hour``. The eight-core run, at
+about 3,790 s, past the plan's 60 minutes, which the change described
+below brought within them. The eight-core run, at
 commit 75af103, had the machine to itself. Both runs ended in SIGNOFF PASS
 with the figures of sections 8 and 13.2, and caught every fault with the
 figures below.
@@ -922,7 +922,11 @@ sample 1,636, rebuild 644, signoff 1,472 of which spec 416 and faults 1,053,
 report 14) and ended in SIGNOFF PASS, but the other six cores ran the
 library's grid proof for all of it, which slowed the sample and the rebuild
 by about a third against the runs above. The signoff step fell from 2,021 s
-to 1,472 s in spite of that.
+to 1,472 s in spite of that. The two-core run at commit 7bda2d3, with the
+other six cores idle, took 2,983 s (install 4, setup 41, test 61,
+sample 1,004, rebuild 421, signoff 1,439 of which spec 395 and faults 1,043,
+report 13), ended in SIGNOFF PASS with every fault caught, and so meets the
+plan's 60 minutes on two cores with about ten minutes to spare.
 
 The planted faults are listed in the following table with the figure by
 which signoff caught each in the two-core run. The four faults of critical
@@ -1928,7 +1932,7 @@ LET_TH and generated width at the four other size pairs of the width model,
 their grid proof, the library's sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
-reason, and CI prints that list. The list also holds three goals that are
-missed: the critical-charge library within one hour on eight cores, the
-first-release library within two hours on eight cores (section 14.1), and CI
-within 60 minutes on two cores (section 11).
+reason, and CI prints that list. The list also holds two goals that are
+missed: the critical-charge library within one hour on eight cores, and the
+first-release library within two hours on eight cores (section 14.1). CI
+within 60 minutes on two cores is met (section 11).

@@ -825,9 +825,11 @@ and are listed in the following table.
      - The CI step times were measured again on two cores: 4,549 s at
        commit 165fcc6, past the plan's 60 minutes. The byte-compare rebuild
        now covers sg13g2_inv_1 alone, as the plan allows, which puts the run
-       at about 3,790 s, still past it.
-     - ``.ci/run``'s step times (datasheet, section 11), and
-       ``goal:ci_two_cores_hour`` on ``signoff/pending``.
+       at about 3,790 s, still past it. With the critical-charge playback
+       ending its runs at the first crossing, the two-core run at commit
+       7bda2d3 took 2,983 s (datasheet, section 11).
+     - ``.ci/run``'s step times (datasheet, section 11). The goal row
+       ``goal:ci_two_cores_hour`` left ``signoff/pending`` with that run.
 
 
 10 Review of the generated-width library
