@@ -314,16 +314,32 @@ def _run(planned, build_root, jobs, label, stream):
     return records
 
 
-def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=None, planned=None,
-                       label="let_th"):
-    if planned is None:
-        planned = threshold_jobs(plan, functions, netlists)
-    records = _run(planned, build_root, jobs, label, stream)
+def run_thresholds(planned, build_root, jobs=None, stream=None, label="let_th"):
+    """Threshold rows of planned LET_TH decks, in deck order."""
+    records = _run(planned, build_root, jobs, label, stream) if planned else []
     rows = []
     for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
         for record in deck_records:
             rows.append(interpret_threshold(record, cell, vector, state, s_t, s_l))
     return rows
+
+
+def run_widths(planned, build_root, jobs=None, stream=None, label="width"):
+    """(LET, width) in run order and the transient count at each (cell, vector, s_t, s_l, cl, vdd, temp)."""
+    records = _run(planned, build_root, jobs, label, stream) if planned else []
+    measured = {}
+    transients = {}
+    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
+        for record in deck_records:
+            point, let, width = interpret_width(record, cell, vector, state)
+            place = (cell, vector, s_t, s_l) + point
+            measured.setdefault(place, []).append((let, width))
+            transients[place] = transients.get(place, 0) + int(record.get("transients", 0))
+    return measured, transients
+
+
+def measure_thresholds(plan, functions, netlists, build_root, jobs=None, stream=None):
+    return run_thresholds(threshold_jobs(plan, functions, netlists), build_root, jobs, stream)
 
 
 def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, stream=None,
@@ -352,20 +368,11 @@ def measure_widths(rows, grid, functions, netlists, build_root, jobs=None, strea
             if row.mark or not on_grid(row):
                 continue
             nodes = nu_nodes(limits[(row.key, row.cl, row.vdd, row.temp)], nu)
-            width_rows.append((row.cl, row.vdd, row.temp, [nu * row.let_th for nu in nodes]))
+            width_rows.append((row.cl, row.vdd, row.temp, [node * row.let_th for node in nodes]))
         state = table_rows[0].state
         for deck in width_decks(cell, functions[cell], netlists, vector, s_t, s_l, width_rows):
             planned.append((deck, cell, vector_name, state, s_t, s_l))
-    records = _run(planned, build_root, jobs, label, stream) if planned else []
-
-    measured = {}
-    transients = {}
-    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
-        for record in deck_records:
-            point, let, width = interpret_width(record, cell, vector, state)
-            place = (cell, vector, s_t, s_l) + point
-            measured.setdefault(place, []).append((let, width))
-            transients[place] = transients.get(place, 0) + int(record.get("transients", 0))
+    measured, transients = run_widths(planned, build_root, jobs, stream, label)
 
     results = []
     for row in rows:

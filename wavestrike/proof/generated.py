@@ -226,24 +226,8 @@ def width_jobs(proof, function, netlists, sizes, thresholds):
 
 def direct_thresholds(planned, build_root, jobs, stream, label):
     """(cell, vector, s_t, s_l, cl, vdd, temp) -> direct ThresholdRow."""
-    records = generated._run(planned, build_root, jobs, label, stream) if planned else []
-    rows = {}
-    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
-        for record in deck_records:
-            row = generated.interpret_threshold(record, cell, vector, state, s_t, s_l)
-            rows[(cell, vector, s_t, s_l, row.cl, row.vdd, row.temp)] = row
-    return rows
-
-
-def direct_widths(planned, build_root, jobs, stream, label):
-    """(cell, vector, s_t, s_l, cl, vdd, temp) -> [(let, width)] in run order."""
-    records = generated._run(planned, build_root, jobs, label, stream) if planned else []
-    measured = {}
-    for (deck, cell, vector, state, s_t, s_l), deck_records in zip(planned, records):
-        for record in deck_records:
-            point, let, width = generated.interpret_width(record, cell, vector, state)
-            measured.setdefault((cell, vector, s_t, s_l) + point, []).append((let, width))
-    return measured
+    return {(row.cell, row.vector, row.s_t, row.s_l, row.cl, row.vdd, row.temp): row
+            for row in generated.run_thresholds(planned, build_root, jobs, stream, label)}
 
 
 # ---------------------------------------------------------------------------
@@ -386,9 +370,7 @@ def rebuild(proof, rows, old_threshold, function, netlists, sizes, build_root, j
     """
     planned = generated.added_threshold_jobs(proof.cell, function, netlists, sizes, old_threshold,
                                              proof.threshold_grid)
-    if planned:
-        rows = rows + generated.measure_thresholds(None, None, netlists, build_root, jobs, stream,
-                                                   planned=planned, label="let_th " + label)
+    rows = rows + generated.run_thresholds(planned, build_root, jobs, stream, "let_th " + label)
     functions = {proof.cell: function}
     results = generated.measure_widths(rows, proof.width_grid, functions, netlists, build_root, jobs,
                                        stream, nu=proof.nu, label="width " + label)
@@ -434,7 +416,7 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
         for cell in active:
             planned += width_jobs(proofs[cell], functions[cell], netlists, plan.generated_sizes_of(cell),
                                   thresholds)
-        widths = direct_widths(planned, build_root, jobs, stream, "width proof %d" % round_number)
+        widths, _ = generated.run_widths(planned, build_root, jobs, stream, "width proof %d" % round_number)
 
         # split decision
         for cell in active:
