@@ -913,10 +913,13 @@ figures below.
 The critical-charge playback then ended each run at its first crossing of
 half the supply, where the upset is decided, as characterisation does
 (``decks/playback_qcrit.sp``). A run may end before its stop time only with
-its last value past half, and the reader refuses any other early end. At
-14 of the sample's 16 corners the changed bench gave every one of its 224
-direct values exactly as the CI run at commit 0faff9e had (the other two
-corners' runs were stopped by another job on the machine). The two-core CI
+its last value past half, and the reader refuses any other early end. In a
+run of ``signoff run signoff/sample.toml --only spec`` on two cores, on the
+working tree that became commit 7e0210e, the changed bench gave every one of
+its 224 direct values at 14 of the sample's 16 corners exactly as the CI run
+at commit 0faff9e had. The runs of the other two corners were stopped by
+another job on the machine, so that run ended in SIGNOFF FAIL and is a
+comparison only. The two-core CI
 run at commit 7e0210e took 3,905 s (install 6, setup 58, test 75,
 sample 1,636, rebuild 644, signoff 1,472 of which spec 416 and faults 1,053,
 report 14) and ended in SIGNOFF PASS, but the other six cores ran the

@@ -871,7 +871,8 @@ with the state of each at the end of the step.
        The size factor scales every device of the target and of the load,
        and the strike is linear in the deposited charge, so scaling S_T,
        S_L, C_L and LET together by k leaves the node's waveform unchanged.
-       The reviewer's run of inv_1 A=0 at 0.85 V and -40 °C gave LET_TH
+       The reviewer's ngspice run of the project's width deck (its script
+       was not kept) on inv_1 A=0 at 0.85 V and -40 °C gave LET_TH
        0.80402 at 1 × 1 and 2 fF against 1.60811 at 2 × 2 and 4 fF, and
        widths at ν = 1.05, 1.5 and 3.2 within 0.02 ps of each other. The
        five pairs of the width model are exactly the five ratios S_L / S_T,
