@@ -23,10 +23,10 @@ def missing(decks, build):
     return [deck.name for deck in decks if cache.get(deck) is None]
 
 
-def pair_plan(pair, generated_pair):
+def pair_plan(pair):
     return conditions.Plan(cells=conditions.LIBRARY.cells, sizes=(pair,), cl=conditions.LIBRARY.cl,
                            vdd=conditions.LIBRARY.vdd, temp=conditions.LIBRARY.temp,
-                           metrics=("qcrit", "generated") if generated_pair else ("qcrit",))
+                           metrics=conditions.LIBRARY.metrics)
 
 
 def summed(label_prefix, since):
@@ -49,8 +49,7 @@ def main(argv=None):
     functions, netlists = qcrit.prepare(conditions.LIBRARY.cells, arguments.build)
     rows = []
     for pair in pairs:
-        generated_pair = pair in conditions.LIBRARY.generated_sizes
-        plan = pair_plan(pair, generated_pair)
+        plan = pair_plan(pair)
         if "qcrit" in arguments.metrics:
             planned = qcrit.plan_decks(plan, functions, netlists)
             if arguments.cached_only and missing([job[0] for job in planned], arguments.build):
@@ -60,7 +59,7 @@ def main(argv=None):
             decks, cpu, unknown = summed("qcrit", since)
             rows.append({"metric": "qcrit", "s_t": pair[0], "s_l": pair[1], "decks": decks,
                          "cpu_s": "%.0f" % cpu, "decks_without_cost": unknown})
-        if "generated" in arguments.metrics and generated_pair:
+        if "generated" in arguments.metrics:
             planned = generated.threshold_jobs(plan, functions, netlists)
             if arguments.cached_only and missing([job[0] for job in planned], arguments.build):
                 sys.exit("LET_TH at %dx%d is not all in the cache" % pair)

@@ -130,7 +130,7 @@ column.
    * - S_T, S_L
      -
      - 1 to 4
-     - 1 2 4, all nine pairs
+     - 1 2 4; five pairs measured, four served (section 3)
      - (1, 1), and (2, 4) for sg13g2_inv_1 only
 
 The library grid is where the main job starts. The grid proof of section 4
@@ -155,6 +155,21 @@ The reader refuses a file whose header lines (``format``, ``cell``,
 the first table, an axis value that is not finite, and a table value that is
 neither a mark nor a finite positive charge.
 
+A file may also serve size pairs that it holds no table for. A ``serve``
+line names the metric, the served pair and the held pair that serves it
+(``serve qcrit 2x2 1x1``), and the served pair must be 2 or 4 times the
+held one. The multiplier m scales every device of target and load, and both
+strike models are linear in the deposited charge, so scaling S_T, S_L, C_L
+and the charge together by k leaves the struck node's waveform unchanged. A
+served Q_CRIT or LET_TH at C_L is therefore k times the held table's value at
+C_L / k, and a served width equals the held width at the same ν. Each node
+is scaled before interpolation, so a node past 2000 fC or LET 80 reads
+``no_upset`` or ``no_set`` as in a direct run, and a held ``below_range`` is
+refused because the served value may lie inside the bracket. A served C_L
+must lie within k times the held grid and within the study's 0 to 10 fF. A
+pair that is neither held nor named on a ``serve`` line is refused, and a
+held table is never replaced by a smaller pair's.
+
 Where the least or greatest Q_CRIT of a cell is reported, ``below_range``
 ranks under every value and is printed as "< 0.1" fC, and an opposing
 ``no_upset`` ranks above every value and is printed as "> 2000" fC. The
@@ -173,6 +188,13 @@ that is with the other two axes at 2 fF, 1.20 V or 25 °C. For
 S_T = S_L = 1 the centre of every C_L × VDD × TEMP grid cell is run too,
 because errors of the three axes can add up there. Each check is judged by
 the ratio of section 8, against the full bound of 2% or 0.1 fC.
+
+A size pair served by scaling (section 3) has checks of its own, run at the
+real multiplier and judged with the served value's own bound. Its lines run
+through its own nominal point on a C_L grid of k times the held nodes, the
+top of 10 fF and the nominal 2 fF (0, 2, 4 and 10 fF at k = 2; 0, 2, 8 and
+10 fF at k = 4). A served check that misses splits the held interval that
+holds its C_L / k, and the interval of the line's own axis.
 
 An interval whose check exceeds half the bound (a ratio above 0.5) is split
 into thirds. The two new values are added to that axis for the whole cell,
@@ -1093,7 +1115,7 @@ largest step of 10 ps with Gear integration. All others take 1 ps with
 trapezoidal integration (section 13.5).
 
 Each cell's ``CELL.set`` holds the LET_TH and width tables after its
-critical-charge tables, in the same format (``format wavestrike-set 4``). Its
+critical-charge tables, in the same format (``format wavestrike-set 5``). Its
 header declares each metric it holds (``metric qcrit fC``, ``metric let_th
 MeV.cm2/mg``, ``metric width ps``), the settings of both metrics, the ν axis
 and the three axes of the LET_TH grid (``threshold_axis cl``, ``vdd`` and
@@ -1647,15 +1669,20 @@ the width grid with every TEMP interval cut in thirds (section 13.7).
 14.1 Size pairs and cost
 ------------------------
 
-The generated width is planned at five size pairs, those of the talk's
-width model: S_T of 1, 2 and 4 at S_L = 1, and S_L of 2 and 4 at S_T = 1.
-They are characterised in that order, 1 × 1 first. The other four pairs
-(2 × 2, 2 × 4, 4 × 2 and 4 × 4) are left out of the plan, and a query for
-one is refused (``TableError``, and ``missing`` with a ratio of 10 in the
-playback). The cost that ruled them out is listed below. Each entry of the
-cache keeps the CPU and wall time of the run that filled it (``cost.csv``),
-and ``bench/library_budget.py`` sums these over the decks of the library,
-so a library built over several runs is counted whole.
+Both metrics of the library are measured at five size pairs, those of the
+talk's width model: S_T of 1, 2 and 4 at S_L = 1, and S_L of 2 and 4 at
+S_T = 1. They are characterised in that order, 1 × 1 first. The other four
+pairs are served by scaling (section 3): 2 × 2 and 4 × 4 from 1 × 1, 2 × 4
+from 1 × 2 and 4 × 2 from 2 × 1. They get grid-proof checks of their own
+(section 14.2) and are played back at the real multiplier (section 14.4).
+A test measures inv_1 at 1 × 1 with 1 and 2.5 fF at 0.85 V and -40 °C and
+queries 2 × 2 at 2 and 5 fF and 4 × 4 at 4 and 10 fF against direct runs,
+for Q_CRIT, LET_TH and width at both drains. The served values agreed with
+the direct ones within one bisection bracket (1.0024 for Q_CRIT, 1.0004 for
+LET_TH) and the transient's reltol of 1e-3. Each entry of the cache keeps
+the CPU and wall time of the run that filled it (``cost.csv``), and
+``bench/library_budget.py`` sums these over the decks of the library, so a
+library built over several runs is counted whole.
 
 The 1 × 1 tables were measured on 2026-12-20 by a script outside the
 repository that called ``measure_thresholds`` and ``measure_widths`` of
@@ -1695,19 +1722,17 @@ its time.
      - 19,973
      - 3,067 s of wall time, no split
 
-The critical-charge library of nine pairs with its proof took 38,022 CPU-s
-(section 10). At the rates of the table, LET_TH and width cost about
-22,700 CPU-s a size pair, and the grid proof of a pair without centre checks
-about 10,000 CPU-s (54% of the width checks and 29% of the LET_TH checks of
-1 × 1 lie on lines). The first release at the five pairs then takes about
-212,000 CPU-s, or 7.4 hours of eight cores at full use, and at nine pairs
-about 343,000 CPU-s (11.9 hours). The goal of two hours on eight cores is
-57,600 CPU-s, so it is missed even at one pair with critical charge
-(80,700 CPU-s), and the four pairs outside the width model are left out.
-The miss stands on ``signoff/pending`` as ``goal:library_two_hours``. The
-largest lever not taken is the exact scaling of the design review, row 56:
-S_T, S_L, C_L and LET scaled together by k leave the struck node's waveform
-unchanged, so five pairs would serve all nine, for critical charge too.
+The critical-charge library of nine measured pairs with its proof took
+38,022 CPU-s (section 10), so five pairs take about 21,100 CPU-s. At the
+rates of the table, LET_TH and width cost about 22,700 CPU-s a size pair,
+and the line checks of the grid proof about 10,000 CPU-s a pair, measured
+or served (54% of the width checks and 29% of the LET_TH checks of 1 × 1
+lie on lines). The first release then takes about 21,100 + 5 × 22,700 +
+19,973 + 8 × 10,000 CPU-s, or about 235,000 CPU-s, which is 8.2 hours of
+eight cores at full use. These are estimates from the 1 × 1 rates, and the
+served checks have not been run. The goal of two hours on eight cores is
+57,600 CPU-s, so it is missed even at one pair with critical charge, and
+the miss stands on ``signoff/pending`` as ``goal:library_two_hours``.
 
 14.2 Grid proof
 ---------------
@@ -1740,6 +1765,10 @@ point off the grid. The check points are listed in the following table.
    * - width centres
      - centre of every cell of the width grid, at S_T = S_L = 1
      - the width at the midpoint of every ν interval whose LET is at most 80
+
+A served pair runs the lines and ν lines of the table above on its own C_L
+grid (section 4), with direct LET_TH and widths at the real multiplier, and
+has no centre checks.
 
 The width is read from the library at the absolute LET of the direct run
 (ν times the direct LET_TH), so an error of the interpolated LET_TH shows in
@@ -1914,25 +1943,26 @@ LET_TH of the next cell and about a quarter of its pulse width.
 14.4 Library sign-off
 ---------------------
 
-``signoff/library.toml`` plays back critical charge at its nine size pairs
-and LET_TH and width at the five pairs of the width model, every cell and
-vector, at the five corners of section 8. The generated rows are those of
-the sample's sign-off (``signoff/generated.limits.toml``, 3.3 fF, ν from
-1.02 to 3 and LET 70), and the bench names the five pairs, so a library that
-lacks one fails. It was not run in this step. ``build/lib/`` holds critical
-charge, LET_TH and width at 1 × 1 alone, because the library of section 5
-was emptied from the build folder since and its nine pairs take
-38,022 CPU-s to build again, and four pairs of the width model are not
-built. The only direct runs of the generated library so far are those of
-its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
+``signoff/library.toml`` plays back critical charge, LET_TH and width at
+all nine size pairs, every cell and vector, at the five corners of section
+8, so the four served pairs are played back against direct runs at their
+real multiplier. The generated rows are those of the sample's sign-off
+(``signoff/generated.limits.toml``, 3.3 fF, ν from 1.02 to 3 and LET 70),
+and both benches name the nine pairs, so a library that lacks one fails. It
+was not run in this step. ``build/lib/`` holds critical charge, LET_TH and
+width at 1 × 1 alone, because the library of section 5 was emptied from the
+build folder since, and the other four measured pairs are still being built.
+The only direct runs of the generated library so far are those of its grid
+proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.
 
 
 15 Not built yet
 ================
 
-LET_TH and generated width at the four other size pairs of the width model,
-their grid proof, the library's sign-off with both metrics, propagated pulse
+Critical charge, LET_TH and generated width at the four other measured size
+pairs, the grid proof of those and of the four served pairs, the library's
+sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
 reason, and CI prints that list. The list also holds two goals that are

@@ -956,3 +956,131 @@ with the state of each at the end of the step.
      - Not changed in this step. No measured table of the sample holds a
        ``no_set`` LET_TH.
      - The library run's proof, datasheet, section 14.2.
+
+
+11 Review of the served size pairs
+==================================
+
+Serving 2 × 2, 4 × 4, 2 × 4 and 4 × 2 from the five measured pairs by
+scaling (row 56) changes the architecture, sections 2, 6.1, 7 and 11: both
+metrics are measured at five pairs, and four are served. One fresh reviewer
+with the specification, the architecture and a one-page proposal (scaling
+in the query code, no change to the file format, the proof on the measured
+pairs only) read the code at commit 07ca5ee and ran one ngspice check of
+buf_4 (A=0, p-drain, 0.90 V, 25 °C) at 1 × 1 with 2.5 fF against 4 × 4
+with 10 fF and four times the charge or LET. vmax and the widths agreed to
+six digits (86.7408 ps for the double exponential at 60 fC, 29.6354 and
+249.631 ps for the bias-dependent model at LET 4.2 and 12). The reviewer
+reported eleven findings, listed in the following table with the state of
+each at the end of the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - The readers of the playback see only stored tables, so every
+       served point would read ``missing``.
+     - serious
+     - ``SetLibrary.table``, ``threshold_table`` and ``width_table``
+       return the held table that serves a pair (its state and drain are
+       the served pair's), and both ``missing_tables`` ask the library.
+       Each ``CELL.set`` names its served pairs on ``serve`` lines (format
+       ``wavestrike-set 5``), written only for a cell whose proof ran the
+       served checks, so the file states what it serves and a pair it does
+       not name is refused.
+     - ``tests/test_size_scaling.py``.
+   * - 65
+     - The 0.1 fC floor of the bounds does not scale, so a proof of the
+       held pair does not bound the served one (a21oi_1 holds 4.51 fC at
+       1 × 1, which is 18.04 fC at 4 × 4).
+     - moderate
+     - The served pairs get grid-proof checks of their own, run at the
+       real multiplier and scored with the served value's own bound, in
+       place of a reduced floor on the held pair.
+     - ``tests/test_served_proof.py``.
+   * - 66
+     - Marks and range checks must act on the served pair. A node past
+       2000 fC or LET 80 after scaling is a mark in a direct table, and
+       4 × 4 must not answer C_L up to 40 fF.
+     - moderate
+     - Values are scaled node by node before interpolation, a node past
+       the bracket top reads ``no_upset`` or ``no_set``, and a held
+       ``below_range`` is refused when a served query reads it. A served
+       C_L is refused outside k times the held grid and above 10 fF.
+     - ``tests/test_size_scaling.py``.
+   * - 67
+     - Nothing in CI would catch a wrong scaling, because the sample
+       measures inv_1 at 2 × 4 directly and the library sign-off has never
+       been run.
+     - moderate
+     - A test measures inv_1 at 1 × 1 (1 and 2.5 fF), builds the tables and
+       queries 2 × 2 at 2 and 5 fF and 4 × 4 at 4 and 10 fF against direct
+       runs at the real multiplier, for Q_CRIT, LET_TH and width at both
+       drains. The sample is not changed, because its C_L grid of 2 and
+       5 fF cannot serve its locked 3.3 fF point.
+     - ``tests/test_size_scaling.py`` (the ngspice tests).
+   * - 68
+     - The test of two points checks the physics, not the code.
+     - moderate
+     - Taken with row 67. The table tests use corners that all differ, go
+       off the grid and into the last interval (8 to 10 fF at k = 4),
+       compare with a second library built on the scaled grid, and cover
+       just past 2000 fC and LET 80, a garbled ``serve`` line, a base
+       pair without tables and a pair served for one metric only.
+     - ``tests/test_size_scaling.py``.
+   * - 69
+     - The proof never checks a served pair at its own loads. Every
+       4 × 4 query from 0 to 8 fF falls in the held interval from 0 to
+       2 fF, whose VDD and TEMP interpolation near 0 fF is never checked.
+     - moderate
+     - The lines of each served pair run through its own nominal point
+       (2 fF) and VDD and TEMP corners, on a C_L grid of k times the held
+       nodes, the top of 10 fF and the nominal load. A miss splits the
+       held interval that holds C_L / k.
+     - ``tests/test_served_proof.py``.
+   * - 70
+     - The documents need the rule in plain words, and the rule must work
+       pair by pair, never mapping a query to a neighbour.
+     - moderate
+     - The datasheet, sections 3, 14.1, 14.2, 14.4 and 15, and the README
+       state it. A held pair that lacks a vector is refused and never
+       falls back to a smaller pair. The architecture is not a project
+       file and is left as it stands.
+     - ``tests/test_size_scaling.py`` (a held 2 × 2 wins over 1 × 1).
+   * - 71
+     - Rankings, trends and the coming fits read tables pair by pair.
+     - moderate
+     - The rankings stay at 1 × 1 and the talk trends read the held
+       tables. Whether served pairs enter the additive fits is left to
+       that step.
+     - ``scope:additive_models`` on ``signoff/pending``.
+   * - 72
+     - The scaling is not exact in ngspice, because abstol, vntol, gmin
+       and the clamp resistors do not scale, and a direct bisection stops
+       on other points.
+     - minor
+     - The documents say the served value equals the direct one within
+       the bisection's bracket and the transient's reltol, and the tests
+       take their tolerance from those.
+     - ``tests/test_size_scaling.py``.
+   * - 73
+     - The mark paths never occur in the present data (at 1 × 1 Q_CRIT
+       peaks at 98.8 fC and LET_TH at 9.78, with no ``below_range``).
+     - minor
+     - Reached by the table tests alone.
+     - ``tests/test_size_scaling.py``.
+   * - 74
+     - Five pairs of critical charge save about 16,900 CPU-s, which leaves
+       the first release far above its goal, and the playback of nine
+       pairs of generated width costs about 1.8 times a five-pair bench
+       that has never been run.
+     - minor
+     - ``goal:library_two_hours`` stays on the list. The bench names all
+       nine pairs, and its time is measured on the first whole run.
+     - ``scope:library_signoff`` on ``signoff/pending``.

@@ -68,17 +68,10 @@ def test_summary_of_a_cell_without_points():
     assert "no points" in lines[1]
 
 
-def test_library_builds_generated_width_at_the_model_pairs():
-    assert conditions.LIBRARY.generated_sizes_of("sg13g2_mux2_1") == conditions.MODEL_SIZES
-    assert len(conditions.LIBRARY.sizes_of("sg13g2_mux2_1")) == 9
-    assert conditions.SAMPLE.generated_sizes_of("sg13g2_inv_1") == ((1, 1), (2, 4))
-
-
-@pytest.mark.parametrize("pairs", [((1, 1), (3, 1)), ((1, 1), (1, 1)), ()], ids=["off", "twice", "none"])
-def test_generated_pairs_outside_the_plan_are_refused(pairs):
-    with pytest.raises(conditions.ConditionError, match="generated size pairs"):
-        conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1), (2, 1)), cl=(2.0,), vdd=(1.2,),
-                        temp=(25.0,), generated_sizes=pairs)
+def test_library_builds_both_metrics_at_the_model_pairs():
+    assert conditions.LIBRARY.sizes_of("sg13g2_mux2_1") == conditions.MODEL_SIZES
+    assert conditions.LIBRARY.metrics == ("qcrit", "generated")
+    assert conditions.SAMPLE.sizes_of("sg13g2_inv_1") == ((1, 1), (2, 4))
 
 
 def test_unknown_metric_is_refused(capsys):
@@ -135,29 +128,23 @@ def test_row_reaching_let_80_on_its_last_node_is_read_there():
 
 
 def test_size_pairs_restrict_both_metrics():
-    plan = cli.restrict_sizes(conditions.LIBRARY, ["2x1", "1x1", "2x2"])
-    assert plan.sizes == ((1, 1), (2, 1), (2, 2))
-    assert plan.generated_sizes_of("sg13g2_inv_1") == ((1, 1), (2, 1))
+    plan = cli.restrict_sizes(conditions.LIBRARY, ["1x4", "1x1", "2x1"])
+    assert plan.sizes == ((1, 1), (2, 1), (1, 4))
     assert plan.metrics == ("qcrit", "generated")
 
 
-def test_size_pairs_without_a_generated_pair_leave_critical_charge():
-    plan = cli.restrict_sizes(conditions.LIBRARY, ["2x2"])
-    assert plan.metrics == ("qcrit",)
-
-
 @pytest.mark.parametrize("words, message", [
-    (["3x1"], "not in the plan"), (["1x1", "1x1"], "given twice"), (["1by1"], "is not S_TxS_L"),
-    (["2x4"], "no pair common")])
+    (["3x1"], "not in the plan"), (["4x2"], "served by scaling from 2x1"), (["1x1", "1x1"], "given twice"),
+    (["1by1"], "is not S_TxS_L"), (["2x4"], "no pair common")])
 def test_size_pairs_outside_the_plan_are_refused(words, message):
     plan = conditions.SAMPLE if words == ["2x4"] else conditions.LIBRARY
     with pytest.raises(conditions.ConditionError, match=message):
         cli.restrict_sizes(plan, words)
 
 
-def test_generated_metric_without_its_pairs_is_refused(capsys):
-    assert cli.main(["characterise", "--sizes", "2x2", "--metrics", "generated", "--build", "/nonexistent"]) == 2
-    assert "metric generated is not in the library plan" in capsys.readouterr().err
+def test_served_pair_is_not_characterised(capsys):
+    assert cli.main(["characterise", "--sizes", "2x2", "--build", "/nonexistent"]) == 2
+    assert "size pair 2x2 is served by scaling from 1x1, which --sizes names instead" in capsys.readouterr().err
 
 
 def test_cell_whose_width_proof_misses_is_left_out_cleanly(monkeypatch, tmp_path, capsys):

@@ -112,6 +112,12 @@ def restrict_sizes(plan, words):
         wanted.append(pair)
     every = set(plan.sizes) | {pair for _, pair in plan.extra_sizes}
     stray = [pair for pair in wanted if pair not in every]
+    served = [pair for pair in stray if pair in plan.served]
+    if served:
+        raise conditions.ConditionError(
+            "size pair %s is served by scaling from %s, which --sizes names instead"
+            % (", ".join("%dx%d" % pair for pair in served),
+               ", ".join("%dx%d" % conditions.serving_pair(pair, every)[0] for pair in served)))
     if stray:
         raise conditions.ConditionError("size pair %s is not in the plan, which holds %s"
                                         % (", ".join("%dx%d" % pair for pair in stray),
@@ -120,14 +126,13 @@ def restrict_sizes(plan, words):
     extra = tuple(item for item in plan.extra_sizes if item[1] in wanted)
     if not sizes:
         raise conditions.ConditionError("size pairs %s leave no pair common to every cell" % " ".join(words))
-    metrics = plan.metrics
-    generated_sizes = plan.generated_sizes
-    if generated_sizes is not None:
-        generated_sizes = tuple(pair for pair in generated_sizes if pair in wanted)
-        if not generated_sizes:
-            generated_sizes, metrics = None, tuple(m for m in metrics if m != "generated")
-    return dataclasses.replace(plan, sizes=sizes, generated_sizes=generated_sizes, extra_sizes=extra,
-                               metrics=metrics)
+    served = tuple(pair for pair in plan.served if conditions.serving_pair(pair, sizes))
+    return dataclasses.replace(plan, sizes=sizes, extra_sizes=extra, served=served)
+
+
+def served_of(plan, cell):
+    """(pair, held pair, k) of the pairs that a cell's tables serve by scaling."""
+    return gridproof.served_pairs(plan.served, plan.sizes_of(cell))
 
 
 def characterise(arguments):
@@ -216,6 +221,13 @@ def characterise(arguments):
         if cell_results or cell_generated:
             libraries.update(tables.build(cell_results, settings, cell_generated,
                                           nu_of.get(cell, conditions.NU)))
+
+            # pairs served by scaling, whose checks the proofs ran with the held ones
+            for pair, held, _ in served_of(plan, cell):
+                if cell_results and proofs:
+                    libraries[cell].served[("qcrit", pair)] = held
+                if cell_generated and generated_proofs:
+                    libraries[cell].served[("generated", pair)] = held
 
     # metrics of the plan left out of this run, kept from the earlier files
     for cell in plan.cells:

@@ -126,6 +126,19 @@ def check(name, value):
 METRICS = ("qcrit", "generated")
 
 
+# A pair S_T, S_L that no table holds is served from S_T / k, S_L / k
+SCALE_FACTORS = (2, 4)
+
+
+def serving_pair(pair, held):
+    """(held pair, k) that serves pair by scaling m, C_L and charge by k; None for none."""
+    s_t, s_l = pair
+    for k in SCALE_FACTORS:
+        if s_t % k == 0 and s_l % k == 0 and (s_t // k, s_l // k) in held:
+            return (s_t // k, s_l // k), k
+    return None
+
+
 @dataclass(frozen=True)
 class Plan:
     cells: tuple
@@ -135,7 +148,7 @@ class Plan:
     temp: tuple            # C
     extra_sizes: tuple = ()    # (cell, (s_t, s_l)) pairs of one cell only
     metrics: tuple = ("qcrit",)
-    generated_sizes: tuple = None  # pairs of LET_TH and width, if fewer than sizes
+    served: tuple = ()         # (s_t, s_l) pairs served by scaling a pair of sizes
 
     def __post_init__(self):
         for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
@@ -145,12 +158,11 @@ class Plan:
                 check(name, value)
             if list(values) != sorted(set(values)):
                 raise ConditionError("%s values must rise strictly: %s" % (name, values))
-        if self.generated_sizes is not None:
-            stray = [pair for pair in self.generated_sizes if pair not in self.sizes]
-            if stray or not self.generated_sizes or len(set(self.generated_sizes)) != len(self.generated_sizes):
-                raise ConditionError("generated size pairs %s must be distinct pairs of %s"
-                                     % (self.generated_sizes, self.sizes))
-        for s_t, s_l in self.sizes + tuple(pair for _, pair in self.extra_sizes):
+        for pair in self.served:
+            if pair in self.sizes or serving_pair(pair, self.sizes) is None:
+                raise ConditionError("served pair %s must be 2 or 4 times a pair of %s, not one of them"
+                                     % (pair, self.sizes))
+        for s_t, s_l in self.sizes + tuple(pair for _, pair in self.extra_sizes) + self.served:
             if s_t not in S_T.grid or s_l not in S_L.grid:
                 raise ConditionError("size pair (%s, %s) is not on the size grid" % (s_t, s_l))
         for cell in self.cells:
@@ -169,12 +181,6 @@ class Plan:
     def sizes_of(self, cell):
         return self.sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
 
-    def generated_sizes_of(self, cell):
-        """Size pairs of LET_TH and width, in the order they are built."""
-        if self.generated_sizes is None:
-            return self.sizes_of(cell)
-        return self.generated_sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
-
     @property
     def threshold_temp(self):
         """Temperatures of the LET_TH tables, finer than those of the widths."""
@@ -192,16 +198,17 @@ SAMPLE = Plan(
     metrics=("qcrit", "generated"),
 )
 
-# The generated width is built at the pairs of the talk's width model, S_T
-# at S_L = 1 and S_L at S_T = 1, because all nine did not fit its budget.
+# Both metrics are built at the pairs of the talk's width model, S_T at S_L = 1
+# and S_L at S_T = 1.  The tables serve 2x2, 4x4, 2x4 and 4x2 from them by
+# scaling m, C_L and the charge together.
 MODEL_SIZES = ((1, 1), (2, 1), (4, 1), (1, 2), (1, 4))
 
 LIBRARY = Plan(
     cells=kit.CELL_SET,
-    sizes=tuple((s_t, s_l) for s_t in S_T.grid for s_l in S_L.grid),
+    sizes=MODEL_SIZES,
     cl=CL.grid,
     vdd=VDD.grid,
     temp=TEMP.grid,
     metrics=("qcrit", "generated"),
-    generated_sizes=MODEL_SIZES,
+    served=((2, 2), (4, 4), (2, 4), (4, 2)),
 )

@@ -346,20 +346,28 @@ def library_vectors(library, vectors, held=None):
 
 
 def missing_tables(library, vectors, names, sizes):
-    """A line for every vector and size pair that the library holds no table for.
+    """A line for every vector and size pair that the library neither holds nor serves.
 
     names are the library's vector names from library_vectors. Such a point is
     still played back, and scores like a wrong mark.
     """
-    held = {(table.vector, table.strike, table.s_t, table.s_l) for table in library.tables}
     lines = []
     for vector, name in zip(vectors, names):
         for s_t, s_l in sizes:
             for strike in ("opposing", "reinforcing"):
-                if name is None or (name, strike, s_t, s_l) not in held:
+                if name is None or not serves(library.table, name, strike, s_t, s_l):
                     lines.append("%s.set holds no table for %s, %s strike, size pair %dx%d"
                                  % (library.cell, name_vector(vector), strike, s_t, s_l))
     return lines
+
+
+def serves(find, *key):
+    """Whether a library's table finder holds or serves the table of key."""
+    try:
+        find(*key)
+    except tables.TableError:
+        return False
+    return True
 
 
 def check_settings(library, settings=None):

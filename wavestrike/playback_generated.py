@@ -146,12 +146,11 @@ def generated_vectors(library, vectors):
 
 
 def missing_tables(library, vectors, names, sizes):
-    """A line for every vector and size pair that the library holds no table for."""
-    held = {table.key for table in library.thresholds}
+    """A line for every vector and size pair that the library neither holds nor serves."""
     lines = []
     for vector, name in zip(vectors, names):
         for s_t, s_l in sizes:
-            if name is None or (name, s_t, s_l) not in held:
+            if name is None or not playback.serves(library.threshold_table, name, s_t, s_l):
                 lines.append("%s.set holds no generated-width table for %s, size pair %dx%d"
                              % (library.cell, name_vector(vector), s_t, s_l))
     return lines

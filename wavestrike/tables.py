@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import conditions
 
-FORMAT = "wavestrike-set 4"
+FORMAT = "wavestrike-set 5"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
 NU_AXIS = ("nu", "LET/LET_TH")
 METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps"}
@@ -276,6 +276,7 @@ class SetLibrary:
     thresholds: list = field(default_factory=list)
     widths: list = field(default_factory=list)
     threshold_axes: tuple = ()                     # cl, vdd, temp grids of LET_TH
+    served: dict = field(default_factory=dict)     # (metric, pair) -> held pair that serves it
 
     @property
     def metrics(self):
@@ -286,35 +287,37 @@ class SetLibrary:
             held += ["let_th", "width"]
         return held
 
+    def _serving(self, held, key, s_t, s_l, metric, kind):
+        """The table that holds or serves a size pair, and the scale factor k."""
+        by_pair = {table.key[-2:]: table for table in held if table.key[:-2] == key}
+        if (s_t, s_l) in by_pair:
+            return by_pair[(s_t, s_l)], 1
+        base = self.served.get((metric, (s_t, s_l)))
+        if base is None or base not in by_pair:
+            raise TableError("%s has no %s table for %s, s_t=%s s_l=%s, and serves none"
+                             % (self.cell, kind, ", ".join(str(part) for part in key), s_t, s_l))
+        return by_pair[base], s_t // base[0]
+
     def table(self, vector, strike, s_t=1, s_l=1):
-        for table in self.tables:
-            if table.key == (vector, strike, s_t, s_l):
-                return table
-        raise TableError("%s has no table for %s, %s strike, s_t=%s s_l=%s"
-                         % (self.cell, vector, strike, s_t, s_l))
-
-    def lookup(self, vector, strike, cl, vdd, temp, s_t=1, s_l=1):
-        table = self.table(vector, strike, s_t, s_l)
-        return interpolate(self.axes, table.values, (cl, vdd, temp), [name for name, _ in AXES])
-
-    def _generated(self, tables_of_kind, kind, vector, s_t, s_l):
-        for table in tables_of_kind:
-            if table.key == (vector, s_t, s_l):
-                return table
-        raise TableError("%s has no %s table for %s, s_t=%s s_l=%s"
-                         % (self.cell, kind, vector, s_t, s_l))
+        """Critical-charge table of a pair; a served pair gives the held table it scales."""
+        return self._serving(self.tables, (vector, strike), s_t, s_l, "qcrit", "critical-charge")[0]
 
     def threshold_table(self, vector, s_t=1, s_l=1):
-        return self._generated(self.thresholds, "LET_TH", vector, s_t, s_l)
+        return self._serving(self.thresholds, (vector,), s_t, s_l, "generated", "LET_TH")[0]
 
     def width_table(self, vector, s_t=1, s_l=1):
-        return self._generated(self.widths, "width", vector, s_t, s_l)
+        return self._serving(self.widths, (vector,), s_t, s_l, "generated", "width")[0]
+
+    def lookup(self, vector, strike, cl, vdd, temp, s_t=1, s_l=1):
+        table, k = self._serving(self.tables, (vector, strike), s_t, s_l, "qcrit", "critical-charge")
+        values = ScaledValues(table.values, k, conditions.Q_HIGH_FC, "no_upset", self.cell, vector)
+        return _served_query(interpolate, self.axes, values, (cl, vdd, temp), k)
 
     def lookup_threshold(self, vector, cl, vdd, temp, s_t=1, s_l=1):
         """LET_TH by monotone cubics on its own grid, or a mark."""
-        table = self.threshold_table(vector, s_t, s_l)
-        return pchip_interpolate(self.threshold_axes, table.values, (cl, vdd, temp),
-                                 [name for name, _ in AXES])
+        table, k = self._serving(self.thresholds, (vector,), s_t, s_l, "generated", "LET_TH")
+        values = ScaledValues(table.values, k, conditions.LET_HIGH, NO_SET, self.cell, vector)
+        return _served_query(pchip_interpolate, self.threshold_axes, values, (cl, vdd, temp), k)
 
     def row_threshold(self, table, index):
         """LET_TH of the width row at index of the width grid."""
@@ -344,9 +347,52 @@ class SetLibrary:
 
     def width_at_nu(self, vector, cl, vdd, temp, nu, s_t=1, s_l=1):
         """Width in ps interpolated over the corner rows of a query at one nu."""
-        table = self.width_table(vector, s_t, s_l)
-        return interpolate(self.axes, _RowWidths(self, table, nu), (cl, vdd, temp),
-                           [name for name, _ in AXES])
+        table, k = self._serving(self.widths, (vector,), s_t, s_l, "generated", "width")
+        return _served_query(interpolate, self.axes, _RowWidths(self, table, nu), (cl, vdd, temp), k)
+
+
+# ---------------------------------------------------------------------------
+# Size scaling
+# ---------------------------------------------------------------------------
+
+
+def _served_query(method, axes, values, point, k):
+    """Interpolated value at C_L / k; a served C_L past the study's range is refused."""
+    names = [name for name, _ in AXES]
+    cl, vdd, temp = point
+    if k == 1:
+        return method(axes, values, point, names)
+    low, high = k * axes[0][0], min(k * axes[0][-1], conditions.CL.high)
+    tolerance = 1e-9 * max(1.0, high)
+    if not low - tolerance <= cl <= high + tolerance:
+        raise OutsideGrid("cl = %g lies outside the grid %g to %g of a pair served %d times larger"
+                          % (cl, low, high, k))
+    return method(axes, values, (cl / k, vdd, temp), names)
+
+
+class ScaledValues:
+    """Table values times k, node by node, as a direct run at the served pair reports them.
+
+    A node past the bracket top takes the direct run's mark.  A held
+    below_range does not scale, because the served value may lie inside the
+    bracket, so a query that reads it is refused.
+    """
+
+    def __init__(self, values, k, top, over_mark, cell, vector):
+        self.values, self.k, self.top, self.over_mark = values, k, top, over_mark
+        self.where = "%s %s" % (cell, vector)
+
+    def __getitem__(self, index):
+        value = self.values[index]
+        if self.k == 1:
+            return value
+        if isinstance(value, str):
+            if value == "below_range":
+                raise TableError("%s: below_range at the held pair does not scale by %d"
+                                 % (self.where, self.k))
+            return value
+        value *= self.k
+        return self.over_mark if value > self.top else value
 
 
 class _RowWidths:
@@ -605,6 +651,8 @@ def format_library(library):
         for (name, unit), axis in zip(AXES, library.threshold_axes):
             lines.append("threshold_axis %s %s %s"
                          % (name, unit, " ".join(_format_number(x) for x in axis)))
+    for (metric, pair), base in sorted(library.served.items()):
+        lines.append("serve %s %dx%d %dx%d" % ((metric,) + pair + base))
 
     for table in library.tables:
         lines.append("")
@@ -756,6 +804,7 @@ def parse_library(text, source="library"):
     axes = {}
     threshold_axes = {}
     settings = {}
+    served = {}
     tables = {"table": [], "threshold": [], "width": []}
     table = None
     kind = None
@@ -768,7 +817,7 @@ def parse_library(text, source="library"):
         words = line.split()
 
         # header, each line once and before the first table
-        if words[0] in ("format", "cell", "metric", "setting", "axis", "threshold_axis"):
+        if words[0] in ("format", "cell", "metric", "setting", "axis", "threshold_axis", "serve"):
             if table is not None or any(tables.values()):
                 raise TableError("%s: %s line after the first table" % (where, words[0]))
             if words[0] == "setting":
@@ -787,6 +836,11 @@ def parse_library(text, source="library"):
                 if list(grid) != sorted(set(grid)):
                     raise TableError("%s: %s %s must rise strictly" % (where, words[0], words[1]))
                 held[words[1]] = grid
+            elif words[0] == "serve":
+                metric, pair, base = _parse_serve(words, where)
+                if (metric, pair) in served:
+                    raise TableError("%s: serve %s %dx%d repeated" % ((where, metric) + pair))
+                served[(metric, pair)] = base
             elif words[0] == "metric":
                 if len(words) != 3 or METRICS.get(words[1]) != words[2]:
                     raise TableError("%s: unknown metric %s" % (where, " ".join(words[1:])))
@@ -864,9 +918,39 @@ def parse_library(text, source="library"):
             raise TableError("%s: width table %s disagrees with its LET_TH table on state or drain"
                              % (source, " ".join(map(str, table.key))))
     library = SetLibrary(header["cell"][0], grid, tables["table"], settings, nu,
-                         tables["threshold"], tables["width"], threshold_grid)
+                         tables["threshold"], tables["width"], threshold_grid, served)
     check_rows(library, source)
+    check_served(library, source)
     return library
+
+
+def _parse_serve(words, where):
+    """serve METRIC SxS BASE: a pair that the tables of BASE serve by scaling."""
+    pairs = []
+    for word in words[2:]:
+        parts = word.split("x")
+        if len(parts) != 2 or not all(part.isdigit() for part in parts):
+            raise TableError("%s: size pair %r is not S_TxS_L" % (where, word))
+        pairs.append((int(parts[0]), int(parts[1])))
+    if len(words) != 4 or words[1] not in conditions.METRICS:
+        raise TableError("%s: bad serve line" % where)
+    pair, base = pairs
+    serving = conditions.serving_pair(pair, {base})
+    if serving is None:
+        raise TableError("%s: %dx%d is not %s times %dx%d"
+                         % ((where,) + pair + (" or ".join(map(str, conditions.SCALE_FACTORS)),) + base))
+    return words[1], pair, base
+
+
+def check_served(library, where):
+    """Every served pair has its base held and is not held itself."""
+    for (metric, pair), base in sorted(library.served.items()):
+        held = {table.key[-2:] for table in (library.tables if metric == "qcrit" else library.thresholds)}
+        if pair in held:
+            raise TableError("%s: %s at %dx%d is both held and served" % ((where, metric) + pair))
+        if base not in held:
+            raise TableError("%s: %s at %dx%d is served from %dx%d, which holds no table"
+                             % ((where, metric) + pair + base))
 
 
 def read_library(path):
@@ -937,4 +1021,5 @@ def keep_metric(library, earlier, metric):
         library.tables = earlier.tables
     else:
         library.thresholds, library.widths = earlier.thresholds, earlier.widths
+    library.served.update({key: base for key, base in earlier.served.items() if key[0] == metric})
     return True

@@ -121,7 +121,7 @@ def threshold_jobs(plan, functions, netlists, cells=None):
                            % (per_temp, conditions.POINTS_PER_DECK))
     for cell in cells or plan.cells:
         for vector, state in kit.static_vectors(functions[cell]):
-            for s_t, s_l in plan.generated_sizes_of(cell):
+            for s_t, s_l in plan.sizes_of(cell):
                 for temp in plan.threshold_temp:
                     deck = threshold_deck(cell, functions[cell], netlists, vector, s_t, s_l,
                                           plan.cl, plan.vdd, (temp,))

@@ -190,13 +190,22 @@ def _vectors(function):
     return {kit.vector_name(vector): (vector, state) for vector, state in kit.static_vectors(function)}
 
 
-def threshold_jobs(proof, function, netlists, sizes):
+def check_grids(proof, sizes, served=()):
+    """(pair, k, LET_TH grid, width grid) of every held and served pair, in the pair's own loads."""
+    grids = [(pair, 1, proof.threshold_grid, proof.width_grid) for pair in sizes]
+    for pair, _, k in served:
+        grids.append((pair, k, qcrit_proof.served_grid(proof.threshold_grid, k),
+                      qcrit_proof.served_grid(proof.width_grid, k)))
+    return grids
+
+
+def threshold_jobs(proof, function, netlists, sizes, served=()):
     """LET_TH decks at every check point of a cell, LET_TH and width points alike."""
     planned = []
     for name, (vector, state) in sorted(_vectors(function).items()):
-        for s_t, s_l in sizes:
-            points = [point for _, point, _ in threshold_points(proof.threshold_grid, s_t, s_l)]
-            points += [point for _, point, _ in width_points(proof.width_grid, proof.nu, s_t, s_l)]
+        for (s_t, s_l), _, threshold_grid, width_grid in check_grids(proof, sizes, served):
+            points = [point for _, point, _ in threshold_points(threshold_grid, s_t, s_l)]
+            points += [point for _, point, _ in width_points(width_grid, proof.nu, s_t, s_l)]
             for cl, vdd, temp in _deck_groups(points):
                 deck = generated.threshold_deck(proof.cell, function, netlists, vector, s_t, s_l,
                                                 cl, vdd, temp)
@@ -205,13 +214,13 @@ def threshold_jobs(proof, function, netlists, sizes):
     return planned
 
 
-def width_jobs(proof, function, netlists, sizes, thresholds):
+def width_jobs(proof, function, netlists, sizes, thresholds, served=()):
     """Width decks at every width check of a cell, at LETs of the direct LET_TH."""
     planned = []
     for name, (vector, state) in sorted(_vectors(function).items()):
-        for s_t, s_l in sizes:
+        for (s_t, s_l), _, _, width_grid in check_grids(proof, sizes, served):
             rows = []
-            for kind, point, nu_values in width_points(proof.width_grid, proof.nu, s_t, s_l):
+            for kind, point, nu_values in width_points(width_grid, proof.nu, s_t, s_l):
                 row = thresholds[(proof.cell, name, s_t, s_l) + point]
                 if row.mark:
                     continue
@@ -235,9 +244,9 @@ def direct_thresholds(planned, build_root, jobs, stream, label):
 # ---------------------------------------------------------------------------
 
 
-def _width(lookup, table, point, argument):
+def _width(lookup, table, point, argument, pair):
     try:
-        return lookup(table.vector, *point, argument, s_t=table.s_t, s_l=table.s_l)
+        return lookup(table.vector, *point, argument, s_t=pair[0], s_l=pair[1])
     except tables.MarkBoundary:
         return "mark_boundary"
     except tables.OutsideGrid:
@@ -256,54 +265,73 @@ def threshold_intervals(grid, point):
     return tuple(tested)
 
 
-def evaluate(proof, library, thresholds, widths, sizes):
+def evaluate(proof, library, thresholds, widths, sizes, served=()):
     """Checks of one round: the library at each check point against the direct run."""
     checks = []
     for table in library.thresholds:
         if (table.s_t, table.s_l) not in sizes:
             raise ProofError("%s holds size pair %dx%d outside the plan" % (proof.cell, table.s_t, table.s_l))
-        key = (proof.cell, table.vector, table.s_t, table.s_l)
+        for pair, k, threshold_grid, width_grid in check_grids(proof, sizes, served):
+            if (pair[0] // k, pair[1] // k) == (table.s_t, table.s_l):
+                checks += _table_checks(proof, library, thresholds, widths, table, pair, k,
+                                        threshold_grid, width_grid)
+    return checks
 
-        def direct_threshold(point):
-            row = thresholds.get(key + point)
-            if row is None:
-                raise ProofError("%s %s: no direct LET_TH at %s" % (proof.cell, table.vector, point))
-            return row
 
-        for kind, point, tested in threshold_points(proof.threshold_grid, table.s_t, table.s_l):
-            row = direct_threshold(point)
-            direct = row.mark or row.let_th
-            try:
-                value = library.lookup_threshold(table.vector, *point, s_t=table.s_t, s_l=table.s_l)
-            except tables.MarkBoundary:
-                value = "mark_boundary"
-            checks.append(Check(proof.cell, table.vector, table.s_t, table.s_l, THRESHOLD, kind, point,
-                                None, None, tested, value, direct, threshold_ratio(value, direct)))
+def _table_checks(proof, library, thresholds, widths, table, pair, k, threshold_grid, width_grid):
+    """Checks of one table at a held pair (k = 1) or at a pair it serves."""
+    checks = []
+    key = (proof.cell, table.vector) + pair
 
-        for kind, point, nu_values in width_points(proof.width_grid, proof.nu, table.s_t, table.s_l):
-            row = direct_threshold(point)
-            if row.mark:
-                continue
-            measured = widths.get(key + point, [])
-            expected = reachable(nu_values, row.let_th)
-            if len(measured) != len(expected):
-                raise ProofError("%s %s at %s: %d direct widths for %d nu values"
-                                 % (proof.cell, table.vector, point, len(measured), len(expected)))
-            for (value_nu, tested), (let, direct) in zip(expected, measured):
-                if not math.isclose(let, value_nu * row.let_th, rel_tol=1e-6):
-                    raise ProofError("%s %s at %s: direct width at LET %g, wanted %g"
-                                     % (proof.cell, table.vector, point, let, value_nu * row.let_th))
-                value = _width(library.lookup_width, table, point, let)
-                ratio = width_ratio(value, direct)
+    def direct_threshold(point):
+        row = thresholds.get(key + point)
+        if row is None:
+            raise ProofError("%s %s: no direct LET_TH at %s, s_t=%d s_l=%d"
+                             % ((proof.cell, table.vector, point) + pair))
+        return row
 
-                # A miss that the rows alone, read at the direct nu, do not
-                # show comes from LET_TH, whose grid is then split instead.
-                if ratio > SPLIT_RATIO:
-                    rows_alone = _width(library.width_at_nu, table, point, value_nu)
-                    if width_ratio(rows_alone, direct) <= SPLIT_RATIO:
-                        tested = threshold_intervals(proof.threshold_grid, point)
-                checks.append(Check(proof.cell, table.vector, table.s_t, table.s_l, WIDTH, kind, point,
-                                    value_nu, let, tested, value, direct, ratio))
+    def held(point, tested, grid_name):
+        if k == 1:
+            return tested
+        grid = proof.threshold_grid if grid_name == THRESHOLD else proof.width_grid
+        return qcrit_proof.held_intervals(grid, k, point, tested, (grid_name,))
+
+    for kind, point, tested in threshold_points(threshold_grid, *pair):
+        row = direct_threshold(point)
+        direct = row.mark or row.let_th
+        try:
+            value = library.lookup_threshold(table.vector, *point, s_t=pair[0], s_l=pair[1])
+        except tables.MarkBoundary:
+            value = "mark_boundary"
+        checks.append(Check(proof.cell, table.vector, pair[0], pair[1], THRESHOLD, kind, point,
+                            None, None, held(point, tested, THRESHOLD), value, direct,
+                            threshold_ratio(value, direct)))
+
+    for kind, point, nu_values in width_points(width_grid, proof.nu, *pair):
+        row = direct_threshold(point)
+        if row.mark:
+            continue
+        measured = widths.get(key + point, [])
+        expected = reachable(nu_values, row.let_th)
+        if len(measured) != len(expected):
+            raise ProofError("%s %s at %s: %d direct widths for %d nu values"
+                             % (proof.cell, table.vector, point, len(measured), len(expected)))
+        for (value_nu, tested), (let, direct) in zip(expected, measured):
+            if not math.isclose(let, value_nu * row.let_th, rel_tol=1e-6):
+                raise ProofError("%s %s at %s: direct width at LET %g, wanted %g"
+                                 % (proof.cell, table.vector, point, let, value_nu * row.let_th))
+            value = _width(library.lookup_width, table, point, let, pair)
+            ratio = width_ratio(value, direct)
+            tested = held(point, tested, WIDTH)
+
+            # A miss that the rows alone, read at the direct nu, do not
+            # show comes from LET_TH, whose grid is then split instead.
+            if ratio > SPLIT_RATIO:
+                rows_alone = _width(library.width_at_nu, table, point, value_nu, pair)
+                if width_ratio(rows_alone, direct) <= SPLIT_RATIO:
+                    tested = threshold_intervals(proof.threshold_grid, (point[0] / k,) + point[1:])
+            checks.append(Check(proof.cell, table.vector, pair[0], pair[1], WIDTH, kind, point,
+                                value_nu, let, tested, value, direct, ratio))
     return checks
 
 
@@ -401,6 +429,7 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
         by_cell[cell] = cell_results
         rows_of[cell] = [threshold_row(result) for result in cell_results]
     settings = conditions.generated_settings()
+    served = qcrit_proof.served_pairs(plan.served, plan.sizes)
 
     for round_number in range(MAX_SPLITS + 1):
         active = [cell for cell in plan.cells if proofs[cell].verdict == "open"]
@@ -410,22 +439,23 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
         # direct runs of every open cell at once
         planned = []
         for cell in active:
-            planned += threshold_jobs(proofs[cell], functions[cell], netlists, plan.generated_sizes_of(cell))
+            planned += threshold_jobs(proofs[cell], functions[cell], netlists, plan.sizes_of(cell), served)
         thresholds = direct_thresholds(planned, build_root, jobs, stream, "let_th proof %d" % round_number)
         planned = []
         for cell in active:
-            planned += width_jobs(proofs[cell], functions[cell], netlists, plan.generated_sizes_of(cell),
-                                  thresholds)
+            planned += width_jobs(proofs[cell], functions[cell], netlists, plan.sizes_of(cell),
+                                  thresholds, served)
         widths, _ = generated.run_widths(planned, build_root, jobs, stream, "width proof %d" % round_number)
 
         # split decision
         for cell in active:
             proof = proofs[cell]
-            sizes = plan.generated_sizes_of(cell)
+            sizes = plan.sizes_of(cell)
             library = tables.build([], settings, by_cell[cell], proof.nu)[cell]
+            library.served = {("generated", pair): held for pair, held, _ in served}
             if library.axes != proof.width_grid or library.threshold_axes != proof.threshold_grid:
                 raise ProofError("%s: library grids differ from the proof's" % cell)
-            proof.checks = evaluate(proof, library, thresholds, widths, sizes)
+            proof.checks = evaluate(proof, library, thresholds, widths, sizes, served)
             proof.checked += len(proof.checks)
             splits, unresolved = decide(proof.checks, proof.depth)
             width_splits = [s for s in splits if s[0] == WIDTH and s[1] != NU_AXIS]

@@ -162,6 +162,64 @@ def table_points(grid, s_t, s_l):
     return points
 
 
+# ---------------------------------------------------------------------------
+# Served pairs
+# ---------------------------------------------------------------------------
+
+
+def served_pairs(served, sizes):
+    """(pair, held pair, k) of every served pair whose held pair is among sizes."""
+    triples = []
+    for pair in served:
+        serving = conditions.serving_pair(pair, sizes)
+        if serving is not None:
+            triples.append((pair,) + serving)
+    return triples
+
+
+def served_grid(grid, k):
+    """Check grid of a pair served k times larger, in its own loads.
+
+    Its C_L nodes are k times the held nodes up to the study's top, the top
+    itself, and the nominal load, so the lines pass through the served pair's
+    own nominal point.
+    """
+    top = min(k * grid[0][-1], conditions.CL.high)
+    nodes = {spice_value(k * value) for value in grid[0] if k * value <= top} | {spice_value(top)}
+    if not k * grid[0][0] <= NOMINAL[0] <= top:
+        raise ProofError("nominal cl = %g lies outside the loads %g to %g of a pair served %d times larger"
+                         % (NOMINAL[0], k * grid[0][0], top, k))
+    nodes.add(NOMINAL[0])
+    return (tuple(sorted(nodes)),) + tuple(grid[1:])
+
+
+def held_interval(axis_values, value):
+    """(low, high) of the held interval that holds value, or None on a node.
+
+    A served node divided by k can miss the held node by the rounding of %g,
+    so a value within 1e-5 of a node sits on it.
+    """
+    if any(abs(value - node) <= 1e-5 * max(1.0, abs(node)) for node in axis_values):
+        return None
+    for low, high in intervals(axis_values):
+        if low < value < high:
+            return low, high
+    raise ProofError("%g lies outside the held grid %s" % (value, axis_values))
+
+
+def held_intervals(grid, k, point, tested, prefix=()):
+    """Intervals of the held grid that a check at a served point tests.
+
+    The served C_L intervals map into the held one that holds the point's
+    C_L / k, which is tested even where the served grid has a node there.
+    """
+    mapped = [interval for interval in tested if interval[len(prefix)] != 0]
+    interval = held_interval(grid[0], point[0] / k)
+    if interval is not None:
+        mapped.append(prefix + (0,) + interval)
+    return tuple(mapped)
+
+
 def _groups(points):
     """Check points as products of axis values, each a deck."""
     groups = {}
@@ -184,18 +242,36 @@ def _groups(points):
 # ---------------------------------------------------------------------------
 
 
-def check_jobs(proof, function, netlists, sizes):
-    """Decks of every check point of a cell, for every vector and size pair."""
+def check_jobs(proof, function, netlists, sizes, served=()):
+    """Decks of every check point of a cell, for every vector and size pair, held or served."""
     planned = []
     for vector, state in kit.static_vectors(function):
         for s_t, s_l in sizes:
             for cl, vdd, temp in _groups(table_points(proof.grid, s_t, s_l)):
                 planned += qcrit.grid_decks(proof.cell, function, netlists, vector, state,
                                             s_t, s_l, cl, vdd, temp)
+        for pair, _, k in served:
+            for cl, vdd, temp in _groups(line_points(served_grid(proof.grid, k))):
+                planned += qcrit.grid_decks(proof.cell, function, netlists, vector, state,
+                                            pair[0], pair[1], cl, vdd, temp)
     return planned
 
 
-def evaluate(proof, library, direct_results, sizes):
+def _check(proof, library, direct, table, pair, kind, point, tested):
+    result = direct.get((table.vector, table.strike) + pair + point)
+    if result is None:
+        raise ProofError("%s %s %s: no direct run at %s, s_t=%d s_l=%d"
+                         % ((proof.cell, table.vector, table.strike, point) + pair))
+    direct_value = result.mark or result.qcrit
+    try:
+        library_value = library.lookup(table.vector, table.strike, *point, s_t=pair[0], s_l=pair[1])
+    except tables.MarkBoundary:
+        library_value = "mark_boundary"
+    return Check(proof.cell, table.vector, table.strike, pair[0], pair[1], kind, point, tested,
+                 library_value, direct_value, error_ratio(library_value, direct_value))
+
+
+def evaluate(proof, library, direct_results, sizes, served=()):
     """Checks of one round: the library at each check point against the direct run."""
     direct = {(r.vector, r.strike, r.s_t, r.s_l, r.cl, r.vdd, r.temp): r for r in direct_results}
     checks = []
@@ -204,19 +280,13 @@ def evaluate(proof, library, direct_results, sizes):
             raise ProofError("%s holds size pair %dx%d outside the plan"
                              % (proof.cell, table.s_t, table.s_l))
         for kind, point, tested in table_points(library.axes, table.s_t, table.s_l):
-            result = direct.get((table.vector, table.strike, table.s_t, table.s_l) + point)
-            if result is None:
-                raise ProofError("%s %s %s: no direct run at %s"
-                                 % (proof.cell, table.vector, table.strike, point))
-            direct_value = result.mark or result.qcrit
-            try:
-                library_value = library.lookup(table.vector, table.strike, *point,
-                                               s_t=table.s_t, s_l=table.s_l)
-            except tables.MarkBoundary:
-                library_value = "mark_boundary"
-            checks.append(Check(proof.cell, table.vector, table.strike, table.s_t, table.s_l,
-                                kind, point, tested, library_value, direct_value,
-                                error_ratio(library_value, direct_value)))
+            checks.append(_check(proof, library, direct, table, (table.s_t, table.s_l), kind, point, tested))
+        for pair, held, k in served:
+            if (table.s_t, table.s_l) != held:
+                continue
+            for kind, point, tested in line_points(served_grid(library.axes, k)):
+                checks.append(_check(proof, library, direct, table, pair, kind, point,
+                                     held_intervals(library.axes, k, point, tested)))
     return checks
 
 
@@ -229,6 +299,7 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
     proofs = {cell: CellProof(cell, base) for cell in plan.cells}
     by_cell = {cell: [r for r in results if r.cell == cell] for cell in plan.cells}
     settings = conditions.qcrit_settings()
+    served = served_pairs(plan.served, plan.sizes)
 
     for round_number in range(MAX_SPLITS + 1):
         active = [cell for cell in plan.cells if proofs[cell].verdict == "open"]
@@ -238,7 +309,7 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
         # direct runs at every check point of the open cells
         planned = []
         for cell in active:
-            planned += check_jobs(proofs[cell], functions[cell], netlists, plan.sizes_of(cell))
+            planned += check_jobs(proofs[cell], functions[cell], netlists, plan.sizes_of(cell), served)
         direct = qcrit.run_jobs(planned, build_root, jobs, label="proof %d" % round_number,
                                 stream=stream)
 
@@ -247,11 +318,12 @@ def prove(plan, results, functions, netlists, build_root, jobs=None, stream=None
         for cell in active:
             proof = proofs[cell]
             library = tables.build(by_cell[cell], settings)[cell]
+            library.served = {("qcrit", pair): held for pair, held, _ in served}
             if library.axes != proof.grid:
                 raise ProofError("%s: library grid %s differs from the proof's %s"
                                  % (cell, library.axes, proof.grid))
             proof.checks = evaluate(proof, library, [r for r in direct if r.cell == cell],
-                                    plan.sizes_of(cell))
+                                    plan.sizes_of(cell), served)
             proof.checked += len(proof.checks)
             splits, unresolved = decide(proof.checks, proof.depth)
             if not splits and not unresolved:

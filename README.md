@@ -16,12 +16,18 @@ output crossing VDD/2 as the criterion. The results are written as table models
 played back against fresh ngspice runs by signoff.
 
 The second part is the generated pulse width, built on the CI sample (sg13g2_inv_1
-and sg13g2_nand2_1) and, in the library, at the five size pairs of the talk's width
-model. A bias-dependent current model after Kauppila et
+and sg13g2_nand2_1) and in the library. A bias-dependent current model after Kauppila et
 al. (2009) strikes the output's reverse-biased drain. The threshold LET_TH is found by
 bisection on a grid with every temperature interval cut in thirds, and the
 width between the output's two VDD/2 crossings is tabulated against
 LET / LET_TH in the same `CELL.set` files.
+
+Both metrics of the library are measured at the five size pairs of the talk's width
+model (S_T at S_L = 1, and S_L at S_T = 1). The pairs 2x2, 4x4, 2x4 and 4x2 are served
+from 1x1, 1x2 and 2x1 by scaling the multiplier of target and load, C_L and the
+deposited charge together by k = 2 or 4, which leaves the struck node's waveform
+unchanged. A served pair has its own grid-proof checks and playback at the real
+multiplier, and a `serve` line in `CELL.set` names it.
 
 ## 1 Main job and tests
 
@@ -62,8 +68,8 @@ The following commands are provided.
 |---|---|
 | `wavestrike characterise --sample` | critical charge, LET_TH and generated width of the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
 | `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it, with the other metric kept from the `CELL.set` already in `build/sample/` |
-| `wavestrike characterise` | critical charge (nine size pairs), LET_TH and generated width (five size pairs) of all seven cells over the library grid, each proved and refined, in `build/lib/`, with the proofs' figures in `build/proof/` and the CPU time of every metric |
-| `wavestrike characterise --sizes 1x1 2x1` | the library at some of its size pairs, with `--metrics` as for the sample; a pair outside the plan is refused |
+| `wavestrike characterise` | critical charge, LET_TH and generated width of all seven cells over the library grid at five size pairs, serving four more, each proved and refined, in `build/lib/`, with the proofs' figures in `build/proof/` and the CPU time of every metric |
+| `wavestrike characterise --sizes 1x1 2x1` | the library at some of its measured size pairs and the pairs they serve, with `--metrics` as for the sample; a served pair or a pair outside the plan is refused |
 | `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
 | `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
