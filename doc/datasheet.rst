@@ -1675,11 +1675,30 @@ S_T = 1. They are characterised in that order, 1 × 1 first. The other four
 pairs are served by scaling (section 3): 2 × 2 and 4 × 4 from 1 × 1, 2 × 4
 from 1 × 2 and 4 × 2 from 2 × 1. They get grid-proof checks of their own
 (section 14.2) and are played back at the real multiplier (section 14.4).
-A test measures inv_1 at 1 × 1 with 1 and 2.5 fF at 0.85 V and -40 °C and
-queries 2 × 2 at 2 and 5 fF and 4 × 4 at 4 and 10 fF against direct runs,
-for Q_CRIT, LET_TH and width at both drains. The served values agreed with
-the direct ones within one bisection bracket (1.0024 for Q_CRIT, 1.0004 for
-LET_TH) and the transient's reltol of 1e-3. Each entry of the cache keeps
+A test (``tests/test_size_scaling.py``) measures inv_1 at 1 × 1 with 1 and
+2.5 fF at 0.85 V and -40 °C and queries 2 × 2 at 2 and 5 fF and 4 × 4 at 4
+and 10 fF against direct runs at the real multiplier, for Q_CRIT, LET_TH and
+width at both drains. Its bound is one bisection bracket (1.0024 for
+Q_CRIT, 1.0004 for LET_TH) plus the transient's reltol of 1e-3. A script
+outside the repository repeated those runs at commit 0af9e5e on 2026-12-21
+and printed the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Metric
+     - Served points
+     - Served against direct
+   * - Q_CRIT, opposing strike
+     - 8
+     - within 0.165% (4 × 4 at 4 fF, A=0, -0.154%; 2 × 2 at 2 fF, A=1, +0.165%); every reinforcing strike ``no_upset`` in both
+   * - LET_TH
+     - 8
+     - within 0.037% (A=0, 2 × 2 at 5 fF)
+   * - width at ν 1.5 and 3.2
+     - 16
+     - equal to 0.0001 ps (93.4992 to 330.5210 ps) Each entry of the cache keeps
 the CPU and wall time of the run that filled it (``cost.csv``), and
 ``bench/library_budget.py`` sums these over the decks of the library, so a
 library built over several runs is counted whole.
