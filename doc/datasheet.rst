@@ -1698,8 +1698,9 @@ and printed the figures of the following table.
      - within 0.037% (A=0, 2 × 2 at 5 fF)
    * - width at ν 1.5 and 3.2
      - 16
-     - equal to 0.0001 ps (93.4992 to 330.5210 ps) Each entry of the cache keeps
-the CPU and wall time of the run that filled it (``cost.csv``), and
+     - equal to the 0.0001 ps printed (93.4992 to 330.5210 ps)
+
+Each entry of the cache keeps the CPU and wall time of the run that filled it (``cost.csv``), and
 ``bench/library_budget.py`` sums these over the decks of the library, so a
 library built over several runs is counted whole.
 
