@@ -153,6 +153,13 @@ def test_lines_pass_through_the_nominal_point_and_the_corners():
         proof_module.bases(((0.0, 5.0), (0.8, 1.2), (25.0, 125.0)))
 
 
+def test_a_grid_of_one_temperature_gives_each_base_point_once():
+    grid = ((0.0, 2.0, 5.0), (0.8, 1.2), (25.0,))
+    assert proof_module.bases(grid) == [(2.0, 1.2, 25.0), (2.0, 0.8, 25.0)]
+    points = [point for _, point, _ in proof_module.width_points(grid, NU, 2, 1)]
+    assert len(points) == len(set(points))
+
+
 def test_width_points_read_nodes_on_the_lines_and_midpoints_on_the_nu_lines():
     grid = (PLAN.cl, PLAN.vdd, PLAN.temp)
     points = proof_module.width_points(grid, NU, 2, 1)

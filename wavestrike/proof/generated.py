@@ -104,9 +104,12 @@ def bases(grid):
     for index, name in enumerate(qcrit_proof.AXIS_NAMES):
         if nominal[index] not in grid[index]:
             raise ProofError("nominal %s = %g is off the grid" % (name, nominal[index]))
-    corners = [(nominal[0], vdd, temp) for vdd in (grid[1][0], grid[1][-1])
-               for temp in (grid[2][0], grid[2][-1])]
-    return [nominal] + [corner for corner in corners if corner != nominal]
+    points = [nominal]
+    for vdd in (grid[1][0], grid[1][-1]):
+        for temp in (grid[2][0], grid[2][-1]):
+            if (nominal[0], vdd, temp) not in points:
+                points.append((nominal[0], vdd, temp))
+    return points
 
 
 def line_points(grid):
