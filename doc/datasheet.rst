@@ -1742,15 +1742,51 @@ its time.
      - 19,973
      - 3,067 s of wall time, no split
 
+The 2 × 1 tables were begun on 2026-12-20 by the same script (166 of the
+224 LET_TH decks). ``wavestrike characterise --metrics generated --sizes 1x1
+2x1 --jobs 7``, started at commit 07ca5ee on 2026-12-21, ran the rest, the
+grid proof of both pairs and wrote ``build/lib/``. It took 4,295 s of wall
+time and 24,785 CPU-s for the 1,449 decks it ran, on eight cores shared with
+a two-core CI run and a one-core test script for most of its time. Its
+costs are listed in the following table, from ``bench/library_budget.py
+--sizes 1x1 2x1 --metrics generated --cached-only`` and the run's own
+lines. The cache keeps no label with a cost, so the proof's figure is the
+run's CPU less the 2 × 1 widths and the 58 LET_TH decks it ran at their
+mean cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 32
+
+   * - Part, seven cells at S_T = 2, S_L = 1
+     - Decks
+     - Points
+     - CPU (s)
+     - Note
+   * - LET_TH
+     - 224
+     - 6,272 rows
+     - 8,011
+     - 166 decks run on 2026-12-20
+   * - widths
+     - 665
+     - 2,688 rows
+     - 13,870
+     -
+   * - grid proof, lines only
+     - 726
+     - 1,440 LET_TH and 34,392 width checks
+     - about 8,800
+     - no split at either pair
+
 The critical-charge library of nine measured pairs with its proof took
 38,022 CPU-s (section 10), so five pairs take about 21,100 CPU-s. At the
-rates of the table, LET_TH and width cost about 22,700 CPU-s a size pair,
-and the line checks of the grid proof about 10,000 CPU-s a pair, measured
-or served (54% of the width checks and 29% of the LET_TH checks of 1 × 1
-lie on lines). The first release then takes about 21,100 + 5 × 22,700 +
-19,973 + 8 × 10,000 CPU-s, or about 235,000 CPU-s, which is 8.2 hours of
-eight cores at full use. These are estimates from the 1 × 1 rates, and the
-served checks have not been run. The goal of two hours on eight cores is
+rates of the tables, LET_TH and width cost about 22,000 CPU-s a size pair,
+and the line checks of the grid proof about 8,800 CPU-s a pair, measured or
+served. The first release then takes about 21,100 + 5 × 22,000 + 19,973 +
+8 × 8,800 CPU-s, or about 222,000 CPU-s, which is 7.7 hours of eight cores
+at full use. The served checks have not been run, and their cost is taken
+to be that of a measured pair's lines. The goal of two hours on eight cores is
 57,600 CPU-s, so it is missed even at one pair with critical charge, and
 the miss stands on ``signoff/pending`` as ``goal:library_two_hours``.
 
@@ -1805,9 +1841,8 @@ ratio. ``build/proof/generated_proof.csv`` and
 ``generated_proof_points.csv`` hold the summary and every check of the last
 round.
 
-The proof of the 1 × 1 tables of all seven cells, in the run named in
-section 14.1, is listed in the following table and kept in
-``doc/figures/generated_proof.csv``. Every cell was proved in its first
+The proof of the 1 × 1 tables of all seven cells, in the first run named in
+section 14.1, is listed in the following table. Every cell was proved in its first
 round, without a split. No check compared a mark, because no LET_TH of the
 1 × 1 tables is ``no_set`` or ``below_range``.
 
@@ -1872,8 +1907,51 @@ direct), lies just under the half bound at which an interval is split. The
 worst width check on a line was 0.343 (TEMP), and on a ν line 0.235. No
 LET_TH check exceeded 0.058 of its bound, so the LET_TH grid with thirds in
 TEMP holds LET_TH within about 0.12%, and no width miss next to threshold
-was charged to it. The tables of the other four pairs of the width model are
-not built yet, and their proof has not run.
+was charged to it.
+
+The 2 × 1 tables were proved by the run named in section 14.1, on lines
+alone. Every cell was again proved in its first round without a split, and
+the worst ratios of its 2 × 1 checks are listed in the following table. The
+summary of both pairs is kept in ``doc/figures/generated_proof.csv``. The
+tables of 4 × 1, 1 × 2 and 1 × 4 are not built yet, and the checks of the
+four served pairs have not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Cell
+     - Worst ratio (LET_TH, width)
+     - Worst LET_TH at
+     - Worst width at
+   * - sg13g2_inv_1
+     - 0.034, 0.208
+     - A=1, VDD line 2 fF 1.05 V -40 °C
+     - A=1, VDD line 2 fF 1.05 V -40 °C, ν 1.28
+   * - sg13g2_nand2_1
+     - 0.032, 0.220
+     - A=1 B=1, TEMP line 2 fF 1.20 V -29.2 °C
+     - A=1 B=1, VDD line 2 fF 1.05 V -40 °C, ν 1.28
+   * - sg13g2_nor2_2
+     - 0.035, 0.210
+     - A=1 B=0, VDD line 2 fF 1.05 V -40 °C
+     - A=1 B=0, TEMP line 2 fF 0.80 V 75 °C, ν 1.4
+   * - sg13g2_a21oi_1
+     - 0.036, 0.300
+     - A1=1 A2=1 B1=1, VDD line 2 fF 1.05 V -40 °C
+     - A1=1 A2=1 B1=0, TEMP line 2 fF 0.80 V 75 °C, ν 1.6
+   * - sg13g2_mux2_1
+     - 0.032, 0.167
+     - A0=0 A1=1 S=0, VDD line 2 fF 1.15 V -40 °C
+     - A0=1 A1=0 S=1, TEMP line 2 fF 0.80 V 75 °C, ν 1.5
+   * - sg13g2_xnor2_1
+     - 0.038, 0.305
+     - A=0 B=1, VDD line 2 fF 1.15 V -40 °C
+     - A=1 B=0, TEMP line 2 fF 0.80 V 75 °C, ν 1.4
+   * - sg13g2_buf_4
+     - 0.113, 0.104
+     - A=1, VDD line 2 fF 1.15 V -40 °C
+     - A=0, VDD line 2 fF 1.15 V -40 °C, ν 1.22
 
 14.3 Worst cases for hardening
 ------------------------------
