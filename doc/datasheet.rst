@@ -208,11 +208,7 @@ name with its worst ratio. The CI sample is not proved, to hold CI's time,
 and is played back by signoff instead.
 
 The proof of the library run at commit fc9975e on 2026-12-20 is listed in
-the following table and kept in ``doc/figures/grid_proof.csv``. That file was
-written by a second run of ``wavestrike characterise`` at commit baac48a,
-which found every deck of the first run in the cache and wrote the same
-seven ``CELL.set`` files byte for byte. A check counts each strike
-separately.
+the following table. A check counts each strike separately.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +264,16 @@ and 0.31 for TEMP. Every worst point lies at 75 °C, in the middle of the
 widest TEMP interval (25 to 125 °C). The half bound
 is the proof's limit, not the whole bound, because the grid-cell centres are
 checked at S_T = S_L = 1 only, and the other eight size pairs need the
-margin. The centre checks answer case 2 of the second review (the design
+margin. That run measured all nine pairs at commit fc9975e.
+
+The library built at commit 07bdc91 (section 10) measures five pairs and
+serves 2 × 2, 4 × 4, 2 × 4 and 4 × 2, whose checks run at the real
+multiplier on their own C_L grids (section 3). Its proof again made 8,640
+checks, 2,816 of them at the served pairs, and proved every cell without a
+split. The worst ratio of each cell is that of the table above, at a 1 × 1
+centre. The worst served check was 0.329 (sg13g2_nor2_2, A=0 B=1, 4 × 4,
+TEMP line at 2 fF, 1.20 V and -7.5 °C, 166.67 fC against 167.77 fC direct),
+and ``doc/figures/grid_proof.csv`` holds the summary of that run. The centre checks answer case 2 of the second review (the design
 review, section 3, row 15). Where errors of C_L, VDD and TEMP add up at a
 centre, they reached 0.39 of the bound at most.
 
@@ -868,6 +873,43 @@ was missed. The CPU time alone is 79 minutes of eight cores at full use, so
 the miss does not come from the sharing, and it stands on ``signoff/pending``
 as ``goal:qcrit_library_hour``. The next lever is a bracket taken from the
 neighbouring point and proved at both ends by a run, which is not built.
+
+Since commit 0af9e5e critical charge is measured at five size pairs and
+serves the other four (section 3). ``wavestrike characterise --metrics qcrit
+--jobs 8`` at commit 07bdc91 on 2026-12-21 found 704 of its 2,016 decks in
+the cache (1 × 1, and part of 1 × 2 from an interrupted bench run) and ran
+the other 1,312 alone on the machine. It took 1,986 s of wall time. The
+costs kept in the cache are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15 25
+
+   * - Part
+     - Decks
+     - Points
+     - CPU (s)
+     - Note
+   * - library grid, five pairs
+     - 480
+     - 26,880
+     - 15,120 for the whole run
+     - 188,160 transients in the run
+   * - grid proof, one round, nine pairs
+     - 1,536
+     - 8,640
+     -
+     - no split was needed
+   * - every deck of the library
+     - 2,016
+     - 35,520
+     - 23,356
+     - 15,104 run now, 8,252 kept from earlier runs
+
+The whole library with its proof is 23,356 CPU-s, or 48.7 minutes of eight
+cores at full use, which is inside the goal of one hour. No run from an
+empty cache has measured its wall time, so ``goal:qcrit_library_hour`` stays
+on ``signoff/pending`` until one does.
 
 
 11 CI
@@ -2047,20 +2089,20 @@ all nine size pairs, every cell and vector, at the five corners of section
 real multiplier. The generated rows are those of the sample's sign-off
 (``signoff/generated.limits.toml``, 3.3 fF, ν from 1.02 to 3 and LET 70),
 and both benches name the nine pairs, so a library that lacks one fails. It
-was not run in this step. ``build/lib/`` holds critical charge, LET_TH and
-width at 1 × 1 alone, because the library of section 5 was emptied from the
-build folder since, and the other four measured pairs are still being built.
-The only direct runs of the generated library so far are those of its grid
-proof (section 14.2). The sign-off stands on ``signoff/pending`` as
+was not run in this step. ``build/lib/`` holds critical charge at the five
+measured pairs, serving the other four (section 10), and LET_TH and width
+at 1 × 1 and 2 × 1. The other three measured pairs of LET_TH and width are
+being built. The only direct runs of the generated library so far are those
+of its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.
 
 
 15 Not built yet
 ================
 
-Critical charge, LET_TH and generated width at the four other measured size
-pairs, the grid proof of those and of the four served pairs, the library's
-sign-off with both metrics, propagated pulse
+LET_TH and generated width at three of the measured size pairs (4 × 1,
+1 × 2 and 1 × 4), their grid proof and that of the pairs they serve, the
+library's sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
 reason, and CI prints that list. The list also holds two goals that are
