@@ -1821,12 +1821,22 @@ mean cost.
      - about 8,800
      - no split at either pair
 
+The 4 × 1 tables were measured on 2026-12-21 by the script of the 1 × 1
+tables at commit 8eb3a40 (the decks of ``measure_thresholds`` and ``measure_widths`` are
+unchanged since 07ca5ee), with seven jobs. ``bench/library_budget.py --sizes
+4x1 --metrics generated --cached-only`` gave 8,268 CPU-s for its 224 LET_TH
+decks and 12,329 CPU-s for its 656 width decks, which hold 69,025 widths in
+2,688 rows. Fewer widths than at 1 × 1 are needed, because LET_TH is higher
+and each row reaches LET 80 at a lower ν. These tables are in the cache and
+not yet in ``build/lib/``, because their grid proof has not run.
+
 The critical-charge library of nine measured pairs with its proof took
-38,022 CPU-s (section 10), so five pairs take about 21,100 CPU-s. At the
+38,022 CPU-s (section 10), and five measured pairs with the proof of nine
+took 23,356 CPU-s. At the
 rates of the tables, LET_TH and width cost about 22,000 CPU-s a size pair,
 and the line checks of the grid proof about 8,800 CPU-s a pair, measured or
-served. The first release then takes about 21,100 + 5 × 22,000 + 19,973 +
-8 × 8,800 CPU-s, or about 222,000 CPU-s, which is 7.7 hours of eight cores
+served. The first release then takes about 23,400 + 5 × 22,000 + 19,973 +
+8 × 8,800 CPU-s, or about 224,000 CPU-s, which is 7.8 hours of eight cores
 at full use. The served checks have not been run, and their cost is taken
 to be that of a measured pair's lines. The goal of two hours on eight cores is
 57,600 CPU-s, so it is missed even at one pair with critical charge, and
