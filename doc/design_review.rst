@@ -1051,8 +1051,9 @@ each at the end of the step.
      - The datasheet, sections 3, 14.1, 14.2, 14.4 and 15, and the README
        state it. A held pair that lacks a vector is refused and never
        falls back to a smaller pair. The architecture is not a project
-       file and is left as it stands.
-     - ``tests/test_size_scaling.py`` (a held 2 × 2 wins over 1 × 1).
+       file, so its sections stand on the list.
+     - ``tests/test_size_scaling.py`` (a held 2 × 2 wins over 1 × 1), and
+       ``scope:architecture_served_pairs`` on ``signoff/pending``.
    * - 71
      - Rankings, trends and the coming fits read tables pair by pair.
      - moderate
