@@ -103,10 +103,7 @@ def restrict_sizes(plan, words):
     """The plan at some of its size pairs, for a library built a few pairs at a time."""
     wanted = []
     for word in words:
-        parts = word.split("x")
-        if len(parts) != 2 or not all(part.isdigit() for part in parts):
-            raise conditions.ConditionError("size pair %r is not S_TxS_L" % word)
-        pair = (int(parts[0]), int(parts[1]))
+        pair = conditions.parse_pair(word)
         if pair in wanted:
             raise conditions.ConditionError("size pair %s given twice" % word)
         wanted.append(pair)

@@ -130,6 +130,14 @@ METRICS = ("qcrit", "generated")
 SCALE_FACTORS = (2, 4)
 
 
+def parse_pair(word):
+    """(s_t, s_l) of a size pair written S_TxS_L."""
+    parts = word.split("x")
+    if len(parts) != 2 or not all(part.isdigit() for part in parts):
+        raise ConditionError("size pair %r is not S_TxS_L" % word)
+    return int(parts[0]), int(parts[1])
+
+
 def serving_pair(pair, held):
     """(held pair, k) that serves pair by scaling m, C_L and charge by k; None for none."""
     s_t, s_l = pair

@@ -926,12 +926,10 @@ def parse_library(text, source="library"):
 
 def _parse_serve(words, where):
     """serve METRIC SxS BASE: a pair that the tables of BASE serve by scaling."""
-    pairs = []
-    for word in words[2:]:
-        parts = word.split("x")
-        if len(parts) != 2 or not all(part.isdigit() for part in parts):
-            raise TableError("%s: size pair %r is not S_TxS_L" % (where, word))
-        pairs.append((int(parts[0]), int(parts[1])))
+    try:
+        pairs = [conditions.parse_pair(word) for word in words[2:]]
+    except conditions.ConditionError as error:
+        raise TableError("%s: %s" % (where, error)) from None
     if len(words) != 4 or words[1] not in conditions.METRICS:
         raise TableError("%s: bad serve line" % where)
     pair, base = pairs
