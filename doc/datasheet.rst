@@ -2102,7 +2102,7 @@ and both benches name the nine pairs, so a library that lacks one fails. It
 was not run in this step. ``build/lib/`` holds critical charge at the five
 measured pairs, serving the other four (section 10), and LET_TH and width
 at 1 × 1 and 2 × 1. The other three measured pairs of LET_TH and width are
-being built. The only direct runs of the generated library so far are those
+in the cache (4 × 1 in section 14.1) and wait for their grid proof. The only direct runs of the generated library so far are those
 of its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.
 
@@ -2110,8 +2110,8 @@ of its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 15 Not built yet
 ================
 
-LET_TH and generated width at three of the measured size pairs (4 × 1,
-1 × 2 and 1 × 4), their grid proof and that of the pairs they serve, the
+The grid proof of LET_TH and generated width at three of the measured size
+pairs (4 × 1, 1 × 2 and 1 × 4) and at the pairs they serve, the
 library's sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
