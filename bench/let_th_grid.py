@@ -13,7 +13,7 @@ import time
 import numpy
 from scipy import interpolate
 
-from wavestrike import conditions, kit, tables
+from wavestrike import conditions, kit, proof, tables
 from wavestrike.measure import generated, qcrit
 
 SEED = 20261220
@@ -172,7 +172,7 @@ def main(argv=None):
 
     if arguments.csv:
         with open(arguments.csv, "w", newline="") as handle:
-            handle.write("# written by bench/let_th_grid.py\n")
+            handle.write("# written by bench/let_th_grid.py at commit %s\n" % proof.source_revision())
             writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
             writer.writeheader()
             writer.writerows(summary)

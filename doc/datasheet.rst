@@ -1687,9 +1687,11 @@ against the direct run.
 
 The temperature axis sets the error. Three temperatures cannot follow the
 bend of LET_TH below 1 V under any rule tried (Akima's cubic 0.275%, a
-natural spline 0.327%, multilinear in the logarithm 1.05%), and the thirds
-in temperature bring every rule to about 0.14%. Thirds in the supply as well
-change nothing measurable at 3.9 times the CPU time. On the thirds Akima's
+natural spline 0.327%, multilinear in the logarithm 1.05%). The thirds in
+temperature bring the three cubics (monotone, Akima's and the spline) to a
+worst of 0.136% to 0.142%, while the multilinear rule keeps 0.317% and
+multilinear in the logarithm 0.605%. Thirds in the supply as well bring the
+cubics no further (0.146%) at 3.9 times the CPU time. On the thirds Akima's
 cubic and the spline give the same worst as the monotone cubic, which alone
 keeps every value between the corners of its cell, as the ceiling rule of
 section 12 needs. The remaining 0.14% is of the order of the bracket of the

@@ -144,7 +144,13 @@ def test_size_pairs_outside_the_plan_are_refused(words, message):
 
 def test_served_pair_is_not_characterised(capsys):
     assert cli.main(["characterise", "--sizes", "2x2", "--build", "/nonexistent"]) == 2
-    assert "size pair 2x2 is served by scaling from 1x1, which --sizes names instead" in capsys.readouterr().err
+    assert "size pair 2x2 is served by scaling from 1x1, so give --sizes 1x1" in capsys.readouterr().err
+
+
+def test_each_served_pair_is_named_with_its_held_pair(capsys):
+    assert cli.main(["characterise", "--sizes", "2x2", "4x2", "--build", "/nonexistent"]) == 2
+    assert ("size pair 2x2 is served by scaling from 1x1, so give --sizes 1x1; "
+            "size pair 4x2 is served by scaling from 2x1, so give --sizes 2x1") in capsys.readouterr().err
 
 
 def test_cell_whose_width_proof_misses_is_left_out_cleanly(monkeypatch, tmp_path, capsys):

@@ -144,6 +144,22 @@ def ranked(places):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_least_qcrit_over_cells_vectors_and_supplies(order):
+    candidates = [
+        entry("sg13g2_inv_1", 21.4), entry("sg13g2_inv_1", 18.7, "A=1", vdd=1.0, temp=125.0),
+        entry("sg13g2_buf_4", "no_upset"), entry("sg13g2_buf_4", 64.0, "A=1", temp=-40.0),
+        entry("sg13g2_nand2_1", 12.5, "A=0 B=0"), entry("sg13g2_nand2_1", 13.1, "A=1 B=1", vdd=0.9),
+        entry("sg13g2_buf_4", 3.0, vdd=1.1),               # other supply
+        entry("sg13g2_buf_4", 3.0, s_l=2),                 # other size pair
+        entry("sg13g2_buf_4", 3.0, cl=10.0),               # other load
+    ][::order]
+    assert ranked(findings.rank_over_range(candidates, findings.qcrit_key)) == [
+        (1, "sg13g2_nand2_1", 12.5, "A=0 B=0", 0.8, 25.0),
+        (2, "sg13g2_inv_1", 18.7, "A=1", 1.0, 125.0),
+        (3, "sg13g2_buf_4", 64.0, "A=1", 0.8, -40.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_least_threshold_over_cells_vectors_and_supplies(order):
     candidates = [
         entry("sg13g2_inv_1", 3.2), entry("sg13g2_inv_1", 2.9, "A=1", vdd=1.0, temp=125.0),

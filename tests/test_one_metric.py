@@ -232,3 +232,76 @@ def test_width_setting_travels_with_the_width_tables(tmp_path, canned, rebuilt, 
     path.write_text(setting("charge_per_let", "12")(path.read_text()))
     assert characterise(tmp_path, rebuilt) == 0
     assert "setting charge_per_let %s fC/um\n" % written in path.read_text()
+
+
+# ---------------------------------------------------------------------------
+# A proof that misses in a one-metric rebuild of the library
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def proofs(monkeypatch, canned):
+    """The library plan on the canned results, with proofs whose verdicts a test sets."""
+    from wavestrike.proof import generated as generated_proof
+    from wavestrike.proof import qcrit as gridproof
+
+    verdicts = {"qcrit": {}, "generated": {}}
+
+    def prove_qcrit(plan, results, functions, netlists, build_root, jobs=None, stream=None):
+        return results, [gridproof.CellProof(cell, (), verdict=verdicts["qcrit"].get(cell, "proved"))
+                         for cell in plan.cells]
+
+    def prove_generated(plan, results, functions, netlists, build_root, jobs=None, stream=None,
+                        qcrit_results=None):
+        return results, qcrit_results or [], [
+            generated_proof.CellProof(cell, (), (), conditions.NU,
+                                      verdict=verdicts["generated"].get(cell, "proved"))
+            for cell in plan.cells]
+
+    monkeypatch.setattr(conditions, "LIBRARY", PLAN)
+    monkeypatch.setattr(gridproof, "prove", prove_qcrit)
+    monkeypatch.setattr(gridproof, "write_reports", lambda proofs, folder, revision: [])
+    monkeypatch.setattr(generated_proof, "prove", prove_generated)
+    monkeypatch.setattr(generated_proof, "write_reports", lambda proofs, folder, revision: [])
+    return verdicts
+
+
+def library_texts(build):
+    return {cell: (build / "lib" / ("%s.set" % cell)).read_text() for cell in CELLS}
+
+
+@pytest.mark.parametrize("rebuilt", ["qcrit", "generated"])
+def test_missed_proof_of_the_rebuilt_metric_keeps_the_other(tmp_path, canned, proofs, capsys, rebuilt):
+    build = ["characterise", "--build", str(tmp_path)]
+    assert cli.main(build) == 0
+    before = library_texts(tmp_path)
+
+    canned[rebuilt] = 1.5
+    proofs[rebuilt]["sg13g2_inv_1"] = "missed"
+    assert cli.main(build + ["--metrics", rebuilt]) == 0
+    out = capsys.readouterr().out
+    assert "left out the %s of sg13g2_inv_1" % {"qcrit": "critical charge",
+                                                 "generated": "LET_TH and width"}[rebuilt] in out
+    after = library_texts(tmp_path)
+
+    # the missed cell holds the kept metric alone, unchanged byte for byte
+    kept = OTHER[rebuilt]
+    assert blocks(after["sg13g2_inv_1"], kept) == blocks(before["sg13g2_inv_1"], kept)
+    assert blocks(after["sg13g2_inv_1"], rebuilt) == []
+    assert tables.parse_library(after["sg13g2_inv_1"]).metrics == (
+        ["qcrit"] if kept == "qcrit" else ["let_th", "width"])
+
+    # the proved cell holds both, the rebuilt metric rebuilt
+    assert blocks(after["sg13g2_nand2_1"], kept) == blocks(before["sg13g2_nand2_1"], kept)
+    assert blocks(after["sg13g2_nand2_1"], rebuilt) != blocks(before["sg13g2_nand2_1"], rebuilt)
+
+
+def test_cell_whose_only_metric_misses_loses_its_earlier_file(tmp_path, canned, proofs, capsys):
+    build = ["characterise", "--build", str(tmp_path), "--metrics", "qcrit"]
+    assert cli.main(build) == 0
+    assert (tmp_path / "lib" / "sg13g2_inv_1.set").exists()
+
+    proofs["qcrit"]["sg13g2_inv_1"] = "missed"
+    assert cli.main(build) == 0
+    assert "left out sg13g2_inv_1: this run keeps no metric of it" in capsys.readouterr().out
+    assert not (tmp_path / "lib" / "sg13g2_inv_1.set").exists()
+    assert (tmp_path / "lib" / "sg13g2_nand2_1.set").exists()

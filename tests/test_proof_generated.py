@@ -309,3 +309,69 @@ def test_bend_at_low_supply_alone_is_found_on_the_corner_lines(response, tmp_pat
                      and sum(x == y for x, y in zip(c.point, (2.0, 1.2, 25.0))) == 2]
     assert nominal_lines and max(c.ratio for c in nominal_lines) < 0.5
     assert proof.verdict == "missed"
+
+
+# ---------------------------------------------------------------------------
+# Width checks where one side's LET_TH is a mark
+# ---------------------------------------------------------------------------
+
+GRID = ((2.0, 5.0), (0.8, 1.0, 1.2), (25.0, 125.0))
+MARKED = (3.5, 1.2, 25.0)          # a line midpoint in C_L, where one side has no SET
+
+
+class StubLibrary:
+    """LET_TH 1.0 and width 30 ps everywhere, or no_set at MARKED."""
+
+    def __init__(self, marked):
+        self.marked = marked
+
+    def lookup_threshold(self, vector, cl, vdd, temp, s_t=1, s_l=1):
+        return "no_set" if self.marked and (cl, vdd, temp) == MARKED else 1.0
+
+    def lookup_width(self, vector, cl, vdd, temp, let, s_t=1, s_l=1):
+        return "no_set" if self.marked and (cl, vdd, temp) == MARKED else 30.0
+
+    def width_at_nu(self, vector, cl, vdd, temp, nu, s_t=1, s_l=1):
+        return 30.0
+
+
+def direct_runs(marked):
+    """Direct LET_TH of 1.0 (no_set at MARKED) and direct widths of 30 ps."""
+    thresholds, widths = {}, {}
+    for _, point, nu_values in proof_module.width_points(GRID, NU, 1, 1):
+        mark = "no_set" if marked and point == MARKED else None
+        key = (CELL, "A=0", 1, 1) + point
+        thresholds[key] = generated.ThresholdRow(CELL, "A=0", 1, "n", 1, 1, *point,
+                                                 let_th=None if mark else 1.0, mark=mark)
+        widths[key] = [] if mark else [(nu, 30.0) for nu, _ in proof_module.reachable(nu_values, 1.0)]
+    for _, point, _ in proof_module.threshold_points(GRID, 1, 1):
+        key = (CELL, "A=0", 1, 1) + point
+        thresholds.setdefault(key, generated.ThresholdRow(CELL, "A=0", 1, "n", 1, 1, *point, let_th=1.0))
+    return thresholds, widths
+
+
+@pytest.mark.parametrize("library_mark, direct_mark", [(False, True), (True, False)],
+                         ids=["library_number_direct_mark", "library_mark_direct_number"])
+def test_width_check_against_a_mark_scores_ten(library_mark, direct_mark):
+    proof = proof_module.CellProof(CELL, GRID, GRID, NU)
+    table = generated.ThresholdRow(CELL, "A=0", 1, "n", 1, 1, 2.0, 1.2, 25.0, let_th=1.0)
+    thresholds, widths = direct_runs(direct_mark)
+    checks = proof_module._table_checks(proof, StubLibrary(library_mark), thresholds, widths, table,
+                                        (1, 1), 1, GRID, GRID)
+    at_mark = [c for c in checks if c.metric == "width" and c.point == MARKED]
+    assert at_mark and all(c.ratio == proof_module.MARK_RATIO for c in at_mark)
+    assert all(c.ratio == 0.0 for c in checks if c.point != MARKED)
+    if direct_mark:
+        check, = at_mark
+        assert (check.library, check.direct) == (1.0, "no_set")
+        assert check.intervals == (("let_th", 0, 2.0, 5.0),)
+
+
+def test_width_check_where_both_sides_have_no_set_passes():
+    proof = proof_module.CellProof(CELL, GRID, GRID, NU)
+    table = generated.ThresholdRow(CELL, "A=0", 1, "n", 1, 1, 2.0, 1.2, 25.0, let_th=1.0)
+    thresholds, widths = direct_runs(True)
+    checks = proof_module._table_checks(proof, StubLibrary(True), thresholds, widths, table,
+                                        (1, 1), 1, GRID, GRID)
+    check, = [c for c in checks if c.metric == "width" and c.point == MARKED]
+    assert (check.library, check.direct, check.ratio) == ("no_set", "no_set", 0.0)

@@ -360,13 +360,18 @@ def test_serve_lines_round_trip():
 
 @pytest.mark.parametrize("old, new, message", [
     ("serve qcrit 2x4 1x2", "serve qcrit 2x4 1x1", "2x4 is not 2 or 4 times 1x1"),
-    ("serve qcrit 2x4 1x2", "serve qcrit 3x6 1x2", "3x6 is not 2 or 4 times 1x2"),
+    ("serve qcrit 2x4 1x2", "serve qcrit 4x2 1x2", "4x2 is not 2 or 4 times 1x2"),
+    ("serve qcrit 2x4 1x2", "serve qcrit 3x6 1x2", "size pair 3x6 is off the study's sizes, s_t 1 2 4"),
     ("serve qcrit 2x4 1x2", "serve qcrit 2by4 1x2", "size pair '2by4' is not S_TxS_L"),
     ("serve qcrit 2x4 1x2", "serve width 2x4 1x2", "bad serve line"),
     ("serve qcrit 2x4 1x2", "serve qcrit 2x4", "bad serve line"),
     ("serve qcrit 2x4 1x2", "serve qcrit 2x2 1x1", "serve qcrit 2x2 repeated"),
     ("serve qcrit 2x4 1x2", "serve qcrit 4x2 2x1", "served from 2x1, which holds no table"),
     ("serve qcrit 2x4 1x2", "serve generated 2x4 1x2", "served from 1x2, which holds no table"),
+    ("serve qcrit 2x4 1x2", "serve qcrit 4x8 1x2", "size pair 4x8 is off the study's sizes, s_l 1 2 4"),
+    ("serve qcrit 2x4 1x2", "serve qcrit 8x4 2x1", "size pair 8x4 is off the study's sizes, s_t 1 2 4"),
+    ("serve qcrit 2x4 1x2", "serve qcrit 6x3 3x1", "size pair 6x3 is off the study's sizes, s_t 1 2 4"),
+    ("s_t=1 s_l=2", "s_t=1 s_l=8", "size pair 1x8 is off the study's sizes, s_l 1 2 4"),
 ])
 def test_garbled_serve_line_fails(old, new, message):
     text = served_text()

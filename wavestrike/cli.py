@@ -111,10 +111,9 @@ def restrict_sizes(plan, words):
     stray = [pair for pair in wanted if pair not in every]
     served = [pair for pair in stray if pair in plan.served]
     if served:
-        raise conditions.ConditionError(
-            "size pair %s is served by scaling from %s, which --sizes names instead"
-            % (", ".join("%dx%d" % pair for pair in served),
-               ", ".join("%dx%d" % conditions.serving_pair(pair, every)[0] for pair in served)))
+        raise conditions.ConditionError("; ".join(
+            "size pair %dx%d is served by scaling from %dx%d, so give --sizes %dx%d"
+            % (pair + 2 * conditions.serving_pair(pair, every)[0]) for pair in served))
     if stray:
         raise conditions.ConditionError("size pair %s is not in the plan, which holds %s"
                                         % (", ".join("%dx%d" % pair for pair in stray),
@@ -209,10 +208,10 @@ def characterise(arguments):
     nu_of = {proof.cell: proof.nu for proof in generated_proofs}
     width_missed = {proof.cell for proof in generated_proofs if proof.verdict != "proved"}
 
-    # one library a cell; a cell whose width grid missed keeps its critical charge
+    # one library a cell; a metric whose grid proof missed is left out, the other kept
     libraries = {}
     for cell in plan.cells:
-        cell_results = [r for r in results if r.cell == cell]
+        cell_results = [] if cell in missed else [r for r in results if r.cell == cell]
         cell_generated = [] if cell in width_missed else [r for r in generated_results if r.cell == cell]
         settings = conditions.generated_settings() if cell_generated else conditions.qcrit_settings()
         if cell_results or cell_generated:
@@ -241,12 +240,12 @@ def characterise(arguments):
     for cell in plan.cells:
         path = out / ("%s.set" % cell)
         if cell in missed:
-            path.unlink(missing_ok=True)
-            print("left out %s: its grid proof missed" % cell)
-            continue
+            print("left out the critical charge of %s: its grid proof missed" % cell)
         if cell in width_missed:
             print("left out the LET_TH and width of %s: their grid proof missed" % cell)
         if cell not in libraries or not libraries[cell].metrics:
+            # an earlier file would hold tables that this run did not prove
+            path.unlink(missing_ok=True)
             print("left out %s: this run keeps no metric of it" % cell)
             continue
         tables.write_library(libraries[cell], out)

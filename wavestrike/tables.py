@@ -746,6 +746,7 @@ def _parse_table_line(words, where):
         state, s_t, s_l = int(fields["state"]), int(fields["s_t"]), int(fields["s_l"])
     except ValueError:
         raise TableError("%s: bad %s line" % (where, kind)) from None
+    _check_sizes((s_t, s_l), where)
     if kind == "table":
         return QcritTable(vector, state, fields["strike"], fields["drain"], s_t, s_l)
     if kind == "threshold":
@@ -933,11 +934,21 @@ def _parse_serve(words, where):
     if len(words) != 4 or words[1] not in conditions.METRICS:
         raise TableError("%s: bad serve line" % where)
     pair, base = pairs
+    for sizes in pairs:
+        _check_sizes(sizes, where)
     serving = conditions.serving_pair(pair, {base})
     if serving is None:
         raise TableError("%s: %dx%d is not %s times %dx%d"
                          % ((where,) + pair + (" or ".join(map(str, conditions.SCALE_FACTORS)),) + base))
     return words[1], pair, base
+
+
+def _check_sizes(pair, where):
+    """A held or served pair lies on the study's S_T and S_L grids."""
+    for axis, size in zip((conditions.S_T, conditions.S_L), pair):
+        if size not in axis.grid:
+            raise TableError("%s: size pair %dx%d is off the study's sizes, %s %s"
+                             % ((where,) + pair + (axis.name, " ".join(map(str, axis.grid)))))
 
 
 def check_served(library, where):

@@ -312,7 +312,17 @@ def _table_checks(proof, library, thresholds, widths, table, pair, k, threshold_
 
     for kind, point, nu_values in width_points(width_grid, proof.nu, *pair):
         row = direct_threshold(point)
+
+        # No direct width where the direct LET_TH is a mark: the library's
+        # LET_TH there, a number or another mark, is scored against it.
         if row.mark:
+            try:
+                value = library.lookup_threshold(table.vector, *point, s_t=pair[0], s_l=pair[1])
+            except tables.MarkBoundary:
+                value = "mark_boundary"
+            tested = threshold_intervals(proof.threshold_grid, (point[0] / k,) + point[1:])
+            checks.append(Check(proof.cell, table.vector, pair[0], pair[1], WIDTH, kind, point,
+                                None, None, tested, value, row.mark, width_ratio(value, row.mark)))
             continue
         measured = widths.get(key + point, [])
         expected = reachable(nu_values, row.let_th)
