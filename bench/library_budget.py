@@ -8,10 +8,9 @@
 
 import argparse
 import csv
-import io
 import sys
 
-from wavestrike import conditions, spice
+from wavestrike import conditions, proof, spice
 from wavestrike.measure import generated, qcrit
 
 COLUMNS = ("metric", "s_t", "s_l", "decks", "cpu_s", "decks_without_cost")
@@ -55,7 +54,7 @@ def main(argv=None):
             if arguments.cached_only and missing([job[0] for job in planned], arguments.build):
                 sys.exit("critical charge at %dx%d is not all in the cache" % pair)
             since = len(spice.LEDGER)
-            qcrit.run_jobs(planned, arguments.build, stream=io.StringIO())
+            qcrit.run_jobs(planned, arguments.build, stream=sys.stderr)
             decks, cpu, unknown = summed("qcrit", since)
             rows.append({"metric": "qcrit", "s_t": pair[0], "s_l": pair[1], "decks": decks,
                          "cpu_s": "%.0f" % cpu, "decks_without_cost": unknown})
@@ -64,7 +63,7 @@ def main(argv=None):
             if arguments.cached_only and missing([job[0] for job in planned], arguments.build):
                 sys.exit("LET_TH at %dx%d is not all in the cache" % pair)
             since = len(spice.LEDGER)
-            generated.measure(plan, functions, netlists, arguments.build, stream=io.StringIO())
+            generated.measure(plan, functions, netlists, arguments.build, stream=sys.stderr)
             for label in ("let_th", "width"):
                 decks, cpu, unknown = summed(label, since)
                 rows.append({"metric": label, "s_t": pair[0], "s_l": pair[1], "decks": decks,
@@ -80,7 +79,7 @@ def main(argv=None):
     if arguments.out:
         with open(arguments.out, "w", newline="") as handle:
             handle.write("# library CPU by metric and size pair, from the costs kept in the cache, "
-                         "written by bench/library_budget.py\n")
+                         "written by bench/library_budget.py at commit %s\n" % proof.source_revision())
             writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
             writer.writeheader()
             writer.writerows(rows)

@@ -2101,9 +2101,13 @@ all nine size pairs, every cell and vector, at the five corners of section
 real multiplier. The generated rows are those of the sample's sign-off
 (``signoff/generated.limits.toml``, 3.3 fF, ν from 1.02 to 3 and LET 70),
 and both benches name the nine pairs, so a library that lacks one fails. It
-was not run in this step. ``build/lib/`` holds critical charge at the five
-measured pairs, serving the other four (section 10), and LET_TH and width
-at 1 × 1 and 2 × 1. The other three measured pairs of LET_TH and width are
+was not run in this step. The ``build/lib/`` of the run at commit 07bdc91
+(section 10) held critical charge at the five measured pairs, serving the
+other four, and LET_TH and width at 1 × 1 and 2 × 1. The generated tables
+were written at commit 07ca5ee in format 4, which the reader of format 5
+refuses. Format 5 only adds the ``serve`` lines, so the format line alone
+of the seven files was rewritten to 5 by an edit outside wavestrike, and the
+run at 07bdc91 then kept their tables as they stood. The other three measured pairs of LET_TH and width are
 in the cache (4 × 1 in section 14.1) and wait for their grid proof. The only direct runs of the generated library so far are those
 of its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.

@@ -15,7 +15,7 @@ fix in the architecture, while a later review's rows say where a fix is not
 built yet. Each row gives the failing case, its severity, the fix and the
 test or run that covers it. The project has built critical charge of all
 seven cells over every axis (the architecture, section 13, steps 1 and 2),
-and generated width on the CI sample and, at one size pair, in the library
+and generated width on the CI sample and, at two size pairs, in the library
 (step 3). A row whose test belongs to a later step names that step. Cases that
 the review worked through and found to hold (the design review of the
 architecture, section 3) are not listed.
@@ -862,8 +862,10 @@ with the state of each at the end of the step.
      - The five pairs are kept, because the talk's width model needs them,
        and are characterised first. The 1 × 1 tables measured 22,740 CPU-s
        and their grid proof 19,973 CPU-s (datasheet, section 14.1), which
-       puts the first release at about 212,000 CPU-s. The miss stands on
-       ``signoff/pending`` as ``goal:library_two_hours``.
+       put the first release at about 212,000 CPU-s at this step. With the
+       2 × 1 tables and the served pairs' own line checks of section 11 the
+       estimate became about 224,000 CPU-s (datasheet, section 14.1). The
+       miss stands on ``signoff/pending`` as ``goal:library_two_hours``.
      - ``bench/library_budget.py``, which sums the cost that the cache
        keeps for every deck, and the datasheet, section 14.1.
    * - 56
@@ -871,10 +873,10 @@ with the state of each at the end of the step.
        The size factor scales every device of the target and of the load,
        and the strike is linear in the deposited charge, so scaling S_T,
        S_L, C_L and LET together by k leaves the node's waveform unchanged.
-       The reviewer's ngspice run of the project's width deck (its script
-       was not kept) on inv_1 A=0 at 0.85 V and -40 °C gave LET_TH
-       0.80402 at 1 × 1 and 2 fF against 1.60811 at 2 × 2 and 4 fF, and
-       widths at ν = 1.05, 1.5 and 3.2 within 0.02 ps of each other. The
+       The reviewer showed it with an ngspice run whose script was not
+       kept, so its figures are not given here. The kept runs of the same
+       comparison are ``bench/served_direct.py`` (datasheet, section 14.1)
+       and the ngspice tests of ``tests/test_size_scaling.py``. The
        five pairs of the width model are exactly the five ratios S_L / S_T,
        and C_L / k stays within 0 to 5 fF. The same holds for critical
        charge, which would then need five pairs instead of nine.
@@ -902,9 +904,10 @@ with the state of each at the end of the step.
        size pairs of the generated bench were a ``[vars]`` entry, so a run
        with fewer pairs than the plan played back only those and passed.
      - moderate
-     - The bench names the five pairs of the plan, as the critical-charge
-       bench names its nine, so a library that lacks one fails its
-       sign-off.
+     - The bench names every pair of the plan, so a library that lacks
+       one fails its sign-off. It named the five measured pairs at this
+       step, and names all nine since the served pairs of section 11
+       (row 74).
      - ``signoff/library.toml``.
    * - 59
      - The proof checked only the lines through the nominal point, whose
@@ -1085,3 +1088,105 @@ each at the end of the step.
      - ``goal:library_two_hours`` stays on the list. The bench names all
        nine pairs, and its time is measured on the first whole run.
      - ``scope:library_signoff`` on ``signoff/pending``.
+
+
+12 Third review of the library code
+===================================
+
+A review of main at commit 471a500 read the change since commit 6b4aff8
+(the second review's repairs, the served pairs and the generated-width
+library so far) and ran each suspect as a small case on a copy. The serving
+of 2 × 2, 4 × 4, 2 × 4 and 4 × 2 held: values are scaled node by node, marks
+and ranges act on the served pair, and the absolute parts of the bounds are
+carried at the real multiplier. Its seven findings are listed in the
+following table with the state of each at the end of the repairs. None of
+the repairs changes the text of a deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 75
+     - ``wavestrike characterise --metrics qcrit`` on a library whose
+       critical-charge proof missed for a cell deleted ``CELL.set``, and
+       with it the proved LET_TH and width kept from the earlier file.
+     - serious
+     - A metric whose proof misses is left out of the file and the other
+       metric is kept with its ``serve`` lines. A cell left with no metric
+       loses its earlier file, which would otherwise hold tables that the
+       run did not prove.
+     - ``tests/test_one_metric.py`` (a miss of each metric in turn keeps
+       the other byte for byte, and a cell whose only metric misses loses
+       its file).
+   * - 76
+     - ``pyproject.toml`` listed ``wavestrike`` and ``wavestrike.measure``
+       only, so an installed wheel stopped on ``ModuleNotFoundError`` for
+       ``wavestrike.proof``. The editable install of the set-up hid it.
+     - moderate
+     - setuptools finds every ``wavestrike`` package. The deck templates
+       and the STA script lie beside the package and are not in the wheel,
+       so an installed wheel prints its help but cannot characterise, and
+       the clone stays the way to run the study.
+     - ``tests/test_package.py`` (a wheel built from a copy of the sources
+       holds every package of the tree, and ``wavestrike --help`` runs from
+       a fresh venv).
+   * - 77
+     - The reader accepted ``serve qcrit 4x8 1x2`` and then answered a
+       query at S_L = 8, outside the study's sizes.
+     - moderate
+     - A held or served pair off the S_T and S_L grids (1, 2 and 4) is
+       refused when the file is read.
+     - ``tests/test_size_scaling.py`` (garbled ``serve`` lines and a table
+       line at 1 × 8).
+   * - 78
+     - The width proof skipped a point whose direct LET_TH was a mark, so
+       a library number there against a direct ``no_set`` gave no check.
+     - moderate
+     - Such a point is a width check of the library's LET_TH against the
+       direct mark, 10 when they differ, and a miss splits the LET_TH
+       intervals around it.
+     - ``tests/test_proof_generated.py`` (a stubbed direct run in both
+       directions, and a point where both sides read ``no_set``).
+   * - 79
+     - CI refused a pending row that named ``qcrit_error``,
+       ``generated_width_error`` or ``propagated_width_error``, but not
+       one that named ``let_threshold_error``, ``pass_threshold_error`` or
+       ``output_edge_error``.
+     - moderate
+     - ``.ci/pending_check.py`` reads the name of every ``[[spec]]`` row
+       of the project's ``signoff/*.limits.toml`` files, so a locked row
+       added later is covered without an edit. A list or limits file that
+       is missing or cannot be read fails the check.
+     - ``tests/test_pending_check.py`` (one row for each name fails, the
+       present list passes, missing and garbled inputs fail).
+   * - 80
+     - Smaller points. The least Q_CRIT over the chip's supply range was
+       tested in one order only. ``--sizes 2x2 4x4`` named its held pairs
+       in one run-on list. The plan now records serving by scaling, while
+       ``scope:architecture_served_pairs`` still waited for it.
+     - minor
+     - The ranking is tested in both orders with unequal values, each
+       served pair is named with the pair to give instead, and the row
+       left the list.
+     - ``tests/test_findings.py`` and ``tests/test_cli.py``.
+   * - 81
+     - Figures without a command. The served-against-direct table of the
+       datasheet, section 14.1, came from a script outside the repository.
+       The pending list gave the CPU time of 1 × 2 and 1 × 4 with no run.
+       Section 13.7 said that the thirds in temperature bring every rule
+       to about 0.14%, where its CSV has 0.317% for the multilinear rule.
+       Rows 55, 56 and 58 of section 10 disagreed with later figures or
+       cited a script that was not kept, and section 14.4 did not say how
+       ``build/lib/`` came to hold both metrics across a format change.
+     - minor
+     - ``bench/served_direct.py`` makes the served-against-direct table,
+       and ``bench/library_budget.py`` and ``bench/let_th_grid.py`` write
+       the commit into their CSV headers. The datasheet names each run,
+       the pending row keeps its reason only, and the rows and sentences
+       were corrected.
+     - The datasheet, sections 13.7, 14.1 and 14.4.
