@@ -1723,9 +1723,11 @@ A test (``tests/test_size_scaling.py``) measures inv_1 at 1 × 1 with 1 and
 2.5 fF at 0.85 V and -40 °C and queries 2 × 2 at 2 and 5 fF and 4 × 4 at 4
 and 10 fF against direct runs at the real multiplier, for Q_CRIT, LET_TH and
 width at both drains. Its bound is one bisection bracket (1.0024 for
-Q_CRIT, 1.0004 for LET_TH) plus the transient's reltol of 1e-3. A script
-outside the repository repeated those runs at commit 0af9e5e on 2026-12-21
-and printed the figures of the following table.
+Q_CRIT, 1.0004 for LET_TH) plus the transient's reltol of 1e-3.
+``bench/served_direct.py --csv doc/figures/served_direct.csv`` repeats those
+runs, prints the worst difference of each metric and keeps every comparison
+in that file. Its run at commit c547c47 on 2026-12-21, with one job, printed
+the figures of the following table.
 
 .. list-table::
    :header-rows: 1

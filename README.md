@@ -78,6 +78,7 @@ The following commands are provided.
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/let_th_grid.py --csv doc/figures/let_th_grid.csv` | LET_TH of the sample on three grids under five interpolants against seeded direct runs off the grid, with the CPU time of each grid, a bench outside CI |
+| `.venv/bin/python bench/served_direct.py --csv doc/figures/served_direct.csv` | Q_CRIT, LET_TH and width of sg13g2_inv_1 served at 2x2 and 4x4 from 1x1 tables against direct runs at the real multiplier, a bench outside CI |
 | `.venv/bin/python bench/nu_midpoints.py` | widths of 30 sample rows at the midpoints of the ν nodes against the rows' interpolation, a bench outside CI |
 | `.venv/bin/python bench/session_vs_process.py` | points per CPU-second of one session against one process per run, a bench outside CI |
 
