@@ -870,9 +870,8 @@ The run printed 1.27 points per CPU-second, because it counted only the
 library grid's points against the CPU time of the whole run. The proof's
 points are counted since commit baac48a. The goal of one hour on eight cores
 was missed. The CPU time alone is 79 minutes of eight cores at full use, so
-the miss does not come from the sharing, and it stands on ``signoff/pending``
-as ``goal:qcrit_library_hour``. The next lever is a bracket taken from the
-neighbouring point and proved at both ends by a run, which is not built.
+the miss does not come from the sharing, and it stood on ``signoff/pending``
+as ``goal:qcrit_library_hour`` until the five-pair library below met it.
 
 Since commit 0af9e5e critical charge is measured at five size pairs and
 serves the other four (section 3). ``wavestrike characterise --metrics qcrit
@@ -907,9 +906,35 @@ costs kept in the cache are listed in the following table.
      - 15,104 run now, 8,252 kept from earlier runs
 
 The whole library with its proof is 23,356 CPU-s, or 48.7 minutes of eight
-cores at full use, which is inside the goal of one hour. No run from an
-empty cache has measured its wall time, so ``goal:qcrit_library_hour`` stays
-on ``signoff/pending`` until one does.
+cores at full use, which is inside the goal of one hour.
+
+The same command at commit 471a500 on 2026-12-21 started from an empty
+cache (a fresh checkout) and ran all 2,016 decks, with the machine's other
+work limited to a few minutes of tests and benches on one core. Its figures are
+listed in the following table, as it printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Value
+     - Note
+   * - wall time
+     - 3,352 s
+     - 55.9 minutes of eight cores, inside the goal of one hour
+   * - CPU time
+     - 25,337 CPU-s
+     - 188,160 transients, 1.40 points per CPU-second
+   * - points
+     - 35,520
+     - 26,880 on the library grid and 8,640 proof checks, no split
+
+Every cell's verdict and worst ratio, and the worst served check, are those
+of the run at 07bdc91 (section 4), and the summary it wrote is the same as
+``doc/figures/grid_proof.csv`` line for line below the title. The CPU time
+is 8% above the sum of 23,356 CPU-s that the cache kept over several runs,
+and the cause of that difference was not measured. ``goal:qcrit_library_hour`` left ``signoff/pending`` with this run.
 
 
 11 CI
@@ -2123,7 +2148,7 @@ pairs (4 × 1, 1 × 2 and 1 × 4) and at the pairs they serve, the
 library's sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
-reason, and CI prints that list. The list also holds two goals that are
-missed: the critical-charge library within one hour on eight cores, and the
-first-release library within two hours on eight cores (section 14.1). CI
-within 60 minutes on two cores is met (section 11).
+reason, and CI prints that list. The list also holds the goal of the
+first-release library within two hours on eight cores, which is missed
+(section 14.1). The critical-charge library within one hour on eight cores
+(section 10) and CI within 60 minutes on two cores (section 11) are met.
