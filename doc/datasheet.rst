@@ -1859,6 +1859,82 @@ decks and 12,329 CPU-s for its 656 width decks, which hold 69,025 widths in
 and each row reaches LET 80 at a lower ν. These tables are in the cache and
 not yet in ``build/lib/``, because their grid proof has not run.
 
+The 1 × 2 tables were measured from an empty cache in a fresh checkout on
+2026-12-21. ``wavestrike characterise --metrics generated --sizes 1x2 1x4
+--jobs 6`` at commit 4c64cf8 ran 147 of the 1 × 2 LET_TH decks and was
+stopped, to leave time for the rest. ``wavestrike characterise --metrics
+generated --sizes 1x2 --jobs 6`` at commit 5a7c63a then found those in the
+cache, ran the other 77 LET_TH decks, the width decks and the grid proof of
+1 × 2 and of 2 × 4, which it serves, and wrote ``build/lib/``. Both runs were
+pinned to six cores, beside the two-core CI run of section 11 for their
+first hour and beside the 1 × 4 bench below for the rest. The second took
+6,557 s of wall time and 37,944 CPU-s for the 2,228 decks it ran.
+``bench/library_budget.py --sizes 1x2 --metrics generated --cached-only`` at
+commit 5a7c63a then summed the costs that the cache kept, which are listed
+in the following table with the run's own lines. The proof's figure is the
+run's CPU less the widths and the 77 LET_TH decks it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 32
+
+   * - Part, seven cells at S_T = 1, S_L = 2
+     - Decks
+     - Points
+     - CPU (s)
+     - Note
+   * - LET_TH
+     - 224
+     - 6,272 rows
+     - 10,102
+     - 147 decks run by the stopped run
+   * - widths
+     - 692
+     - 2,688 rows
+     - 16,930
+     -
+   * - grid proof, lines of 1 × 2 and 2 × 4
+     - 1,459
+     - 2,880 LET_TH and 69,707 width checks
+     - 16,429
+     - no split; sg13g2_xnor2_1 missed (section 14.2)
+
+These costs are 5% to 23% above those of the same decks in the earlier
+runs (8,220 CPU-s for LET_TH and 16,138 CPU-s for widths at 1 × 2, summed
+on 2026-12-21 by ``bench/library_budget.py --cached-only`` at a commit that
+was not recorded), with eight busy cores for the whole run.
+
+The 1 × 4 tables were measured in a build folder of their own by
+``bench/library_budget.py --build build/pair14 --sizes 1x4 --metrics
+generated`` at commit 5a7c63a, first on two cores and then, stopped and
+started again on the same cache, on eight. Their sum from the cache, as
+``bench/library_budget.py --build build/pair14 --sizes 1x4 --metrics
+generated --cached-only`` printed it at commit CACHEDONLY, is given in the
+following table. They are not proved, and are not in ``build/lib/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 14 32
+
+   * - Part, seven cells at S_T = 1, S_L = 4
+     - Decks
+     - Points
+     - CPU (s)
+     - Note
+   * - LET_TH
+     - 224
+     - 6,272 rows
+     - 9,083
+     - 8,108 CPU-s in the earlier run
+   * - widths
+     - 672
+     - 2,688 rows
+     - 14,283
+     - 13,813 CPU-s in the earlier run
+
+The earlier figures were summed on 2026-12-21 by the same bench with
+``--cached-only`` at a commit that was not recorded.
+
 The critical-charge library of nine measured pairs with its proof took
 38,022 CPU-s (section 10), and five measured pairs with the proof of nine
 took 23,356 CPU-s. At the
@@ -1993,9 +2069,7 @@ was charged to it.
 The 2 × 1 tables were proved by the run named in section 14.1, on lines
 alone. Every cell was again proved in its first round without a split, and
 the worst ratios of its 2 × 1 checks are listed in the following table. The
-summary of both pairs is kept in ``doc/figures/generated_proof.csv``. The
-tables of 4 × 1, 1 × 2 and 1 × 4 are not built yet, and the checks of the
-four served pairs have not run.
+summary of both pairs is kept in ``doc/figures/generated_proof.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -2033,6 +2107,71 @@ four served pairs have not run.
      - 0.113, 0.104
      - A=1, VDD line 2 fF 1.15 V -40 °C
      - A=0, VDD line 2 fF 1.15 V -40 °C, ν 1.22
+
+The 1 × 2 tables and the pair they serve, 2 × 4, were proved by the run at
+commit 5a7c63a named in section 14.1, on lines alone, with the 2 × 4 checks
+run at the real multiplier. The worst ratio of each cell at each pair is
+listed in the following table, and the run's summary is kept in
+``doc/figures/generated_proof_1x2.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Cell
+     - 1 × 2 LET_TH
+     - 1 × 2 width
+     - 2 × 4 LET_TH
+     - 2 × 4 width
+   * - sg13g2_inv_1
+     - 0.035
+     - 0.309
+     - 0.024
+     - 0.249
+   * - sg13g2_nand2_1
+     - 0.031
+     - 0.427
+     - 0.027
+     - 0.418
+   * - sg13g2_nor2_2
+     - 0.030
+     - 0.236
+     - 0.037
+     - 0.238
+   * - sg13g2_a21oi_1
+     - 0.035
+     - 0.499
+     - 0.028
+     - 0.468
+   * - sg13g2_mux2_1
+     - 0.027
+     - 0.281
+     - 0.109
+     - 0.260
+   * - sg13g2_xnor2_1
+     - 0.032
+     - 0.414
+     - 0.026
+     - 0.523
+   * - sg13g2_buf_4
+     - 0.037
+     - 0.163
+     - 0.043
+     - 0.156
+
+Six cells were proved without a split. sg13g2_xnor2_1 missed at 2 × 4, with
+the width of A=0 B=0 on the TEMP line at 2 fF, 0.80 V and 75 °C, ν 1.6
+(157.23 ps against 153.22 ps direct, 0.523 of the bound). The check asks for
+a split of the width grid's TEMP interval from 25 to 125 °C, and a width
+split adds critical-charge points beside it, which a run of the generated
+metric alone does not have, so the run left the LET_TH and width of
+sg13g2_xnor2_1 out of ``build/lib/`` and kept its critical charge. Of the
+69,707 width checks, 125 lay above a quarter of the bound and 11 above 0.4.
+The six worst all lie at that point of the TEMP line (0.80 V, 75 °C, ν 1.5
+to 1.6), where the library reads the width 2.1% to 2.6% above the direct
+run at both pairs, the same place as four of the worst 2 × 1 checks of the
+table above. The miss stands on ``signoff/pending`` under
+``scope:generated_width_grid_proof``.
 
 14.3 Worst cases for hardening
 ------------------------------
@@ -2134,17 +2273,24 @@ other four, and LET_TH and width at 1 × 1 and 2 × 1. The generated tables
 were written at commit 07ca5ee in format 4, which the reader of format 5
 refuses. Format 5 only adds the ``serve`` lines, so the format line alone
 of the seven files was rewritten to 5 by an edit outside wavestrike, and the
-run at 07bdc91 then kept their tables as they stood. The other three measured pairs of LET_TH and width are
-in the cache (4 × 1 in section 14.1) and wait for their grid proof. The only direct runs of the generated library so far are those
-of its grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
+run at 07bdc91 then kept their tables as they stood.
+
+That build folder did not outlast its checkout. In a fresh checkout on
+2026-12-21 the critical-charge library was built again from an empty cache
+(section 10), and LET_TH and width at 1 × 2 with 2 × 4 were built beside it
+and proved for six cells (sections 14.1 and 14.2). No build folder has yet
+held LET_TH and width at all five measured pairs, so the sign-off has not
+run. The only direct runs of the generated library so far are those of its
+grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.
 
 
 15 Not built yet
 ================
 
-The grid proof of LET_TH and generated width at three of the measured size
-pairs (4 × 1, 1 × 2 and 1 × 4) and at the pairs they serve, the
+LET_TH and generated width of all five measured size pairs in one library,
+with the grid proof of 4 × 1 and 1 × 4 and of the pairs they serve and a
+split for sg13g2_xnor2_1 at 2 × 4 (section 14.2), the
 library's sign-off with both metrics, propagated pulse
 width, the additive models and their LUT files, the regressors and the path
 study are not built yet. Each stands as a row of ``signoff/pending`` with its
