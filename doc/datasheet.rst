@@ -1909,7 +1909,7 @@ The 1 × 4 tables were measured in a build folder of their own by
 generated`` at commit 5a7c63a, first on two cores and then, stopped and
 started again on the same cache, on eight. Their sum from the cache, as
 ``bench/library_budget.py --build build/pair14 --sizes 1x4 --metrics
-generated --cached-only`` printed it at commit CACHEDONLY, is given in the
+generated --cached-only`` printed it at commit 1d3822b, is given in the
 following table. They are not proved, and are not in ``build/lib/``.
 
 .. list-table::
