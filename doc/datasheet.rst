@@ -1020,6 +1020,15 @@ sample 1,004, rebuild 421, signoff 1,439 of which spec 395 and faults 1,043,
 report 13), ended in SIGNOFF PASS with every fault caught, and so meets the
 plan's 60 minutes on two cores with about ten minutes to spare.
 
+Two runs on 2026-12-21 repeated these figures. The two-core run at commit
+4c64cf8, pinned to two cores while the other six ran the generated-width
+library of section 14.1, took 3,560 s (install 8, setup 50, test 114,
+sample 1,154, rebuild 513, signoff 1,705, report 16) and ended in SIGNOFF
+PASS with every fault caught, inside the 60 minutes by 40 s on a shared
+machine. The eight-core run at commit c5977d8, alone on the machine, took
+838 s (install 4, setup 31, test 65, sample 247, rebuild 111, signoff 372,
+report 8) and ended the same way.
+
 The planted faults are listed in the following table with the figure by
 which signoff caught each in the two-core run. The four faults of critical
 charge rebuild only the critical charge of sg13g2_inv_1 (``--metrics
@@ -1866,8 +1875,10 @@ stopped, to leave time for the rest. ``wavestrike characterise --metrics
 generated --sizes 1x2 --jobs 6`` at commit 5a7c63a then found those in the
 cache, ran the other 77 LET_TH decks, the width decks and the grid proof of
 1 × 2 and of 2 × 4, which it serves, and wrote ``build/lib/``. Both runs were
-pinned to six cores, beside the two-core CI run of section 11 for their
-first hour and beside the 1 × 4 bench below for the rest. The second took
+pinned to six cores. The first shared the machine with the two-core CI run
+at commit 4c64cf8 (section 11) for all of its 32 minutes, and the second
+with that run for its first 27 minutes and with the 1 × 4 bench below, on
+two cores, for its last 80 minutes. The second took
 6,557 s of wall time and 37,944 CPU-s for the 2,228 decks it ran.
 ``bench/library_budget.py --sizes 1x2 --metrics generated --cached-only`` at
 commit 5a7c63a then summed the costs that the cache kept, which are listed
