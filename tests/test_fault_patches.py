@@ -62,14 +62,15 @@ def test_doubled_length_changes_the_target_and_not_the_load(tmp_path):
 
 VECTORS = """
 import json
-from wavestrike import kit, playback
+from wavestrike import kit
+from wavestrike.playback import common
 functions = kit.cell_functions(["sg13g2_inv_1", "sg13g2_nand2_1"])
 netlist = kit.stdcell_spice().read_text()
 out = {}
 for cell, function in functions.items():
-    pins = playback.input_pins(cell, netlist, function)
+    pins = common.input_pins(cell, netlist, function)
     out[cell] = {"characterised": [kit.vector_name(v) for v, _ in kit.static_vectors(function)],
-                 "played_back": [playback.name_vector(v) for v in playback.every_vector(pins)]}
+                 "played_back": [common.name_vector(v) for v in common.every_vector(pins)]}
 print(json.dumps(out))
 """
 

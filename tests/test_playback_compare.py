@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from wavestrike import kit, playback, tables
-from wavestrike.playback import PlaybackError
+from wavestrike import kit, tables
+from wavestrike.playback import common, qcrit
+from wavestrike.playback.common import PlaybackError
 
 DECK = "sg13g2_inv_1-A0-st1-sl1"
 
@@ -29,11 +30,11 @@ ENVIRONMENT = {
 
 
 def test_ratio_above_the_floor():
-    assert playback.error_ratio(20.0, 19.5) == pytest.approx(0.5 / 0.39)
+    assert qcrit.error_ratio(20.0, 19.5) == pytest.approx(0.5 / 0.39)
 
 
 def test_ratio_below_the_floor():
-    assert playback.error_ratio(3.05, 3.0) == pytest.approx(0.05 / 0.1)
+    assert qcrit.error_ratio(3.05, 3.0) == pytest.approx(0.05 / 0.1)
 
 
 @pytest.mark.parametrize("library, direct, past", [
@@ -47,7 +48,7 @@ def test_ratio_below_the_floor():
     (2.9 + 1e-4,  3.0,  False),
 ])
 def test_ratio_at_the_limit(library, direct, past):
-    ratio = playback.error_ratio(library, direct)
+    ratio = qcrit.error_ratio(library, direct)
     assert ratio == pytest.approx(1.0, abs=2e-3)
     assert (ratio > 1.0) is past
 
@@ -61,24 +62,24 @@ def test_ratio_at_the_limit(library, direct, past):
     ("mark_boundary", 14.2),
 ])
 def test_mark_against_anything_else_scores_ten(library, direct):
-    assert playback.error_ratio(library, direct) == 10.0
+    assert qcrit.error_ratio(library, direct) == 10.0
 
 
 @pytest.mark.parametrize("mark", ["no_upset", "below_range"])
 def test_equal_marks_score_zero(mark):
-    assert playback.error_ratio(mark, mark) == 0.0
+    assert qcrit.error_ratio(mark, mark) == 0.0
 
 
 def test_library_above_and_below_direct_score_alike():
-    above = playback.error_ratio(20.5, 20.0)
-    below = playback.error_ratio(19.5, 20.0)
+    above = qcrit.error_ratio(20.5, 20.0)
+    below = qcrit.error_ratio(19.5, 20.0)
     assert above == pytest.approx(below)
     assert above == pytest.approx(0.5 / 0.4)
 
 
 @pytest.mark.parametrize("library", [15.0e-3, 15.0e3], ids=["pc-as-fc", "ac-as-fc"])
 def test_unit_error_is_caught(library):
-    assert playback.error_ratio(library, 15.0) > 10.0
+    assert qcrit.error_ratio(library, 15.0) > 10.0
 
 
 # ---------------------------------------------------------------------------
@@ -96,17 +97,17 @@ def test_unit_error_is_caught(library):
     pytest.param("3.3F", 3.3e-15, id="upper-case-scale"),
 ])
 def test_spice_number(text, value):
-    assert playback.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+    assert common.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["abc", "3.3x", "", "1.2.3", "f"])
 def test_garbled_number_fails(text):
     with pytest.raises(PlaybackError, match="cannot read"):
-        playback.spice_number(text)
+        common.spice_number(text)
 
 
 def test_corner_from_environment():
-    corner = playback.corner_from_environment(ENVIRONMENT)
+    corner = common.corner_from_environment(ENVIRONMENT)
     assert corner["cl_ff"] == pytest.approx(3.3)
     assert corner["vdd"] == 0.825
     assert corner["temp"] == -10.0
@@ -124,7 +125,7 @@ def test_missing_variable_is_named(name, blank):
     else:
         del environment[name]
     with pytest.raises(PlaybackError, match=name):
-        playback.corner_from_environment(environment)
+        common.corner_from_environment(environment)
 
 
 def test_corner_on_a_library_node_beside_marks():
@@ -137,7 +138,7 @@ def test_corner_on_a_library_node_beside_marks():
     table = tables.QcritTable("A=0", 1, "opposing", "n", 1, 1, values)
     library = tables.SetLibrary("sg13g2_inv_1", axes, [table])
 
-    corner = playback.corner_from_environment(dict(ENVIRONMENT, SIGNOFF_CL="3.6f",
+    corner = common.corner_from_environment(dict(ENVIRONMENT, SIGNOFF_CL="3.6f",
                                                    SIGNOFF_VDD="1", SIGNOFF_TEMP="25"))
     assert library.lookup("A=0", "opposing", corner["cl_ff"], corner["vdd"], corner["temp"]) == 13.0
 
@@ -166,7 +167,7 @@ LOG = HEAD + (TRAN + MEASURE) * 3 + OPPOSING + TRAN + REINFORCING + DONE
 
 
 def test_read_direct():
-    direct = playback.read_direct(LOG, DECK)
+    direct = qcrit.read_direct(LOG, DECK)
     assert sorted(direct) == ["opposing", "reinforcing"]
     assert direct["opposing"] == (1, pytest.approx(12.0))
     assert direct["reinforcing"] == (1, "no_upset")
@@ -175,7 +176,7 @@ def test_read_direct():
 def test_read_direct_below_range():
     opposing = "@pb strike toward=1 high=0 upsets_at_top=1 lower=1e-16 upper=1.0183e-16\n"
     reinforcing = "@pb strike toward=-1 high=0 upsets_at_top=1 lower=3.1e-14 upper=3.12e-14\n"
-    direct = playback.read_direct(HEAD + TRAN + opposing + TRAN + reinforcing + DONE, DECK)
+    direct = qcrit.read_direct(HEAD + TRAN + opposing + TRAN + reinforcing + DONE, DECK)
     assert direct["opposing"] == (0, "below_range")
     assert direct["reinforcing"] == (0, pytest.approx(31.2))
 
@@ -194,7 +195,7 @@ def test_read_direct_below_range():
 ])
 def test_bad_log_fails(log, message):
     with pytest.raises(PlaybackError, match=message):
-        playback.read_direct(log, DECK)
+        qcrit.read_direct(log, DECK)
 
 
 @pytest.mark.parametrize("high, final, crossed", [
@@ -204,16 +205,16 @@ def test_run_may_end_early_only_past_half(high, final, crossed):
     early = "@pb tran reached=6.2e-11 stop=1e-09 final=%s half=0.4125 high=%s\n" % (final, high)
     log = LOG.replace(TRAN, early, 1)
     if crossed:
-        assert playback.read_direct(log, DECK)["opposing"] == (1, pytest.approx(12.0))
+        assert qcrit.read_direct(log, DECK)["opposing"] == (1, pytest.approx(12.0))
     else:
         with pytest.raises(PlaybackError, match="stopped at 6.2e-11"):
-            playback.read_direct(log, DECK)
+            qcrit.read_direct(log, DECK)
 
 
 def test_early_end_with_a_garbled_level_fails():
     early = "@pb tran reached=6.2e-11 stop=1e-09 final=0.3 half=0.4125 high=2\n"
     with pytest.raises(PlaybackError, match="high must be 0 or 1"):
-        playback.read_direct(LOG.replace(TRAN, early, 1), DECK)
+        qcrit.read_direct(LOG.replace(TRAN, early, 1), DECK)
 
 
 @pytest.mark.parametrize("log", [
@@ -223,7 +224,7 @@ def test_early_end_with_a_garbled_level_fails():
 ])
 def test_garbled_tag_line_fails(log):
     with pytest.raises(PlaybackError):
-        playback.read_direct(log, DECK)
+        qcrit.read_direct(log, DECK)
 
 
 # ---------------------------------------------------------------------------
@@ -237,9 +238,9 @@ NODE = {"name": "node", "cl_ff": 2.0, "vdd": 1.2, "temp": 25.0}
 def test_compare_on_a_node_by_hand():
     library = tables.read_library(LIBRARY_FILE)
     direct = {"opposing": (1, 19.0), "reinforcing": (1, "no_upset")}
-    row = playback.compare(library, "A=0", "opposing", 1, 1, NODE, direct)
+    row = qcrit.compare(library, "A=0", "opposing", 1, 1, NODE, direct)
     assert float(row["ratio"]) == pytest.approx(abs(19.459 - 19.0) / (0.02 * 19.0), abs=1e-4)
-    row = playback.compare(library, "A=0", "reinforcing", 1, 1, NODE, direct)
+    row = qcrit.compare(library, "A=0", "reinforcing", 1, 1, NODE, direct)
     assert float(row["ratio"]) == 0.0
 
 
@@ -248,17 +249,17 @@ def test_compare_missing_table_scores_as_a_wrong_mark():
     library.tables = [t for t in library.tables if t.vector != "A=1"]
     direct = {"opposing": (0, 24.0), "reinforcing": (0, "no_upset")}
     for strike in ("opposing", "reinforcing"):
-        row = playback.compare(library, "A=1", strike, 1, 1, NODE, direct)
+        row = qcrit.compare(library, "A=1", strike, 1, 1, NODE, direct)
         assert row["library_fc"] == "missing"
-        assert float(row["ratio"]) == playback.MARK_RATIO
+        assert float(row["ratio"]) == qcrit.MARK_RATIO
 
 
 def test_compare_state_against_library_scores_as_a_wrong_mark():
     library = tables.read_library(LIBRARY_FILE)
     direct = {"opposing": (0, 19.459), "reinforcing": (0, "no_upset")}
     for strike in ("opposing", "reinforcing"):
-        row = playback.compare(library, "A=0", strike, 1, 1, NODE, direct)
-        assert float(row["ratio"]) == playback.MARK_RATIO
+        row = qcrit.compare(library, "A=0", strike, 1, 1, NODE, direct)
+        assert float(row["ratio"]) == qcrit.MARK_RATIO
 
 
 def test_compare_outside_grid_is_refused():
@@ -266,7 +267,7 @@ def test_compare_outside_grid_is_refused():
     direct = {"opposing": (1, 19.0), "reinforcing": (1, "no_upset")}
     corner = dict(NODE, vdd=1.25)
     with pytest.raises(tables.OutsideGrid):
-        playback.compare(library, "A=0", "opposing", 1, 1, corner, direct)
+        qcrit.compare(library, "A=0", "opposing", 1, 1, corner, direct)
 
 
 # ---------------------------------------------------------------------------
@@ -286,61 +287,61 @@ XN0 X S VSS VSS sg13_lv_nmos w=740.00n l=130.00n
 
 
 def test_netlist_ports_in_port_order():
-    assert playback.netlist_ports(NETLIST, "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
-    assert playback.netlist_ports(NETLIST, "sg13g2_mux2_1") == ["X", "A0", "A1", "S", "VDD", "VSS"]
+    assert common.netlist_ports(NETLIST, "sg13g2_inv_1") == ["Y", "A", "VDD", "VSS"]
+    assert common.netlist_ports(NETLIST, "sg13g2_mux2_1") == ["X", "A0", "A1", "S", "VDD", "VSS"]
 
 
 def test_netlist_without_the_cell_fails():
     with pytest.raises(PlaybackError, match="no subcircuit sg13g2_nand2_1"):
-        playback.netlist_ports(NETLIST, "sg13g2_nand2_1")
+        common.netlist_ports(NETLIST, "sg13g2_nand2_1")
 
 
 def test_every_combination_of_the_netlist_inputs():
-    cell_pins = playback.CellPins("sg13g2_mux2_1", ("S", "A1", "A0"), "X")
-    pins = playback.input_pins("sg13g2_mux2_1", NETLIST, cell_pins)
+    cell_pins = common.CellPins("sg13g2_mux2_1", ("S", "A1", "A0"), "X")
+    pins = common.input_pins("sg13g2_mux2_1", NETLIST, cell_pins)
     assert pins == ["A0", "A1", "S"]
-    vectors = playback.every_vector(pins)
+    vectors = common.every_vector(pins)
     assert len(vectors) == 8
-    assert len({playback.name_vector(vector) for vector in vectors}) == 8
+    assert len({common.name_vector(vector) for vector in vectors}) == 8
     assert vectors[0] == {"A0": 0, "A1": 0, "S": 0}
     assert vectors[-1] == {"A0": 1, "A1": 1, "S": 1}
 
 
 @pytest.mark.parametrize("cell_pins, message", [
-    (playback.CellPins("sg13g2_inv_1", ("A", "B"), "Y"), "differ from the Liberty inputs"),
-    (playback.CellPins("sg13g2_inv_1", (), "Y"), "differ from the Liberty inputs"),
-    (playback.CellPins("sg13g2_inv_1", ("A",), "Z"), "output Z is not a port"),
-    pytest.param(playback.CellPins("sg13g2_inv_1", ("Y",), "A"), "drives Y from a transistor channel, "
+    (common.CellPins("sg13g2_inv_1", ("A", "B"), "Y"), "differ from the Liberty inputs"),
+    (common.CellPins("sg13g2_inv_1", (), "Y"), "differ from the Liberty inputs"),
+    (common.CellPins("sg13g2_inv_1", ("A",), "Z"), "output Z is not a port"),
+    pytest.param(common.CellPins("sg13g2_inv_1", ("Y",), "A"), "drives Y from a transistor channel, "
                  "where Liberty names the output A", id="output-and-input-swapped"),
 ])
 def test_netlist_and_liberty_pins_must_agree(cell_pins, message):
     with pytest.raises(PlaybackError, match=message):
-        playback.input_pins("sg13g2_inv_1", NETLIST, cell_pins)
+        common.input_pins("sg13g2_inv_1", NETLIST, cell_pins)
 
 
 def test_channel_ports_of_the_kit_cells():
     from wavestrike import kit
 
     netlist = kit.stdcell_spice().read_text()
-    assert playback.channel_ports(netlist, "sg13g2_mux2_1") == {"X", "VDD", "VSS"}
-    assert playback.channel_ports(netlist, "sg13g2_buf_4") == {"X", "VDD", "VSS"}
+    assert common.channel_ports(netlist, "sg13g2_mux2_1") == {"X", "VDD", "VSS"}
+    assert common.channel_ports(netlist, "sg13g2_buf_4") == {"X", "VDD", "VSS"}
     with pytest.raises(PlaybackError, match="no subcircuit sg13g2_nokit_1"):
-        playback.channel_ports(netlist, "sg13g2_nokit_1")
+        common.channel_ports(netlist, "sg13g2_nokit_1")
 
 
 def test_vector_without_a_table_is_kept_for_playback():
     library = tables.read_library(LIBRARY_FILE)
     library.tables = [t for t in library.tables if t.vector != "A=1"]
-    vectors = playback.every_vector(["A"])
-    assert playback.library_vectors(library, vectors) == ["A=0", None]
+    vectors = common.every_vector(["A"])
+    assert common.library_vectors(library, vectors, library.tables) == ["A=0", None]
 
 
 def test_library_vectors_match_in_any_pin_order():
     library = tables.read_library(LIBRARY_FILE)
     for table in library.tables:
         table.vector = table.vector + " B=1"
-    vectors = playback.every_vector(["B", "A"])
-    assert playback.library_vectors(library, vectors) == [None, None, "A=0 B=1", "A=1 B=1"]
+    vectors = common.every_vector(["B", "A"])
+    assert common.library_vectors(library, vectors, library.tables) == [None, None, "A=0 B=1", "A=1 B=1"]
 
 
 @pytest.mark.parametrize("vector, message", [
@@ -352,7 +353,7 @@ def test_stray_library_vector_fails(vector, message):
     library = tables.read_library(LIBRARY_FILE)
     library.tables[0].vector = vector
     with pytest.raises(PlaybackError, match=message):
-        playback.library_vectors(library, playback.every_vector(["A"]))
+        common.library_vectors(library, common.every_vector(["A"]), library.tables)
 
 
 # ---------------------------------------------------------------------------
@@ -361,7 +362,7 @@ def test_stray_library_vector_fails(vector, message):
 
 
 def test_library_with_the_playback_settings_is_accepted():
-    playback.check_settings(tables.read_library(LIBRARY_FILE))
+    qcrit.check_settings(tables.read_library(LIBRARY_FILE))
 
 
 @pytest.mark.parametrize("name, value", [
@@ -374,23 +375,23 @@ def test_library_with_other_settings_is_refused(name, value):
     library = tables.read_library(LIBRARY_FILE)
     library.settings[name] = value
     with pytest.raises(PlaybackError, match="made with %s = " % name):
-        playback.check_settings(library)
+        qcrit.check_settings(library)
 
 
 def test_library_without_a_setting_is_refused():
     library = tables.read_library(LIBRARY_FILE)
     del library.settings["criterion"]
     with pytest.raises(PlaybackError, match="no setting criterion"):
-        playback.check_settings(library)
+        qcrit.check_settings(library)
 
 
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 
 
 def test_size_pairs_of_every_cell_and_of_one():
-    sizes = playback.parse_sizes(["1x1", "sg13g2_inv_1:2x4"], CELLS)
+    sizes = common.parse_sizes(["1x1", "sg13g2_inv_1:2x4"], CELLS)
     assert sizes == {"sg13g2_inv_1": [(1, 1), (2, 4)], "sg13g2_nand2_1": [(1, 1)]}
-    assert playback.parse_sizes(["4x2"], CELLS)["sg13g2_nand2_1"] == [(4, 2)]
+    assert common.parse_sizes(["4x2"], CELLS)["sg13g2_nand2_1"] == [(4, 2)]
 
 
 @pytest.mark.parametrize("words", [["1-1"], ["x1"], ["1x1", "1x1"], ["2x4x1"],
@@ -398,7 +399,7 @@ def test_size_pairs_of_every_cell_and_of_one():
                                    ["sg13g2_inv_1:"], [":1x1"]])
 def test_garbled_size_pairs_fail(words):
     with pytest.raises(PlaybackError):
-        playback.parse_sizes(words, CELLS)
+        common.parse_sizes(words, CELLS)
 
 
 # ---------------------------------------------------------------------------
@@ -406,8 +407,8 @@ def test_garbled_size_pairs_fail(words):
 # ---------------------------------------------------------------------------
 
 def missing(library, sizes):
-    vectors = playback.every_vector(["A"])
-    return playback.missing_tables(library, vectors, playback.library_vectors(library, vectors), sizes)
+    vectors = common.every_vector(["A"])
+    return qcrit.missing_tables(library, vectors, common.library_vectors(library, vectors, library.tables), sizes)
 
 
 def test_complete_library_lacks_no_table():
@@ -444,4 +445,4 @@ def test_library_bench_fails_on_a_garbled_library(tmp_path, damage, message):
     environment = dict(ENVIRONMENT, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist))
     arguments = argparse.Namespace(library=str(library), cells=["sg13g2_inv_1"], sizes=["1x1"])
     with pytest.raises(tables.TableError, match=message):
-        playback.main(arguments, environment)
+        qcrit.main(arguments, environment)

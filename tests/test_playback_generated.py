@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from wavestrike import kit, playback_generated as generated, tables
-from wavestrike.playback import CellPins, PlaybackError
+from wavestrike import kit, tables
+from wavestrike.playback import generated
+from wavestrike.playback.common import CellPins, PlaybackError
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 LIBRARY_FILE = CASES / "sg13g2_inv_1_generated.set"

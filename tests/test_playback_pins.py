@@ -10,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from wavestrike import kit, playback, playback_generated as generated
-from wavestrike.playback import PlaybackError
+from wavestrike import kit
+from wavestrike.playback import common, generated, qcrit
+from wavestrike.playback.common import PlaybackError
 
 CASES = Path(__file__).resolve().parent / "cases"
 PINS = CASES / "pins.lib"
@@ -23,7 +24,7 @@ def case_text():
 
 
 def pins_of(text, cells):
-    return playback.liberty_pins(text, cells, "pins.lib")
+    return common.liberty_pins(text, cells, "pins.lib")
 
 
 # ---------------------------------------------------------------------------
@@ -33,12 +34,12 @@ def pins_of(text, cells):
 
 def test_pins_of_the_case_library():
     pins = pins_of(case_text(), ["sg13g2_inv_1", "sg13g2_mux2_1"])
-    assert pins["sg13g2_inv_1"] == playback.CellPins("sg13g2_inv_1", ("A",), "Y")
-    assert pins["sg13g2_mux2_1"] == playback.CellPins("sg13g2_mux2_1", ("A0", "A1", "S"), "X")
+    assert pins["sg13g2_inv_1"] == common.CellPins("sg13g2_inv_1", ("A",), "Y")
+    assert pins["sg13g2_mux2_1"] == common.CellPins("sg13g2_mux2_1", ("A0", "A1", "S"), "X")
 
 
 def test_comments_and_continued_lines_are_read():
-    tokens = [token for token, _ in playback.liberty_tokens(case_text(), "pins.lib")]
+    tokens = [token for token, _ in common.liberty_tokens(case_text(), "pins.lib")]
     assert not any(token.startswith("/*") or "\\" in token for token in tokens)
     index = tokens.index('"0.011, 0.032"')
     assert tokens[index:index + 4] == ['"0.011, 0.032"', ",", '"0.024, 0.047"', ")"]
@@ -114,7 +115,7 @@ def test_garbled_liberty_fails(damage, message):
 
 
 def test_kit_pins_of_the_cell_set():
-    pins = playback.typical_pins(list(kit.CELL_SET))
+    pins = common.typical_pins(list(kit.CELL_SET))
     assert {cell: (pins[cell].inputs, pins[cell].output) for cell in kit.CELL_SET} == {
         "sg13g2_inv_1":   (("A",), "Y"),
         "sg13g2_nand2_1": (("A", "B"), "Y"),
@@ -128,7 +129,7 @@ def test_kit_pins_of_the_cell_set():
 
 def test_kit_without_the_cell_fails():
     with pytest.raises(PlaybackError, match="holds no cell sg13g2_nokit_1"):
-        playback.typical_pins(["sg13g2_inv_1", "sg13g2_nokit_1"])
+        common.typical_pins(["sg13g2_inv_1", "sg13g2_nokit_1"])
 
 
 # ---------------------------------------------------------------------------
@@ -178,7 +179,7 @@ def library_folder(tmp_path, case):
 
 
 @pytest.mark.parametrize("stand_in", [refuse, swap], ids=["refused", "swapped"])
-@pytest.mark.parametrize("module, case", [(playback, "sg13g2_inv_1.set"),
+@pytest.mark.parametrize("module, case", [(qcrit, "sg13g2_inv_1.set"),
                                           (generated, "sg13g2_inv_1_generated.set")],
                          ids=["qcrit", "generated"])
 def test_benches_place_y_by_their_own_reader(tmp_path, monkeypatch, stand_in, module, case):
@@ -207,7 +208,7 @@ def test_critical_charge_bench_with_swapped_functions(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "cell_functions", swap)
     arguments = argparse.Namespace(library=library_folder(tmp_path, TABLES / "sg13g2_inv_1.set"),
                                    cells=["sg13g2_inv_1"], sizes=["1x1"])
-    assert playback.main(arguments, bench, io.StringIO()) == 0
+    assert qcrit.main(arguments, bench, io.StringIO()) == 0
 
     with open(Path(bench["SIGNOFF_DIR"]) / "qcrit_playback.csv") as handle:
         rows = {(row["vector"], row["strike"]): row for row in csv.DictReader(handle)}

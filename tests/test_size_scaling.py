@@ -6,7 +6,9 @@ import itertools
 
 import pytest
 
-from wavestrike import conditions, kit, playback, playback_generated, spice, tables
+from wavestrike import conditions, kit, spice, tables
+from wavestrike.playback import generated as playback_generated
+from wavestrike.playback import qcrit as playback_qcrit
 from wavestrike.measure import generated, qcrit
 
 import test_generated_tables as generated_case
@@ -227,7 +229,7 @@ def test_served_threshold_from_below_range_is_refused():
 
 def test_playback_lists_only_pairs_neither_held_nor_served():
     library = qcrit_library(served={("qcrit", (2, 2)): (1, 1)})
-    lines = playback.missing_tables(library, [{"A": 0}], ["A=0"], [(2, 2), (2, 1)])
+    lines = playback_qcrit.missing_tables(library, [{"A": 0}], ["A=0"], [(2, 2), (2, 1)])
     # the library holds opposing tables only
     assert lines == ["sg13g2_inv_1.set holds no table for A=0, reinforcing strike, size pair 2x2",
                      "sg13g2_inv_1.set holds no table for A=0, opposing strike, size pair 2x1",

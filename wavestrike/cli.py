@@ -11,9 +11,11 @@ from pathlib import Path
 
 from . import conditions, findings, kit, proof, spice, tables
 from . import playback as playback_module
-from . import playback_generated
 from . import report as report_module
-from .measure import generated, qcrit
+from .measure import generated, propagated, qcrit
+from .playback import generated as playback_generated
+from .playback import propagated as playback_propagated
+from .playback import qcrit as playback_qcrit
 from .proof import generated as generated_proof
 from .proof import qcrit as gridproof
 
@@ -61,6 +63,23 @@ def generated_summary_lines(cells, results, nu_of=None):
                      % (cell, len(cell_results), least_text,
                         width if isinstance(width, str) else "%.1f" % width,
                         result.vector, let, result.cl, result.vdd, result.temp))
+    return lines
+
+
+def propagated_summary_lines(cells, results):
+    """Least T_TH and widest output pulse of each cell."""
+    lines = ["%-16s %8s %10s %12s  %s" % ("cell", "rows", "least T_TH", "widest ps", "least T_TH at")]
+    for cell in cells:
+        cell_results = [r for r in results if r.arc.cell == cell]
+        least = propagated.least_threshold(cell_results)
+        widest = propagated.widest_output(cell_results)
+        if least is None:
+            lines.append("%-16s %8d %10s" % (cell, len(cell_results), "filtered"))
+            continue
+        lines.append("%-16s %8d %10.2f %12.1f  pin %s side %s %s c_out=%g vdd=%g temp=%g t_edge=%g"
+                     % (cell, len(cell_results), least.t_th, widest[1].t_out, least.arc.pin,
+                        least.arc.side, least.arc.polarity, least.c_out, least.vdd, least.temp,
+                        least.t_edge))
     return lines
 
 
@@ -142,11 +161,12 @@ def characterise(arguments):
     if arguments.sizes:
         plan = restrict_sizes(plan, arguments.sizes)
     metrics = tuple(arguments.metrics or plan.metrics)
-    unplanned = sorted(set(metrics) - set(plan.metrics))
+    unplanned = sorted(set(metrics) - set(plan.metrics + plan.optional_metrics))
     if unplanned:
         raise conditions.ConditionError("metric %s is not in the %s plan, which holds %s"
                                         % (", ".join(unplanned), "sample" if arguments.sample
-                                           else "library", ", ".join(plan.metrics)))
+                                           else "library",
+                                           ", ".join(plan.metrics + plan.optional_metrics)))
     build_root = Path(arguments.build)
     out = build_root / ("sample" if arguments.sample else "lib")
     kept_metrics = [metric for metric in plan.metrics if metric not in metrics]
@@ -208,6 +228,16 @@ def characterise(arguments):
     nu_of = {proof.cell: proof.nu for proof in generated_proofs}
     width_missed = {proof.cell for proof in generated_proofs if proof.verdict != "proved"}
 
+    # pass threshold and propagated width, at S_T = 1 over C_OUT / S_T
+    propagated_results = []
+    if "propagated" in metrics:
+        begun, cpu_begun = time.monotonic(), children_cpu()
+        propagated_results = propagated.measure(plan, functions, netlists, build_root, arguments.jobs)
+        nodes = sum(len(result.nodes) for result in propagated_results)
+        costs.append(_cost_line("propagated", len(propagated_results) + nodes,
+                                sum(result.transients for result in propagated_results),
+                                time.monotonic() - begun, children_cpu() - cpu_begun))
+
     # one library a cell; a metric whose grid proof missed is left out, the other kept
     libraries = {}
     for cell in plan.cells:
@@ -224,6 +254,13 @@ def characterise(arguments):
                     libraries[cell].served[("qcrit", pair)] = held
                 if cell_generated and generated_proofs:
                     libraries[cell].served[("generated", pair)] = held
+
+    for cell in plan.cells:
+        cell_propagated = [r for r in propagated_results if r.arc.cell == cell]
+        if cell_propagated:
+            library = libraries.setdefault(cell, tables.SetLibrary(cell, ()))
+            tables.add_propagation(library, cell_propagated, conditions.propagated_settings(),
+                                   conditions.MU, plan.band, conditions.PROP_INTERPOLANT)
 
     # metrics of the plan left out of this run, kept from the earlier files
     for cell in plan.cells:
@@ -266,10 +303,14 @@ def characterise(arguments):
               % (row["cell"], row["verdict"], row["let_th_checks"], row["width_checks"], row["splits"],
                  row["worst_let_th_ratio"], row["worst_width_ratio"],
                  "" if row["reason"] == "-" else " (%s)" % row["reason"]))
+    if propagated_results:
+        for line in propagated_summary_lines(plan.cells, propagated_results):
+            print(line)
     for line in costs:
         print(line)
     print(ledger_line("qcrit", ("qcrit", "proof", "refine"), ledger_start))
     print(ledger_line("generated", ("let_th", "width"), ledger_start))
+    print(ledger_line("propagated", ("sense", "propagated"), ledger_start))
     if len(costs) > 1:
         print("whole run: %.1f s wall, %.1f s CPU" % (time.monotonic() - start, children_cpu() - cpu))
     if proofs:
@@ -294,9 +335,16 @@ def report(arguments):
 
 
 def playback(arguments):
+    if arguments.metric == "propagated":
+        if arguments.sizes:
+            raise playback_module.PlaybackError("the propagated playback runs at S_T = 1 and takes no "
+                                                "--sizes")
+        return playback_propagated.main(arguments)
+    if not arguments.sizes:
+        raise playback_module.PlaybackError("the %s playback needs --sizes" % arguments.metric)
     if arguments.metric == "generated":
         return playback_generated.main(arguments)
-    return playback_module.main(arguments)
+    return playback_qcrit.main(arguments)
 
 
 def job_count(text):
@@ -326,10 +374,10 @@ def main(argv=None):
     run.set_defaults(handler=characterise)
 
     back = commands.add_parser("playback", help="signoff bench: library against direct runs")
-    back.add_argument("metric", choices=["qcrit", "generated"])
+    back.add_argument("metric", choices=["qcrit", "generated", "propagated"])
     back.add_argument("--library", required=True, help="folder of CELL.set files")
     back.add_argument("--cells", nargs="+", required=True)
-    back.add_argument("--sizes", nargs="+", required=True, help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one")
+    back.add_argument("--sizes", nargs="+", help="size pairs S_TxS_L of every cell (1x1), or CELL:S_TxS_L of one; qcrit and generated only")
     back.set_defaults(handler=playback)
 
     ranking = commands.add_parser("findings", help="cell rankings, hardening worst cases and Q_CRIT trends")

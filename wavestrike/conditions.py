@@ -54,6 +54,33 @@ LONG_STEP = 10e-12         # s, LONG_STEP with LONG_METHOD, because trapezoidal
 LONG_METHOD = "gear"       # steps of 10 ps ring and abort where the junction collapses
 WIDTH_POINTS_PER_DECK = 120
 
+# Propagation of a trapezoidal input pulse.  The input is an ideal PWL source
+# and the load C_OUT alone, so a row at S_T and C_OUT is the row at S_T = 1
+# and C_OUT / S_T.
+PROP_T_LOW = 1e-12         # s, T_TH bisection bracket, also the T_IN range
+PROP_T_HIGH = 5e-9
+PROP_STEPS = 14            # final bracket ratio 1.0005
+PROP_START = 20e-12        # s, input pulse start
+PROP_SETTLE = 0.5e-9       # s, after the input's end
+PROP_STEP = 1e-12          # s, also the largest internal step
+EDGE_SHARE = 0.1           # edges from 10 % to 90 % of VDD
+FULL_SWING = 0.9           # output excursion with measurable edges, share of VDD
+RAIL_SWING = 0.98          # output excursion from which T_OUT - T_IN holds
+SENSE_POINTS = ((1.2, 25.0), (0.8, -40.0))     # V, C of the sensitising operating points
+PROP_INTERPOLANT = "area"  # of t_edge, chosen by bench/t_edge_interpolant.py
+# Nodes of T_IN / T_TH.  T_OUT rises as sqrt(mu - 1) next to threshold, so the
+# nodes are dense below 1.5; a row ends at its first node at which input and
+# output both reach their rails.
+MU = (1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2.0, 2.3, 2.7, 3.2,
+      4.0, 5.0, 6.5, 8.0, 10.0, 13.0, 16.0, 20.0, 25.0, 32.0, 40.0, 50.0, 64.0, 80.0, 100.0,
+      128.0, 160.0, 200.0, 256.0, 320.0, 400.0, 500.0)
+
+
+def propagated_settings():
+    """Settings that define T_TH, T_OUT and the output edge."""
+    return {"prop_source": "pwl", "prop_edge_share": EDGE_SHARE, "prop_criterion": CRITERION,
+            "prop_load": "none"}
+
 
 def qcrit_settings():
     """Settings that define critical charge, as written into every CELL.set."""
@@ -100,9 +127,11 @@ CL = Axis("cl", "fF", 0.0, 10.0, (0.0, 2.0, 5.0, 10.0), 2.0)
 S_T = Axis("s_t", "", 1, 4, (1, 2, 4), 1)
 S_L = Axis("s_l", "", 1, 4, (1, 2, 4), 1)
 LET = Axis("let", "MeV cm2/mg", 1.0, 80.0, (1, 2, 5, 10, 20, 40, 60, 80), 10.0)
-T_IN = Axis("t_in", "ps", 50.0, 500.0, (50, 100, 150, 200, 300, 500), 200.0)
+T_IN = Axis("t_in", "ps", PROP_T_LOW / 1e-12, PROP_T_HIGH / 1e-12, (), 200.0)
+T_EDGE = Axis("t_edge", "ps", 10.0, 1000.0, (10.0, 40.0, 120.0, 400.0, 1000.0), 20.0)
+C_OUT = Axis("c_out", "fF", 0.25, 24.0, (0.25, 1.0, 3.0, 6.0, 12.0, 24.0), 3.0)
 
-AXES = {axis.name: axis for axis in (VDD, TEMP, CL, S_T, S_L, LET, T_IN)}
+AXES = {axis.name: axis for axis in (VDD, TEMP, CL, S_T, S_L, LET, T_IN, T_EDGE, C_OUT)}
 
 
 class ConditionError(ValueError):
@@ -123,7 +152,7 @@ def check(name, value):
 # Plans
 # ---------------------------------------------------------------------------
 
-METRICS = ("qcrit", "generated")
+METRICS = ("qcrit", "generated", "propagated")
 
 
 # A pair S_T, S_L that no table holds is served from S_T / k, S_L / k
@@ -157,9 +186,18 @@ class Plan:
     extra_sizes: tuple = ()    # (cell, (s_t, s_l)) pairs of one cell only
     metrics: tuple = ("qcrit",)
     served: tuple = ()         # (s_t, s_l) pairs served by scaling a pair of sizes
+    optional_metrics: tuple = ()   # built only when named, never by default
+    c_out: tuple = ()          # fF, C_OUT / S_T of propagation
+    t_edge: tuple = ()         # ps, input edge of propagation
+    band: float = None         # mu below which propagated widths are left out
 
     def __post_init__(self):
-        for values, name in ((self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")):
+        grids = [(self.cl, "cl"), (self.vdd, "vdd"), (self.temp, "temp")]
+        if "propagated" in self.metrics + self.optional_metrics:
+            grids += [(self.c_out, "c_out"), (self.t_edge, "t_edge")]
+        elif self.c_out or self.t_edge:
+            raise ConditionError("C_OUT and t_edge grids belong to a plan with propagation")
+        for values, name in grids:
             if not values:
                 raise ConditionError("plan has no %s values" % name)
             for value in values:
@@ -176,7 +214,7 @@ class Plan:
         for cell in self.cells:
             if cell not in kit.CELL_SET:
                 raise ConditionError("cell %s is not in the study's cell set" % cell)
-        unknown = sorted(set(self.metrics) - set(METRICS))
+        unknown = sorted(set(self.metrics + self.optional_metrics) - set(METRICS))
         if unknown or not self.metrics:
             raise ConditionError("plan metrics %s; known are %s" % (", ".join(self.metrics) or "none",
                                                                     ", ".join(METRICS)))
@@ -195,7 +233,9 @@ class Plan:
         return split_grid(self.temp, THRESHOLD_TEMP_PARTS)
 
 
-# inv_1 is also built at unequal target and load sizes, so that a swap shows
+# inv_1 is also built at unequal target and load sizes, so that a swap shows.
+# Propagation is built only when asked for, because its table model does not
+# yet meet the locked bound on this grid, so no written sample holds it.
 SAMPLE = Plan(
     cells=("sg13g2_inv_1", "sg13g2_nand2_1"),
     sizes=((1, 1),),
@@ -204,6 +244,9 @@ SAMPLE = Plan(
     temp=TEMP.grid,
     extra_sizes=(("sg13g2_inv_1", (2, 4)),),
     metrics=("qcrit", "generated"),
+    optional_metrics=("propagated",),
+    c_out=(3.0, 6.0),
+    t_edge=(40.0, 120.0),
 )
 
 # Both metrics are built at the pairs of the talk's width model, S_T at S_L = 1

@@ -10,16 +10,18 @@ from pathlib import Path
 
 from . import conditions
 
-FORMAT = "wavestrike-set 5"
+FORMAT = "wavestrike-set 6"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
 NU_AXIS = ("nu", "LET/LET_TH")
-METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps"}
+METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps", "t_th": "ps", "t_out": "ps"}
 
 # Study settings that define the metrics; the playback refuses a library whose
 # settings differ from its own.  Numbers carry their unit, names none.
 SETTINGS = (("tau_rise", "s"), ("tau_fall", "s"), ("load", None), ("criterion", None))
 GENERATED_SETTINGS = (("charge_per_let", "fC/um"), ("collection_depth", "um"),
                       ("reservoir_cap", "F"), ("drain_res", "ohm"), ("junction_limit", "V"))
+PROPAGATED_SETTINGS = (("prop_source", None), ("prop_edge_share", "VDD"), ("prop_criterion", None),
+                       ("prop_load", None))
 MARKS = ("no_upset", "below_range")
 NO_SET = "no_set"
 THRESHOLD_MARKS = (NO_SET, "below_range")
@@ -277,6 +279,12 @@ class SetLibrary:
     widths: list = field(default_factory=list)
     threshold_axes: tuple = ()                     # cl, vdd, temp grids of LET_TH
     served: dict = field(default_factory=dict)     # (metric, pair) -> held pair that serves it
+    prop_axes: tuple = ()                          # c_out, vdd, temp, t_edge grids of propagation
+    mu: tuple = ()                                 # nodes of T_IN / T_TH
+    band: float = None                             # mu below which widths are left out
+    interpolant: str = "sqrt"                      # of t_edge
+    pass_thresholds: list = field(default_factory=list)
+    propagated: list = field(default_factory=list)
 
     @property
     def metrics(self):
@@ -285,7 +293,19 @@ class SetLibrary:
             held.append("qcrit")
         if self.thresholds:
             held += ["let_th", "width"]
+        if self.pass_thresholds:
+            held += list(PROP_METRICS)
         return held
+
+    def propagation_keys(self):
+        """(pin, side, polarity, output) of every propagation table."""
+        return [table.key + (table.output,) for table in self.pass_thresholds]
+
+    def lookup_pass_threshold(self, pin, side, polarity, c_out, vdd, temp, t_edge, s_t=1):
+        return lookup_pass_threshold(self, pin, side, polarity, c_out, vdd, temp, t_edge, s_t)
+
+    def lookup_propagated(self, pin, side, polarity, c_out, vdd, temp, t_edge, t_in, s_t=1):
+        return lookup_propagated(self, pin, side, polarity, c_out, vdd, temp, t_edge, t_in, s_t)
 
     def _serving(self, held, key, s_t, s_l, metric, kind):
         """The table that holds or serves a size pair, and the scale factor k."""
@@ -455,8 +475,13 @@ def row_length(nu, ceiling):
     raise TableError("nu ceiling %.6g lies past the last node %g" % (ceiling, nu[-1]))
 
 
-def check_settings(settings, generated=False):
-    wanted = SETTINGS + (GENERATED_SETTINGS if generated else ())
+def wanted_settings(generated=False, propagated=False, strike=True):
+    return ((SETTINGS if strike or generated else ()) + (GENERATED_SETTINGS if generated else ())
+            + (PROPAGATED_SETTINGS if propagated else ()))
+
+
+def check_settings(settings, generated=False, propagated=False, strike=True):
+    wanted = wanted_settings(generated, propagated, strike)
     names = [name for name, _ in wanted]
     if sorted(settings) != sorted(names):
         raise TableError("study settings %s, expected %s" % (", ".join(sorted(settings)) or "none",
@@ -632,20 +657,23 @@ def as_written(value):
 
 def format_library(library):
     generated = bool(library.thresholds)
-    check_settings(library.settings, generated)
+    propagated = bool(library.pass_thresholds)
+    strike = bool(library.tables or library.thresholds)
+    check_settings(library.settings, generated, propagated, strike)
     lines = ["# %s.set  SET table model" % library.cell,
              "format %s" % FORMAT,
              "cell %s" % library.cell]
     for metric in library.metrics:
         lines.append("metric %s %s" % (metric, METRICS[metric]))
-    for name, unit in SETTINGS + (GENERATED_SETTINGS if generated else ()):
+    for name, unit in wanted_settings(generated, propagated, strike):
         value = library.settings[name]
         if unit is None:
             lines.append("setting %s %s" % (name, value))
         else:
             lines.append("setting %s %s %s" % (name, _format_number(value), unit))
-    for (name, unit), axis in zip(AXES, library.axes):
-        lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
+    if strike:
+        for (name, unit), axis in zip(AXES, library.axes):
+            lines.append("axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis)))
     if generated:
         lines.append("axis %s %s %s" % (NU_AXIS + (" ".join(_format_number(x) for x in library.nu),)))
         for (name, unit), axis in zip(AXES, library.threshold_axes):
@@ -653,6 +681,8 @@ def format_library(library):
                          % (name, unit, " ".join(_format_number(x) for x in axis)))
     for (metric, pair), base in sorted(library.served.items()):
         lines.append("serve %s %dx%d %dx%d" % ((metric,) + pair + base))
+    if propagated:
+        lines += propagation_header(library)
 
     for table in library.tables:
         lines.append("")
@@ -673,6 +703,8 @@ def format_library(library):
             point = " ".join(_format_number(axis[i]) for axis, i in zip(library.axes, index))
             lines.append("  %s : %s" % (point, " ".join(_format_value(w) for w in table.rows[index])))
         lines.append("end")
+    if propagated:
+        lines += propagation_blocks(library)
     return "\n".join(lines) + "\n"
 
 
@@ -718,7 +750,7 @@ def _parse_value(text, where, marks=MARKS, quantity="charge"):
 
 
 def _parse_setting(words, where):
-    units = dict(SETTINGS + GENERATED_SETTINGS)
+    units = dict(SETTINGS + GENERATED_SETTINGS + PROPAGATED_SETTINGS)
     name = words[1] if len(words) > 1 else None
     if name not in units:
         raise TableError("%s: unknown setting %r" % (where, name))
@@ -800,6 +832,7 @@ def _parse_grid_row(line, table, axes, where):
 
 
 def parse_library(text, source="library"):
+    text, propagation = _split_propagation(text, source)
     header = {}
     metrics = []
     axes = {}
@@ -874,9 +907,13 @@ def parse_library(text, source="library"):
             _parse_grid_row(line, table, threshold_axes if kind == "threshold" else axes, where)
     if table is not None:
         raise TableError("%s: last table has no end" % source)
-    if sorted(header) != ["cell", "format"] or not metrics or any(name not in axes for name, _ in AXES):
+    strike = any(metric in metrics for metric in ("qcrit", "let_th", "width"))
+    if sorted(header) != ["cell", "format"] or not metrics or (
+            strike and any(name not in axes for name, _ in AXES)):
         raise TableError("%s: header incomplete (format, cell, metric and three axes are needed)"
                          % source)
+    if not strike and any(name in axes for name, _ in AXES):
+        raise TableError("%s: axes of critical charge or generated width without their metrics" % source)
     generated = "let_th" in metrics or "width" in metrics
     if generated and not ("let_th" in metrics and "width" in metrics and "nu" in axes):
         raise TableError("%s: LET_TH and width come together, with the nu axis" % source)
@@ -885,7 +922,7 @@ def parse_library(text, source="library"):
     if generated != bool(threshold_axes) or any(name not in threshold_axes for name, _ in AXES if generated):
         raise TableError("%s: generated width needs the three LET_TH axes, and only it has them" % source)
     try:
-        check_settings(settings, generated)
+        check_settings(settings, generated, "t_th" in metrics, strike)
         nu = check_nu(axes["nu"]) if generated else ()
     except TableError as error:
         raise TableError("%s: %s" % (source, error)) from None
@@ -895,7 +932,7 @@ def parse_library(text, source="library"):
         if (metric in metrics) != bool(tables[kind]):
             raise TableError("%s: metric %s %s" % (source, metric, "has no table" if metric in metrics
                                                    else "is not declared, yet has tables"))
-    grid = tuple(axes[name] for name, _ in AXES)
+    grid = tuple(axes[name] for name, _ in AXES) if strike else ()
     threshold_grid = tuple(threshold_axes[name] for name, _ in AXES) if generated else ()
     if generated:
         try:
@@ -922,7 +959,7 @@ def parse_library(text, source="library"):
                          tables["threshold"], tables["width"], threshold_grid, served)
     check_rows(library, source)
     check_served(library, source)
-    return library
+    return _parse_propagation(propagation, source, library, metrics)
 
 
 def _parse_serve(words, where):
@@ -979,8 +1016,10 @@ def read_library(path):
 DEPENDS_ON = {
     "qcrit":     (("axes",),      SETTINGS),
     "generated": (("axes", "nu", "threshold_axes"), SETTINGS + GENERATED_SETTINGS),
+    "propagated": (("prop_axes", "mu"), PROPAGATED_SETTINGS),
 }
-METRIC_NAMES = {"qcrit": "critical charge", "generated": "LET_TH and generated width"}
+METRIC_NAMES = {"qcrit": "critical charge", "generated": "LET_TH and generated width",
+                "propagated": "pass threshold and propagated width"}
 
 
 def _text(value):
@@ -1002,7 +1041,8 @@ def keep_metric(library, earlier, metric):
     name_of_metric = METRIC_NAMES[metric]
     if earlier.cell != library.cell:
         raise TableError("the earlier %s.set describes %s" % (library.cell, earlier.cell))
-    held = earlier.tables if metric == "qcrit" else earlier.thresholds
+    held = {"qcrit": earlier.tables, "generated": earlier.thresholds,
+            "propagated": earlier.pass_thresholds}[metric]
     if not held:
         return False
 
@@ -1028,7 +1068,603 @@ def keep_metric(library, earlier, metric):
         library.settings.setdefault(name, earlier.settings[name])
     if metric == "qcrit":
         library.tables = earlier.tables
-    else:
+    elif metric == "generated":
         library.thresholds, library.widths = earlier.thresholds, earlier.widths
+    else:
+        library.pass_thresholds, library.propagated = earlier.pass_thresholds, earlier.propagated
+        library.band, library.interpolant = earlier.band, earlier.interpolant
     library.served.update({key: base for key, base in earlier.served.items() if key[0] == metric})
     return True
+
+
+# ---------------------------------------------------------------------------
+# Propagation
+# ---------------------------------------------------------------------------
+
+PROP_AXES = (("c_out", "fF"), ("vdd", "V"), ("temp", "C"), ("t_edge", "ps"))
+MU_AXIS = ("mu", "T_IN/T_TH")
+PROP_METRICS = ("t_th", "t_out")
+PROP_FIELDS = ("pin", "side", "polarity", "output")
+POLARITIES = ("positive", "negative")
+FILTERED = "filtered"
+INTERPOLANTS = ("linear", "sqrt", "area")
+BAND_LIMIT = 1.1               # a band left out never reaches past this mu
+ROW_PARTS = ("t_out", "swing", "edge")
+
+
+class BandLeftOut(TableError):
+    pass
+
+
+@dataclass
+class PassThresholdTable:
+    pin: str
+    side: str
+    polarity: str
+    output: str
+    values: dict = field(default_factory=dict)     # (i_c_out, i_vdd, i_temp, i_t_edge) -> ps or mark
+
+    @property
+    def key(self):
+        return (self.pin, self.side, self.polarity)
+
+
+@dataclass(frozen=True)
+class PropagatedRow:
+    t_out: tuple          # ps at the first nodes of mu
+    swing: tuple          # share of VDD
+    edge: tuple           # ps, equivalent output edge
+    tail: bool            # T_OUT - T_IN and the edge hold past the last node
+
+
+@dataclass
+class PropagatedTable:
+    pin: str
+    side: str
+    polarity: str
+    output: str
+    rows: dict = field(default_factory=dict)       # (i_c_out, i_vdd, i_temp, i_t_edge) -> PropagatedRow
+
+    @property
+    def key(self):
+        return (self.pin, self.side, self.polarity)
+
+
+@dataclass(frozen=True)
+class Propagated:
+    t_out: float          # ps
+    swing: float          # share of VDD
+    edge: float           # ps
+
+
+def check_mu(mu):
+    if not mu or list(mu) != sorted(set(mu)) or mu[0] <= 1.0:
+        raise TableError("mu nodes must rise strictly from above 1: %s" % (mu,))
+    return tuple(mu)
+
+
+def _mu_weights(nodes, mu, where):
+    """(index, position) of mu between nodes: in sqrt(mu - 1) up to SQRT_LIMIT, linear above."""
+    tolerance = 1e-9 * nodes[-1]
+    if mu < nodes[0] - 1e-12 or mu > nodes[-1] + tolerance:
+        raise OutsideGrid("%s: mu = %.6g lies outside its points %g to %g" % (where, mu, nodes[0], nodes[-1]))
+    mu = min(max(mu, nodes[0]), nodes[-1])
+    for index in range(len(nodes) - 1):
+        low, high = nodes[index], nodes[index + 1]
+        if mu > high + tolerance:
+            continue
+        if high <= SQRT_LIMIT + 1e-12 and low >= 1.0:
+            return index, ((math.sqrt(mu - 1.0) - math.sqrt(low - 1.0))
+                           / (math.sqrt(high - 1.0) - math.sqrt(low - 1.0)))
+        return index, (mu - low) / (high - low)
+    return len(nodes) - 2, 1.0
+
+
+def _full_edge(nodes, row, mu):
+    """Edge of a full swing at mu, from the row's full-swing nodes; None where it has none.
+
+    Below its first full-swing node the row is extended along its first two.
+    """
+    full = [(node, edge) for node, swing, edge in zip(nodes, row.swing, row.edge)
+            if swing >= conditions.FULL_SWING]
+    if not full:
+        return None
+    if len(full) == 1 or mu >= full[-1][0]:
+        return full[-1][1] if mu >= full[-1][0] else full[0][1]
+    if mu <= full[0][0]:
+        (low, low_edge), (high, high_edge) = full[0], full[1]
+    else:
+        index = next(k for k in range(len(full) - 1) if mu <= full[k + 1][0])
+        (low, low_edge), (high, high_edge) = full[index], full[index + 1]
+    return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
+
+
+def row_propagation(mu_axis, row, t_th, mu, where="propagation row"):
+    """(T_OUT, swing, full-swing edge or None) of one row at mu.
+
+    The row holds T_OUT 0 and swing 0.5 at mu = 1 by the threshold's
+    definition.  Past its last node a row with a tail keeps T_OUT - T_IN,
+    the swing and the edge.
+    """
+    nodes = tuple(mu_axis[:len(row.t_out)])
+    if mu > nodes[-1] * (1 + 1e-9):
+        if not row.tail:
+            raise OutsideGrid("%s: mu = %.6g lies past its last point %g, which has no tail"
+                              % (where, mu, nodes[-1]))
+        return (row.t_out[-1] + (mu - nodes[-1]) * t_th, row.swing[-1], row.edge[-1]
+                if row.swing[-1] >= conditions.FULL_SWING else None)
+    if mu < 1.0 - 1e-12:
+        raise OutsideGrid("%s: mu = %.6g lies below 1" % (where, mu))
+    points = (1.0,) + nodes
+    index, position = _mu_weights(points, max(mu, 1.0), where)
+    t_out = (0.0,) + row.t_out
+    swing = (0.5,) + row.swing
+    value = [part[index] + (part[index + 1] - part[index]) * position for part in (t_out, swing)]
+    return value[0], value[1], _full_edge(nodes, row, mu)
+
+
+def _prop_coordinates(library, point, edge=False):
+    """Query point on the axes as interpolated: t_edge in its interpolant, or squared for edges."""
+    axes = list(library.prop_axes)
+    point = list(point)
+    if edge:
+        axes[3] = tuple(x * x for x in axes[3])
+        point[3] = point[3] * point[3]
+    elif library.interpolant == "sqrt":
+        axes[3] = tuple(math.sqrt(x) for x in axes[3])
+        point[3] = math.sqrt(point[3]) if point[3] >= 0 else point[3]
+    return axes, point
+
+
+def _prop_corners(library, point, edge=False):
+    """(index, weight) of every corner row of a query, weights above zero."""
+    names = [name for name, _ in PROP_AXES]
+    axes, coordinates = _prop_coordinates(library, point, edge)
+    brackets = []
+    for axis, x, name, shown in zip(axes, coordinates, names, point):
+        try:
+            brackets.append(_bracket(axis, x, name))
+        except OutsideGrid:
+            raise OutsideGrid("%s = %g lies outside the grid %g to %g"
+                              % (name, shown, library.prop_axes[names.index(name)][0],
+                                 library.prop_axes[names.index(name)][-1])) from None
+    corners = []
+    for offsets in itertools.product((0, 1), repeat=len(axes)):
+        weight = 1.0
+        index = []
+        for (low, t), offset in zip(brackets, offsets):
+            weight *= t if offset else 1.0 - t
+            index.append(low + offset)
+        if weight > 0.0:
+            corners.append((tuple(index), weight))
+    return corners
+
+
+def _check_query(library, c_out, vdd, temp, t_edge, s_t):
+    if s_t not in conditions.S_T.grid:
+        raise OutsideGrid("s_t = %s is off the study's target sizes %s"
+                          % (s_t, " ".join(map(str, conditions.S_T.grid))))
+    if not library.pass_thresholds:
+        raise TableError("%s holds no propagation tables" % library.cell)
+    return (c_out / s_t, vdd, temp, t_edge)
+
+
+def _prop_table(tables, kind, cell, pin, side, polarity):
+    for table in tables:
+        if table.key == (pin, side, polarity):
+            return table
+    raise TableError("%s has no %s table for pin %s, side %s, %s input"
+                     % (cell, kind, pin, side, polarity))
+
+
+def overdrive_area(t_in, t_edge):
+    """Area of the input pulse beyond VDD/2, in VDD ps."""
+    if t_in >= 1.25 * t_edge:
+        return 0.5 * (t_in - 0.625 * t_edge)
+    return 0.2 * t_in * t_in / t_edge
+
+
+def width_of_area(area, t_edge):
+    """T_IN of the input pulse whose area beyond VDD/2 is area."""
+    if area >= 0.3125 * t_edge:
+        return 2.0 * area + 0.625 * t_edge
+    return math.sqrt(area * t_edge / 0.2)
+
+
+def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t=1):
+    """T_TH in ps, multilinear with t_edge in its interpolant, or filtered.
+
+    With the area interpolant the corners' T_TH are turned into the input's
+    area beyond VDD/2 at their own edge, weighted, and turned back at the
+    query's edge, because that area moves far less with the edge than T_TH.
+    """
+    point = _check_query(library, c_out, vdd, temp, t_edge, s_t)
+    table = _prop_table(library.pass_thresholds, "pass-threshold", library.cell, pin, side, polarity)
+    area = library.interpolant == "area"
+    total, marks = 0.0, set()
+    for index, weight in _prop_corners(library, point):
+        value = table.values[index]
+        if isinstance(value, str):
+            marks.add(value)
+        elif area:
+            total += weight * overdrive_area(value, library.prop_axes[3][index[3]])
+        else:
+            total += weight * value
+    if marks:
+        if len(marks) != 1 or total:
+            raise MarkBoundary("%s pin %s: query lies between filtered rows and passing ones"
+                               % (library.cell, pin))
+        return marks.pop()
+    return width_of_area(total, t_edge) if area else total
+
+
+def _row_input(library, t_in, t_th, t_edge, row_t_th, row_edge):
+    """T_IN of a corner row that answers a query at t_in.
+
+    With the area interpolant the row is read where its input's area beyond
+    VDD/2 stands to its threshold area as the query's does, because rows of
+    different edges line up on that ratio; otherwise at the same mu.
+    """
+    if library.interpolant != "area":
+        return row_t_th * t_in / t_th
+    share = overdrive_area(t_in, t_edge) / overdrive_area(t_th, t_edge)
+    return width_of_area(overdrive_area(row_t_th, row_edge) * share, row_edge)
+
+
+def lookup_propagated(library, pin, side, polarity, c_out, vdd, temp, t_edge, t_in, s_t=1):
+    """T_OUT, swing and equivalent edge at T_IN in ps, or filtered below T_TH.
+
+    T_TH is interpolated first.  Each corner row is read at its own T_IN
+    (_row_input), T_OUT is weighted and scaled by T_IN over the rows'
+    weighted T_IN, so it is 0 at T_TH and keeps T_OUT - T_IN on the tail,
+    and the swing is weighted alike.  The full-swing edge is read at the
+    query's mu and weighted in the square of t_edge, as output edges bend
+    with the input edge.  The edge is a partial swing's edge where the
+    weighted swing stays below a full swing.
+    """
+    if not 0 < t_in <= conditions.PROP_T_HIGH / 1e-12 * (1 + 1e-9):
+        raise OutsideGrid("T_IN = %g ps lies outside the study's range, above 0 and up to %g ps"
+                          % (t_in, conditions.PROP_T_HIGH / 1e-12))
+    t_th = lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t)
+    if t_th == FILTERED or t_in < t_th:
+        return FILTERED
+    mu = t_in / t_th
+    if library.band is not None and mu < library.band:
+        raise BandLeftOut("%s pin %s: T_IN %.4g ps is %.4g times T_TH, inside the band up to %g "
+                          "that the library leaves out" % (library.cell, pin, t_in, mu, library.band))
+    point = _check_query(library, c_out, vdd, temp, t_edge, s_t)
+    thresholds = _prop_table(library.pass_thresholds, "pass-threshold", library.cell, pin, side, polarity)
+    table = _prop_table(library.propagated, "propagation", library.cell, pin, side, polarity)
+
+    def corner_row(index):
+        row = table.rows.get(index)
+        row_t_th = thresholds.values[index]
+        where = "%s pin %s row %s" % (library.cell, pin, ",".join(
+            "%g" % axis[i] for axis, i in zip(library.prop_axes, index)))
+        if row is None or isinstance(row_t_th, str):
+            raise MarkBoundary("%s: filtered, so it holds no widths" % where)
+        return row, row_t_th, where
+
+    # width and swing
+    t_out = weighted_in = swing = 0.0
+    for index, weight in _prop_corners(library, point):
+        row, row_t_th, where = corner_row(index)
+        row_in = _row_input(library, t_in, t_th, t_edge, row_t_th, library.prop_axes[3][index[3]])
+        row_out, row_swing, _ = row_propagation(library.mu, row, row_t_th, row_in / row_t_th, where)
+        t_out += weight * row_out
+        weighted_in += weight * row_in
+        swing += weight * row_swing
+    t_out *= t_in / weighted_in
+
+    # full-swing edge
+    full_edge = 0.0
+    missing_edge = False
+    for index, weight in _prop_corners(library, point, edge=True):
+        row, row_t_th, where = corner_row(index)
+        row_edge = row_propagation(library.mu, row, row_t_th, mu, where)[2]
+        if row_edge is None:
+            missing_edge = True
+        else:
+            full_edge += weight * row_edge
+
+    if swing <= 0.5:
+        edge = math.inf
+    elif swing < conditions.FULL_SWING:
+        edge = 0.4 * t_out / (swing - 0.5)
+    elif missing_edge:
+        raise MarkBoundary("%s pin %s: a full swing at mu %.4g next to a row that never swings fully"
+                           % (library.cell, pin, mu))
+    else:
+        edge = full_edge
+    return Propagated(t_out, swing, edge)
+
+
+# ---------------------------------------------------------------------------
+# Propagation tables: build, write, read
+# ---------------------------------------------------------------------------
+
+
+def _prop_fields(table):
+    return "pin=%s side=%s polarity=%s output=%s" % (table.pin, table.side, table.polarity, table.output)
+
+
+def propagation_header(library):
+    lines = ["prop_axis %s %s %s" % (name, unit, " ".join(_format_number(x) for x in axis))
+             for (name, unit), axis in zip(PROP_AXES, library.prop_axes)]
+    lines.append("axis %s %s %s" % (MU_AXIS + (" ".join(_format_number(x) for x in library.mu),)))
+    lines.append("interpolant t_edge %s" % library.interpolant)
+    if library.band is not None:
+        lines.append("band mu %s" % _format_number(library.band))
+    return lines
+
+
+def propagation_blocks(library):
+    lines = []
+    axes = library.prop_axes
+    for table in library.pass_thresholds:
+        lines += ["", "pass_threshold %s" % _prop_fields(table)]
+        for i, j, k in itertools.product(*[range(len(axis)) for axis in axes[:3]]):
+            row = [_format_value(table.values[(i, j, k, m)]) for m in range(len(axes[3]))]
+            lines.append("  %s : %s" % (" ".join(_format_number(axis[n]) for axis, n
+                                                 in zip(axes, (i, j, k))), " ".join(row)))
+        lines.append("end")
+    for table in library.propagated:
+        lines += ["", "propagated %s" % _prop_fields(table)]
+        for index in sorted(table.rows):
+            row = table.rows[index]
+            point = " ".join(_format_number(axis[n]) for axis, n in zip(axes, index))
+            for part in ROW_PARTS:
+                values = " ".join(_format_number(x) for x in getattr(row, part))
+                lines.append("  %s %s : %s%s" % (point, part, values,
+                                                 " tail" if part == "t_out" and row.tail else ""))
+        lines.append("end")
+    return lines
+
+
+def add_propagation(library, results, settings, mu, band=None, interpolant="sqrt"):
+    """Pass-threshold and propagation tables of one cell's results, put into library."""
+    check_settings(settings, propagated=True, strike=False)
+    mu = check_mu(mu)
+    if interpolant not in INTERPOLANTS:
+        raise TableError("t_edge interpolant %r is not one of %s" % (interpolant, ", ".join(INTERPOLANTS)))
+    if band is not None and not 1.0 < band <= BAND_LIMIT:
+        raise TableError("a band left out must end above mu 1 and at most at %g, not %g" % (BAND_LIMIT, band))
+    axes = tuple(_grid(getattr(r, name) for r in results) for name in ("c_out", "vdd", "temp", "t_edge"))
+    thresholds, widths = {}, {}
+    for result in results:
+        arc = result.arc
+        if arc.cell != library.cell:
+            raise TableError("%s: a propagation result of %s" % (library.cell, arc.cell))
+        key = (arc.pin, arc.side, arc.polarity)
+        table = thresholds.get(key)
+        if table is None:
+            table = thresholds[key] = PassThresholdTable(arc.pin, arc.side, arc.polarity, arc.output)
+            widths[key] = PropagatedTable(arc.pin, arc.side, arc.polarity, arc.output)
+        elif table.output != arc.output:
+            raise TableError("%s %s: output polarity changes across the grid" % (library.cell, key))
+        index = tuple(axis.index(x) for axis, x in zip(axes, result.point))
+        if index in table.values:
+            raise TableError("%s %s: two results at %s" % (library.cell, key, index))
+        if result.mark:
+            table.values[index] = result.mark
+            continue
+        table.values[index] = result.t_th
+        if len(result.nodes) > len(mu):
+            raise TableError("%s %s: %d nodes for %d mu nodes" % (library.cell, key, len(result.nodes), len(mu)))
+        widths[key].rows[index] = PropagatedRow(tuple(node.t_out for node in result.nodes),
+                                                tuple(node.swing for node in result.nodes),
+                                                tuple(node.edge for node in result.nodes), result.tail)
+    library.prop_axes, library.mu, library.band, library.interpolant = axes, mu, band, interpolant
+    library.pass_thresholds = [thresholds[key] for key in sorted(thresholds)]
+    library.propagated = [widths[key] for key in sorted(widths)]
+    library.settings.update(settings)
+    check_propagation(library, library.cell)
+    return library
+
+
+def check_propagation(library, where):
+    """Full tables, a row for every passing T_TH, and tails only where both rails were reached."""
+    axes = library.prop_axes
+    expected = math.prod(len(axis) for axis in axes)
+    widths = {table.key: table for table in library.propagated}
+    if sorted(widths) != sorted(table.key for table in library.pass_thresholds):
+        raise TableError("%s: pass-threshold and propagation tables name different arcs" % where)
+    for table in library.pass_thresholds:
+        name = " ".join(table.key)
+        if len(table.values) != expected:
+            raise TableError("%s: pass-threshold table %s holds %d of %d values"
+                             % (where, name, len(table.values), expected))
+        rows = widths[table.key]
+        if rows.output != table.output:
+            raise TableError("%s: propagation table %s disagrees with its threshold on the output polarity"
+                             % (where, name))
+        passing = {index for index, value in table.values.items() if not isinstance(value, str)}
+        if set(rows.rows) != passing:
+            raise TableError("%s: propagation table %s holds rows at %d points, T_TH numbers at %d"
+                             % (where, name, len(rows.rows), len(passing)))
+        for index, row in sorted(rows.rows.items()):
+            point = " ".join(_format_number(axis[i]) for axis, i in zip(axes, index))
+            lengths = {len(getattr(row, part)) for part in ROW_PARTS}
+            if len(lengths) != 1 or not row.t_out:
+                raise TableError("%s: propagation table %s row %s holds parts of different lengths"
+                                 % (where, name, point))
+            if len(row.t_out) > len(library.mu):
+                raise TableError("%s: propagation table %s row %s holds %d nodes for %d mu nodes"
+                                 % (where, name, point, len(row.t_out), len(library.mu)))
+            t_th = table.values[index]
+            last_in = library.mu[len(row.t_out) - 1] * t_th
+            if row.tail and not (row.swing[-1] >= conditions.RAIL_SWING
+                                 and last_in >= 1.25 * axes[3][index[3]] * (1 - 1e-6)):
+                raise TableError("%s: propagation table %s row %s has a tail, yet its last node "
+                                 "reached no rail" % (where, name, point))
+            if not row.tail and len(row.t_out) < len(library.mu) and \
+                    library.mu[len(row.t_out)] * t_th <= conditions.PROP_T_HIGH / 1e-12:
+                raise TableError("%s: propagation table %s row %s ends below %g ps without a tail"
+                                 % (where, name, point, conditions.PROP_T_HIGH / 1e-12))
+            if any(not (x > 0) for x in row.t_out + row.edge) or any(not (x > 0.5) for x in row.swing):
+                raise TableError("%s: propagation table %s row %s holds a width, edge or swing out of range"
+                                 % (where, name, point))
+
+
+def _split_propagation(text, source):
+    """Propagation lines blanked out of text, and (line number, words) of each."""
+    kept, taken = [], []
+    inside = False
+    tables_seen = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split()
+        head = words[0] if words else ""
+        if inside:
+            taken.append((number, words))
+            kept.append("")
+            if head == "end":
+                inside = False
+            continue
+        if head in ("pass_threshold", "propagated"):
+            inside = True
+            tables_seen = True
+            taken.append((number, words))
+            kept.append("")
+        elif head in ("prop_axis", "interpolant", "band") or (head == "axis" and words[1:2] == ["mu"]):
+            if tables_seen:
+                raise TableError("%s line %d: %s line after the first table" % (source, number, head))
+            taken.append((number, words))
+            kept.append("")
+        else:
+            if head in ("table", "threshold", "width"):
+                tables_seen = True
+            kept.append(raw)
+    if inside:
+        raise TableError("%s: last table has no end" % source)
+    return "\n".join(kept) + "\n", taken
+
+
+def _parse_prop_row(words, table, axes, mu, where):
+    line = " ".join(words)
+    if ":" not in words:
+        raise TableError("%s: unreadable line %r" % (where, line))
+    split = words.index(":")
+    head, entries = words[:split], words[split + 1:]
+    if isinstance(table, PassThresholdTable):
+        if len(head) != 3:
+            raise TableError("%s: unreadable line %r" % (where, line))
+        point = [_parse_number(x, where) for x in head]
+        try:
+            index = tuple(axis.index(x) for axis, x in zip(axes, point))
+        except ValueError:
+            raise TableError("%s: row %s is not on the grid" % (where, " ".join(head))) from None
+        if len(entries) != len(axes[3]):
+            raise TableError("%s: row holds %d of %d values" % (where, len(entries), len(axes[3])))
+        for k, text in enumerate(entries):
+            value = _parse_value(text, where, (FILTERED,), "T_TH")
+            low, high = conditions.PROP_T_LOW / 1e-12, conditions.PROP_T_HIGH / 1e-12
+            if not isinstance(value, str) and not low < value <= high * (1 + 1e-9):
+                raise TableError("%s: T_TH %s lies outside the bisection's bracket, above %g and up to %g ps"
+                                 % (where, text, low, high))
+            if index + (k,) in table.values:
+                raise TableError("%s: row repeated" % where)
+            table.values[index + (k,)] = value
+        return None
+    if len(head) != 5 or head[4] not in ROW_PARTS:
+        raise TableError("%s: unreadable line %r" % (where, line))
+    point = [_parse_number(x, where) for x in head[:4]]
+    try:
+        index = tuple(axis.index(x) for axis, x in zip(axes, point))
+    except ValueError:
+        raise TableError("%s: row %s is not on the grid" % (where, " ".join(head[:4]))) from None
+    tail = bool(entries) and entries[-1] == "tail"
+    if tail:
+        if head[4] != "t_out":
+            raise TableError("%s: only a t_out line may end in tail" % where)
+        entries = entries[:-1]
+    if not entries or len(entries) > len(mu):
+        raise TableError("%s: row holds %d values for %d mu nodes" % (where, len(entries), len(mu)))
+    values = []
+    for text in entries:
+        if text in (FILTERED,) + MARKS + THRESHOLD_MARKS:
+            raise TableError("%s: mark %s inside a propagation row" % (where, text))
+        values.append(_parse_number(text, where))
+    return index, head[4], tuple(values), tail
+
+
+def _parse_propagation(taken, source, library, metrics):
+    """Propagation header and tables of a file, put into the library read from the rest."""
+    axes, mu, interpolant, band = {}, None, None, None
+    pending = {}
+    thresholds, widths = [], []
+    table = None
+    for number, words in taken:
+        where = "%s line %d" % (source, number)
+        head = words[0]
+        if head == "prop_axis":
+            units = dict(PROP_AXES)
+            if len(words) < 4 or words[1] not in units or words[2] != units[words[1]]:
+                raise TableError("%s: bad prop_axis line" % where)
+            if words[1] in axes:
+                raise TableError("%s: prop_axis %s repeated" % (where, words[1]))
+            grid = tuple(_parse_number(x, where) for x in words[3:])
+            if list(grid) != sorted(set(grid)):
+                raise TableError("%s: prop_axis %s must rise strictly" % (where, words[1]))
+            axes[words[1]] = grid
+        elif head == "axis":
+            if mu is not None or len(words) < 4 or words[2] != MU_AXIS[1]:
+                raise TableError("%s: bad or repeated mu axis line" % where)
+            mu = check_mu(tuple(_parse_number(x, where) for x in words[3:]))
+        elif head == "interpolant":
+            if interpolant is not None or len(words) != 3 or words[1] != "t_edge" or words[2] not in INTERPOLANTS:
+                raise TableError("%s: bad or repeated interpolant line" % where)
+            interpolant = words[2]
+        elif head == "band":
+            if band is not None or len(words) != 3 or words[1] != "mu":
+                raise TableError("%s: bad or repeated band line" % where)
+            band = _parse_number(words[2], where)
+            if not 1.0 < band <= BAND_LIMIT:
+                raise TableError("%s: a band left out must end above mu 1 and at most at %g"
+                                 % (where, BAND_LIMIT))
+        elif head in ("pass_threshold", "propagated"):
+            fields = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if sorted(fields) != sorted(PROP_FIELDS) or len(fields) != len(words) - 1 \
+                    or fields["polarity"] not in POLARITIES or fields["output"] not in POLARITIES:
+                raise TableError("%s: bad %s line" % (where, head))
+            if len(axes) != len(PROP_AXES) or mu is None:
+                raise TableError("%s: %s table before the four prop_axis lines and the mu axis" % (where, head))
+            kind = PassThresholdTable if head == "pass_threshold" else PropagatedTable
+            table = kind(*(fields[name] for name in PROP_FIELDS))
+            pending = {}
+        elif head == "end":
+            held = thresholds if isinstance(table, PassThresholdTable) else widths
+            if any(other.key == table.key for other in held):
+                raise TableError("%s: second table for %s" % (where, " ".join(table.key)))
+            if isinstance(table, PropagatedTable):
+                for index, parts in sorted(pending.items()):
+                    if sorted(parts) != sorted(ROW_PARTS):
+                        raise TableError("%s: propagation row lacks %s"
+                                         % (where, ", ".join(sorted(set(ROW_PARTS) - set(parts)))))
+                    table.rows[index] = PropagatedRow(parts["t_out"][0], parts["swing"][0],
+                                                      parts["edge"][0], parts["t_out"][1])
+            held.append(table)
+            table = None
+        else:
+            grid = tuple(axes[name] for name, _ in PROP_AXES)
+            read = _parse_prop_row(words, table, grid, mu, where)
+            if read is not None:
+                index, part, values, tail = read
+                if part in pending.setdefault(index, {}):
+                    raise TableError("%s: %s line repeated" % (where, part))
+                pending[index][part] = (values, tail)
+    held = bool(thresholds or widths)
+    declared = [metric for metric in PROP_METRICS if metric in metrics]
+    if held != bool(declared) or (declared and sorted(declared) != sorted(PROP_METRICS)):
+        raise TableError("%s: metrics t_th and t_out come together with their tables" % source)
+    if (axes or mu or interpolant or band is not None) and not held:
+        raise TableError("%s: propagation axes without propagation tables" % source)
+    if not held:
+        return library
+    if len(axes) != len(PROP_AXES) or mu is None or interpolant is None:
+        raise TableError("%s: propagation needs four prop_axis lines, the mu axis and the interpolant"
+                         % source)
+    library.prop_axes = tuple(axes[name] for name, _ in PROP_AXES)
+    library.mu, library.interpolant, library.band = mu, interpolant, band
+    library.pass_thresholds, library.propagated = thresholds, widths
+    check_propagation(library, source)
+    return library

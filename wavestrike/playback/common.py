@@ -1,41 +1,16 @@
 # ---------------------------------------------------------------------------
-# playback.py  table model against direct runs, as a signoff bench
+# common.py  corner, pins and vectors of the playback benches
 # ---------------------------------------------------------------------------
-# Shares nothing with characterisation but the library reader: its own deck,
-# run and log reading, so a fault there cannot hide here.
 
-import concurrent.futures
-import csv
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, tables
+from .. import kit, tables
 
-# Study settings of the direct runs, held apart from characterisation; a
-# library made with other settings is refused.
-TAU_RISE = 5e-12              # s
-TAU_FALL = 50e-12             # s
-LOAD_CELL = "sg13g2_inv_1"
-CRITERION = "vdd/2"
-SETTINGS = {"tau_rise": TAU_RISE, "tau_fall": TAU_FALL, "load": LOAD_CELL, "criterion": CRITERION}
 SUPPLIES = ("VDD", "VSS")
-
-MARK_RATIO = 10.0
-BISECTION_STEPS = 20
-CHARGE_LOW = 1e-16            # C
-CHARGE_HIGH = 2e-12           # C
-TSTEP = 1e-12
-TSTOP = 1e-9
-ERROR_SHARE = 0.02
-ERROR_FLOOR_FC = 0.1
-TEMPLATE = kit.PROJECT_ROOT / "decks" / "playback_qcrit.sp"
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 LIBERTY_TOKEN = re.compile(r'/\*[\s\S]*?(?:\*/|$)|"(?:[^"\\]|\\[\s\S])*"|[{}();:,]|\\\r?\n'
                            r'|[^\s{}();:,"\\]+|\S')
@@ -59,21 +34,24 @@ def spice_number(text):
     return float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
 
 
-def corner_from_environment(environment):
+def corner_from_environment(environment, load="SIGNOFF_CL"):
+    """Corner of a signoff run; load names the key of the output load, None for a bench without."""
     needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-              "SIGNOFF_TEMP", "SIGNOFF_CL")
+              "SIGNOFF_TEMP") + ((load,) if load else ())
     missing = [name for name in needed if not environment.get(name)]
     if missing:
         raise PlaybackError("signoff did not set %s" % ", ".join(missing))
-    return {
+    corner = {
         "folder": Path(environment["SIGNOFF_DIR"]),
         "header": Path(environment["SIGNOFF_HEADER"]),
         "netlist": Path(environment["SIGNOFF_NETLIST"]),
         "vdd": spice_number(environment["SIGNOFF_VDD"]),
         "temp": spice_number(environment["SIGNOFF_TEMP"]),
-        "cl_ff": spice_number(environment["SIGNOFF_CL"]) / 1e-15,
         "name": environment.get("SIGNOFF_CORNER", "corner"),
     }
+    if load:
+        corner["cl_ff"] = spice_number(environment[load]) / 1e-15
+    return corner
 
 
 # ---------------------------------------------------------------------------
@@ -329,13 +307,10 @@ def read_vector(name):
     return vector
 
 
-def library_vectors(library, vectors, held=None):
-    """Library vector name of each enumerated vector, None where it has no table.
-
-    held are the tables to search, the critical-charge tables by default.
-    """
+def library_vectors(library, vectors, held):
+    """Library vector name of each enumerated vector among the held tables, None where none is."""
     names = {}
-    for table in library.tables if held is None else held:
+    for table in held:
         names[frozenset(read_vector(table.vector).items())] = table.vector
     known = {frozenset(vector.items()) for vector in vectors}
     stray = sorted(name for key, name in names.items() if key not in known)
@@ -343,22 +318,6 @@ def library_vectors(library, vectors, held=None):
         raise PlaybackError("%s: library vectors %s are no combination of the netlist's inputs"
                             % (library.cell, ", ".join(stray)))
     return [names.get(frozenset(vector.items())) for vector in vectors]
-
-
-def missing_tables(library, vectors, names, sizes):
-    """A line for every vector and size pair that the library neither holds nor serves.
-
-    names are the library's vector names from library_vectors. Such a point is
-    still played back, and scores like a wrong mark.
-    """
-    lines = []
-    for vector, name in zip(vectors, names):
-        for s_t, s_l in sizes:
-            for strike in ("opposing", "reinforcing"):
-                if name is None or not serves(library.table, name, strike, s_t, s_l):
-                    lines.append("%s.set holds no table for %s, %s strike, size pair %dx%d"
-                                 % (library.cell, name_vector(vector), strike, s_t, s_l))
-    return lines
 
 
 def serves(find, *key):
@@ -370,9 +329,9 @@ def serves(find, *key):
     return True
 
 
-def check_settings(library, settings=None):
-    """The library's study settings must equal the playback's own (SETTINGS by default)."""
-    for name, own in (SETTINGS if settings is None else settings).items():
+def check_settings(library, settings):
+    """The library's study settings must equal the playback's own."""
+    for name, own in settings.items():
         if name not in library.settings:
             raise PlaybackError("%s.set states no setting %s" % (library.cell, name))
         value = library.settings[name]
@@ -411,11 +370,12 @@ def parse_sizes(words, cells):
 
 
 # ---------------------------------------------------------------------------
-# Direct runs
+# Fixture
 # ---------------------------------------------------------------------------
 
 
-def fixture(cell, inputs, output, ports, vector):
+def fixture(cell, inputs, output, ports, vector, driven=None):
+    """DC sources of the input pins and the cell's nodes; driven is a pin left to the caller."""
     sources = []
     nodes = []
     for port in ports:
@@ -424,7 +384,8 @@ def fixture(cell, inputs, output, ports, vector):
         elif port in inputs:
             node = "pin_%s" % port.lower()
             nodes.append(node)
-            sources.append("v%s %s 0 %s" % (node, node, "{vdd}" if vector[port] else "0"))
+            if port != driven:
+                sources.append("v%s %s 0 %s" % (node, node, "{vdd}" if vector[port] else "0"))
         elif port.upper() == "VDD":
             nodes.append("vdd")
         elif port.upper() == "VSS":
@@ -432,200 +393,3 @@ def fixture(cell, inputs, output, ports, vector):
         else:
             raise PlaybackError("port %s of %s is neither a pin nor a supply" % (port, cell))
     return "\n".join(sources), " ".join(nodes)
-
-
-def render(cell, cell_pins, ports, vector, s_t, s_l, corner):
-    if sorted(vector) != sorted(cell_pins.inputs):
-        raise PlaybackError("%s: vector %s does not set the pins %s"
-                            % (cell, name_vector(vector), ", ".join(cell_pins.inputs)))
-    sources, nodes = fixture(cell, cell_pins.inputs, cell_pins.output, ports, vector)
-    values = {
-        "cell": cell, "vector": name_vector(vector), "s_t": s_t, "s_l": s_l,
-        "header": corner["header"], "netlist": corner["netlist"],
-        "inputs": sources, "dut_nodes": nodes, "load_cell": LOAD_CELL,
-        "tau_rise": "%g" % TAU_RISE, "tau_fall": "%g" % TAU_FALL,
-        "charge_low": "%g" % CHARGE_LOW, "charge_high": "%g" % CHARGE_HIGH,
-        "steps": BISECTION_STEPS + 1, "tstep": "%g" % TSTEP, "tstop": "%g" % TSTOP,
-    }
-    text = TEMPLATE.read_text()
-    for name, value in values.items():
-        text = text.replace("{{%s}}" % name, str(value))
-    if "{{" in text:
-        raise PlaybackError("playback template keeps a placeholder: %s"
-                            % re.search(r"\{\{\w+\}\}", text).group(0))
-    return text
-
-
-def read_direct(log, deck):
-    """Direct results of one playback deck: strike -> (state, fC or mark)."""
-    strikes = {}
-    done = False
-    for line in log.splitlines():
-        text = line.strip()
-        for word in ("aborted", "Timestep too small", "Error", "failed!"):
-            if word in text:
-                raise PlaybackError("%s: ngspice reports %r" % (deck, text))
-        if not text.startswith("@pb"):
-            continue
-        try:
-            done = _read_line(text, strikes) or done
-        except (KeyError, ValueError, IndexError) as error:
-            raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
-    if not done or sorted(strikes) != ["opposing", "reinforcing"]:
-        raise PlaybackError("%s: log is incomplete" % deck)
-    return strikes
-
-
-def _crossed(fields):
-    """A run may end early only with its output past half, where the upset is decided."""
-    if "final" not in fields:
-        return False
-    final, half = float(fields["final"]), float(fields["half"])
-    if fields["high"] not in ("0", "1"):
-        raise ValueError("high must be 0 or 1")
-    return final <= half if fields["high"] == "1" else final >= half
-
-
-def _read_line(text, strikes):
-    words = text.split()
-    fields = {}
-    for word in words[2:]:
-        key, sign, value = word.partition("=")
-        if not sign:
-            raise ValueError("field %s has no value" % word)
-        fields[key] = value
-    kind = words[1]
-    if kind == "tran":
-        if float(fields["reached"]) < float(fields["stop"]) * (1 - 1e-6) and not _crossed(fields):
-            raise ValueError("transient stopped at %s s" % fields["reached"])
-    elif kind == "strike":
-        if fields["toward"] not in ("1", "-1"):
-            raise ValueError("toward must be 1 or -1")
-        strike = "opposing" if fields["toward"] == "1" else "reinforcing"
-        if strike in strikes:
-            raise ValueError("%s strike reported twice" % strike)
-        state = int(fields["high"])
-        if fields["upsets_at_top"] not in ("0", "1"):
-            raise ValueError("upsets_at_top must be 0 or 1")
-        lower = float(fields["lower"])
-        upper = float(fields["upper"])
-        if fields["upsets_at_top"] == "0":
-            value = "no_upset"
-        elif lower <= CHARGE_LOW:
-            value = "below_range"
-        else:
-            value = upper / 1e-15
-        strikes[strike] = (state, value)
-    elif kind == "done":
-        return True
-    elif kind != "op":
-        raise ValueError("unknown tag %s" % kind)
-    return False
-
-
-def run_direct(folder, deck_text, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "playback.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([kit.tool("ngspice"), "-b", "playback.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "playback.out").write_text(log)
-    if result.returncode != 0:
-        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
-    return read_direct(log, name)
-
-
-# ---------------------------------------------------------------------------
-# Comparison
-# ---------------------------------------------------------------------------
-
-
-def error_ratio(library_value, direct_value):
-    """Error as a share of its bound; a mark that disagrees scores MARK_RATIO."""
-    library_mark = isinstance(library_value, str)
-    direct_mark = isinstance(direct_value, str)
-    if library_mark or direct_mark:
-        return 0.0 if library_value == direct_value else MARK_RATIO
-    bound = max(ERROR_SHARE * direct_value, ERROR_FLOOR_FC)
-    return abs(library_value - direct_value) / bound
-
-
-def compare(library, vector, strike, s_t, s_l, corner, direct):
-    """One playback row; a table the library lacks scores like a wrong mark."""
-    state, direct_value = direct[strike]
-    try:
-        table = library.table(vector, strike, s_t, s_l)
-        library_state = table.state
-        library_value = library.lookup(vector, strike, corner["cl_ff"], corner["vdd"],
-                                       corner["temp"], s_t, s_l)
-    except tables.MarkBoundary:
-        library_value = "mark_boundary"
-    except tables.OutsideGrid:
-        raise
-    except tables.TableError:
-        library_state, library_value = None, "missing"
-    ratio = error_ratio(library_value, direct_value)
-    if library_state != state:
-        ratio = MARK_RATIO
-    return {"corner": corner["name"], "cell": library.cell, "vector": vector, "strike": strike,
-            "s_t": s_t, "s_l": s_l, "cl_ff": "%g" % corner["cl_ff"], "vdd": "%g" % corner["vdd"],
-            "temp": "%g" % corner["temp"], "state_library": library_state, "state_direct": state,
-            "library_fc": library_value if isinstance(library_value, str) else "%.5g" % library_value,
-            "direct_fc": direct_value if isinstance(direct_value, str) else "%.5g" % direct_value,
-            "ratio": "%.4f" % ratio}
-
-
-def main(arguments, environment=None, stream=sys.stdout):
-    corner = corner_from_environment(os.environ if environment is None else environment)
-    sizes = parse_sizes(arguments.sizes, arguments.cells)
-    pins = typical_pins(arguments.cells)
-    if not corner["netlist"].is_file():
-        raise PlaybackError("signoff's netlist %s not found" % corner["netlist"])
-    netlist = corner["netlist"].read_text()
-    netlist_ports(netlist, LOAD_CELL)
-    jobs = []
-    for cell in arguments.cells:
-        library = tables.read_library(Path(arguments.library) / ("%s.set" % cell))
-        if library.cell != cell:
-            raise PlaybackError("%s.set describes %s" % (cell, library.cell))
-        if not library.tables:
-            raise PlaybackError("%s.set holds no critical-charge tables" % cell)
-        check_settings(library)
-        check_sizes(cell, library.tables, sizes[cell])
-
-        # every input combination of signoff's netlist, whether or not the library holds it
-        ports = netlist_ports(netlist, cell)
-        vectors = every_vector(input_pins(cell, netlist, pins[cell]))
-        names = library_vectors(library, vectors)
-        for line in missing_tables(library, vectors, names, sizes[cell]):
-            print("playback: %s" % line, file=sys.stderr)
-        for vector, library_name in zip(vectors, names):
-            for s_t, s_l in sizes[cell]:
-                own_name = name_vector(vector)
-                name = "%s-%s-st%d-sl%d" % (cell, own_name.replace(" ", "_").replace("=", ""), s_t, s_l)
-                text = render(cell, pins[cell], ports, vector, s_t, s_l, corner)
-                jobs.append((library, library_name or own_name, s_t, s_l, name, text))
-
-    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_direct, corner["folder"] / job[4], job[5], job[4]) for job in jobs]
-        directs = [future.result() for future in futures]
-
-    rows = []
-    for (library, vector, s_t, s_l, _, _), direct in zip(jobs, directs):
-        for strike in ("opposing", "reinforcing"):
-            rows.append(compare(library, vector, strike, s_t, s_l, corner, direct))
-
-    with open(corner["folder"] / "qcrit_playback.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        stream.write("# %s %s %s library=%s direct=%s\n" % (row["cell"], row["vector"], row["strike"],
-                                                          row["library_fc"], row["direct_fc"]))
-        stream.write("qcrit_error_ratio = %s\n" % row["ratio"])
-    return 0

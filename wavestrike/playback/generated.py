@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# playback_generated.py  generated-width model against direct runs
+# generated.py  generated-width model against direct runs
 # ---------------------------------------------------------------------------
 # Shares nothing with characterisation but the library reader: its own deck,
 # strike model, run and log reading, so a fault there cannot hide here.
@@ -13,10 +13,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit, playback, tables
-from .playback import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
-                       library_vectors, name_vector, netlist_ports, parse_sizes, spice_number,
-                       typical_pins)
+from .. import kit, tables
+from . import common
+from .common import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
+                     library_vectors, name_vector, netlist_ports, parse_sizes, spice_number,
+                     typical_pins)
 
 # Study settings of the direct runs, held apart from characterisation; a
 # library made with other settings is refused.
@@ -127,7 +128,7 @@ def check_settings(library):
     """The library must hold generated tables, made with the playback's own settings."""
     if not library.thresholds:
         raise PlaybackError("%s.set holds no generated-width tables" % library.cell)
-    playback.check_settings(library, SETTINGS)
+    common.check_settings(library, SETTINGS)
 
 
 def check_corner(library, corner):
@@ -150,7 +151,7 @@ def missing_tables(library, vectors, names, sizes):
     lines = []
     for vector, name in zip(vectors, names):
         for s_t, s_l in sizes:
-            if name is None or not playback.serves(library.threshold_table, name, s_t, s_l):
+            if name is None or not common.serves(library.threshold_table, name, s_t, s_l):
                 lines.append("%s.set holds no generated-width table for %s, size pair %dx%d"
                              % (library.cell, name_vector(vector), s_t, s_l))
     return lines
@@ -462,7 +463,7 @@ def main(arguments, environment=None, stream=sys.stdout):
         library = read_library(arguments.library, cell)
         check_settings(library)
         check_corner(library, corner)
-        playback.check_sizes(cell, library.thresholds, sizes[cell])
+        common.check_sizes(cell, library.thresholds, sizes[cell])
 
         # every input combination of signoff's netlist, whether or not the library holds it
         ports = netlist_ports(netlist, cell)

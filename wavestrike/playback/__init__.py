@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# playback  signoff benches, table models against direct runs
+# ---------------------------------------------------------------------------
+
+from .common import PlaybackError

@@ -68,15 +68,18 @@ The following commands are provided.
 |---|---|
 | `wavestrike characterise --sample` | critical charge, LET_TH and generated width of the CI sample (sg13g2_inv_1 at two size pairs and sg13g2_nand2_1) in `build/sample/` |
 | `wavestrike characterise --sample --metrics qcrit` | one metric only (`qcrit` or `generated`), as the planted faults rebuild it, with the other metric kept from the `CELL.set` already in `build/sample/` |
+| `wavestrike characterise --sample --metrics propagated` | pass threshold T_TH, propagated width T_OUT, output swing and equivalent output edge of every sensitised pin, side vector and input polarity of the sample, with the other metrics kept; built only on request, because its table model does not meet the sign-off bound yet (datasheet, section 15) |
 | `wavestrike characterise` | critical charge, LET_TH and generated width of all seven cells over the library grid at five size pairs, serving four more, each proved and refined, in `build/lib/`, with the proofs' figures in `build/proof/` and the CPU time of every metric |
 | `wavestrike characterise --sizes 1x1 2x1` | the library at some of its measured size pairs and the pairs they serve, with `--metrics` as for the sample; a served pair or a pair outside the plan is refused |
 | `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
 | `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
+| `signoff run signoff/propagated_sample.toml` | the sample's sign-off with the locked propagated-width rows, played back by `wavestrike playback propagated`, a run outside CI until the model meets them |
 | `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
+| `.venv/bin/python bench/t_edge_interpolant.py` | T_TH of the sample at C_OUT 4.5 fF and t_edge 70 ps under each t_edge interpolant against direct runs at the sixteen corners, a bench outside CI |
 | `.venv/bin/python bench/let_th_grid.py --csv doc/figures/let_th_grid.csv` | LET_TH of the sample on three grids under five interpolants against seeded direct runs off the grid, with the CPU time of each grid, a bench outside CI |
 | `.venv/bin/python bench/served_direct.py --csv doc/figures/served_direct.csv` | Q_CRIT, LET_TH and width of sg13g2_inv_1 served at 2x2 and 4x4 from 1x1 tables against direct runs at the real multiplier, a bench outside CI |
 | `.venv/bin/python bench/nu_midpoints.py` | widths of 30 sample rows at the midpoints of the ν nodes against the rows' interpolation, a bench outside CI |
