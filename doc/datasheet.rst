@@ -13,7 +13,9 @@ the study (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1, sg13g2_xnor2_1 and sg13g2_buf_4) over every axis, and the
 threshold LET and generated pulse width of the CI sample (sg13g2_inv_1 and
 sg13g2_nand2_1, sections 12 and 13) and of all seven cells at
-S_T = S_L = 1 (section 14).
+S_T = S_L = 1 (section 14). Propagated pulse width is measured and tabulated
+on the CI sample, and its playback is reported without a sign-off
+(section 15).
 
 
 1 Critical charge
@@ -2296,16 +2298,296 @@ grid proof (section 14.2). The sign-off stands on ``signoff/pending`` as
 ``scope:library_signoff``.
 
 
-15 Not built yet
+15 Propagated pulse width
+=========================
+
+15.1 Method
+-----------
+
+A pulse that reaches a cell's input is carried to its output only where a
+side vector lets the pin move the output. ``wavestrike characterise --metrics
+propagated`` finds these arcs from operating points of every input vector at
+1.20 V and 25 °C and at 0.80 V and -40 °C (``decks/propagated.sp``). A pin
+and side vector form an arc when the output's state differs between the
+pin's two levels, and each arc is run with a positive input pulse (resting at
+0) and a negative one (resting at VDD). The sample's six arcs are pin A of
+sg13g2_inv_1 and pins A (with B = 1) and B (with A = 1) of sg13g2_nand2_1,
+each in both polarities.
+
+The pulse is an ideal PWL source at the pin with the slope 0.8 · VDD / t_edge
+on both edges and its width T_IN between the two VDD/2 crossings. A pulse
+shorter than 1.25 · t_edge turns back below the rail. The load is C_OUT
+alone, at S_T = 1, because a row at S_T and C_OUT is the row at 1 and
+C_OUT / S_T. Each row (arc, C_OUT, VDD, TEMP, t_edge) is run in one ngspice
+session as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - Rule
+   * - operating point
+     - the output's resting state, which must agree with the sensitisation
+   * - T_TH
+     - bisection in log T_IN from 1 ps to 5 ns, the upper end run first, 14 halvings (final bracket ratio 1.0005); the upper end of the bracket is tabulated, and a row that filters 5 ns is ``filtered``
+   * - each run
+     - ends once the input is over and the output is back within 10 % of VDD of its rail; a run not back by the input's end plus 0.5 ns is run once more at twice that, and then fails its deck; 1 ps steps
+   * - widths
+     - at T_IN = μ · T_TH for the common nodes μ = 1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2, ... up to 500, until the first node at which the input reaches its rail and the output swings 98 % of VDD or more
+   * - tail
+     - T_OUT - T_IN, the swing and the edge of that last node hold for any T_IN up to 5 ns
+   * - output
+     - T_OUT between the output's VDD/2 crossings, the swing (furthest excursion from the resting rail over VDD), and the equivalent edge: the mean of both 10 % to 90 % times where the swing reaches 90 %, else 0.4 · T_OUT / (swing - 0.5), the edge of the input pulse with the same width and peak
+
+The tables are written into ``CELL.set`` as ``pass_threshold`` blocks (T_TH
+over C_OUT, VDD, TEMP and t_edge) and ``propagated`` blocks (T_OUT, swing and
+edge of every row at its nodes, ``tail`` where the last node reached both
+rails). A query interpolates T_TH first, as the input's area beyond VDD/2 at
+each corner's own edge, weighted multilinearly and turned back at the query's
+edge (section 15.3). Below T_TH the answer is ``filtered``. Each corner row is
+then read at the T_IN whose area stands to the row's threshold area as the
+query's does, T_OUT and the swing are weighted, and T_OUT is scaled by T_IN
+over the weighted row inputs, so that it is 0 at T_TH and keeps T_OUT - T_IN
+on the tail. Within a row, values are interpolated in sqrt(μ - 1) up to
+μ = 1.5 and linearly above. The full-swing edge is read at the query's μ and
+weighted in the square of t_edge, because the output edge bends upward with
+the input edge. Where the weighted swing stays below 90 % the edge is the
+partial-swing edge of the weighted T_OUT and swing.
+
+15.2 Sample figures
+-------------------
+
+The sample's grid is C_OUT of 3 and 6 fF, t_edge of 40 and 120 ps, and the
+full VDD and TEMP grid, 504 rows. At commit 196fbf8, ``wavestrike
+characterise --sample --metrics propagated --jobs 4`` ran 36 decks in
+213.5 s of wall time and 802.5 s of CPU (13,352 transients, 6,296 points
+with the T_TH rows, 7.85 points per CPU-second). T_TH at C_OUT 3 fF and
+t_edge 40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V,
+25 °C) is listed in the following table, as read from ``build/sample/`` of
+that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12
+
+   * - Cell
+     - Pin
+     - Side
+     - Input
+     - T_TH, ps (0.80 V, -40 °C / 1.20 V, 25 °C)
+     - Ratio
+   * - sg13g2_inv_1
+     - A
+     - \-
+     - positive
+     - 73.52 / 36.77
+     - 2.00
+   * - sg13g2_inv_1
+     - A
+     - \-
+     - negative
+     - 70.93 / 38.15
+     - 1.86
+   * - sg13g2_nand2_1
+     - A
+     - B = 1
+     - positive
+     - 128.10 / 49.53
+     - 2.59
+   * - sg13g2_nand2_1
+     - A
+     - B = 1
+     - negative
+     - 77.45 / 41.50
+     - 1.87
+   * - sg13g2_nand2_1
+     - B
+     - A = 1
+     - positive
+     - 138.12 / 51.58
+     - 2.68
+   * - sg13g2_nand2_1
+     - B
+     - A = 1
+     - negative
+     - 89.21 / 47.02
+     - 1.90
+
+A positive pulse at a NAND input pulls the output low through the series
+n-channel stack, so at 0.80 V it needs about 50 ps more than a negative one.
+The least T_TH of the sample is 35.84 ps (inv_1, positive, 3 fF, 1.20 V,
+125 °C, 40 ps), and the widest output pulse among the nodes is 367.6 ps
+(nand2_1).
+
+15.3 T_TH interpolant
+---------------------
+
+T_TH rises steeply with t_edge, because a slow pulse spends part of its width
+on its ramps. ``bench/t_edge_interpolant.py`` finds T_TH directly at
+C_OUT 4.5 fF and t_edge 70 ps, inside both sample intervals, at the sixteen
+corners of the sample for the six arcs, and compares three interpolants of
+the sample's tables. Its run at commit 196fbf8 is listed in the following
+table (``doc/figures/t_edge_interpolant.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 46
+
+   * - Interpolant
+     - Points
+     - Mean error
+     - Worst error
+     - Worst at
+   * - linear in t_edge
+     - 96
+     - 2.32 %
+     - -5.28 %
+     - sg13g2_inv_1 A, negative, 1.15 V, 75 °C
+   * - linear in sqrt(t_edge)
+     - 96
+     - 2.11 %
+     - +4.62 %
+     - sg13g2_inv_1 A, positive, 0.825 V, -7.5 °C
+   * - area beyond VDD/2
+     - 96
+     - 0.86 %
+     - +2.02 %
+     - sg13g2_nand2_1 B, positive, 1.15 V, 75 °C
+
+Linear interpolation in t_edge places T_TH up to 5 % low and sqrt(t_edge) up
+to 5 % high. The threshold pulse's area beyond VDD/2 varies far less with
+t_edge than its width, so the library stores T_TH and interpolates it as that
+area. Its remaining error of up to 2 % comes mostly from the VDD and TEMP
+intervals (section 15.4).
+
+15.4 Playback
+-------------
+
+``wavestrike playback propagated`` is the propagated-width bench. Like the
+other benches it includes signoff's header and netlist, shares no code with
+characterisation other than the library reader, finds the sensitising side
+vectors from its own operating points, and requires a table for every pin,
+side vector and polarity. At each corner it bisects T_TH directly and
+simulates T_OUT and the equivalent edge at μ = 1.03, 1.08 and 1.3 of its own
+T_TH and at T_IN of 170, 420 and 1,300 ps, at C_OUT 4.5 fF and t_edge 70 ps,
+as ``signoff/propagated.limits.toml`` locks them. Every figure is scored
+against 5 % or 2 ps, a filtered value against a width scores 10, and every
+point is written to ``propagated_playback.csv``.
+
+``signoff run signoff/propagated_sample.toml --only spec`` at commit
+196fbf8, on ``build/sample/`` built by that commit, passed the three rows of
+critical charge and generated width and ``pass_threshold_error`` (worst 0.40,
+nand2_1 pin B at 1.15 V and 75 °C), and failed ``propagated_width_error``
+(110 of 575 values outside) and ``output_edge_error`` (152 of 563 outside).
+Its worst ratio by figure and point is listed in the following table, where
+the last column counts the misses at which the library's own T_IN / T_TH is
+1.1 or more, outside the band that a library may leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 12 12 14
+
+   * - Cell
+     - Point
+     - T_OUT worst
+     - Edge worst
+     - Misses
+     - Misses above μ 1.1
+   * - sg13g2_inv_1
+     - μ = 1.03
+     - 2.72
+     - 4.34
+     - 48
+     - 0
+   * - sg13g2_inv_1
+     - μ = 1.08
+     - 1.45
+     - 2.28
+     - 29
+     - 0
+   * - sg13g2_inv_1
+     - μ = 1.3
+     - 0.42
+     - 1.43
+     - 1
+     - 1
+   * - sg13g2_inv_1
+     - T_IN 170, 420, 1,300 ps
+     - 0.52
+     - 0.78
+     - 0
+     - 0
+   * - sg13g2_nand2_1
+     - μ = 1.03
+     - 5.46
+     - 13.77
+     - 109
+     - 0
+   * - sg13g2_nand2_1
+     - μ = 1.08
+     - 2.79
+     - 2.49
+     - 67
+     - 0
+   * - sg13g2_nand2_1
+     - μ = 1.3
+     - 1.06
+     - 0.46
+     - 2
+     - 2
+   * - sg13g2_nand2_1
+     - T_IN 170 ps
+     - 3.46
+     - 5.50
+     - 6
+     - 4
+   * - sg13g2_nand2_1
+     - T_IN 420 and 1,300 ps
+     - 0.51
+     - 0.59
+     - 0
+     - 0
+
+T_TH holds its bound everywhere, and the tail (420 and 1,300 ps) holds with
+room. Next to threshold the misses are the expected ones of the band. Seven
+points above μ = 1.1 still miss. Three are equivalent edges whose swing lies
+within 0.015 of 90 % (nand2_1 pin A at 0.925 V and -7.5 °C swings 0.909
+directly and 0.898 in the library), where the definition jumps by about a
+third between its two rules. Four are T_OUT of nand2_1 at μ 1.10 to 1.3,
+which the library places about 5 % low. A probe of nand2_1 pin A at 1.15 V
+and 75 °C puts 1 to 1.5 % of it on T_TH, which the three-point temperature
+grid places high between its nodes, and 3 % on the t_edge interval from 40 to
+120 ps. The propagation tables are therefore not part of the written sample,
+``signoff/sample.toml`` does not play them back, and the polarity fault on
+nand2_1 is not planted, because the fault comes with the rows it tests. Both
+stand on ``signoff/pending`` under ``scope:propagated_width``.
+
+15.5 Independent checks
+-----------------------
+
+``tests/test_propagated_ngspice.py`` renders the project's propagation deck
+around an ideal inverting element (12 ps and 4 ps delays, a 32 ps output
+fall and a 56 ps output rise) and compares T_TH, T_OUT and both output edges
+with the hand calculation within 1 ps, for both input polarities. With the
+delays swapped the hand values move by more than 1 ps at every node. The
+same file runs one row of inv_1 at m = 1, 2 and 4 with 4.5, 9 and 18 fF,
+which gives the same T_TH (41.6104 ps) and T_OUT. The partial-swing edge is
+computed by hand in ``tests/test_propagated_tables.py`` and
+``tests/test_playback_propagated.py``.
+
+
+16 Not built yet
 ================
 
 LET_TH and generated width of all five measured size pairs in one library,
 with the grid proof of 4 × 1 and 1 × 4 and of the pairs they serve and a
 split for sg13g2_xnor2_1 at 2 × 4 (section 14.2), the
-library's sign-off with both metrics, propagated pulse
-width, the additive models and their LUT files, the regressors and the path
-study are not built yet. Each stands as a row of ``signoff/pending`` with its
-reason, and CI prints that list. The list also holds the goal of the
-first-release library within two hours on eight cores, which is missed
-(section 14.1). The critical-charge library within one hour on eight cores
-(section 10) and CI within 60 minutes on two cores (section 11) are met.
+library's sign-off with both metrics, the sign-off of propagated pulse width
+on the sample and its library (section 15.4), the additive models and their
+LUT files, the regressors and the path study are not built yet. Each stands
+as a row of ``signoff/pending`` with its reason, and CI prints that list.
+The list also holds the goal of the first-release library within two hours
+on eight cores, which is missed (section 14.1). The critical-charge library
+within one hour on eight cores (section 10) and CI within 60 minutes on two
+cores (section 11) are met.

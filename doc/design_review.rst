@@ -1190,3 +1190,100 @@ the repairs changes the text of a deck.
        the pending row keeps its reason only, and the rows and sentences
        were corrected.
      - The datasheet, sections 13.7, 14.1 and 14.4.
+
+
+13 Propagated-width plan on the sample
+======================================
+
+The review of the propagated-width plan (the plan's review, section 6) made
+five serious findings before anything was built, and the plan was changed
+for each. Propagated width is now built on the CI sample, on request, and
+played back outside CI (datasheet, section 15). The following table names
+for each finding the test or run that covers it at commit 196fbf8, and what
+is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 82
+     - Output edge times did not exist for partial swings (inv_1 at
+       1.20 V, 4.5 fF and 70 ps falls only to 0.56 V at 1.03 times its
+       threshold width).
+     - serious
+     - The output's swing is recorded at every node. A full swing (90 %
+       of VDD or more) is handed on as the mean of its two 10 % to 90 %
+       times, a partial one as the edge of the input-model pulse with the
+       same T_OUT and peak, 0.4 · T_OUT / (swing - 0.5). The t_edge axis
+       runs to 1,000 ps.
+     - ``tests/test_propagated_tables.py`` and
+       ``tests/test_playback_propagated.py`` (the partial-swing edge by
+       hand), ``tests/test_propagated_ngspice.py`` (both edges of an
+       ideal inverting element within 1 ps), and the equivalent edge at
+       the locked points in the run of ``signoff/propagated_sample.toml``
+       (datasheet, section 15.4), where the edge still misses.
+   * - 83
+     - Near-threshold points could not pass with T_TH held to its own
+       bound, and linear interpolation in t_edge was 5 % off.
+     - serious
+     - T_TH is interpolated in the input's area beyond VDD/2, chosen by
+       a side-by-side run against the linear and sqrt(t_edge) rules, and
+       each corner row is read where its input's area stands to its
+       threshold area as the query's does. The band next to threshold is
+       not left out yet, and the second polarity fault waits for the
+       locked rows in ``signoff/sample.toml``.
+     - ``bench/t_edge_interpolant.py`` (``doc/figures/t_edge_interpolant.csv``)
+       and the widths at μ = 1.03 and 1.08 in the run of
+       ``signoff/propagated_sample.toml`` (datasheet, sections 15.3 and
+       15.4). Open on ``signoff/pending`` as ``scope:propagated_width``.
+   * - 84
+     - The propagation library missed two hours on eight cores by
+       construction.
+     - serious
+     - S_T is folded into the load, because an ideal source and a
+       multiplier on every device make the row at S_T and C_OUT the row at
+       1 and C_OUT / S_T, and T_OUT - T_IN is held as a constant tail from
+       the first node at which input and output reach their rails. The
+       library's propagation is not built yet, so its time is not
+       measured.
+     - ``tests/test_propagated_ngspice.py`` (inv_1 at m = 1, 2 and 4 with
+       4.5, 9 and 18 fF gives the same T_TH and T_OUT), and the sample's
+       CPU time (datasheet, section 15.2).
+   * - 85
+     - T_IN stopped at 500 ps, below T_TH at the chip's own corner.
+     - serious
+     - The T_TH bracket and T_IN run to 5 ns, and a row's tail covers any
+       longer pulse up to 5 ns. A row that filters 5 ns is ``filtered``.
+     - ``tests/test_propagated_tables.py`` (the tail, 5,000 ps served,
+       5,000.1 ps refused) and T_IN 1,300 ps in the run of
+       ``signoff/propagated_sample.toml`` (datasheet, section 15.4).
+   * - 86
+     - The additive propagation model's error would be set by node
+       placement.
+     - serious
+     - The additive models are not built (their own issue). The table
+       model takes T_TH as its filter, and a pass or filtered
+       disagreement scores 10 in the bench.
+     - ``tests/test_playback_propagated.py`` (a filtered library value
+       against a direct width and the reverse score 10). The additive
+       model stays on ``signoff/pending``.
+   * - 87
+     - Minor findings. The sample's propagation was estimated at about
+       1,650 CPU-s. A band left out must still be measured. The ideal
+       inverting element needs unequal edges. mux2_1 chains filter 200 ps
+       at 0.80 V and -40 °C. No cell passes a pulse at T_IN = 0.
+     - minor
+     - The sample's propagation was measured (datasheet, section 15.2).
+       The bench simulates and prints a point that the library leaves out
+       as a band. The ideal element has a 32 ps fall and a 56 ps rise with
+       12 and 4 ps delays. A row whose bisection passes at the bottom of
+       its bracket (1 ps) is refused. Chains are not built.
+     - ``tests/test_playback_propagated.py`` (band points printed and
+       written with ``scored=band``), ``tests/test_propagated_ngspice.py``,
+       and ``tests/test_propagated_tables.py`` (a pass at the bracket's
+       bottom refused).
