@@ -2427,8 +2427,8 @@ T_TH rises steeply with t_edge, because a slow pulse spends part of its width
 on its ramps. ``bench/t_edge_interpolant.py`` finds T_TH directly at
 C_OUT 4.5 fF and t_edge 70 ps, inside both sample intervals, at the sixteen
 corners of the sample for the six arcs, and compares three interpolants of
-the sample's tables. Its run at commit 196fbf8 is listed in the following
-table (``doc/figures/t_edge_interpolant.csv``).
+the sample's tables built at commit 196fbf8. Its run at commit da9ed05 is
+listed in the following table (``doc/figures/t_edge_interpolant.csv``).
 
 .. list-table::
    :header-rows: 1
@@ -2458,7 +2458,8 @@ table (``doc/figures/t_edge_interpolant.csv``).
 Linear interpolation in t_edge places T_TH up to 5 % low and sqrt(t_edge) up
 to 5 % high. The threshold pulse's area beyond VDD/2 varies far less with
 t_edge than its width, so the library stores T_TH and interpolates it as that
-area. Its remaining error of up to 2 % comes mostly from the VDD and TEMP
+area. Of its remaining error of up to 2 %, 1.0 to 1.5 % stays at the C_OUT
+and t_edge nodes at the worst corner, so it comes from the VDD and TEMP
 intervals (section 15.4).
 
 15.4 Playback
@@ -2555,10 +2556,12 @@ points above μ = 1.1 still miss. Three are equivalent edges whose swing lies
 within 0.015 of 90 % (nand2_1 pin A at 0.925 V and -7.5 °C swings 0.909
 directly and 0.898 in the library), where the definition jumps by about a
 third between its two rules. Four are T_OUT of nand2_1 at μ 1.10 to 1.3,
-which the library places about 5 % low. A probe of nand2_1 pin A at 1.15 V
-and 75 °C puts 1 to 1.5 % of it on T_TH, which the three-point temperature
-grid places high between its nodes, and 3 % on the t_edge interval from 40 to
-120 ps. The propagation tables are therefore not part of the written sample,
+which the library places about 5 % low. ``bench/propagated_axes.py
+sg13g2_nand2_1 A B=1 positive 1.15 75 1.3`` at commit da9ed05 runs that arc
+on and off the C_OUT and t_edge nodes. At the nodes, T_TH reads 1.0 to
+1.45 % high, which comes from the VDD and TEMP intervals, and T_OUT 2 % low.
+At t_edge 70 ps T_OUT reads 5.2 % low at 3 fF and 5.3 % at 4.5 fF, so the
+t_edge interval adds about 3 % and the C_OUT interval little. The propagation tables are therefore not part of the written sample,
 ``signoff/sample.toml`` does not play them back, and the polarity fault on
 nand2_1 is not planted, because the fault comes with the rows it tests. Both
 stand on ``signoff/pending`` under ``scope:propagated_width``.
