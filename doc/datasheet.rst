@@ -2458,9 +2458,8 @@ listed in the following table (``doc/figures/t_edge_interpolant.csv``).
 Linear interpolation in t_edge places T_TH up to 5 % low and sqrt(t_edge) up
 to 5 % high. The threshold pulse's area beyond VDD/2 varies far less with
 t_edge than its width, so the library stores T_TH and interpolates it as that
-area. Of its remaining error of up to 2 %, 1.0 to 1.5 % stays at the C_OUT
-and t_edge nodes at the worst corner, so it comes from the VDD and TEMP
-intervals (section 15.4).
+area. Its remaining error of up to 2 % is mostly that of the VDD and TEMP
+intervals, as the probe of section 15.4 shows for one arc.
 
 15.4 Playback
 -------------
