@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import dataclasses
 import itertools
 
 import pytest
 
 from wavestrike import cli, conditions, findings, kit, tables
 from wavestrike.findings import Entry
+from wavestrike.measure import propagated
 
 LIBRARY_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1.set"
 GENERATED_FILE = kit.PROJECT_ROOT / "tests" / "cases" / "tables" / "sg13g2_inv_1_generated.set"
@@ -323,4 +325,225 @@ def test_findings_refuses_a_library_without_the_unit_size_tables(tmp_path, capsy
                  hardening_library("sg13g2_buf_4", 20.0, 2.0, 5.0)]
     assert run_findings(tmp_path, libraries) == 2
     assert "no LET_TH table for A=0, s_t=1 s_l=1" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+# ---------------------------------------------------------------------------
+# Propagated width
+# ---------------------------------------------------------------------------
+
+PROP_AXES = ((2.0, 4.0), (0.8, 1.2), (-40.0, 125.0), (40.0, 120.0))
+PROP_MU = (1.1, 2.0, 4.0)
+FILTERED = tables.FILTERED
+
+
+def prop_threshold(c_out, vdd, temp, t_edge):
+    """T_TH rising with load, temperature and edge, falling with supply, 64 to 136.5 ps."""
+    return 100.0 + 10.0 * c_out - 50.0 * vdd + 0.1 * temp + 0.2 * t_edge
+
+
+def constant(value):
+    return lambda *point: value
+
+
+def propagation_library(cell, arcs, library=None, band=None):
+    """Propagation tables of arcs (pin, side, polarity, t_th of the node or None, excess of the node).
+
+    T_OUT is T_IN plus the excess at the upper two mu nodes and on the tail,
+    so that T_OUT - T_IN is the excess at every T_IN from 2 T_TH on.
+    """
+    results = []
+    for pin, side, polarity, t_th_of, excess_of in arcs:
+        output = "negative" if polarity == "positive" else "positive"
+        arc = propagated.Arc(cell, pin, side, polarity, output)
+        for point in itertools.product(*PROP_AXES):
+            t_th = t_th_of(*point)
+            if t_th is None:
+                results.append(propagated.PropagatedResult(arc, *point, mark=FILTERED))
+                continue
+            excess = excess_of(*point)
+            nodes = (propagated.Node(1.1, 1.1 * t_th, 0.5 * t_th, 0.8, 0.4 * 0.5 * t_th / 0.3),
+                     propagated.Node(2.0, 2.0 * t_th, 2.0 * t_th + excess, 0.99, 30.0),
+                     propagated.Node(4.0, 4.0 * t_th, 4.0 * t_th + excess, 0.995, 30.0))
+            results.append(propagated.PropagatedResult(arc, *point, t_th=t_th, nodes=nodes, tail=True))
+    return tables.add_propagation(library or tables.SetLibrary(cell, ()), results,
+                                  conditions.propagated_settings(), PROP_MU, band, "area")
+
+
+def counted(libraries):
+    return {(row["statement"], row["cell"], row["polarity"], row["quantity"]):
+            tuple(row[name] for name in findings.PROPAGATED_FIELDS[4:])
+            for row in findings.propagated_statement_rows(libraries)}
+
+
+# rows, above, below, equal, filtered, no_tail, band
+def test_tail_sign_by_input_polarity():
+    library = propagation_library("sg13g2_inv_1", [
+        ("A", "-", "positive",
+         lambda *point: None if point == (4.0, 0.8, 125.0, 120.0) else prop_threshold(*point), constant(8.0)),
+        ("A", "-", "negative", prop_threshold, lambda c_out, vdd, temp, t_edge: temp / 10 - 2.0)])
+    rows = counted([library])
+    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
+    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "negative", "T_OUT - T_IN")] == (16, 8, 8, 0, 0, 0, 0)
+
+
+def test_tail_needs_a_tail():
+    library = propagation_library("sg13g2_inv_1", [("A", "-", "positive", prop_threshold, constant(8.0))])
+    row = library.propagated[0].rows[(0, 0, 0, 0)]
+    library.propagated[0].rows[(0, 0, 0, 0)] = dataclasses.replace(row, tail=False)
+    rows = counted([library])
+    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 0, 1, 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_load_supply_and_temperature_move_both_ways(sign):
+    library = propagation_library("sg13g2_inv_1", [
+        ("A", "-", "positive", prop_threshold,
+         lambda c_out, vdd, temp, t_edge: 50.0 + sign * (2.0 * c_out - 10.0 * vdd + 0.02 * temp))])
+    rows = counted([library])
+    rises, falls = ((8, 0) if sign == 1 else (0, 8))
+    key = ("sg13g2_inv_1", "positive", "T_OUT - T_IN at 300 ps")
+    assert rows[("moved_by_load",) + key] == (8, rises, falls, 0, 0, 0, 0)
+    assert rows[("moved_by_supply",) + key] == (8, falls, rises, 0, 0, 0, 0)
+    assert rows[("moved_by_temperature",) + key] == (8, rises, falls, 0, 0, 0, 0)
+
+    # T_TH does not depend on the excess
+    key = ("sg13g2_inv_1", "positive", "T_TH")
+    assert rows[("moved_by_load",) + key] == (8, 8, 0, 0, 0, 0, 0)
+    assert rows[("moved_by_supply",) + key] == (8, 0, 8, 0, 0, 0, 0)
+    assert rows[("moved_by_temperature",) + key] == (8, 8, 0, 0, 0, 0, 0)
+
+
+def test_rows_that_filter_the_fixed_input():
+    # 400 ps filters 300 ps at C_OUT 4 fF and 0.80 V; one row filters every input
+    def t_th(c_out, vdd, temp, t_edge):
+        if (c_out, vdd, temp, t_edge) == (2.0, 1.2, 125.0, 120.0):
+            return None
+        return 400.0 if (c_out, vdd) == (4.0, 0.8) else prop_threshold(c_out, vdd, temp, t_edge)
+
+    rows = counted([propagation_library("sg13g2_inv_1", [("A", "-", "positive", t_th, constant(5.0))])])
+    excess = ("sg13g2_inv_1", "positive", "T_OUT - T_IN at 300 ps")
+    threshold = ("sg13g2_inv_1", "positive", "T_TH")
+    assert rows[("moved_by_load",) + excess] == (8, 0, 0, 3, 5, 0, 0)
+    assert rows[("moved_by_load",) + threshold] == (8, 7, 0, 0, 1, 0, 0)
+    assert rows[("moved_by_supply",) + excess] == (8, 0, 0, 3, 5, 0, 0)
+    assert rows[("moved_by_supply",) + threshold] == (8, 0, 7, 0, 1, 0, 0)
+    assert rows[("moved_by_temperature",) + excess] == (8, 0, 0, 5, 3, 0, 0)
+    assert rows[("moved_by_temperature",) + threshold] == (8, 5, 0, 2, 1, 0, 0)
+    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
+
+
+def test_fixed_input_inside_the_band_is_counted_apart():
+    # 300 ps is 1.03 times a T_TH of 290 ps, inside the band up to 1.1
+    def t_th(c_out, vdd, temp, t_edge):
+        return 290.0 if (c_out, vdd) == (4.0, 0.8) else prop_threshold(c_out, vdd, temp, t_edge)
+
+    library = propagation_library("sg13g2_inv_1", [("A", "-", "positive", t_th, constant(5.0))], band=1.1)
+    rows = counted([library])
+    assert rows[("moved_by_load", "sg13g2_inv_1", "positive", "T_OUT - T_IN at 300 ps")] == (8, 0, 0, 4, 0, 0, 4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_threshold_in_both_orders(order):
+    assert findings.least_threshold([120.0, 95.0][::order]) == 95.0
+    assert findings.least_threshold([FILTERED, 140.0][::order]) == 140.0
+    assert findings.least_threshold([FILTERED, FILTERED]) == FILTERED
+    with pytest.raises(findings.FindingsError, match="no least T_TH"):
+        findings.least_threshold(["garbled", 1.0][::order])
+
+
+def offset(value, filtered=()):
+    return lambda *point: None if point in filtered else prop_threshold(*point) + value
+
+
+INV_FILTERED = ((2.0, 0.8, -40.0, 40.0), (2.0, 0.8, 125.0, 40.0))
+NAND_FILTERED = ((4.0, 1.2, 125.0, 120.0), (2.0, 0.8, 125.0, 40.0))
+
+
+def inv_library(library=None):
+    return propagation_library("sg13g2_inv_1", [
+        ("A", "-", "positive", offset(0.0, INV_FILTERED), constant(8.0)),
+        ("A", "-", "negative", offset(5.0, INV_FILTERED), constant(-4.0))], library)
+
+
+def nand_library(library=None):
+    def pin_a_negative(*point):
+        if point in NAND_FILTERED:
+            return None
+        return prop_threshold(*point) + (-3.0 if point[1:3] == (1.2, 125.0) else 20.0)
+
+    return propagation_library("sg13g2_nand2_1", [
+        ("A", "B=1", "positive", offset(10.0, NAND_FILTERED), constant(-6.0)),
+        ("A", "B=1", "negative", pin_a_negative, constant(6.0)),
+        ("B", "A=1", "positive", offset(12.0, NAND_FILTERED), constant(-7.0)),
+        ("B", "A=1", "negative", offset(15.0, NAND_FILTERED), constant(7.0))], library)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nand_filters_more_than_inv(order):
+    # below where pin A's negative arc lies under inv_1, and at the node where inv_1
+    # filters alone; above where nand2_1 filters alone; both filter at one node
+    libraries = [inv_library(), nand_library()]
+    for library in libraries:
+        library.pass_thresholds = library.pass_thresholds[::order]
+    rows = counted(libraries[::order])
+    assert rows[("filters_more_than_sg13g2_inv_1", "sg13g2_nand2_1", "-", "least T_TH")] == (
+        16, 11, 4, 0, 1, 0, 0)
+    assert findings.least_thresholds(libraries[1])[(2.0, 1.2, 125.0, 40.0)] == pytest.approx(
+        prop_threshold(2.0, 1.2, 125.0, 40.0) - 3.0)
+    assert not any(statement.startswith("filters_more") for statement, *_ in counted(libraries[1:]))
+
+
+def test_unknown_threshold_mark_is_refused():
+    library = inv_library()
+    library.pass_thresholds[0].values[(0, 0, 0, 0)] = "garbled"
+    with pytest.raises(findings.FindingsError, match="unknown mark 'garbled'"):
+        findings.propagated_statement_rows([library])
+
+
+def both_libraries():
+    return [inv_library(hardening_library("sg13g2_inv_1", 5.0, 2.5, 10.0, generated=False)),
+            nand_library(hardening_library("sg13g2_nand2_1", 6.0, 2.5, 10.0, generated=False)),
+            hardening_library("sg13g2_buf_4", 20.0, 2.0, 5.0, generated=False)]
+
+
+def test_findings_writes_the_propagated_statements(tmp_path, capsys):
+    assert run_findings(tmp_path, both_libraries()) == 0
+    out = capsys.readouterr().out
+    assert "propagated width skipped for sg13g2_buf_4: no propagation tables" in out
+    path = tmp_path / "out" / "propagated_statements.csv"
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# the talk's statements on propagated width") and str(tmp_path / "lib") in first
+    rows = read_rows(path)
+    assert list(rows[0]) == list(findings.PROPAGATED_FIELDS)
+    assert {row["cell"] for row in rows} == {"sg13g2_inv_1", "sg13g2_nand2_1"}
+    filtering = [row for row in rows if row["statement"] == "filters_more_than_sg13g2_inv_1"]
+    assert [(row["rows"], row["above"], row["below"], row["filtered"]) for row in filtering] == [
+        ("16", "11", "4", "1")]
+    assert "filters_more_than_sg13g2_inv_1 sg13g2_nand2_1" in " ".join(out.split())
+
+
+def test_findings_without_propagation_tables(tmp_path, capsys):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "propagated_statements.csv").write_text("earlier\n")
+    libraries = [hardening_library(cell, 5.0, 2.5, 10.0, generated=False)
+                 for cell in ("sg13g2_inv_1", "sg13g2_buf_4")]
+    assert run_findings(tmp_path, libraries) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("propagated")]
+    assert lines == ["propagated width skipped for sg13g2_inv_1, sg13g2_buf_4: no propagation tables"]
+    assert not (tmp_path / "out" / "propagated_statements.csv").exists()
+
+
+def test_findings_refuses_a_garbled_propagation_table(tmp_path, capsys):
+    libraries = both_libraries()[:2]
+    for library in libraries:
+        tables.write_library(library, tmp_path / "lib")
+    path = tmp_path / "lib" / "sg13g2_nand2_1.set"
+    lines = path.read_text().splitlines()
+    number = next(n for n, line in enumerate(lines) if line.startswith("pass_threshold")) + 1
+    lines[number] = lines[number].rsplit(" ", 1)[0] + " garbled"
+    path.write_text("\n".join(lines) + "\n")
+    assert cli.main(["findings", "--library", str(tmp_path / "lib"), "--out", str(tmp_path / "out"),
+                     "--cells", "sg13g2_inv_1", "sg13g2_nand2_1"]) == 2
+    assert "garbled" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()

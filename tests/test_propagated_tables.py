@@ -133,6 +133,14 @@ def along_row(values, rest, mu):
     return values[n] + (values[n + 1] - values[n]) * t
 
 
+def linear_along_row(values, rest, mu):
+    """Row value at mu, linear between nodes, as the swing is read."""
+    nodes = (1.0,) + MU[:len(values)]
+    values = (rest,) + tuple(values)
+    n = max(k for k in range(len(nodes) - 1) if nodes[k] <= mu)
+    return values[n] + (values[n + 1] - values[n]) * (mu - nodes[n]) / (nodes[n + 1] - nodes[n])
+
+
 def full_edge(swings, edges, mu):
     """Full-swing edge of a row at mu, linear between its full-swing nodes."""
     full = [(node, value) for node, s, value in zip(MU, swings, edges) if s >= 0.9]
@@ -174,7 +182,7 @@ def hand_propagated(point, t_in):
             row_out = along_row(t_out, 0.0, row_mu)
         weighted_out += weight * row_out
         weighted_in += weight * row_in
-        swing += weight * (swings[-1] if row_mu > last else along_row(swings, 0.5, row_mu))
+        swing += weight * (swings[-1] if row_mu > last else linear_along_row(swings, 0.5, row_mu))
     for index, weight in edge_corners(point):
         row_t_th, t_out, swings, edges = row_of(index)
         last = MU[len(t_out) - 1]
@@ -232,6 +240,35 @@ def test_pass_threshold_mixes_both_area_pieces():
 
 def test_pass_threshold_on_a_node_is_the_node():
     assert library().lookup_pass_threshold(*KEY, 2.0, 1.0, 25.0, 60.0) == t_th_of(2.0, 1.0, 25.0, 60.0)
+
+
+def cubic_t_th(point):
+    """The area by monotone cubics along VDD and TEMP and linearly along C_OUT and t_edge."""
+    from scipy.interpolate import PchipInterpolator
+
+    def along(c_out, t_edge):
+        lines = [PchipInterpolator(TEMP, [area(t_th_of(c_out, vdd, temp, t_edge), t_edge)
+                                          for temp in TEMP])(point[2]) for vdd in VDD]
+        return float(PchipInterpolator(VDD, lines)(point[1]))
+
+    (c_low, c_t), (e_low, e_t) = bracket(C_OUT, point[0]), bracket(T_EDGE, point[3])
+    total = 0.0
+    for c_offset, c_weight in ((0, 1.0 - c_t), (1, c_t)):
+        for e_offset, e_weight in ((0, 1.0 - e_t), (1, e_t)):
+            total += c_weight * e_weight * along(C_OUT[c_low + c_offset], T_EDGE[e_low + e_offset])
+    return width_from_area(total, point[3])
+
+
+@pytest.mark.parametrize("point", [pytest.param(OFF_GRID, id="interior"),
+                                   pytest.param(LAST_CELL, id="last-interval")] + AXIS_ONLY)
+def test_cubic_rule_follows_monotone_cubics_in_vdd_and_temp(point):
+    lib = library(interpolant="area_cubic")
+    assert lib.lookup_pass_threshold(*KEY, *point) == pytest.approx(cubic_t_th(point), rel=1e-9)
+
+
+def test_cubic_rule_differs_from_the_linear_area():
+    assert library(interpolant="area_cubic").lookup_pass_threshold(*KEY, *OFF_GRID) != pytest.approx(
+        hand_t_th(OFF_GRID), rel=1e-6)
 
 
 def test_linear_interpolant_weights_t_th_itself():

@@ -322,12 +322,16 @@ def characterise(arguments):
 
 def report(arguments):
     rows = report_module.read_playback(arguments.signoff)
+    generated_rows = report_module.read_generated_playback(arguments.signoff)
+    propagated_rows = report_module.read_propagated_playback(arguments.signoff)
     print(report_module.format_report(rows))
     written = report_module.write_histograms(rows, arguments.out)
-    rows = report_module.read_generated_playback(arguments.signoff)
     print()
-    print(report_module.format_generated_report(rows))
-    written += report_module.write_generated_histograms(rows, arguments.out)
+    print(report_module.format_generated_report(generated_rows))
+    written += report_module.write_generated_histograms(generated_rows, arguments.out)
+    print()
+    print(report_module.format_propagated_report(propagated_rows, arguments.signoff))
+    written += report_module.write_propagated_histograms(propagated_rows, arguments.out)
     written.append(report_module.write_delivered_current(arguments.build, arguments.out))
     for path in written:
         print("wrote %s" % path)

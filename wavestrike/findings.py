@@ -445,6 +445,185 @@ def hardening_rows(rankings):
     return rows
 
 
+# ---------------------------------------------------------------------------
+# Propagated width
+# ---------------------------------------------------------------------------
+
+FIXED_T_IN = 300.0                       # ps
+REFERENCE_CELL = "sg13g2_inv_1"
+PROPAGATED_FILE = "propagated_statements.csv"
+PROPAGATED_FIELDS = ("statement", "cell", "polarity", "quantity", "rows", "above", "below", "equal",
+                     "filtered", "no_tail", "band")
+MOVING_AXES = ((0, "moved_by_load"), (1, "moved_by_supply"), (2, "moved_by_temperature"))
+EXCESS = "T_OUT - T_IN"
+FIXED_EXCESS = "T_OUT - T_IN at %g ps" % FIXED_T_IN
+
+# Values closer than this count as equal, because the area interpolant's
+# round trip moves a grid node's own value by rounding alone.
+SAME_PS = 1e-6
+
+
+def grid_nodes(library):
+    """Every (C_OUT, VDD, TEMP, t_edge) node of the propagation grid."""
+    return list(itertools.product(*library.prop_axes))
+
+
+def _lookup(library, table, function, point, *more):
+    try:
+        value = function(library, table.pin, table.side, table.polarity, *point, *more)
+    except tables.BandLeftOut:
+        raise
+    except tables.TableError as error:
+        raise FindingsError("%s pin %s, side %s, %s input at %s: %s" % (
+            library.cell, table.pin, table.side, table.polarity,
+            " ".join("%g" % x for x in point), error)) from None
+    if isinstance(value, str) and value != tables.FILTERED:
+        raise FindingsError("%s pin %s, side %s, %s input: unknown mark %r"
+                            % (library.cell, table.pin, table.side, table.polarity, value))
+    return value
+
+
+def pass_threshold(library, table, point):
+    return _lookup(library, table, tables.lookup_pass_threshold, point)
+
+
+def excess_at(library, table, point, t_in):
+    """T_OUT - T_IN in ps at t_in, filtered, or BandLeftOut inside the band a library leaves out."""
+    value = _lookup(library, table, tables.lookup_propagated, point, t_in)
+    return value if isinstance(value, str) else value.t_out - t_in
+
+
+def _side_of(first, second):
+    """Where second lies against first: above, below or equal."""
+    if second > first + SAME_PS:
+        return "above"
+    if second < first - SAME_PS:
+        return "below"
+    return "equal"
+
+
+def _counter(counts, statement, cell, polarity, quantity):
+    key = (statement, cell, polarity, quantity)
+    if key not in counts:
+        counts[key] = dict.fromkeys(PROPAGATED_FIELDS[4:], 0)
+    return counts[key]
+
+
+def tail_counts(library, counts):
+    """Sign of T_OUT - T_IN on the tail of every arc's grid rows, by input polarity."""
+    t_in = conditions.PROP_T_HIGH / 1e-12
+    for table in library.propagated:
+        count = _counter(counts, "tail_width_against_t_in", library.cell, table.polarity, EXCESS)
+        for index in itertools.product(*[range(len(axis)) for axis in library.prop_axes]):
+            point = tuple(axis[i] for axis, i in zip(library.prop_axes, index))
+            count["rows"] += 1
+            if pass_threshold(library, table, point) == tables.FILTERED:
+                count["filtered"] += 1
+            elif not table.rows[index].tail:
+                count["no_tail"] += 1
+            else:
+
+                # the longest input of the study lies on every tail
+                count[_side_of(0.0, excess_at(library, table, point, t_in))] += 1
+
+
+def moved_counts(library, counts, t_in=FIXED_T_IN):
+    """T_OUT - T_IN at t_in and T_TH, from the least to the greatest C_OUT, VDD and TEMP."""
+    for table in library.pass_thresholds:
+        for axis_number, statement in MOVING_AXES:
+            axis = library.prop_axes[axis_number]
+            least, greatest = min(axis), max(axis)
+            excess = _counter(counts, statement, library.cell, table.polarity, FIXED_EXCESS)
+            threshold = _counter(counts, statement, library.cell, table.polarity, "T_TH")
+            for low in grid_nodes(library):
+                if low[axis_number] != least:
+                    continue
+                high = low[:axis_number] + (greatest,) + low[axis_number + 1:]
+
+                # T_TH
+                values = [pass_threshold(library, table, point) for point in (low, high)]
+                threshold["rows"] += 1
+                if tables.FILTERED in values:
+                    threshold["filtered"] += 1
+                else:
+                    threshold[_side_of(*values)] += 1
+
+                # T_OUT - T_IN
+                excess["rows"] += 1
+                try:
+                    values = [excess_at(library, table, point, t_in) for point in (low, high)]
+                except tables.BandLeftOut:
+                    excess["band"] += 1
+                    continue
+                if tables.FILTERED in values:
+                    excess["filtered"] += 1
+                else:
+                    excess[_side_of(*values)] += 1
+
+
+def least_threshold(values):
+    """Least T_TH of several arcs; filtered only where every arc filters."""
+    numbers = [value for value in values if not isinstance(value, str)]
+    if not values or any(isinstance(value, str) and value != tables.FILTERED for value in values):
+        raise FindingsError("no least T_TH among %r" % (values,))
+    return min(numbers) if numbers else tables.FILTERED
+
+
+def least_thresholds(library):
+    """Least T_TH over the cell's arcs at every grid node."""
+    return {point: least_threshold([pass_threshold(library, table, point)
+                                    for table in library.pass_thresholds])
+            for point in grid_nodes(library)}
+
+
+def filtering_counts(libraries, counts, reference=REFERENCE_CELL):
+    """Nodes at which each cell's least T_TH lies above, below or level with the reference cell's."""
+    by_cell = {library.cell: library for library in libraries}
+    base = least_thresholds(by_cell[reference])
+    for library in libraries:
+        if library.cell == reference:
+            continue
+        own = least_thresholds(library)
+        shared = [point for point in own if point in base]
+        if not shared:
+            raise FindingsError("%s and %s share no propagation grid node" % (library.cell, reference))
+        count = _counter(counts, "filters_more_than_%s" % reference, library.cell, "-", "least T_TH")
+        for point in shared:
+            count["rows"] += 1
+            mine, theirs = own[point], base[point]
+            if mine == tables.FILTERED and theirs == tables.FILTERED:
+                count["filtered"] += 1
+            elif mine == tables.FILTERED:
+                count["above"] += 1
+            elif theirs == tables.FILTERED:
+                count["below"] += 1
+            else:
+                count[_side_of(theirs, mine)] += 1
+
+
+def propagated_statement_rows(libraries, reference=REFERENCE_CELL):
+    """Counts of the talk's statements on propagated width over the grid nodes.
+
+    Every library must hold propagation tables.  The filtering of the other
+    cells is compared with the reference cell only where that is among them.
+    """
+    counts = {}
+    for library in libraries:
+        tail_counts(library, counts)
+        moved_counts(library, counts)
+    if any(library.cell == reference for library in libraries):
+        filtering_counts(libraries, counts, reference)
+    return [dict(zip(PROPAGATED_FIELDS[:4], key), **values) for key, values in counts.items()]
+
+
+def format_propagated(rows):
+    lines = ["%-30s %-16s %-8s %-22s %5s %5s %5s %5s %8s %7s %4s" % PROPAGATED_FIELDS]
+    for row in rows:
+        lines.append("%-30s %-16s %-8s %-22s %5d %5d %5d %5d %8d %7d %4d"
+                     % tuple(row[name] for name in PROPAGATED_FIELDS))
+    return "\n".join(lines)
+
+
 def format_charge(value):
     if value == "below_range":
         return "< 0.1"
@@ -498,6 +677,9 @@ def main(arguments):
                             "need every cell" % ", ".join(without))
     rankings = hardening_rankings(libraries) if generated_cells else None
     statements = width_statement_rows(generated_cells) if generated_cells else None
+    propagated_cells = [library for library in libraries if library.pass_thresholds]
+    no_propagation = [library.cell for library in libraries if not library.pass_thresholds]
+    propagated_rows = propagated_statement_rows(propagated_cells) if propagated_cells else None
 
     out.mkdir(parents=True, exist_ok=True)
     written = []
@@ -521,8 +703,25 @@ def main(arguments):
         # otherwise sit beside the rankings of another library.
         for name in HARDENING_FILES:
             (out / name).unlink(missing_ok=True)
+    if propagated_rows:
+        written.append(write_csv(out / PROPAGATED_FILE, propagated_rows,
+                                 "the talk's statements on propagated width, counted at the grid nodes "
+                                 "of the library %s" % arguments.library, PROPAGATED_FIELDS))
+    else:
+        (out / PROPAGATED_FILE).unlink(missing_ok=True)
     for path in written:
         print("wrote %s" % path)
+
+    # propagated width
+    if no_propagation:
+        print("propagated width skipped for %s: no propagation tables" % ", ".join(no_propagation))
+    if propagated_rows:
+        print("propagated width in %s, T_OUT - T_IN on the tails and at %g ps, least against greatest "
+              "grid value, least T_TH against %s" % (arguments.library, FIXED_T_IN, REFERENCE_CELL))
+        if not any(library.cell == REFERENCE_CELL for library in propagated_cells):
+            print("filtering not compared: %s is not among the cells with propagation tables"
+                  % REFERENCE_CELL)
+        print(format_propagated(propagated_rows))
 
     for row in ranking:
         print("%-5s %d %-16s %8s fC  %s  %s C" % (row["vdd"], row["place"], row["cell"],

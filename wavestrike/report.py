@@ -17,6 +17,11 @@ GENERATED_COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "
                      "let", "library", "direct", "ratio")
 KINDS = ("let_th", "width")
 KIND_NAMES = {"let_th": "LET_TH", "width": "generated width"}
+PROPAGATED_COLUMNS = ("corner", "cell", "pin", "side", "polarity", "output", "c_out_ff", "edge_ps", "vdd",
+                      "temp", "kind", "mu", "t_in_ps", "library", "direct", "ratio", "scored")
+PROPAGATED_KINDS = ("t_th", "t_out", "edge")
+PROPAGATED_NAMES = {"t_th": "T_TH", "t_out": "T_OUT", "edge": "output edge"}
+PROPAGATED_FOLDER = "spec/propagated_playback"
 
 # Single strikes of the delivered-current figure
 DELIVERED_CELL = "sg13g2_inv_1"
@@ -36,7 +41,7 @@ class ReportError(RuntimeError):
 # ---------------------------------------------------------------------------
 
 
-def _read_rows(paths, columns):
+def _read_table(paths, columns):
     rows = []
     for path in paths:
         with open(path, newline="") as handle:
@@ -48,13 +53,22 @@ def _read_rows(paths, columns):
                 if None in row or any(value is None for value in row.values()):
                     raise ReportError("%s has a short or long row: %r" % (path, row))
                 rows.append(row)
+    return rows
+
+
+def _read_ratio(row):
+    try:
+        row["ratio"] = float(row["ratio"])
+    except (KeyError, ValueError):
+        raise ReportError("playback row without a readable ratio: %r" % row) from None
+    if not math.isfinite(row["ratio"]) or row["ratio"] < 0:
+        raise ReportError("playback row with a ratio of %r: %r" % (row["ratio"], row))
+
+
+def _read_rows(paths, columns):
+    rows = _read_table(paths, columns)
     for row in rows:
-        try:
-            row["ratio"] = float(row["ratio"])
-        except (KeyError, ValueError):
-            raise ReportError("playback row without a readable ratio: %r" % row) from None
-        if not math.isfinite(row["ratio"]) or row["ratio"] < 0:
-            raise ReportError("playback row with a ratio of %r: %r" % (row["ratio"], row))
+        _read_ratio(row)
     return rows
 
 
@@ -75,6 +89,30 @@ def read_generated_playback(folder):
     for row in rows:
         if row["kind"] not in KINDS:
             raise ReportError("playback row of unknown kind %r: %r" % (row["kind"], row))
+    return rows
+
+
+def propagated_paths(folder):
+    return sorted(Path(folder).glob(PROPAGATED_FOLDER + "/*/propagated_playback.csv"))
+
+
+def read_propagated_playback(folder):
+    """Every propagated-width playback point under folder; none where signoff did not play it back.
+
+    A band point carries no ratio, so only scored points must hold one.
+    """
+    rows = _read_table(propagated_paths(folder), PROPAGATED_COLUMNS)
+    for row in rows:
+        if row["kind"] not in PROPAGATED_KINDS:
+            raise ReportError("playback row of unknown kind %r: %r" % (row["kind"], row))
+        if row["scored"] == "yes":
+            _read_ratio(row)
+        elif row["scored"] == "band":
+            if row["ratio"] or row["library"] != "band" or row["kind"] == "t_th":
+                raise ReportError("band point with a ratio, a library value or of T_TH: %r" % row)
+            row["ratio"] = None
+        else:
+            raise ReportError("playback row scored %r, neither yes nor band: %r" % (row["scored"], row))
     return rows
 
 
@@ -194,6 +232,72 @@ def format_generated_report(rows):
 
 
 # ---------------------------------------------------------------------------
+# Propagated width
+# ---------------------------------------------------------------------------
+
+
+def propagated_drawn(row):
+    """A scored point with numbers on both sides; marks and band points are counted apart."""
+    return row["scored"] == "yes" and _is_number(row["library"]) and _is_number(row["direct"])
+
+
+def propagated_summary(rows):
+    """Per cell and kind: scored points, band points, marks, misses and the worst ratio."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["cell"], row["kind"]), []).append(row)
+    entries = {}
+    for key, group in groups.items():
+        entry = {"points": 0, "band": 0, "equal_marks": 0, "mark_disagreements": 0, "misses": 0,
+                 "drawn": 0, "worst": None}
+        for row in group:
+            if row["scored"] == "band":
+                entry["band"] += 1
+                continue
+            entry["points"] += 1
+            if propagated_drawn(row):
+                entry["drawn"] += 1
+            elif row["library"] == row["direct"]:
+                entry["equal_marks"] += 1
+            else:
+                entry["mark_disagreements"] += 1
+            if row["ratio"] > 1.0:
+                entry["misses"] += 1
+            if entry["worst"] is None or row["ratio"] > entry["worst"]["ratio"]:
+                entry["worst"] = row
+        entries[key] = entry
+    return entries
+
+
+def _propagated_place(row):
+    where = "%s %s %s %s" % (row["corner"], row["pin"], row["side"], row["polarity"])
+    if row["kind"] != "t_th":
+        where += " mu=%s t_in=%s" % (row["mu"] or "-", row["t_in_ps"])
+    return where + " library=%s direct=%s" % (row["library"], row["direct"])
+
+
+def format_propagated_report(rows, folder):
+    if not rows:
+        return "no propagated playback under %s" % (Path(folder) / PROPAGATED_FOLDER)
+    lines = ["%-16s %-6s %7s %5s %6s %8s %6s %8s  %s" % (
+        "cell", "kind", "points", "band", "marks", "disagree", "misses", "worst", "worst at")]
+    entries = propagated_summary(rows)
+    for cell in sorted({row["cell"] for row in rows}):
+        for kind in PROPAGATED_KINDS:
+            entry = entries.get((cell, kind))
+            if entry is None:
+                lines.append("%-16s %-6s %7d  no points" % (cell, kind, 0))
+                continue
+            worst = entry["worst"]
+            lines.append("%-16s %-6s %7d %5d %6d %8d %6d %8s  %s" % (
+                cell, kind, entry["points"], entry["band"], entry["equal_marks"],
+                entry["mark_disagreements"], entry["misses"],
+                "-" if worst is None else "%.4f" % worst["ratio"],
+                "band points only" if worst is None else _propagated_place(worst)))
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
 # Histograms
 # ---------------------------------------------------------------------------
 
@@ -251,6 +355,26 @@ def write_generated_histograms(rows, folder):
             written.append(_draw_histogram([row["ratio"] for row in drawn],
                                            "|library - direct| / bound", title,
                                            folder / ("%s_error_%s.png" % (kind, cell))))
+    return written
+
+
+def write_propagated_histograms(rows, folder):
+    """One histogram a cell and kind, named propagated_KIND_error_CELL.png; a kind without rows gets none."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in sorted({row["cell"] for row in rows}):
+        for kind in PROPAGATED_KINDS:
+            kind_rows = [row for row in rows if row["cell"] == cell and row["kind"] == kind]
+            if not kind_rows:
+                continue
+            drawn = [row for row in kind_rows if propagated_drawn(row)]
+            band = sum(row["scored"] == "band" for row in kind_rows)
+            title = ("%s %s, %d points, %d marks, %d band not drawn"
+                     % (cell, PROPAGATED_NAMES[kind], len(drawn), len(kind_rows) - len(drawn) - band, band))
+            written.append(_draw_histogram([row["ratio"] for row in drawn],
+                                           "|library - direct| / max(5 %, 2 ps)", title,
+                                           folder / ("propagated_%s_error_%s.png" % (kind, cell))))
     return written
 
 

@@ -1087,7 +1087,16 @@ PROP_METRICS = ("t_th", "t_out")
 PROP_FIELDS = ("pin", "side", "polarity", "output")
 POLARITIES = ("positive", "negative")
 FILTERED = "filtered"
-INTERPOLANTS = ("linear", "sqrt", "area")
+# Query rules of propagation, named by the library's interpolant line:
+# how T_TH is interpolated, where each corner row is read, and in which
+# coordinate of t_edge T_OUT and the swing are weighted.
+PROP_RULES = {
+    "linear":     {"threshold": "linear", "row": "mu",   "weights": "linear"},
+    "sqrt":       {"threshold": "sqrt",   "row": "mu",   "weights": "sqrt"},
+    "area":       {"threshold": "area",   "row": "area", "weights": "linear"},
+    "area_cubic": {"threshold": "cubic",  "row": "area", "weights": "sqrt"},
+}
+INTERPOLANTS = tuple(PROP_RULES)
 BAND_LIMIT = 1.1               # a band left out never reaches past this mu
 ROW_PARTS = ("t_out", "swing", "edge")
 
@@ -1183,8 +1192,9 @@ def row_propagation(mu_axis, row, t_th, mu, where="propagation row"):
     """(T_OUT, swing, full-swing edge or None) of one row at mu.
 
     The row holds T_OUT 0 and swing 0.5 at mu = 1 by the threshold's
-    definition.  Past its last node a row with a tail keeps T_OUT - T_IN,
-    the swing and the edge.
+    definition.  T_OUT is interpolated in sqrt(mu - 1) up to SQRT_LIMIT and
+    the swing linearly.  Past its last node a row with a tail keeps
+    T_OUT - T_IN, the swing and the edge.
     """
     nodes = tuple(mu_axis[:len(row.t_out)])
     if mu > nodes[-1] * (1 + 1e-9):
@@ -1196,30 +1206,38 @@ def row_propagation(mu_axis, row, t_th, mu, where="propagation row"):
     if mu < 1.0 - 1e-12:
         raise OutsideGrid("%s: mu = %.6g lies below 1" % (where, mu))
     points = (1.0,) + nodes
-    index, position = _mu_weights(points, max(mu, 1.0), where)
+    mu = max(mu, 1.0)
+    index, position = _mu_weights(points, mu, where)
     t_out = (0.0,) + row.t_out
     swing = (0.5,) + row.swing
-    value = [part[index] + (part[index + 1] - part[index]) * position for part in (t_out, swing)]
-    return value[0], value[1], _full_edge(nodes, row, mu)
+
+    # the swing rises in proportion to mu - 1 from threshold, so it is linear in mu
+    share = (mu - points[index]) / (points[index + 1] - points[index])
+    return (t_out[index] + (t_out[index + 1] - t_out[index]) * position,
+            swing[index] + (swing[index + 1] - swing[index]) * share, _full_edge(nodes, row, mu))
 
 
-def _prop_coordinates(library, point, edge=False):
-    """Query point on the axes as interpolated: t_edge in its interpolant, or squared for edges."""
+EDGE_COORDINATES = {
+    "linear": lambda x: x,
+    "sqrt":   lambda x: math.sqrt(max(x, 0.0)),
+    "square": lambda x: x * x,
+}
+
+
+def _prop_coordinates(library, point, coordinate="linear"):
+    """Query point and axes as weighted, t_edge in the given coordinate."""
     axes = list(library.prop_axes)
     point = list(point)
-    if edge:
-        axes[3] = tuple(x * x for x in axes[3])
-        point[3] = point[3] * point[3]
-    elif library.interpolant == "sqrt":
-        axes[3] = tuple(math.sqrt(x) for x in axes[3])
-        point[3] = math.sqrt(point[3]) if point[3] >= 0 else point[3]
+    transform = EDGE_COORDINATES[coordinate]
+    axes[3] = tuple(transform(x) for x in axes[3])
+    point[3] = transform(point[3])
     return axes, point
 
 
-def _prop_corners(library, point, edge=False):
+def _prop_corners(library, point, coordinate="linear"):
     """(index, weight) of every corner row of a query, weights above zero."""
     names = [name for name, _ in PROP_AXES]
-    axes, coordinates = _prop_coordinates(library, point, edge)
+    axes, coordinates = _prop_coordinates(library, point, coordinate)
     brackets = []
     for axis, x, name, shown in zip(axes, coordinates, names, point):
         try:
@@ -1272,21 +1290,35 @@ def width_of_area(area, t_edge):
 
 
 def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t=1):
-    """T_TH in ps, multilinear with t_edge in its interpolant, or filtered.
+    """T_TH in ps by the library's rule, or filtered.
 
-    With the area interpolant the corners' T_TH are turned into the input's
-    area beyond VDD/2 at their own edge, weighted, and turned back at the
-    query's edge, because that area moves far less with the edge than T_TH.
+    The area rules turn each corner's T_TH into the input's area beyond
+    VDD/2 at the corner's own edge, interpolate that, and turn it back at the
+    query's edge, because the area moves far less with the edge than T_TH.
+    The cubic one interpolates the area by monotone cubics along VDD and
+    TEMP, whose grids bend it, and linearly along C_OUT and t_edge.
     """
     point = _check_query(library, c_out, vdd, temp, t_edge, s_t)
     table = _prop_table(library.pass_thresholds, "pass-threshold", library.cell, pin, side, polarity)
-    area = library.interpolant == "area"
+    rule = PROP_RULES[library.interpolant]["threshold"]
+    if rule == "cubic":
+        if any(isinstance(value, str) for value in table.values.values()):
+            return _marked_threshold(library, table, point)
+        c_axis, vdd_axis, temp_axis, edge_axis = library.prop_axes
+        total = 0.0
+        for c_index, c_weight in _linear_pair(c_axis, point[0], "c_out"):
+            for e_index, e_weight in _linear_pair(edge_axis, point[3], "t_edge"):
+                areas = {(j, k): overdrive_area(table.values[(c_index, j, k, e_index)], edge_axis[e_index])
+                         for j in range(len(vdd_axis)) for k in range(len(temp_axis))}
+                total += c_weight * e_weight * pchip_interpolate((vdd_axis, temp_axis), areas,
+                                                                 point[1:3], ["vdd", "temp"])
+        return width_of_area(total, t_edge)
     total, marks = 0.0, set()
-    for index, weight in _prop_corners(library, point):
+    for index, weight in _prop_corners(library, point, "sqrt" if rule == "sqrt" else "linear"):
         value = table.values[index]
         if isinstance(value, str):
             marks.add(value)
-        elif area:
+        elif rule == "area":
             total += weight * overdrive_area(value, library.prop_axes[3][index[3]])
         else:
             total += weight * value
@@ -1295,7 +1327,22 @@ def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge
             raise MarkBoundary("%s pin %s: query lies between filtered rows and passing ones"
                                % (library.cell, pin))
         return marks.pop()
-    return width_of_area(total, t_edge) if area else total
+    return width_of_area(total, t_edge) if rule == "area" else total
+
+
+def _linear_pair(axis, value, name):
+    """(node, weight) of the one or two nodes around value that weigh."""
+    low, t = _bracket(axis, value, name)
+    return [(index, weight) for index, weight in ((low, 1.0 - t), (low + 1, t)) if weight > 0.0]
+
+
+def _marked_threshold(library, table, point):
+    """A cubic T_TH where the table holds marks: the mark where every corner holds it."""
+    corners = [table.values[index] for index, _ in _prop_corners(library, point)]
+    if all(isinstance(value, str) for value in corners) and len(set(corners)) == 1:
+        return corners[0]
+    raise MarkBoundary("%s pin %s: a table with filtered rows is not interpolated by cubics"
+                       % (library.cell, table.pin))
 
 
 def _row_input(library, t_in, t_th, t_edge, row_t_th, row_edge):
@@ -1305,7 +1352,7 @@ def _row_input(library, t_in, t_th, t_edge, row_t_th, row_edge):
     VDD/2 stands to its threshold area as the query's does, because rows of
     different edges line up on that ratio; otherwise at the same mu.
     """
-    if library.interpolant != "area":
+    if PROP_RULES[library.interpolant]["row"] != "area":
         return row_t_th * t_in / t_th
     share = overdrive_area(t_in, t_edge) / overdrive_area(t_th, t_edge)
     return width_of_area(overdrive_area(row_t_th, row_edge) * share, row_edge)
@@ -1347,7 +1394,7 @@ def lookup_propagated(library, pin, side, polarity, c_out, vdd, temp, t_edge, t_
 
     # width and swing
     t_out = weighted_in = swing = 0.0
-    for index, weight in _prop_corners(library, point):
+    for index, weight in _prop_corners(library, point, PROP_RULES[library.interpolant]["weights"]):
         row, row_t_th, where = corner_row(index)
         row_in = _row_input(library, t_in, t_th, t_edge, row_t_th, library.prop_axes[3][index[3]])
         row_out, row_swing, _ = row_propagation(library.mu, row, row_t_th, row_in / row_t_th, where)
@@ -1359,7 +1406,7 @@ def lookup_propagated(library, pin, side, polarity, c_out, vdd, temp, t_edge, t_
     # full-swing edge
     full_edge = 0.0
     missing_edge = False
-    for index, weight in _prop_corners(library, point, edge=True):
+    for index, weight in _prop_corners(library, point, "square"):
         row, row_t_th, where = corner_row(index)
         row_edge = row_propagation(library.mu, row, row_t_th, mu, where)[2]
         if row_edge is None:

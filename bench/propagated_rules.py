@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# propagated_rules.py  propagation query rules at seeded points
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import dataclasses
+import random
+import sys
+from pathlib import Path
+
+from wavestrike import conditions, proof, spice, tables
+from wavestrike.measure import propagated, qcrit
+
+SEED = 20261221
+DRAWS = 16
+MU = (1.15, 1.3, 1.6, 2.5)
+SHARE = 0.05
+FLOOR_PS = 2.0
+COLUMNS = ("rule", "figure", "points", "mean_ratio", "worst_ratio", "misses", "worst_at")
+
+
+def draws(count, seed=SEED):
+    """Conditions inside the sample's grid, none on a node of C_OUT or t_edge."""
+    generator = random.Random(seed)
+    plan = conditions.SAMPLE
+    points = []
+    while len(points) < count:
+        point = (round(generator.uniform(plan.c_out[0], plan.c_out[-1]), 3),
+                 round(generator.uniform(plan.vdd[0], plan.vdd[-1]), 4),
+                 round(generator.uniform(plan.temp[0], plan.temp[-1]), 2),
+                 round(generator.uniform(plan.t_edge[0], plan.t_edge[-1]), 2))
+        if point[0] in plan.c_out or point[3] in plan.t_edge:
+            continue
+        points.append(point)
+    return points
+
+
+def ratio(library_value, direct_value):
+    return abs(library_value - direct_value) / max(SHARE * direct_value, FLOOR_PS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="every propagation query rule of the sample's "
+                                                 "tables against direct runs at seeded points")
+    parser.add_argument("--library", default="build/sample", help="folder of CELL.set files")
+    parser.add_argument("--cells", nargs="+", default=list(conditions.SAMPLE.cells))
+    parser.add_argument("--build", default="build/bench/propagated_rules", help="run folder")
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--out", default="doc/figures/propagated_rules.csv")
+    arguments = parser.parse_args(argv)
+
+    build = Path(arguments.build)
+    functions, netlists = qcrit.prepare(arguments.cells, build)
+    arcs = propagated.sensitise(arguments.cells, functions, netlists, build, arguments.jobs)
+    planned = []
+    for c_out, vdd, temp, t_edge in draws(DRAWS):
+        plan = dataclasses.replace(conditions.SAMPLE, cells=tuple(arguments.cells), c_out=(c_out,),
+                                   vdd=(vdd,), temp=(temp,), t_edge=(t_edge,), extra_sizes=())
+        for arc in arcs:
+            planned += [(deck, arc) for deck in propagated.arc_decks(arc, functions[arc.cell],
+                                                                     netlists, plan, mu=MU)]
+    records = spice.run_decks([deck for deck, _ in planned], build, arguments.jobs, label="rules")
+
+    libraries = {cell: tables.read_library(Path(arguments.library) / ("%s.set" % cell))
+                 for cell in arguments.cells}
+    scores = {(rule, figure): [] for rule in tables.INTERPOLANTS for figure in ("t_th", "t_out", "edge")}
+    for (deck, arc), deck_records in zip(planned, records):
+        row = propagated.interpret_deck(arc, deck_records, deck.points)[0]
+        if row.mark:
+            continue
+        library = libraries[arc.cell]
+        key = (arc.pin, arc.side, arc.polarity)
+        point = (row.c_out, row.vdd, row.temp, row.t_edge)
+        where = "%s %s %s %s c_out=%g vdd=%g temp=%g t_edge=%g" % ((arc.cell,) + key + point)
+        for rule in tables.INTERPOLANTS:
+            library.interpolant = rule
+            t_th = library.lookup_pass_threshold(*key, *point)
+            scores[(rule, "t_th")].append((ratio(t_th, row.t_th), where))
+            for node in row.nodes:
+                value = library.lookup_propagated(*key, *point, node.t_in)
+                at = "%s mu=%.3f" % (where, node.mu)
+                if value == tables.FILTERED:
+                    scores[(rule, "t_out")].append((10.0, at))
+                    continue
+                scores[(rule, "t_out")].append((ratio(value.t_out, node.t_out), at))
+
+                # an edge whose swing lies next to 90 % jumps between its two rules
+                if abs(node.swing - conditions.FULL_SWING) > 0.03:
+                    scores[(rule, "edge")].append((ratio(value.edge, node.edge), at))
+
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    with open(arguments.out, "w", newline="") as handle:
+        handle.write("# written by bench/propagated_rules.py at %s, seed %d, %d draws\n"
+                     % (proof.source_revision(), SEED, DRAWS))
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for (rule, figure), points in scores.items():
+            worst = max(points)
+            mean = sum(value for value, _ in points) / len(points)
+            misses = sum(value > 1.0 for value, _ in points)
+            writer.writerow((rule, figure, len(points), "%.3f" % mean, "%.3f" % worst[0], misses, worst[1]))
+            print("%-11s %-6s %4d points  mean %.3f  worst %6.3f  misses %3d  at %s"
+                  % (rule, figure, len(points), mean, worst[0], misses, worst[1]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

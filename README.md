@@ -79,7 +79,8 @@ The following commands are provided.
 | `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
-| `.venv/bin/python bench/t_edge_interpolant.py` | T_TH of the sample at C_OUT 4.5 fF and t_edge 70 ps under each t_edge interpolant against direct runs at the sixteen corners, a bench outside CI |
+| `.venv/bin/python bench/propagated_rules.py` | T_TH, T_OUT and the output edge of the sample under each propagation query rule against direct runs at 16 seeded points off the grid and off the locked points, a bench outside CI |
+| `.venv/bin/python bench/propagated_axes.py CELL PIN SIDE POLARITY VDD TEMP MU` | one arc against direct runs on and off the C_OUT and t_edge nodes, a bench outside CI |
 | `.venv/bin/python bench/let_th_grid.py --csv doc/figures/let_th_grid.csv` | LET_TH of the sample on three grids under five interpolants against seeded direct runs off the grid, with the CPU time of each grid, a bench outside CI |
 | `.venv/bin/python bench/served_direct.py --csv doc/figures/served_direct.csv` | Q_CRIT, LET_TH and width of sg13g2_inv_1 served at 2x2 and 4x4 from 1x1 tables against direct runs at the real multiplier, a bench outside CI |
 | `.venv/bin/python bench/nu_midpoints.py` | widths of 30 sample rows at the midpoints of the ν nodes against the rows' interpolation, a bench outside CI |

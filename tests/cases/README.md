@@ -13,3 +13,4 @@ and are kept with their generators.
 | tables/sg13g2_inv_1_generated.set | LET_TH and width tables of sg13g2_inv_1 A=0 only, every grid point holding one direct result at 0.925 V, 60 °C and 3.3 fF with LET_TH raised by 0.2% and the widths by 2% | one run of the generated-width playback's direct deck, its values written into the table format |
 | propagated_inv_1.log | ngspice's log of the propagated-width playback deck on sg13g2_inv_1, pin A, positive input, at 0.875 V, 75 °C, 4.5 fF and a 70 ps edge, mu 1.03, 1.08 and 1.3 and T_IN 170, 420 and 1300 ps | `ngspice -b` on the deck that `wavestrike.playback.propagated.render` writes, unchanged |
 | generated_playback.csv | twelve generated-width playback rows of two cells, both kinds, one pair of equal marks and one disagreeing mark | written for the report tests |
+| propagated_playback.csv | sixteen propagated-width playback rows of two cells and all three kinds, with two band points, a pair of equal filtered marks and two filtered library values against direct widths | written for the report tests, with values chosen by hand |
