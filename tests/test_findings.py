@@ -346,6 +346,10 @@ def constant(value):
     return lambda *point: value
 
 
+def offset(value, filtered=()):
+    return lambda *point: None if point in filtered else prop_threshold(*point) + value
+
+
 def propagation_library(cell, arcs, library=None, band=None):
     """Propagation tables of arcs (pin, side, polarity, t_th of the node or None, excess of the node).
 
@@ -377,14 +381,16 @@ def counted(libraries):
 
 
 # rows, above, below, equal, filtered, no_tail, band
+TAIL = ("tail_width_against_t_in", "sg13g2_inv_1")
+
+
 def test_tail_sign_by_input_polarity():
     library = propagation_library("sg13g2_inv_1", [
-        ("A", "-", "positive",
-         lambda *point: None if point == (4.0, 0.8, 125.0, 120.0) else prop_threshold(*point), constant(8.0)),
+        ("A", "-", "positive", offset(0.0, [(4.0, 0.8, 125.0, 120.0)]), constant(8.0)),
         ("A", "-", "negative", prop_threshold, lambda c_out, vdd, temp, t_edge: temp / 10 - 2.0)])
     rows = counted([library])
-    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
-    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "negative", "T_OUT - T_IN")] == (16, 8, 8, 0, 0, 0, 0)
+    assert rows[TAIL + ("positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
+    assert rows[TAIL + ("negative", "T_OUT - T_IN")] == (16, 8, 8, 0, 0, 0, 0)
 
 
 def test_tail_needs_a_tail():
@@ -392,7 +398,7 @@ def test_tail_needs_a_tail():
     row = library.propagated[0].rows[(0, 0, 0, 0)]
     library.propagated[0].rows[(0, 0, 0, 0)] = dataclasses.replace(row, tail=False)
     rows = counted([library])
-    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 0, 1, 0)
+    assert rows[TAIL + ("positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 0, 1, 0)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -430,7 +436,7 @@ def test_rows_that_filter_the_fixed_input():
     assert rows[("moved_by_supply",) + threshold] == (8, 0, 7, 0, 1, 0, 0)
     assert rows[("moved_by_temperature",) + excess] == (8, 0, 0, 5, 3, 0, 0)
     assert rows[("moved_by_temperature",) + threshold] == (8, 5, 0, 2, 1, 0, 0)
-    assert rows[("tail_width_against_t_in", "sg13g2_inv_1", "positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
+    assert rows[TAIL + ("positive", "T_OUT - T_IN")] == (16, 15, 0, 0, 1, 0, 0)
 
 
 def test_fixed_input_inside_the_band_is_counted_apart():
@@ -439,8 +445,8 @@ def test_fixed_input_inside_the_band_is_counted_apart():
         return 290.0 if (c_out, vdd) == (4.0, 0.8) else prop_threshold(c_out, vdd, temp, t_edge)
 
     library = propagation_library("sg13g2_inv_1", [("A", "-", "positive", t_th, constant(5.0))], band=1.1)
-    rows = counted([library])
-    assert rows[("moved_by_load", "sg13g2_inv_1", "positive", "T_OUT - T_IN at 300 ps")] == (8, 0, 0, 4, 0, 0, 4)
+    key = ("moved_by_load", "sg13g2_inv_1", "positive", "T_OUT - T_IN at 300 ps")
+    assert counted([library])[key] == (8, 0, 0, 4, 0, 0, 4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -450,10 +456,6 @@ def test_least_threshold_in_both_orders(order):
     assert findings.least_threshold([FILTERED, FILTERED]) == FILTERED
     with pytest.raises(findings.FindingsError, match="no least T_TH"):
         findings.least_threshold(["garbled", 1.0][::order])
-
-
-def offset(value, filtered=()):
-    return lambda *point: None if point in filtered else prop_threshold(*point) + value
 
 
 INV_FILTERED = ((2.0, 0.8, -40.0, 40.0), (2.0, 0.8, 125.0, 40.0))

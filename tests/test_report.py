@@ -372,7 +372,7 @@ def signoff_folder(folder):
 
 
 def test_report_command_says_when_propagated_playback_is_absent(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(report, "write_delivered_current", 
+    monkeypatch.setattr(report, "write_delivered_current",
                         lambda build, out: Path(out) / "delivered_current.png")
     signoff_folder(tmp_path)
     assert cli.main(["report", "--signoff", str(tmp_path), "--out", str(tmp_path / "out")]) == 0
