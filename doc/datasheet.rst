@@ -2343,17 +2343,21 @@ session as listed in the following table.
 The tables are written into ``CELL.set`` as ``pass_threshold`` blocks (T_TH
 over C_OUT, VDD, TEMP and t_edge) and ``propagated`` blocks (T_OUT, swing and
 edge of every row at its nodes, ``tail`` where the last node reached both
-rails). A query interpolates T_TH first, as the input's area beyond VDD/2 at
-each corner's own edge, weighted multilinearly and turned back at the query's
-edge (section 15.3). Below T_TH the answer is ``filtered``. Each corner row is
-then read at the T_IN whose area stands to the row's threshold area as the
-query's does, T_OUT and the swing are weighted, and T_OUT is scaled by T_IN
-over the weighted row inputs, so that it is 0 at T_TH and keeps T_OUT - T_IN
-on the tail. Within a row, values are interpolated in sqrt(μ - 1) up to
-μ = 1.5 and linearly above. The full-swing edge is read at the query's μ and
-weighted in the square of t_edge, because the output edge bends upward with
-the input edge. Where the weighted swing stays below 90 % the edge is the
-partial-swing edge of the weighted T_OUT and swing.
+rails). The file's ``interpolant`` line names the query rule, ``area_cubic``
+(section 15.3). A query turns the T_TH of each corner into the input's area
+beyond VDD/2 at the corner's own edge, interpolates that area by monotone
+cubics along VDD and TEMP and linearly along C_OUT and t_edge, and turns it
+back into T_TH at the query's edge. Below T_TH the answer is ``filtered``.
+Each corner row is then read at the T_IN whose area stands to the row's
+threshold area as the query's does. T_OUT and the swing are weighted with
+t_edge in its square root, and T_OUT is scaled by T_IN over the weighted row
+inputs, so that it is 0 at T_TH and keeps T_OUT - T_IN on the tail. Within a
+row T_OUT is interpolated in sqrt(μ - 1) up to μ = 1.5 and linearly above,
+and the swing, which rises in proportion to μ - 1, linearly. The full-swing
+edge is read at the query's μ and weighted in the square of t_edge, because
+the output edge bends upward with the input edge. Where the weighted swing
+stays below 90 % the edge is the partial-swing edge of the weighted T_OUT and
+swing.
 
 15.2 Sample figures
 -------------------
@@ -2420,46 +2424,66 @@ The least T_TH of the sample is 35.84 ps (inv_1, positive, 3 fF, 1.20 V,
 125 °C, 40 ps), and the widest output pulse among the nodes is 367.6 ps
 (nand2_1).
 
-15.3 T_TH interpolant
----------------------
+15.3 Query rule
+---------------
 
 T_TH rises steeply with t_edge, because a slow pulse spends part of its width
-on its ramps. ``bench/t_edge_interpolant.py`` finds T_TH directly at
-C_OUT 4.5 fF and t_edge 70 ps, inside both sample intervals, at the sixteen
-corners of the sample for the six arcs, and compares three interpolants of
-the sample's tables built at commit 196fbf8. Its run at commit da9ed05 is
-listed in the following table (``doc/figures/t_edge_interpolant.csv``).
+on its ramps, and a linear rule between the sample's edges of 40 and 120 ps
+is far off. ``bench/propagated_rules.py`` compares four query rules of the
+sample's tables against direct runs at 16 seeded points inside the sample's
+grid, off its C_OUT and t_edge nodes and off the locked points, for the six
+arcs, at μ = 1.15, 1.3, 1.6 and 2.5 of each row's own T_TH. Edge points whose
+direct swing lies within 0.03 of 90 % are left out of its edge figure
+(section 15.4). Its run at commit 3ae9948 (seed 20261221) is listed in the
+following table as the worst ratio to the bound of 5 % or 2 ps and the
+misses (``doc/figures/propagated_rules.csv``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 14 14 46
+   :widths: 16 28 14 14 14 14
 
-   * - Interpolant
-     - Points
-     - Mean error
-     - Worst error
-     - Worst at
-   * - linear in t_edge
-     - 96
-     - 2.32 %
-     - -5.28 %
-     - sg13g2_inv_1 A, negative, 1.15 V, 75 °C
-   * - linear in sqrt(t_edge)
-     - 96
-     - 2.11 %
-     - +4.62 %
-     - sg13g2_inv_1 A, positive, 0.825 V, -7.5 °C
-   * - area beyond VDD/2
-     - 96
-     - 0.86 %
-     - +2.02 %
-     - sg13g2_nand2_1 B, positive, 1.15 V, 75 °C
+   * - Rule
+     - T_TH, rows read at, weights
+     - T_TH (96)
+     - T_OUT (319)
+     - Edge (299)
+     - Misses
+   * - ``linear``
+     - multilinear, same μ, linear
+     - 1.04
+     - 2.27
+     - 8.98
+     - 104
+   * - ``sqrt``
+     - linear in sqrt(t_edge), same μ, sqrt(t_edge)
+     - 0.75
+     - 2.64
+     - 15.66
+     - 154
+   * - ``area``
+     - area multilinear, same area share, linear
+     - 0.36
+     - 1.72
+     - 1.41
+     - 32
+   * - ``area_cubic``
+     - area by cubics in VDD and TEMP, same area share, sqrt(t_edge)
+     - 0.32
+     - 1.02
+     - 1.64
+     - 19
 
-Linear interpolation in t_edge places T_TH up to 5 % low and sqrt(t_edge) up
-to 5 % high. The threshold pulse's area beyond VDD/2 varies far less with
-t_edge than its width, so the library stores T_TH and interpolates it as that
-area. Its remaining error of up to 2 % is mostly that of the VDD and TEMP
-intervals, as the probe of section 15.4 shows for one arc.
+The threshold pulse's area beyond VDD/2 varies far less with t_edge than its
+width does, which is why both area rules hold T_TH with room. ``area_cubic``
+was chosen for its T_TH and T_OUT. Of its 18 edge misses, 16 are partial
+swings at μ = 1.15, where 0.4 · T_OUT / (swing - 0.5) moves by about 6 % for
+an error of 0.005 in the swing.
+
+The query rules were first compared on the locked points themselves, in runs
+of ``signoff/propagated_sample.toml`` at commit 196fbf8 with the ``area``
+rule and variants of it, before this bench existed. Those points are
+therefore not unseen for the propagation model, and the figures of
+section 15.4 are a measurement of the chosen rule, not a held-out score.
 
 15.4 Playback
 -------------
@@ -2476,13 +2500,14 @@ against 5 % or 2 ps, a filtered value against a width scores 10, and every
 point is written to ``propagated_playback.csv``.
 
 ``signoff run signoff/propagated_sample.toml --only spec`` at commit
-196fbf8, on ``build/sample/`` built by that commit, passed the three rows of
-critical charge and generated width and ``pass_threshold_error`` (worst 0.40,
-nand2_1 pin B at 1.15 V and 75 °C), and failed ``propagated_width_error``
-(110 of 575 values outside) and ``output_edge_error`` (152 of 563 outside).
-Its worst ratio by figure and point is listed in the following table, where
-the last column counts the misses at which the library's own T_IN / T_TH is
-1.1 or more, outside the band that a library may leave out.
+e7b8d95, on ``build/sample/`` built by that commit (the decks of 196fbf8,
+from the cache, and the ``area_cubic`` rule), passed the three rows of
+critical charge and generated width and ``pass_threshold_error`` (worst
+0.36), and failed ``propagated_width_error`` (59 of 573 values outside) and
+``output_edge_error`` (148 of 565 outside). Its worst ratio by figure and
+point is listed in the following table, where the last column counts the
+misses at which the library's own T_IN / T_TH is 1.1 or more, outside the
+band that a library may leave out.
 
 .. list-table::
    :header-rows: 1
@@ -2496,74 +2521,81 @@ the last column counts the misses at which the library's own T_IN / T_TH is
      - Misses above μ 1.1
    * - sg13g2_inv_1
      - μ = 1.03
-     - 2.72
-     - 4.34
-     - 48
+     - 3.25
+     - 4.93
+     - 58
      - 0
    * - sg13g2_inv_1
      - μ = 1.08
-     - 1.45
-     - 2.28
-     - 29
+     - 1.30
+     - 2.69
+     - 35
      - 0
    * - sg13g2_inv_1
      - μ = 1.3
-     - 0.42
-     - 1.43
-     - 1
-     - 1
+     - 0.29
+     - 8.30
+     - 6
+     - 6
    * - sg13g2_inv_1
      - T_IN 170, 420, 1,300 ps
-     - 0.52
+     - 0.51
      - 0.78
      - 0
      - 0
    * - sg13g2_nand2_1
      - μ = 1.03
-     - 5.46
-     - 13.77
-     - 109
+     - 2.99
+     - 6.87
+     - 74
      - 0
    * - sg13g2_nand2_1
      - μ = 1.08
-     - 2.79
-     - 2.49
-     - 67
+     - 1.56
+     - 2.06
+     - 32
      - 0
    * - sg13g2_nand2_1
      - μ = 1.3
-     - 1.06
-     - 0.46
-     - 2
-     - 2
+     - 0.66
+     - 0.45
+     - 0
+     - 0
    * - sg13g2_nand2_1
      - T_IN 170 ps
-     - 3.46
-     - 5.50
-     - 6
-     - 4
+     - 0.67
+     - 1.85
+     - 2
+     - 2
    * - sg13g2_nand2_1
      - T_IN 420 and 1,300 ps
-     - 0.51
+     - 0.49
      - 0.59
      - 0
      - 0
 
-T_TH holds its bound everywhere, and the tail (420 and 1,300 ps) holds with
-room. Next to threshold the misses are the expected ones of the band. Seven
-points above μ = 1.1 still miss. Three are equivalent edges whose swing lies
-within 0.015 of 90 % (nand2_1 pin A at 0.925 V and -7.5 °C swings 0.909
-directly and 0.898 in the library), where the definition jumps by about a
-third between its two rules. Four are T_OUT of nand2_1 at μ 1.10 to 1.3,
-which the library places about 5 % low. ``bench/propagated_axes.py
-sg13g2_nand2_1 A B=1 positive 1.15 75 1.3`` at commit da9ed05 runs that arc
-on and off the C_OUT and t_edge nodes. At the nodes, T_TH reads 1.0 to
-1.45 % high, which comes from the VDD and TEMP intervals, and T_OUT 2 % low.
-At t_edge 70 ps T_OUT reads 5.2 % low at 3 fF and 5.3 % at 4.5 fF, so the
-t_edge interval adds about 3 % and the C_OUT interval little. The propagation tables are therefore not part of the written sample,
-``signoff/sample.toml`` does not play them back, and the polarity fault on
-nand2_1 is not planted, because the fault comes with the rows it tests. Both
-stand on ``signoff/pending`` under ``scope:propagated_width``.
+T_TH holds its bound everywhere, T_OUT holds it at every point above μ = 1.1,
+and the tail holds with room. Next to threshold the misses are the expected
+ones of the band. The eight misses above μ = 1.1 are all equivalent edges,
+and the direct swing of each lies between 0.888 and 0.928, within 0.03 of the
+90 % at which the edge changes its rule (runs of the project's own deck at
+those points, at commit e7b8d95). There the two rules disagree by about a
+third: nand2_1 pin A at 0.925 V, -7.5 °C and T_IN 170 ps swings 0.909 and
+has a full-swing edge of 100.4 ps, where the partial-swing rule would give
+127 ps. A library whose swing is off by 0.01, about what a 1 % error in T_TH
+makes, lands on the other rule, so no grid of this kind meets the bound there
+reliably. The propagation tables are therefore not part of the written
+sample, ``signoff/sample.toml`` does not play them back, and the polarity
+fault on nand2_1 is not planted, because the fault comes with the rows it
+tests. Both stand on ``signoff/pending`` under ``scope:propagated_width``.
+
+``bench/propagated_axes.py sg13g2_nand2_1 A B=1 positive 1.15 75 1.3`` at
+commit da9ed05, with the ``area`` rule, ran that arc on and off the C_OUT
+and t_edge nodes. At the nodes T_TH read 1.0 to 1.45 % high, which comes
+from the VDD and TEMP intervals, and T_OUT 2 % low. At t_edge 70 ps T_OUT read
+5.2 % low at 3 fF and 5.3 % at 4.5 fF, so the t_edge interval added about
+3 %. These two findings led to the cubics along VDD and TEMP and the square
+root of t_edge in the weights of ``area_cubic``.
 
 15.5 Independent checks
 -----------------------
