@@ -2578,8 +2578,8 @@ T_TH holds its bound everywhere, T_OUT holds it at every point above μ = 1.1,
 and the tail holds with room. Next to threshold the misses are the expected
 ones of the band. The eight misses above μ = 1.1 are all equivalent edges,
 and the direct swing of each lies between 0.888 and 0.928, within 0.03 of the
-90 % at which the edge changes its rule (runs of the project's own deck at
-those points, at commit e7b8d95). There the two rules disagree by about a
+90 % at which the edge changes its rule (``bench/propagated_points.py`` at
+commit 687b618, at each point's T_IN). There the two rules disagree by about a
 third: nand2_1 pin A at 0.925 V, -7.5 °C and T_IN 170 ps swings 0.909 and
 has a full-swing edge of 100.4 ps, where the partial-swing rule would give
 127 ps. A library whose swing is off by 0.01, about what a 1 % error in T_TH

@@ -1199,7 +1199,7 @@ The review of the propagated-width plan (the plan's review, section 6) made
 five serious findings before anything was built, and the plan was changed
 for each. Propagated width is now built on the CI sample, on request, and
 played back outside CI (datasheet, section 15). The following table names
-for each finding the test or run that covers it at commit 196fbf8, and what
+for each finding the test or run that covers it at commit 687b618, and what
 is still open.
 
 .. list-table::
@@ -1231,13 +1231,15 @@ is still open.
      - Near-threshold points could not pass with T_TH held to its own
        bound, and linear interpolation in t_edge was 5 % off.
      - serious
-     - T_TH is interpolated in the input's area beyond VDD/2, chosen by
-       a side-by-side run against the linear and sqrt(t_edge) rules, and
-       each corner row is read where its input's area stands to its
-       threshold area as the query's does. The band next to threshold is
-       not left out yet, and the second polarity fault waits for the
-       locked rows in ``signoff/sample.toml``.
-     - ``bench/t_edge_interpolant.py`` (``doc/figures/t_edge_interpolant.csv``)
+     - T_TH is interpolated as the input's area beyond VDD/2, by cubics
+       along VDD and TEMP, and each corner row is read where its input's
+       area stands to its threshold area as the query's does. The rule was
+       chosen against the linear and sqrt(t_edge) rules at seeded points
+       off the locked ones, after the locked points had been seen in
+       development. The band next to threshold is not left out yet, and
+       the second polarity fault waits for the locked rows in
+       ``signoff/sample.toml``.
+     - ``bench/propagated_rules.py`` (``doc/figures/propagated_rules.csv``)
        and the widths at μ = 1.03 and 1.08 in the run of
        ``signoff/propagated_sample.toml`` (datasheet, sections 15.3 and
        15.4). Open on ``signoff/pending`` as ``scope:propagated_width``.
