@@ -6,6 +6,7 @@ import itertools
 from dataclasses import dataclass
 
 from .. import conditions, kit, spice
+from . import qcrit
 from .qcrit import MeasureError, record_number
 
 FILTERED = "filtered"          # no output pulse even at the top of the T_IN bracket
@@ -87,20 +88,8 @@ def input_peak(t_in, t_edge):
 
 def _static_fixture(function, netlist_text, levels):
     """DC sources at every pin, each at vdd times its level parameter."""
-    lines, nodes = [], []
-    for port in kit.subcircuit_ports(netlist_text):
-        if port == function.output:
-            nodes.append("y")
-        elif port in function.inputs:
-            nodes.append("in_%s" % port.lower())
-            lines.append("vin_%s in_%s 0 {vdd*%s}" % (port.lower(), port.lower(), levels[port]))
-        elif port.upper() == "VDD":
-            nodes.append("vdd")
-        elif port.upper() == "VSS":
-            nodes.append("0")
-        else:
-            raise MeasureError("port %s of %s is neither a pin nor a supply" % (port, function.cell))
-    return "\n".join(lines), " ".join(nodes)
+    return qcrit.pin_fixture(function, netlist_text, lambda port: "vin_%s in_%s 0 {vdd*%s}" % (
+        port.lower(), port.lower(), levels[port]))
 
 
 def sense_deck(cell, function, netlists):
@@ -201,30 +190,17 @@ def pulse_fixture(function, netlist_text, arc):
     """The pulsed pin's PWL source, DC side pins and the cell at m = 1."""
     side = {} if arc.side == "-" else dict((word.split("=")[0], int(word.split("=")[1]))
                                            for word in arc.side.split(","))
-    lines, nodes = [], []
-    for port in kit.subcircuit_ports(netlist_text):
-        if port == function.output:
-            nodes.append("y")
-        elif port == arc.pin:
-            node = "in_%s" % port.lower()
-            nodes.append(node)
-            lines.append("vin_%s %s 0 pwl(0 {rest} {tstart} {rest} {tstart+ramp} {top} "
-                         "{tstart+ramp+flat} {top} {tstart+2*ramp+flat} {rest})" % (port.lower(), node))
-        elif port in function.inputs:
-            if port not in side:
-                raise MeasureError("%s: side vector %s leaves pin %s open" % (arc.cell, arc.side, port))
-            nodes.append("in_%s" % port.lower())
-            lines.append("vin_%s in_%s 0 %s" % (port.lower(), port.lower(), "{vdd}" if side[port] else "0"))
-        elif port.upper() == "VDD":
-            nodes.append("vdd")
-        elif port.upper() == "VSS":
-            nodes.append("0")
-        else:
-            raise MeasureError("port %s of %s is neither a pin nor a supply" % (port, function.cell))
-    if len(side) != len(function.inputs) - 1:
+    if sorted(side) != sorted(pin for pin in function.inputs if pin != arc.pin):
         raise MeasureError("%s: side vector %s does not cover the other pins" % (arc.cell, arc.side))
-    lines.append("xdut %s %s" % (" ".join(nodes), arc.cell))
-    return "\n".join(lines)
+
+    def source(port):
+        if port == arc.pin:
+            return ("vin_%s in_%s 0 pwl(0 {rest} {tstart} {rest} {tstart+ramp} {top} "
+                    "{tstart+ramp+flat} {top} {tstart+2*ramp+flat} {rest})" % (port.lower(), port.lower()))
+        return "vin_%s in_%s 0 %s" % (port.lower(), port.lower(), "{vdd}" if side[port] else "0")
+
+    inputs, nodes = qcrit.pin_fixture(function, netlist_text, source)
+    return "%s\nxdut %s %s" % (inputs, nodes, arc.cell)
 
 
 def _run_block(c_out, vdd, temp, t_edge, indent):

@@ -42,8 +42,11 @@ class QcritResult:
 # ---------------------------------------------------------------------------
 
 
-def fixture_lines(function, netlist_text, vector):
-    """Input sources and the DUT's node list, in subcircuit port order."""
+def pin_fixture(function, netlist_text, source):
+    """Input source lines and the DUT's node list, in subcircuit port order.
+
+    source(port) gives the source line of each input pin, whose node is in_PIN.
+    """
     inputs = []
     nodes = []
     for port in kit.subcircuit_ports(netlist_text):
@@ -51,8 +54,7 @@ def fixture_lines(function, netlist_text, vector):
             nodes.append("y")
         elif port in function.inputs:
             nodes.append("in_%s" % port.lower())
-            level = "{vdd}" if vector[port] else "0"
-            inputs.append("vin_%s in_%s 0 %s" % (port.lower(), port.lower(), level))
+            inputs.append(source(port))
         elif port.upper() == "VDD":
             nodes.append("vdd")
         elif port.upper() == "VSS":
@@ -60,6 +62,12 @@ def fixture_lines(function, netlist_text, vector):
         else:
             raise MeasureError("port %s of %s is neither a pin nor a supply" % (port, function.cell))
     return "\n".join(inputs), " ".join(nodes)
+
+
+def fixture_lines(function, netlist_text, vector):
+    """DC sources at the vector's levels and the DUT's node list."""
+    return pin_fixture(function, netlist_text, lambda port: "vin_%s in_%s 0 %s" % (
+        port.lower(), port.lower(), "{vdd}" if vector[port] else "0"))
 
 
 def load_lines(s_l):

@@ -4,7 +4,9 @@
 
 import itertools
 import math
+import os
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -393,3 +395,51 @@ def fixture(cell, inputs, output, ports, vector, driven=None):
         else:
             raise PlaybackError("port %s of %s is neither a pin nor a supply" % (port, cell))
     return "\n".join(sources), " ".join(nodes)
+
+
+# ---------------------------------------------------------------------------
+# Direct runs
+# ---------------------------------------------------------------------------
+
+
+def run_ngspice(folder, deck_text, stem, name):
+    """Log of one deck run in its own folder with the kit's .spiceinit, one thread."""
+    try:
+        init = kit.spiceinit().read_text()
+        ngspice = kit.tool("ngspice")
+    except kit.KitError as error:
+        raise PlaybackError(str(error)) from None
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+    (folder / ("%s.sp" % stem)).write_text(deck_text)
+    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "%s.sp" % stem], cwd=folder, capture_output=True,
+                            text=True, env=environment, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / ("%s.out" % stem)).write_text(log)
+    if result.returncode != 0:
+        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
+    return log
+
+
+def read_tagged(log, deck, tag, failures, read_line):
+    """Feed each tagged line of a log to read_line until it reports the done line.
+
+    A failure word anywhere voids the log, and a line after the done line or
+    one that read_line cannot read is refused.
+    """
+    done = False
+    for line in log.splitlines():
+        text = line.strip()
+        for word in failures:
+            if word in text:
+                raise PlaybackError("%s: ngspice reports %r" % (deck, text))
+        if not text.startswith(tag):
+            continue
+        try:
+            if done:
+                raise ValueError("line after the done line")
+            done = read_line(text)
+        except (KeyError, ValueError, IndexError) as error:
+            raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
+    return done

@@ -9,7 +9,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -196,20 +195,8 @@ def read_direct(log, deck, nu):
     by nu with None for the absolute LET, each as (LET, ps or no_set).
     """
     direct = {"state": None, "threshold": None, "points": {}, "skipped": []}
-    done = False
-    for line in log.splitlines():
-        text = line.strip()
-        for word in FAILURES:
-            if word in text:
-                raise PlaybackError("%s: ngspice reports %r" % (deck, text))
-        if not text.startswith("@pg"):
-            continue
-        try:
-            if done:
-                raise ValueError("line after the done line")
-            done = _read_line(text, direct, nu, deck)
-        except (KeyError, ValueError, IndexError) as error:
-            raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
+    done = common.read_tagged(log, deck, "@pg", FAILURES,
+                              lambda text: _read_line(text, direct, nu, deck))
     if not done or direct["threshold"] is None:
         raise PlaybackError("%s: log is incomplete" % deck)
     settled = set(direct["points"]) | set(direct["skipped"])
@@ -309,23 +296,7 @@ def _point(fields, direct, nu):
 
 
 def run_direct(folder, deck_text, name, nu):
-    try:
-        init = kit.spiceinit().read_text()
-        ngspice = kit.tool("ngspice")
-    except kit.KitError as error:
-        raise PlaybackError(str(error)) from None
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "playback_generated.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "playback_generated.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "playback_generated.out").write_text(log)
-    if result.returncode != 0:
-        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
-    return read_direct(log, name, nu)
+    return read_direct(common.run_ngspice(folder, deck_text, "playback_generated", name), name, nu)
 
 
 # ---------------------------------------------------------------------------

@@ -9,7 +9,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -235,20 +234,8 @@ def read_direct(log, deck, study):
     """
     direct = {"vdd": None, "high": None, "sensitised": None, "threshold": None, "points": {},
               "skipped": []}
-    done = False
-    for line in log.splitlines():
-        text = line.strip()
-        for word in FAILURES:
-            if word in text:
-                raise PlaybackError("%s: ngspice reports %r" % (deck, text))
-        if not text.startswith("@pp"):
-            continue
-        try:
-            if done:
-                raise ValueError("line after the done line")
-            done = _read_line(text, direct, study, deck)
-        except (KeyError, ValueError, IndexError) as error:
-            raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
+    done = common.read_tagged(log, deck, "@pp", FAILURES,
+                              lambda text: _read_line(text, direct, study, deck))
     if not done or direct["sensitised"] is None:
         raise PlaybackError("%s: log is incomplete" % deck)
     if direct["sensitised"]:
@@ -386,23 +373,7 @@ def _point(fields, direct, study, index, deck):
 
 
 def run_direct(folder, deck_text, name, study):
-    try:
-        init = kit.spiceinit().read_text()
-        ngspice = kit.tool("ngspice")
-    except kit.KitError as error:
-        raise PlaybackError(str(error)) from None
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "playback_propagated.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "playback_propagated.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "playback_propagated.out").write_text(log)
-    if result.returncode != 0:
-        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
-    return read_direct(log, name, study)
+    return read_direct(common.run_ngspice(folder, deck_text, "playback_propagated", name), name, study)
 
 
 # ---------------------------------------------------------------------------

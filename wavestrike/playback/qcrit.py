@@ -8,7 +8,6 @@ import concurrent.futures
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -158,19 +157,7 @@ def _read_line(text, strikes):
 
 
 def run_direct(folder, deck_text, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "playback.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([kit.tool("ngspice"), "-b", "playback.sp"], cwd=folder,
-                            capture_output=True, text=True, env=environment,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "playback.out").write_text(log)
-    if result.returncode != 0:
-        raise PlaybackError("%s: ngspice exited with %d (folder %s)" % (name, result.returncode, folder))
-    return read_direct(log, name)
+    return read_direct(common.run_ngspice(folder, deck_text, "playback", name), name)
 
 
 # ---------------------------------------------------------------------------
