@@ -70,6 +70,18 @@ def _bracket(axis, value, name):
     raise OutsideGrid("%s = %g lies outside the grid" % (name, value))
 
 
+def corner_weights(brackets):
+    """(index, weight) of every corner of a grid cell that weighs, from (low, t) a axis."""
+    for offsets in itertools.product((0, 1), repeat=len(brackets)):
+        weight = 1.0
+        index = []
+        for (low, t), offset in zip(brackets, offsets):
+            weight *= t if offset else 1.0 - t
+            index.append(low + offset)
+        if weight != 0.0:
+            yield tuple(index), weight
+
+
 def interpolate(axes, values, point, names=None):
     """Multilinear value at point; a mark is returned only where every weighted corner holds it."""
     names = names or ["axis%d" % i for i in range(len(axes))]
@@ -77,15 +89,8 @@ def interpolate(axes, values, point, names=None):
     total = 0.0
     seen_marks = set()
     seen_value = False
-    for offsets in itertools.product((0, 1), repeat=len(axes)):
-        weight = 1.0
-        index = []
-        for (low, t), offset in zip(brackets, offsets):
-            weight *= t if offset else 1.0 - t
-            index.append(low + offset)
-        if weight == 0.0:
-            continue
-        corner = values[tuple(index)]
+    for index, weight in corner_weights(brackets):
+        corner = values[index]
         if isinstance(corner, str):
             seen_marks.add(corner)
         else:
@@ -1246,16 +1251,7 @@ def _prop_corners(library, point, coordinate="linear"):
             raise OutsideGrid("%s = %g lies outside the grid %g to %g"
                               % (name, shown, library.prop_axes[names.index(name)][0],
                                  library.prop_axes[names.index(name)][-1])) from None
-    corners = []
-    for offsets in itertools.product((0, 1), repeat=len(axes)):
-        weight = 1.0
-        index = []
-        for (low, t), offset in zip(brackets, offsets):
-            weight *= t if offset else 1.0 - t
-            index.append(low + offset)
-        if weight > 0.0:
-            corners.append((tuple(index), weight))
-    return corners
+    return [(index, weight) for index, weight in corner_weights(brackets) if weight > 0.0]
 
 
 def _check_query(library, c_out, vdd, temp, t_edge, s_t):

@@ -443,3 +443,14 @@ def read_tagged(log, deck, tag, failures, read_line):
         except (KeyError, ValueError, IndexError) as error:
             raise PlaybackError("%s: unreadable line %r (%s)" % (deck, text, error)) from None
     return done
+
+
+def fill_template(template, values, what):
+    """A deck template's text with every {{name}} filled; one left over is refused."""
+    text = template.read_text()
+    for name, value in values.items():
+        text = text.replace("{{%s}}" % name, str(value))
+    if "{{" in text:
+        raise PlaybackError("%s template keeps a placeholder: %s"
+                            % (what, re.search(r"\{\{\w+\}\}", text).group(0)))
+    return text

@@ -179,13 +179,7 @@ def render(cell, cell_pins, ports, vector, s_t, s_l, corner, nu, let):
         "stop_base": "%g" % STOP_BASE, "stop_margin": "%g" % STOP_MARGIN,
         "nu_list": " ".join("%.10g" % value for value in nu), "let_absolute": "%.10g" % let,
     }
-    text = TEMPLATE.read_text()
-    for name, value in values.items():
-        text = text.replace("{{%s}}" % name, str(value))
-    if "{{" in text:
-        raise PlaybackError("generated playback template keeps a placeholder: %s"
-                            % re.search(r"\{\{\w+\}\}", text).group(0))
-    return text
+    return common.fill_template(TEMPLATE, values, "generated playback")
 
 
 def read_direct(log, deck, nu):

@@ -209,13 +209,7 @@ def render(cell, cell_pins, ports, pin, side, polarity, corner, study):
         "recovery_share": "%g" % RECOVERY_SHARE, "edge_share": "%g" % EDGE_SHARE,
         "mu_count": len(study["mu"]), "point_list": " ".join("%.10g" % value for value in points),
     }
-    text = TEMPLATE.read_text()
-    for name, value in values.items():
-        text = text.replace("{{%s}}" % name, str(value))
-    if "{{" in text:
-        raise PlaybackError("propagated playback template keeps a placeholder: %s"
-                            % re.search(r"\{\{\w+\}\}", text).group(0))
-    return text
+    return common.fill_template(TEMPLATE, values, "propagated playback")
 
 
 def partial_edge(vdd, t_out, peak):

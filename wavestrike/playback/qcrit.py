@@ -7,7 +7,6 @@
 import concurrent.futures
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -80,13 +79,7 @@ def render(cell, cell_pins, ports, vector, s_t, s_l, corner):
         "charge_low": "%g" % CHARGE_LOW, "charge_high": "%g" % CHARGE_HIGH,
         "steps": BISECTION_STEPS + 1, "tstep": "%g" % TSTEP, "tstop": "%g" % TSTOP,
     }
-    text = TEMPLATE.read_text()
-    for name, value in values.items():
-        text = text.replace("{{%s}}" % name, str(value))
-    if "{{" in text:
-        raise PlaybackError("playback template keeps a placeholder: %s"
-                            % re.search(r"\{\{\w+\}\}", text).group(0))
-    return text
+    return common.fill_template(TEMPLATE, values, "playback")
 
 
 def read_direct(log, deck):
