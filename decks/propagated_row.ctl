@@ -52,8 +52,12 @@ echo "@ws point kind=threshold cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{t
 let count = $points + 1
 set points = "$&count"
 
-* widths at the common mu nodes, up to the first at which both ends reach their rails
+* widths at the common mu nodes, up to the first at which both ends reach their
+* rails and the swing and edge have settled against the node before
 if $passed_high = 1
+  set last_full = 0
+  set last_edge = 0
+  set last_swing = 0
   foreach mu_v {{mu_list}}
     let tin_node = $mu_v * $hi
     if tin_node > {{t_high}}
@@ -68,6 +72,7 @@ if $passed_high = 1
     set trail_a = 0
     set trail_b = 0
     set full_v = 0
+    set edge_v = 0
     if $crossed_v = 1
       if $state = 1
         meas tran first when v(y)=$vhalf_v fall=1
@@ -97,12 +102,17 @@ if $passed_high = 1
       set lead_b = "$&leadb"
       set trail_a = "$&traila"
       set trail_b = "$&trailb"
+      let edge_now = ((leadb - leada) + (trailb - traila)) / 2
+      set edge_v = "$&edge_now"
     end
-    echo "@ws point kind=node cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_v tin=$tin_v swing=$swing_v crossed=$crossed_v first=$first_v second=$second_v full=$full_v lead_a=$lead_a lead_b=$lead_b trail_a=$trail_a trail_b=$trail_b"
+    let railed = ($swing_v ge {{rail_swing}}) and ($tin_v ge {{full_ramp}}) and ($full_v eq 1) and ($last_full eq 1) and (abs($edge_v - $last_edge) le {{settle_share}} * $edge_v) and (abs($swing_v - $last_swing) le {{settle_share}})
+    set railed_v = "$&railed"
+    echo "@ws point kind=node cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_v tin=$tin_v swing=$swing_v crossed=$crossed_v first=$first_v second=$second_v full=$full_v lead_a=$lead_a lead_b=$lead_b trail_a=$trail_a trail_b=$trail_b railed=$railed_v"
     let count = $points + 1
     set points = "$&count"
-    let railed = (swing ge {{rail_swing}}) and ($tin_v ge {{full_ramp}})
-    set railed_v = "$&railed"
+    set last_full = "$full_v"
+    set last_edge = "$edge_v"
+    set last_swing = "$swing_v"
     destroy all
     if $railed_v = 1
       break

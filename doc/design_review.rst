@@ -1289,3 +1289,119 @@ is still open.
        written with ``scored=band``), ``tests/test_propagated_ngspice.py``,
        and ``tests/test_propagated_tables.py`` (a pass at the bracket's
        bottom refused).
+
+
+14 Review of propagated width on the sample
+===========================================
+
+One fresh reviewer read the requirements, the plan (sections 4.3, 6.1 and 7)
+and its review (section 6), and the change from 96a0cc3 to ffe883d with
+datasheet section 15 and section 13 above. The reviewer read the CSV files of
+the run of ``signoff/propagated_sample.toml`` in ``build/signoff/`` and
+queried ``build/sample/`` (``area_cubic``) through ``wavestrike.tables``.
+Direct runs used the rendered deck of that run for sg13g2_inv_1 pin A with a
+positive input, in a build folder outside the repository, at cold_high
+(1.15 V, -10 °C, 4.5 fF, 70 ps) at T_IN from 64 to 170 ps, and at one grid
+row (6 fF, 0.95 V, 125 °C, 120 ps) at T_IN from 160.66 to 1,000 ps. The
+deck reproduces the run's log at T_IN 79.97 ps (swing 0.8888, edge 79.96 ps)
+and the row's last node (swing 0.980, edge 78.92 ps). Characterisation,
+``signoff run``, the benches in ``bench/``, the tests, nand2_1 and any
+two-stage chain were not run. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 88
+     - The partial-swing edge misses above μ = 1.1, far from the 90 %
+       swing. At cold_high the direct swing is 0.672, 0.715, 0.759 and
+       0.804 at μ = 1.14, 1.17, 1.20 and 1.24 (T_IN 70 to 76 ps), the
+       library reads 0.023 high, and the edge scores 1.92, 1.68, 1.47
+       and 1.23. The cubic T_TH is 60.50 ps against 61.51 direct (0.33
+       of its bound), while the rows' own weights in sqrt(t_edge) imply
+       61.47 ps. The rows are read at the share of the cubic T_TH, so 1.8
+       % too wide, and T_OUT is rescaled by T_IN over the weighted row
+       inputs (0.982) but the swing is not. A probe that reads the swing
+       at the rescaled row inputs gives swings within 0.01 and edge ratios
+       of 0.77 to 0.85 at the same points.
+     - serious
+     - Read the rows and the filter with one threshold, so that the rows'
+       weights and the T_TH rule agree, or rescale the row inputs instead
+       of T_OUT. Bound T_TH for the edge by the edge's slope (about 0.5 %
+       at μ = 1.14, where a swing error of 0.009 costs 5 % of edge).
+     - open (the 16 partial edges at μ = 1.15 on ``signoff/pending``
+       are the seeded view of it)
+   * - 89
+     - The equivalent edge is discontinuous in the direct run itself, not
+       only in the library. At cold_high T_IN 79.97 ps swings 0.889 with
+       an edge of 79.96 ps, and T_IN 81 ps swings 0.909 with 53.68 ps, a
+       factor of 1.49 for 1.3 % of T_IN (the datasheet's "about a third"
+       holds for nand2_1 only). The 10 % to 90 % edge is also steep just
+       above 90 % (53.7, 49.5 and 47.0 ps at swings 0.909, 0.927 and
+       0.944), and the library missed there on the full-swing side too
+       (2.85 and 1.68). A second band at 90 % is not sound. The library's
+       swing reads 0.013 high there, so a band in its own swing needs
+       about ±0.05, which at cold_high covers T_IN 77 to 83 ps (μ = 1.26
+       to 1.35) and holds the locked μ = 1.3, which the plan scores above
+       1.1. Every row crosses 90 %, so the band would be a hole in every
+       arc that a chain must cross.
+     - serious
+     - Define one continuous equivalent edge instead of a band, for
+       example the input-model pulse with the same T_OUT and the same area
+       beyond VDD/2, the quantity that the T_TH rule already reads (56.95,
+       54.56 and 52.19 ps at T_IN 79.97, 81 and 82 ps). Measure on a
+       two-stage chain that the next stage answers it like the real pulse
+       before it is adopted.
+     - open
+   * - 90
+     - The tail starts before the output has settled. inv_1 pin A,
+       positive, at 6 fF, 0.95 V, 125 °C and 120 ps ends at μ = 1.45 with
+       swing 0.980, edge 78.92 ps and T_OUT - T_IN of -0.31 ps. Direct
+       runs at T_IN 200, 300 and 1,000 ps give swings of 1.022 to 1.024,
+       edges of 74.5 to 74.6 ps and T_OUT - T_IN of 1.9 to 2.0 ps, so the
+       tail's edge scores 1.16 to 1.18 on a grid row. Of the
+       sample's 504 tail rows, 147 end below swing 1.00 and 70 below 0.99.
+       The locked T_IN of 170, 420 and 1,300 ps did not show it.
+     - serious
+     - Start the tail at the first node past 98 % whose swing and edge
+       differ from the next node's by less than 1 %, running one node more
+       where needed.
+     - open
+   * - 91
+     - Datasheet section 15.4 and the row ``scope:propagated_width`` say
+       that T_OUT and T_TH hold above μ = 1.1 and that the misses there
+       are equivalent edges within 0.03 of 90 %. That holds at the locked
+       points only. Between them the edge misses at swings of 0.67 to 0.80
+       (row 88) and on the tail (row 90).
+     - moderate
+     - State in section 15.4 and on ``signoff/pending`` the misses off the
+       locked points with their measured ratios, and that the sign-off of
+       the locked points alone does not bound the edge.
+     - open
+   * - 92
+     - ``.ci/pending_check.py`` fails CI on a row named after a spec row,
+       but ``scope:propagated_width`` carries a measured miss of
+       ``output_edge_error`` (8.30) in its reason under a scope key, so CI
+       stays green while a built accuracy figure is unmet. The metric is
+       outside the first release and off by default, which makes this a
+       wording hazard, not a missed gate today.
+     - moderate
+     - Keep measured misses on rows keyed by their spec row once the
+       metric is part of a release, and let the check refuse a scope row
+       whose reason names a locked spec row.
+     - open
+   * - 93
+     - ``bench/propagated_rules.py`` leaves out of its edge figure the
+       points whose direct swing lies within 0.03 of 90 %, so the rule
+       was chosen on edges that exclude the region where it fails, after
+       the locked points had been seen (datasheet section 15.3 says so).
+     - minor
+     - Report the edge figure with and without those points, and choose
+       the next rule at fresh seeds with the edge definition of row 89.
+     - open

@@ -53,7 +53,7 @@ def row_of(index):
         if peak < conditions.FULL_SWING:
             edge.append(written(0.4 * width / (peak - 0.5)))
         else:
-            edge.append(written(10.0 + 0.3 * t_edge + 2.0 * c_out + vdd + 0.01 * temp + 1.5 * k + 60.0 * shift))
+            edge.append(written(10.0 + 0.3 * t_edge + 2.0 * c_out + vdd + 0.01 * temp + 1.5 * min(k, 3) + 0.05 * k + 60.0 * shift))
     return t_th, tuple(t_out), tuple(swing), tuple(edge)
 
 
@@ -630,24 +630,27 @@ def threshold_record(**change):
 def node_record(**change):
     record = dict(POINT, kind="node", state="1", mu="1.01", tin="5.05e-11", swing="0.7", crossed="1",
                   first="1e-10", second="1.4e-10", full="0", lead_a="0", lead_b="0", trail_a="0",
-                  trail_b="0", transients="1")
+                  trail_b="0", transients="1", railed="0")
     record.update(change)
     return record
 
 
-def full_node():
-    return node_record(mu="2", tin="1e-10", swing="0.99", first="1e-10", second="2.1e-10", full="1",
-                       lead_a="9e-11", lead_b="1.2e-10", trail_a="2e-10", trail_b="2.4e-10")
+def full_node(**change):
+    fields = dict(mu="2", tin="1e-10", swing="0.99", first="1e-10", second="2.1e-10", full="1",
+                  lead_a="9e-11", lead_b="1.2e-10", trail_a="2e-10", trail_b="2.4e-10")
+    fields.update(change)
+    return node_record(**fields)
 
 
 def test_passing_row_with_nodes():
-    result = propagated.interpret_row(ARC, threshold_record(), [node_record(), full_node()],
-                                      lambda point: point[3])
+    result = propagated.interpret_row(ARC, threshold_record(),
+                                      [node_record(), full_node(mu="1.9", tin="9.5e-11", swing="0.985"),
+                                       full_node(railed="1")], lambda point: point[3])
     assert result.point == (3.0, 1.2, 25.0, 40.0)
     assert result.t_th == pytest.approx(50.0)
     assert result.mark is None and result.tail
-    assert result.transients == 17
-    partial, full = result.nodes
+    assert result.transients == 18
+    partial, _, full = result.nodes
     assert (partial.t_out, partial.edge) == (pytest.approx(40.0), pytest.approx(80.0))
     assert (full.t_out, full.lead, full.trail, full.edge) == (
         pytest.approx(110.0), pytest.approx(30.0), pytest.approx(40.0), pytest.approx(35.0))
@@ -690,6 +693,13 @@ def test_deck_of_two_rows():
     pytest.param([threshold_record(state="0"), node_record()], 1, "sensitisation gave a negative pulse",
                  id="wrong-state"),
     pytest.param([threshold_record(), node_record()], 2, "1 of 2 rows", id="row-missing"),
+    pytest.param([threshold_record(), full_node(railed="1"), full_node(mu="2.3", tin="1.15e-10")], 1,
+                 "a node after the row had settled", id="node-after-settling"),
+    pytest.param([threshold_record(), full_node(mu="1.9", tin="9.5e-11", lead_b="1.3e-10"),
+                  full_node(railed="1")], 1, "last two nodes disagree", id="settled-edges-disagree"),
+    pytest.param([threshold_record(), full_node(mu="1.9", tin="9.5e-11", swing="0.97"),
+                  full_node(railed="1")], 1, "last two nodes disagree", id="settled-swings-disagree"),
+    pytest.param([threshold_record(), node_record(railed="yes")], 1, "railed", id="railed-garbled"),
 ])
 def test_garbled_records_are_refused(records, rows, message):
     with pytest.raises(MeasureError, match=message):

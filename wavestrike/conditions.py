@@ -66,6 +66,7 @@ PROP_STEP = 1e-12          # s, also the largest internal step
 EDGE_SHARE = 0.1           # edges from 10 % to 90 % of VDD
 FULL_SWING = 0.9           # output excursion with measurable edges, share of VDD
 RAIL_SWING = 0.98          # output excursion from which T_OUT - T_IN holds
+SETTLE_SHARE = 0.01        # and the swing and edge moved less than this from the node before
 SENSE_POINTS = ((1.2, 25.0), (0.8, -40.0))     # V, C of the sensitising operating points
 PROP_INTERPOLANT = "area_cubic"    # query rule, chosen by bench/propagated_rules.py
 # Nodes of T_IN / T_TH.  T_OUT rises as sqrt(mu - 1) next to threshold, so the

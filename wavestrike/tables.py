@@ -1540,6 +1540,12 @@ def check_propagation(library, where):
                                  and last_in >= 1.25 * axes[3][index[3]] * (1 - 1e-6)):
                 raise TableError("%s: propagation table %s row %s has a tail, yet its last node "
                                  "reached no rail" % (where, name, point))
+            share = conditions.SETTLE_SHARE + 1e-5
+            if row.tail and (len(row.t_out) < 2 or row.swing[-2] < conditions.FULL_SWING
+                             or abs(row.edge[-1] - row.edge[-2]) > share * row.edge[-1]
+                             or abs(row.swing[-1] - row.swing[-2]) > share):
+                raise TableError("%s: propagation table %s row %s has a tail, yet its last node "
+                                 "had not settled" % (where, name, point))
             if not row.tail and len(row.t_out) < len(library.mu) and \
                     library.mu[len(row.t_out)] * t_th <= conditions.PROP_T_HIGH / 1e-12:
                 raise TableError("%s: propagation table %s row %s ends below %g ps without a tail"

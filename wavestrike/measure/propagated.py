@@ -234,6 +234,7 @@ def row_block(arc, c_out, vdd, temp, t_edge, mu):
         "edge_share": "%g" % conditions.EDGE_SHARE,
         "full_swing": "%g" % conditions.FULL_SWING,
         "rail_swing": "%g" % conditions.RAIL_SWING,
+        "settle_share": "%g" % conditions.SETTLE_SHARE,
         "full_ramp": "%g" % (1.25 * t_edge * PS),
         "mu_list": " ".join("%g" % node for node in mu),
         "run": "{{run}}",
@@ -331,10 +332,31 @@ def interpret_row(arc, threshold, nodes, t_edge_of):
     transients += sum(int(record.get("transients", 0)) for record in nodes)
     if not read:
         raise MeasureError("%s: no width node below %g ps" % (where, conditions.PROP_T_HIGH / PS))
-    last = read[-1]
-    tail = last.swing >= conditions.RAIL_SWING and last.t_in >= 1.25 * t_edge_of(point) - 1e-9
+    # the deck ends a row at its first settled node, which holds for any longer pulse
+    railed = [_bit(record, "railed", where) for record in nodes]
+    if any(railed[:-1]):
+        raise MeasureError("%s: a node after the row had settled" % where)
+    tail = railed[-1]
+    if tail and not settled(read, t_edge_of(point)):
+        raise MeasureError("%s: the deck settled a row whose last two nodes disagree" % where)
     return PropagatedResult(arc, *point, t_th=high / PS, nodes=tuple(read), tail=tail,
                             transients=transients)
+
+
+def settled(nodes, t_edge):
+    """The last node reached both rails and moved little from the one before.
+
+    The echoed values carry six digits, so the test allows that rounding.
+    """
+    if len(nodes) < 2:
+        return False
+    last, before = nodes[-1], nodes[-2]
+    if last.lead is None or before.lead is None:
+        return False
+    share = conditions.SETTLE_SHARE + 1e-5
+    return (last.swing >= conditions.RAIL_SWING - 1e-6 and last.t_in >= 1.25 * t_edge - 1e-9
+            and abs(last.edge - before.edge) <= share * last.edge
+            and abs(last.swing - before.swing) <= share)
 
 
 def interpret_deck(arc, records, rows):
