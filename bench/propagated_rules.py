@@ -90,10 +90,12 @@ def main(argv=None):
                 if abs(node.swing - conditions.FULL_SWING) > 0.03:
                     scores[(rule, "edge")].append((ratio(value.edge, node.edge), at))
 
+    # the revision before the file is opened, which would mark the tree as changed
+    revision = proof.source_revision()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     with open(arguments.out, "w", newline="") as handle:
         handle.write("# written by bench/propagated_rules.py at %s, seed %d, %d draws\n"
-                     % (proof.source_revision(), SEED, DRAWS))
+                     % (revision, SEED, DRAWS))
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for (rule, figure), points in scores.items():
