@@ -2334,7 +2334,7 @@ session as listed in the following table.
    * - each run
      - ends once the input is over and the output is back within 10 % of VDD of its rail; a run not back by the input's end plus 0.5 ns is run once more at twice that, and then fails its deck; 1 ps steps
    * - widths
-     - at T_IN = μ · T_TH for the common nodes μ = 1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2, ... up to 500, until the first node at which the input reaches its rail and the output swings 98 % of VDD or more
+     - at T_IN = μ · T_TH for the common nodes μ = 1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2, ... up to 500, until the first node that has settled: the input reaches its rail, the output swings 98 % of VDD or more with a full swing at the node before too, and the swing and edge moved by 1 % or less from it
    * - tail
      - T_OUT - T_IN, the swing and the edge of that last node hold for any T_IN up to 5 ns
    * - output
@@ -2342,8 +2342,7 @@ session as listed in the following table.
 
 The tables are written into ``CELL.set`` as ``pass_threshold`` blocks (T_TH
 over C_OUT, VDD, TEMP and t_edge) and ``propagated`` blocks (T_OUT, swing and
-edge of every row at its nodes, ``tail`` where the last node reached both
-rails). The file's ``interpolant`` line names the query rule, ``area_cubic``
+edge of every row at its nodes, ``tail`` where the last node settled). The file's ``interpolant`` line names the query rule, ``area_cubic``
 (section 15.3). A query turns the T_TH of each corner into the input's area
 beyond VDD/2 at the corner's own edge, interpolates that area by monotone
 cubics along VDD and TEMP and linearly along C_OUT and t_edge, and turns it
@@ -2363,13 +2362,14 @@ swing.
 -------------------
 
 The sample's grid is C_OUT of 3 and 6 fF, t_edge of 40 and 120 ps, and the
-full VDD and TEMP grid, 504 rows. At commit 196fbf8, ``wavestrike
-characterise --sample --metrics propagated --jobs 4`` ran 36 decks in
-213.5 s of wall time and 802.5 s of CPU (13,352 transients, 6,296 points
-with the T_TH rows, 7.85 points per CPU-second). T_TH at C_OUT 3 fF and
-t_edge 40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V,
-25 °C) is listed in the following table, as read from ``build/sample/`` of
-that run.
+full VDD and TEMP grid, 504 rows. At commit 2f10a8a, ``wavestrike
+characterise --sample --metrics propagated --jobs 6`` ran 36 decks in
+370.8 s of wall time and 830.8 s of CPU (14,640 transients, 7,584 points
+with the T_TH rows, 9.13 points per CPU-second), on six cores of which four
+also carried a lower-priority library run. T_TH at C_OUT 3 fF and t_edge
+40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V, 25 °C)
+is listed in the following table, as read from ``build/sample/`` of that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -2421,7 +2421,7 @@ that run.
 A positive pulse at a NAND input pulls the output low through the series
 n-channel stack, so at 0.80 V it needs about 50 ps more than a negative one.
 The least T_TH of the sample is 35.84 ps (inv_1, positive, 3 fF, 1.20 V,
-125 °C, 40 ps), and the widest output pulse among the nodes is 367.6 ps
+125 °C, 40 ps), and the widest output pulse among the nodes is 587.6 ps
 (nand2_1).
 
 15.3 Query rule
@@ -2434,7 +2434,7 @@ sample's tables against direct runs at 16 seeded points inside the sample's
 grid, off its C_OUT and t_edge nodes and off the locked points, for the six
 arcs, at μ = 1.15, 1.3, 1.6 and 2.5 of each row's own T_TH. Edge points whose
 direct swing lies within 0.03 of 90 % are left out of its edge figure
-(section 15.4). Its run at commit 3ae9948 (seed 20261221) is listed in the
+(section 15.4). Its run at commit aafe3be (seed 20261221) is listed in the
 following table as the worst ratio to the bound of 5 % or 2 ps and the
 misses (``doc/figures/propagated_rules.csv``).
 
@@ -2445,8 +2445,8 @@ misses (``doc/figures/propagated_rules.csv``).
    * - Rule
      - T_TH, rows read at, weights
      - T_TH (96)
-     - T_OUT (319)
-     - Edge (299)
+     - T_OUT (384)
+     - Edge (364)
      - Misses
    * - ``linear``
      - multilinear, same μ, linear
@@ -2459,25 +2459,29 @@ misses (``doc/figures/propagated_rules.csv``).
      - 0.75
      - 2.64
      - 15.66
-     - 154
+     - 152
    * - ``area``
      - area multilinear, same area share, linear
      - 0.36
      - 1.72
      - 1.41
-     - 32
+     - 31
    * - ``area_cubic``
      - area by cubics in VDD and TEMP, same area share, sqrt(t_edge)
      - 0.32
-     - 1.02
+     - 0.98
      - 1.64
-     - 19
+     - 17
 
 The threshold pulse's area beyond VDD/2 varies far less with t_edge than its
 width does, which is why both area rules hold T_TH with room. ``area_cubic``
-was chosen for its T_TH and T_OUT. Of its 18 edge misses, 16 are partial
-swings at μ = 1.15, where 0.4 · T_OUT / (swing - 0.5) moves by about 6 % for
-an error of 0.005 in the swing.
+was chosen for its T_TH and T_OUT, which hold the bound at every seeded
+point. Of its 17 edge misses, 16 are partial swings at μ = 1.15, where
+0.4 · T_OUT / (swing - 0.5) moves by about 6 % for an error of 0.005 in the
+swing, and one is a full swing at μ = 1.6. The review of section 14 of the
+design review proposed to read the swing where the rows' inputs add up to
+T_IN. On the working tree of commit b72d4b2 with that change, this bench
+gave 124 edge misses instead of 18, so it was not taken.
 
 The query rules were first compared on the locked points themselves, in runs
 of ``signoff/propagated_sample.toml`` at commit 196fbf8 with the ``area``
@@ -2500,11 +2504,10 @@ against 5 % or 2 ps, a filtered value against a width scores 10, and every
 point is written to ``propagated_playback.csv``.
 
 ``signoff run signoff/propagated_sample.toml --only spec`` at commit
-e7b8d95, on ``build/sample/`` built by that commit (the decks of 196fbf8,
-from the cache, and the ``area_cubic`` rule), passed the three rows of
-critical charge and generated width and ``pass_threshold_error`` (worst
-0.36), and failed ``propagated_width_error`` (59 of 573 values outside) and
-``output_edge_error`` (148 of 565 outside). Its worst ratio by figure and
+aafe3be, on ``build/sample/`` built by commit 2f10a8a, passed the three rows
+of critical charge and generated width and ``pass_threshold_error`` (worst
+0.36), and failed ``propagated_width_error`` (59 of 569 values outside) and
+``output_edge_error`` (148 of 564 outside). Its worst ratio by figure and
 point is listed in the following table, where the last column counts the
 misses at which the library's own T_IN / T_TH is 1.1 or more, outside the
 band that a library may leave out.
@@ -2534,13 +2537,13 @@ band that a library may leave out.
    * - sg13g2_inv_1
      - μ = 1.3
      - 0.29
-     - 8.30
+     - 8.28
      - 6
      - 6
    * - sg13g2_inv_1
      - T_IN 170, 420, 1,300 ps
-     - 0.51
-     - 0.78
+     - 0.22
+     - 0.60
      - 0
      - 0
    * - sg13g2_nand2_1
@@ -2563,14 +2566,14 @@ band that a library may leave out.
      - 0
    * - sg13g2_nand2_1
      - T_IN 170 ps
-     - 0.67
+     - 0.47
      - 1.85
      - 2
      - 2
    * - sg13g2_nand2_1
      - T_IN 420 and 1,300 ps
-     - 0.49
-     - 0.59
+     - 0.06
+     - 0.64
      - 0
      - 0
 
@@ -2579,12 +2582,14 @@ and the tail holds with room. Next to threshold the misses are the expected
 ones of the band. The eight misses above μ = 1.1 are all equivalent edges,
 and the direct swing of each lies between 0.888 and 0.928, within 0.03 of the
 90 % at which the edge changes its rule (``bench/propagated_points.py`` at
-commit 687b618, at each point's T_IN). There the two rules disagree by about a
-third: nand2_1 pin A at 0.925 V, -7.5 °C and T_IN 170 ps swings 0.909 and
+commit 687b618, at each point's T_IN). There the two rules disagree by a third to
+a half: nand2_1 pin A at 0.925 V, -7.5 °C and T_IN 170 ps swings 0.909 and
 has a full-swing edge of 100.4 ps, where the partial-swing rule would give
 127 ps. A library whose swing is off by 0.01, about what a 1 % error in T_TH
 makes, lands on the other rule, so no grid of this kind meets the bound there
-reliably. The propagation tables are therefore not part of the written
+reliably. Off the locked points the edge misses elsewhere too: partial
+swings just above the band and one full swing (section 15.3), and the review
+of section 14 of the design review found more at the cold_high corner. The propagation tables are therefore not part of the written
 sample, ``signoff/sample.toml`` does not play them back, and the polarity
 fault on nand2_1 is not planted, because the fault comes with the rows it
 tests. Both stand on ``signoff/pending`` under ``scope:propagated_width``.

@@ -1405,3 +1405,15 @@ table.
      - Report the edge figure with and without those points, and choose
        the next rule at fresh seeds with the edge definition of row 89.
      - open
+
+The findings were taken up as follows. Row 90 was repaired at commit
+2f10a8a: a row now ends at its first node whose swing and edge moved by 1 %
+or less from the node before, and the reader refuses a tail that had not
+settled. The fix proposed in row 88 was tried with ``bench/propagated_rules.py``
+on the working tree of commit b72d4b2, where it raised the edge misses at the
+seeded points from 18 to 124, so it was not taken and the row stays open.
+Rows 89 and 92 stay open; row 89 would change the edge definition that
+``propagated.limits.toml`` locks. For row 91 the datasheet, section 15.4, and
+the pending row now name the misses off the locked points as well. Row 93 is
+stated in the datasheet, section 15.3.
+
