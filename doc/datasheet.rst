@@ -1031,6 +1031,14 @@ machine. The eight-core run at commit c5977d8, alone on the machine, took
 838 s (install 4, setup 31, test 65, sample 247, rebuild 111, signoff 372,
 report 8) and ended the same way.
 
+The two-core run at commit ffe883d, the first with propagated width in the
+code, took 2,730 s (install 4, setup 42, test 110, sample 765, rebuild 470,
+signoff 1,324 of which spec 371 and faults 952, report 15). It passed 1,010
+tests and ended in SIGNOFF PASS with every fault caught. Its two cores were
+pinned while the other six carried a lower-priority library run and the
+propagation benches of section 15. CI does not build or play back
+propagation yet (section 15.4), so the change added only tests to its time.
+
 The planted faults are listed in the following table with the figure by
 which signoff caught each in the two-core run. The four faults of critical
 charge rebuild only the critical charge of sg13g2_inv_1 (``--metrics
