@@ -72,11 +72,11 @@ The following commands are provided.
 | `wavestrike characterise` | critical charge, LET_TH and generated width of all seven cells over the library grid at five size pairs, serving four more, each proved and refined, in `build/lib/`, with the proofs' figures in `build/proof/` and the CPU time of every metric |
 | `wavestrike characterise --sizes 1x1 2x1` | the library at some of its measured size pairs and the pairs they serve, with `--metrics` as for the sample; a served pair or a pair outside the plan is refused |
 | `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
-| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
+| `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width and, where a library holds propagation tables, on propagated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
 | `signoff run signoff/propagated_sample.toml` | the sample's sign-off with the locked propagated-width rows, played back by `wavestrike playback propagated`, a run outside CI until the model meets them |
 | `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
-| `wavestrike report` | error histograms of the last playback of the sample, and the delivered current of single strikes at LET 1, 10 and 80 |
+| `wavestrike report` | error histograms of the last playback of the sample (propagated width too, where the signoff folder holds its playback), and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/propagated_rules.py` | T_TH, T_OUT and the output edge of the sample under each propagation query rule against direct runs at 16 seeded points off the grid and off the locked points, a bench outside CI |
