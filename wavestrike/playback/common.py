@@ -454,3 +454,15 @@ def fill_template(template, values, what):
         raise PlaybackError("%s template keeps a placeholder: %s"
                             % (what, re.search(r"\{\{\w+\}\}", text).group(0)))
     return text
+
+
+def check_keys(environment, names, stray_pattern, beside):
+    """Every locked key set, and none past them, which the bench would leave unplayed."""
+    missing = [name for name in names if not environment.get(name, "").strip()]
+    if missing:
+        raise PlaybackError("signoff did not set %s" % ", ".join(missing))
+    stray = sorted(name for name in environment
+                   if re.fullmatch(stray_pattern, name) and name not in names)
+    if stray:
+        raise PlaybackError("signoff set %s beside %s" % (", ".join(stray), beside))
+

@@ -8,7 +8,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -74,16 +73,8 @@ COLUMNS = ("corner", "cell", "vector", "s_t", "s_l", "cl_ff", "vdd", "temp", "ki
 def study_from_environment(environment):
     """Normalised LETs of SIGNOFF_NU1 to SIGNOFF_NU7 and the absolute LET of SIGNOFF_LET."""
     names = ["SIGNOFF_NU%d" % index for index in range(1, NU_KEYS + 1)]
-    missing = [name for name in names + ["SIGNOFF_LET"] if not environment.get(name, "").strip()]
-    if missing:
-        raise PlaybackError("signoff did not set %s" % ", ".join(missing))
-
-    # a key past the seventh is a locked point that this bench would leave unplayed
-    stray = sorted(name for name in environment
-                   if re.fullmatch(r"SIGNOFF_NU\d*", name) and name not in names)
-    if stray:
-        raise PlaybackError("signoff set %s beside SIGNOFF_NU1 to SIGNOFF_NU%d"
-                            % (", ".join(stray), NU_KEYS))
+    common.check_keys(environment, names + ["SIGNOFF_LET"], r"SIGNOFF_NU\d*",
+                      "SIGNOFF_NU1 to SIGNOFF_NU%d" % NU_KEYS)
 
     nu = []
     for name in names:

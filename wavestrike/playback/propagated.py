@@ -8,7 +8,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -72,16 +71,8 @@ def study_from_environment(environment):
     mu_names = ["SIGNOFF_MU%d" % index for index in range(1, POINT_KEYS + 1)]
     width_names = ["SIGNOFF_TIN%d" % index for index in range(1, POINT_KEYS + 1)]
     names = ["SIGNOFF_C_OUT", "SIGNOFF_EDGE"] + mu_names + width_names
-    missing = [name for name in names if not environment.get(name, "").strip()]
-    if missing:
-        raise PlaybackError("signoff did not set %s" % ", ".join(missing))
-
-    # a key past the third is a locked point that this bench would leave unplayed
-    stray = sorted(name for name in environment
-                   if re.fullmatch(r"SIGNOFF_(MU|TIN)\d*", name) and name not in names)
-    if stray:
-        raise PlaybackError("signoff set %s beside SIGNOFF_MU1 to 3 and SIGNOFF_TIN1 to 3"
-                            % ", ".join(stray))
+    common.check_keys(environment, names, r"SIGNOFF_(MU|TIN)\d*",
+                      "SIGNOFF_MU1 to 3 and SIGNOFF_TIN1 to 3")
 
     c_out = _value(environment, "SIGNOFF_C_OUT")
     if not 0 < c_out < 1e-12:
