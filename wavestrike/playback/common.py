@@ -466,3 +466,14 @@ def check_keys(environment, names, stray_pattern, beside):
     if stray:
         raise PlaybackError("signoff set %s beside %s" % (", ".join(stray), beside))
 
+
+def read_library(folder, cell):
+    """The cell's CELL.set from folder; a file describing another cell is refused."""
+    try:
+        library = tables.read_library(Path(folder) / ("%s.set" % cell))
+    except tables.TableError as error:
+        raise PlaybackError(str(error)) from None
+    if library.cell != cell:
+        raise PlaybackError("%s.set describes %s" % (cell, library.cell))
+    return library
+

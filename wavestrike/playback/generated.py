@@ -9,13 +9,12 @@ import csv
 import math
 import os
 import sys
-from pathlib import Path
 
 from .. import kit, tables
 from . import common
 from .common import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
                      library_vectors, name_vector, netlist_ports, parse_sizes, spice_number,
-                     typical_pins)
+                     read_library, typical_pins)
 
 # Study settings of the direct runs, held apart from characterisation; a
 # library made with other settings is refused.
@@ -102,16 +101,6 @@ def study_from_environment(environment):
         raise PlaybackError("SIGNOFF_LET %r lies outside the study's LET range, above 0 and up to %g"
                             % (text, LET_HIGH))
     return tuple(nu), let
-
-
-def read_library(folder, cell):
-    try:
-        library = tables.read_library(Path(folder) / ("%s.set" % cell))
-    except tables.TableError as error:
-        raise PlaybackError(str(error)) from None
-    if library.cell != cell:
-        raise PlaybackError("%s.set describes %s" % (cell, library.cell))
-    return library
 
 
 def check_settings(library):

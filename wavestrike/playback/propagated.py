@@ -9,12 +9,11 @@ import csv
 import math
 import os
 import sys
-from pathlib import Path
 
 from .. import kit, tables
 from . import common
 from .common import (PlaybackError, corner_from_environment, every_vector, fixture, input_pins,
-                     netlist_ports, spice_number, typical_pins)
+                     netlist_ports, read_library, spice_number, typical_pins)
 
 # Study settings of the direct runs, held apart from characterisation; a
 # library made with other settings is refused.
@@ -109,16 +108,6 @@ def study_from_environment(environment):
 # ---------------------------------------------------------------------------
 # Library
 # ---------------------------------------------------------------------------
-
-
-def read_library(folder, cell):
-    try:
-        library = tables.read_library(Path(folder) / ("%s.set" % cell))
-    except tables.TableError as error:
-        raise PlaybackError(str(error)) from None
-    if library.cell != cell:
-        raise PlaybackError("%s.set describes %s" % (cell, library.cell))
-    return library
 
 
 def check_band(cell, band):
