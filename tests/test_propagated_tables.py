@@ -85,9 +85,9 @@ def bracket(axis, x):
     raise AssertionError("off the test grid")
 
 
-def corners(point):
+def corners(point, axes=AXES):
     """(index, weight) of the sixteen corners of a query."""
-    brackets = [bracket(axis, x) for axis, x in zip(AXES, point)]
+    brackets = [bracket(axis, x) for axis, x in zip(axes, point)]
     found = []
     for offsets in itertools.product((0, 1), repeat=4):
         weight = 1.0
@@ -155,14 +155,7 @@ def full_edge(swings, edges, mu):
 def edge_corners(point):
     """Corners of a query with t_edge weighted in its square, as full-swing edges are."""
     squared = AXES[:3] + (tuple(x * x for x in T_EDGE),)
-    brackets = [bracket(axis, x) for axis, x in zip(squared, point[:3] + (point[3] ** 2,))]
-    found = []
-    for offsets in itertools.product((0, 1), repeat=4):
-        weight = 1.0
-        for (low, t), offset in zip(brackets, offsets):
-            weight *= t if offset else 1.0 - t
-        found.append((tuple(low + offset for (low, _), offset in zip(brackets, offsets)), weight))
-    return found
+    return corners(point[:3] + (point[3] ** 2,), squared)
 
 
 def hand_propagated(point, t_in):
