@@ -58,6 +58,8 @@ if $passed_high = 1
   set last_full = 0
   set last_edge = 0
   set last_swing = 0
+  set below_tin = "$hi"
+  set above_tin = 0
   foreach mu_v {{mu_list}}
     let tin_node = $mu_v * $hi
     if tin_node > {{t_high}}
@@ -65,46 +67,7 @@ if $passed_high = 1
     end
     set tin_v = "$&tin_node"
 {{run}}
-    set first_v = 0
-    set second_v = 0
-    set lead_a = 0
-    set lead_b = 0
-    set trail_a = 0
-    set trail_b = 0
-    set full_v = 0
-    set edge_v = 0
-    if $crossed_v = 1
-      if $state = 1
-        meas tran first when v(y)=$vhalf_v fall=1
-        meas tran second when v(y)=$vhalf_v rise=1
-      else
-        meas tran first when v(y)=$vhalf_v rise=1
-        meas tran second when v(y)=$vhalf_v fall=1
-      end
-      set first_v = "$&first"
-      set second_v = "$&second"
-      let full = $swing_v ge {{full_swing}}
-      set full_v = "$&full"
-    end
-    if $full_v = 1
-      if $state = 1
-        meas tran leada when v(y)=$high_v fall=1
-        meas tran leadb when v(y)=$low_v fall=1
-        meas tran traila when v(y)=$low_v rise=1
-        meas tran trailb when v(y)=$high_v rise=1
-      else
-        meas tran leada when v(y)=$low_v rise=1
-        meas tran leadb when v(y)=$high_v rise=1
-        meas tran traila when v(y)=$high_v fall=1
-        meas tran trailb when v(y)=$low_v fall=1
-      end
-      set lead_a = "$&leada"
-      set lead_b = "$&leadb"
-      set trail_a = "$&traila"
-      set trail_b = "$&trailb"
-      let edge_now = ((leadb - leada) + (trailb - traila)) / 2
-      set edge_v = "$&edge_now"
-    end
+    {{measure}}
     let railed = ($swing_v ge {{rail_swing}}) and ($tin_v ge {{full_ramp}}) and ($full_v eq 1) and ($last_full eq 1) and (abs($edge_v - $last_edge) le {{settle_share}} * $edge_v) and (abs($swing_v - $last_swing) le {{settle_share}})
     set railed_v = "$&railed"
     echo "@ws point kind=node cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_v tin=$tin_v swing=$swing_v crossed=$crossed_v first=$first_v second=$second_v full=$full_v lead_a=$lead_a lead_b=$lead_b trail_a=$trail_a trail_b=$trail_b railed=$railed_v"
@@ -113,9 +76,59 @@ if $passed_high = 1
     set last_full = "$full_v"
     set last_edge = "$edge_v"
     set last_swing = "$swing_v"
+    if $full_v = 1
+      if $above_tin = 0
+        set above_tin = "$tin_v"
+        set f_swing = "$swing_v"
+        set f_first = "$first_v"
+        set f_second = "$second_v"
+        set f_lead_a = "$lead_a"
+        set f_lead_b = "$lead_b"
+        set f_trail_a = "$trail_a"
+        set f_trail_b = "$trail_b"
+      end
+    else
+      if $above_tin = 0
+        set below_tin = "$tin_v"
+      end
+    end
     destroy all
     if $railed_v = 1
       break
     end
+  end
+
+  * the least T_IN whose output swings fully, bisected between the last node
+  * below a full swing (or T_TH) and the first node above it
+  if $above_tin > 0
+    set flo = "$below_tin"
+    set fhi = "$above_tin"
+    set fsteps = 0
+    while $fsteps < {{full_steps}}
+      let mid = sqrt($flo * $fhi)
+      set tin_v = "$&mid"
+{{run}}
+      {{measure}}
+      if $full_v = 1
+        set fhi = "$tin_v"
+        set f_swing = "$swing_v"
+        set f_first = "$first_v"
+        set f_second = "$second_v"
+        set f_lead_a = "$lead_a"
+        set f_lead_b = "$lead_b"
+        set f_trail_a = "$trail_a"
+        set f_trail_b = "$trail_b"
+      else
+        set flo = "$tin_v"
+      end
+      destroy all
+      let next = $fsteps + 1
+      set fsteps = "$&next"
+    end
+    let mu_full = $fhi / $hi
+    set mu_full_v = "$&mu_full"
+    echo "@ws point kind=full cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_full_v tin=$fhi t_lo=$flo swing=$f_swing crossed=1 first=$f_first second=$f_second full=1 lead_a=$f_lead_a lead_b=$f_lead_b trail_a=$f_trail_a trail_b=$f_trail_b railed=0"
+    let count = $points + 1
+    set points = "$&count"
   end
 end

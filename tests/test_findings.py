@@ -354,7 +354,8 @@ def propagation_library(cell, arcs, library=None, band=None):
     """Propagation tables of arcs (pin, side, polarity, t_th of the node or None, excess of the node).
 
     T_OUT is T_IN plus the excess at the upper two mu nodes and on the tail,
-    so that T_OUT - T_IN is the excess at every T_IN from 2 T_TH on.
+    so that T_OUT - T_IN is the excess at every T_IN from 2 T_TH on.  T_90
+    lies between the first two nodes, at a mu of its own at every point.
     """
     results = []
     for pin, side, polarity, t_th_of, excess_of in arcs:
@@ -369,7 +370,13 @@ def propagation_library(cell, arcs, library=None, band=None):
             nodes = (propagated.Node(1.1, 1.1 * t_th, 0.5 * t_th, 0.8, 0.4 * 0.5 * t_th / 0.3),
                      propagated.Node(2.0, 2.0 * t_th, 2.0 * t_th + excess, 0.99, 30.0),
                      propagated.Node(4.0, 4.0 * t_th, 4.0 * t_th + excess, 0.995, 30.0))
-            results.append(propagated.PropagatedResult(arc, *point, t_th=t_th, nodes=nodes, tail=True))
+            c_out, vdd, temp, t_edge = point
+            mu = 1.5 + 0.01 * c_out + 0.02 * vdd + 1e-4 * temp + 5e-4 * t_edge
+            edge = 34.0 + 10.0 * (mu - 1.5)
+            full = propagated.Node(mu, mu * t_th, (mu - 0.3) * t_th + 0.5 * excess, 0.9 + 0.01 * (mu - 1.5),
+                                   edge, edge, edge)
+            results.append(propagated.PropagatedResult(arc, *point, t_th=t_th, nodes=nodes, tail=True,
+                                                       full=full))
     return tables.add_propagation(library or tables.SetLibrary(cell, ()), results,
                                   conditions.propagated_settings(), PROP_MU, band, "area")
 

@@ -37,11 +37,15 @@ def t_th_of(c_out, vdd, temp, t_edge):
                    + 0.001 * temp * t_edge)
 
 
+def delay_of(c_out, vdd, temp, t_edge):
+    return 5.0 + 3.0 * c_out + 2.0 * vdd + 0.02 * temp + 0.1 * t_edge
+
+
 def row_of(index):
     """T_OUT, swing and edge of one corner row, every value its own."""
     c_out, vdd, temp, t_edge = (axis[i] for axis, i in zip(AXES, index))
     t_th = t_th_of(c_out, vdd, temp, t_edge)
-    delay = 5.0 + 3.0 * c_out + 2.0 * vdd + 0.02 * temp + 0.1 * t_edge
+    delay = delay_of(c_out, vdd, temp, t_edge)
     shift = 5e-5 * (index[0] + 3 * index[1] + 9 * index[2] + 27 * index[3])
     count = 5 if c_out == C_OUT[-1] else len(MU)
     t_out, swing, edge = [], [], []
@@ -57,6 +61,27 @@ def row_of(index):
     return t_th, tuple(t_out), tuple(swing), tuple(edge)
 
 
+def full_of(index):
+    """mu, T_OUT, swing and edge of one corner row at its T_90, between mu 1.1 and 1.3.
+
+    The swing stays within 2e-4 of a full swing, as the deck's bisection
+    leaves it, so that a query just below T_90 swings partially.
+    """
+    c_out, vdd, temp, t_edge = (axis[i] for axis, i in zip(AXES, index))
+    t_th, t_out, swing, edge = row_of(index)
+    order = index[0] + 3 * index[1] + 9 * index[2] + 27 * index[3]
+    mu = written(1.17 + 0.1 * (order + 1) / 82)
+    rise = RISE[1] + (RISE[2] - RISE[1]) * (mu - MU[1]) / (MU[2] - MU[1])
+    return (mu, written(t_th * (mu - 1.0) + delay_of(c_out, vdd, temp, t_edge) * rise),
+            written(0.9 + 2e-6 * (order + 1)), written(edge[2] + 4.0 + 0.02 * order))
+
+
+def points_of(index):
+    """(mu, T_OUT, swing, edge) of a row's nodes and its T_90, in order of mu."""
+    t_th, t_out, swing, edge = row_of(index)
+    return sorted(list(zip(MU, t_out, swing, edge)) + [full_of(index)])
+
+
 def results():
     made = []
     for index in itertools.product(*[range(len(axis)) for axis in AXES]):
@@ -64,7 +89,9 @@ def results():
         t_th, t_out, swing, edge = row_of(index)
         nodes = tuple(propagated.Node(mu=mu, t_in=mu * t_th, t_out=w, swing=s, edge=e)
                       for mu, w, s, e in zip(MU, t_out, swing, edge))
-        made.append(propagated.PropagatedResult(ARC, *point, t_th=t_th, nodes=nodes, tail=True))
+        mu, w, s, e = full_of(index)
+        full = propagated.Node(mu=mu, t_in=mu * t_th, t_out=w, swing=s, edge=e, lead=e, trail=e)
+        made.append(propagated.PropagatedResult(ARC, *point, t_th=t_th, nodes=nodes, tail=True, full=full))
     return made
 
 
@@ -120,9 +147,9 @@ def hand_t_th(point):
     return width_from_area(total, point[3])
 
 
-def along_row(values, rest, mu):
+def along_row(nodes, values, rest, mu):
     """Row value at mu: in sqrt(mu - 1) between nodes up to 1.5, linear above."""
-    nodes = (1.0,) + MU[:len(values)]
+    nodes = (1.0,) + tuple(nodes)
     values = (rest,) + tuple(values)
     n = max(k for k in range(len(nodes) - 1) if nodes[k] <= mu)
     low, high = nodes[n], nodes[n + 1]
@@ -133,23 +160,26 @@ def along_row(values, rest, mu):
     return values[n] + (values[n + 1] - values[n]) * t
 
 
-def linear_along_row(values, rest, mu):
+def linear_along_row(nodes, values, rest, mu):
     """Row value at mu, linear between nodes, as the swing is read."""
-    nodes = (1.0,) + MU[:len(values)]
+    nodes = (1.0,) + tuple(nodes)
     values = (rest,) + tuple(values)
     n = max(k for k in range(len(nodes) - 1) if nodes[k] <= mu)
     return values[n] + (values[n + 1] - values[n]) * (mu - nodes[n]) / (nodes[n + 1] - nodes[n])
 
 
-def full_edge(swings, edges, mu):
-    """Full-swing edge of a row at mu, linear between its full-swing nodes."""
-    full = [(node, value) for node, s, value in zip(MU, swings, edges) if s >= 0.9]
-    assert full[0][0] <= mu, "query mu below a corner's first full swing"
+def full_edge(points, mu):
+    """Full-swing edge of a row at mu: held below T_90, in sqrt(mu - mu_90) up to the
+    next node, linear between later nodes."""
+    full = [(node, value) for node, _, s, value in points if s >= 0.9]
+    if mu <= full[0][0]:
+        return full[0][1]
     if mu >= full[-1][0]:
         return full[-1][1]
     n = max(k for k in range(len(full) - 1) if full[k][0] <= mu)
     (low, low_edge), (high, high_edge) = full[n], full[n + 1]
-    return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
+    t = (mu - low) / (high - low)
+    return low_edge + (high_edge - low_edge) * (math.sqrt(t) if n == 0 else t)
 
 
 def edge_corners(point):
@@ -166,20 +196,21 @@ def hand_propagated(point, t_in):
     weighted_out = weighted_in = swing = edge = 0.0
     for index, weight in corners(point):
         row_t_th, t_out, swings, edges = row_of(index)
+        nodes, outs, peaks, _ = zip(*points_of(index))
         last = MU[len(t_out) - 1]
         row_in = width_from_area(area(row_t_th, T_EDGE[index[3]]) * share, T_EDGE[index[3]])
         row_mu = row_in / row_t_th
         if row_mu > last:
             row_out = t_out[-1] + (row_mu - last) * row_t_th
         else:
-            row_out = along_row(t_out, 0.0, row_mu)
+            row_out = along_row(nodes, outs, 0.0, row_mu)
         weighted_out += weight * row_out
         weighted_in += weight * row_in
-        swing += weight * (swings[-1] if row_mu > last else linear_along_row(swings, 0.5, row_mu))
+        swing += weight * (swings[-1] if row_mu > last else linear_along_row(nodes, peaks, 0.5, row_mu))
     for index, weight in edge_corners(point):
         row_t_th, t_out, swings, edges = row_of(index)
         last = MU[len(t_out) - 1]
-        edge += weight * (edges[-1] if mu > last else full_edge(swings, edges, mu) if mu >= 1.3 else 0.0)
+        edge += weight * (edges[-1] if mu > last else full_edge(points_of(index), mu))
     t_out = weighted_out * t_in / weighted_in
     if swing < 0.9:
         edge = 0.4 * t_out / (swing - 0.5)
@@ -193,6 +224,9 @@ def test_corners_all_differ():
     for part in tables.ROW_PARTS:
         values = [v for row in lib.propagated[0].rows.values() for v in getattr(row, part)]
         assert len(set(values)) == len(values)
+    for part in range(4):
+        values = [row.full[part] for row in lib.propagated[0].rows.values()]
+        assert len(set(values)) == len(values) == 81
     assert {len(row.t_out) for row in lib.propagated[0].rows.values()} == {5, 6}
 
 
@@ -380,7 +414,8 @@ def test_target_size_divides_the_load(s_t):
 
 def test_filtered_corner():
     made = [result if result.point != (4.5, 0.8, -40.0, 150.0)
-            else dataclasses.replace(result, t_th=None, mark=propagated.FILTERED, nodes=(), tail=False)
+            else dataclasses.replace(result, t_th=None, mark=propagated.FILTERED, nodes=(), tail=False,
+                                     full=None)
             for result in results()]
     lib = tables.add_propagation(tables.SetLibrary(CELL, ()), made, conditions.propagated_settings(), MU,
                                  None, "area")
@@ -446,7 +481,7 @@ def with_entry(line, position, value):
 def propagated_block():
     lines = text().splitlines()
     start = next(n for n, line in enumerate(lines) if line.startswith("propagated "))
-    return "\n".join(lines[start:start + 1 + 3 * 81 + 1]) + "\n"
+    return "\n".join(lines[start:start + 1 + 4 * 81 + 1]) + "\n"
 
 
 THRESHOLD_ROW = "  1 0.8 -40 :"
@@ -635,24 +670,38 @@ def full_node(**change):
     return node_record(**fields)
 
 
+def full_record(**change):
+    """The deck's T_90 record, bisected between 50.5 ps (mu 1.01) and a node at 95 ps or more."""
+    fields = dict(kind="full", mu="1.64", tin="8.2e-11", t_lo="8.1e-11", swing="0.9003", first="1e-10",
+                  second="1.72e-10", full="1", lead_a="1.1e-10", lead_b="1.5e-10", trail_a="1.55e-10",
+                  trail_b="2.05e-10", transients="8")
+    fields.update(change)
+    return node_record(**fields)
+
+
 def test_passing_row_with_nodes():
     result = propagated.interpret_row(ARC, threshold_record(),
                                       [node_record(), full_node(mu="1.9", tin="9.5e-11", swing="0.985"),
-                                       full_node(railed="1")], lambda point: point[3])
+                                       full_node(railed="1")], lambda point: point[3], full_record())
     assert result.point == (3.0, 1.2, 25.0, 40.0)
     assert result.t_th == pytest.approx(50.0)
     assert result.mark is None and result.tail
-    assert result.transients == 18
+    assert result.transients == 26
     partial, _, full = result.nodes
     assert (partial.t_out, partial.edge) == (pytest.approx(40.0), pytest.approx(80.0))
     assert (full.t_out, full.lead, full.trail, full.edge) == (
         pytest.approx(110.0), pytest.approx(30.0), pytest.approx(40.0), pytest.approx(35.0))
+    assert (result.full.mu, result.full.t_in, result.full.t_out, result.full.swing, result.full.edge) == (
+        1.64, pytest.approx(82.0), pytest.approx(72.0), 0.9003, pytest.approx(45.0))
 
 
 def test_row_short_of_the_full_ramp_has_no_tail():
-    node = full_node()
+    # T_TH of 30 ps leaves room below the one node for the T_90 bracket
+    node = full_node(mu="1.63")
     node["tin"] = "4.9e-11"
-    assert not propagated.interpret_row(ARC, threshold_record(), [node], lambda point: point[3]).tail
+    threshold = threshold_record(t_lo="2.99e-11", t_hi="3e-11")
+    full = full_record(mu="1.4", tin="4.2e-11", t_lo="4.1e-11")
+    assert not propagated.interpret_row(ARC, threshold, [node], lambda point: point[3], full).tail
 
 
 def test_filtered_row():
@@ -663,10 +712,11 @@ def test_filtered_row():
 
 
 def test_deck_of_two_rows():
-    records = [threshold_record(), node_record(), full_node(),
+    records = [threshold_record(), node_record(), full_node(), full_record(),
                threshold_record(passed_high="0", t_lo="1e-12", t_hi="5e-09")]
     first, second = propagated.interpret_deck(ARC, records, 2)
     assert len(first.nodes) == 2 and second.mark == propagated.FILTERED
+    assert first.full.t_in == pytest.approx(82.0) and second.full is None
 
 
 @pytest.mark.parametrize("records, rows, message", [

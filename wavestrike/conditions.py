@@ -65,10 +65,11 @@ PROP_SETTLE = 0.5e-9       # s, after the input's end
 PROP_STEP = 1e-12          # s, also the largest internal step
 EDGE_SHARE = 0.1           # edges from 10 % to 90 % of VDD
 FULL_SWING = 0.9           # output excursion with measurable edges, share of VDD
+FULL_STEPS = 8             # halvings of the least fully swinging T_IN between its nodes
 RAIL_SWING = 0.98          # output excursion from which T_OUT - T_IN holds
 SETTLE_SHARE = 0.01        # and the swing and edge moved less than this from the node before
 SENSE_POINTS = ((1.2, 25.0), (0.8, -40.0))     # V, C of the sensitising operating points
-PROP_INTERPOLANT = "area_cubic"    # query rule, chosen by bench/propagated_rules.py
+PROP_INTERPOLANT = "area_aligned"  # query rule, chosen by bench/propagated_rules.py
 # Nodes of T_IN / T_TH.  T_OUT rises as sqrt(mu - 1) next to threshold, so the
 # nodes are dense below 1.5; a row ends at its first node at which input and
 # output both reach their rails.
@@ -80,7 +81,7 @@ MU = (1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2.0, 2
 def propagated_settings():
     """Settings that define T_TH, T_OUT and the output edge."""
     return {"prop_source": "pwl", "prop_edge_share": EDGE_SHARE, "prop_criterion": CRITERION,
-            "prop_load": "none"}
+            "prop_load": "none", "prop_full_swing": FULL_SWING}
 
 
 def qcrit_settings():
@@ -248,6 +249,7 @@ SAMPLE = Plan(
     optional_metrics=("propagated",),
     c_out=(3.0, 6.0),
     t_edge=(40.0, 120.0),
+    band=1.1,
 )
 
 # Both metrics are built at the pairs of the talk's width model, S_T at S_L = 1

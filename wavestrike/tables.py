@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import conditions
 
-FORMAT = "wavestrike-set 6"
+FORMAT = "wavestrike-set 7"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
 NU_AXIS = ("nu", "LET/LET_TH")
 METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps", "t_th": "ps", "t_out": "ps"}
@@ -21,7 +21,7 @@ SETTINGS = (("tau_rise", "s"), ("tau_fall", "s"), ("load", None), ("criterion", 
 GENERATED_SETTINGS = (("charge_per_let", "fC/um"), ("collection_depth", "um"),
                       ("reservoir_cap", "F"), ("drain_res", "ohm"), ("junction_limit", "V"))
 PROPAGATED_SETTINGS = (("prop_source", None), ("prop_edge_share", "VDD"), ("prop_criterion", None),
-                       ("prop_load", None))
+                       ("prop_load", None), ("prop_full_swing", "VDD"))
 MARKS = ("no_upset", "below_range")
 NO_SET = "no_set"
 THRESHOLD_MARKS = (NO_SET, "below_range")
@@ -1095,15 +1095,22 @@ FILTERED = "filtered"
 # Query rules of propagation, named by the library's interpolant line:
 # how T_TH is interpolated, where each corner row is read, and in which
 # coordinate of t_edge T_OUT and the swing are weighted.
+# "aligned" reads each row at the same share of the way in area from its
+# T_TH to its least fully swinging T_IN, T_90, so that every corner row
+# reaches its full swing where the query's interpolated T_90 lies.  T_90 is
+# interpolated as the input's area beyond full_level of its excursion.
 PROP_RULES = {
-    "linear":     {"threshold": "linear", "row": "mu",   "weights": "linear"},
-    "sqrt":       {"threshold": "sqrt",   "row": "mu",   "weights": "sqrt"},
-    "area":       {"threshold": "area",   "row": "area", "weights": "linear"},
-    "area_cubic": {"threshold": "cubic",  "row": "area", "weights": "sqrt"},
+    "linear":       {"threshold": "linear", "row": "mu",      "weights": "linear"},
+    "sqrt":         {"threshold": "sqrt",   "row": "mu",      "weights": "sqrt"},
+    "area":         {"threshold": "area",   "row": "area",    "weights": "linear"},
+    "area_cubic":   {"threshold": "cubic",  "row": "area",    "weights": "sqrt"},
+    "area_aligned_half": {"threshold": "cubic", "row": "aligned", "weights": "sqrt", "full_level": 0.5},
+    "area_aligned":      {"threshold": "cubic", "row": "aligned", "weights": "sqrt", "full_level": 0.6},
 }
 INTERPOLANTS = tuple(PROP_RULES)
 BAND_LIMIT = 1.1               # a band left out never reaches past this mu
 ROW_PARTS = ("t_out", "swing", "edge")
+FULL_PART = "full"             # mu, T_OUT, swing and edge at the least fully swinging T_IN
 
 
 class BandLeftOut(TableError):
@@ -1129,6 +1136,14 @@ class PropagatedRow:
     swing: tuple          # share of VDD
     edge: tuple           # ps, equivalent output edge
     tail: bool            # T_OUT - T_IN and the edge hold past the last node
+    full: tuple = None    # (mu, T_OUT, swing, edge) at T_90, the least fully swinging T_IN
+
+    def points(self, mu_axis):
+        """(mu, T_OUT, swing, edge) of every node, T_90 among them, in order of mu."""
+        nodes = list(zip(mu_axis[:len(self.t_out)], self.t_out, self.swing, self.edge))
+        if self.full is not None and all(abs(node[0] - self.full[0]) > 1e-9 * node[0] for node in nodes):
+            nodes.append(tuple(self.full))
+        return sorted(nodes)
 
 
 @dataclass
@@ -1174,22 +1189,29 @@ def _mu_weights(nodes, mu, where):
     return len(nodes) - 2, 1.0
 
 
-def _full_edge(nodes, row, mu):
-    """Edge of a full swing at mu, from the row's full-swing nodes; None where it has none.
+def _full_edge(points, row, mu):
+    """Edge of a full swing at mu, from the row's full-swing points; None where it has none.
 
-    Below its first full-swing node the row is extended along its first two.
+    From T_90 to the next node the edge falls as the square root of
+    mu - mu_90, because the 90 % crossings part from the peak so; linear
+    between later nodes.  Below T_90 the row holds the edge at T_90.  A
+    table without T_90 points is extended below its first full-swing node
+    along its first two.
     """
-    full = [(node, edge) for node, swing, edge in zip(nodes, row.swing, row.edge)
-            if swing >= conditions.FULL_SWING]
+    full = [(node, edge) for node, _, swing, edge in points if swing >= conditions.FULL_SWING]
     if not full:
         return None
     if len(full) == 1 or mu >= full[-1][0]:
         return full[-1][1] if mu >= full[-1][0] else full[0][1]
     if mu <= full[0][0]:
+        if row.full is not None:
+            return full[0][1]
         (low, low_edge), (high, high_edge) = full[0], full[1]
-    else:
-        index = next(k for k in range(len(full) - 1) if mu <= full[k + 1][0])
-        (low, low_edge), (high, high_edge) = full[index], full[index + 1]
+        return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
+    index = next(k for k in range(len(full) - 1) if mu <= full[k + 1][0])
+    (low, low_edge), (high, high_edge) = full[index], full[index + 1]
+    if row.full is not None and index == 0:
+        return low_edge + (high_edge - low_edge) * math.sqrt((mu - low) / (high - low))
     return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
 
 
@@ -1202,6 +1224,7 @@ def row_propagation(mu_axis, row, t_th, mu, where="propagation row"):
     T_OUT - T_IN, the swing and the edge.
     """
     nodes = tuple(mu_axis[:len(row.t_out)])
+    points = row.points(mu_axis)
     if mu > nodes[-1] * (1 + 1e-9):
         if not row.tail:
             raise OutsideGrid("%s: mu = %.6g lies past its last point %g, which has no tail"
@@ -1210,16 +1233,16 @@ def row_propagation(mu_axis, row, t_th, mu, where="propagation row"):
                 if row.swing[-1] >= conditions.FULL_SWING else None)
     if mu < 1.0 - 1e-12:
         raise OutsideGrid("%s: mu = %.6g lies below 1" % (where, mu))
-    points = (1.0,) + nodes
+    at = (1.0,) + tuple(point[0] for point in points)
     mu = max(mu, 1.0)
-    index, position = _mu_weights(points, mu, where)
-    t_out = (0.0,) + row.t_out
-    swing = (0.5,) + row.swing
+    index, position = _mu_weights(at, mu, where)
+    t_out = (0.0,) + tuple(point[1] for point in points)
+    swing = (0.5,) + tuple(point[2] for point in points)
 
     # the swing rises in proportion to mu - 1 from threshold, so it is linear in mu
-    share = (mu - points[index]) / (points[index + 1] - points[index])
+    share = (mu - at[index]) / (at[index + 1] - at[index])
     return (t_out[index] + (t_out[index + 1] - t_out[index]) * position,
-            swing[index] + (swing[index + 1] - swing[index]) * share, _full_edge(nodes, row, mu))
+            swing[index] + (swing[index + 1] - swing[index]) * share, _full_edge(points, row, mu))
 
 
 EDGE_COORDINATES = {
@@ -1271,18 +1294,24 @@ def _prop_table(tables, kind, cell, pin, side, polarity):
                      % (cell, kind, pin, side, polarity))
 
 
-def overdrive_area(t_in, t_edge):
-    """Area of the input pulse beyond VDD/2, in VDD ps."""
+def overdrive_area(t_in, t_edge, level=0.5):
+    """Area of the input pulse beyond level (a share of VDD, from 0.5 up), in VDD ps.
+
+    The pulse is T_IN wide at VDD/2 and rises 0.8 VDD in t_edge, so it is
+    T_IN - 2.5 (level - 0.5) t_edge wide at level and reaches the rail from
+    T_IN = 1.25 t_edge.
+    """
+    offset = 2.5 * (level - 0.5) * t_edge
     if t_in >= 1.25 * t_edge:
-        return 0.5 * (t_in - 0.625 * t_edge)
-    return 0.2 * t_in * t_in / t_edge
+        return (1.0 - level) * t_in - 1.25 * t_edge * (0.25 - (level - 0.5) ** 2)
+    return 0.2 * max(t_in - offset, 0.0) ** 2 / t_edge
 
 
-def width_of_area(area, t_edge):
-    """T_IN of the input pulse whose area beyond VDD/2 is area."""
-    if area >= 0.3125 * t_edge:
-        return 2.0 * area + 0.625 * t_edge
-    return math.sqrt(area * t_edge / 0.2)
+def width_of_area(area, t_edge, level=0.5):
+    """T_IN of the input pulse whose area beyond level is area."""
+    if area >= 1.25 * t_edge * (1.0 - level) ** 2:
+        return (area + 1.25 * t_edge * (0.25 - (level - 0.5) ** 2)) / (1.0 - level)
+    return 2.5 * (level - 0.5) * t_edge + math.sqrt(area * t_edge / 0.2)
 
 
 def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t=1):
@@ -1300,15 +1329,7 @@ def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge
     if rule == "cubic":
         if any(isinstance(value, str) for value in table.values.values()):
             return _marked_threshold(library, table, point)
-        c_axis, vdd_axis, temp_axis, edge_axis = library.prop_axes
-        total = 0.0
-        for c_index, c_weight in _linear_pair(c_axis, point[0], "c_out"):
-            for e_index, e_weight in _linear_pair(edge_axis, point[3], "t_edge"):
-                areas = {(j, k): overdrive_area(table.values[(c_index, j, k, e_index)], edge_axis[e_index])
-                         for j in range(len(vdd_axis)) for k in range(len(temp_axis))}
-                total += c_weight * e_weight * pchip_interpolate((vdd_axis, temp_axis), areas,
-                                                                 point[1:3], ["vdd", "temp"])
-        return width_of_area(total, t_edge)
+        return _cubic_width(library, table.values, point)
     total, marks = 0.0, set()
     for index, weight in _prop_corners(library, point, "sqrt" if rule == "sqrt" else "linear"):
         value = table.values[index]
@@ -1326,6 +1347,46 @@ def lookup_pass_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge
     return width_of_area(total, t_edge) if rule == "area" else total
 
 
+def _cubic_width(library, values, point, level=0.5):
+    """T_IN of the area beyond level interpolated by monotone cubics along VDD
+    and TEMP and linearly along C_OUT and t_edge, from a T_IN at every grid point."""
+    c_axis, vdd_axis, temp_axis, edge_axis = library.prop_axes
+    total = 0.0
+    for c_index, c_weight in _linear_pair(c_axis, point[0], "c_out"):
+        for e_index, e_weight in _linear_pair(edge_axis, point[3], "t_edge"):
+            areas = {(j, k): overdrive_area(values[(c_index, j, k, e_index)], edge_axis[e_index], level)
+                     for j in range(len(vdd_axis)) for k in range(len(temp_axis))}
+            total += c_weight * e_weight * pchip_interpolate((vdd_axis, temp_axis), areas,
+                                                             point[1:3], ["vdd", "temp"])
+    return width_of_area(total, point[3], level)
+
+
+def lookup_full_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t=1):
+    """T_90 in ps, the least T_IN whose output swings fully, by the T_TH rule's cubics.
+
+    The area is taken beyond the rule's full_level, because a full swing
+    needs the input well past the gate's switching point.  Every row of the
+    planes that the cubics read must hold its T_90.
+    """
+    point = _check_query(library, c_out, vdd, temp, t_edge, s_t)
+    thresholds = _prop_table(library.pass_thresholds, "pass-threshold", library.cell, pin, side, polarity)
+    table = _prop_table(library.propagated, "propagation", library.cell, pin, side, polarity)
+    values = {}
+    for index, t_th in thresholds.values.items():
+        row = table.rows.get(index)
+        if not isinstance(t_th, str) and row is not None and row.full is not None:
+            values[index] = row.full[0] * t_th
+    c_axis, vdd_axis, temp_axis, edge_axis = library.prop_axes
+    for c_index, _ in _linear_pair(c_axis, point[0], "c_out"):
+        for e_index, _ in _linear_pair(edge_axis, point[3], "t_edge"):
+            for j, k in itertools.product(range(len(vdd_axis)), range(len(temp_axis))):
+                if (c_index, j, k, e_index) not in values:
+                    raise MarkBoundary("%s pin %s: row %s has no full swing to align on"
+                                       % (library.cell, pin, ",".join("%g" % axis[i] for axis, i in zip(
+                                           library.prop_axes, (c_index, j, k, e_index)))))
+    return _cubic_width(library, values, point, PROP_RULES[library.interpolant].get("full_level", 0.5))
+
+
 def _linear_pair(axis, value, name):
     """(node, weight) of the one or two nodes around value that weigh."""
     low, t = _bracket(axis, value, name)
@@ -1341,17 +1402,29 @@ def _marked_threshold(library, table, point):
                        % (library.cell, table.pin))
 
 
-def _row_input(library, t_in, t_th, t_edge, row_t_th, row_edge):
+def _row_input(library, t_in, t_th, t_edge, row_t_th, row_edge, t_90=None, row_t_90=None):
     """T_IN of a corner row that answers a query at t_in.
 
     With the area interpolant the row is read where its input's area beyond
     VDD/2 stands to its threshold area as the query's does, because rows of
-    different edges line up on that ratio; otherwise at the same mu.
+    different edges line up on that ratio; otherwise at the same mu.  The
+    aligned rule reads the row at the same share of the area from T_TH to
+    T_90 below T_90, and in proportion to the area at T_90 above it.
     """
-    if PROP_RULES[library.interpolant]["row"] != "area":
+    rule = PROP_RULES[library.interpolant]["row"]
+    if rule == "mu":
         return row_t_th * t_in / t_th
-    share = overdrive_area(t_in, t_edge) / overdrive_area(t_th, t_edge)
-    return width_of_area(overdrive_area(row_t_th, row_edge) * share, row_edge)
+    area, row_th = overdrive_area(t_in, t_edge), overdrive_area(row_t_th, row_edge)
+    if rule == "area":
+        return width_of_area(row_th * area / overdrive_area(t_th, t_edge), row_edge)
+    query_th, query_90 = overdrive_area(t_th, t_edge), overdrive_area(t_90, t_edge)
+    if not query_90 > query_th:
+        raise TableError("T_90 %.4g ps does not lie above T_TH %.4g ps" % (t_90, t_th))
+    row_90 = overdrive_area(row_t_90, row_edge)
+    if area <= query_90:
+        return width_of_area(row_th + (row_90 - row_th) * (area - query_th) / (query_90 - query_th),
+                             row_edge)
+    return width_of_area(row_90 * area / query_90, row_edge)
 
 
 def lookup_propagated(library, pin, side, polarity, c_out, vdd, temp, t_edge, t_in, s_t=1):
@@ -1388,23 +1461,35 @@ def lookup_propagated(library, pin, side, polarity, c_out, vdd, temp, t_edge, t_
             raise MarkBoundary("%s: filtered, so it holds no widths" % where)
         return row, row_t_th, where
 
+    aligned = PROP_RULES[library.interpolant]["row"] == "aligned"
+    t_90 = (lookup_full_threshold(library, pin, side, polarity, c_out, vdd, temp, t_edge, s_t)
+            if aligned else None)
+
+    def row_mu(index):
+        """mu at which the corner row answers the query."""
+        row, row_t_th, where = corner_row(index)
+        row_t_90 = row.full[0] * row_t_th if aligned else None
+        row_in = _row_input(library, t_in, t_th, t_edge, row_t_th, library.prop_axes[3][index[3]],
+                            t_90, row_t_90)
+        return row, row_t_th, where, row_in
+
     # width and swing
     t_out = weighted_in = swing = 0.0
     for index, weight in _prop_corners(library, point, PROP_RULES[library.interpolant]["weights"]):
-        row, row_t_th, where = corner_row(index)
-        row_in = _row_input(library, t_in, t_th, t_edge, row_t_th, library.prop_axes[3][index[3]])
+        row, row_t_th, where, row_in = row_mu(index)
         row_out, row_swing, _ = row_propagation(library.mu, row, row_t_th, row_in / row_t_th, where)
         t_out += weight * row_out
         weighted_in += weight * row_in
         swing += weight * row_swing
     t_out *= t_in / weighted_in
 
-    # full-swing edge
+    # full-swing edge, read at the query's mu, or where the aligned rows answer
     full_edge = 0.0
     missing_edge = False
     for index, weight in _prop_corners(library, point, "square"):
-        row, row_t_th, where = corner_row(index)
-        row_edge = row_propagation(library.mu, row, row_t_th, mu, where)[2]
+        row, row_t_th, where, row_in = row_mu(index)
+        row_edge = row_propagation(library.mu, row, row_t_th, row_in / row_t_th if aligned else mu,
+                                   where)[2]
         if row_edge is None:
             missing_edge = True
         else:
@@ -1460,6 +1545,8 @@ def propagation_blocks(library):
                 values = " ".join(_format_number(x) for x in getattr(row, part))
                 lines.append("  %s %s : %s%s" % (point, part, values,
                                                  " tail" if part == "t_out" and row.tail else ""))
+            if row.full is not None:
+                lines.append("  %s %s : %s" % (point, FULL_PART, " ".join(_format_number(x) for x in row.full)))
         lines.append("end")
     return lines
 
@@ -1494,9 +1581,12 @@ def add_propagation(library, results, settings, mu, band=None, interpolant="sqrt
         table.values[index] = result.t_th
         if len(result.nodes) > len(mu):
             raise TableError("%s %s: %d nodes for %d mu nodes" % (library.cell, key, len(result.nodes), len(mu)))
+        full = result.full
         widths[key].rows[index] = PropagatedRow(tuple(node.t_out for node in result.nodes),
                                                 tuple(node.swing for node in result.nodes),
-                                                tuple(node.edge for node in result.nodes), result.tail)
+                                                tuple(node.edge for node in result.nodes), result.tail,
+                                                None if full is None else
+                                                (full.mu, full.t_out, full.swing, full.edge))
     library.prop_axes, library.mu, library.band, library.interpolant = axes, mu, band, interpolant
     library.pass_thresholds = [thresholds[key] for key in sorted(thresholds)]
     library.propagated = [widths[key] for key in sorted(widths)]
@@ -1553,6 +1643,27 @@ def check_propagation(library, where):
             if any(not (x > 0) for x in row.t_out + row.edge) or any(not (x > 0.5) for x in row.swing):
                 raise TableError("%s: propagation table %s row %s holds a width, edge or swing out of range"
                                  % (where, name, point))
+            _check_full(library.mu, row, "%s: propagation table %s row %s" % (where, name, point))
+
+
+def _check_full(mu_axis, row, where):
+    """T_90 lies between the last node below a full swing (or T_TH) and the first
+    node above it, swings fully there, and stands where the nodes swing fully."""
+    flags = [swing >= conditions.FULL_SWING for swing in row.swing]
+    if row.full is None:
+        if any(flags):
+            raise TableError("%s swings fully but holds no %s line" % (where, FULL_PART))
+        return
+    if True not in flags or flags != sorted(flags):
+        raise TableError("%s holds a %s line, but its full swings are %s, not one run to the end"
+                         % (where, FULL_PART, "".join("1" if flag else "0" for flag in flags)))
+    first = flags.index(True)
+    low = mu_axis[first - 1] if first else 1.0
+    mu, t_out, swing, edge = row.full
+    if not low < mu <= mu_axis[first] * (1 + 1e-9):
+        raise TableError("%s: T_90 at mu %g lies outside %g to %g" % (where, mu, low, mu_axis[first]))
+    if not (conditions.FULL_SWING <= swing <= row.swing[first] + 1e-6 and t_out > 0 and edge > 0):
+        raise TableError("%s: T_90 holds a width, edge or swing out of range" % where)
 
 
 def _split_propagation(text, source):
@@ -1614,7 +1725,7 @@ def _parse_prop_row(words, table, axes, mu, where):
                 raise TableError("%s: row repeated" % where)
             table.values[index + (k,)] = value
         return None
-    if len(head) != 5 or head[4] not in ROW_PARTS:
+    if len(head) != 5 or head[4] not in ROW_PARTS + (FULL_PART,):
         raise TableError("%s: unreadable line %r" % (where, line))
     point = [_parse_number(x, where) for x in head[:4]]
     try:
@@ -1626,7 +1737,10 @@ def _parse_prop_row(words, table, axes, mu, where):
         if head[4] != "t_out":
             raise TableError("%s: only a t_out line may end in tail" % where)
         entries = entries[:-1]
-    if not entries or len(entries) > len(mu):
+    if head[4] == FULL_PART and len(entries) != 4:
+        raise TableError("%s: a %s line holds mu, T_OUT, swing and edge, not %d values"
+                         % (where, FULL_PART, len(entries)))
+    if head[4] != FULL_PART and (not entries or len(entries) > len(mu)):
         raise TableError("%s: row holds %d values for %d mu nodes" % (where, len(entries), len(mu)))
     values = []
     for text in entries:
@@ -1686,11 +1800,13 @@ def _parse_propagation(taken, source, library, metrics):
                 raise TableError("%s: second table for %s" % (where, " ".join(table.key)))
             if isinstance(table, PropagatedTable):
                 for index, parts in sorted(pending.items()):
-                    if sorted(parts) != sorted(ROW_PARTS):
+                    if not set(ROW_PARTS) <= set(parts):
                         raise TableError("%s: propagation row lacks %s"
                                          % (where, ", ".join(sorted(set(ROW_PARTS) - set(parts)))))
+                    full = parts.get(FULL_PART)
                     table.rows[index] = PropagatedRow(parts["t_out"][0], parts["swing"][0],
-                                                      parts["edge"][0], parts["t_out"][1])
+                                                      parts["edge"][0], parts["t_out"][1],
+                                                      None if full is None else full[0])
             held.append(table)
             table = None
         else:

@@ -50,6 +50,7 @@ class PropagatedResult:
     mark: str = None
     nodes: tuple = ()
     tail: bool = False    # the last node reached both rails
+    full: Node = None     # at the least T_IN whose output swings fully
     transients: int = 0
 
     @property
@@ -214,6 +215,10 @@ def _run_block(c_out, vdd, temp, t_edge, indent):
         "vdd": "%g" % vdd,
         "tedge": "%g" % t_edge,
     })
+    return _indented(text, indent)
+
+
+def _indented(text, indent):
     return "\n".join((" " * indent + line if line.strip() else "") for line in text.splitlines())
 
 
@@ -232,17 +237,22 @@ def row_block(arc, c_out, vdd, temp, t_edge, mu):
         "steps": conditions.PROP_STEPS,
         "recovery_share": "%g" % conditions.RECOVERY_SHARE,
         "edge_share": "%g" % conditions.EDGE_SHARE,
-        "full_swing": "%g" % conditions.FULL_SWING,
         "rail_swing": "%g" % conditions.RAIL_SWING,
         "settle_share": "%g" % conditions.SETTLE_SHARE,
         "full_ramp": "%g" % (1.25 * t_edge * PS),
+        "full_steps": conditions.FULL_STEPS,
         "mu_list": " ".join("%g" % node for node in mu),
         "run": "{{run}}",
+        "measure": "{{measure}}",
     })
+    measure = spice.render("propagated_measure.ctl", {"full_swing": "%g" % conditions.FULL_SWING})
     lines = []
     for line in row.splitlines():
+        indent = len(line) - len(line.lstrip())
         if line.strip() == "{{run}}":
-            lines.append(_run_block(c_out, vdd, temp, t_edge, len(line) - len(line.lstrip())))
+            lines.append(_run_block(c_out, vdd, temp, t_edge, indent))
+        elif line.strip() == "{{measure}}":
+            lines.append(_indented(measure, indent))
         else:
             lines.append(line)
     return "\n".join(lines)
@@ -308,8 +318,34 @@ def interpret_node(record, arc, where):
                 edge=equivalent_edge(t_out, swing, lead, trail), lead=lead, trail=trail)
 
 
-def interpret_row(arc, threshold, nodes, t_edge_of):
-    """Result of one row from its threshold record and its node records."""
+def interpret_full(record, arc, nodes, t_th, where):
+    """The row's least fully swinging input, which lies between the nodes around it.
+
+    The bisection's lower end is the last node below a full swing, or T_TH
+    where the first node already swings fully.
+    """
+    if record is None:
+        if any(node.lead is not None for node in nodes):
+            raise MeasureError("%s: nodes swing fully but the row has no full-swing point" % where)
+        return None
+    node = interpret_node(record, arc, where)
+    if node.lead is None:
+        raise MeasureError("%s: the full-swing point swings %g" % (where, node.swing))
+    flags = [item.lead is not None for item in nodes]
+    if True not in flags or flags != sorted(flags):
+        raise MeasureError("%s: full swings among the nodes are %s, not one run from the first"
+                           % (where, "".join("1" if flag else "0" for flag in flags)))
+    first = flags.index(True)
+    below = nodes[first - 1].t_in if first else t_th
+    low = record_number(record, "t_lo") / PS
+    if not below * (1 - 1e-5) <= low < node.t_in <= nodes[first].t_in * (1 + 1e-5):
+        raise MeasureError("%s: full-swing bracket %g to %g ps lies outside the nodes %g to %g ps"
+                           % (where, low, node.t_in, below, nodes[first].t_in))
+    return node
+
+
+def interpret_row(arc, threshold, nodes, t_edge_of, full=None):
+    """Result of one row from its threshold record, its node records and its full-swing record."""
     point = tuple(record_number(threshold, name) for name in ("cout", "vdd", "temp", "tedge"))
     where = "%s pin %s side %s %s at cout=%g vdd=%g temp=%g t_edge=%g" % (
         (arc.cell, arc.pin, arc.side, arc.polarity) + point)
@@ -319,7 +355,7 @@ def interpret_row(arc, threshold, nodes, t_edge_of):
                            % (where, state, arc.output))
     transients = int(threshold.get("transients", 0))
     if not _bit(threshold, "passed_high", where):
-        if nodes:
+        if nodes or full is not None:
             raise MeasureError("%s: widths of a filtered row" % where)
         return PropagatedResult(arc, *point, mark=FILTERED, transients=transients)
     low, high = record_number(threshold, "t_lo"), record_number(threshold, "t_hi")
@@ -339,8 +375,11 @@ def interpret_row(arc, threshold, nodes, t_edge_of):
     tail = railed[-1]
     if tail and not settled(read, t_edge_of(point)):
         raise MeasureError("%s: the deck settled a row whose last two nodes disagree" % where)
+    full_node = interpret_full(full, arc, read, high / PS, where)
+    if full is not None:
+        transients += int(full.get("transients", 0))
     return PropagatedResult(arc, *point, t_th=high / PS, nodes=tuple(read), tail=tail,
-                            transients=transients)
+                            full=full_node, transients=transients)
 
 
 def settled(nodes, t_edge):
@@ -361,19 +400,21 @@ def settled(nodes, t_edge):
 
 def interpret_deck(arc, records, rows):
     results = []
-    current, nodes = None, []
+    current, nodes, full = None, [], None
     for record in records:
         kind = record.get("kind")
         if kind == "threshold":
             if current is not None:
-                results.append(interpret_row(arc, current, nodes, lambda point: point[3]))
-            current, nodes = record, []
-        elif kind == "node" and current is not None:
+                results.append(interpret_row(arc, current, nodes, lambda point: point[3], full))
+            current, nodes, full = record, [], None
+        elif kind == "node" and current is not None and full is None:
             nodes.append(record)
+        elif kind == "full" and current is not None and full is None:
+            full = record
         else:
             raise MeasureError("%s: record of kind %r out of place" % (arc_name(arc), kind))
     if current is not None:
-        results.append(interpret_row(arc, current, nodes, lambda point: point[3]))
+        results.append(interpret_row(arc, current, nodes, lambda point: point[3], full))
     if len(results) != rows:
         raise MeasureError("%s: %d of %d rows returned" % (arc_name(arc), len(results), rows))
     return results

@@ -21,13 +21,14 @@ SOURCE = "pwl"
 EDGE_SHARE = 0.1              # of vdd, edges from 10 % to 90 %
 CRITERION = "vdd/2"
 LOAD = "none"
+FULL_SWING = 0.9              # of vdd, excursion with measurable edges
 SETTINGS = {
     "prop_source":     SOURCE,
     "prop_edge_share": EDGE_SHARE,
     "prop_criterion":  CRITERION,
     "prop_load":       LOAD,
+    "prop_full_swing": FULL_SWING,
 }
-FULL_SWING = 0.9              # of vdd, excursion with measurable edges
 BAND_LIMIT = 1.1              # T_IN / T_TH, highest band a library may leave out
 
 # Direct runs
