@@ -110,3 +110,40 @@ def test_charge_in_pc_changes_critical_charge_alone(tmp_path):
     assert faulty["qcrit"] == pytest.approx(0.0194)
     assert faulty["let_th"] == pytest.approx(1.12576)
     assert faulty["width"] == pytest.approx(21.1815)
+
+
+SWAPPED = """
+import json
+from wavestrike import conditions, tables
+from wavestrike.measure import propagated
+
+def result(polarity, t_th, width):
+    arc = propagated.Arc("sg13g2_nand2_1", "A", "B=1", polarity,
+                         "negative" if polarity == "positive" else "positive")
+    nodes = (propagated.Node(mu=1.1, t_in=1.1 * t_th, t_out=width, swing=0.7, edge=2.0 * width),
+             propagated.Node(mu=2.0, t_in=2.0 * t_th, t_out=width + 60.0, swing=0.99, edge=30.0,
+                             lead=29.0, trail=31.0),
+             propagated.Node(mu=3.0, t_in=3.0 * t_th, t_out=width + 60.0 + t_th, swing=0.99, edge=30.1,
+                             lead=29.1, trail=31.1))
+    full = propagated.Node(mu=1.5, t_in=1.5 * t_th, t_out=width + 20.0, swing=0.9001, edge=40.0,
+                           lead=39.0, trail=41.0)
+    return propagated.PropagatedResult(arc, 4.5, 0.9, 25.0, 70.0, t_th=t_th, nodes=nodes, tail=True,
+                                       full=full)
+
+library = tables.SetLibrary("sg13g2_nand2_1", ())
+tables.add_propagation(library, [result("positive", 128.1, 30.0), result("negative", 77.45, 20.0)],
+                       conditions.propagated_settings(), (1.1, 2.0, 3.0))
+back = tables.parse_library(tables.format_library(library))
+widths = {table.polarity: table for table in back.propagated}
+print(json.dumps({table.polarity: [table.output, table.values[(0, 0, 0, 0)],
+                                   widths[table.polarity].rows[(0, 0, 0, 0)].t_out[0]]
+                  for table in back.pass_thresholds}))
+"""
+
+
+def test_swapped_propagation_tables_keep_their_headers(tmp_path):
+    clean = run_in(kit.PROJECT_ROOT, SWAPPED)
+    faulty = run_in(patched_copy(tmp_path, "propagation_polarity_swapped.patch"), SWAPPED)
+
+    assert clean == {"positive": ["negative", 128.1, 30.0], "negative": ["positive", 77.45, 20.0]}
+    assert faulty == {"positive": ["negative", 77.45, 20.0], "negative": ["positive", 128.1, 30.0]}
