@@ -13,9 +13,10 @@ from pathlib import Path
 from wavestrike import conditions, proof, spice, tables
 from wavestrike.measure import propagated, qcrit
 
-SEED = 20261221
+SEED = 20261222               # 20261221 chose area_cubic; this one was drawn fresh for area_aligned
 DRAWS = 16
-MU = (1.15, 1.3, 1.6, 2.5)
+MU = (1.15, 1.25, 1.3, 1.35, 1.6, 2.5)
+NEAR_FULL = 0.03              # edges whose direct swing lies this close to 90 % are counted apart
 SHARE = 0.05
 FLOOR_PS = 2.0
 COLUMNS = ("rule", "figure", "points", "mean_ratio", "worst_ratio", "misses", "worst_at")
@@ -65,7 +66,11 @@ def main(argv=None):
 
     libraries = {cell: tables.read_library(Path(arguments.library) / ("%s.set" % cell))
                  for cell in arguments.cells}
-    scores = {(rule, figure): [] for rule in tables.INTERPOLANTS for figure in ("t_th", "t_out", "edge")}
+    figures = ("t_th", "t_out", "edge", "edge_near_full")
+    scores = {(rule, figure): [] for rule in tables.INTERPOLANTS for figure in figures}
+    for rule in tables.INTERPOLANTS:
+        if tables.PROP_RULES[rule]["row"] == "aligned":
+            scores[(rule, "t_90")] = []
     for (deck, arc), deck_records in zip(planned, records):
         row = propagated.interpret_deck(arc, deck_records, deck.points)[0]
         if row.mark:
@@ -76,6 +81,9 @@ def main(argv=None):
         where = "%s %s %s %s c_out=%g vdd=%g temp=%g t_edge=%g" % ((arc.cell,) + key + point)
         for rule in tables.INTERPOLANTS:
             library.interpolant = rule
+            if tables.PROP_RULES[rule]["row"] == "aligned" and row.full is not None:
+                t_90 = tables.lookup_full_threshold(library, *key, *point)
+                scores[(rule, "t_90")].append((ratio(t_90, row.full.t_in), where))
             t_th = library.lookup_pass_threshold(*key, *point)
             scores[(rule, "t_th")].append((ratio(t_th, row.t_th), where))
             for node in row.nodes:
@@ -87,8 +95,9 @@ def main(argv=None):
                 scores[(rule, "t_out")].append((ratio(value.t_out, node.t_out), at))
 
                 # an edge whose swing lies next to 90 % jumps between its two rules
-                if abs(node.swing - conditions.FULL_SWING) > 0.03:
-                    scores[(rule, "edge")].append((ratio(value.edge, node.edge), at))
+                near = abs(node.swing - conditions.FULL_SWING) <= NEAR_FULL
+                scores[(rule, "edge_near_full" if near else "edge")].append(
+                    (ratio(value.edge, node.edge), "%s swing=%.3f" % (at, node.swing)))
 
     # the revision before the file is opened, which would mark the tree as changed
     revision = proof.source_revision()
@@ -99,11 +108,13 @@ def main(argv=None):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for (rule, figure), points in scores.items():
+            if not points:
+                raise SystemExit("no point scored %s by %s" % (figure, rule))
             worst = max(points)
             mean = sum(value for value, _ in points) / len(points)
             misses = sum(value > 1.0 for value, _ in points)
             writer.writerow((rule, figure, len(points), "%.3f" % mean, "%.3f" % worst[0], misses, worst[1]))
-            print("%-11s %-6s %4d points  mean %.3f  worst %6.3f  misses %3d  at %s"
+            print("%-12s %-14s %4d points  mean %.3f  worst %6.3f  misses %3d  at %s"
                   % (rule, figure, len(points), mean, worst[0], misses, worst[1]))
     return 0
 
