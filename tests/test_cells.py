@@ -120,3 +120,13 @@ def test_bad_extra_size_pair_is_refused(extra, message):
     with pytest.raises(conditions.ConditionError, match=message):
         conditions.Plan(cells=("sg13g2_inv_1",), sizes=((1, 1),), cl=(2.0,), vdd=(1.2,),
                              temp=(25.0,), extra_sizes=extra)
+
+
+def test_narrowed_plan_keeps_only_its_cells_extra_pairs():
+    nand = conditions.SAMPLE.with_cells(["sg13g2_nand2_1"])
+    both = conditions.SAMPLE.with_cells(["sg13g2_nand2_1", "sg13g2_inv_1"])
+    inv = conditions.SAMPLE.with_cells(["sg13g2_inv_1"])
+
+    assert nand.cells == ("sg13g2_nand2_1",) and nand.extra_sizes == ()
+    assert both.cells == conditions.SAMPLE.cells and both.extra_sizes == conditions.SAMPLE.extra_sizes
+    assert inv.cells == ("sg13g2_inv_1",) and inv.sizes_of("sg13g2_inv_1") == ((1, 1), (2, 4))

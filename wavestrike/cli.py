@@ -157,7 +157,7 @@ def characterise(arguments):
         if unknown:
             raise conditions.ConditionError("%s not in the plan's cells %s"
                                             % (", ".join(unknown), ", ".join(plan.cells)))
-        plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells if c in arguments.cells))
+        plan = plan.with_cells(arguments.cells)
     if arguments.sizes:
         plan = restrict_sizes(plan, arguments.sizes)
     metrics = tuple(arguments.metrics or plan.metrics)
@@ -201,8 +201,7 @@ def characterise(arguments):
     generated_results, generated_proofs = [], []
     refined_cells = [cell for cell in plan.cells if cell not in missed and any(
         proof.cell == cell and proof.added for proof in proofs)]
-    generated_plan = dataclasses.replace(plan, cells=tuple(c for c in plan.cells
-                                                           if c not in refined_cells and c not in missed))
+    generated_plan = plan.with_cells([c for c in plan.cells if c not in refined_cells and c not in missed])
     for cell in refined_cells:
         print("generated width of %s not built: the critical-charge proof refined its grid, and "
               "generated width is measured on the plan's grid" % cell)

@@ -2,6 +2,7 @@
 # conditions.py  study axes, ranges, grids and settings
 # ---------------------------------------------------------------------------
 
+import dataclasses
 from dataclasses import dataclass
 
 from . import kit
@@ -228,6 +229,11 @@ class Plan:
 
     def sizes_of(self, cell):
         return self.sizes + tuple(pair for name, pair in self.extra_sizes if name == cell)
+
+    def with_cells(self, cells):
+        """The plan narrowed to those of its cells in cells, with their own extra pairs."""
+        return dataclasses.replace(self, cells=tuple(cell for cell in self.cells if cell in cells),
+                                   extra_sizes=tuple(item for item in self.extra_sizes if item[0] in cells))
 
     @property
     def threshold_temp(self):
