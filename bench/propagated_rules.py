@@ -15,7 +15,7 @@ from wavestrike.measure import propagated, qcrit
 
 SEED = 20261222               # 20261221 chose area_cubic; this one was drawn fresh for area_aligned
 DRAWS = 16
-MU = (1.15, 1.25, 1.3, 1.35, 1.6, 2.5)
+MU = (1.12, 1.15, 1.25, 1.3, 1.35, 1.6, 2.5)
 NEAR_FULL = 0.03              # edges whose direct swing lies this close to 90 % are counted apart
 SHARE = 0.05
 FLOOR_PS = 2.0
@@ -50,13 +50,14 @@ def main(argv=None):
     parser.add_argument("--build", default="build/bench/propagated_rules", help="run folder")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--out", default="doc/figures/propagated_rules.csv")
+    parser.add_argument("--seed", type=int, default=SEED)
     arguments = parser.parse_args(argv)
 
     build = Path(arguments.build)
     functions, netlists = qcrit.prepare(arguments.cells, build)
     arcs = propagated.sensitise(arguments.cells, functions, netlists, build, arguments.jobs)
     planned = []
-    for c_out, vdd, temp, t_edge in draws(DRAWS):
+    for c_out, vdd, temp, t_edge in draws(DRAWS, arguments.seed):
         plan = dataclasses.replace(conditions.SAMPLE, cells=tuple(arguments.cells), c_out=(c_out,),
                                    vdd=(vdd,), temp=(temp,), t_edge=(t_edge,), extra_sizes=())
         for arc in arcs:
@@ -68,6 +69,7 @@ def main(argv=None):
                  for cell in arguments.cells}
     figures = ("t_th", "t_out", "edge", "edge_near_full")
     scores = {(rule, figure): [] for rule in tables.INTERPOLANTS for figure in figures}
+    in_band = {rule: 0 for rule in tables.INTERPOLANTS}
     for rule in tables.INTERPOLANTS:
         if tables.PROP_RULES[rule]["row"] == "aligned":
             scores[(rule, "t_90")] = []
@@ -87,8 +89,12 @@ def main(argv=None):
             t_th = library.lookup_pass_threshold(*key, *point)
             scores[(rule, "t_th")].append((ratio(t_th, row.t_th), where))
             for node in row.nodes:
-                value = library.lookup_propagated(*key, *point, node.t_in)
                 at = "%s mu=%.3f" % (where, node.mu)
+                try:
+                    value = library.lookup_propagated(*key, *point, node.t_in)
+                except tables.BandLeftOut:
+                    in_band[rule] += 1
+                    continue
                 if value == tables.FILTERED:
                     scores[(rule, "t_out")].append((10.0, at))
                     continue
@@ -103,8 +109,9 @@ def main(argv=None):
     revision = proof.source_revision()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     with open(arguments.out, "w", newline="") as handle:
-        handle.write("# written by bench/propagated_rules.py at %s, seed %d, %d draws\n"
-                     % (revision, SEED, DRAWS))
+        handle.write("# written by bench/propagated_rules.py at %s, seed %d, %d draws; queries the "
+                     "band refused: %s\n" % (revision, arguments.seed, DRAWS, ", ".join(
+                         "%s %d" % item for item in in_band.items())))
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for (rule, figure), points in scores.items():

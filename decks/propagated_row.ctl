@@ -130,5 +130,19 @@ if $passed_high = 1
     echo "@ws point kind=full cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_full_v tin=$fhi t_lo=$flo swing=$f_swing crossed=1 first=$f_first second=$f_second full=1 lead_a=$f_lead_a lead_b=$f_lead_b trail_a=$f_trail_a trail_b=$f_trail_b railed=0"
     let count = $points + 1
     set points = "$&count"
+
+    * the edge falls steeply just past T_90, so one more run a little above it
+    let tin_knee = {{knee}} * $fhi
+    if tin_knee le {{t_high}}
+      set tin_v = "$&tin_knee"
+{{run}}
+      {{measure}}
+      let mu_knee = $tin_v / $hi
+      set mu_knee_v = "$&mu_knee"
+      echo "@ws point kind=knee cout={{cout}} vdd={{vdd}} temp={{temp}} tedge={{tedge}} state=$state mu=$mu_knee_v tin=$tin_v swing=$swing_v crossed=$crossed_v first=$first_v second=$second_v full=$full_v lead_a=$lead_a lead_b=$lead_b trail_a=$trail_a trail_b=$trail_b railed=0"
+      let count = $points + 1
+      set points = "$&count"
+      destroy all
+    end
   end
 end

@@ -127,8 +127,10 @@ def result(polarity, t_th, width):
                              lead=29.1, trail=31.1))
     full = propagated.Node(mu=1.5, t_in=1.5 * t_th, t_out=width + 20.0, swing=0.9001, edge=40.0,
                            lead=39.0, trail=41.0)
+    knee = propagated.Node(mu=1.56, t_in=1.56 * t_th, t_out=width + 25.0, swing=0.93, edge=38.0,
+                           lead=37.0, trail=39.0)
     return propagated.PropagatedResult(arc, 4.5, 0.9, 25.0, 70.0, t_th=t_th, nodes=nodes, tail=True,
-                                       full=full)
+                                       full=full, knee=knee)
 
 library = tables.SetLibrary("sg13g2_nand2_1", ())
 tables.add_propagation(library, [result("positive", 128.1, 30.0), result("negative", 77.45, 20.0)],

@@ -355,7 +355,8 @@ def propagation_library(cell, arcs, library=None, band=None):
 
     T_OUT is T_IN plus the excess at the upper two mu nodes and on the tail,
     so that T_OUT - T_IN is the excess at every T_IN from 2 T_TH on.  T_90
-    lies between the first two nodes, at a mu of its own at every point.
+    lies between the first two nodes, at a mu of its own at every point, and
+    its knee below the second node.
     """
     results = []
     for pin, side, polarity, t_th_of, excess_of in arcs:
@@ -375,8 +376,11 @@ def propagation_library(cell, arcs, library=None, band=None):
             edge = 34.0 + 10.0 * (mu - 1.5)
             full = propagated.Node(mu, mu * t_th, (mu - 0.3) * t_th + 0.5 * excess, 0.9 + 0.01 * (mu - 1.5),
                                    edge, edge, edge)
+            knee_mu = conditions.KNEE * mu
+            knee = propagated.Node(knee_mu, knee_mu * t_th, (knee_mu - 0.3) * t_th + 0.6 * excess,
+                                   0.93 + 0.01 * (mu - 1.5), edge - 2.0, edge - 2.0, edge - 2.0)
             results.append(propagated.PropagatedResult(arc, *point, t_th=t_th, nodes=nodes, tail=True,
-                                                       full=full))
+                                                       full=full, knee=knee))
     return tables.add_propagation(library or tables.SetLibrary(cell, ()), results,
                                   conditions.propagated_settings(), PROP_MU, band, "area")
 

@@ -26,8 +26,8 @@ POINTS = [pytest.param(OFF_GRID, id="interior"), pytest.param(LAST_CELL, id="las
 # ---------------------------------------------------------------------------
 
 # T_TH 50 ps; partial nodes at 50.5 and 65 ps, full ones at 95 and 100 ps
-threshold_record, node_record, full_node, full_record = (
-    case.threshold_record, case.node_record, case.full_node, case.full_record)
+threshold_record, node_record, full_node, full_record, knee_record = (
+    case.threshold_record, case.node_record, case.full_node, case.full_record, case.knee_record)
 PARTIAL = [node_record(), node_record(mu="1.3", tin="6.5e-11", swing="0.85", second="1.5e-10")]
 FULL = [full_node(mu="1.9", tin="9.5e-11", swing="0.985"), full_node(railed="1")]
 
@@ -37,12 +37,13 @@ def read_row(records):
 
 
 def test_full_record_is_read():
-    row = read_row([threshold_record()] + PARTIAL + FULL + [full_record()])
+    row = read_row([threshold_record()] + PARTIAL + FULL + [full_record(), knee_record()])
     assert row.tail and len(row.nodes) == 4
     assert row.full.lead == pytest.approx(40.0) and row.full.trail == pytest.approx(50.0)
     assert (row.full.mu, row.full.t_in, row.full.t_out, row.full.swing, row.full.edge) == (
         1.64, pytest.approx(82.0), pytest.approx(72.0), 0.9003, pytest.approx(45.0))
-    assert row.transients == 15 + 4 + 8
+    assert row.knee.lead == pytest.approx(38.0) and row.knee.trail == pytest.approx(42.0)
+    assert row.transients == 15 + 4 + 8 + 1
 
 
 def test_row_without_a_full_swing_has_no_full_record():
@@ -51,8 +52,10 @@ def test_row_without_a_full_swing_has_no_full_record():
 
 
 def test_first_node_full_is_bracketed_from_t_th():
-    row = read_row([threshold_record()] + FULL + [full_record(mu="1.2", tin="6e-11", t_lo="5e-11")])
-    assert row.full.t_in == pytest.approx(60.0)
+    # every halving swung fully, so the bracket still starts at T_TH
+    row = read_row([threshold_record()] + FULL + [full_record(mu="1.002", tin="5.01e-11", t_lo="5e-11"),
+                                                  knee_record(mu="1.04208", tin="5.2104e-11")])
+    assert row.full.t_in == pytest.approx(50.1)
     with pytest.raises(MeasureError, match="bracket 49 to 60 ps lies outside the nodes 50 to 95 ps"):
         read_row([threshold_record()] + FULL + [full_record(mu="1.2", tin="6e-11", t_lo="4.9e-11")])
 
@@ -73,7 +76,7 @@ REFUSED = [
     pytest.param([threshold_record()] + PARTIAL + FULL + [full_record(t_lo="6.4e-11")],
                  "bracket 64 to 82 ps lies outside the nodes 65 to 95 ps", id="below-the-node-before"),
     pytest.param([threshold_record()] + PARTIAL + FULL + [full_record(tin="9.6e-11")],
-                 "bracket 81 to 96 ps lies outside", id="above-the-first-full-node"),
+                 "bracket 81.9 to 96 ps lies outside", id="above-the-first-full-node"),
     pytest.param([threshold_record()] + PARTIAL + FULL + [full_record(t_lo="8.2e-11")],
                  "bracket 82 to 82 ps lies outside", id="empty-bracket"),
     pytest.param([threshold_record(passed_high="0", t_lo="1e-12", t_hi="5e-09"), full_record()],
@@ -98,9 +101,127 @@ def test_bracket_ends_at_the_first_full_node(first, second):
     # the first node by T_IN bounds T_90, whichever of the two swings further
     nodes = [threshold_record(), PARTIAL[0], full_node(mu="1.3", tin="6.5e-11", swing=first),
              full_node(mu="1.9", tin="9.5e-11", swing=second)]
-    assert read_row(nodes + [full_record(tin="6e-11", t_lo="5.5e-11")]).full.t_in == pytest.approx(60.0)
+    knee = knee_record(mu="1.248", tin="6.24e-11")
+    assert read_row(nodes + [full_record(tin="6e-11", t_lo="5.995e-11"), knee]).full.t_in == pytest.approx(60.0)
     with pytest.raises(MeasureError, match="bracket 55 to 80 ps lies outside the nodes 50.5 to 65 ps"):
         read_row(nodes + [full_record(tin="8e-11", t_lo="5.5e-11")])
+
+
+def seconds(ps):
+    return "%.9e" % (ps * 1e-12)
+
+
+def narrowed(high, low):
+    """Ratio of the T_90 bracket after the deck's halvings of high / low."""
+    return (high / low) ** (0.5 ** conditions.FULL_STEPS)
+
+
+@pytest.mark.parametrize("widened, accepted", [
+    pytest.param(1.0, True, id="narrowed"),
+    pytest.param(1 + 2e-5, False, id="too-wide"),
+])
+def test_bracket_must_narrow_from_the_node_before(widened, accepted):
+    # the bisection ran between the partial node at 65 ps and the full one at 95 ps
+    records = [threshold_record()] + PARTIAL + FULL + [
+        full_record(t_lo=seconds(82.0 / (narrowed(95.0, 65.0) * widened))), knee_record()]
+    if accepted:
+        assert read_row(records).full.t_in == pytest.approx(82.0)
+    else:
+        with pytest.raises(MeasureError, match=r"bracket 81\.8769 to 82 ps has not narrowed by 8 halvings"):
+            read_row(records)
+
+
+@pytest.mark.parametrize("widened, accepted", [
+    pytest.param(1.0, True, id="narrowed"),
+    pytest.param(1 + 2e-5, False, id="too-wide"),
+])
+def test_bracket_must_narrow_from_t_th(widened, accepted):
+    # the first node swings fully, so the bisection ran between T_TH (50 ps) and 95 ps
+    t_90 = 50.0 * narrowed(95.0, 50.0) * widened
+    records = [threshold_record()] + FULL + [
+        full_record(mu="%.9g" % (t_90 / 50.0), tin=seconds(t_90), t_lo="5e-11"),
+        knee_record(mu="%.9g" % (conditions.KNEE * t_90 / 50.0), tin=seconds(conditions.KNEE * t_90))]
+    if accepted:
+        assert read_row(records).knee.t_in == pytest.approx(conditions.KNEE * t_90, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="has not narrowed by 8 halvings"):
+            read_row(records)
+
+
+# ---------------------------------------------------------------------------
+# Knee records
+# ---------------------------------------------------------------------------
+
+T_90 = propagated.interpret_node(full_record(), ARC, "row")
+ROW = [threshold_record()] + PARTIAL + FULL + [full_record()]
+NOT_FOLLOWING = r"the knee point at %s ps, swing %s, is not a full swing at 1\.04 times T_90"
+
+
+def late(t_in):
+    """A T_90 at t_in ps, for rows whose knee would pass 5 ns."""
+    return propagated.interpret_node(full_record(tin=seconds(t_in)), ARC, "row")
+
+
+@pytest.mark.parametrize("record, full, t_in", [
+    pytest.param(knee_record(), T_90, 85.28, id="at-1.04-t_90"),
+    pytest.param(knee_record(tin=seconds(85.28 * (1 + 5e-6))), T_90, 85.28 * (1 + 5e-6), id="5e-6-above"),
+    pytest.param(knee_record(tin=seconds(4807.0 * 1.04)), late(4807.0), 4807.0 * 1.04, id="just-below-5-ns"),
+])
+def test_knee_record_is_read(record, full, t_in):
+    knee = propagated.interpret_knee(record, ARC, full, "row")
+    assert knee.t_in == pytest.approx(t_in, rel=1e-12)
+    assert (knee.t_out, knee.swing, knee.lead, knee.trail, knee.edge) == (
+        pytest.approx(76.0), 0.93, pytest.approx(38.0), pytest.approx(42.0), pytest.approx(40.0))
+
+
+@pytest.mark.parametrize("full", [pytest.param(None, id="no-t_90"), pytest.param(late(4810.0), id="t_90-late")])
+def test_no_knee_where_it_would_pass_5_ns(full):
+    assert propagated.interpret_knee(None, ARC, full, "row") is None
+    with pytest.raises(MeasureError, match=r"row: a knee point without a T_90 below 4807\.69 ps"):
+        propagated.interpret_knee(knee_record(tin=seconds(5002.4)), ARC, full, "row")
+
+
+@pytest.mark.parametrize("record, message", [
+    pytest.param(None, "row: the row has a T_90 but no knee point", id="missing"),
+    pytest.param(knee_record(full="0", swing="0.89"), NOT_FOLLOWING % ("85.28", "0.89"), id="not-full"),
+    pytest.param(knee_record(tin=seconds(85.28 * (1 + 2e-5))), NOT_FOLLOWING % ("85.2817", "0.93"),
+                 id="2e-5-above"),
+    pytest.param(knee_record(tin=seconds(85.28 * (1 - 2e-5))), NOT_FOLLOWING % ("85.2783", "0.93"),
+                 id="2e-5-below"),
+    pytest.param(knee_record(tin="8.2e-11"), NOT_FOLLOWING % ("82", "0.93"), id="at-t_90"),
+])
+def test_garbled_knee_record_is_refused(record, message):
+    with pytest.raises(MeasureError, match=message):
+        propagated.interpret_knee(record, ARC, T_90, "row")
+
+
+@pytest.mark.parametrize("records", [
+    pytest.param(ROW[:-1] + [knee_record(), full_record()], id="knee-before-full"),
+    pytest.param(ROW + [knee_record(), knee_record()], id="second-knee"),
+    pytest.param(ROW + [knee_record(), FULL[1]], id="node-after-knee"),
+    pytest.param([threshold_record()] + PARTIAL + [knee_record()], id="knee-without-full"),
+])
+def test_knee_record_out_of_place_is_refused(records):
+    with pytest.raises(MeasureError, match="record of kind '(knee|node)' out of place"):
+        read_row(records)
+
+
+def test_deck_row_without_its_knee_is_refused():
+    with pytest.raises(MeasureError, match="the row has a T_90 but no knee point"):
+        read_row(ROW)
+
+
+def test_row_whose_knee_passes_5_ns_has_none():
+    # T_TH 3 ns and T_90 at 4.85 ns, so KNEE times T_90 lies past the deck's 5 ns
+    records = [threshold_record(t_lo="2.999e-09", t_hi="3e-09"),
+               node_record(tin="3.03e-09", second="2.6e-10"),
+               full_node(mu="1.65", tin="4.95e-09", second="5.06e-09", trail_a="5.03e-09", trail_b="5.07e-09"),
+               full_record(mu="1.61667", tin="4.85e-09", t_lo="4.845e-09", second="4.9e-09",
+                           trail_a="4.85e-09", trail_b="4.9e-09")]
+    row = read_row(records)
+    assert row.full.t_in == pytest.approx(4850.0) and row.knee is None and not row.tail
+    with pytest.raises(MeasureError, match="a knee point without a T_90 below"):
+        read_row(records + [knee_record(mu="1.68133", tin="5.044e-09")])
 
 
 # ---------------------------------------------------------------------------
@@ -108,6 +229,7 @@ def test_bracket_ends_at_the_first_full_node(first, second):
 # ---------------------------------------------------------------------------
 
 FULL_ROW = "  1 0.8 -40 20 full :"
+KNEE_ROW = "  1 0.8 -40 20 knee :"
 
 
 @functools.cache
@@ -129,6 +251,10 @@ def garbled(*swaps):
 
 def full_entry(position, value):
     return (line_of(FULL_ROW), case.with_entry(line_of(FULL_ROW), position, value))
+
+
+def knee_entry(position, value):
+    return (line_of(KNEE_ROW), case.with_entry(line_of(KNEE_ROW), position, value))
 
 
 def swings(*values):
@@ -181,7 +307,8 @@ def test_garbled_full_line_fails(tmp_path, make, message):
 ])
 def test_full_swing_is_bounded_by_the_first_full_node(first, swing, accepted):
     # the later nodes swing 0.985 and above, so only the first one decides
-    text = garbled(swings("0.62", "0.8", first, "0.985", "0.99", "0.995"), full_entry(2, swing))
+    text = garbled(swings("0.62", "0.8", first, "0.985", "0.99", "0.995"), full_entry(2, swing),
+                   knee_entry(2, "0.988"))
     if accepted:
         assert tables.parse_library(text).propagated[0].rows[(0, 0, 0, 0)].full[2] == float(swing)
     else:
@@ -192,19 +319,24 @@ def test_full_swing_is_bounded_by_the_first_full_node(first, swing, accepted):
 def test_full_line_at_the_first_full_node_is_read():
     _, t_out, swing, edge = case.row_of((0, 0, 0, 0))
     full = (MU[2], t_out[2], swing[2], edge[2])
-    text = garbled((line_of(FULL_ROW), "%s %s" % (FULL_ROW, " ".join("%.6g" % x for x in full))))
+    knee = tuple(case.written(x) for x in (conditions.KNEE * MU[2], t_out[2] + 0.1 * (t_out[3] - t_out[2]),
+                                           swing[2] + 0.005, edge[2] - 0.2))
+    text = garbled((line_of(FULL_ROW), "%s %s" % (FULL_ROW, " ".join("%.6g" % x for x in full))),
+                   (line_of(KNEE_ROW), "%s %s" % (KNEE_ROW, " ".join("%.6g" % x for x in knee))))
     row = tables.parse_library(text).propagated[0].rows[(0, 0, 0, 0)]
-    assert row.full == full
-    assert row.points(MU) == sorted(zip(MU, t_out, swing, edge))
+    assert (row.full, row.knee) == (full, knee)
+    assert row.points(MU) == sorted(list(zip(MU, t_out, swing, edge)) + [knee])
 
 
-def test_full_line_round_trip(tmp_path):
+def test_full_and_knee_lines_round_trip(tmp_path):
     lib = case.library(interpolant="area_aligned")
     path = tables.write_library(lib, tmp_path)
     text = path.read_text()
-    expected = "%s %s" % (FULL_ROW, " ".join("%.6g" % x for x in case.full_of((0, 0, 0, 0))))
-    assert expected in text.splitlines()
-    assert sum(" full : " in line for line in text.splitlines()) == 81
+    lines = text.splitlines()
+    for start, values in ((FULL_ROW, case.full_of((0, 0, 0, 0))), (KNEE_ROW, case.knee_of((0, 0, 0, 0)))):
+        assert "%s %s" % (start, " ".join("%.6g" % x for x in values)) in lines
+    assert sum(" full : " in line for line in lines) == sum(" knee : " in line for line in lines) == 81
+    assert lines[lines.index(line_of(KNEE_ROW)) - 1] == line_of(FULL_ROW)
     back = tables.read_library(path)
     assert back.interpolant == "area_aligned"
     assert back.propagated[0].rows == lib.propagated[0].rows
@@ -217,11 +349,73 @@ def test_full_line_is_read_on_a_short_mu_axis():
              propagated.Node(2.0, 200.0, 150.0, 0.99, 30.0, 29.0, 31.0),
              propagated.Node(3.0, 300.0, 250.0, 0.992, 30.1, 29.1, 31.1))
     full = propagated.Node(1.5, 150.0, 90.0, 0.9001, 40.0, 39.0, 41.0)
-    result = propagated.PropagatedResult(ARC, 4.5, 0.9, 25.0, 70.0, t_th=100.0, nodes=nodes, tail=True, full=full)
+    knee = propagated.Node(1.56, 156.0, 95.0, 0.93, 38.0, 37.0, 39.0)
+    result = propagated.PropagatedResult(ARC, 4.5, 0.9, 25.0, 70.0, t_th=100.0, nodes=nodes, tail=True, full=full,
+                                         knee=knee)
     lib = tables.add_propagation(tables.SetLibrary(case.CELL, ()), [result], conditions.propagated_settings(),
                                  (1.1, 2.0, 3.0), None, "area_aligned")
     back = tables.parse_library(tables.format_library(lib))
-    assert back.propagated[0].rows[(0, 0, 0, 0)].full == (1.5, 90.0, 0.9001, 40.0)
+    row = back.propagated[0].rows[(0, 0, 0, 0)]
+    assert (row.full, row.knee) == ((1.5, 90.0, 0.9001, 40.0), (1.56, 95.0, 0.93, 38.0))
+
+
+def knee_line(*values):
+    return (line_of(KNEE_ROW), "%s %s" % (KNEE_ROW, " ".join(values)))
+
+
+# T_90 of row 1 0.8 -40 20 is mu 1.17122, T_OUT 12.8246, swing 0.900002 and edge 25.5
+FOLLOW = WHERE + r": the knee at mu [\d.]+, swing [\d.]+, edge [\d.]+ does not follow T_90 at mu 1\.17122"
+FALLS = WHERE + r": T_OUT falls between its points"
+KNEE_MU = conditions.KNEE * 1.17122
+PARTIAL_SWINGS = swings("0.62", "0.8", "0.85", "0.86", "0.87", "0.88")
+NO_TAIL = (line_of(case.T_OUT_ROW), line_of(case.T_OUT_ROW)[:-len(" tail")])
+KNEE_GARBLED = [
+    pytest.param(lambda: garbled((line_of(KNEE_ROW), line_of(KNEE_ROW).rsplit(" ", 1)[0])),
+                 r"a knee line holds mu, T_OUT, swing and edge, not 3 values", id="three-values"),
+    pytest.param(lambda: garbled((line_of(KNEE_ROW), line_of(KNEE_ROW) + " 23")),
+                 r"a knee line holds mu, T_OUT, swing and edge, not 5 values", id="five-values"),
+    pytest.param(lambda: garbled((line_of(KNEE_ROW), line_of(KNEE_ROW) + " tail")),
+                 r"only a t_out line may end in tail", id="tail"),
+    pytest.param(lambda: garbled((line_of(KNEE_ROW), line_of(KNEE_ROW) + "\n" + line_of(KNEE_ROW))),
+                 r"knee line repeated", id="knee-line-repeated"),
+    pytest.param(lambda: garbled(PARTIAL_SWINGS, NO_TAIL, (line_of(FULL_ROW) + "\n", "")),
+                 WHERE + r" holds a knee line without a full line", id="knee-without-full"),
+    pytest.param(lambda: garbled((line_of(KNEE_ROW) + "\n", "")),
+                 WHERE + r" holds a full line but no knee line", id="knee-line-missing"),
+    pytest.param(lambda: garbled(knee_entry(0, "%.9g" % (KNEE_MU * (1 + 2e-5)))), FOLLOW, id="mu-2e-5-above"),
+    pytest.param(lambda: garbled(knee_entry(0, "%.9g" % (KNEE_MU * (1 - 2e-5)))), FOLLOW, id="mu-2e-5-below"),
+    pytest.param(lambda: garbled(knee_entry(2, "0.9")), FOLLOW, id="swing-below-t_90"),
+    pytest.param(lambda: garbled(knee_entry(3, "25.5001")), FOLLOW, id="edge-above-t_90"),
+    pytest.param(lambda: garbled(knee_entry(3, "0")), FOLLOW, id="edge-0"),
+    pytest.param(lambda: garbled(knee_entry(1, "12.8146")), FALLS, id="t_out-below-t_90"),
+    pytest.param(lambda: garbled(full_entry(1, "9.614")), FALLS, id="t_90-t_out-below-the-node-before"),
+]
+
+
+@pytest.mark.parametrize("make, message", KNEE_GARBLED)
+def test_garbled_knee_line_fails(tmp_path, make, message):
+    path = tmp_path / "sg13g2_inv_1.set"
+    path.write_text(make())
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_library(path)
+
+
+def test_knee_line_at_its_limits_is_read():
+    # mu 5e-6 off KNEE times T_90, and the swing, edge and T_OUT of T_90 itself
+    text = garbled(knee_line("%.9g" % (KNEE_MU * (1 + 5e-6)), "12.8246", "0.900002", "25.5"))
+    row = tables.parse_library(text).propagated[0].rows[(0, 0, 0, 0)]
+    assert row.knee == (float("%.9g" % (KNEE_MU * (1 + 5e-6))), 12.8246, 0.900002, 25.5)
+
+
+@pytest.mark.parametrize("build", [False, True], ids=["read", "built"])
+def test_other_full_swing_setting_is_refused(build):
+    message = r"tables made with full swings from 0\.8 of VDD; this reader takes 0\.9"
+    with pytest.raises(tables.TableError, match=message):
+        if build:
+            tables.add_propagation(tables.SetLibrary(case.CELL, ()), case.results(),
+                                   dict(conditions.propagated_settings(), prop_full_swing=0.8), MU, None, "area")
+        else:
+            tables.parse_library(garbled(("setting prop_full_swing 0.9 VDD", "setting prop_full_swing 0.8 VDD")))
 
 
 # ---------------------------------------------------------------------------
@@ -393,7 +587,7 @@ def row_reading(index, row_mu):
         return t_out[-1] + (row_mu - last) * row_t_th, peaks[-1], edges[-1]
     nodes, outs, swings, _ = zip(*points)
     return (case.along_row(nodes, outs, 0.0, row_mu), case.linear_along_row(nodes, swings, 0.5, row_mu),
-            case.full_edge(points, row_mu))
+            case.full_edge(points, row_mu, case.knee_of(index)[0]))
 
 
 def hand_aligned(point, t_in):
@@ -481,6 +675,7 @@ EDGE = (12.9, 12.8, 24.0, 21.0, 20.5, 20.4)
 
 
 def edge_row(full):
+    """A row without a knee, as where KNEE times T_90 would pass 5 ns."""
     return tables.PropagatedRow(T_OUT, SWING, EDGE, True, full)
 
 
@@ -520,3 +715,134 @@ def test_row_reads_t_out_and_swing_through_t_90():
     assert t_out == pytest.approx(10.0 + 4.0 * share, rel=1e-12)
     assert swing == pytest.approx(0.8 + 0.1001 * 0.5, rel=1e-12)
     assert tables.row_propagation(MU, row, 100.0, 1.2)[:2] == (pytest.approx(14.0), pytest.approx(0.9001))
+
+
+# ---------------------------------------------------------------------------
+# Knee in a row
+# ---------------------------------------------------------------------------
+
+# T_90 at mu 1.2 with its knee at 1.248 below the node at 1.3, or at 1.27
+# with the node at 1.3 between it and its knee at 1.3208
+BELOW_NODE = dict(full=(1.2, 14.0, 0.9001, 30.0), knee=(1.248, 17.0, 0.915, 26.0))
+PAST_NODE = dict(full=(1.27, 18.0, 0.9001, 30.0), knee=(1.3208, 21.0, 0.94, 23.0))
+NEVER_FULL = (0.62, 0.8, 0.85, 0.86, 0.87, 0.88)
+
+
+def knee_row(arrangement=BELOW_NODE, **change):
+    fields = dict(t_out=T_OUT, swing=SWING, edge=EDGE, tail=True, **arrangement)
+    fields.update(change)
+    return tables.PropagatedRow(**fields)
+
+
+def check(row, t_th=100.0):
+    tables._check_full(MU, row, t_th, "row")
+
+
+@pytest.mark.parametrize("arrangement", [BELOW_NODE, PAST_NODE], ids=["below-the-node", "past-the-node"])
+def test_knee_row_is_accepted(arrangement):
+    check(knee_row(arrangement))
+
+
+def test_knee_at_its_limits_is_accepted():
+    check(knee_row(knee=(1.248 * (1 + 5e-6), 14.0, 0.9001, 30.0)))
+
+
+ROW_FOLLOW = r"row: the knee at mu [\d.]+, swing [\d.]+, edge [\d.]+ does not follow T_90 at mu 1\.2, swing 0\.9001"
+ROW_FALLS = r"row: T_OUT falls between its points"
+
+
+@pytest.mark.parametrize("change, message", [
+    pytest.param(dict(knee=(1.248 * (1 + 2e-5), 17.0, 0.915, 26.0)), ROW_FOLLOW, id="mu-2e-5-above"),
+    pytest.param(dict(knee=(1.248 * (1 - 2e-5), 17.0, 0.915, 26.0)), ROW_FOLLOW, id="mu-2e-5-below"),
+    pytest.param(dict(knee=(1.248, 17.0, 0.9001 - 2e-6, 26.0)), ROW_FOLLOW, id="swing-below-t_90"),
+    pytest.param(dict(knee=(1.248, 17.0, 0.915, 30.0 * (1 + 2e-6))), ROW_FOLLOW, id="edge-above-t_90"),
+    pytest.param(dict(knee=(1.248, 17.0, 0.915, 0.0)), ROW_FOLLOW, id="edge-0"),
+    pytest.param(dict(knee=(1.248, 13.99, 0.915, 26.0)), ROW_FALLS, id="knee-t_out-below-t_90"),
+    pytest.param(dict(knee=(1.248, 20.01, 0.915, 26.0)), ROW_FALLS, id="knee-t_out-above-the-next-node"),
+    pytest.param(dict(full=(1.2, 9.99, 0.9001, 30.0)), ROW_FALLS, id="t_90-t_out-below-the-node-before"),
+    pytest.param(dict(t_out=T_OUT[:4] + (44.99, 135.0)), ROW_FALLS, id="node-t_out-below-the-node-before"),
+    pytest.param(dict(knee=None), r"row holds a full line but no knee line", id="knee-missing"),
+    pytest.param(dict(swing=NEVER_FULL, tail=False, full=None), r"row holds a knee line without a full line",
+                 id="knee-without-full"),
+])
+def test_knee_row_is_refused(change, message):
+    with pytest.raises(tables.TableError, match=message):
+        check(knee_row(**change))
+
+
+def test_node_past_the_knee_must_not_fall():
+    with pytest.raises(tables.TableError, match=ROW_FALLS):
+        check(knee_row(PAST_NODE, t_out=(4.0, 10.0, 20.0, 20.99, 75.0, 135.0)))
+
+
+def test_partial_row_whose_t_out_falls_is_refused():
+    with pytest.raises(tables.TableError, match=ROW_FALLS):
+        check(tables.PropagatedRow((4.0, 10.0, 9.99, 45.0, 75.0, 135.0), NEVER_FULL, EDGE, False))
+
+
+@pytest.mark.parametrize("share, accepted", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_no_knee_where_it_passes_5_ns(share, accepted):
+    # KNEE times T_90 at mu 1.2 reaches 5 ns at a T_TH of 5000 / 1.248 ps
+    row = knee_row(knee=None)
+    if accepted:
+        check(row, 5000.0 / 1.248 * share)
+    else:
+        with pytest.raises(tables.TableError, match="holds a full line but no knee line"):
+            check(row, 5000.0 / 1.248 * share)
+
+
+def test_knee_past_5_ns_is_refused():
+    with pytest.raises(tables.TableError, match="holds a knee line past 5000 ps"):
+        check(knee_row(), 5000.0 / 1.248 * (1 + 1e-6))
+
+
+def sqrt_share(mu, low, high, start):
+    return (math.sqrt(mu - start) - math.sqrt(low - start)) / (math.sqrt(high - start) - math.sqrt(low - start))
+
+
+def test_full_edge_with_the_knee_below_the_node_by_hand():
+    row = knee_row(BELOW_NODE)
+    points = row.points(MU)
+    assert [point[0] for point in points] == [1.02, 1.1, 1.2, 1.248, 1.3, 2.0, 3.0, 5.0]
+    expected = {
+        1.15: 30.0,
+        1.2: 30.0,
+        1.212: 28.0,
+        1.248: 26.0,
+        1.27: 26.0 - 2.0 * sqrt_share(1.27, 1.248, 1.3, 1.2),
+        1.3: 24.0,
+        1.65: 22.5,
+        2.5: 20.75,
+        5.0: 20.4,
+    }
+    for mu, edge in expected.items():
+        assert tables._full_edge(points, row, mu) == pytest.approx(edge, rel=1e-12), mu
+        assert tables.row_propagation(MU, row, 100.0, mu)[2] == pytest.approx(edge, rel=1e-12), mu
+
+    # the interval from the knee bends, the first one past it is straight
+    assert expected[1.27] != pytest.approx(26.0 - 2.0 * (1.27 - 1.248) / (1.3 - 1.248), rel=1e-3)
+    assert expected[1.65] != pytest.approx(24.0 - 3.0 * sqrt_share(1.65, 1.3, 2.0, 1.2), rel=1e-3)
+
+
+def test_full_edge_with_a_node_before_the_knee_by_hand():
+    row = knee_row(PAST_NODE)
+    points = row.points(MU)
+    assert [point[0] for point in points] == [1.02, 1.1, 1.27, 1.3, 1.3208, 2.0, 3.0, 5.0]
+    expected = {
+        1.2: 30.0,
+        1.27: 30.0,
+        1.2775: 27.0,
+        1.3: 24.0,
+        1.31: 24.0 - sqrt_share(1.31, 1.3, 1.3208, 1.27),
+        1.3208: 23.0,
+        1.65: 23.0 - 2.0 * sqrt_share(1.65, 1.3208, 2.0, 1.27),
+        2.5: 20.75,
+        4.0: 20.45,
+    }
+    for mu, edge in expected.items():
+        assert tables._full_edge(points, row, mu) == pytest.approx(edge, rel=1e-12), mu
+        assert tables.row_propagation(MU, row, 100.0, mu)[2] == pytest.approx(edge, rel=1e-12), mu
+
+    # the node before the knee and the knee itself both start bent intervals
+    assert expected[1.65] != pytest.approx(23.0 - 2.0 * (1.65 - 1.3208) / (2.0 - 1.3208), rel=1e-3)
+    assert expected[2.5] != pytest.approx(21.0 - 0.5 * sqrt_share(2.5, 2.0, 3.0, 1.27), rel=1e-3)

@@ -138,6 +138,28 @@ def test_ideal_width_and_edges_by_hand(ideal_rows, polarity):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("polarity", ["positive", "negative"])
+def test_ideal_t_90_and_knee_by_hand(ideal_rows, polarity):
+    row = ideal_rows[polarity]
+    first_delay, second_delay, first_edge, second_edge = timing(polarity)
+
+    # the held output must reach 90 % of VDD on its leading edge
+    t_90 = first_delay - second_delay + 0.9 * VDD / (0.8 * VDD / first_edge)
+    assert row.full.t_in == pytest.approx(t_90, abs=0.2)
+    assert row.knee.t_in == pytest.approx(conditions.KNEE * row.full.t_in, rel=1e-5)
+    for node in (row.full, row.knee):
+        t_out, swing = by_hand(node.t_in, *timing(polarity))
+        assert node.t_out == pytest.approx(t_out, abs=1.0)
+        assert node.swing == pytest.approx(swing, abs=0.01)
+        assert (node.lead, node.trail) == (pytest.approx(first_edge, abs=1.0),
+                                           pytest.approx(second_edge, abs=1.0))
+    assert row.full.swing < row.knee.swing < row.nodes[-1].swing
+
+    # the threshold bisection, one run a node, the T_90 bisection and the knee
+    assert row.transients == 1 + conditions.PROP_STEPS + len(row.nodes) + conditions.FULL_STEPS + 1
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("polarity", ["positive", "negative"])
 def test_swapped_delays_would_show(ideal_rows, polarity):
     for node in ideal_rows[polarity].nodes:
         swapped, _ = by_hand(node.t_in, *timing(polarity, swapped=True))

@@ -76,10 +76,32 @@ def full_of(index):
             written(0.9 + 2e-6 * (order + 1)), written(edge[2] + 4.0 + 0.02 * order))
 
 
-def points_of(index):
-    """(mu, T_OUT, swing, edge) of a row's nodes and its T_90, in order of mu."""
+def rise_at(mu):
+    n = max(k for k in range(len(MU) - 1) if MU[k] <= mu)
+    return RISE[n] + (RISE[n + 1] - RISE[n]) * (mu - MU[n]) / (MU[n + 1] - MU[n])
+
+
+def knee_of(index):
+    """mu, T_OUT, swing and edge of one corner row at KNEE times its T_90.
+
+    Rows whose T_90 lies above mu 1.25 put their knee past the node at 1.3,
+    so both orders of knee and node are read.  The swing lies between its
+    neighbours and the edge between the node at 1.3 and T_90.
+    """
+    c_out, vdd, temp, t_edge = (axis[i] for axis, i in zip(AXES, index))
     t_th, t_out, swing, edge = row_of(index)
-    return sorted(list(zip(MU, t_out, swing, edge)) + [full_of(index)])
+    order = index[0] + 3 * index[1] + 9 * index[2] + 27 * index[3]
+    mu = written(conditions.KNEE * full_of(index)[0])
+    past = mu > MU[2]
+    return (mu, written(t_th * (mu - 1.0) + delay_of(c_out, vdd, temp, t_edge) * rise_at(mu)),
+            written((0.95 if past else 0.91) + 3e-6 * (order + 1)),
+            written(edge[2] + (0.5 if past else 1.5) + 0.01 * order))
+
+
+def points_of(index):
+    """(mu, T_OUT, swing, edge) of a row's nodes, its T_90 and its knee, in order of mu."""
+    t_th, t_out, swing, edge = row_of(index)
+    return sorted(list(zip(MU, t_out, swing, edge)) + [full_of(index), knee_of(index)])
 
 
 def results():
@@ -89,9 +111,10 @@ def results():
         t_th, t_out, swing, edge = row_of(index)
         nodes = tuple(propagated.Node(mu=mu, t_in=mu * t_th, t_out=w, swing=s, edge=e)
                       for mu, w, s, e in zip(MU, t_out, swing, edge))
-        mu, w, s, e = full_of(index)
-        full = propagated.Node(mu=mu, t_in=mu * t_th, t_out=w, swing=s, edge=e, lead=e, trail=e)
-        made.append(propagated.PropagatedResult(ARC, *point, t_th=t_th, nodes=nodes, tail=True, full=full))
+        full, knee = (propagated.Node(mu=mu, t_in=mu * t_th, t_out=w, swing=s, edge=e, lead=e, trail=e)
+                      for mu, w, s, e in (full_of(index), knee_of(index)))
+        made.append(propagated.PropagatedResult(ARC, *point, t_th=t_th, nodes=nodes, tail=True, full=full,
+                                                knee=knee))
     return made
 
 
@@ -168,9 +191,9 @@ def linear_along_row(nodes, values, rest, mu):
     return values[n] + (values[n + 1] - values[n]) * (mu - nodes[n]) / (nodes[n + 1] - nodes[n])
 
 
-def full_edge(points, mu):
-    """Full-swing edge of a row at mu: held below T_90, in sqrt(mu - mu_90) up to the
-    next node, linear between later nodes."""
+def full_edge(points, mu, bend):
+    """Full-swing edge of a row at mu: held below T_90, in sqrt(mu - mu_90) on every
+    interval that starts at or below bend (the knee's mu), linear on later ones."""
     full = [(node, value) for node, _, s, value in points if s >= 0.9]
     if mu <= full[0][0]:
         return full[0][1]
@@ -178,8 +201,12 @@ def full_edge(points, mu):
         return full[-1][1]
     n = max(k for k in range(len(full) - 1) if full[k][0] <= mu)
     (low, low_edge), (high, high_edge) = full[n], full[n + 1]
-    t = (mu - low) / (high - low)
-    return low_edge + (high_edge - low_edge) * (math.sqrt(t) if n == 0 else t)
+    start = full[0][0]
+    if low <= bend:
+        t = (math.sqrt(mu - start) - math.sqrt(low - start)) / (math.sqrt(high - start) - math.sqrt(low - start))
+    else:
+        t = (mu - low) / (high - low)
+    return low_edge + (high_edge - low_edge) * t
 
 
 def edge_corners(point):
@@ -210,7 +237,7 @@ def hand_propagated(point, t_in):
     for index, weight in edge_corners(point):
         row_t_th, t_out, swings, edges = row_of(index)
         last = MU[len(t_out) - 1]
-        edge += weight * (edges[-1] if mu > last else full_edge(points_of(index), mu))
+        edge += weight * (edges[-1] if mu > last else full_edge(points_of(index), mu, knee_of(index)[0]))
     t_out = weighted_out * t_in / weighted_in
     if swing < 0.9:
         edge = 0.4 * t_out / (swing - 0.5)
@@ -225,8 +252,11 @@ def test_corners_all_differ():
         values = [v for row in lib.propagated[0].rows.values() for v in getattr(row, part)]
         assert len(set(values)) == len(values)
     for part in range(4):
-        values = [row.full[part] for row in lib.propagated[0].rows.values()]
-        assert len(set(values)) == len(values) == 81
+        for line in (tables.FULL_PART, tables.KNEE_PART):
+            values = [getattr(row, line)[part] for row in lib.propagated[0].rows.values()]
+            assert len(set(values)) == len(values) == 81
+    knees = [row.knee[0] for row in lib.propagated[0].rows.values()]
+    assert min(knees) < MU[2] < max(knees)
     assert {len(row.t_out) for row in lib.propagated[0].rows.values()} == {5, 6}
 
 
@@ -415,7 +445,7 @@ def test_target_size_divides_the_load(s_t):
 def test_filtered_corner():
     made = [result if result.point != (4.5, 0.8, -40.0, 150.0)
             else dataclasses.replace(result, t_th=None, mark=propagated.FILTERED, nodes=(), tail=False,
-                                     full=None)
+                                     full=None, knee=None)
             for result in results()]
     lib = tables.add_propagation(tables.SetLibrary(CELL, ()), made, conditions.propagated_settings(), MU,
                                  None, "area")
@@ -481,7 +511,7 @@ def with_entry(line, position, value):
 def propagated_block():
     lines = text().splitlines()
     start = next(n for n, line in enumerate(lines) if line.startswith("propagated "))
-    return "\n".join(lines[start:start + 1 + 4 * 81 + 1]) + "\n"
+    return "\n".join(lines[start:start + 1 + 5 * 81 + 1]) + "\n"
 
 
 THRESHOLD_ROW = "  1 0.8 -40 :"
@@ -672,9 +702,17 @@ def full_node(**change):
 
 def full_record(**change):
     """The deck's T_90 record, bisected between 50.5 ps (mu 1.01) and a node at 95 ps or more."""
-    fields = dict(kind="full", mu="1.64", tin="8.2e-11", t_lo="8.1e-11", swing="0.9003", first="1e-10",
+    fields = dict(kind="full", mu="1.64", tin="8.2e-11", t_lo="8.19e-11", swing="0.9003", first="1e-10",
                   second="1.72e-10", full="1", lead_a="1.1e-10", lead_b="1.5e-10", trail_a="1.55e-10",
                   trail_b="2.05e-10", transients="8")
+    fields.update(change)
+    return node_record(**fields)
+
+
+def knee_record(**change):
+    """The deck's run at KNEE times the T_90 of full_record: T_OUT 76 ps, edges 38 and 42 ps."""
+    fields = dict(kind="knee", mu="1.7056", tin="8.528e-11", swing="0.93", first="1e-10", second="1.76e-10",
+                  full="1", lead_a="1.1e-10", lead_b="1.48e-10", trail_a="1.6e-10", trail_b="2.02e-10")
     fields.update(change)
     return node_record(**fields)
 
@@ -682,17 +720,20 @@ def full_record(**change):
 def test_passing_row_with_nodes():
     result = propagated.interpret_row(ARC, threshold_record(),
                                       [node_record(), full_node(mu="1.9", tin="9.5e-11", swing="0.985"),
-                                       full_node(railed="1")], lambda point: point[3], full_record())
+                                       full_node(railed="1")], lambda point: point[3], full_record(),
+                                      knee_record())
     assert result.point == (3.0, 1.2, 25.0, 40.0)
     assert result.t_th == pytest.approx(50.0)
     assert result.mark is None and result.tail
-    assert result.transients == 26
+    assert result.transients == 27
     partial, _, full = result.nodes
     assert (partial.t_out, partial.edge) == (pytest.approx(40.0), pytest.approx(80.0))
     assert (full.t_out, full.lead, full.trail, full.edge) == (
         pytest.approx(110.0), pytest.approx(30.0), pytest.approx(40.0), pytest.approx(35.0))
     assert (result.full.mu, result.full.t_in, result.full.t_out, result.full.swing, result.full.edge) == (
         1.64, pytest.approx(82.0), pytest.approx(72.0), 0.9003, pytest.approx(45.0))
+    assert (result.knee.mu, result.knee.t_in, result.knee.t_out, result.knee.swing, result.knee.edge) == (
+        1.7056, pytest.approx(85.28), pytest.approx(76.0), 0.93, pytest.approx(40.0))
 
 
 def test_row_short_of_the_full_ramp_has_no_tail():
@@ -700,8 +741,9 @@ def test_row_short_of_the_full_ramp_has_no_tail():
     node = full_node(mu="1.63")
     node["tin"] = "4.9e-11"
     threshold = threshold_record(t_lo="2.99e-11", t_hi="3e-11")
-    full = full_record(mu="1.4", tin="4.2e-11", t_lo="4.1e-11")
-    assert not propagated.interpret_row(ARC, threshold, [node], lambda point: point[3], full).tail
+    full = full_record(mu="1.4", tin="4.2e-11", t_lo="4.196e-11")
+    knee = knee_record(mu="1.456", tin="4.368e-11")
+    assert not propagated.interpret_row(ARC, threshold, [node], lambda point: point[3], full, knee).tail
 
 
 def test_filtered_row():
@@ -712,11 +754,12 @@ def test_filtered_row():
 
 
 def test_deck_of_two_rows():
-    records = [threshold_record(), node_record(), full_node(), full_record(),
+    records = [threshold_record(), node_record(), full_node(), full_record(), knee_record(),
                threshold_record(passed_high="0", t_lo="1e-12", t_hi="5e-09")]
     first, second = propagated.interpret_deck(ARC, records, 2)
     assert len(first.nodes) == 2 and second.mark == propagated.FILTERED
     assert first.full.t_in == pytest.approx(82.0) and second.full is None
+    assert first.knee.t_in == pytest.approx(85.28) and second.knee is None
 
 
 @pytest.mark.parametrize("records, rows, message", [

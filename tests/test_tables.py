@@ -306,7 +306,7 @@ GARBLED = [
     pytest.param(garbled(FIRST_ROW, "  2 0.8 : 6.8968 7.16018\n"), r"line 16: row holds 2 of 3 values",
                  id="value-short"),
     pytest.param(garbled("7.16018", "7.1x018"), r"line 16: unreadable value '7.1x018'", id="unreadable"),
-    pytest.param(garbled("format wavestrike-set 7", "format wavestrike-set 3"),
+    pytest.param(garbled("format wavestrike-set 8", "format wavestrike-set 3"),
                  r"line 4: format 'wavestrike-set 3' is not", id="format"),
     pytest.param(garbled(FIRST_ROW, "  3 0.8 : 6.8968 7.16018 7.81606\n"), r"line 16: row 3 0.8 is not on the grid",
                  id="off-grid"),

@@ -232,7 +232,8 @@ def characterise(arguments):
     if "propagated" in metrics:
         begun, cpu_begun = time.monotonic(), children_cpu()
         propagated_results = propagated.measure(plan, functions, netlists, build_root, arguments.jobs)
-        nodes = sum(len(result.nodes) + (result.full is not None) for result in propagated_results)
+        nodes = sum(len(result.nodes) + (result.full is not None) + (result.knee is not None)
+                    for result in propagated_results)
         costs.append(_cost_line("propagated", len(propagated_results) + nodes,
                                 sum(result.transients for result in propagated_results),
                                 time.monotonic() - begun, children_cpu() - cpu_begun))

@@ -67,6 +67,7 @@ PROP_STEP = 1e-12          # s, also the largest internal step
 EDGE_SHARE = 0.1           # edges from 10 % to 90 % of VDD
 FULL_SWING = 0.9           # output excursion with measurable edges, share of VDD
 FULL_STEPS = 8             # halvings of the least fully swinging T_IN between its nodes
+KNEE = 1.04                # T_IN / T_90 of the point that resolves the edge's fall past T_90
 RAIL_SWING = 0.98          # output excursion from which T_OUT - T_IN holds
 SETTLE_SHARE = 0.01        # and the swing and edge moved less than this from the node before
 SENSE_POINTS = ((1.2, 25.0), (0.8, -40.0))     # V, C of the sensitising operating points

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import conditions
 
-FORMAT = "wavestrike-set 7"
+FORMAT = "wavestrike-set 8"
 AXES = (("cl", "fF"), ("vdd", "V"), ("temp", "C"))
 NU_AXIS = ("nu", "LET/LET_TH")
 METRICS = {"qcrit": "fC", "let_th": "MeV.cm2/mg", "width": "ps", "t_th": "ps", "t_out": "ps"}
@@ -1110,7 +1110,8 @@ PROP_RULES = {
 INTERPOLANTS = tuple(PROP_RULES)
 BAND_LIMIT = 1.1               # a band left out never reaches past this mu
 ROW_PARTS = ("t_out", "swing", "edge")
-FULL_PART = "full"             # mu, T_OUT, swing and edge at the least fully swinging T_IN
+FULL_PART = "full"             # mu, T_OUT, swing and edge at T_90, the least fully swinging T_IN
+KNEE_PART = "knee"             # the same at KNEE times T_90
 
 
 class BandLeftOut(TableError):
@@ -1137,12 +1138,14 @@ class PropagatedRow:
     edge: tuple           # ps, equivalent output edge
     tail: bool            # T_OUT - T_IN and the edge hold past the last node
     full: tuple = None    # (mu, T_OUT, swing, edge) at T_90, the least fully swinging T_IN
+    knee: tuple = None    # the same at KNEE times T_90
 
     def points(self, mu_axis):
-        """(mu, T_OUT, swing, edge) of every node, T_90 among them, in order of mu."""
+        """(mu, T_OUT, swing, edge) of every node, T_90 and the knee among them, in order of mu."""
         nodes = list(zip(mu_axis[:len(self.t_out)], self.t_out, self.swing, self.edge))
-        if self.full is not None and all(abs(node[0] - self.full[0]) > 1e-9 * node[0] for node in nodes):
-            nodes.append(tuple(self.full))
+        for point in (self.full, self.knee):
+            if point is not None and all(abs(node[0] - point[0]) > 1e-9 * node[0] for node in nodes):
+                nodes.append(tuple(point))
         return sorted(nodes)
 
 
@@ -1192,11 +1195,11 @@ def _mu_weights(nodes, mu, where):
 def _full_edge(points, row, mu):
     """Edge of a full swing at mu, from the row's full-swing points; None where it has none.
 
-    From T_90 to the next node the edge falls as the square root of
-    mu - mu_90, because the 90 % crossings part from the peak so; linear
-    between later nodes.  Below T_90 the row holds the edge at T_90.  A
-    table without T_90 points is extended below its first full-swing node
-    along its first two.
+    From T_90 up to the first node past the knee the edge falls as the
+    square root of mu - mu_90, because the 90 % crossings part from the
+    peak so; linear between later nodes.  Below T_90 the row holds the edge
+    at T_90.  A table without T_90 points is extended below its first
+    full-swing node along its first two.
     """
     full = [(node, edge) for node, _, swing, edge in points if swing >= conditions.FULL_SWING]
     if not full:
@@ -1210,8 +1213,11 @@ def _full_edge(points, row, mu):
         return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
     index = next(k for k in range(len(full) - 1) if mu <= full[k + 1][0])
     (low, low_edge), (high, high_edge) = full[index], full[index + 1]
-    if row.full is not None and index == 0:
-        return low_edge + (high_edge - low_edge) * math.sqrt((mu - low) / (high - low))
+    bend = None if row.full is None else (row.full if row.knee is None else row.knee)[0]
+    if bend is not None and low <= bend * (1 + 1e-9):
+        start = full[0][0]
+        return low_edge + (high_edge - low_edge) * ((math.sqrt(mu - start) - math.sqrt(low - start))
+                                                    / (math.sqrt(high - start) - math.sqrt(low - start)))
     return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
 
 
@@ -1545,8 +1551,10 @@ def propagation_blocks(library):
                 values = " ".join(_format_number(x) for x in getattr(row, part))
                 lines.append("  %s %s : %s%s" % (point, part, values,
                                                  " tail" if part == "t_out" and row.tail else ""))
-            if row.full is not None:
-                lines.append("  %s %s : %s" % (point, FULL_PART, " ".join(_format_number(x) for x in row.full)))
+            for part in (FULL_PART, KNEE_PART):
+                if getattr(row, part) is not None:
+                    lines.append("  %s %s : %s" % (point, part, " ".join(_format_number(x)
+                                                                         for x in getattr(row, part))))
         lines.append("end")
     return lines
 
@@ -1581,12 +1589,12 @@ def add_propagation(library, results, settings, mu, band=None, interpolant="sqrt
         table.values[index] = result.t_th
         if len(result.nodes) > len(mu):
             raise TableError("%s %s: %d nodes for %d mu nodes" % (library.cell, key, len(result.nodes), len(mu)))
-        full = result.full
+        full, knee = ((None if node is None else (node.mu, node.t_out, node.swing, node.edge))
+                      for node in (result.full, result.knee))
         widths[key].rows[index] = PropagatedRow(tuple(node.t_out for node in result.nodes),
                                                 tuple(node.swing for node in result.nodes),
                                                 tuple(node.edge for node in result.nodes), result.tail,
-                                                None if full is None else
-                                                (full.mu, full.t_out, full.swing, full.edge))
+                                                full, knee)
     library.prop_axes, library.mu, library.band, library.interpolant = axes, mu, band, interpolant
     library.pass_thresholds = [thresholds[key] for key in sorted(thresholds)]
     library.propagated = [widths[key] for key in sorted(widths)]
@@ -1599,6 +1607,9 @@ def check_propagation(library, where):
     """Full tables, a row for every passing T_TH, and tails only where both rails were reached."""
     axes = library.prop_axes
     expected = math.prod(len(axis) for axis in axes)
+    if library.settings.get("prop_full_swing") != conditions.FULL_SWING:
+        raise TableError("%s: tables made with full swings from %s of VDD; this reader takes %g"
+                         % (where, library.settings.get("prop_full_swing"), conditions.FULL_SWING))
     widths = {table.key: table for table in library.propagated}
     if sorted(widths) != sorted(table.key for table in library.pass_thresholds):
         raise TableError("%s: pass-threshold and propagation tables name different arcs" % where)
@@ -1643,16 +1654,21 @@ def check_propagation(library, where):
             if any(not (x > 0) for x in row.t_out + row.edge) or any(not (x > 0.5) for x in row.swing):
                 raise TableError("%s: propagation table %s row %s holds a width, edge or swing out of range"
                                  % (where, name, point))
-            _check_full(library.mu, row, "%s: propagation table %s row %s" % (where, name, point))
+            _check_full(library.mu, row, t_th, "%s: propagation table %s row %s" % (where, name, point))
 
 
-def _check_full(mu_axis, row, where):
+def _check_full(mu_axis, row, t_th, where):
     """T_90 lies between the last node below a full swing (or T_TH) and the first
-    node above it, swings fully there, and stands where the nodes swing fully."""
+    node above it, swings fully there, and stands where the nodes swing fully.
+    The knee lies at KNEE times T_90 unless that passes 5 ns.  T_OUT rises
+    through both, and the edge falls from T_90 to the knee."""
     flags = [swing >= conditions.FULL_SWING for swing in row.swing]
     if row.full is None:
         if any(flags):
             raise TableError("%s swings fully but holds no %s line" % (where, FULL_PART))
+        if row.knee is not None:
+            raise TableError("%s holds a %s line without a %s line" % (where, KNEE_PART, FULL_PART))
+        _check_rising(mu_axis, row, where)
         return
     if True not in flags or flags != sorted(flags):
         raise TableError("%s holds a %s line, but its full swings are %s, not one run to the end"
@@ -1664,6 +1680,25 @@ def _check_full(mu_axis, row, where):
         raise TableError("%s: T_90 at mu %g lies outside %g to %g" % (where, mu, low, mu_axis[first]))
     if not (conditions.FULL_SWING <= swing <= row.swing[first] + 1e-6 and t_out > 0 and edge > 0):
         raise TableError("%s: T_90 holds a width, edge or swing out of range" % where)
+    high = conditions.PROP_T_HIGH / 1e-12
+    if row.knee is None:
+        if mu * conditions.KNEE * t_th <= high * (1 + 1e-9):
+            raise TableError("%s holds a %s line but no %s line" % (where, FULL_PART, KNEE_PART))
+    else:
+        knee_mu, knee_out, knee_swing, knee_edge = row.knee
+        if mu * conditions.KNEE * t_th > high * (1 + 1e-9):
+            raise TableError("%s holds a %s line past %g ps" % (where, KNEE_PART, high))
+        if abs(knee_mu / mu - conditions.KNEE) > 1e-5 * conditions.KNEE or knee_swing < swing - 1e-6 \
+                or not knee_edge > 0 or knee_edge > edge * (1 + 1e-6):
+            raise TableError("%s: the knee at mu %g, swing %g, edge %g does not follow T_90 at mu %g, "
+                             "swing %g, edge %g" % (where, knee_mu, knee_swing, knee_edge, mu, swing, edge))
+    _check_rising(mu_axis, row, where)
+
+
+def _check_rising(mu_axis, row, where):
+    points = row.points(mu_axis)
+    if any(later[1] < earlier[1] for earlier, later in zip(points, points[1:])):
+        raise TableError("%s: T_OUT falls between its points" % where)
 
 
 def _split_propagation(text, source):
@@ -1725,7 +1760,7 @@ def _parse_prop_row(words, table, axes, mu, where):
                 raise TableError("%s: row repeated" % where)
             table.values[index + (k,)] = value
         return None
-    if len(head) != 5 or head[4] not in ROW_PARTS + (FULL_PART,):
+    if len(head) != 5 or head[4] not in ROW_PARTS + (FULL_PART, KNEE_PART):
         raise TableError("%s: unreadable line %r" % (where, line))
     point = [_parse_number(x, where) for x in head[:4]]
     try:
@@ -1737,10 +1772,10 @@ def _parse_prop_row(words, table, axes, mu, where):
         if head[4] != "t_out":
             raise TableError("%s: only a t_out line may end in tail" % where)
         entries = entries[:-1]
-    if head[4] == FULL_PART and len(entries) != 4:
+    if head[4] in (FULL_PART, KNEE_PART) and len(entries) != 4:
         raise TableError("%s: a %s line holds mu, T_OUT, swing and edge, not %d values"
-                         % (where, FULL_PART, len(entries)))
-    if head[4] != FULL_PART and (not entries or len(entries) > len(mu)):
+                         % (where, head[4], len(entries)))
+    if head[4] not in (FULL_PART, KNEE_PART) and (not entries or len(entries) > len(mu)):
         raise TableError("%s: row holds %d values for %d mu nodes" % (where, len(entries), len(mu)))
     values = []
     for text in entries:
@@ -1803,10 +1838,11 @@ def _parse_propagation(taken, source, library, metrics):
                     if not set(ROW_PARTS) <= set(parts):
                         raise TableError("%s: propagation row lacks %s"
                                          % (where, ", ".join(sorted(set(ROW_PARTS) - set(parts)))))
-                    full = parts.get(FULL_PART)
+                    full, knee = (parts.get(part) for part in (FULL_PART, KNEE_PART))
                     table.rows[index] = PropagatedRow(parts["t_out"][0], parts["swing"][0],
                                                       parts["edge"][0], parts["t_out"][1],
-                                                      None if full is None else full[0])
+                                                      None if full is None else full[0],
+                                                      None if knee is None else knee[0])
             held.append(table)
             table = None
         else:

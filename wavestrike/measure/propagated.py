@@ -50,7 +50,8 @@ class PropagatedResult:
     mark: str = None
     nodes: tuple = ()
     tail: bool = False    # the last node reached both rails
-    full: Node = None     # at the least T_IN whose output swings fully
+    full: Node = None     # at T_90, the least T_IN whose output swings fully
+    knee: Node = None     # at KNEE times T_90
     transients: int = 0
 
     @property
@@ -241,6 +242,7 @@ def row_block(arc, c_out, vdd, temp, t_edge, mu):
         "settle_share": "%g" % conditions.SETTLE_SHARE,
         "full_ramp": "%g" % (1.25 * t_edge * PS),
         "full_steps": conditions.FULL_STEPS,
+        "knee": "%g" % conditions.KNEE,
         "mu_list": " ".join("%g" % node for node in mu),
         "run": "{{run}}",
         "measure": "{{measure}}",
@@ -341,10 +343,29 @@ def interpret_full(record, arc, nodes, t_th, where):
     if not below * (1 - 1e-5) <= low < node.t_in <= nodes[first].t_in * (1 + 1e-5):
         raise MeasureError("%s: full-swing bracket %g to %g ps lies outside the nodes %g to %g ps"
                            % (where, low, node.t_in, below, nodes[first].t_in))
+    if node.t_in / low > (nodes[first].t_in / below) ** (0.5 ** conditions.FULL_STEPS) * (1 + 1e-5):
+        raise MeasureError("%s: full-swing bracket %g to %g ps has not narrowed by %d halvings"
+                           % (where, low, node.t_in, conditions.FULL_STEPS))
     return node
 
 
-def interpret_row(arc, threshold, nodes, t_edge_of, full=None):
+def interpret_knee(record, arc, full, where):
+    """The run at KNEE times T_90, which must swing fully; none where that passes 5 ns."""
+    if full is None or full.t_in * conditions.KNEE > conditions.PROP_T_HIGH / PS * (1 + 1e-9):
+        if record is not None:
+            raise MeasureError("%s: a knee point without a T_90 below %g ps"
+                               % (where, conditions.PROP_T_HIGH / PS / conditions.KNEE))
+        return None
+    if record is None:
+        raise MeasureError("%s: the row has a T_90 but no knee point" % where)
+    node = interpret_node(record, arc, where)
+    if node.lead is None or abs(node.t_in / full.t_in - conditions.KNEE) > 1e-5 * conditions.KNEE:
+        raise MeasureError("%s: the knee point at %g ps, swing %g, is not a full swing at %g times T_90"
+                           % (where, node.t_in, node.swing, conditions.KNEE))
+    return node
+
+
+def interpret_row(arc, threshold, nodes, t_edge_of, full=None, knee=None):
     """Result of one row from its threshold record, its node records and its full-swing record."""
     point = tuple(record_number(threshold, name) for name in ("cout", "vdd", "temp", "tedge"))
     where = "%s pin %s side %s %s at cout=%g vdd=%g temp=%g t_edge=%g" % (
@@ -355,7 +376,7 @@ def interpret_row(arc, threshold, nodes, t_edge_of, full=None):
                            % (where, state, arc.output))
     transients = int(threshold.get("transients", 0))
     if not _bit(threshold, "passed_high", where):
-        if nodes or full is not None:
+        if nodes or full is not None or knee is not None:
             raise MeasureError("%s: widths of a filtered row" % where)
         return PropagatedResult(arc, *point, mark=FILTERED, transients=transients)
     low, high = record_number(threshold, "t_lo"), record_number(threshold, "t_hi")
@@ -376,10 +397,10 @@ def interpret_row(arc, threshold, nodes, t_edge_of, full=None):
     if tail and not settled(read, t_edge_of(point)):
         raise MeasureError("%s: the deck settled a row whose last two nodes disagree" % where)
     full_node = interpret_full(full, arc, read, high / PS, where)
-    if full is not None:
-        transients += int(full.get("transients", 0))
+    knee_node = interpret_knee(knee, arc, full_node, where)
+    transients += sum(int(record.get("transients", 0)) for record in (full, knee) if record is not None)
     return PropagatedResult(arc, *point, t_th=high / PS, nodes=tuple(read), tail=tail,
-                            full=full_node, transients=transients)
+                            full=full_node, knee=knee_node, transients=transients)
 
 
 def settled(nodes, t_edge):
@@ -400,21 +421,23 @@ def settled(nodes, t_edge):
 
 def interpret_deck(arc, records, rows):
     results = []
-    current, nodes, full = None, [], None
+    current, nodes, full, knee = None, [], None, None
     for record in records:
         kind = record.get("kind")
         if kind == "threshold":
             if current is not None:
-                results.append(interpret_row(arc, current, nodes, lambda point: point[3], full))
-            current, nodes, full = record, [], None
+                results.append(interpret_row(arc, current, nodes, lambda point: point[3], full, knee))
+            current, nodes, full, knee = record, [], None, None
         elif kind == "node" and current is not None and full is None:
             nodes.append(record)
         elif kind == "full" and current is not None and full is None:
             full = record
+        elif kind == "knee" and full is not None and knee is None:
+            knee = record
         else:
             raise MeasureError("%s: record of kind %r out of place" % (arc_name(arc), kind))
     if current is not None:
-        results.append(interpret_row(arc, current, nodes, lambda point: point[3], full))
+        results.append(interpret_row(arc, current, nodes, lambda point: point[3], full, knee))
     if len(results) != rows:
         raise MeasureError("%s: %d of %d rows returned" % (arc_name(arc), len(results), rows))
     return results
