@@ -1201,7 +1201,7 @@ largest step of 10 ps with Gear integration. All others take 1 ps with
 trapezoidal integration (section 13.5).
 
 Each cell's ``CELL.set`` holds the LET_TH and width tables after its
-critical-charge tables, in the same format (``format wavestrike-set 5``). Its
+critical-charge tables, in the same format (``format wavestrike-set 8`` since propagation added its ``full`` and ``knee`` lines). Its
 header declares each metric it holds (``metric qcrit fC``, ``metric let_th
 MeV.cm2/mg``, ``metric width ps``), the settings of both metrics, the ν axis
 and the three axes of the LET_TH grid (``threshold_axis cl``, ``vdd`` and
@@ -2343,40 +2343,54 @@ session as listed in the following table.
      - ends once the input is over and the output is back within 10 % of VDD of its rail; a run not back by the input's end plus 0.5 ns is run once more at twice that, and then fails its deck; 1 ps steps
    * - widths
      - at T_IN = μ · T_TH for the common nodes μ = 1.01, 1.02, 1.04, 1.06, 1.1, 1.15, 1.2, 1.25, 1.35, 1.45, 1.6, 1.8, 2, ... up to 500, until the first node that has settled: the input reaches its rail, the output swings 98 % of VDD or more with a full swing at the node before too, and the swing and edge moved by 1 % or less from it
+   * - T_90
+     - the least T_IN whose output swings 90 % of VDD, bisected in log T_IN between the last node below a full swing (or T_TH) and the first node above it, 8 halvings (final bracket ratio below 1.0008 for adjacent nodes); its upper end is tabulated with its T_OUT, swing and edge
    * - tail
      - T_OUT - T_IN, the swing and the edge of that last node hold for any T_IN up to 5 ns
    * - output
      - T_OUT between the output's VDD/2 crossings, the swing (furthest excursion from the resting rail over VDD), and the equivalent edge: the mean of both 10 % to 90 % times where the swing reaches 90 %, else 0.4 · T_OUT / (swing - 0.5), the edge of the input pulse with the same width and peak
 
-The tables are written into ``CELL.set`` as ``pass_threshold`` blocks (T_TH
-over C_OUT, VDD, TEMP and t_edge) and ``propagated`` blocks (T_OUT, swing and
-edge of every row at its nodes, ``tail`` where the last node settled). The file's ``interpolant`` line names the query rule, ``area_cubic``
-(section 15.3). A query turns the T_TH of each corner into the input's area
-beyond VDD/2 at the corner's own edge, interpolates that area by monotone
-cubics along VDD and TEMP and linearly along C_OUT and t_edge, and turns it
-back into T_TH at the query's edge. Below T_TH the answer is ``filtered``.
-Each corner row is then read at the T_IN whose area stands to the row's
-threshold area as the query's does. T_OUT and the swing are weighted with
-t_edge in its square root, and T_OUT is scaled by T_IN over the weighted row
-inputs, so that it is 0 at T_TH and keeps T_OUT - T_IN on the tail. Within a
-row T_OUT is interpolated in sqrt(μ - 1) up to μ = 1.5 and linearly above,
-and the swing, which rises in proportion to μ - 1, linearly. The full-swing
-edge is read at the query's μ and weighted in the square of t_edge, because
-the output edge bends upward with the input edge. Where the weighted swing
-stays below 90 % the edge is the partial-swing edge of the weighted T_OUT and
-swing.
+The tables are written into ``CELL.set`` (format 7) as ``pass_threshold``
+blocks (T_TH over C_OUT, VDD, TEMP and t_edge) and ``propagated`` blocks (T_OUT,
+swing and edge of every row at its nodes, ``tail`` where the last node settled,
+and a ``full`` line with μ, T_OUT, swing and edge at T_90). The file's
+``interpolant`` line names the query rule, ``area_aligned`` (section 15.3),
+and its ``band`` line the μ below which the library answers no query
+(1.1 on the sample).
+
+A query turns the T_TH of each corner into the input's area beyond VDD/2 at
+the corner's own edge, interpolates that area by monotone cubics along VDD and
+TEMP and linearly along C_OUT and t_edge, and turns it back into T_TH at the
+query's edge. Below T_TH the answer is ``filtered``. T_90 is interpolated the
+same way, with the input's area beyond 60 % of VDD. Each corner row is then
+read at the T_IN whose area beyond VDD/2 lies at the same share of the way
+from the row's T_TH to its T_90 as the query's does, and beyond T_90 at the
+same ratio to the area at T_90. Every corner row therefore reaches its own
+full swing where the query's T_90 lies, and the equivalent edge changes its
+rule there. T_OUT and the swing are weighted with t_edge in its square root,
+and T_OUT is scaled by T_IN over the weighted row inputs, so that it is 0 at
+T_TH and keeps T_OUT - T_IN on the tail. Within a row T_OUT is interpolated in
+sqrt(μ - 1) up to μ = 1.5 and linearly above, and the swing linearly, both
+through the T_90 point. The full-swing edge is read where each row answers
+and weighted in the square of t_edge. From T_90 to the next node it falls as
+the square root of μ - μ_90, because the 90 % crossings part from the peak
+that way. Below T_90 the edge is the partial-swing edge of the weighted T_OUT
+and swing.
 
 15.2 Sample figures
 -------------------
 
 The sample's grid is C_OUT of 3 and 6 fF, t_edge of 40 and 120 ps, and the
-full VDD and TEMP grid, 504 rows. At commit 2f10a8a, ``wavestrike
-characterise --sample --metrics propagated --jobs 6`` ran 36 decks in
-370.8 s of wall time and 830.8 s of CPU (14,640 transients, 7,584 points
-with the T_TH rows, 9.13 points per CPU-second), on six cores of which four
-also carried a lower-priority library run. T_TH at C_OUT 3 fF and t_edge
-40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V, 25 °C)
-is listed in the following table, as read from ``build/sample/`` of that
+full VDD and TEMP grid, 504 rows. At commit c6a9806, ``wavestrike
+characterise --sample --metrics propagated --jobs 6 --build
+build/prop_timing``, with an empty cache on an otherwise idle machine, ran
+38 decks in 176.5 s of wall time and 977.5 s of CPU (18,672 transients).
+It counted 7,584 points, the T_TH rows and their nodes. With the 504 T_90
+points, which commit a68ff4d counts as well, that is 8,088 points, or 8.27
+points per CPU-second. The T_90 bisections added 4,032 transients to the
+14,640 of the deck without them (commit 2f10a8a). T_TH at C_OUT 3 fF and
+t_edge 40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V,
+25 °C) is listed in the following table, as read from the tables of that
 run.
 
 .. list-table::
@@ -2483,17 +2497,115 @@ misses (``doc/figures/propagated_rules.csv``).
 
 The threshold pulse's area beyond VDD/2 varies far less with t_edge than its
 width does, which is why both area rules hold T_TH with room. ``area_cubic``
-was chosen for its T_TH and T_OUT, which hold the bound at every seeded
-point. Of its 17 edge misses, 16 are partial swings at μ = 1.15, where
+was chosen at that run for its T_TH and T_OUT, which held the bound at every
+seeded point. Of its 17 edge misses, 16 were partial swings at μ = 1.15, where
 0.4 · T_OUT / (swing - 0.5) moves by about 6 % for an error of 0.005 in the
-swing, and one is a full swing at μ = 1.6. The review of section 14 of the
-design review proposed to read the swing where the rows' inputs add up to
-T_IN. On the working tree of commit b72d4b2 with that change, this bench
-gave 124 edge misses instead of 18, so it was not taken.
+swing. The review of section 14 of the design review proposed to read the
+swing where the rows' inputs add up to T_IN. On the working tree of commit
+b72d4b2 with that change, this bench gave 124 edge misses instead of 18, so
+it was not taken.
+
+Where a row crosses 90 % swing the equivalent edge jumps by a third to a half
+between its two rules (section 15.4), and ``area_cubic`` placed that jump in
+each corner row at its own μ, so a query between rows read some rows full
+and some partial. The rows therefore carry T_90 and a knee at 1.04 · T_90
+(section 15.1), and ``area_aligned`` reads every corner row at the same share
+of the way from its T_TH to its T_90. T_90 is interpolated as the input's
+area beyond 60 % of VDD. That level was chosen by interpolating T_90 at
+t_edge of 60, 80 and 100 ps from the 40 and 120 ps runs of 60 rows at ten
+conditions drawn with seed 1 (six arcs each), where the level 0.6 left -0.39
+to +0.43 % and the level 0.5 -1.04 to +0.27 %. The knee and the square-root form of the edge up to it
+were chosen on 120 rows of the same conditions at t_edge 60 and 100 ps, run
+at T_IN from 1.0025 to 1.07 times T_90. Without the knee the edge read up to
+9.8 % high there, and with it -1.8 to +2.6 %. Before that study the T_90 error
+of ``area_aligned_half`` had been decomposed along C_OUT and t_edge at the
+cold_high corner (1.15 V, -10 °C, 4.5 fF, 70 ps), a locked point, where the
+t_edge interval gave most of a -1.06 % error. The review of section 15 of
+the design review found that the level 0.6 interpolates T_90 between the
+library's t_edge nodes of 120, 400 and 1,000 ps 2 to 6 % high, where 0.5
+stays within 1 %, so the level is a choice for the sample's grid only.
+
+The bench's run at commit e5d2daa (seed 20261222, μ = 1.12, 1.15, 1.25,
+1.3, 1.35, 1.6 and 2.5) is listed in the following table
+(``doc/figures/propagated_rules.csv``). The edge is scored apart where the
+direct swing lies within 0.03 of 90 %. This seed scored the candidates while
+they were chosen, so it is not held out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 17 17 13
+
+   * - Rule
+     - T_TH (96)
+     - T_OUT (672)
+     - Edge (624), misses
+     - Edge near 90 % (48), misses
+     - T_90 (96)
+   * - ``area_cubic``
+     - 0.30
+     - 0.95
+     - 1.71, 27
+     - 6.38, 8
+     - \-
+   * - ``area_aligned_half``
+     - 0.30
+     - 0.91
+     - 1.69, 17
+     - 6.62, 3
+     - 0.15
+   * - ``area_aligned``
+     - 0.30
+     - 0.98
+     - 1.49, 13
+     - 6.62, 2
+     - 0.13
+
+Seed 7 chose nothing. The review of section 15 first ran it on the rule
+without the knee, and the knee was chosen on the seed 1 rows above. Its run
+at commit a3f5207, with the code of e5d2daa, is listed in the following
+table (``doc/figures/propagated_rules_seed7.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 17 17 13
+
+   * - Rule
+     - T_TH (96)
+     - T_OUT (672)
+     - Edge (609), misses
+     - Edge near 90 % (63), misses
+     - T_90 (96)
+   * - ``area_cubic``
+     - 0.34
+     - 0.90
+     - 2.14, 43
+     - 6.24, 10
+     - \-
+   * - ``area_aligned_half``
+     - 0.34
+     - 0.89
+     - 2.03, 33
+     - 7.80, 9
+     - 0.21
+   * - ``area_aligned``
+     - 0.34
+     - 0.90
+     - 1.71, 21
+     - 7.82, 6
+     - 0.11
+
+``area_aligned`` has the fewest edge misses at both seeds and holds T_TH,
+T_OUT and T_90 everywhere. Most of its remaining misses away from 90 % are
+partial swings at μ = 1.12, just above the band (9 of 13 at seed 20261222),
+where the swing reads high because the cubic T_TH reads low in most rows.
+Near 90 % a miss needs only the library's T_90 to fall on the other side of
+T_IN, and T_90 is interpolated within -0.4 to +0.7 % (the review's figure at
+the bench's rows).
 
 The query rules were first compared on the locked points themselves, in runs
 of ``signoff/propagated_sample.toml`` at commit 196fbf8 with the ``area``
-rule and variants of it, before this bench existed. Those points are
+rule and variants of it, before this bench existed, and ``area_aligned`` was
+run on them in this change before the knee was added. Those points are
 therefore not unseen for the propagation model, and the figures of
 section 15.4 are a measurement of the chosen rule, not a held-out score.
 
@@ -2511,96 +2623,144 @@ as ``signoff/propagated.limits.toml`` locks them. Every figure is scored
 against 5 % or 2 ps, a filtered value against a width scores 10, and every
 point is written to ``propagated_playback.csv``.
 
-``signoff run signoff/propagated_sample.toml --only spec`` at commit
-aafe3be, on ``build/sample/`` built by commit 2f10a8a, passed the three rows
-of critical charge and generated width and ``pass_threshold_error`` (worst
-0.36), and failed ``propagated_width_error`` (59 of 569 values outside) and
-``output_edge_error`` (148 of 564 outside). Its worst ratio by figure and
-point is listed in the following table, where the last column counts the
-misses at which the library's own T_IN / T_TH is 1.1 or more, outside the
-band that a library may leave out.
+``signoff run signoff/propagated_sample.toml`` at commit a3f5207, with the
+code of e5d2daa and on ``build/sample/`` built by it, passed the rows of
+critical charge and generated width, ``pass_threshold_error`` (worst 0.36)
+and ``propagated_width_error`` (worst 0.56), and caught the planted polarity
+fault (section 15.6). It failed ``output_edge_error`` with 1 of 372 values
+outside. The 386 values whose T_IN lies below 1.1 times the library's own
+T_TH were printed as band points and not scored. The worst ratio of each
+corner is listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 12 12 12 14
+   :widths: 28 24 24 24
+
+   * - Corner
+     - T_TH
+     - T_OUT
+     - Edge
+   * - centre_0p825_75
+     - 0.16
+     - 0.31
+     - 0.58
+   * - centre_0p825_m7p5
+     - 0.09
+     - 0.54
+     - 0.50
+   * - centre_0p875_75
+     - 0.26
+     - 0.30
+     - 0.59
+   * - centre_0p875_m7p5
+     - 0.16
+     - 0.26
+     - 0.54
+   * - centre_0p925_75
+     - 0.32
+     - 0.16
+     - 0.48
+   * - centre_0p925_m7p5
+     - 0.26
+     - 0.28
+     - 0.57
+   * - centre_0p975_75
+     - 0.35
+     - 0.26
+     - 0.53
+   * - centre_0p975_m7p5
+     - 0.35
+     - 0.23
+     - 0.48
+   * - centre_1p05_75
+     - 0.29
+     - 0.52
+     - 0.51
+   * - centre_1p05_m7p5
+     - 0.36
+     - 0.33
+     - 0.64
+   * - centre_1p15_75
+     - 0.21
+     - 0.56
+     - 0.41
+   * - centre_1p15_m7p5
+     - 0.34
+     - 0.50
+     - 0.46
+   * - cold_high
+     - 0.33
+     - 0.50
+     - 0.46
+   * - edge
+     - 0.28
+     - 0.56
+     - 0.46
+   * - hot_low
+     - 0.19
+     - 0.41
+     - 0.60
+   * - warm_mid
+     - 0.32
+     - 0.17
+     - 5.18
+
+The one miss is sg13g2_inv_1 pin A with a positive input at warm_mid
+(0.925 V, 60 °C), μ = 1.3, T_IN 105.227 ps. The direct run swings 0.8993, a
+partial swing with an edge of 101.0 ps. The library's T_90 there is
+105.218 ps, 0.06 % below the direct 105.281 ps (the review of section 15 of
+the design review, bisected finely), so it reads a full swing with an edge of
+74.9 ps. The locked point lies 0.05 % below the direct T_90, where the locked
+definition of the edge jumps by a third. It can pass only where the library's
+T_90 errs by less than 0.05 %, about a tenth of the -0.4 to +0.7 % within
+which it is interpolated on this grid. The propagation tables therefore stay
+out of the written sample, and ``signoff/sample.toml`` does not play them
+back. The miss stands on ``signoff/pending`` by arc and corner.
+
+The band is read from the same run by ``bench/propagated_band.py``, which
+scores each band point against the library with its band removed. Its worst
+ratios at commit 3005a2c are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 15 15 15 15
 
    * - Cell
      - Point
      - T_OUT worst
+     - T_OUT misses
      - Edge worst
-     - Misses
-     - Misses above μ 1.1
+     - Edge misses
    * - sg13g2_inv_1
      - μ = 1.03
-     - 3.25
-     - 4.93
-     - 58
-     - 0
+     - 3.06
+     - 23 of 32
+     - 4.81
+     - 31 of 32
    * - sg13g2_inv_1
      - μ = 1.08
-     - 1.30
-     - 2.69
-     - 35
-     - 0
-   * - sg13g2_inv_1
-     - μ = 1.3
-     - 0.29
-     - 8.28
-     - 6
-     - 6
-   * - sg13g2_inv_1
-     - T_IN 170, 420, 1,300 ps
-     - 0.22
-     - 0.60
-     - 0
-     - 0
+     - 1.19
+     - 4 of 32
+     - 2.53
+     - 26 of 32
    * - sg13g2_nand2_1
      - μ = 1.03
-     - 2.99
-     - 6.87
-     - 74
-     - 0
+     - 2.84
+     - 18 of 64
+     - 7.00
+     - 50 of 64
    * - sg13g2_nand2_1
      - μ = 1.08
-     - 1.56
-     - 2.06
-     - 32
-     - 0
-   * - sg13g2_nand2_1
-     - μ = 1.3
-     - 0.66
-     - 0.45
-     - 0
-     - 0
-   * - sg13g2_nand2_1
-     - T_IN 170 ps
-     - 0.47
-     - 1.85
-     - 2
-     - 2
-   * - sg13g2_nand2_1
-     - T_IN 420 and 1,300 ps
-     - 0.06
-     - 0.64
-     - 0
-     - 0
+     - 1.43
+     - 4 of 64
+     - 1.89
+     - 22 of 64
 
-T_TH holds its bound everywhere, T_OUT holds it at every point above μ = 1.1,
-and the tail holds with room. Next to threshold the misses are the expected
-ones of the band. The eight misses above μ = 1.1 are all equivalent edges,
-and the direct swing of each lies between 0.888 and 0.928, within 0.03 of the
-90 % at which the edge changes its rule (``bench/propagated_points.py`` at
-commit 687b618, at each point's T_IN). There the two rules disagree by a third to
-a half: nand2_1 pin A at 0.925 V, -7.5 °C and T_IN 170 ps swings 0.909 and
-has a full-swing edge of 100.4 ps, where the partial-swing rule would give
-127 ps. A library whose swing is off by 0.01, about what a 1 % error in T_TH
-makes, lands on the other rule, so no grid of this kind meets the bound there
-reliably. Off the locked points the edge misses elsewhere too: partial
-swings just above the band and one full swing (section 15.3), and the review
-of section 14 of the design review found more at the cold_high corner. The propagation tables are therefore not part of the written
-sample, ``signoff/sample.toml`` does not play them back, and the polarity
-fault on nand2_1 is not planted, because the fault comes with the rows it
-tests. Both stand on ``signoff/pending`` under ``scope:propagated_width``.
+One nand2_1 point at T_IN 170 ps (centre_0p825_m7p5) also lies in the band by
+the library's T_TH and would pass (0.68 and 0.03). At commit aafe3be, with
+``area_cubic`` and no band, the same sign-off failed T_OUT at 59 of 569
+values and the edge at 148 of 564, 8 of them above μ = 1.1 and all with a
+direct swing between 0.888 and 0.928.
 
 ``bench/propagated_axes.py sg13g2_nand2_1 A B=1 positive 1.15 75 1.3`` at
 commit da9ed05, with the ``area`` rule, ran that arc on and off the C_OUT
@@ -2619,9 +2779,28 @@ fall and a 56 ps output rise) and compares T_TH, T_OUT and both output edges
 with the hand calculation within 1 ps, for both input polarities. With the
 delays swapped the hand values move by more than 1 ps at every node. The
 same file runs one row of inv_1 at m = 1, 2 and 4 with 4.5, 9 and 18 fF,
-which gives the same T_TH (41.6104 ps) and T_OUT. The partial-swing edge is
-computed by hand in ``tests/test_propagated_tables.py`` and
-``tests/test_playback_propagated.py``.
+which gives the same T_TH (41.6104 ps) and T_OUT. For the ideal element T_90
+is the first delay less the second plus 1.125 times the first output edge,
+and the deck's T_90 matches that within 0.2 ps in both polarities (44.03
+against 44.0 ps and 55.10 against 55.0 ps), with its knee at 1.04 · T_90.
+The partial-swing edge is computed by hand in
+``tests/test_propagated_tables.py`` and ``tests/test_playback_propagated.py``,
+and the T_90 cubics are compared with scipy's PchipInterpolator in
+``tests/test_propagated_full.py``.
+
+15.6 Polarity fault
+-------------------
+
+``tests/faults/propagation_polarity_swapped.patch`` makes the model writer
+swap the positive- and negative-input tables (T_TH and width rows) of every
+pin and side vector, keeping their headers, so a positive pulse at nand2_1
+pin A (B = 1) gets the T_TH of a negative one (77.45 ps against 128.10 ps at
+0.80 V and -40 °C). ``signoff/propagated_sample.toml`` plants it and rebuilds
+sg13g2_nand2_1 alone from the cache with only the propagated metric. At
+commit a3f5207 it turned ``propagated_width_error`` from passing to failing
+(faults 1 of 1). ``tests/test_fault_patches.py`` checks on a copy that the
+patch swaps the values and keeps the output polarity of each table. The
+fault is not in ``signoff/sample.toml``, because the rows it tests are not.
 
 
 16 Not built yet

@@ -1417,3 +1417,236 @@ Rows 89 and 92 stay open; row 89 would change the edge definition that
 the pending row now name the misses off the locked points as well. Row 93 is
 stated in the datasheet, section 15.3.
 
+
+
+15 Review of the full-swing point T_90
+======================================
+
+One fresh reviewer read the requirements, the plan (sections 2, 4.3, 6.1 and
+7) and its review (section 6), datasheet section 15, sections 13 and 14
+above, ``signoff/propagated.limits.toml``, ``signoff/pending``, the
+uncommitted change (``git diff`` and ``decks/propagated_measure.ctl``),
+``build/sample/`` as the change wrote it, and the warm_mid CSV of the
+sign-off run in ``build/signoff/``. Every run used the characterisation deck
+through ``wavestrike``, read-only, in ``/tmp/review15``, one ngspice thread a
+run and at most four runs at once. The 96 rows of
+``bench/propagated_rules.py`` at seed 20261222 were scored again from a copy
+of its cache (all 96 decks were cached), the same 16 draws were run at
+μ = 1.10 and 1.12, and 16 draws at seed 7 were run at the bench's μ nodes.
+Single rows were run at warm_mid (inv_1 pin A, positive) with nodes from
+μ 1.295 to 1.5 and largest steps of 1, 0.5 and 0.25 ps (its T_TH of
+80.9439 ps matches the sign-off CSV), at one nand2_1 row of the bench with
+nodes from μ 1.25 to 1.6, over t_edge from 10 to 1,000 ps for inv_1 pin A,
+nand2_1 pin A (B = 1) and mux2_1 pin A0 (A1 = 0, S = 0), positive, at 3 fF
+with 1.20 V and 25 °C and with 0.80 V and -40 °C, at 24 fF, 0.80 V, -40 °C and
+1,000 ps for a21oi_1 pin A1 and mux2_1 pin A0, and at 0.25 fF for inv_1 and
+nand2_1. Garbled copies of ``build/sample/sg13g2_inv_1.set`` were read with
+``tables.read_library``. Three points held and are not listed below. A query
+at S_T = 2 and 4 with 9 and 18 fF gives the same T_TH, T_90 and widths as
+S_T = 1 with 4.5 fF. The least T_90 / T_TH over 1,400 queries of the sample's
+inv_1 tables is 1.217, and of any row run here 1.045, so the refusal of a
+T_90 at or below T_TH was not reached. The slowest rows run swing fully by
+1.72 ns. ``signoff run``, the bench script itself, characterisation, a
+library build, the tests (which were being changed at the time) and any
+chain were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 94
+     - The remaining sign-off miss is a library error, not a straddle of
+       measurement precision. At warm_mid (inv_1 pin A, positive, 4.5 fF,
+       70 ps) the direct T_90, bisected between nodes at μ 1.300 and
+       1.301, is 105.281 to 105.282 ps, and 105.285 and 105.284 ps with
+       largest steps of 0.5 and 0.25 ps. The locked T_IN of 105.227 ps
+       swings 0.89929 (0.89926 and 0.89927 at the finer steps) and stays
+       below T_90 at 1.3 times either end of the direct T_TH bracket. The
+       library's T_90 of 105.218 ps is 0.061 % low, and the edge scores
+       5.18. At the bench's 96 rows the interpolated T_90 is off by -0.36
+       to +0.66 % (70 rows beyond 0.05 %), and by -0.57 to +0.52 % at
+       seed 7, so any point within about half a percent of T_90 can land
+       on the other rule. The bench's T_90 figure (0.13 of 5 % or 2 ps)
+       does not bound this.
+     - serious
+     - List the miss on ``signoff/pending`` by arc and corner with its
+       ratio, because a point's miss is not waived, and report the T_90
+       error in percent beside the share of points that lie within that
+       distance of T_90. A continuous edge (row 89) removes the straddle
+       but changes the locked definition, so it is the user's to decide.
+     - ``signoff/pending``, row ``scope:propagated_width_edges``, and datasheet section 15.4; open
+   * - 95
+     - Full-swing edges just above T_90 miss, away from any straddle. At
+       seed 20261222, 7 of the 11 edge misses away from 90 % are full
+       swings 0.035 to 0.103 in μ above the direct T_90 (ratios 1.02 to
+       1.84, worst nand2_1 pin B, A = 1, negative, at 3.69 fF, 0.8702 V,
+       -20.58 °C and 118.69 ps, μ 1.3, 127.39 ps against 116.68 ps). At
+       seed 7, 5 of the 6 misses within 0.03 of 90 % and 2 misses away
+       from it are of this kind, with both sides full (ratios 1.02 to
+       1.85). Run finely, that nand2_1 row falls from 151.6 ps at T_90
+       (180.599 ps) to 116.7 ps at μ 1.30 and 106.9 ps at μ 1.35. The
+       square root through T_90 and μ 1.35 reads 4.0 and 4.9 % high at
+       μ 1.29 and 1.30 on the row itself (1.5 % on the warm_mid row),
+       because the edge settles well before the next node. The weighting
+       of the corner rows adds the rest.
+     - serious
+     - Measure the edge at one or two points just above T_90 in each row
+       (for example 1.02 and 1.05 times T_90, one transient each) and
+       choose the form between T_90 and the next node by measurement.
+       Report the bench's edges near 90 % as straddles and as full swings
+       apart, because most of them are not straddles.
+     - the knee point of commit e5d2daa and ``tests/test_propagated_full.py`` (the edge shape by hand in both arrangements); open for the misses that remain
+   * - 96
+     - The level 0.6 holds only in the t_edge interval that it was fitted
+       in. Along t_edge alone (3 fF, on the VDD and TEMP nodes), T_90
+       interpolated from the library grid's t_edge nodes misses the direct T_90
+       at 250 and 700 ps, 1.20 V and 25 °C by +2.18 and +5.42 % (inv_1
+       pin A), +2.16 and +3.26 % (nand2_1 pin A) and +3.30 and +5.60 %
+       (mux2_1 pin A0), where the level 0.5 gives -0.82 to +0.61 %. At
+       0.80 V and -40 °C the level 0.6 stays within 1.14 %. Between 10 and
+       40 ps the level has no effect, because those nodes all reach the
+       rail. On the inv_1 row at 700 ps the gap from the direct T_90
+       (232.6 ps) to the interpolated one (245.2 ps) holds the node
+       μ 1.6, a full swing with a 164.0 ps edge and T_OUT 227.8 ps, where
+       any partial reading gives at least T_OUT (a ratio above 7). The
+       sample holds only 40 and 120 ps, so neither its bench nor its
+       sign-off can show this.
+     - serious
+     - Choose the level, or the form, over every t_edge interval of the
+       library grid at fresh conditions, and prove T_90 with the grid's
+       midpoint checks at a bound that the edge's step at 90 % sets.
+     - open, on ``scope:propagated_width``
+   * - 97
+     - Between the band's edge and the bench's first node nothing is
+       measured, and the partial-swing edge misses there. The bench's 16
+       draws at seed 20261222, run at μ 1.10 and 1.12 of the direct T_TH,
+       give 170 scored points (22 fall inside the band by the library's
+       own μ). T_OUT holds (worst 0.97), and 19 partial-swing edges miss
+       (10 at μ 1.10 and 9 at 1.12, worst 1.75, inv_1 pin A, positive, at
+       5.197 fF, 1.0233 V, 44.37 °C and 74.02 ps, 169.97 ps against
+       186.23 ps with swings of 0.6439 and 0.6293). The cubic T_TH reads
+       low in 74 of the bench's 96 rows (mean -0.27 %), which reads the
+       swing high next to threshold. At seed 7, 7 partial-swing edges at
+       μ 1.15 miss as well (worst 1.38).
+     - serious
+     - Add μ 1.10 and 1.12 to the bench and state the misses up to 1.15 on
+       ``signoff/pending`` with their ratios (row 88). The band must not
+       grow past 1.1, so the swing next to threshold has to improve, for
+       example with a T_TH bound taken from the edge's slope.
+     - μ = 1.12 in ``bench/propagated_rules.py`` at commit e5d2daa (9 misses at seed 20261222); open, on ``scope:propagated_width_edges``
+   * - 98
+     - No figure of the change is held out. The t_edge decomposition that
+       led to it was made at cold_high, at the locked C_OUT and t_edge.
+       The bench at seed 20261222 scores area_aligned beside
+       area_aligned_half, so it cannot also be the held-out figure for
+       the choice between them, and its μ nodes now bracket the locked
+       1.3. The locked points were run with the change. At seed 7, which
+       none of these used (same μ nodes, 576 edges), area_aligned gives
+       15 edge misses (worst 7.82, a straddle of nand2_1 pin A, positive,
+       at 1.0298 V, with T_IN 0.29 % above the direct T_90 and 0.09 %
+       below the library's), area_aligned_half 22 and area_cubic 39, with
+       T_OUT within 0.90 of its bound for all three.
+     - moderate
+     - State in datasheet section 15.3 which points chose the rule and the
+       level and which points scored them, and report a seed that no
+       choice has seen, such as the one above.
+     - datasheet section 15.3 and ``doc/figures/propagated_rules_seed7.csv``
+   * - 99
+     - mux2_1 reaches its full swing inside the band. Pin A0 (A1 = 0,
+       S = 0), positive, at 3 fF has T_90 at μ 1.045 to 1.105 from 70 ps
+       up at 1.20 V and 25 °C and from 120 ps up at 0.80 V and -40 °C,
+       and at 24 fF, 0.80 V, -40 °C and 1,000 ps at μ 1.062 and 1.074 for
+       the two polarities. On that last row the full-swing edge falls from
+       664 ps at T_90 to 473 ps at μ 1.10 and 444 ps at 1.15, and T_OUT
+       rises 3.9 ps per ps of T_IN from μ 1.06 to 1.10, so the first
+       scored points lie on the steepest part of both curves. The sample's
+       cells (T_90 at μ 1.21 to 1.74) cannot show it.
+     - moderate
+     - Before the library's band is set, play back mux2_1, and every cell
+       found to swing fully below μ 1.2, at μ 1.10 to 1.20 and just above
+       its T_90.
+     - open, on ``scope:propagated_width``
+   * - 100
+     - The documents and the pending list still describe area_cubic.
+       Datasheet section 15.1 names area_cubic as the file's rule and
+       mentions no ``full`` line, section 15.3 has no row for
+       area_aligned, ``scope:propagated_width`` quotes 8 misses (worst
+       8.28 at aafe3be), and ``scope:propagated_width_threshold`` says
+       that no library leaves the band out, while ``build/sample/`` now
+       writes ``band mu 1.1``. The warm_mid miss of 5.18 is listed
+       nowhere. The plan (sections 4.3 and 6.1) holds every row at common
+       μ nodes and names no T_90.
+     - moderate
+     - Update datasheet section 15, the pending rows and the plan with the
+       run that adopts the rule, and list the miss by name.
+     - datasheet sections 15.1 to 15.4 and ``signoff/pending``; the plan is the user's and is not edited
+   * - 101
+     - The reader takes garbled numbers in a ``full`` line. It read a
+       T_OUT or an edge ten times too large, a T_OUT of 50.0 ps below the
+       node before it (86.2 ps), and a file whose ``prop_full_swing`` is
+       0.8, which the table code then reads at 0.9 (the playback refuses
+       that file by its settings). It refused 3 or 5 values, ``tail``,
+       nan, inf, a unit suffix, a mark, a repeated or a missing line, a μ
+       outside its bracket, a swing below 0.9 or above the next node's,
+       and format 6.
+     - minor
+     - Refuse a T_OUT outside those of the nodes around T_90 and an edge
+       below that of the next full-swing node, which no measured row
+       shows, and refuse a file whose full-swing level differs from the
+       reader's.
+     - ``tests/test_propagated_full.py`` (T_OUT falling, a knee edge above T_90's, ``prop_full_swing 0.8``); a T_90 edge ten times too large is still read
+   * - 102
+     - The reader checks that T_90 lies between its nodes, not that the
+       bisection converged or that its lower end ran partial. By the
+       reader's code, a deck whose loop ran no halving passes with T_90
+       on the node. A monotone swing between the nodes is assumed and
+       never checked. The brackets measured here were 0.007 to 0.055 %
+       (lower end to T_90).
+     - minor
+     - Refuse a bracket wider than the node interval allows after
+       ``FULL_STEPS`` halvings, and print the swing of the lower end.
+     - ``tests/test_propagated_full.py`` (a bracket just too wide); the lower end's swing is not printed
+   * - 103
+     - One row without a full swing refuses every query of its planes.
+       ``lookup_full_threshold`` needs T_90 in every VDD and TEMP row at
+       the C_OUT and t_edge nodes around a query, because the cubics read
+       whole planes. A row that passes but does not swing fully by 5 ns
+       therefore raises MarkBoundary at every T_IN, even where the query's
+       own corner rows swing fully. The slowest rows run here (a21oi_1
+       pin A1 and mux2_1 pin A0 at 24 fF, 0.80 V, -40 °C and 1,000 ps)
+       swing fully by 1.72 ns, so it was not reached.
+     - minor
+     - Read T_90 from the query's own corner rows where a plane lacks it,
+       or count the refused queries in the library's report.
+     - open
+   * - 104
+     - The T_90 bisection adds 8 transients a row, 21 % of the mean of
+       37.9 over the 76 rows run here, to a propagation library of about
+       31,000 rows that is already estimated at about 4 hours on eight
+       cores against a goal of two. Neither the budget nor the datasheet
+       counts it.
+     - minor
+     - Count it in the budget. Five halvings leave 0.3 % on an interval of
+       1.1, below the measured interpolation error of T_90, so fewer steps
+       can be tried with a side-by-side comparison.
+     - datasheet section 15.2 counts the T_90 runs; the knee adds one run a row, and ``bench/library_budget.py`` counts neither; open
+
+The change the review read was committed as d167180 to c6a9806. The findings
+were taken up as follows. For row 95 each row gained a knee point at 1.04
+times T_90, and the full-swing edge follows the square root of μ - μ_90 up to
+the first node past it (commit e5d2daa). The form was chosen on 120 rows at
+seed 1 (datasheet section 15.3). At seed 20261222 and the earlier μ nodes the
+edge misses away from 90 % fell from 11 to 4. Rows 101 and 102 gained
+refusals in the reader and the record reader at the same commit, and
+``characterise --cells`` was mended at b4effeb for the fault build that the
+first run of the polarity fault met. Row 97 added μ = 1.12 to the bench.
+Rows 94, 96, 97, 99 and 103 stay open and the first four stand on
+``signoff/pending``. Row 94 corrects an earlier reading of the warm_mid miss
+as a precision straddle of the bench's own T_TH. Its T_IN stays below T_90 at
+1.3 times either end of the bench's bracket, so the miss is the library's
+0.06 % error in T_90 at a point 0.05 % from it.

@@ -74,12 +74,13 @@ The following commands are provided.
 | `.venv/bin/python bench/library_budget.py` | the library's CPU time by metric and size pair, from the cost that the cache keeps for every deck, a bench outside CI |
 | `wavestrike findings` | the cell ranking and the Q_CRIT trends of `build/lib/`, the talk's statements on generated width and, where a library holds propagation tables, on propagated width, and the worst cases for hardening (least Q_CRIT, least LET_TH and widest pulse at LET 10 and 40 from 0.80 to 1.00 V, with the cells they place differently), in `build/report/` |
 | `signoff run signoff/sample.toml` | playback of the sample at off-grid corners, with the planted faults (CI) |
-| `signoff run signoff/propagated_sample.toml` | the sample's sign-off with the locked propagated-width rows, played back by `wavestrike playback propagated`, a run outside CI until the model meets them |
+| `signoff run signoff/propagated_sample.toml` | the sample's sign-off with the locked propagated-width rows, played back by `wavestrike playback propagated`, and the nand2_1 polarity fault of the propagation tables, a run outside CI until the model meets them |
 | `signoff run signoff/library.toml` | playback of critical charge, LET_TH and generated width of every cell, vector and size pair of `build/lib/` at the library's corners (`make signoff-library`) |
 | `wavestrike report` | error histograms of the last playback of the sample (propagated width too, where the signoff folder holds its playback), and the delivered current of single strikes at LET 1, 10 and 80 |
 | `.venv/bin/python bench/stop_levers.py --commit HASH` | the sample's critical charge under each transient setting, side by side, a bench outside CI |
 | `.venv/bin/python bench/width_levers.py --commit HASH` | the sample's generated width under each step setting, side by side, a bench outside CI |
-| `.venv/bin/python bench/propagated_rules.py` | T_TH, T_OUT and the output edge of the sample under each propagation query rule against direct runs at 16 seeded points off the grid and off the locked points, a bench outside CI |
+| `.venv/bin/python bench/propagated_rules.py [--seed N]` | T_TH, T_90, T_OUT and the output edge of the sample under each propagation query rule against direct runs at 16 seeded points off the grid and off the locked points, a bench outside CI |
+| `.venv/bin/python bench/propagated_band.py build/signoff/propagated_sample/spec/propagated_playback` | the error that the sample's library would have inside the band it leaves out, from the band points of a propagated playback, a bench outside CI |
 | `.venv/bin/python bench/propagated_axes.py CELL PIN SIDE POLARITY VDD TEMP MU` | one arc against direct runs on and off the C_OUT and t_edge nodes, a bench outside CI |
 | `.venv/bin/python bench/let_th_grid.py --csv doc/figures/let_th_grid.csv` | LET_TH of the sample on three grids under five interpolants against seeded direct runs off the grid, with the CPU time of each grid, a bench outside CI |
 | `.venv/bin/python bench/served_direct.py --csv doc/figures/served_direct.csv` | Q_CRIT, LET_TH and width of sg13g2_inv_1 served at 2x2 and 4x4 from 1x1 tables against direct runs at the real multiplier, a bench outside CI |
