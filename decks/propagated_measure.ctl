@@ -18,7 +18,7 @@ if $crossed_v = 1
   end
   set first_v = "$&first"
   set second_v = "$&second"
-  let full = $swing_v ge {{full_swing}}
+  let full = swing ge {{full_swing}}
   set full_v = "$&full"
 end
 if $full_v = 1

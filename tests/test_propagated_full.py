@@ -846,3 +846,29 @@ def test_full_edge_with_a_node_before_the_knee_by_hand():
     # the node before the knee and the knee itself both start bent intervals
     assert expected[1.65] != pytest.approx(23.0 - 2.0 * (1.65 - 1.3208) / (2.0 - 1.3208), rel=1e-3)
     assert expected[2.5] != pytest.approx(21.0 - 0.5 * sqrt_share(2.5, 2.0, 3.0, 1.27), rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Six-digit echo of the swing
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("swing, full, kept", [
+    ("0.9", "0", False),           # below 0.9 at full precision, rounded up by the echo
+    ("0.8999995", "0", True),
+    ("0.9", "1", True),
+])
+def test_echoed_swing_at_the_full_swing_follows_the_deck(swing, full, kept):
+    times = {} if full == "0" else dict(lead_a="9e-11", lead_b="1.2e-10", trail_a="2e-10", trail_b="2.4e-10")
+    node = propagated.interpret_node(node_record(swing=swing, full=full, **times), ARC, "row")
+    assert (node.swing == float(swing)) == kept
+    assert (node.swing >= conditions.FULL_SWING) == (full == "1")
+    if full == "0":
+        assert node.lead is None and node.edge == pytest.approx(0.4 * 40.0 / (node.swing - 0.5))
+
+
+@pytest.mark.parametrize("swing, full", [("0.9000005", "0"), ("0.8999999", "1")])
+def test_swing_against_the_deck_flag_is_refused(swing, full):
+    times = {} if full == "0" else dict(lead_a="9e-11", lead_b="1.2e-10", trail_a="2e-10", trail_b="2.4e-10")
+    with pytest.raises(MeasureError, match="full=%s with a swing" % full):
+        propagated.interpret_node(node_record(swing=swing, full=full, **times), ARC, "row")

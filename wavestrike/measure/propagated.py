@@ -11,6 +11,7 @@ from .qcrit import MeasureError, record_number
 
 FILTERED = "filtered"          # no output pulse even at the top of the T_IN bracket
 PS = 1e-12
+ECHO_ROUNDING = 5e-7           # relative rounding of a six-digit echo
 POLARITIES = {"positive": 1, "negative": -1}
 
 
@@ -311,7 +312,14 @@ def interpret_node(record, arc, where):
         raise MeasureError("%s: crossings at %g s and %g s are out of order" % (where, first, second))
     t_out = (second - first) / PS
     lead = trail = None
-    if _bit(record, "full", where):
+    full = _bit(record, "full", where)
+
+    # the deck judges the full swing at full precision and echoes six digits
+    if full != (swing >= conditions.FULL_SWING):
+        if full or swing - conditions.FULL_SWING > ECHO_ROUNDING * conditions.FULL_SWING:
+            raise MeasureError("%s: full=%d with a swing of %g at mu %g" % (where, full, swing, mu))
+        swing = conditions.FULL_SWING * (1 - ECHO_ROUNDING)
+    if full:
         times = [record_number(record, name) for name in ("lead_a", "lead_b", "trail_a", "trail_b")]
         if not times[0] < times[1] <= times[2] < times[3]:
             raise MeasureError("%s: 10 %% and 90 %% crossings out of order at mu %g" % (where, mu))
