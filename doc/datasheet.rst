@@ -2381,17 +2381,15 @@ and swing.
 -------------------
 
 The sample's grid is C_OUT of 3 and 6 fF, t_edge of 40 and 120 ps, and the
-full VDD and TEMP grid, 504 rows. At commit c6a9806, ``wavestrike
-characterise --sample --metrics propagated --jobs 6 --build
-build/prop_timing``, with an empty cache on an otherwise idle machine, ran
-38 decks in 176.5 s of wall time and 977.5 s of CPU (18,672 transients).
-It counted 7,584 points, the T_TH rows and their nodes. With the 504 T_90
-points, which commit a68ff4d counts as well, that is 8,088 points, or 8.27
-points per CPU-second. The T_90 bisections added 4,032 transients to the
-14,640 of the deck without them (commit 2f10a8a). T_TH at C_OUT 3 fF and
-t_edge 40 ps at the chip's corner (0.80 V, -40 °C) and at nominal (1.20 V,
-25 °C) is listed in the following table, as read from the tables of that
-run.
+full VDD and TEMP grid, 504 rows. At commit a863596, ``wavestrike
+characterise --sample --jobs 6``, pinned to six cores while a CI run held
+the other two, ran the 36 propagation decks in 218.9 s of wall time and
+1,209.3 s of CPU (19,176 transients, 8,592 points with the T_TH rows, the
+T_90 and the knee points, 7.11 points per CPU-second). The T_90 bisections
+add 4,032 transients and the knees 504 to the 14,640 of the deck without
+them (commit 2f10a8a). T_TH at C_OUT 3 fF and t_edge 40 ps at the chip's
+corner (0.80 V, -40 °C) and at nominal (1.20 V, 25 °C) is listed in the
+following table, as read from the tables of that run.
 
 .. list-table::
    :header-rows: 1
@@ -2514,10 +2512,13 @@ of the way from its T_TH to its T_90. T_90 is interpolated as the input's
 area beyond 60 % of VDD. That level was chosen by interpolating T_90 at
 t_edge of 60, 80 and 100 ps from the 40 and 120 ps runs of 60 rows at ten
 conditions drawn with seed 1 (six arcs each), where the level 0.6 left -0.39
-to +0.43 % and the level 0.5 -1.04 to +0.27 %. The knee and the square-root form of the edge up to it
-were chosen on 120 rows of the same conditions at t_edge 60 and 100 ps, run
-at T_IN from 1.0025 to 1.07 times T_90. Without the knee the edge read up to
-9.8 % high there, and with it -1.8 to +2.6 %. Before that study the T_90 error
+to +0.43 % and the level 0.5 -1.04 to +0.27 %. The knee and the square-root
+form of the edge up to it were chosen on 120 rows of the same conditions at
+t_edge 60 and 100 ps, run at T_IN from 1.0025 to 1.07 times T_90. Without the
+knee the edge read up to 9.1 % high there, and with it -1.8 to +2.6 %. The
+study was first run with scripts outside the repository and is repeated by
+``bench/propagated_full_swing.py``, whose run at commit a863596 gave the
+figures above. Before that study the T_90 error
 of ``area_aligned_half`` had been decomposed along C_OUT and t_edge at the
 cold_high corner (1.15 V, -10 °C, 4.5 fF, 70 ps), a locked point, where the
 t_edge interval gave most of a -1.06 % error. The review of section 15 of
@@ -2525,7 +2526,7 @@ the design review found that the level 0.6 interpolates T_90 between the
 library's t_edge nodes of 120, 400 and 1,000 ps 2 to 6 % high, where 0.5
 stays within 1 %, so the level is a choice for the sample's grid only.
 
-The bench's run at commit e5d2daa (seed 20261222, μ = 1.12, 1.15, 1.25,
+The bench's run at commit a863596 (seed 20261222, μ = 1.12, 1.15, 1.25,
 1.3, 1.35, 1.6 and 2.5) is listed in the following table
 (``doc/figures/propagated_rules.csv``). The edge is scored apart where the
 direct swing lies within 0.03 of 90 %. This seed scored the candidates while
@@ -2562,7 +2563,7 @@ they were chosen, so it is not held out.
 
 Seed 7 chose nothing. The review of section 15 first ran it on the rule
 without the knee, and the knee was chosen on the seed 1 rows above. Its run
-at commit a3f5207, with the code of e5d2daa, is listed in the following
+at commit a48ba16, with the code of a863596, is listed in the following
 table (``doc/figures/propagated_rules_seed7.csv``).
 
 .. list-table::
@@ -2623,8 +2624,8 @@ as ``signoff/propagated.limits.toml`` locks them. Every figure is scored
 against 5 % or 2 ps, a filtered value against a width scores 10, and every
 point is written to ``propagated_playback.csv``.
 
-``signoff run signoff/propagated_sample.toml`` at commit a3f5207, with the
-code of e5d2daa and on ``build/sample/`` built by it, passed the rows of
+``signoff run signoff/propagated_sample.toml`` at commit a863596, on
+``build/sample/`` built by it, passed the rows of
 critical charge and generated width, ``pass_threshold_error`` (worst 0.36)
 and ``propagated_width_error`` (worst 0.56), and caught the planted polarity
 fault (section 15.6). It failed ``output_edge_error`` with 1 of 372 values
@@ -2719,7 +2720,7 @@ back. The miss stands on ``signoff/pending`` by arc and corner.
 
 The band is read from the same run by ``bench/propagated_band.py``, which
 scores each band point against the library with its band removed. Its worst
-ratios at commit 3005a2c are listed in the following table.
+ratios at commit a863596 are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -2797,7 +2798,7 @@ pin and side vector, keeping their headers, so a positive pulse at nand2_1
 pin A (B = 1) gets the T_TH of a negative one (77.45 ps against 128.10 ps at
 0.80 V and -40 °C). ``signoff/propagated_sample.toml`` plants it and rebuilds
 sg13g2_nand2_1 alone from the cache with only the propagated metric. At
-commit a3f5207 it turned ``propagated_width_error`` from passing to failing
+commit a863596 it turned ``propagated_width_error`` from passing to failing
 (faults 1 of 1). ``tests/test_fault_patches.py`` checks on a copy that the
 patch swaps the values and keeps the output polarity of each table. The
 fault is not in ``signoff/sample.toml``, because the rows it tests are not.

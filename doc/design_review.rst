@@ -1649,4 +1649,8 @@ Rows 94, 96, 97, 99 and 103 stay open and the first four stand on
 ``signoff/pending``. Row 94 corrects an earlier reading of the warm_mid miss
 as a precision straddle of the bench's own T_TH. Its T_IN stays below T_90 at
 1.3 times either end of the bench's bracket, so the miss is the library's
-0.06 % error in T_90 at a point 0.05 % from it.
+0.06 % error in T_90 at a point 0.05 % from it. Repeating the seed 1 study as
+``bench/propagated_full_swing.py`` failed one deck of 120 at a T_90
+bisection run whose swing lay just below 90 % and was echoed as 0.9. The deck
+judged the full swing from that echo, so the 10 % crossing it then measured
+did not exist. Commit 685a8c1 judges it at full precision.
