@@ -1039,6 +1039,18 @@ pinned while the other six carried a lower-priority library run and the
 propagation benches of section 15. CI does not build or play back
 propagation yet (section 15.4), so the change added only tests to its time.
 
+CI's time with propagation was measured on a clean clone of commit 2e758a5
+in which the sample's plan built propagation by default and
+``signoff/sample.toml`` held the propagated rows, their bench and the
+polarity fault, none of which is committed. Pinned to two cores
+(``taskset -c 6,7``) while the other six carried the runs of section 15, it
+took 3,589 s (install 5, setup 39, test 107, sample 1,590, rebuild 455,
+signoff 1,378 of which spec 431 and faults 946, report 14). The sample
+step's propagation took 536 s of wall time. Signoff caught all six faults and
+failed only ``output_edge_error`` (section 15.4). The 60 minutes hold with
+11 s to spare, so the tests added since and any further metric in CI need
+time made elsewhere first.
+
 The planted faults are listed in the following table with the figure by
 which signoff caught each in the two-core run. The four faults of critical
 charge rebuild only the critical charge of sg13g2_inv_1 (``--metrics
