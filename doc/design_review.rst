@@ -1428,8 +1428,9 @@ above, ``signoff/propagated.limits.toml``, ``signoff/pending``, the
 uncommitted change (``git diff`` and ``decks/propagated_measure.ctl``),
 ``build/sample/`` as the change wrote it, and the warm_mid CSV of the
 sign-off run in ``build/signoff/``. Every run used the characterisation deck
-through ``wavestrike``, read-only, in ``/tmp/review15``, one ngspice thread a
-run and at most four runs at once. The 96 rows of
+through ``wavestrike``, read-only, in a build folder outside the repository, one ngspice thread a
+run and at most four runs at once, driven by the reviewer's own scripts,
+which were not kept. The 96 rows of
 ``bench/propagated_rules.py`` at seed 20261222 were scored again from a copy
 of its cache (all 96 decks were cached), the same 16 draws were run at
 μ = 1.10 and 1.12, and 16 draws at seed 7 were run at the bench's μ nodes.
