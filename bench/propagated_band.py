@@ -10,16 +10,10 @@ import sys
 from pathlib import Path
 
 from wavestrike import tables
+from wavestrike.playback.propagated import error_ratio
 
-SHARE = 0.05
-FLOOR_PS = 2.0
-MARK_RATIO = 10.0
 COLUMNS = ("corner", "cell", "pin", "side", "polarity", "c_out_ff", "edge_ps", "vdd", "temp", "kind",
            "mu", "t_in_ps", "direct", "scored")
-
-
-def ratio(library_value, direct_value):
-    return abs(library_value - direct_value) / max(SHARE * direct_value, FLOOR_PS)
 
 
 def main(argv=None):
@@ -51,11 +45,10 @@ def main(argv=None):
                 key = (row["pin"], row["side"], row["polarity"])
                 point = tuple(float(row[name]) for name in ("c_out_ff", "vdd", "temp", "edge_ps"))
                 value = library.lookup_propagated(*key, *point, float(row["t_in_ps"]))
-                filtered = (value == tables.FILTERED, row["direct"] == tables.FILTERED)
-                if any(filtered):
-                    score = 0.0 if all(filtered) else MARK_RATIO
-                else:
-                    score = ratio(value.t_out if row["kind"] == "t_out" else value.edge, float(row["direct"]))
+                if value != tables.FILTERED:
+                    value = value.t_out if row["kind"] == "t_out" else value.edge
+                direct = row["direct"] if row["direct"] == tables.FILTERED else float(row["direct"])
+                score = error_ratio(value, direct)
                 point_name = "mu %s" % row["mu"] if row["mu"] else "T_IN %s ps" % row["t_in_ps"]
                 scores[(row["cell"], row["kind"], point_name)].append((score, row["corner"]))
 
