@@ -1198,8 +1198,7 @@ def _full_edge(points, row, mu):
     From T_90 up to the first node past the knee the edge falls as the
     square root of mu - mu_90, because the 90 % crossings part from the
     peak so; linear between later nodes.  Below T_90 the row holds the edge
-    at T_90.  A table without T_90 points is extended below its first
-    full-swing node along its first two.
+    at T_90.  The reader makes every row that swings fully hold its T_90.
     """
     full = [(node, edge) for node, _, swing, edge in points if swing >= conditions.FULL_SWING]
     if not full:
@@ -1207,14 +1206,11 @@ def _full_edge(points, row, mu):
     if len(full) == 1 or mu >= full[-1][0]:
         return full[-1][1] if mu >= full[-1][0] else full[0][1]
     if mu <= full[0][0]:
-        if row.full is not None:
-            return full[0][1]
-        (low, low_edge), (high, high_edge) = full[0], full[1]
-        return low_edge + (high_edge - low_edge) * (mu - low) / (high - low)
+        return full[0][1]
     index = next(k for k in range(len(full) - 1) if mu <= full[k + 1][0])
     (low, low_edge), (high, high_edge) = full[index], full[index + 1]
-    bend = None if row.full is None else (row.full if row.knee is None else row.knee)[0]
-    if bend is not None and low <= bend * (1 + 1e-9):
+    bend = (row.knee or row.full or full[0])[0]
+    if low <= bend * (1 + 1e-9):
         start = full[0][0]
         return low_edge + (high_edge - low_edge) * ((math.sqrt(mu - start) - math.sqrt(low - start))
                                                     / (math.sqrt(high - start) - math.sqrt(low - start)))
